@@ -1,0 +1,74 @@
+# ==============================================================================
+# Makefile  build, sign-off and tests of gradetank
+# ==============================================================================
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+DESIGN   ?= designs/vco2g44/design.toml
+BUILD    ?= build
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+export PDK_ROOT
+
+.PHONY: vco lock schematic netlist layout signoff test cross-pair-calc clean
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+vco: netlist layout signoff
+
+# the locked limits and pending list start as copies of the shared lock
+lock:
+	cp ../shared/lock/signoff/vco2g44.limits.toml signoff/vco2g44.limits.toml
+	cp ../shared/lock/signoff/pending signoff/pending
+	chmod u+w signoff/vco2g44.limits.toml signoff/pending
+
+# ------------------------------------------------------------------------------
+# Schematics and netlists
+# ------------------------------------------------------------------------------
+
+schematic:
+	$(PYTHON) -m gradetank.cli schematic $(DESIGN) --out xschem
+
+# xschem wants its user folder even in batch mode
+netlist: schematic
+	mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	sed 's|^set XSCHEM_START_WINDOW.*||' $(XSCHEMRC) > $(BUILD)/xschem/xschemrc
+	echo 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' >> $(BUILD)/xschem/xschemrc
+	xschem -n -s -q -x --rcfile $(BUILD)/xschem/xschemrc -o $(BUILD)/xschem \
+	    --tcl 'set top_is_subckt 1' xschem/vco2g44_gm.sch
+	test -s $(BUILD)/xschem/vco2g44_gm.spice
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(BUILD)/gds/vco2g44_gm.gds
+
+$(BUILD)/gds/vco2g44_gm.gds: layout/vco2g44_gm.tcl layout/devices.tcl layout/design.tcl $(DESIGN)
+	mkdir -p $(BUILD)/gds
+	DESIGN=$(DESIGN) BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/vco2g44_gm.tcl > $(BUILD)/gds/vco2g44_gm.log 2>&1 \
+	    || { tail -20 $(BUILD)/gds/vco2g44_gm.log; exit 1; }
+	test -s $@
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+signoff: netlist layout
+	signoff run signoff/vco2g44.toml
+
+test: netlist layout
+	$(PYTHON) -m pytest -q tests
+	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
+	    signoff run signoff/vco2g44.toml
+
+# operating point of the hand sizing, doc/design.rst section "Cross pair"
+cross-pair-calc:
+	$(PYTHON) doc/calc/cross_pair.py --design $(DESIGN) --build $(BUILD)/calc/cross_pair
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,265 @@
+..
+   ============================================================================
+   design_review.rst  review findings of the plan and their cover
+   ============================================================================
+
+=============
+Design review
+=============
+
+The plan for ``vco2g44``, the NMOS cross-coupled LC VCO at 2.44 GHz in SKY130,
+was reviewed once before design work began. Three reviewers who had no part in
+the plan were given only the requirements and the architecture plan. Each
+searched the whole design for one kind of failure. One looked at ordinary
+operation, one at limits, errors and mode changes, and one at budgets. Their
+figures come from short ngspice runs with the kit's models and from hand
+calculation. The plan was corrected wherever a fix is given below, and no row
+of the specification was relaxed. The reference design is the thesis 'A Fully
+Integrated Low-Voltage Low-Power CMOS Voltage-Controlled Oscillator', cited
+below by section and equation. Where a finding is covered by a part that is not
+built yet, its row names the part by its key on the pending list.
+
+
+1 Findings
+==========
+
+The findings of the design review of the plan are listed in the following
+table, serious ones first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A PMOS source at the centre tap had no headroom at 1.0 V. The tank
+       common mode sat at 0.62 to 0.79 V, which left MP1 0.21 to 0.38 V, while
+       pfet_01v8 needs about 1 V of gate drive. The core drew 0.32 to 0.91 mA
+       over the corners and did not start at ff, -40 C. The ideal bias sink of
+       the benches hid the fault.
+     - serious
+     - NMOS tail source with the centre tap at VDD, as in Figure 3.1 (a) of
+       the thesis (section 3.1). The sizing tool constrains the tail
+       saturation margin and V(IBIAS).
+     - Op bench prints both at each corner. Pending
+       ``gradetank:cell:vco2g44_bias`` and ``vco2g44:spec:startup``.
+   * - R2
+     - The amplitude model (4/pi) I R_p holds for a complementary pair. An
+       NMOS-only pair gives (2/pi) I R_p (0.322 V peak simulated at 1.0 mA and
+       500 ohm, against 0.318 V predicted and 0.637 V planned). A design at the
+       0.8 Vpp margin swings 0.4 Vpp and fails the 0.6 V row. The halved
+       q_max turns -109 dBc/Hz into -103 dBc/Hz.
+     - serious
+     - The model uses (2/pi) I R_p.
+     - Ideal-tank transient within 10%. Pending
+       ``gradetank:amplitude_model_check``.
+   * - R3
+     - Varactor and switch loss were missing. cap_var_lvt 5/0.5 has a Q of 3
+       to 6 at 2.44 GHz. Fifteen units per side add 0.62 mS to the 1.59 mS of
+       the spiral, and a model start-up ratio of 2.5 reads about 1.8. Swing at
+       Vtune = 0 falls to 0.53 to 0.81 Vpp (0.98 Vpp with a lossless
+       capacitor), and swing was measured only at band centre.
+     - serious
+     - Admittance tables of the varactor and the switch at f0 over bias and
+       size feed G_tank, amplitude and noise. Varactor fingers are short.
+       Start-up, swing and current are measured at both band edges and the
+       worse value is kept.
+     - Tables in ``gradetank:tables``. Band edges in
+       ``vco2g44:spec:startup``, ``vco2g44:spec:swing`` and
+       ``vco2g44:spec:core_current``.
+   * - R4
+     - Injection across the symmetric core gives Gamma(phi + pi) =
+       -Gamma(phi). Samples k and k + 8 cancel and C0 is zero by
+       construction. The flicker term of eq 2-19 (thesis, section 2.3.2)
+       vanishes and the Monte Carlo C0 row would read numerical noise.
+     - serious
+     - A single-ended injection from OUTP to TAIL, along the drain noise path
+       of M1, gives C0. The differential injection carries the tank noise.
+     - Synthetic phase shifts with known coefficients, recovered within
+       0.1%. Pending ``gradetank:isf_postprocessing``.
+   * - R5
+     - Bench and Monte Carlo time exceeded the budgets two to five times. The
+       ISF needs a step of T/100 (Gamma_rms error 0.3%, 6% at T/25). A
+       145-instance stand-in core cost 1.37 ms per time point and each ngspice
+       run about 3 s of model loading. The plan came to about 4.1
+       CPU-minutes a corner, 93 for sign-off and 28 to 47 for 20 Monte Carlo
+       samples, against 2, 45 and 10.
+     - serious
+     - Injections 8 cycles apart share one reference run. Tune transients
+       start from an .ic near the amplitude and run only for codes near a
+       first estimate. Each bench is one ngspice session. Budgets are re-set
+       to 4 CPU-minutes a corner, 12 for Monte Carlo, 80 for sign-off and 100
+       for CI, and checked against the first extracted core.
+     - CPU time in the closing note of each issue, against the budgets of the
+       architecture plan, section 9. The first issue (cell vco2g44_gm through
+       drc, lvs and pex in CI) gives only the CI run and sign-off time,
+       because no bench exists yet.
+   * - R6
+     - With a tail source, halving the cross-pair width lowers gm only
+       through gm/ID, by a factor of 0.85 to 0.89 at ss. A design at a model
+       ratio of 2.5 ends at 2.1 to 2.2, above the row's 2. ss at -40 C is also
+       the easiest start-up corner.
+     - serious
+     - The start-up model margin is 10% (2.2) now that the losses of R3 are
+       modelled. The sizing tool prints the halved-width ratio at each
+       corner. A fault that the design survives stands as a listed miss with
+       its numbers, and the design is not weakened to catch it.
+     - Pending ``gradetank:fault:cross_pair_halved``. The cross pair is sized
+       by hand for now with a start-up ratio of 2.2 at the worst corner
+       (doc/design.rst, section "Cross pair"). The outcome of the fault is
+       unknown until the core and the op bench exist.
+   * - R7
+     - Top-cell lvs cannot match, because Magic extracts the drawn spiral as
+       one net and the inductors of the kit are not extracted. A release
+       tolerates only open spec rows that are out of reach.
+     - serious
+     - No fix, because no layout or schematic that keeps the design avoids
+       it. The rows stand as 'tool:' rows on the locked list. The core's
+       LVS, the spiral geometry check and the connectivity check stand in.
+       The README states that a release of vco2g44 waits on signoff. The area
+       figure is reported under lvs in either case.
+     - 'tool:' row ``vco2g44:lvs:vco2g44``, with
+       ``vco2g44:pex:vco2g44``. Stand-ins pending as
+       ``gradetank:geometry_check`` and ``gradetank:connectivity_check``.
+   * - R8
+     - A bench that cannot measure could pass a row. A code that fails to
+       oscillate voids the tune run through its failed measure. Had the bench
+       printed 0 GHz instead, coverage_low (max 2.400) would pass.
+     - serious
+     - Per-code measures are listed in may_fail. With no covering code the
+       bench prints a low edge above the band and a high edge below it, or
+       voids the run.
+     - A test drives the bench with a core that cannot start and expects both
+       coverage rows to fail. Pending ``vco2g44:spec:coverage_low``.
+   * - M1
+     - VB moves the frequency by 2 to 9 MHz between 0 and 0.4 V.
+     - minor
+     - VB is held at its design.toml value in each bench.
+     - Crossing study moves VB by 10%. Pending ``gradetank:crossings``.
+   * - M2
+     - With a PMOS top source the tank common mode fell 0.03 to 0.16 V in
+       oscillation and moved f0 by about 40 MHz.
+     - minor
+     - The centre tap at VDD fixes the common mode. The model's f0 target is
+       1% and the band-edge model margin is 40 MHz.
+     - Tune bench at each corner. Pending ``vco2g44:spec:coverage_low`` and
+       ``vco2g44:spec:coverage_high``.
+   * - M3
+     - G_N of eq 4-3 (thesis, section 4.3.1) does not appear in BSIM4
+       simulation of a directly driven pair.
+     - minor
+     - G_N is reported beside the op bench measurement and is not counted in
+       the start-up constraint.
+     - Eq 4-3 against simulation with and without the auxiliary pair.
+       Pending ``gradetank:aux_pair_study``.
+
+
+2 Checked and sound
+===================
+
+The review also confirmed the points in the following table, which needed no
+change to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Point
+     - Covered by
+   * - aux_gate_open is caught. With the gate of M3 open, netgen keeps the
+       device, whose drain and source are on OUTN and whose gate is on a
+       floating net.
+     - ``gradetank:fault:aux_gate_open``
+   * - The steep region of the varactor (0 to +0.5 V gate to well) lies
+       inside the tuning window.
+     - Varactor tables in ``gradetank:tables``
+   * - The area budget closes, with a spiral of about 0.16 mm2.
+     - ``vco2g44:spec:area``
+   * - The trnoise PSD check reaches about 0.14 dB with 900 bins.
+     - ``gradetank:trnoise_sizing``
+   * - The L(1 MHz) cross-check needs a run of about 1 us and is kept
+       outside CI.
+     - ``gradetank:pn_second_simulation``
+
+
+3 Second review
+===============
+
+A later reading of the plan and the specification found four more cases. No
+simulation was run for them. The parts that would show each case do not exist
+yet, so each stands as a pending row. The cases are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 32 10 16
+
+   * - Case
+     - Statement
+     - Rule
+     - Status
+     - Pending row
+   * - 1
+     - The phase-noise benches leave out the noise of the tail source and the
+       bias mirror. In the balanced static core the noise of MN0 and MN1
+       divides equally between the two sides, and the differential probe
+       reads none of it. No charge is injected at TAIL, and the trnoise
+       cross-check sits across the tank. In oscillation this noise modulates
+       the amplitude, which the varactors convert to FM (the thesis, section
+       3.1, notes this AM to FM conversion of a current source). For example,
+       25 uA mirrored to 1.2 mA (ratio 48) puts about 100 pA/rtHz of MN0
+       thermal noise in the tail. A 10 pF decap filters it only above about
+       6 MHz, and at 70 MHz/mA the result is about -106 dBc/Hz at 1 MHz
+       without flicker noise.
+     - The pn and isf benches add an injection from TAIL to VSS, weighted by
+       the MN0 and MN1 noise that .noise refers to the tail current. It is
+       added to each pn figure. The trnoise cross-check carries the same
+       source.
+     - not built yet
+     - ``gradetank:case:tail_noise``
+   * - 2
+     - Between process corners no single code may cover the band. Coverage is
+       checked only at tt, ss and ff, and nothing bounds the bank step. For
+       example, with 163.5 MHz per code and a 120 MHz step, ss and ff shifts
+       of -120 and +120 MHz pass with 40 MHz margin. A chip halfway to ss
+       (shifted by -60 MHz) has codes spanning 2.300 to 2.4635 GHz and 2.420
+       to 2.5835 GHz, and neither covers 2.400 to 2.4835 GHz.
+     - Sizing and the tune bench require neighbouring codes used across the
+       process range to overlap by at least 83.5 MHz plus the model margin.
+       Otherwise the tune bench prints failing coverage figures.
+     - not built yet
+     - ``gradetank:case:code_overlap``
+   * - 3
+     - The spiral model has no substrate loss. It holds metal, via and
+       underpass resistance and a lossless capacitance to substrate, with no
+       ground shield. The benches and the geometry check use the same model,
+       and none of them shows the missing loss. For example, a spiral of 4 to
+       5 nH with a Q of 8 has about 1.6 mS of metal loss. A 0.1 pF path per
+       side through about 300 ohm of substrate adds about 0.35 mS
+       differentially, and a reported start-up ratio of 2.2 is then about 1.8.
+     - The spiral subcircuit and the sizing model carry substrate resistance
+       branches and eddy loss. Q is checked at one point against an
+       independent field solution or a published measured spiral on a
+       similar substrate. Until then the hand sizing of the cross pair
+       (doc/design.rst, section "Cross pair") takes a spiral Q of 7 at 85 C,
+       which includes an allowance for the substrate.
+     - not built yet
+     - ``gradetank:case:substrate_loss``
+   * - 4
+     - The top-cell wiring on the tank is in no simulated netlist. The benches
+       join the extracted core to a spiral model. The leads between spiral
+       and core and the OUTP and OUTN routes to the top-cell pins are drawn
+       only in the top cell, which has no bench, and the connectivity check
+       shows only that they connect. For example, 100 um leads add about
+       0.07 nH to a 3 nH spiral and lower f0 by about 28 MHz. Pin routes of
+       25 fF per side lower it by about 11 MHz more. An ss upper edge that
+       passes by 20 MHz then misses by about 19 MHz.
+     - The drawn leads and pin routes, with their L, R and C, go into the
+       netlist that the benches use. The geometry check reads them back from
+       the top-cell GDS.
+     - not built yet
+     - ``gradetank:case:top_wiring``

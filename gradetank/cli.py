@@ -1,0 +1,28 @@
+# ==============================================================================
+# cli.py  command-line entry of gradetank
+# ==============================================================================
+
+import argparse
+import sys
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gradetank")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    # schematics
+    from gradetank import schematic
+    schematic.add_arguments(commands.add_parser(
+        "schematic", help="xschem cell schematics from design.toml"))
+
+    # guard-ring rule
+    from gradetank import guard_ring
+    guard_ring.add_arguments(commands.add_parser(
+        "guard-ring", help="deep n-well and guard-ring rule on a GDS"))
+
+    args = parser.parse_args(argv)
+    return args.run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

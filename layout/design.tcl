@@ -1,0 +1,30 @@
+# ==============================================================================
+# design.tcl  reader of design.toml for the layout scripts
+# ==============================================================================
+
+# design.toml holds only tables of plain numbers and strings, so a line reader
+# serves; anything else in it is an error rather than a silent default.
+proc read_design {path} {
+    set file [open $path r]
+    set design [dict create]
+    set section ""
+    foreach line [split [read $file] "\n"] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^\[([A-Za-z0-9_]+)\]$} $line -> section]} continue
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $line -> key value]} {
+            close $file
+            error "design.toml: cannot read line '$line'"
+        }
+        set value [string trim $value "\""]
+        if {$section ne ""} { set key "$section.$key" }
+        dict set design $key $value
+    }
+    close $file
+    return $design
+}
+
+proc design_value {design key} {
+    if {![dict exists $design $key]} { error "design.toml: no value for $key" }
+    return [dict get $design $key]
+}

@@ -1,0 +1,90 @@
+<!--
+==============================================================================
+README.md  first page of the gradetank datasheet
+==============================================================================
+-->
+
+# gradetank
+
+gradetank sizes an NMOS cross-coupled LC VCO for SKY130 from a frequency plan.
+The VCO is one synthesizer block reused across chips with different frequency
+plans and current budgets. A plan goes in, and a sized, simulated and laid-out
+block comes out with its xschem schematic, CACE datasheet, layout, extracted
+re-simulation, symbol, LEF, Verilog-A model and datasheet. The first product is
+`vco2g44`, the 2.44 GHz variant for the 2.400 to 2.4835 GHz band.
+
+The core is an NMOS cross pair over an NMOS tail source, with the centre tap of
+a met5 spiral at VDD, an auxiliary NMOS pair across the tank, varactors for fine
+tuning and a 3-bit MIM bank for coarse tuning. Its specification is in
+signoff/vco2g44.limits.toml, and every row must hold at every corner on
+extracted netlists.
+
+## 1 Status
+
+The cross pair and auxiliary pair cell `vco2g44_gm` is drawn and passes drc,
+lvs and pex in sign-off. Its sizes are a hand calculation (doc/design.rst,
+section "Cross pair") until the sizing engine is built. The tank, bias cell,
+core, spiral, top cell and benches are not built yet. Everything that is not
+built or not met is listed in signoff/pending, which CI prints, and no release
+is cut while it holds a row.
+
+The ports of the finished block `vco2g44` are listed in the following table.
+
+| port       | direction | description                                 |
+|------------|-----------|---------------------------------------------|
+| OUTP, OUTN | output    | tank nodes, to the divider (20 fF load each) |
+| VTUNE      | input     | 0 to 1.0 V fine tuning                       |
+| B0, B1, B2 | input     | bank code, 0 or VDD                          |
+| VB         | input     | auxiliary-pair body bias, 0 to 0.4 V         |
+| IBIAS      | input     | 25 uA bias current sourced into the block    |
+| VDD, VSS   | supply    | 1.0 V core supply and ground                 |
+
+## 2 Commands
+
+| command      | what it does                                                          |
+|--------------|-----------------------------------------------------------------------|
+| `make vco`   | the main job: builds the default plan's netlists and layout and runs sign-off |
+| `make test`  | the tests: builds the same views, runs the project's tests and the whole sign-off |
+
+Both work with an empty HOME. `.ci/run` installs what the project uses,
+including a virtual environment with the package and its test tools, calls
+`make test` and prints signoff/pending. `make cross-pair-calc` repeats the
+operating-point run of the hand calculation (runs/cross_pair_op.md). `make
+lock` copies the locked limits and pending list from the shared lock, which
+only starts a project's copy.
+
+## 3 Tools
+
+The project needs the tools in the following table. All but the Python
+packages come with the machine, and the kit is SKY130A under PDK_ROOT.
+
+| tool                      | use                                                   |
+|---------------------------|-------------------------------------------------------|
+| signoff                   | the project's sign-off: drc, lvs, pex, spec rows, planted faults |
+| ngspice                   | operating points, benches                             |
+| xschem                    | schematics and netlists (`xschem -n -s -q -x`)        |
+| Magic and netgen          | layout of the active cells, extraction and LVS (through signoff) |
+| KLayout (Python module)   | guard-ring rule, and later the spiral and top cell    |
+| Python 3.11, numpy, pytest| the package `gradetank` and its tests                 |
+
+`signoff run signoff/vco2g44.toml` judges what the build made. Only SIGNOFF
+PASS on its last line is signed off. SIGNOFF OPEN means that everything that
+failed stands on the pending list. The top cell `vco2g44` cannot pass lvs,
+because Magic extracts a drawn spiral as one metal net and the kit has no
+extracted inductor, so its lvs and pex stand as 'tool:' rows on the locked
+pending list. They leave signoff/pending while no top cell exists and return
+with it, and a release of vco2g44 waits while they stand.
+
+## 4 Views
+
+The views and where they are built are listed in the following table. Built
+files go to build/ and are never committed.
+
+| view                         | source                                  | built                            |
+|------------------------------|-----------------------------------------|----------------------------------|
+| device sizes                 | designs/vco2g44/design.toml (hand-written for now) | read by every step below |
+| schematic of vco2g44_gm      | `gradetank schematic` writes xschem/vco2g44_gm.sch | build/xschem/vco2g44_gm.spice |
+| layout of vco2g44_gm         | layout/vco2g44_gm.tcl (Magic)           | build/gds/vco2g44_gm.gds, build/mag/ |
+| extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |
+| guard-ring rule              | `gradetank guard-ring GDS --cell CELL`  | runs on build/gds/vco2g44_gm.gds in `make test` |
+| design notes and review      | doc/design.rst, doc/design_review.rst   |                                  |
