@@ -29,8 +29,9 @@ lock:
 # Schematics and netlists
 # ------------------------------------------------------------------------------
 
+# the committed schematic is netlisted; signoff compares it with this rebuild
 schematic:
-	$(PYTHON) -m gradetank.cli schematic $(DESIGN) --out xschem
+	$(PYTHON) -m gradetank.cli schematic $(DESIGN) --out $(BUILD)/xschem/sch
 
 # xschem wants its user folder even in batch mode
 netlist: schematic

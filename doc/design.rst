@@ -221,10 +221,15 @@ The sizes are listed in the following table.
 
 The cell is drawn by layout/vco2g44_gm.tcl in Magic from design.toml. Each
 unit of the row is two fingers around one drain, with the two gates joined by
-a poly bar and contacted once. M1 and M2 share one diffusion row in the order
-ABBA, so both lie on a common centroid along the row, and the sources between
-units are shared on TAIL. M3 and M4 use the same order, with a new diffusion
-island wherever the drain-source net changes.
+a poly bar and contacted once. M1 and M2 share one diffusion row in groups of
+four units ordered ABBA and BAAB in turn, so both lie on a common centroid
+along the row and each has one end of the row. The sources between units are
+shared on TAIL. M3 and M4 use the same order, with a new diffusion island
+wherever the drain-source net changes. A dummy finger at each end of a row
+keeps the poly pitch of the outer fingers. Every terminal of a dummy sits on
+the net of the opening beside it, so the cross pair's dummies are on TAIL, and
+the auxiliary pair's are on OUTP at one end and OUTN at the other, which keeps
+the added capacitance balanced. LVS drops them as shorted devices.
 
 Every tank net runs on one side of the cell. The OUTP drain bus and the M2 and
 M3 gate bus, which are also OUTP, lie below the row centre, and the OUTN buses

@@ -110,8 +110,10 @@ table, serious ones first.
        its numbers, and the design is not weakened to catch it.
      - Pending ``gradetank:fault:cross_pair_halved``. The cross pair is sized
        by hand for now with a start-up ratio of 2.2 at the worst corner
-       (doc/design.rst, section "Cross pair"). The outcome of the fault is
-       unknown until the core and the op bench exist.
+       (doc/design.rst, section "Cross pair"). With the assumed tank the
+       halved pair still gives 2.15 at ss_hot and 2.62 at ss_cold (run
+       cross_pair_op), so the fault is likely to stand as a listed miss. The
+       op bench on the extracted core decides.
    * - R7
      - Top-cell lvs cannot match, because Magic extracts the drawn spiral as
        one net and the inductors of the kit are not extracted. A release
@@ -173,7 +175,8 @@ change to the plan.
    * - aux_gate_open is caught. With the gate of M3 open, netgen keeps the
        device, whose drain and source are on OUTN and whose gate is on a
        floating net.
-     - ``gradetank:fault:aux_gate_open``
+     - Planted fault aux_gate_open in signoff/vco2g44.toml, caught by lvs of
+       vco2g44_gm in every CI run (tests/faults/aux_gate_open.patch).
    * - The steep region of the varactor (0 to +0.5 V gate to well) lies
        inside the tuning window.
      - Varactor tables in ``gradetank:tables``
@@ -241,6 +244,9 @@ table.
        5 nH with a Q of 8 has about 1.6 mS of metal loss. A 0.1 pF path per
        side through about 300 ohm of substrate adds about 0.35 mS
        differentially, and a reported start-up ratio of 2.2 is then about 1.8.
+       With the frequency dependence of the series path counted, the same
+       example gives about 0.29 mS, and about 1.9 with the varactor loss of
+       R3 in the tank, so the case holds.
      - The spiral subcircuit and the sizing model carry substrate resistance
        branches and eddy loss. Q is checked at one point against an
        independent field solution or a published measured spiral on a

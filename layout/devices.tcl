@@ -192,11 +192,16 @@ proc draw_unit {x l w side} {
 
 # A row of units on the diffusion y = 0 to w, from x0. Consecutive units share
 # a source opening while their source nets agree; a change of net starts a new
-# diffusion island. Returns the right edge of the last diffusion.
+# diffusion island. Each end of the row carries a dummy finger. Returns the
+# right edge of the last diffusion.
 proc draw_row {x0 units devices l w} {
     global sd island_gap
     set rows   [bus_rows $w]
-    set x      $x0
+    set first  [dict get $devices [lindex $units 0]]
+    set last   [dict get $devices [lindex $units end]]
+    draw_end $x0 $l $w [lindex $rows [bus_index [dict get $first source]]] \
+        [opposite [dict get $first gate]] outer
+    set x      [expr {$x0 + $sd + $l}]
     set start  $x0
     set source ""
     foreach device $units {
@@ -218,8 +223,67 @@ proc draw_row {x0 units devices l w} {
         draw_stripe $x $w $row_source
         set source [dict get $spec source]
     }
-    rect ndiff $start 0 [expr {$x + $sd}] $w
-    return [expr {$x + $sd}]
+    draw_end $x $l $w [lindex $rows [bus_index [dict get $last source]]] \
+        [opposite [dict get $last gate]] inner
+    set x [expr {$x + $sd + $l + $sd}]
+    rect ndiff $start 0 $x $w
+    return $x
+}
+
+proc opposite {side} {
+    return [expr {$side eq "top" ? "bottom" : "top"}]
+}
+
+# Dummy finger at a row end with the outer opening beside it, all on the net
+# of the row's end source. At the left end x is the outer opening's left edge,
+# at the right end the left edge of the last source opening. The gate contact
+# sits on the side away from the neighbour's gate bar and leans outwards, so
+# its poly keeps clear of the neighbour's finger.
+proc draw_end {x l w row side end} {
+    global sd bar_gap bar_height
+    if {$end eq "outer"} {
+        set outer $x
+        set gate  [expr {$x + $sd}]
+        set lean  -1
+    } else {
+        set gate  [expr {$x + $sd}]
+        set outer [expr {$gate + $l}]
+        set lean  1
+    }
+    draw_stripe $outer $w $row
+    set xs [expr {$outer + $sd / 2}]
+
+    # pad and contact on the free side
+    if {$side eq "top"} {
+        set pad1 [expr {$w + $bar_gap}]
+        set pad2 [expr {$pad1 + $bar_height}]
+        rect poly $gate -0.13 [expr {$gate + $l}] $pad2
+    } else {
+        set pad2 [expr {-$bar_gap}]
+        set pad1 [expr {$pad2 - $bar_height}]
+        rect poly $gate $pad1 [expr {$gate + $l}] [expr {$w + 0.13}]
+    }
+    if {$lean > 0} {
+        set p1 $gate
+        set p2 [expr {$gate + 0.33}]
+    } else {
+        set p1 [expr {$gate + $l - 0.33}]
+        set p2 [expr {$gate + $l}]
+    }
+    rect poly $p1 $pad1 $p2 $pad2
+    set pc [expr {($p1 + $p2) / 2}]
+    set y1 [expr {($pad1 + $pad2) / 2 - 0.085}]
+    set y2 [expr {$y1 + 0.17}]
+    rect pc [expr {$pc - 0.085}] $y1 [expr {$pc + 0.085}] $y2
+    rect li [expr {$pc - 0.165}] $y1 [expr {$pc + 0.165}] $y2
+
+    # local interconnect from the contact to the outer opening
+    if {$side eq "top"} {
+        rect li [expr {$xs - 0.085}] [expr {$w - 0.3}] [expr {$xs + 0.085}] $y2
+    } else {
+        rect li [expr {$xs - 0.085}] $y1 [expr {$xs + 0.085}] 0.3
+    }
+    rect li [expr {min($xs, $pc) - 0.085}] $y1 [expr {max($xs, $pc) + 0.085}] $y2
 }
 
 # ------------------------------------------------------------------------------

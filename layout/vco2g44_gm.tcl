@@ -32,15 +32,16 @@ foreach count [list $cross_fingers $aux_fingers] {
 # Unit order
 # ------------------------------------------------------------------------------
 
-# A unit is two fingers around one drain. ABBA groups put both devices of a
-# pair on a common centroid along the row.
+# A unit is two fingers around one drain, so a pair of devices with f fingers
+# each fills f units. Groups alternate ABBA and BAAB, which puts both devices
+# on a common centroid and gives each one end of the row.
 proc abba_order {units first second} {
     set order {}
-    for {set k 0} {$k < $units / 2} {incr k} {
+    for {set k 0} {$k < $units / 4} {incr k} {
         if {$k % 2 == 0} {
-            lappend order $first $second
+            lappend order $first $second $second $first
         } else {
-            lappend order $second $first
+            lappend order $second $first $first $second
         }
     }
     return $order

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import os
 import random
 import subprocess
 import sys
@@ -25,7 +26,8 @@ BAND   = ("n-well misses the edge band in {}, "
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("guard_ring")
-    subprocess.run([sys.executable, str(CASES), str(folder)], check=True)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, str(CASES), str(folder)], check=True, env=environment)
     return folder
 
 

@@ -7,13 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-DNWELL = (64, 18)
-NWELL  = (64, 20)
-DIFF   = (65, 20)
-TAP    = (65, 44)
-POLY   = (66, 20)
-NSDM   = (93, 44)
-PSDM   = (94, 20)
+# the rule's own layer map; the test on the built cell holds it to Magic's GDS
+from gradetank.guard_ring import DIFF, DNWELL, NSDM, NWELL, POLY, PSDM, TAP
 
 DBU    = 0.001
 WIDTH  = 12.0    # deep n-well pocket, um

@@ -83,7 +83,7 @@ files go to build/ and are never committed.
 | view                         | source                                  | built                            |
 |------------------------------|-----------------------------------------|----------------------------------|
 | device sizes                 | designs/vco2g44/design.toml (hand-written for now) | read by every step below |
-| schematic of vco2g44_gm      | `gradetank schematic` writes xschem/vco2g44_gm.sch | build/xschem/vco2g44_gm.spice |
+| schematic of vco2g44_gm      | xschem/vco2g44_gm.sch, written by `gradetank schematic` and committed | build/xschem/vco2g44_gm.spice; signoff's rebuilt check compares the committed file with build/xschem/sch/ |
 | layout of vco2g44_gm         | layout/vco2g44_gm.tcl (Magic)           | build/gds/vco2g44_gm.gds, build/mag/ |
 | extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |
 | guard-ring rule              | `gradetank guard-ring GDS --cell CELL`  | runs on build/gds/vco2g44_gm.gds in `make test` |
