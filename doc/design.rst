@@ -70,7 +70,10 @@ source and body at TAIL, so VDS = VGS. The gm/ID at 0.625 mA was taken from
 direct ngspice operating points of nfet_01v8 at L = 0.15 um, one run a corner
 of the specification (run cross_pair_op, ``make cross-pair-calc``, report in
 runs/cross_pair_op.md). Cgs and Cgd are read from the AC terminal currents at
-2.44 GHz, so they include the overlap capacitance. In moderate inversion gm
+2.44 GHz, so they include the overlap capacitance. At tt the tests hold the
+run to a second simulation, gm against the slope of the drain current over
+10 mV of gate voltage and Cgs, Cgd and Cgs3 + Cgd3 against the gate current
+of a 10 mV ramp, each within 2%. In moderate inversion gm
 grows slowly with width while the gate capacitance grows in proportion, so
 the width is kept near the least that meets the requirement at the worst
 corner. At 0.8 times the chosen width (160 um) the ratio at ff_hot is 2.14,
