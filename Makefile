@@ -3,12 +3,14 @@
 # ==============================================================================
 
 PYTHON   ?= python3
-PDK_ROOT ?= /opt/pdk
 DESIGN   ?= designs/vco2g44/design.toml
 BUILD    ?= build
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it names the folder that holds sky130A)
+endif
 export PDK_ROOT
 
 .PHONY: vco lock schematic netlist layout signoff test cross-pair-calc clean

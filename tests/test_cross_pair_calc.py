@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import importlib.util
-import os
 import subprocess
 import tomllib
 from pathlib import Path
@@ -73,7 +72,7 @@ def test_gm_against_finite_difference(tmp_path, tt):
     vgs = 1.0 - result["full.vs"]
     cross = DESIGN["cross_pair"]
     width = cross["finger_um"] * cross["fingers"]
-    library = cross_pair.LIBRARY.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    library = cross_pair.library_path()
     deck = "\n".join([
         "* gm by finite difference",
         f".lib {library} tt",
@@ -107,7 +106,7 @@ def test_capacitances_against_transient(tmp_path, tt):
     result = tt
     vs = result["full.vs"]
     cross, aux = DESIGN["cross_pair"], DESIGN["aux_pair"]
-    library = cross_pair.LIBRARY.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    library = cross_pair.library_path()
     ramp = "pwl(0 {v} 0.1n {v} 1.1n {w})"
     deck = "\n".join([
         "* capacitances by transient",

@@ -27,6 +27,12 @@ LIBRARY = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 DEVICE  = "sky130_fd_pr__nfet_01v8"
 
 
+def library_path():
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set; it names the folder that holds sky130A")
+    return LIBRARY.format(pdk=os.environ["PDK_ROOT"])
+
+
 def tank_conductance():
     omega = 2 * math.pi * F0_HZ
     return 1 / (Q_SPIRAL * omega * L_TANK_H) + G_VARACTOR_S + G_BANK_S
@@ -46,7 +52,7 @@ def deck(corner, design):
     width = cross["finger_um"] * cross["fingers"]
     aux_width = aux["finger_um"] * aux["fingers"]
     current = design["bias"]["tail_ma"] * 1e-3 / 2
-    library = LIBRARY.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    library = library_path()
     lines = [
         f"* cross pair operating point, {corner['name']}",
         f".lib {library} {corner['process']}",
