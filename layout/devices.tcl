@@ -241,15 +241,15 @@ proc opposite {side} {
 # its poly keeps clear of the neighbour's finger.
 proc draw_end {x l w row side end} {
     global sd bar_gap bar_height
+    set gate [expr {$x + $sd}]
     if {$end eq "outer"} {
         set outer $x
-        set gate  [expr {$x + $sd}]
-        set lean  -1
+        set p1    [expr {$gate + $l - 0.33}]
     } else {
-        set gate  [expr {$x + $sd}]
         set outer [expr {$gate + $l}]
-        set lean  1
+        set p1    $gate
     }
+    set p2 [expr {$p1 + 0.33}]
     draw_stripe $outer $w $row
     set xs [expr {$outer + $sd / 2}]
 
@@ -262,13 +262,6 @@ proc draw_end {x l w row side end} {
         set pad2 [expr {-$bar_gap}]
         set pad1 [expr {$pad2 - $bar_height}]
         rect poly $gate $pad1 [expr {$gate + $l}] [expr {$w + 0.13}]
-    }
-    if {$lean > 0} {
-        set p1 $gate
-        set p2 [expr {$gate + 0.33}]
-    } else {
-        set p1 [expr {$gate + $l - 0.33}]
-        set p2 [expr {$gate + $l}]
     }
     rect poly $p1 $pad1 $p2 $pad2
     set pc [expr {($p1 + $p2) / 2}]

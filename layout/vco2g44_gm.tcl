@@ -22,9 +22,11 @@ set aux_fingers   [design_value $design aux_pair.fingers]
 if {$cross_w != $aux_w} {
     error "vco2g44_gm: the pairs share their buses, so their finger widths must be equal"
 }
+# An even number of ABBA and BAAB groups ends the row on both devices, which
+# also puts the auxiliary pair's dummies one on OUTP and one on OUTN.
 foreach count [list $cross_fingers $aux_fingers] {
-    if {$count % 4 != 0} {
-        error "vco2g44_gm: finger counts must be multiples of 4 for the ABBA order"
+    if {$count % 8 != 0} {
+        error "vco2g44_gm: finger counts must be multiples of 8 for the ABBA and BAAB order"
     }
 }
 
