@@ -13,7 +13,8 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 export PDK_ROOT
 
-.PHONY: vco lock schematic netlist layout signoff test cross-pair-calc clean
+.PHONY: vco lock schematic netlist layout tables figures signoff test cross-pair-calc \
+        table-accuracy clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -58,13 +59,32 @@ $(BUILD)/gds/vco2g44_gm.gds: layout/vco2g44_gm.tcl layout/devices.tcl layout/des
 	test -s $@
 
 # ------------------------------------------------------------------------------
+# Device tables, doc/design.rst section "Device tables"
+# ------------------------------------------------------------------------------
+
+tables: $(BUILD)/tables/build.txt
+
+# build.txt is written last, after every corner's table
+$(BUILD)/tables/build.txt: gradetank/tables.py signoff/vco2g44.limits.toml
+	/usr/bin/time -f "tables time: %U s user, %S s system, %e s elapsed" \
+	    $(PYTHON) -m gradetank.cli tables --out $(BUILD)/tables
+
+# the committed figures and runs/device_tables.md are made by this target
+figures: tables
+	$(PYTHON) -m gradetank.cli tables --out $(BUILD)/tables --plot
+
+# the accuracy study of the tables, runs/table_accuracy.md
+table-accuracy: tables
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/table_accuracy.py --tables $(BUILD)/tables
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
 signoff: netlist layout
 	signoff run signoff/vco2g44.toml
 
-test: netlist layout
+test: netlist layout tables
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml

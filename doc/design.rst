@@ -69,14 +69,18 @@ At the balanced point the gate and drain of each device sit at VDD and its
 source and body at TAIL, so VDS = VGS. The gm/ID at 0.625 mA was taken from
 direct ngspice operating points of nfet_01v8 at L = 0.15 um, one run a corner
 of the specification (run cross_pair_op, ``make cross-pair-calc``, report in
-runs/cross_pair_op.md). Cgs and Cgd are read from the AC terminal currents at
-2.44 GHz, so they include the overlap capacitance. At tt the tests hold the
+runs/cross_pair_op.md). The runs use the kit's ngspice initialisation
+(ngbehavior=hsa), without which ngspice picks the model bin of a multi-finger
+device by its total width. Figures of an earlier version of this section
+(VGS 0.674 V at tt) were made that way and were wrong. Cgs and Cgd are read
+from the AC terminal currents at 2.44 GHz, so they include the overlap
+capacitance. At tt the tests hold the
 run to a second simulation, gm against the slope of the drain current over
 10 mV of gate voltage and Cgs, Cgd and Cgs3 + Cgd3 against the gate current
 of a 10 mV ramp, each within 2%. In moderate inversion gm
 grows slowly with width while the gate capacitance grows in proportion, so
 the width is kept near the least that meets the requirement at the worst
-corner. At 0.8 times the chosen width (160 um) the ratio at ff_hot is 2.14,
+corner. At 0.8 times the chosen width (160 um) the ratio at ff_hot is 2.17,
 below 2.2. The
 results at W = 200 um are listed in the following table. The start-up ratio
 uses the 85 C tank at every corner, so the cold figures are conservative.
@@ -93,65 +97,65 @@ uses the 85 C tank at every corner, so the cold figures are conservative.
      - Ratio, 0.8 W
      - Ratio, W halved
    * - tt
-     - 0.674
-     - 10.47
-     - 0.595
-     - 16.8
-     - 2.53
-     - 2.44
-     - 2.24
+     - 0.692
+     - 11.07
+     - 0.572
+     - 17.7
+     - 2.69
+     - 2.60
+     - 2.40
    * - tt_cold
-     - 0.723
-     - 12.04
-     - 0.637
-     - 19.3
-     - 2.92
-     - 2.84
-     - 2.65
-   * - tt_hot
-     - 0.635
-     - 9.71
-     - 0.562
-     - 15.5
-     - 2.34
-     - 2.25
-     - 2.05
-   * - ss_cold
-     - 0.753
-     - 12.09
-     - 0.528
-     - 19.3
-     - 2.96
-     - 2.86
-     - 2.62
-   * - ss_hot
-     - 0.672
-     - 9.97
-     - 0.431
-     - 15.9
-     - 2.44
-     - 2.35
-     - 2.15
-   * - ff_cold
-     - 0.686
-     - 13.19
-     - 0.803
-     - 21.1
-     - 3.17
+     - 0.726
+     - 13.26
+     - 0.619
+     - 21.2
+     - 3.24
      - 3.11
-     - 2.95
+     - 2.82
+   * - tt_hot
+     - 0.663
+     - 9.62
+     - 0.542
+     - 15.4
+     - 2.32
+     - 2.26
+     - 2.11
+   * - ss_cold
+     - 0.764
+     - 13.20
+     - 0.480
+     - 21.1
+     - 3.26
+     - 3.13
+     - 2.85
+   * - ss_hot
+     - 0.697
+     - 9.81
+     - 0.386
+     - 15.7
+     - 2.41
+     - 2.35
+     - 2.20
+   * - ff_cold
+     - 0.670
+     - 14.13
+     - 0.848
+     - 22.6
+     - 3.40
+     - 3.27
+     - 2.97
    * - ff_hot
-     - 0.606
-     - 9.42
-     - 0.778
-     - 15.1
-     - 2.21
-     - 2.14
-     - 1.97
+     - 0.620
+     - 9.59
+     - 0.826
+     - 15.3
+     - 2.24
+     - 2.17
+     - 1.99
 
 The worst corner is ff_hot, where the high output conductance of the fast
-device takes the most from gm. There gm - gds is 8.64 mS, which meets the
-8.59 mS needed, a ratio of 2.21.
+device takes the most from gm. There gm - gds is 8.76 mS, which meets the
+8.59 mS needed, a ratio of 2.24.
 
 1.3 Finger count
 ----------------
@@ -159,12 +163,12 @@ device takes the most from gm. There gm - gds is 8.64 mS, which meets the
 W = 200 um at L = 0.15 um is drawn as 40 fingers of 5 um for each device.
 The poly of a 5 um finger is about 33 squares, so with the gate contacted at
 one end each finger has about 530 ohm of distributed gate resistance, and the
-40 fingers in parallel about 13 ohm. With Cgs1 = 144 fF this adds about
+40 fingers in parallel about 13 ohm. With Cgs1 = 145 fF this adds about
 0.06 mS of loss, small against the tank. The tail node then sits at VDD -
-VGS, between 0.25 and 0.39 V over the corners.
+VGS, between 0.24 and 0.38 V over the corners.
 
 The planted fault cross_pair_halved halves this width. In the table above the
-halved pair still gives a ratio of 2.15 at ss_hot and 2.62 at ss_cold, so
+halved pair still gives a ratio of 2.20 at ss_hot and 2.85 at ss_cold, so
 with this hand sizing the fault would not breach the start-up row at ss. The
 outcome is decided by the op bench on the extracted core, and a fault that is
 not caught stands as a listed miss with its numbers.
@@ -247,3 +251,113 @@ metal 1 (VB, VDD, VSS).
 The guard-ring rule of the project (``gradetank guard-ring``) checks the deep
 n-well enclosure and the closed p+ and n-well rings on the built GDS. DRC, LVS
 and extraction are run by signoff.
+
+
+3 Device tables
+===============
+
+The sizing engine reads every device from tables made by ``gradetank tables``
+(``make tables``). The tables are swept in ngspice from the kit's combined
+sky130.lib.spice at each corner of signoff/vco2g44.limits.toml, with the
+corner's res and cap choosing the passive parameter files as in sign-off, and
+are written to build/tables/CORNER.npz together with the grid and the
+corner's model lines. Every run uses the kit's ngspice initialisation
+(ngbehavior=hsa) and one thread, and the 21 runs (nfet, pfet and tank
+elements at each corner) share the cores.
+
+3.1 Grids
+---------
+
+The grids of the tables are listed below. Both transistors are swept as one
+5 um finger, and their figures are per um of width. The VDS steps are finer
+below 0.3 V, where ID and gds bend hardest. The pfet only pulls the bank
+plates up, so it is swept with its body on its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Quantities
+     - Grid
+   * - nfet_01v8
+     - ID/W, gm/ID, gds/W, Cgg, Cgs, Cgd, Cgb per um
+     - L 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1 um; VGS 0 to 1 V in 10 mV;
+       VDS 0.05 to 0.15 V in 6.25 mV, to 0.3 V in 12.5 mV, to 1.2 V in
+       25 mV; VSB 0 to 0.6 V in 50 mV
+   * - pfet_01v8
+     - the same as the nfet, as magnitudes
+     - the nfet's L, with VSG and VSD on the nfet's VGS and VDS grids; VBS 0
+   * - cap_var_lvt
+     - C, G and Q at 2.44 GHz
+     - W 1, 2, 3, 5, 7, 10 um; L 0.18, 0.25, 0.35, 0.5, 0.75, 1 um; gate to
+       well -1 to 1.2 V in 10 mV
+   * - cap_mim_m3_1
+     - C per area, per perimeter and per corner
+     - plates 2 x 2, 30 x 30 and 2 x 30 um
+   * - bank switch
+     - on conductance, off capacitance at 2.44 GHz
+     - W 4, 8, 16, 32, 64 um at L 0.15 um
+
+ngspice reports BSIM4's cgs, cgd and cgb as derivatives of the intrinsic gate
+charge, so they are negative, and the overlap terms are reported apart. The
+tables hold positive capacitances with the overlaps added, converted once when
+the table is written.
+
+The bank switch is an nfet between the bottom plates of two MIM capacitors,
+with nfet pull-downs of a quarter of its width on both plates and pfet
+pull-ups of an eighth of its width at L = 1 um. Its plates are driven in
+antiphase at 2.44 GHz. In the on state they sit 1 and 2 mV above ground, and
+in the off state 1 and 2 mV below VDD. BSIM4 takes the lower channel terminal
+as the source, and with the kit's charge partition the capacitances are not
+symmetric at VDS = 0. With both plates exactly at a rail, round-off decided
+which terminal was the source, and the off capacitance of one cell moved by
+16% with the other cells in the deck.
+
+3.2 Reader
+----------
+
+The reader interpolates linearly in the bias voltages, ID/W and gds/W in their
+logarithm, and gives the VGS that carries a given ID/W. A query outside the
+grid fails with the range it missed, and so does a missing, truncated or
+garbled table. Device sizes are not interpolated. The reader accepts only the
+lengths, widths and switch widths that the tables hold, because the run
+table_accuracy (``make table-accuracy``, report in runs/table_accuracy.md)
+found errors of up to 28% in ID/W and 46% in gds/W when the nfet was
+interpolated between lengths, against at most 0.33% on the table lengths.
+The varactor between table sizes was off by up to 8.4% in G, and the switch
+between table widths by up to 7.4%. On the grid sizes the varactor's C was
+within 0.09% and its G within 0.63% of a direct AC run. The tests hold each
+quantity of the reader within 1% of a direct operating point or AC run at one
+bias between the grid points, at tt and at ss_hot. For the pfet the second
+run takes gm and gds from differences of the drain current rather than from
+the operating-point values that the table holds. The run table_accuracy
+covers the nfet, varactor, switch and MIM tables, not the pfet.
+
+3.3 Results
+-----------
+
+The figures below were written by ``gradetank tables --plot``
+(``make figures``) from the run device_tables, whose summary is in
+runs/device_tables.md. The first shows gm/ID against ID/W for the cross-pair
+device at L = 0.15 um and VDS = VGS at the seven corners.
+
+.. image:: figures/gm_id.png
+
+At the 3.125 uA/um of the cross pair the device needs a VGS of 0.692 V and
+gives a gm/ID of 17.7 per volt at tt. The spread over the corners is 0.618 V
+(ff_hot) to 0.767 V (ss_cold) in VGS and 15.3 to 22.6 per volt in gm/ID,
+which agrees with the direct operating points of section 1.2.
+
+The second figure shows the capacitance and Q of one 5 x 0.5 um varactor
+finger against its gate-to-well voltage.
+
+.. image:: figures/varactor.png
+
+Over the tuning window of 0 to 1 V the finger goes from 4.9 to 21.7 fF at tt,
+and from 4.1 to 24.1 fF over the corners. Its Q falls to 2.3 (ss_hot, 0.46 V)
+in the middle of the transition and recovers only to 5.8 to 15.5 at 1.2 V
+over the corners, against 44 to 117 at -1 V. The kit's model puts a resistance in series
+with the gate capacitance whose largest term, twenty times an n-well
+spreading resistance, peaks just above 0.16 V and falls off over some 0.3 V,
+and the resistance rises with temperature. The sizing engine must therefore
+count the varactor's conductance at its bias rather than a fixed Q.

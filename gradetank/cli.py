@@ -20,6 +20,11 @@ def main(argv=None):
     guard_ring.add_arguments(commands.add_parser(
         "guard-ring", help="deep n-well and guard-ring rule on a GDS"))
 
+    # device tables
+    from gradetank import tables
+    tables.add_arguments(commands.add_parser(
+        "tables", help="device and tank-element tables at every corner"))
+
     args = parser.parse_args(argv)
     return args.run(args)
 

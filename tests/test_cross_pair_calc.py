@@ -54,6 +54,7 @@ def test_ratio_against_hand_calculation():
 # ------------------------------------------------------------------------------
 
 def run_deck(folder, deck):
+    (folder / ".spiceinit").write_text(cross_pair.SPICEINIT)
     (folder / "check.spice").write_text(deck)
     out = subprocess.run(["ngspice", "-b", "check.spice"], cwd=folder,
                          capture_output=True, text=True).stdout
@@ -145,6 +146,30 @@ def test_capacitances_against_transient(tmp_path, tt):
     assert cgd == pytest.approx(result["full.cgd"], rel=0.02)
     assert cgs == pytest.approx(result["full.cgs"], rel=0.02)
     assert c3 == pytest.approx(result["aux.c3"], rel=0.02)
+
+
+# The finger, not the whole device, selects the kit's model bin: a device of
+# 40 fingers of 5 um draws 40 times the current of one 5 um finger.
+def test_bin_follows_the_finger(tmp_path):
+    library = cross_pair.library_path()
+    deck = "\n".join([
+        "* binning of a multi-finger device",
+        f".lib {library} tt",
+        ".option temp=27",
+        f"x1 d d 0 0 {cross_pair.DEVICE} L=0.15 W=200 nf=40",
+        f"x2 d d 0 0 {cross_pair.DEVICE} L=0.15 W=5 nf=1",
+        "vd d 0 0.7",
+        ".control",
+        "op",
+        f"let wide = @m.x1.m{cross_pair.DEVICE}[id]",
+        f"let one = @m.x2.m{cross_pair.DEVICE}[id]",
+        "echo wide = $&wide",
+        "echo one = $&one",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    found = run_deck(tmp_path, deck)
+    assert found["wide"] == pytest.approx(40 * found["one"], rel=1e-4)
 
 
 def test_failed_run_fails(tmp_path):

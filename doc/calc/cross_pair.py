@@ -26,6 +26,11 @@ VDD          = 1.0
 LIBRARY = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 DEVICE  = "sky130_fd_pr__nfet_01v8"
 
+# The kit's ngspice initialisation (libs.tech/combined/spinit). Without
+# ngbehavior=hsa ngspice bins a multi-finger device by its total width, not
+# by the finger's, and a W=200 nf=40 device takes the model of a wide one.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 
 def library_path():
     if not os.environ.get("PDK_ROOT"):
@@ -111,6 +116,7 @@ def deck(corner, design):
 def simulate(corner, design, folder):
     folder = folder / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "op.spice").write_text(deck(corner, design))
     result = subprocess.run(["ngspice", "-b", "op.spice"], cwd=folder,
                             capture_output=True, text=True, timeout=600)

@@ -23,7 +23,9 @@ extracted netlists.
 
 The cross pair and auxiliary pair cell `vco2g44_gm` is drawn and passes drc,
 lvs and pex in sign-off. Its sizes are a hand calculation (doc/design.rst,
-section "Cross pair") until the sizing engine is built. The tank, bias cell,
+section "Cross pair") until the sizing engine is built. The device tables that
+the sizing engine will read are built at every corner (doc/design.rst, section
+"Device tables"). The tank, bias cell,
 core, spiral, top cell and benches are not built yet. Everything that is not
 built or not met is listed in signoff/pending, which CI prints, and no release
 is cut while it holds a row.
@@ -44,12 +46,15 @@ The ports of the finished block `vco2g44` are listed in the following table.
 | command      | what it does                                                          |
 |--------------|-----------------------------------------------------------------------|
 | `make vco`   | the main job: builds the default plan's netlists and layout and runs sign-off |
-| `make test`  | the tests: builds the same views, runs the project's tests and the whole sign-off |
+| `make test`  | the tests: builds the same views and the device tables, runs the project's tests and the whole sign-off |
 
 Both work with an empty HOME. `.ci/run` installs what the project uses,
 including a virtual environment with the package and its test tools, calls
 `make test` and prints signoff/pending. `make cross-pair-calc` repeats the
 operating-point run of the hand calculation (runs/cross_pair_op.md). `make
+tables` builds the device tables in build/tables, `make figures` redraws
+doc/figures/ and runs/device_tables.md from them, and `make table-accuracy`
+repeats the interpolation study (runs/table_accuracy.md). `make
 lock` copies the locked limits and pending list from the shared lock, which
 only starts a project's copy.
 
@@ -66,6 +71,7 @@ packages come with the machine, and the kit is SKY130A under PDK_ROOT.
 | Magic and netgen          | layout of the active cells, extraction and LVS (through signoff) |
 | KLayout (Python module)   | guard-ring rule, and later the spiral and top cell    |
 | Python 3.11, numpy, pytest| the package `gradetank` and its tests                 |
+| matplotlib                | the figures of the device tables                      |
 
 `signoff run signoff/vco2g44.toml` judges what the build made. Only SIGNOFF
 PASS on its last line is signed off. SIGNOFF OPEN means that everything that
@@ -86,5 +92,6 @@ files go to build/ and are never committed.
 | schematic of vco2g44_gm      | xschem/vco2g44_gm.sch, written by `gradetank schematic` and committed | build/xschem/vco2g44_gm.spice; signoff's rebuilt check compares the committed file with build/xschem/sch/ |
 | layout of vco2g44_gm         | layout/vco2g44_gm.tcl (Magic)           | build/gds/vco2g44_gm.gds, build/mag/ |
 | extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |
+| device tables                | `gradetank tables` (gradetank/tables.py) | build/tables/CORNER.npz; figures in doc/figures/ and runs/device_tables.md, committed |
 | guard-ring rule              | `gradetank guard-ring GDS --cell CELL`  | runs on build/gds/vco2g44_gm.gds in `make test` |
 | design notes and review      | doc/design.rst, doc/design_review.rst   |                                  |
