@@ -13,14 +13,14 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 export PDK_ROOT
 
-.PHONY: vco lock schematic netlist layout tables figures signoff test cross-pair-calc \
-        table-accuracy clean
+.PHONY: vco lock schematic netlist layout tables figures spiral spiral-report signoff test \
+        cross-pair-calc table-accuracy clean
 
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
-vco: netlist layout signoff
+vco: netlist spiral layout signoff
 
 # the locked limits and pending list start as copies of the shared lock
 lock:
@@ -78,13 +78,26 @@ table-accuracy: tables
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/table_accuracy.py --tables $(BUILD)/tables
 
 # ------------------------------------------------------------------------------
+# Spiral model, doc/design.rst section "Spiral"
+# ------------------------------------------------------------------------------
+
+# the subcircuit that every bench includes
+spiral:
+	$(PYTHON) -m gradetank.cli spiral $(DESIGN) --out $(BUILD)/vco2g44/spiral.spice
+
+# the committed summary and plot are made by this target
+spiral-report:
+	$(PYTHON) -m gradetank.cli spiral $(DESIGN) --out $(BUILD)/vco2g44/spiral.spice \
+	    --report runs/spiral.md --plot doc/figures/spiral_q.png
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
 signoff: netlist layout
 	signoff run signoff/vco2g44.toml
 
-test: netlist layout tables
+test: netlist spiral layout tables
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml

@@ -361,3 +361,199 @@ with the gate capacitance whose largest term, twenty times an n-well
 spreading resistance, peaks just above 0.16 V and falls off over some 0.3 V,
 and the resistance rises with temperature. The sizing engine must therefore
 count the varactor's conductance at its bias rather than a fixed Q.
+
+
+4 Spiral
+========
+
+The tank inductor is a centre-tapped octagonal spiral on met5, with met4
+underpasses where the turns cross and no ground shield. The kit has no model
+for a drawn spiral, so gradetank/spiral.py gives one in closed form from the
+geometry, and ``gradetank spiral`` (``make spiral``) writes it as the
+subcircuit vco2g44_spiral (ports A, B, CT and SUB) that every bench includes.
+No field solver is used, in the model or in its checks.
+
+4.1 Model
+---------
+
+The differential inductance is the current-sheet expression of Mohan et al.
+('Simple accurate expressions for planar spiral inductances', IEEE Journal of
+Solid-State Circuits, 1999), with c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19
+for the octagon, and the modified Wheeler form (K1 = 2.25, K2 = 3.55) is
+computed beside it.
+
+   L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2)
+
+Here d_avg is the mean of the outer and inner diameters and rho the fill
+ratio (d_out - d_in) / (d_out + d_in). Over the sizes that the sizing engine
+may choose (outer diameter 300 to 450 um, width 4 to 20 um, spacing 1.6 to
+4 um, 2 to 5 turns and a fill ratio of 0.1 to 0.6) the two expressions agree
+within 4.5%. Hollower spirals are left out, because below a fill ratio of
+0.1 the two part by more than 5%.
+
+The series resistance holds the met5 trace, the met4 underpasses and the via4
+arrays at their ends. Their sheet and via resistances and temperature
+coefficients are the kit's own ngspice parameters of
+sky130_fd_pr__res_generic_m5, sky130_fd_pr__res_generic_m4 and the via4
+model, read at the corner through ngspice, with the kit's reference
+temperature of 30 C. The met5 part carries the current-crowding factor of
+Kuhn and Ibrahim ('Analysis of current crowding effects in multiturn spiral
+inductors', IEEE Transactions on Microwave Theory and Techniques, 2001),
+
+   R = R_dc (1 + 0.1 (f / f_crit)^2),
+   f_crit = 3.1 / (2 pi mu0) (W + S) / W^2 R_sheet.
+
+The oxide capacitance is that of a plate of the trace over the substrate, with
+met5 at 5.37 um and met4 at 4.02 um above it (the heights of the kit's Magic
+technology file) in SiO2 of relative permittivity 3.9. For met5 this gives
+6.43 aF/um2, within 2% of the 6.32 aF/um2 of the kit's Magic extraction
+rules. The underpass capacitance is that of each crossing, the trace width by
+the underpass width over the 0.505 um between met4 and met5.
+
+The substrate branch follows the single-pi model of Yue and Wong ('Physical
+modeling of spiral inductors on silicon', IEEE Transactions on Electron
+Devices, 2000). Each end sees half the oxide capacitance in series with a
+substrate resistance and capacitance in parallel. Under each half of the
+spiral these are taken from the resistivity and permittivity (11.9, from
+S. M. Sze, 'Physics of Semiconductor Devices') through a depth equal to the
+spiral's mean radius,
+
+   R_sub = rho_sub t / (A / 2),   C_sub = eps_si (A / 2) / t.
+
+The kit does not state the resistivity of its substrate. The model assumes
+10 ohm cm, a usual value for a lightly doped CMOS wafer, and the depth is an
+assumption of the model too. Both are shown against other values in the run
+spiral below.
+
+The subcircuit splits the spiral into two halves from A and from B to CT, each
+with half the inductance and half the series resistance, and the two halves
+are not coupled. It therefore holds for differential drive, which is how the
+tank runs, and not for a common-mode signal on the centre tap. Its resistors
+take the kit's corner parameters and temperature coefficients by name, so a
+bench's corner and temperature act on them, and the met5 resistor carries the
+crowding factor at 2.44 GHz.
+
+A straight lead of met5 or met4 gets the same sheet resistance, a plate
+capacitance split between its ends, and the inductance of a rectangular bar
+from F. W. Grover ('Inductance Calculations', chapter on straight conductors),
+
+   L = mu0 l / (2 pi) (ln(2 l / (w + t)) + 0.50049 + (w + t) / (3 l)).
+
+A geometry with a width, spacing or turn count at or below zero, no room for
+the inner diameter, a width or spacing below the met5 rules (met5.1 and
+met5.2, 1.6 um), or a shape other than square or octagon is refused.
+
+4.2 Results
+-----------
+
+The design's spiral is an octagon of 360 um, with 3 turns of 10 um at 3 um
+spacing (designs/vco2g44/design.toml, chosen by hand near 6 nH). Its figures
+at 2.44 GHz at the corners of the specification are listed in the following
+table (run spiral, ``make spiral-report``, report in runs/spiral.md). The
+Q without substrate loss takes the oxide capacitance to a lossless ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - L (nH)
+     - R (ohm)
+     - Cox (fF)
+     - Q
+     - Q without substrate loss
+     - Self-resonance (GHz)
+   * - tt
+     - 5.94
+     - 11.6
+     - 208
+     - 6.15
+     - 7.14
+     - 15.1
+   * - ss_cold
+     - 5.94
+     - 9.68
+     - 208
+     - 7.10
+     - 8.53
+     - 15.1
+   * - ss_hot
+     - 5.94
+     - 15.3
+     - 208
+     - 4.86
+     - 5.39
+     - 15.1
+   * - ff_cold
+     - 5.94
+     - 7.89
+     - 208
+     - 8.32
+     - 10.5
+     - 15.1
+
+Six sizes around the plan's expectation, 3.5 to 7.4 nH and 300 to 450 um
+across, all give a Q of 5.6 to 6.2 at tt and 4.5 to 4.9 at ss_hot, 85 C, as
+listed in runs/spiral.md. This is below the Q of 7 at 85 C that the hand sizing of the
+cross pair in section 1 assumed, so the start-up margin of that sizing is
+smaller than stated there until the sizing engine sizes the pair against this
+model. Over substrate resistivities of 1 to 50 ohm cm and depths of half to
+twice the mean radius, the design's Q at ss_hot lies between 4.7 and 5.7.
+
+The figure shows Q against frequency for the design's spiral at tt and for the
+model of the reference spiral, with its measured points.
+
+.. image:: figures/spiral_q.png
+
+4.3 Reference point
+-------------------
+
+The model was compared with one published spiral, the IHP SG13G2 inductor
+L6n2, measured differentially and de-embedded (V. Muehlhaus, 'Stackup and
+Conductor Model Study: L6n2 Inductor vs. Measurement (IHP SG13G2)', public
+repository gds2palace_ihp_sg13g2, sections 0, 4 and 6). It is a 4-turn
+octagon of 8 um traces at 5.5 um on a 3 um top metal of 11 mohm per square,
+11.2 um over a 50 ohm cm substrate, whose 3.75 um EPI layer of 20 ohm cm the
+model leaves out. Its outer diameter of 257 um is read from
+the size of its outline, and the underpass length is estimated. The geometry,
+stack and figures are kept with their citation in
+tests/fixtures/spiral_l6n2.toml. The comparison is listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured
+     - Model
+     - Error
+     - Limit
+   * - L at 0.1 GHz (nH)
+     - 4.94
+     - 5.15
+     - +4.3%
+     - 10%
+   * - L at 4 GHz (nH)
+     - 5.59
+     - 5.27
+     - -5.8%
+     - 10%
+   * - Q at 1 GHz
+     - 6.46
+     - 6.77
+     - +4.8%
+     - 25%
+   * - Q at 5 GHz
+     - 15.9
+     - 9.17
+     - -42.3%
+     - 25%, missed
+
+L and Q at 1 GHz agree. At 5 GHz the model's Q is far too low, because the
+crowding factor grows as the square of frequency without bound, while the
+loss of the real spiral grows more slowly well above f_crit (0.9 GHz for this
+spiral). The model also puts the self-resonance at 26.9 GHz against the
+measured 11.07 GHz, because it has no capacitance between neighbouring turns.
+For the design's spiral f / f_crit is 1.7 at 2.44 GHz, between the two
+reference frequencies, so the model's Q there may be pessimistic. The miss
+stays in the tests and on the pending list as
+``gradetank:case:substrate_loss`` with both figures.

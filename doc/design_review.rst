@@ -68,7 +68,7 @@ table, serious ones first.
        size feed G_tank, amplitude and noise. Varactor fingers are short.
        Start-up, swing and current are measured at both band edges and the
        worse value is kept.
-     - Tables in ``gradetank:tables``. Band edges in
+     - Tables built (doc/design.rst, section "Device tables"). Band edges in
        ``vco2g44:spec:startup``, ``vco2g44:spec:swing`` and
        ``vco2g44:spec:core_current``.
    * - R4
@@ -179,7 +179,8 @@ change to the plan.
        vco2g44_gm in every CI run (tests/faults/aux_gate_open.patch).
    * - The steep region of the varactor (0 to +0.5 V gate to well) lies
        inside the tuning window.
-     - Varactor tables in ``gradetank:tables``
+     - Varactor tables and their C and Q figure (doc/design.rst, section
+       "Device tables")
    * - The area budget closes, with a spiral of about 0.16 mm2.
      - ``vco2g44:spec:area``
    * - The trnoise PSD check reaches about 0.14 dB with 900 bins.
@@ -253,7 +254,7 @@ table.
        similar substrate. Until then the hand sizing of the cross pair
        (doc/design.rst, section "Cross pair") takes a spiral Q of 7 at 85 C,
        which includes an allowance for the substrate.
-     - not built yet
+     - built, reference point partly met
      - ``gradetank:case:substrate_loss``
    * - 4
      - The top-cell wiring on the tank is in no simulated netlist. The benches
@@ -267,5 +268,23 @@ table.
      - The drawn leads and pin routes, with their L, R and C, go into the
        netlist that the benches use. The geometry check reads them back from
        the top-cell GDS.
-     - not built yet
+     - lead model built, top cell not built
      - ``gradetank:case:top_wiring``
+
+The spiral model of doc/design.rst, section "Spiral", now carries the
+substrate branch and the current-crowding factor of case 3 in both the sizing
+model and the subcircuit. Against the measured IHP SG13G2 spiral L6n2, L at 0.1
+and 4 GHz and L and Q at 1 GHz fall within the limits of 10% and 25%. Q at 5
+GHz is 42% low, because the crowding factor grows without bound above its
+critical frequency, so the row stays with both figures. The loss that case 3
+predicted is confirmed in size. With the design's spiral the model gives a Q
+of 6.15 at tt and 4.86 at ss_hot, 85 C, against the 7 that the hand sizing of
+the cross pair assumed, and the substrate branch alone takes Q from 5.39 to
+4.86 at ss_hot (run spiral). The cross pair must therefore be re-sized
+against this model, which is the work of the sizing engine (pending
+``gradetank:sizing_engine``).
+
+For case 4 the lead model is built. A straight met5 lead of 100 um by 10 um
+has 68.3 pH by Grover's expression, in line with the 0.07 nH of the
+statement. The row stays until the top cell exists and feeds the drawn
+lengths to the lead subcircuits.

@@ -25,6 +25,11 @@ def main(argv=None):
     tables.add_arguments(commands.add_parser(
         "tables", help="device and tank-element tables at every corner"))
 
+    # spiral model
+    from gradetank import spiral
+    spiral.add_arguments(commands.add_parser(
+        "spiral", help="spiral subcircuit and summary from design.toml"))
+
     args = parser.parse_args(argv)
     return args.run(args)
 

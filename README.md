@@ -25,7 +25,9 @@ The cross pair and auxiliary pair cell `vco2g44_gm` is drawn and passes drc,
 lvs and pex in sign-off. Its sizes are a hand calculation (doc/design.rst,
 section "Cross pair") until the sizing engine is built. The device tables that
 the sizing engine will read are built at every corner (doc/design.rst, section
-"Device tables"). The tank, bias cell,
+"Device tables"), and the spiral has a closed-form model with its substrate
+branch and leads (section "Spiral"), checked against one published measured
+spiral. The tank, bias cell,
 core, spiral, top cell and benches are not built yet. Everything that is not
 built or not met is listed in signoff/pending, which CI prints, and no release
 is cut while it holds a row.
@@ -54,7 +56,9 @@ including a virtual environment with the package and its test tools, calls
 operating-point run of the hand calculation (runs/cross_pair_op.md). `make
 tables` builds the device tables in build/tables, `make figures` redraws
 doc/figures/ and runs/device_tables.md from them, and `make table-accuracy`
-repeats the interpolation study (runs/table_accuracy.md). `make
+repeats the interpolation study (runs/table_accuracy.md). `make spiral`
+writes the spiral subcircuit, and `make spiral-report` also writes
+runs/spiral.md and doc/figures/spiral_q.png. `make
 lock` copies the locked limits and pending list from the shared lock, which
 only starts a project's copy.
 
@@ -93,5 +97,6 @@ files go to build/ and are never committed.
 | layout of vco2g44_gm         | layout/vco2g44_gm.tcl (Magic)           | build/gds/vco2g44_gm.gds, build/mag/ |
 | extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |
 | device tables                | `gradetank tables` (gradetank/tables.py) | build/tables/CORNER.npz; figures in doc/figures/ and runs/device_tables.md, committed |
+| spiral subcircuit            | `gradetank spiral` (gradetank/spiral.py) from the [spiral] section of design.toml | build/vco2g44/spiral.spice; summary in runs/spiral.md, committed |
 | guard-ring rule              | `gradetank guard-ring GDS --cell CELL`  | runs on build/gds/vco2g44_gm.gds in `make test` |
 | design notes and review      | doc/design.rst, doc/design_review.rst   |                                  |

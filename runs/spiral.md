@@ -1,0 +1,54 @@
+# Run spiral
+
+Made by `gradetank spiral` from designs/vco2g44/design.toml and the corners of signoff/vco2g44.limits.toml,
+with the closed-form model of gradetank/spiral.py at 2.44 GHz. No field solver was run.
+
+The design's spiral is an octagon of 360 um, 3 turns of 10 um at 3 um spacing (inner diameter 288 um, area 129600 um2). Its figures at each corner are these.
+
+| corner | L nH | R ohm | Cox fF | Cunder fF | Rsub ohm | Csub fF | Q | Q lossless sub | SRF GHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.936 | 11.55 | 208.1 | 13.68 | 1006 | 10.47 | 6.151 | 7.143 | 15.05 |
+| tt_cold | 5.936 | 8.785 | 208.1 | 13.68 | 1006 | 10.47 | 7.659 | 9.401 | 15.05 |
+| tt_hot | 5.936 | 13.89 | 208.1 | 13.68 | 1006 | 10.47 | 5.274 | 5.939 | 15.05 |
+| ss_cold | 5.936 | 9.683 | 208.1 | 13.68 | 1006 | 10.47 | 7.096 | 8.528 | 15.05 |
+| ss_hot | 5.936 | 15.28 | 208.1 | 13.68 | 1006 | 10.47 | 4.859 | 5.394 | 15.05 |
+| ff_cold | 5.936 | 7.888 | 208.1 | 13.68 | 1006 | 10.47 | 8.318 | 10.47 | 15.05 |
+| ff_hot | 5.936 | 12.49 | 208.1 | 13.68 | 1006 | 10.47 | 5.768 | 6.609 | 15.05 |
+
+Q lossless sub takes the oxide capacitance straight to a lossless ground, so it leaves out the substrate loss but keeps the capacitance.
+
+Sizes around the plan's 4 to 6 nH and 300 to 450 um, with underpasses as wide as the trace, at tt (27 C) and ss_hot (85 C), are these.
+
+| outer / W / S um / turns | L nH | L Wheeler nH | R tt | R ss_hot | Cox fF | Q tt | Q tt lossless sub | Q ss_hot | Q ss_hot lossless sub |
+|---|---|---|---|---|---|---|---|---|---|
+| 300 / 8 / 2 / 3 | 5.11 | 5.07 | 11.3 | 15.1 | 140 | 6.02 | 6.58 | 4.60 | 4.89 |
+| 330 / 8 / 3 / 3 | 5.69 | 5.63 | 12.1 | 16.3 | 154 | 6.09 | 6.77 | 4.65 | 5.00 |
+| 360 / 10 / 3 / 3 | 5.94 | 5.91 | 11.6 | 15.3 | 208 | 6.15 | 7.14 | 4.86 | 5.39 |
+| 400 / 12 / 3 / 2 | 3.47 | 3.36 | 8.3 | 10.7 | 191 | 5.74 | 6.09 | 4.54 | 4.72 |
+| 420 / 10 / 3 / 3 | 7.43 | 7.33 | 13.7 | 18.1 | 246 | 5.94 | 7.22 | 4.77 | 5.46 |
+| 450 / 14 / 3 / 2 | 3.87 | 3.75 | 9.11 | 11.5 | 251 | 5.61 | 6.05 | 4.56 | 4.81 |
+
+The substrate resistivity is an assumption, because the kit does not state it. The design's Q at tt and ss_hot with other resistivities and substrate depths is this.
+
+| ohm cm | depth / mean radius | Q tt | Q ss_hot |
+|---|---|---|---|
+| 1 | 0.5 | 6.83 | 5.21 |
+| 1 | 1 | 6.57 | 5.06 |
+| 1 | 2 | 6.17 | 4.82 |
+| 10 | 0.5 | 5.94 | 4.70 |
+| 10 | 1 | 6.15 | 4.86 |
+| 10 | 2 | 6.65 | 5.18 |
+| 50 | 0.5 | 6.94 | 5.35 |
+| 50 | 1 | 7.24 | 5.54 |
+| 50 | 2 | 7.45 | 5.67 |
+
+The model against the published spiral of tests/fixtures/spiral_l6n2.toml (IHP SG13G2 L6n2, measured), with that chip's stack, is this. L is in nH.
+
+| quantity | GHz | measured | model | error |
+|---|---|---|---|---|
+| L | 0.1 | 4.94 | 5.15 | +4.3 % |
+| L | 4 | 5.59 | 5.27 | -5.8 % |
+| Q | 1 | 6.46 | 6.77 | +4.8 % |
+| Q | 5 | 15.9 | 9.17 | -42.3 % |
+
+The model puts the reference spiral's self-resonance at 26.9 GHz, against the measured 11.07 GHz, because it has no capacitance between neighbouring turns.
