@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PYTHON   ?= python3
+PLAN     ?= plans/vco2g44.toml
 DESIGN   ?= designs/vco2g44/design.toml
 BUILD    ?= build
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,14 +14,14 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 export PDK_ROOT
 
-.PHONY: vco lock schematic netlist layout tables figures spiral spiral-report signoff test \
-        cross-pair-calc table-accuracy clean
+.PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom \
+        signoff test cross-pair-calc table-accuracy clean
 
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
-vco: netlist spiral layout signoff
+vco: size netlist spiral layout signoff
 
 # the locked limits and pending list start as copies of the shared lock
 lock:
@@ -78,6 +79,22 @@ table-accuracy: tables
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/table_accuracy.py --tables $(BUILD)/tables
 
 # ------------------------------------------------------------------------------
+# Sizing, doc/design.rst section "Sizing"
+# ------------------------------------------------------------------------------
+
+# signoff's rebuilt check compares this with the committed design.toml
+size: tables
+	/usr/bin/time -f "size time: %U s user, %S s system, %e s elapsed" \
+	    $(PYTHON) -m gradetank.cli size $(PLAN) --out $(BUILD)/size/design.toml
+
+# writes the committed design.toml
+design: tables
+	$(PYTHON) -m gradetank.cli size $(PLAN)
+
+thesis-fom:
+	$(PYTHON) -m gradetank.cli thesis-fom
+
+# ------------------------------------------------------------------------------
 # Spiral model, doc/design.rst section "Spiral"
 # ------------------------------------------------------------------------------
 
@@ -94,17 +111,17 @@ spiral-report:
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: netlist layout
+signoff: size netlist layout
 	signoff run signoff/vco2g44.toml
 
-test: netlist spiral layout tables
+test: netlist spiral layout tables size
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml
 
 # operating point of the hand sizing, doc/design.rst section "Cross pair"
 cross-pair-calc:
-	$(PYTHON) doc/calc/cross_pair.py --design $(DESIGN) --build $(BUILD)/calc/cross_pair
+	$(PYTHON) doc/calc/cross_pair.py --design doc/calc/hand_design.toml --build $(BUILD)/calc/cross_pair
 
 clean:
 	rm -rf $(BUILD)

@@ -12,8 +12,9 @@ pair M1 and M2 sits over an NMOS tail source with the centre tap of the spiral
 at VDD, as in Figure 3.1 (a) of the thesis 'A Fully Integrated Low-Voltage
 Low-Power CMOS Voltage-Controlled Oscillator'. The auxiliary pair M3 and M4 is
 a pair of MOS capacitors across the tank (section 4.3.1 of the thesis), with
-its body on VB. The sizes below are a hand calculation. They are written into
-designs/vco2g44/design.toml by hand until the sizing engine replaces them.
+its body on VB. The sizes of section 1 are the hand calculation made before
+the sizing engine existed, kept in doc/calc/hand_design.toml. The design's
+sizes are those of the sizing engine in section 5.
 
 
 1 Cross pair
@@ -280,17 +281,18 @@ plates up, so it is swept with its body on its source.
      - Quantities
      - Grid
    * - nfet_01v8
-     - ID/W, gm/ID, gds/W, Cgg, Cgs, Cgd, Cgb per um
+     - ID/W, gm/ID, gds/W, Cgg, Cgs, Cgd, Cgb and the drain and source
+       junction capacitances per um
      - L 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1 um; VGS 0 to 1 V in 10 mV;
        VDS 0.05 to 0.15 V in 6.25 mV, to 0.3 V in 12.5 mV, to 1.2 V in
-       25 mV; VSB 0 to 0.6 V in 50 mV
+       25 mV; VSB 0 to 0.6 V in 50 mV and to 1 V in 100 mV
    * - pfet_01v8
      - the same as the nfet, as magnitudes
      - the nfet's L, with VSG and VSD on the nfet's VGS and VDS grids; VBS 0
    * - cap_var_lvt
      - C, G and Q at 2.44 GHz
      - W 1, 2, 3, 5, 7, 10 um; L 0.18, 0.25, 0.35, 0.5, 0.75, 1 um; gate to
-       well -1 to 1.2 V in 10 mV
+       well -1 to 1.6 V in 10 mV
    * - cap_mim_m3_1
      - C per area, per perimeter and per corner
      - plates 2 x 2, 30 x 30 and 2 x 30 um
@@ -301,7 +303,11 @@ plates up, so it is swept with its body on its source.
 ngspice reports BSIM4's cgs, cgd and cgb as derivatives of the intrinsic gate
 charge, so they are negative, and the overlap terms are reported apart. The
 tables hold positive capacitances with the overlaps added, converted once when
-the table is written.
+the table is written. The junction capacitances are those of the table's
+single finger, with 0.29 um of diffusion per um of width on each side. VSB
+reaches 1 V for the auxiliary pair, whose body sits at VB under a source at
+VDD, and the varactor voltage reaches 1.6 V for the swing on top of the
+tuning window.
 
 The bank switch is an nfet between the bottom plates of two MIM capacitors,
 with nfet pull-downs of a quarter of its width on both plates and pfet
@@ -343,10 +349,11 @@ device at L = 0.15 um and VDS = VGS at the seven corners.
 
 .. image:: figures/gm_id.png
 
-At the 3.125 uA/um of the cross pair the device needs a VGS of 0.692 V and
-gives a gm/ID of 17.7 per volt at tt. The spread over the corners is 0.618 V
-(ff_hot) to 0.767 V (ss_cold) in VGS and 15.3 to 22.6 per volt in gm/ID,
-which agrees with the direct operating points of section 1.2.
+At the 3.25 uA/um of the sized cross pair (1.3 mA in 200 um) the device
+needs a VGS of 0.694 V and gives a gm/ID of 17.6 per volt at tt. The spread
+over the corners is 0.620 V (ff_hot) to 0.769 V (ss_cold) in VGS and 15.3 to
+22.4 per volt in gm/ID. At the 3.125 uA/um of the hand sizing the tables agree
+with the direct operating points of section 1.2 within 1 mV in VGS.
 
 The second figure shows the capacitance and Q of one 5 x 0.5 um varactor
 finger against its gate-to-well voltage.
@@ -359,8 +366,8 @@ in the middle of the transition and recovers only to 5.8 to 15.5 at 1.2 V
 over the corners, against 44 to 117 at -1 V. The kit's model puts a resistance in series
 with the gate capacitance whose largest term, twenty times an n-well
 spreading resistance, peaks just above 0.16 V and falls off over some 0.3 V,
-and the resistance rises with temperature. The sizing engine must therefore
-count the varactor's conductance at its bias rather than a fixed Q.
+and the resistance rises with temperature. The sizing engine therefore counts
+the varactor's conductance at its bias rather than a fixed Q.
 
 
 4 Spiral
@@ -446,8 +453,8 @@ met5.2, 1.6 um), or a shape other than square or octagon is refused.
 4.2 Results
 -----------
 
-The design's spiral is an octagon of 360 um, with 3 turns of 10 um at 3 um
-spacing (designs/vco2g44/design.toml, chosen by hand near 6 nH). Its figures
+The design's spiral is the one the sizing engine chose (section 5), an
+octagon of 327.235 um with 4 turns of 8.58 um at 1.9 um spacing. Its figures
 at 2.44 GHz at the corners of the specification are listed in the following
 table (run spiral, ``make spiral-report``, report in runs/spiral.md). The
 Q without substrate loss takes the oxide capacitance to a lossless ground.
@@ -463,41 +470,43 @@ Q without substrate loss takes the oxide capacitance to a lossless ground.
      - Q without substrate loss
      - Self-resonance (GHz)
    * - tt
-     - 5.94
-     - 11.6
-     - 208
-     - 6.15
-     - 7.14
-     - 15.1
-   * - ss_cold
-     - 5.94
-     - 9.68
-     - 208
-     - 7.10
-     - 8.53
-     - 15.1
-   * - ss_hot
-     - 5.94
+     - 8.66
      - 15.3
-     - 208
-     - 4.86
-     - 5.39
-     - 15.1
+     - 211
+     - 5.83
+     - 7.45
+     - 11.7
+   * - ss_cold
+     - 8.66
+     - 13.0
+     - 211
+     - 6.57
+     - 8.81
+     - 11.7
+   * - ss_hot
+     - 8.66
+     - 20.5
+     - 211
+     - 4.68
+     - 5.57
+     - 11.7
    * - ff_cold
-     - 5.94
-     - 7.89
-     - 208
-     - 8.32
-     - 10.5
-     - 15.1
+     - 8.66
+     - 10.3
+     - 211
+     - 7.66
+     - 11.1
+     - 11.7
 
 Six sizes around the plan's expectation, 3.5 to 7.4 nH and 300 to 450 um
-across, all give a Q of 5.6 to 6.2 at tt and 4.5 to 4.9 at ss_hot, 85 C, as
-listed in runs/spiral.md. This is below the Q of 7 at 85 C that the hand sizing of the
-cross pair in section 1 assumed, so the start-up margin of that sizing is
-smaller than stated there until the sizing engine sizes the pair against this
-model. Over substrate resistivities of 1 to 50 ohm cm and depths of half to
-twice the mean radius, the design's Q at ss_hot lies between 4.7 and 5.7.
+across, give a Q of 5.6 to 6.2 at tt and 4.5 to 4.9 at ss_hot, 85 C, as
+listed in runs/spiral.md. This is below the Q of 7 at 85 C that the hand
+sizing of the cross pair in section 1 assumed. The sizing engine went to
+8.66 nH, above the expected 4 to 6 nH, because at a given tank frequency a
+larger inductance lowers the spiral's conductance 1/(Q w0 L) more than its
+lower Q raises it. Over substrate resistivities of 1 to 50 ohm cm and depths
+of half to twice the mean radius, the design's Q at ss_hot lies between 4.5
+and 6.0.
 
 The figure shows Q against frequency for the design's spiral at tt and for the
 model of the reference spiral, with its measured points.
@@ -553,7 +562,289 @@ crowding factor grows as the square of frequency without bound, while the
 loss of the real spiral grows more slowly well above f_crit (0.9 GHz for this
 spiral). The model also puts the self-resonance at 26.9 GHz against the
 measured 11.07 GHz, because it has no capacitance between neighbouring turns.
-For the design's spiral f / f_crit is 1.7 at 2.44 GHz, between the two
+For the design's spiral f / f_crit is 1.6 at 2.44 GHz, between the two
 reference frequencies, so the model's Q there may be pessimistic. The miss
 stays in the tests and on the pending list as
 ``gradetank:case:substrate_loss`` with both figures.
+
+
+5 Sizing
+========
+
+``gradetank size plans/vco2g44.toml`` (``make design``) sizes the core from
+the device tables and the spiral model at every corner and writes
+designs/vco2g44/design.toml, headed as generated with its command. CI sizes
+the plan again into build/size/design.toml (``make size``), and signoff's
+rebuilt check compares the two.
+
+5.1 Plan and constraints
+------------------------
+
+The plan names its limits file and takes the band edges, the current, phase
+noise, swing, area and start-up rows and the corners from it. It adds the
+supply of 1.0 V, a load of 20 fF per side, IBIAS of 25 uA, the VB range of 0
+to 0.4 V, the tuning range of 0 to 1.0 V and the model margins, which only
+tighten the rows. The constraints are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Limit
+     - Model margin
+     - Where it is taken
+   * - coverage
+     - 2.400 and 2.4835 GHz
+     - 40 MHz beyond both edges
+     - one code at each corner and at process points 1/4, 1/2 and 3/4 of
+       the way from tt to each extreme corner of the same temperature
+   * - start-up ratio
+     - 2
+     - 2.2
+     - both band edges of the covering code
+   * - swing
+     - 0.6 Vpp
+     - 0.7 Vpp
+     - both band edges
+   * - phase noise at 1 MHz
+     - -106 dBc/Hz
+     - -109 dBc/Hz
+     - both band edges, worst of three estimates
+   * - core current with IBIAS
+     - 1.5 mA
+     - 1.35 mA
+     - every corner
+   * - area
+     - 250000 um2
+     - 220000 um2
+     - spiral with the core along one side, 80 um high
+   * - tail saturation margin
+     -
+     - 50 mV
+     - MN1 at every corner
+   * - V(IBIAS)
+     -
+     - at most VDD - 0.25 V
+     - MN0 at every corner
+
+5.2 Model
+---------
+
+Each cross-pair device carries half the tail current with its gate and drain
+at VDD, so its VGS comes from the tables with VDS = VGS, and the tail node
+sits at VDD - VGS. MN0 is four 5 um fingers at L = 0.5 um carrying IBIAS as
+a diode, and MN1 repeats them once per 25 uA, so the tail current moves in
+steps of IBIAS. The saturation voltage of MN1 is taken as 2 / (gm/ID) at its
+bias, which holds in weak and in strong inversion.
+
+The tank holds the spiral model of section 4, the varactors and the bank from
+the tables, the load, and the capacitance of the devices at the operating
+point. The cross pair adds (Cgs + Cgb + Cdb) / 2 + 2 Cgd differentially, and
+each auxiliary device Cgs3 + Cgd3 across the tank, with its gate-to-body
+capacitance and its drain and source junctions on the other side. Junctions
+are half those of the tables' single finger, because every diffusion of the
+drawn rows is shared by two fingers. A bank bit is its MIM units, the switch
+cell and the MIM units of the other side in series. The varactor and bank
+conductance is scaled from 2.44 GHz as (f / 2.44 GHz)^2, as for a series
+resistance. The resonance is found by iterating w = 1 / sqrt(L_e(w) C) with
+the spiral's effective inductance.
+
+In oscillation each varactor sees its bias plus the swing, and its
+capacitance is the fundamental-charge average
+
+   C_eff = (2/pi) integral from 0 to pi of C(V0 + a cos t) sin^2 t dt,
+
+where a is the single-ended peak. Coverage uses this large-signal tank, and
+start-up uses the small-signal tank at the operating point.
+
+The start-up ratio is (gm - gds) / 2 over G_tank (eq 2-1). The swing is the
+smaller of (4/pi) I R_p peak to peak and 4 V(TAIL), where the conducting
+drain reaches the tail node. Phase noise at 1 MHz is the worst of Leeson's
+expression (eq 2-14) with the noise factor of the cross pair, the ISF
+estimate (eq 2-18) with Gamma_rms = 1/sqrt(2), and the tail-current term of
+the second review's case 1, in which the noise of MN1 and that of MN0
+mirrored by the ratio and filtered by the 10 pF on NBIAS modulate the
+frequency through its slope against tail current. The channel noise factor is
+taken as 1. Leeson and the ISF estimate agree exactly for a sinusoidal ISF,
+and the tail term sets the worst figure at ff_hot. The figure of merit is
+eq 4-9. The model also reports G_N of eq 4-3, kv1 and kv2 of eqs 4-5 (kv1
+the slope of the auxiliary pair's capacitance on one side with the common
+mode, kv2 minus that of the varactors), their mismatch of eq 4-8, and the
+start-up ratio with the cross pair halved at the same tail (review finding
+R6).
+
+5.3 Search
+----------
+
+The search is scipy's differential evolution over the variables of the
+following table, with seed 1, one worker, a population of 6 per variable,
+40 generations with no early stop, the best1bin strategy, recombination 0.9
+and mutation 0.5 to 1. It is followed by three passes of a coordinate search
+that moves each variable one grid step either way. The objective is the
+worst-corner figure of merit, and each constraint's shortfall adds a penalty
+that outweighs any figure of merit. Dimensions are held on the 5 nm grid and
+counts as integers, so the final check runs on the design as written. A plan
+that no candidate can meet writes nothing and names the binding constraint,
+and a current or area margin that no size within the ranges can meet is
+named before the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Range
+   * - spiral outer diameter, width, spacing
+     - 300 to 450 um, 4 to 20 um, 1.6 to 4 um, fill ratio 0.1 to 0.6
+   * - spiral turns
+     - 2 to 5
+   * - cross-pair fingers of 5 um
+     - 16 to 96, in steps of 8 as the gm cell's rows need
+   * - auxiliary-pair fingers of 5 um
+     - 8 to 32, in steps of 8
+   * - varactor finger W and L, fingers per side
+     - the tables' sizes, 1 to 60
+   * - bank MIM unit (square) and switch width of bit 0
+     - 4 to 30 um, 4, 8 or 16 um
+   * - tail current
+     - 24 to 53 times IBIAS
+   * - VB
+     - 0 to 0.4 V
+
+5.4 Results
+-----------
+
+The sized design (run size, ``make design``) is listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+   * - spiral
+     - octagon of 327.235 um, 4 turns of 8.58 um at 1.9 um, 8.66 nH
+   * - cross pair
+     - 40 fingers of 5 um at L = 0.15 um each
+   * - auxiliary pair
+     - 16 fingers of 5 um at L = 0.5 um each, VB = 0.205 V
+   * - varactors
+     - 17 fingers of 2 x 0.75 um per side
+   * - bank
+     - 3 bits of 1, 2 and 4 MIM units of 4.295 x 4.295 um per side,
+       switches of 8, 16 and 32 um
+   * - tail
+     - 1.3 mA, MN1 of 52 x 4 fingers
+
+The model's figures at each corner are listed in the following table, from
+the [model] sections of design.toml. Coverage is the margin of the covering
+code beyond the band plus 40 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Coverage (MHz)
+     - Start-up
+     - Halved
+     - Swing (Vpp)
+     - PN (dBc/Hz)
+     - FOM (dBc/Hz)
+     - Tail margin (mV)
+     - V(IBIAS) (V)
+   * - tt
+     - 0
+     - 10.3
+     - 3.57
+     - 3.57
+     - 1.09
+     - -111.7
+     - -178.0
+     - 197
+     - 0.660
+   * - tt_cold
+     - 1
+     - 10.2
+     - 5.10
+     - 4.92
+     - 1.09
+     - -110.5
+     - -177.4
+     - 179
+     - 0.703
+   * - tt_hot
+     - 0
+     - 20.4
+     - 2.67
+     - 2.74
+     - 0.94
+     - -110.7
+     - -176.9
+     - 212
+     - 0.628
+   * - ss_cold
+     - 1
+     - 14.9
+     - 4.68
+     - 4.54
+     - 0.93
+     - -109.0
+     - -175.9
+     - 137
+     - 0.721
+   * - ss_hot
+     - 0
+     - 0.2
+     - 2.55
+     - 2.64
+     - 0.87
+     - -109.6
+     - -175.8
+     - 175
+     - 0.647
+   * - ff_cold
+     - 0
+     - 15.1
+     - 6.11
+     - 5.87
+     - 1.32
+     - -112.0
+     - -178.9
+     - 237
+     - 0.685
+   * - ff_hot
+     - 0
+     - 8.8
+     - 2.85
+     - 2.85
+     - 1.04
+     - -110.1
+     - -177.0
+     - 258
+     - 0.610
+
+The coverage at ss_hot and the phase noise at ss_cold bind. The start-up
+ratio holds with margin, and with the cross pair halved it stays at 4.54 at
+ss_cold and 2.64 at ss_hot, because the smaller pair adds less capacitance
+and the tank, at a higher frequency, loses less. By this model the planted
+fault cross_pair_halved would not breach the start-up row at ss.
+
+5.5 Checks of the model
+-----------------------
+
+The tank of the model was compared with an ngspice AC run of the same tank
+built from the kit's varactors, MIM capacitors and switch cells, the spiral
+subcircuit, the load, and the model's device capacitance as an ideal
+capacitor. At tt, code 3, Vtune 0, the model gives 2.2454 GHz and 1.611 mS
+against 2.2439 GHz and 1.613 mS, and at ss_hot, code 5, Vtune 1.0 V,
+2.3222 GHz and 1.751 mS against 2.3210 GHz and 1.752 mS (tests/test_size.py).
+
+The swing model was compared with a transient of the kit's cross pair at
+W = 200 um on an ideal tank of 500 ohm at tt (tests/test_amplitude_model.py).
+At a tail of 1.0 mA the transient swings 0.685 Vpp against 0.637 Vpp of
+(4/pi) I R_p, 7.5% more, and at 2.0 mA twice that within 3%.
+
+``gradetank thesis-fom`` recomputes eq 4-9 from the measured figures of the
+thesis, section 4.5 and Table 4.2 (-112.24 dBc/Hz at 1 MHz, 3.3 GHz, 1 mW),
+and gets -182.61 dBc/Hz against the -192 dBc/Hz claimed in section 4.4. The
+comparison gates nothing.

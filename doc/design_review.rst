@@ -277,14 +277,30 @@ model and the subcircuit. Against the measured IHP SG13G2 spiral L6n2, L at 0.1
 and 4 GHz and L and Q at 1 GHz fall within the limits of 10% and 25%. Q at 5
 GHz is 42% low, because the crowding factor grows without bound above its
 critical frequency, so the row stays with both figures. The loss that case 3
-predicted is confirmed in size. With the design's spiral the model gives a Q
-of 6.15 at tt and 4.86 at ss_hot, 85 C, against the 7 that the hand sizing of
-the cross pair assumed, and the substrate branch alone takes Q from 5.39 to
-4.86 at ss_hot (run spiral). The cross pair must therefore be re-sized
-against this model, which is the work of the sizing engine (pending
-``gradetank:sizing_engine``).
+predicted is confirmed in size. With the spiral that the sizing engine chose,
+the model gives a Q of 5.83 at tt and 4.68 at ss_hot, 85 C, against the 7
+that the hand sizing of the cross pair assumed, and the substrate branch
+alone takes Q from 5.57 to 4.68 at ss_hot (run spiral). The sizing engine
+sizes the whole core against this model (doc/design.rst, section "Sizing").
 
 For case 4 the lead model is built. A straight met5 lead of 100 um by 10 um
 has 68.3 pH by Grover's expression, in line with the 0.07 nH of the
 statement. The row stays until the top cell exists and feeds the drawn
 lengths to the lead subcircuits.
+
+Case 2 is built into the sizing engine, which requires one code to cover the
+band with margin at every corner and at process points between tt and each
+extreme corner. The tune bench's part of it is not built yet. Case 1 enters
+the sizing model as the tail-current term of the phase noise, which sets the
+worst figure at ff_hot. The benches' part of it is not built yet.
+
+For finding R2, the transient of tests/test_amplitude_model.py shows that
+(4/pi) I R_p is the peak-to-peak differential swing of the NMOS-only pair
+and (2/pi) I R_p its peak (0.685 Vpp at 1.0 mA and 500 ohm against 0.637 Vpp
+by the model). The factor of two stands only where (4/pi) I R_p was read as a
+peak. The sizing model uses (4/pi) I R_p peak to peak.
+
+For finding R6, the sizing model gives a start-up ratio of 4.54 at ss_cold
+and 2.64 at ss_hot with the cross pair halved at the same tail, above the row
+of 2, so by the model the planted fault cross_pair_halved would not be caught
+at ss. The op bench, which is not built yet, decides.

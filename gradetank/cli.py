@@ -25,6 +25,16 @@ def main(argv=None):
     tables.add_arguments(commands.add_parser(
         "tables", help="device and tank-element tables at every corner"))
 
+    # thesis figure of merit
+    from gradetank import thesis_fom
+    thesis_fom.add_arguments(commands.add_parser(
+        "thesis-fom", help="figure of merit of the reference thesis beside its claim"))
+
+    # sizing
+    from gradetank import size
+    size.add_arguments(commands.add_parser(
+        "size", help="size a frequency plan into design.toml"))
+
     # spiral model
     from gradetank import spiral
     spiral.add_arguments(commands.add_parser(

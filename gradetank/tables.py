@@ -17,7 +17,7 @@ import numpy as np
 
 from gradetank.design import DesignError
 
-FORMAT    = "gradetank-tables 1"
+FORMAT    = "gradetank-tables 2"
 LIMITS    = "signoff/vco2g44.limits.toml"
 FOLDER    = "build/tables"
 LIBRARY   = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -48,7 +48,8 @@ NFET_L_UM      = np.array([0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0])
 NFET_VGS       = steps(0.0, 1.0, 0.01)
 NFET_VDS_PARTS = ((0.05, 0.15, 0.00625), (0.1625, 0.3, 0.0125), (0.325, 1.2, 0.025))
 NFET_VDS       = np.concatenate([steps(*part) for part in NFET_VDS_PARTS])
-NFET_VSB       = steps(0.0, 0.6, 0.05)
+# the auxiliary pair's body sits up to 1 V below its source
+NFET_VSB       = np.concatenate([steps(0.0, 0.6, 0.05), steps(0.7, 1.0, 0.1)])
 
 # the pfet only pulls the bank plates up, with its body on its source
 PFET_W_UM      = 5.0
@@ -59,7 +60,7 @@ PFET_VSD       = NFET_VDS
 
 VARACTOR_W_UM = np.array([1.0, 2.0, 3.0, 5.0, 7.0, 10.0])
 VARACTOR_L_UM = np.array([0.18, 0.25, 0.35, 0.5, 0.75, 1.0])
-VARACTOR_V    = steps(-1.0, 1.2, 0.01)
+VARACTOR_V    = steps(-1.0, 1.6, 0.01)
 
 # three plates fix the area, perimeter and corner terms exactly
 MIM_SIZES_UM  = ((2.0, 2.0), (30.0, 30.0), (2.0, 30.0))
@@ -74,8 +75,12 @@ PULLUP_RATIO   = 0.125
 PULLUP_L_UM    = 1.0
 FINGER_MAX_UM  = 4.0
 
-NFET_QUANTITIES = ("id_w", "gm_id", "gds_w", "cgg_w", "cgs_w", "cgd_w", "cgb_w")
-NFET_PARAMETERS = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo")
+NFET_QUANTITIES = ("id_w", "gm_id", "gds_w", "cgg_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")
+NFET_PARAMETERS = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+
+# The junction capacitances are those of the table's single finger, whose
+# drain and source each have 0.29 um of diffusion per um of width.
+DIFFUSION_UM = 0.29
 LOG_QUANTITIES  = ("id_w", "gds_w")
 
 
@@ -174,9 +179,9 @@ def diffusion(width, fingers):
     """Source and drain geometry as the kit's xschem symbols write it."""
     finger = width / fingers
     drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
-    return (f"ad={drains * finger * 0.29:.6g} as={sources * finger * 0.29:.6g} "
-            f"pd={2 * drains * (finger + 0.29):.6g} ps={2 * sources * (finger + 0.29):.6g} "
-            f"nrd={0.29 / width:.6g} nrs={0.29 / width:.6g}")
+    return (f"ad={drains * finger * DIFFUSION_UM:.6g} as={sources * finger * DIFFUSION_UM:.6g} "
+            f"pd={2 * drains * (finger + DIFFUSION_UM):.6g} ps={2 * sources * (finger + DIFFUSION_UM):.6g} "
+            f"nrd={DIFFUSION_UM / width:.6g} nrs={DIFFUSION_UM / width:.6g}")
 
 
 def device(name, nets, model, length, width):
@@ -440,6 +445,8 @@ def transistor_quantities(raw, width):
         "cgs_w": (raw["cgso"] - raw["cgs"]) / width,
         "cgd_w": (raw["cgdo"] - raw["cgd"]) / width,
         "cgb_w": (raw["cgbo"] - raw["cgb"]) / width,
+        "cjd_w": raw["capbd"] / width,
+        "cjs_w": raw["capbs"] / width,
     }
     return {key: value.astype(np.float32) for key, value in arrays.items()}
 
@@ -558,6 +565,8 @@ def build(corners, folder=FOLDER, workers=None):
 
 def interpolate(axes, values, point, names):
     """Multilinear interpolation on a regular grid; a point off the grid fails."""
+    if all(isinstance(value, (float, int, np.floating, np.integer)) for value in point):
+        return interpolate_scalar(axes, values, point, names)
     point = [np.asarray(value, dtype=float) for value in point]
     point = np.broadcast_arrays(*point)
     lower, fraction = [], []
@@ -579,6 +588,33 @@ def interpolate(axes, values, point, names):
             index.append(lower[dimension] + upper)
         result = result + weight * values[tuple(index)]
     return result if result.ndim else float(result)
+
+
+def interpolate_scalar(axes, values, point, names):
+    """The same for one point, without array overhead; the sizing calls it often."""
+    lower, fraction = [], []
+    for axis, value, name in zip(axes, point, names):
+        value = float(value)
+        first, last = float(axis[0]), float(axis[-1])
+        span = last - first
+        if not (first - 1e-9 * span <= value <= last + 1e-9 * span):
+            raise TableError(f"{name} = {value:g} is outside the table ({first:g} to {last:g})")
+        index = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
+        low, high = float(axis[index]), float(axis[index + 1])
+        lower.append(index)
+        fraction.append(min(max((value - low) / (high - low), 0.0), 1.0))
+    result = 0.0
+    count = len(axes)
+    for corner in range(2 ** count):
+        weight = 1.0
+        index = []
+        for dimension in range(count):
+            upper = (corner >> dimension) & 1
+            weight *= fraction[dimension] if upper else 1 - fraction[dimension]
+            index.append(lower[dimension] + upper)
+        if weight:
+            result += weight * float(values[tuple(index)])
+    return result
 
 
 REQUIRED_KEYS = (
@@ -682,14 +718,31 @@ class Table:
     def vgs(self, id_w, l_um, vds, vsb):
         """Gate-source voltage that gives a drain current per um of width."""
         grid = self.data["nfet_vgs"]
-        curve = self.nfet("id_w", l_um, grid, vds, vsb)
-        log_curve = np.log(curve)
+        log_curve = self.vgs_curve(l_um, vds, vsb)
+        curve = np.exp(log_curve)
         if np.any(np.diff(log_curve) <= 0):
             raise TableError(f"{self.path}: ID is not monotonic in VGS at L {l_um:g} um, VDS {vds:g} V")
         if not curve[0] <= id_w <= curve[-1]:
             raise TableError(f"ID/W = {id_w:g} A/um is outside the table ({curve[0]:g} to {curve[-1]:g} A/um "
                              f"at L {l_um:g} um, VDS {vds:g} V, VSB {vsb:g} V)")
         return float(np.interp(math.log(id_w), log_curve, grid))
+
+    def vgs_curve(self, l_um, vds, vsb):
+        """log(ID/W) over the whole VGS axis, by bilinear weights in VSB and VDS."""
+        length = self.size_index("nfet_l_um", l_um, "L")
+        values = self.nfet_values["id_w"][length]
+        weights = []
+        for axis, value, name in ((self.data["nfet_vsb"], vsb, "VSB (V)"), (self.data["nfet_vds"], vds, "VDS (V)")):
+            value = float(value)
+            span = axis[-1] - axis[0]
+            if not (axis[0] - 1e-9 * span <= value <= axis[-1] + 1e-9 * span):
+                raise TableError(f"{name} = {value:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+            index = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
+            fraction = min(max((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0), 1.0)
+            weights.append((index, fraction))
+        (i, a), (j, b) = weights
+        return ((1 - a) * ((1 - b) * values[i, j] + b * values[i, j + 1])
+                + a * ((1 - b) * values[i + 1, j] + b * values[i + 1, j + 1]))
 
     # tank elements
     def varactor(self, quantity, w_um, l_um, volts):

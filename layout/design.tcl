@@ -2,8 +2,9 @@
 # design.tcl  reader of design.toml for the layout scripts
 # ==============================================================================
 
-# design.toml holds only tables of plain numbers and strings, so a line reader
-# serves; anything else in it is an error rather than a silent default.
+# design.toml holds only tables of plain numbers, strings and lists of numbers
+# under plain or dotted section names, so a line reader serves; anything else
+# in it is an error rather than a silent default.
 proc read_design {path} {
     set file [open $path r]
     set design [dict create]
@@ -11,7 +12,7 @@ proc read_design {path} {
     foreach line [split [read $file] "\n"] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
-        if {[regexp {^\[([A-Za-z0-9_]+)\]$} $line -> section]} continue
+        if {[regexp {^\[([A-Za-z0-9_.]+)\]$} $line -> section]} continue
         if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $line -> key value]} {
             close $file
             error "design.toml: cannot read line '$line'"

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT   = Path(__file__).resolve().parents[1]
-DESIGN = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
+DESIGN = tomllib.loads((ROOT / "doc" / "calc" / "hand_design.toml").read_text())
 TT     = {"name": "tt", "process": "tt", "temp": 27, "vdd": 1.0}
 
 spec = importlib.util.spec_from_file_location("cross_pair", ROOT / "doc" / "calc" / "cross_pair.py")

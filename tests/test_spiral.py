@@ -17,7 +17,7 @@ from gradetank.spiral import Spiral, SpiralError, Stack
 
 ROOT      = Path(__file__).resolve().parents[1]
 FIXTURE   = ROOT / "tests" / "fixtures" / "spiral_l6n2.toml"
-DESIGN    = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
+DESIGN    = tomllib.loads((ROOT / "doc" / "calc" / "hand_design.toml").read_text())
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # a stack typed here with the kit's typical met5, met4 and via4 figures
@@ -26,7 +26,8 @@ HAND = Stack(name="hand", top_bottom_um=5.3711, top_thickness_um=1.26, under_bot
              top_tc1=3.5e-3, top_tc2=-7.5e-7, under_tc1=3.424e-3, under_tc2=-7.739e-7,
              via_tc1=1.77e-3, via_tc2=-1.6e-7, tnom=30.0, eps_oxide=3.9, substrate_ohm_cm=10.0)
 
-# 360 um octagon, 3 turns of 10 um at 3 um, met4 underpasses 10 x 23 um, 16 vias
+# the hand design's spiral: 360 um octagon, 3 turns of 10 um at 3 um, met4
+# underpasses 10 x 23 um, 16 vias
 DESIGN_SPIRAL = Spiral(360.0, 10.0, 3.0, 3, 10.0, 23.0, 16)
 
 

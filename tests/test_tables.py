@@ -80,7 +80,8 @@ def nfet_direct(built, tmp_path_factory):
     probe = f"@m.xop.m{NFET}"
     lines += [".control", "op",
               f"let idv = {probe}[id]", f"let gmv = {probe}[gm]", f"let gdsv = {probe}[gds]",
-              "echo id = $&idv", "echo gm = $&gmv", "echo gds = $&gdsv",
+              f"let cjdv = {probe}[capbd]", f"let cjsv = {probe}[capbs]",
+              "echo id = $&idv", "echo gm = $&gmv", "echo gds = $&gdsv", "echo cjd = $&cjdv", "echo cjs = $&cjsv",
               "ac lin 1 1e6 1e6", "let w = 2*pi*1e6",
               "let cggv = -imag(i(vgg))/w", "let cgdv = imag(i(vgd))/w",
               "let cgsv = imag(i(vgs))/w", "let cgbv = imag(i(vgb))/w",
@@ -172,6 +173,7 @@ def passive_direct(built, tmp_path_factory):
     ("id_w", lambda d: d["id"] / 5), ("gm_id", lambda d: d["gm"] / d["id"]),
     ("gds_w", lambda d: d["gds"] / 5), ("cgg_w", lambda d: d["cgg"] / 5),
     ("cgs_w", lambda d: d["cgs"] / 5), ("cgd_w", lambda d: d["cgd"] / 5), ("cgb_w", lambda d: d["cgb"] / 5),
+    ("cjd_w", lambda d: d["cjd"] / 5), ("cjs_w", lambda d: d["cjs"] / 5),
 ])
 def test_nfet_against_direct(built, nfet_direct, quantity, direct):
     _, table = built
@@ -281,7 +283,7 @@ def test_cross_pair_vgs_against_second_simulation(tmp_path):
 @pytest.mark.parametrize("l, vgs, vds, vsb, word", [
     (0.15, 1.01, VDS, VSB, "VGS"), (0.15, -0.01, VDS, VSB, "VGS"),
     (0.15, VGS, 0.04375, VSB, "VDS"), (0.15, VGS, 1.225, VSB, "VDS"),
-    (0.15, VGS, VDS, -0.05, "VSB"), (0.15, VGS, VDS, 0.65, "VSB"),
+    (0.15, VGS, VDS, -0.05, "VSB"), (0.15, VGS, VDS, 1.1, "VSB"),
     (0.12, VGS, VDS, VSB, "L = 0.12"), (1.25, VGS, VDS, VSB, "L = 1.25"), (0.2, VGS, VDS, VSB, "L = 0.2"),
 ])
 def test_nfet_outside_fails(built, l, vgs, vds, vsb, word):
@@ -302,12 +304,12 @@ def test_pfet_outside_fails(built, l, vsg, vsd, word):
 
 def test_nfet_at_the_edges_passes(built):
     _, table = built
-    assert table.nfet("gm_id", 1.0, 1.0, 1.2, 0.6) > 0
+    assert table.nfet("gm_id", 1.0, 1.0, 1.2, 1.0) > 0
     assert table.nfet("gm_id", 0.15, 0.0, 0.05, 0.0) > 0
 
 
 @pytest.mark.parametrize("w, l, volts, word", [
-    (5, 0.5, -1.01, "gate-to-well"), (5, 0.5, 1.21, "gate-to-well"),
+    (5, 0.5, -1.01, "gate-to-well"), (5, 0.5, 1.61, "gate-to-well"),
     (13, 0.5, 0.4, "varactor W = 13"), (0.5, 0.5, 0.4, "varactor W = 0.5"),
     (5, 0.11, 0.4, "varactor L = 0.11"), (5, 1.25, 0.4, "varactor L = 1.25"), (4, 0.5, 0.4, "varactor W = 4"),
 ])
@@ -367,10 +369,10 @@ def small_table(folder, name="small", drop=(), **changes):
         "format": np.array(tables.FORMAT), "corner": np.array(name), "model_lines": np.array(["* none"]),
         "frequency_hz": np.array(2.44e9), "nfet_l_um": l, "nfet_vgs": vgs, "nfet_vds": vds, "nfet_vsb": vsb,
         "id_w": 1e-9 * ramp, "gm_id": np.full(shape, 10.0), "gds_w": 1e-10 * ramp,
-        **{key: np.full(shape, 1e-15) for key in ("cgg_w", "cgs_w", "cgd_w", "cgb_w")},
+        **{key: np.full(shape, 1e-15) for key in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")},
         "pfet_l_um": l, "pfet_vsg": vgs, "pfet_vsd": vds,
         "pfet_id_w": 1e-9 * ramp[0], "pfet_gm_id": np.full(shape[1:], 10.0), "pfet_gds_w": 1e-10 * ramp[0],
-        **{f"pfet_{key}": np.full(shape[1:], 1e-15) for key in ("cgg_w", "cgs_w", "cgd_w", "cgb_w")},
+        **{f"pfet_{key}": np.full(shape[1:], 1e-15) for key in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")},
         "varactor_w_um": np.array([1.0, 5.0]), "varactor_l_um": np.array([0.18, 0.5]), "varactor_v": volts,
         "varactor_c": np.full((2, 2, 12), 1e-14), "varactor_g": np.full((2, 2, 12), 1e-5),
         "mim_area_f_um2": np.array(2e-15), "mim_perimeter_f_um": np.array(1.5e-16), "mim_fixed_f": np.array(0.0),

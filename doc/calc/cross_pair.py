@@ -147,7 +147,7 @@ def report(corners, results, design):
         "# Run cross_pair_op",
         "",
         "Made by `make cross-pair-calc` (doc/calc/cross_pair.py) from",
-        "designs/vco2g44/design.toml, one ngspice run a corner. The tank is the",
+        "doc/calc/hand_design.toml, one ngspice run a corner. The tank is the",
         f"assumed one of doc/design.rst, G_tank = {tank * 1e3:.3f} mS differential.",
         "",
         "| corner | VGS V | gm mS | gds mS | gm/ID 1/V | G_neg mS | ratio | ratio, 0.8 W | ratio, half W | Cgs1 fF | Cgd1 fF | C3 fF | Cgb3 fF | G_N mS |",
@@ -172,7 +172,7 @@ def report(corners, results, design):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="operating point of the hand-sized pairs")
-    parser.add_argument("--design", default="designs/vco2g44/design.toml")
+    parser.add_argument("--design", default="doc/calc/hand_design.toml")
     parser.add_argument("--limits", default="signoff/vco2g44.limits.toml")
     parser.add_argument("--build", default="build/calc/cross_pair")
     parser.add_argument("--out", default="runs/cross_pair_op.md")

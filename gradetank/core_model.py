@@ -1,0 +1,421 @@
+# ==============================================================================
+# core_model.py  tank, devices and figures of the core at a corner
+# ==============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from gradetank import model, spiral
+from gradetank.table_report import cross_pair_vgs
+from gradetank.tables import TableError
+
+BITS  = 3
+CODES = 2 ** BITS
+
+# Drain and source diffusions of the drawn rows are shared by two fingers,
+# so a finger carries half the junction of the tables' single finger.
+SHARED_JUNCTION = 0.5
+
+# the auxiliary device's drain and source are one net; the tables start at
+# VDS = 50 mV, where its capacitances differ from VDS = 0 by little
+AUX_VDS_V = 0.05
+
+# points of the large-signal average over one cycle
+CYCLE_POINTS = 32
+THETA        = (np.arange(CYCLE_POINTS) + 0.5) * math.pi / CYCLE_POINTS
+CYCLE_WEIGHT = 2 / CYCLE_POINTS * np.sin(THETA) ** 2
+
+TAIL_STEP = 0.02
+
+# iterations of the resonance; the frequency settles to 1e-8 in four
+RESONANCE_STEPS = 5
+
+
+class ModelError(Exception):
+    """A candidate the model cannot evaluate; the constraint names why."""
+
+    def __init__(self, constraint, text):
+        super().__init__(text)
+        self.constraint = constraint
+
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sizes:
+    spiral: spiral.Spiral
+    cross_fingers: int
+    aux_fingers: int
+    varactor_w_um: float
+    varactor_l_um: float
+    varactor_count: int
+    mim_w_um: float
+    mim_l_um: float
+    switch_um: float
+    mirror_ratio: int
+    vb_v: float
+
+
+def sizes_from_design(design):
+    """The Sizes of a design.toml that the sizing wrote."""
+    try:
+        bias, varactor, bank = design["bias"], design["varactor"], design["bank"]
+        return Sizes(spiral=spiral.from_design(design), cross_fingers=int(design["cross_pair"]["fingers"]),
+                     aux_fingers=int(design["aux_pair"]["fingers"]), varactor_w_um=float(varactor["w_um"]),
+                     varactor_l_um=float(varactor["l_um"]), varactor_count=int(varactor["count"]),
+                     mim_w_um=float(bank["mim_w_um"]), mim_l_um=float(bank["mim_l_um"]),
+                     switch_um=float(bank["switch_um"]), mirror_ratio=int(bias["mirror_ratio"]),
+                     vb_v=float(bias["vb_v"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError("design", f"the design lacks a size the model needs ({error})") from None
+
+
+@dataclass
+class Context:
+    """What a corner's evaluation needs, loaded once."""
+    plan: object
+    corner: object
+    table: object
+    stack: object
+    cache: dict = field(default_factory=dict)
+
+
+def cached(function):
+    """Results of a device or element by its own sizes, kept per corner."""
+    def wrapper(sizes, context, *arguments):
+        key = (function.__name__, *KEYS[function.__name__](sizes), *arguments)
+        if key not in context.cache:
+            context.cache[key] = function(sizes, context, *arguments)
+        return context.cache[key]
+    wrapper.__name__ = function.__name__
+    wrapper.__doc__ = function.__doc__
+    return wrapper
+
+
+KEYS = {
+    "operating_point": lambda sizes: (sizes.cross_fingers,),
+    "aux_pair": lambda sizes: (sizes.aux_fingers, sizes.vb_v),
+    "varactor_curve": lambda sizes: (sizes.varactor_w_um, sizes.varactor_l_um),
+    "bank_admittance": lambda sizes: (sizes.mim_w_um, sizes.mim_l_um, sizes.switch_um),
+    "spiral_values": lambda sizes: (sizes.spiral,),
+}
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+@cached
+def operating_point(sizes, context, tail_a, cross_fingers=None):
+    plan, table = context.plan, context.table
+    fixed, vdd = plan.fixed, plan.conditions["vdd_v"]
+    width = (cross_fingers or sizes.cross_fingers) * fixed["finger_um"]
+    length = fixed["cross_l_um"]
+    try:
+        vgs = cross_pair_vgs(table, tail_a / 2 / width, length)
+    except TableError as error:
+        raise ModelError("operating point", f"cross pair: {error}") from None
+    v_tail = vdd - vgs
+
+    def device(quantity):
+        return float(table.nfet(quantity, length, vgs, vgs, 0.0))
+
+    gm = device("gm_id") * tail_a / 2
+    gds = device("gds_w") * width
+    cgs, cgd, cgb = (device(name) * width for name in ("cgs_w", "cgd_w", "cgb_w"))
+    cdb = device("cjd_w") * width * SHARED_JUNCTION
+
+    # tail mirror: MN0 is a diode carrying IBIAS, MN1 repeats its fingers
+    ibias = plan.conditions["ibias_ua"] * 1e-6
+    tail_length = fixed["tail_l_um"]
+    try:
+        v_ibias = cross_pair_vgs(table, ibias / (fixed["tail_unit_fingers"] * fixed["finger_um"]), tail_length)
+        tail_gm_id = float(table.nfet("gm_id", tail_length, v_ibias, v_tail, 0.0))
+    except TableError as error:
+        raise ModelError("operating point", f"tail mirror: {error}") from None
+    return {
+        "tail_a": tail_a, "vgs": vgs, "v_tail": v_tail, "gm": gm, "gds": gds,
+        "g_neg": (gm - gds) / 2, "cgs": cgs, "cgd": cgd, "cgb": cgb, "cdb": cdb,
+        # differential capacitance of the pair: Cgs, Cgb and Cdb to TAIL, Cgd across
+        "c_pair": (cgs + cgb + cdb) / 2 + 2 * cgd,
+        "v_ibias": v_ibias, "tail_gm": tail_gm_id * tail_a,
+        # saturation voltage of MN1 taken as 2 / (gm/ID), right in weak and strong inversion
+        "tail_margin_v": v_tail - 2 / tail_gm_id,
+    }
+
+
+@cached
+def aux_pair(sizes, context, common_mode=None):
+    plan, table = context.plan, context.table
+    vdd = plan.conditions["vdd_v"] if common_mode is None else common_mode
+    width = sizes.aux_fingers * plan.fixed["finger_um"]
+    length = plan.fixed["aux_l_um"]
+    vsb = vdd - sizes.vb_v
+    try:
+        values = {name: float(table.nfet(name, length, 0.0, AUX_VDS_V, vsb)) * width
+                  for name in ("cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")}
+    except TableError as error:
+        raise ModelError("operating point", f"auxiliary pair: {error}") from None
+    across = values["cgs_w"] + values["cgd_w"]
+    side = values["cgb_w"] + (values["cjd_w"] + values["cjs_w"]) * SHARED_JUNCTION
+    # M3 and M4 each sit across the tank; each side holds one gate and one drain-source net
+    return {"c3": across, "cgb3": values["cgb_w"], "c_side": side, "c_aux": 2 * across + side / 2}
+
+
+# ------------------------------------------------------------------------------
+# Tank elements
+# ------------------------------------------------------------------------------
+
+@cached
+def varactor_curve(sizes, context):
+    table = context.table
+    volts = table.data["varactor_v"]
+    w_index = table.size_index("varactor_w_um", sizes.varactor_w_um, "varactor W")
+    l_index = table.size_index("varactor_l_um", sizes.varactor_l_um, "varactor L")
+    c = table.data["varactor_c"][w_index, l_index].astype(float)
+    g = table.data["varactor_g"][w_index, l_index].astype(float)
+    return volts, c, g
+
+
+def varactor_admittance(curve, volts, amplitude, count):
+    """Differential C and G of the varactors at gate-to-well voltage volts,
+    averaged over a swing of the given single-ended peak. The fundamental
+    charge of C(V0 + a cos t) gives the weight (2/pi) sin^2 t."""
+    grid, c, g = curve
+    volts = np.asarray(volts, dtype=float)[..., None] + np.asarray(amplitude, dtype=float)[..., None] * np.cos(THETA)
+    # Swing beyond the tables is read at their ends, where the capacitance is flat.
+    volts = np.clip(volts, grid[0], grid[-1])
+    c_eff = np.sum(np.interp(volts, grid, c) * CYCLE_WEIGHT, axis=-1)
+    g_eff = np.sum(np.interp(volts, grid, g) * CYCLE_WEIGHT, axis=-1)
+    return count * c_eff / 2, count * g_eff / 2
+
+
+@cached
+def bank_admittance(sizes, context):
+    """Differential C and G of every code at the tables' frequency."""
+    table = context.table
+    omega = 2 * math.pi * float(table.data["frequency_hz"])
+    try:
+        unit = table.mim(sizes.mim_w_um, sizes.mim_l_um)
+        bits = []
+        for bit in range(BITS):
+            width = sizes.switch_um * 2 ** bit
+            mim = unit * 2 ** bit
+            states = []
+            for state in ("on", "off"):
+                plate = table.switch(f"g_{state}", width) + 1j * omega * table.switch(f"c_{state}", width)
+                states.append(1 / (2 / (1j * omega * mim) + 1 / plate))
+            bits.append(states)
+    except TableError as error:
+        raise ModelError("bank", str(error)) from None
+    codes = np.zeros(CODES, dtype=complex)
+    for code in range(CODES):
+        codes[code] = sum(bits[bit][0] if code >> bit & 1 else bits[bit][1] for bit in range(BITS))
+    return codes.imag / omega, codes.real
+
+
+@cached
+def spiral_values(sizes, context):
+    frequency = context.plan.conditions["frequency_ghz"] * 1e9
+    return spiral.elements(sizes.spiral, context.stack, context.corner.temp, frequency)
+
+
+def spiral_admittance(values, omega):
+    """Differential admittance of the spiral model; the same network as
+    spiral.differential_impedance, written out for speed."""
+    half = values.series_ohm / 2 + 1j * omega * values.inductance_h / 2
+    oxide = 1j * omega * values.oxide_f / 2
+    ground = 1 / values.substrate_ohm + 1j * omega * values.substrate_f
+    return 0.5 / half + 0.5 * oxide * ground / (oxide + ground) + 1j * omega * values.underpass_f
+
+
+def resonance(values, c_other, iterations=RESONANCE_STEPS):
+    """Frequency where the spiral's susceptance cancels c_other, by
+    iterating w = 1 / sqrt(L_e(w) C) with the spiral's effective L."""
+    c_other = np.asarray(c_other, dtype=float)
+    omega = 1 / np.sqrt(values.inductance_h * c_other)
+    for _ in range(iterations):
+        susceptance = spiral_admittance(values, omega).imag
+        if np.any(susceptance >= 0):
+            raise ModelError("resonance", "the tank is above the spiral's self-resonance")
+        omega = np.sqrt(-susceptance / (omega * c_other)) * omega
+    return omega / (2 * math.pi), spiral_admittance(values, omega).real
+
+
+# ------------------------------------------------------------------------------
+# Corner figures
+# ------------------------------------------------------------------------------
+
+def fixed_capacitance(sizes, context, point):
+    """Devices and load; with no operating point, the load alone."""
+    load = context.plan.conditions["load_ff"] * 1e-15 / 2
+    if point is None:
+        return load
+    return point["c_pair"] + aux_pair(sizes, context)["c_aux"] + load
+
+
+def tank_elements(sizes, context, point, amplitude):
+    """C and G beside the spiral at every code and both Vtune ends;
+    amplitude is the single-ended peak, 0 for the small-signal tank."""
+    conditions = context.plan.conditions
+    vdd = conditions["vdd_v"]
+    tune = np.array([conditions["vtune_min_v"], conditions["vtune_max_v"]])
+    volts = np.broadcast_to(vdd - tune, (CODES, 2))
+    curve = varactor_curve(sizes, context)
+    c_var, g_var = varactor_admittance(curve, volts, np.broadcast_to(amplitude, (CODES, 2)),
+                                       sizes.varactor_count)
+    c_bank, g_bank = bank_admittance(sizes, context)
+    c_other = c_bank[:, None] + c_var + fixed_capacitance(sizes, context, point)
+    return c_other, g_bank[:, None] + g_var
+
+
+def tanks(sizes, context, elements):
+    """Frequency and tank conductance of several tanks in one resonance run.
+    The varactor and bank loss is that of a series resistance, so their
+    conductance from the tables' frequency is scaled by (f / f_table)^2."""
+    c_other = np.stack([c for c, _ in elements])
+    frequency, g_spiral = resonance(spiral_values(sizes, context), c_other)
+    scale = (frequency / float(context.table.data["frequency_hz"])) ** 2
+    return [{"frequency": frequency[index], "g_tank": g_spiral[index] + g * scale[index], "c_other": c}
+            for index, (c, g) in enumerate(elements)]
+
+
+def tank(sizes, context, point, amplitude):
+    return tanks(sizes, context, [tank_elements(sizes, context, point, amplitude)])[0]
+
+
+def headroom_vpp(point):
+    """The conducting drain may swing down to the tail node."""
+    return 4 * max(point["v_tail"], 0.0)
+
+
+def swing(point, g_tank):
+    return np.minimum(model.swing_vpp(point["tail_a"], 1 / g_tank), headroom_vpp(point))
+
+
+def oscillation(sizes, context, points):
+    """Small-signal tanks of the given operating points, then their tanks
+    with the varactors averaged over the swing that the small-signal
+    conductance predicts."""
+    small = tanks(sizes, context, [tank_elements(sizes, context, point, 0.0) for point in points])
+    swings = [swing(point, item["g_tank"]) for point, item in zip(points, small)]
+    large = tanks(sizes, context, [tank_elements(sizes, context, point, vpp / 4)
+                                   for point, vpp in zip(points, swings)])
+    return small, large, swings
+
+
+def covering_code(plan, frequency_low, frequency_high):
+    """The code with the most margin on both band edges, with that margin (Hz)."""
+    edge = plan.margins["band_edge_mhz"] * 1e6
+    low = plan.band_low_ghz * 1e9 - edge - frequency_low
+    high = frequency_high - plan.band_high_ghz * 1e9 - edge
+    margin = np.minimum(low, high)
+    code = int(np.argmax(margin))
+    return code, float(margin[code])
+
+
+def phase_noise(plan, point, frequency, g_tank, c_other, vpp, tail_sensitivity):
+    """Leeson (2-14), the ISF estimate (2-18) and the tail-current term, dBc/Hz."""
+    kt = model.BOLTZMANN * 300.0
+    gamma = plan.fixed["noise_gamma"]
+    offset = plan.conditions["offset_hz"]
+    omega = 2 * math.pi * frequency
+    rp = 1 / g_tank
+    side_r = rp / 2
+    amplitude = vpp / 2
+
+    # noise at one node: its half of the tank and the device that conducts half the cycle
+    node_noise = 4 * kt / side_r + 4 * kt * gamma * point["gm"] / 2
+    noise_factor = node_noise / (4 * kt / side_r)
+
+    quality = rp * omega * c_other
+    power = amplitude ** 2 / (2 * rp)
+    leeson = 10 * np.log10(2 * noise_factor * kt / power * (1 + (omega / (2 * quality * 2 * math.pi * offset)) ** 2))
+
+    # The two nodes' noise, referred across the tank, is node_noise / 2 (each
+    # node's current appears at half strength in the differential mode).
+    charge = c_other * amplitude
+    isf = 10 * np.log10(node_noise / 2 / (2 * charge ** 2) * 0.5 / (2 * math.pi * offset) ** 2)
+
+    # MN1 noise and MN0 noise mirrored by the ratio, the latter filtered by XD1
+    ratio = point["tail_a"] / (plan.conditions["ibias_ua"] * 1e-6)
+    corner = point["tail_gm"] / ratio / (2 * math.pi * plan.fixed["bias_decap_pf"] * 1e-12)
+    tail_noise = 4 * kt * gamma * point["tail_gm"] * (1 + ratio / (1 + (offset / corner) ** 2))
+    tail = 10 * np.log10(tail_sensitivity ** 2 * tail_noise / (2 * offset ** 2))
+    return leeson, isf, tail
+
+
+def corner_figures(sizes, context):
+    plan = context.plan
+    conditions = plan.conditions
+    tail_a = sizes.mirror_ratio * conditions["ibias_ua"] * 1e-6
+    point = operating_point(sizes, context, tail_a)
+    stepped_point = operating_point(sizes, context, tail_a * (1 + TAIL_STEP))
+    (small, stepped_small), (large, stepped), (vpp, _) = oscillation(sizes, context, [point, stepped_point])
+    code, margin = covering_code(plan, large["frequency"][:, 0], large["frequency"][:, 1])
+
+    # frequency against tail current, for the tail-noise term
+    sensitivity = (stepped["frequency"][code] - large["frequency"][code]) / (tail_a * TAIL_STEP)
+
+    ratio = point["g_neg"] / small["g_tank"][code]
+    leeson, isf, tail = phase_noise(plan, point, large["frequency"][code], small["g_tank"][code],
+                                    large["c_other"][code], vpp[code], sensitivity)
+    noise = np.maximum(np.maximum(leeson, isf), tail)
+    power = conditions["vdd_v"] * (tail_a + conditions["ibias_ua"] * 1e-6)
+    fom = [model.fom_dbc(float(noise[edge]), power, float(large["frequency"][code][edge]), conditions["offset_hz"])
+           for edge in range(2)]
+
+    # start-up with the cross pair halved, same tail (review finding R6)
+    halved = operating_point(sizes, context, tail_a, sizes.cross_fingers // 2)
+    halved_small = tank(sizes, context, halved, 0.0)
+
+    aux = aux_pair(sizes, context)
+    omega = 2 * math.pi * small["frequency"][code][0]
+    gn = 2 * omega ** 2 * point["cgs"] * (aux["c3"] + point["cgd"]) / point["gm"]
+    kv1, kv2 = common_mode_slopes(sizes, context)
+    worst = int(np.argmax(noise))
+    return {
+        "code": code,
+        "coverage_margin_mhz": margin / 1e6,
+        "f_low_ghz": [float(value) / 1e9 for value in large["frequency"][:, 0]],
+        "f_high_ghz": [float(value) / 1e9 for value in large["frequency"][:, 1]],
+        "f0_small_ghz": [float(value) / 1e9 for value in small["frequency"][code]],
+        "startup_ratio": float(np.min(ratio)),
+        "startup_ratio_halved": float(np.min(halved["g_neg"] / halved_small["g_tank"][code])),
+        "g_neg_ms": point["g_neg"] * 1e3,
+        "g_tank_ms": float(np.max(small["g_tank"][code])) * 1e3,
+        "swing_vpp": float(np.min(vpp[code])),
+        "pn_dbc": float(noise[worst]),
+        "pn_leeson_dbc": float(leeson[worst]),
+        "pn_isf_dbc": float(isf[worst]),
+        "pn_tail_dbc": float(tail[worst]),
+        "fom_dbc": max(fom),
+        "core_ma": (tail_a + conditions["ibias_ua"] * 1e-6) * 1e3,
+        "tail_margin_mv": point["tail_margin_v"] * 1e3,
+        "v_ibias_v": point["v_ibias"],
+        "v_tail_v": point["v_tail"],
+        "gn_ms": gn * 1e3,
+        "kv1_ff_per_v": kv1 * 1e15,
+        "kv2_ff_per_v": kv2 * 1e15,
+        "kv_mismatch_ff_per_v": abs(kv1 - kv2) * 1e15,
+        "c_total": large["c_other"],
+    }
+
+
+def common_mode_slopes(sizes, context, step=0.02):
+    """kv1 and kv2 of eqs 4-5 per side, at mid-tune: C_N = C0 + kv1 Vncm for
+    the auxiliary pair and C_V = C0 - kv2 Vncm for the varactors."""
+    vdd = context.plan.conditions["vdd_v"]
+    up, down = aux_pair(sizes, context, vdd + step), aux_pair(sizes, context, vdd - step)
+    kv1 = (up["c_side"] - down["c_side"]) / (2 * step)
+    curve = varactor_curve(sizes, context)
+    middle = vdd - (context.plan.conditions["vtune_min_v"] + context.plan.conditions["vtune_max_v"]) / 2
+    c_up, _ = varactor_admittance(curve, middle + step, 0.0, sizes.varactor_count)
+    c_down, _ = varactor_admittance(curve, middle - step, 0.0, sizes.varactor_count)
+    # varactor_admittance gives the differential C, half of one side's
+    kv2 = -2 * (float(c_up) - float(c_down)) / (2 * step)
+    return kv1, kv2

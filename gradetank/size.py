@@ -1,0 +1,327 @@
+# ==============================================================================
+# size.py  sizing of a frequency plan into design.toml
+# ==============================================================================
+
+import math
+import resource
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from gradetank import core_model, plan as plan_module, spiral, tables
+from gradetank.core_model import ModelError, Sizes
+from gradetank.design import DesignError
+
+SEED          = 1
+POPULATION    = 6       # members per variable
+GENERATIONS   = 40
+RECOMBINATION = 0.9
+MUTATION      = (0.5, 1.0)
+POLISH        = 3       # passes of the coordinate search
+PROCESS_STEPS = (0.25, 0.5, 0.75)
+GRID_UM       = 0.005
+PENALTY       = 1000.0
+
+VARACTOR_W = tables.VARACTOR_W_UM
+VARACTOR_L = tables.VARACTOR_L_UM
+SWITCH_UNITS = (4.0, 8.0, 16.0)
+
+# variable: (low, high, kind); "group" is a count of 8 fingers
+VARIABLES = (
+    ("outer_um", 300.0, 450.0, "grid"),
+    ("width_um", 4.0, 20.0, "grid"),
+    ("spacing_um", 1.6, 4.0, "grid"),
+    ("turns", 2, 5, "integer"),
+    ("cross_groups", 2, 12, "integer"),
+    ("aux_groups", 1, 4, "integer"),
+    ("varactor_w", 0, len(VARACTOR_W) - 1, "integer"),
+    ("varactor_l", 0, len(VARACTOR_L) - 1, "integer"),
+    ("varactor_count", 1, 60, "integer"),
+    ("mim_um", 4.0, 30.0, "grid"),
+    ("switch", 0, len(SWITCH_UNITS) - 1, "integer"),
+    ("mirror_ratio", 24, 53, "integer"),
+    ("vb_v", 0.0, 0.4, "grid"),
+)
+
+
+class SizingError(DesignError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Candidates
+# ------------------------------------------------------------------------------
+
+def snap(vector):
+    """The vector on the grid and the integers that a design can hold."""
+    snapped = []
+    for value, (_, low, high, kind) in zip(vector, VARIABLES):
+        value = min(max(float(value), low), high)
+        snapped.append(int(round(value)) if kind == "integer" else round(round(value / GRID_UM) * GRID_UM, 6))
+    return tuple(snapped)
+
+
+def sizes_of(vector):
+    (outer, width, spacing, turns, cross_groups, aux_groups, var_w, var_l, var_count, mim, switch, ratio,
+     vb) = snap(vector)
+    coil = spiral.Spiral(outer, width, spacing, turns, width, round(2 * width + spacing, 6), 16)
+    return Sizes(spiral=coil, cross_fingers=8 * cross_groups, aux_fingers=8 * aux_groups,
+                 varactor_w_um=float(VARACTOR_W[var_w]), varactor_l_um=float(VARACTOR_L[var_l]),
+                 varactor_count=var_count, mim_w_um=mim, mim_l_um=mim, switch_um=SWITCH_UNITS[switch],
+                 mirror_ratio=ratio, vb_v=vb)
+
+
+# ------------------------------------------------------------------------------
+# Constraints
+# ------------------------------------------------------------------------------
+
+def process_points(plan, figures):
+    """Coverage margin (MHz) at process points between tt and each extreme
+    corner of the same temperature, the tank capacitance taken linearly."""
+    typical = {corner.temp: corner.name for corner in plan.corners if corner.process == "tt"}
+    margins = {}
+    for corner in plan.corners:
+        if corner.process == "tt" or corner.temp not in typical:
+            continue
+        start, end = figures[typical[corner.temp]], figures[corner.name]
+        for step in PROCESS_STEPS:
+            low = 1 / np.sqrt((1 - step) / np.array(start["f_low_ghz"]) ** 2 + step / np.array(end["f_low_ghz"]) ** 2)
+            high = 1 / np.sqrt((1 - step) / np.array(start["f_high_ghz"]) ** 2
+                               + step / np.array(end["f_high_ghz"]) ** 2)
+            _, margin = core_model.covering_code(plan, low * 1e9, high * 1e9)
+            margins[f"{typical[corner.temp]}-{corner.name} at {step:g}"] = margin / 1e6
+    return margins
+
+
+def area_um2(plan, sizes):
+    """Bounding box of the spiral with the core along one side."""
+    outer = sizes.spiral.outer_um
+    return outer * (outer + plan.fixed["core_height_um"])
+
+
+def violations(plan, figures, sizes):
+    """Each constraint's shortfall, scaled so that 1 is a large miss; 0 is met."""
+    margins = plan.margins
+    found = {}
+    for name, item in figures.items():
+        found[f"coverage at {name}"] = max(0.0, -item["coverage_margin_mhz"]) / 100
+        found[f"start-up at {name}"] = max(0.0, margins["startup_ratio"] - item["startup_ratio"]) / margins["startup_ratio"]
+        found[f"swing at {name}"] = max(0.0, margins["swing_vpp"] - item["swing_vpp"]) / margins["swing_vpp"]
+        found[f"phase noise at {name}"] = max(0.0, item["pn_dbc"] - margins["phase_noise_dbc"]) / 3
+        found[f"current at {name}"] = max(0.0, item["core_ma"] - margins["current_ma"]) / margins["current_ma"]
+        found[f"tail saturation at {name}"] = max(0.0, margins["tail_saturation_mv"] - item["tail_margin_mv"]) / 50
+        limit = plan.conditions["vdd_v"] - margins["vibias_headroom_v"]
+        found[f"V(IBIAS) at {name}"] = max(0.0, item["v_ibias_v"] - limit) / 0.1
+    for name, margin in process_points(plan, figures).items():
+        found[f"coverage between {name}"] = max(0.0, -margin) / 100
+    found["area"] = max(0.0, area_um2(plan, sizes) - margins["area_um2"]) / margins["area_um2"]
+    if not spiral.in_sizing_range(sizes.spiral):
+        found["spiral sizing range"] = 1.0
+    return found
+
+
+def evaluate(plan, contexts, vector):
+    """Worst-corner FOM, the constraint shortfalls, and the figures."""
+    try:
+        sizes = sizes_of(vector)
+        figures = {context.corner.name: core_model.corner_figures(sizes, context) for context in contexts}
+    except spiral.SpiralError as error:
+        return math.inf, {"spiral geometry": 1.0}, None
+    except ModelError as error:
+        return math.inf, {error.constraint: 1.0}, None
+    shortfalls = violations(plan, figures, sizes)
+    return worst_fom(figures), shortfalls, figures
+
+
+def worst_fom(figures):
+    """The highest, so worst, figure of merit over the corners."""
+    return max(item["fom_dbc"] for item in figures.values())
+
+
+def cost(plan, contexts, vector, memo):
+    key = snap(vector)
+    if key not in memo:
+        fom, shortfalls, _ = evaluate(plan, contexts, key)
+        penalty = PENALTY * sum(shortfalls.values())
+        memo[key] = (0.0 if math.isinf(fom) else fom) + penalty + (PENALTY * 10 if math.isinf(fom) else 0.0)
+    return memo[key]
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def contexts_of(plan, tables_folder):
+    contexts = []
+    for corner in plan.corners:
+        table = tables.load(Path(tables_folder) / f"{corner.name}.npz")
+        contexts.append(core_model.Context(plan, corner, table, spiral.kit_stack(corner)))
+    return contexts
+
+
+def polish(plan, contexts, vector, memo):
+    """Coordinate search over the grid: one step either way on each variable."""
+    best = snap(vector)
+    best_cost = cost(plan, contexts, best, memo)
+    for _ in range(POLISH):
+        moved = False
+        for index, (_, low, high, kind) in enumerate(VARIABLES):
+            step = 1 if kind == "integer" else max(GRID_UM, round((high - low) / 200 / GRID_UM) * GRID_UM)
+            for sign in (-1, 1):
+                trial = list(best)
+                trial[index] = best[index] + sign * step
+                trial = snap(trial)
+                trial_cost = cost(plan, contexts, trial, memo)
+                if trial_cost < best_cost:
+                    best, best_cost, moved = trial, trial_cost, True
+        if not moved:
+            break
+    return best
+
+
+def bound_checks(plan):
+    """Constraints that no candidate inside the variable bounds can meet."""
+    found = []
+    ibias = plan.conditions["ibias_ua"] * 1e-3
+    lowest = VARIABLES[[name for name, *_ in VARIABLES].index("mirror_ratio")][1] * ibias + ibias
+    if lowest > plan.margins["current_ma"]:
+        found.append(f"current: the smallest tail of the search draws {lowest:.3g} mA with IBIAS, "
+                     f"above {plan.margins['current_ma']:g} mA")
+    smallest = spiral.SIZING_RANGE["outer_um"][0]
+    area = smallest * (smallest + plan.fixed["core_height_um"])
+    if area > plan.margins["area_um2"]:
+        found.append(f"area: the smallest spiral gives {area:.0f} um2, above {plan.margins['area_um2']:g} um2")
+    return found
+
+
+def binding(missed):
+    """The constraint with the largest shortfall; ties go to the first name."""
+    return max(sorted(missed), key=lambda name: missed[name])
+
+
+def size(plan, tables_folder, generations=GENERATIONS, population=POPULATION):
+    from scipy.optimize import differential_evolution
+
+    unreachable = bound_checks(plan)
+    if unreachable:
+        raise SizingError(f"the plan cannot be met; the binding constraint is {unreachable[0]}")
+    contexts = contexts_of(plan, tables_folder)
+    memo = {}
+    bounds = [(low, high) for _, low, high, _ in VARIABLES]
+    result = differential_evolution(
+        lambda vector: cost(plan, contexts, vector, memo), bounds, seed=SEED, workers=1,
+        popsize=population, maxiter=generations, tol=0.0, atol=0.0, polish=False, init="latinhypercube",
+        updating="immediate", strategy="best1bin", recombination=RECOMBINATION, mutation=MUTATION)
+    best = polish(plan, contexts, result.x, memo)
+    fom, shortfalls, figures = evaluate(plan, contexts, best)
+    missed = {name: value for name, value in shortfalls.items() if value > 0}
+    if missed:
+        name = binding(missed)
+        raise SizingError(f"the plan cannot be met; the binding constraint is {name} "
+                          f"(shortfall {missed[name]:.3g} of its scale), {len(missed)} constraints missed")
+    return sizes_of(best), figures, fom, len(memo)
+
+
+# ------------------------------------------------------------------------------
+# design.toml
+# ------------------------------------------------------------------------------
+
+def number(value):
+    """A model figure, to four digits."""
+    return f"{value:.4g}" if isinstance(value, float) else str(value)
+
+
+def exact(value):
+    """A size, exactly as the grid holds it."""
+    return f"{round(value, 6):g}" if isinstance(value, float) else str(value)
+
+
+def design_text(plan, sizes, figures, command):
+    conditions, fixed = plan.conditions, plan.fixed
+    tail_ma = sizes.mirror_ratio * conditions["ibias_ua"] * 1e-3
+    coil = sizes.spiral
+    lines = [
+        "# " + "=" * 78,
+        f"# design.toml  device sizes of {plan.name}",
+        "# " + "=" * 78,
+        f"# Generated by '{command}' from {plan.path.name}; do not edit.",
+        "",
+        f'name = "{plan.name}"',
+        "",
+        "[bias]",
+        f"ibias_ua     = {exact(conditions['ibias_ua'])}",
+        f"tail_ma      = {exact(tail_ma)}",
+        f"mirror_ratio = {sizes.mirror_ratio}",
+        f"vb_v         = {exact(sizes.vb_v)}",
+        f"tail_l_um    = {exact(fixed['tail_l_um'])}",
+        f"decap_pf     = {exact(fixed['bias_decap_pf'])}",
+        "",
+        "[cross_pair]",
+        f"l_um      = {exact(fixed['cross_l_um'])}",
+        f"finger_um = {exact(fixed['finger_um'])}",
+        f"fingers   = {sizes.cross_fingers}",
+        "",
+        "[aux_pair]",
+        f"l_um      = {exact(fixed['aux_l_um'])}",
+        f"finger_um = {exact(fixed['finger_um'])}",
+        f"fingers   = {sizes.aux_fingers}",
+        "",
+        "[varactor]",
+        f"w_um  = {exact(sizes.varactor_w_um)}",
+        f"l_um  = {exact(sizes.varactor_l_um)}",
+        f"count = {sizes.varactor_count}",
+        "",
+        "[bank]",
+        f"bits      = {core_model.BITS}",
+        f"mim_w_um  = {exact(sizes.mim_w_um)}",
+        f"mim_l_um  = {exact(sizes.mim_l_um)}",
+        f"switch_um = {exact(sizes.switch_um)}",
+        "",
+        "[spiral]",
+        f"outer_um            = {exact(coil.outer_um)}",
+        f"width_um            = {exact(coil.width_um)}",
+        f"spacing_um          = {exact(coil.spacing_um)}",
+        f"turns               = {coil.turns}",
+        f"underpass_width_um  = {exact(coil.underpass_width_um)}",
+        f"underpass_length_um = {exact(coil.underpass_length_um)}",
+        f"via_count           = {coil.via_count}",
+    ]
+    keys = ("code", "coverage_margin_mhz", "startup_ratio", "startup_ratio_halved", "g_neg_ms", "g_tank_ms",
+            "swing_vpp", "pn_dbc", "pn_leeson_dbc", "pn_isf_dbc", "pn_tail_dbc", "fom_dbc", "core_ma",
+            "tail_margin_mv", "v_ibias_v", "v_tail_v", "gn_ms", "kv1_ff_per_v", "kv2_ff_per_v",
+            "kv_mismatch_ff_per_v")
+    for name, item in figures.items():
+        lines += ["", f"[model.{name}]"]
+        lines += [f"{key} = {number(float(item[key]) if key != 'code' else int(item[key]))}" for key in keys]
+        lines.append("f_low_ghz  = [" + ", ".join(f"{value:.4f}" for value in item["f_low_ghz"]) + "]")
+        lines.append("f_high_ghz = [" + ", ".join(f"{value:.4f}" for value in item["f_high_ghz"]) + "]")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def add_arguments(parser):
+    parser.add_argument("plan", help="plan file, for example plans/vco2g44.toml")
+    parser.add_argument("--out", help="design.toml to write (default: the plan's design)")
+    parser.add_argument("--tables", default=tables.FOLDER, help="folder of CORNER.npz")
+    parser.set_defaults(run=command)
+
+
+def command(args):
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    try:
+        plan = plan_module.load(args.plan)
+        sizes, figures, fom, count = size(plan, args.tables)
+    except (DesignError, tables.TableError) as error:
+        print(f"size: {error}")
+        return 1
+    out = Path(args.out) if args.out else plan.design_path
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(design_text(plan, sizes, figures, f"gradetank size {args.plan}"))
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"size: {out}, worst-corner FOM {fom:.2f} dBc/Hz, {count} candidates, "
+          f"{after.ru_utime - before.ru_utime:.1f} s user")
+    return 0

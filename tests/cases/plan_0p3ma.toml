@@ -1,0 +1,52 @@
+# ==============================================================================
+# plan_0p3ma.toml  the 2.44 GHz plan with a 0.3 mA current margin
+# ==============================================================================
+# The plan of plans/vco2g44.toml with its current margin cut to 0.3 mA, which
+# no tail of the search can meet; the sizing must fail and name the current.
+
+name   = "vco2g44"
+limits = "../../signoff/vco2g44.limits.toml"
+design = "../../build/cases/plan_0p3ma/design.toml"
+
+# ------------------------------------------------------------------------------
+# Operating conditions
+# ------------------------------------------------------------------------------
+
+[conditions]
+vdd_v          = 1.0
+load_ff        = 20.0      # per side, the divider input
+ibias_ua       = 25.0
+vb_min_v       = 0.0
+vb_max_v       = 0.4
+offset_hz      = 1.0e6     # phase-noise offset
+vtune_min_v    = 0.0
+vtune_max_v    = 1.0
+frequency_ghz  = 2.44      # frequency of the tank-element tables
+
+# ------------------------------------------------------------------------------
+# Model margins
+# ------------------------------------------------------------------------------
+
+[margins]
+startup_ratio      = 2.2
+band_edge_mhz      = 40.0
+current_ma         = 0.3
+phase_noise_dbc    = -109.0
+swing_vpp          = 0.7
+area_um2           = 220000.0
+tail_saturation_mv = 50.0
+vibias_headroom_v  = 0.25  # V(IBIAS) at most VDD minus this
+
+# ------------------------------------------------------------------------------
+# Fixed choices
+# ------------------------------------------------------------------------------
+
+[fixed]
+cross_l_um        = 0.15
+aux_l_um          = 0.5
+finger_um         = 5.0
+tail_l_um         = 0.5
+tail_unit_fingers = 4       # MN0; MN1 repeats these fingers once per 25 uA of tail
+bias_decap_pf     = 10.0    # XD1 on NBIAS
+core_height_um    = 80.0    # the core and its spacing below the spiral, until the core is drawn
+noise_gamma       = 1.0     # channel thermal-noise factor, short channel

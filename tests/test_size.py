@@ -1,0 +1,372 @@
+# ==============================================================================
+# test_size.py  tests of the plan, the core model and the sizing
+# ==============================================================================
+
+import math
+import shutil
+import subprocess
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gradetank import core_model, plan as plan_module, size, spiral, tables
+from gradetank.core_model import ModelError
+from gradetank.plan import PlanError
+
+ROOT      = Path(__file__).resolve().parents[1]
+PLAN      = ROOT / "plans" / "vco2g44.toml"
+CASES     = ROOT / "tests" / "cases"
+BUILT     = ROOT / "build" / "tables"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+DESIGN    = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return plan_module.load(PLAN)
+
+
+@pytest.fixture(scope="module")
+def contexts(plan):
+    for corner in plan.corners:
+        assert (BUILT / f"{corner.name}.npz").is_file(), "'make tables' builds the tables before the tests"
+    return {context.corner.name: context for context in size.contexts_of(plan, BUILT)}
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return core_model.sizes_from_design(DESIGN)
+
+
+# ------------------------------------------------------------------------------
+# Tank against an ngspice AC run of kit devices and the spiral subcircuit
+# ------------------------------------------------------------------------------
+
+def tank_deck(plan, sizes, corner, code, vtune, centre, device_f):
+    vdd = plan.conditions["vdd_v"]
+    lines = ["* passive tank of the sized design, differential drive", *tables.model_lines(corner),
+             f".temp {corner.temp:g}", spiral.spiral_subcircuit(sizes.spiral),
+             f"vdd vdd 0 {vdd:g}", f"vtune vt 0 {vtune:g}", "xl outp outn vdd 0 vco2g44_spiral"]
+    for side in ("outp", "outn"):
+        for index in range(sizes.varactor_count):
+            lines.append(f"xv{side}{index} {side} vt 0 {tables.VARACTOR} w={sizes.varactor_w_um:g} "
+                         f"l={sizes.varactor_l_um:g}")
+        lines.append(f"cload{side} {side} 0 {plan.conditions['load_ff']:g}f")
+        lines.append(f"cdevice{side} {side} 0 {2 * device_f:.6g}")
+    for bit in range(core_model.BITS):
+        width, on = sizes.switch_um * 2 ** bit, bool(code >> bit & 1)
+        for unit in range(2 ** bit):
+            lines += [f"xma{bit}u{unit} outp a{bit} {tables.MIM} w={sizes.mim_w_um:g} l={sizes.mim_l_um:g}",
+                      f"xmb{bit}u{unit} outn b{bit} {tables.MIM} w={sizes.mim_w_um:g} l={sizes.mim_l_um:g}"]
+        lines += [
+            tables.device(f"xs{bit}", f"a{bit} g{bit} b{bit} 0", tables.NFET, tables.SWITCH_L_UM, width),
+            tables.device(f"xda{bit}", f"a{bit} g{bit} 0 0", tables.NFET, tables.SWITCH_L_UM,
+                          width * tables.PULLDOWN_RATIO),
+            tables.device(f"xdb{bit}", f"b{bit} g{bit} 0 0", tables.NFET, tables.SWITCH_L_UM,
+                          width * tables.PULLDOWN_RATIO),
+            tables.device(f"xua{bit}", f"a{bit} g{bit} vdd vdd", tables.PFET, tables.PULLUP_L_UM,
+                          width * tables.PULLUP_RATIO),
+            tables.device(f"xub{bit}", f"b{bit} g{bit} vdd vdd", tables.PFET, tables.PULLUP_L_UM,
+                          width * tables.PULLUP_RATIO),
+            f"vg{bit} g{bit} 0 {vdd if on else 0:g}",
+        ]
+    lines += ["iin 0 outp dc 0 ac 1", "iout outn 0 dc 0 ac 1",
+              ".control", f"ac lin 801 {0.8 * centre:.6g} {1.2 * centre:.6g}", "let y = 1 / (v(outp) - v(outn))",
+              "wrdata y.txt real(y) imag(y)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice_resonance(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "tank.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "tank.spice"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    rows = np.loadtxt(folder / "y.txt", ndmin=2)
+    frequency, conductance, susceptance = rows[:, 0], rows[:, 1], rows[:, 3]
+    crossing = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    assert len(crossing) == 1, "the tank should cross resonance once in the sweep"
+    k = crossing[0]
+    fraction = -susceptance[k] / (susceptance[k + 1] - susceptance[k])
+    return (frequency[k] + fraction * (frequency[k + 1] - frequency[k]),
+            conductance[k] + fraction * (conductance[k + 1] - conductance[k]))
+
+
+# The active devices enter both sides as the model's differential
+# capacitance, an ideal capacitor here, so the tank resonates near 2.44 GHz.
+@pytest.mark.parametrize("name, code, tune_index", [("tt", 3, 0), ("ss_hot", 5, 1)])
+def test_tank_against_ngspice(tmp_path, plan, contexts, sizes, name, code, tune_index):
+    context = contexts[name]
+    vtune = (plan.conditions["vtune_min_v"], plan.conditions["vtune_max_v"])[tune_index]
+    point = core_model.operating_point(sizes, context, sizes.mirror_ratio * plan.conditions["ibias_ua"] * 1e-6)
+    device_f = core_model.fixed_capacitance(sizes, context, point) - core_model.fixed_capacitance(sizes, context, None)
+    model = core_model.tanks(sizes, context, [core_model.tank_elements(sizes, context, point, 0.0)])[0]
+    centre = model["frequency"][code, tune_index]
+    deck = tank_deck(plan, sizes, context.corner, code, vtune, centre, device_f)
+    frequency, conductance = ngspice_resonance(tmp_path, deck)
+    assert 2.0e9 < frequency < 2.9e9
+    assert centre == pytest.approx(frequency, rel=0.01)
+    assert model["g_tank"][code, tune_index] == pytest.approx(conductance, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Constraints, just inside and just past each margin
+# ------------------------------------------------------------------------------
+
+def figures(**changes):
+    item = {"coverage_margin_mhz": 10.0, "startup_ratio": 3.0, "swing_vpp": 1.0, "pn_dbc": -112.0,
+            "core_ma": 1.3, "tail_margin_mv": 150.0, "v_ibias_v": 0.65, "f_low_ghz": [2.3] * 8,
+            "f_high_ghz": [2.6] * 8}
+    item.update(changes)
+    return item
+
+
+def corners_with(plan, **changes):
+    """Every corner met, and tt changed."""
+    found = {corner.name: figures() for corner in plan.corners}
+    found["tt"] = figures(**changes)
+    return found
+
+
+@pytest.mark.parametrize("key, inside, past, constraint", [
+    ("coverage_margin_mhz", 0.001, -0.001, "coverage at tt"),
+    ("startup_ratio", 2.2001, 2.1999, "start-up at tt"),
+    ("swing_vpp", 0.7001, 0.6999, "swing at tt"),
+    ("pn_dbc", -109.001, -108.999, "phase noise at tt"),
+    ("core_ma", 1.3499, 1.3501, "current at tt"),
+    ("tail_margin_mv", 50.01, 49.99, "tail saturation at tt"),
+    ("v_ibias_v", 0.7499, 0.7501, "V(IBIAS) at tt"),
+])
+def test_constraint_just_inside_and_past(plan, sizes, key, inside, past, constraint):
+    met = size.violations(plan, corners_with(plan, **{key: inside}), sizes)
+    missed = size.violations(plan, corners_with(plan, **{key: past}), sizes)
+    assert met[constraint] == 0
+    assert missed[constraint] > 0
+
+
+def test_area_just_inside_and_past(plan, sizes):
+    # outer (outer + 80) = 220000 um2 at outer = 430.5 um
+    edge = (-80 + math.sqrt(80 ** 2 + 4 * 220000)) / 2
+    inside = replace(sizes, spiral=replace(sizes.spiral, outer_um=round(edge - 0.01, 3)))
+    past = replace(sizes, spiral=replace(sizes.spiral, outer_um=round(edge + 0.01, 3)))
+    assert size.violations(plan, corners_with(plan), inside)["area"] == 0
+    assert size.violations(plan, corners_with(plan), past)["area"] > 0
+
+
+def test_spiral_outside_the_sizing_range_is_a_shortfall(plan, sizes):
+    hollow = replace(sizes, spiral=spiral.Spiral(450.0, 4.0, 1.6, 2, 4.0, 10.0, 16))
+    assert size.violations(plan, corners_with(plan), hollow)["spiral sizing range"] > 0
+    assert "spiral sizing range" not in size.violations(plan, corners_with(plan), sizes)
+
+
+def test_process_point_by_hand(plan):
+    # halfway between 2.0 and 2.2 GHz at fixed L: 1 / sqrt(0.5 / 2.0^2 + 0.5 / 2.2^2) = 2.09286 GHz
+    start = figures(f_low_ghz=[2.0] * 8, f_high_ghz=[2.0] * 8)
+    end = figures(f_low_ghz=[2.2] * 8, f_high_ghz=[2.2] * 8)
+    found = {}
+    for name in ("tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        found[name] = start if name.startswith("tt") else end
+    margins = size.process_points(plan, found)
+    edge = plan.margins["band_edge_mhz"]
+    expected = min(2400 - edge - 2092.86, 2092.86 - 2483.5 - edge)
+    assert margins["tt_cold-ss_cold at 0.5"] == pytest.approx(expected, abs=0.1)
+    assert len(margins) == 12
+
+
+# ------------------------------------------------------------------------------
+# Picks, both orders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_covering_code_in_both_orders(plan, order):
+    low = np.array([2.30e9, 2.34e9])[list(order)]
+    high = np.array([2.60e9, 2.55e9])[list(order)]
+    code, margin = core_model.covering_code(plan, low, high)
+    # the first pair leaves min(2.36 - 2.30, 2.60 - 2.5235) = 60 MHz, the second 20 MHz
+    assert code == order.index(0)
+    assert margin == pytest.approx(60e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_binding_in_both_orders(order):
+    missed = {"a": 0.2, "b": 0.5}
+    assert size.binding({key: missed[key] for key in order}) == "b"
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_worst_fom_in_both_orders(order):
+    values = {"tt": {"fom_dbc": -178.0}, "ss_hot": {"fom_dbc": -175.5}}
+    assert size.worst_fom({key: values[key] for key in order}) == -175.5
+
+
+# ------------------------------------------------------------------------------
+# Plans, limits and tables that cannot be read
+# ------------------------------------------------------------------------------
+
+def write_plan(folder, change=None, drop=None):
+    text = PLAN.read_text().replace('limits = "../signoff/vco2g44.limits.toml"',
+                                     f'limits = "{ROOT / "signoff" / "vco2g44.limits.toml"}"')
+    if change:
+        text = text.replace(*change)
+    if drop:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(drop))
+    path = folder / "plan.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("change, drop, word", [
+    (None, "startup_ratio", "margins.startup_ratio"),
+    (("startup_ratio      = 2.2", "startup_ratio      = 1.9"), None, "looser than the limits"),
+    (("phase_noise_dbc    = -109.0", "phase_noise_dbc    = -105.0"), None, "looser than the limits"),
+    (("vdd_v          = 1.0", "vdd_v          = 1.1"), None, "runs at 1 V"),
+    (("[margins]", "[margins"), None, "plan.toml"),
+    (None, "name", "'name'"),
+])
+def test_bad_plan_fails(tmp_path, change, drop, word):
+    with pytest.raises(PlanError, match=word):
+        plan_module.load(write_plan(tmp_path, change, drop))
+
+
+def test_missing_plan_fails(tmp_path):
+    with pytest.raises(PlanError, match="No such file"):
+        plan_module.load(tmp_path / "none.toml")
+
+
+def test_truncated_plan_fails(tmp_path):
+    path = tmp_path / "plan.toml"
+    path.write_text(PLAN.read_text()[:300])
+    with pytest.raises(PlanError):
+        plan_module.load(path)
+
+
+@pytest.mark.parametrize("text, word", [
+    (None, "No such file"), ("[[spec]\n", "limits"), ("[[spec]]\nname = 'startup'\nmin = 2\n", "no row"),
+    ("[[spec]]\nname = 'startup'\nmax = 2\n", "has no min bound"),
+])
+def test_bad_limits_fail(tmp_path, text, word):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(PlanError, match=word):
+        plan_module.read_limits(path)
+
+
+def test_missing_table_fails(tmp_path, plan):
+    with pytest.raises(tables.TableError, match="is missing"):
+        size.contexts_of(plan, tmp_path)
+
+
+def test_garbled_table_fails(tmp_path, plan):
+    for corner in plan.corners:
+        shutil.copy(BUILT / f"{corner.name}.npz", tmp_path / f"{corner.name}.npz")
+    (tmp_path / "ss_hot.npz").write_bytes(b"PK\x03\x04 garbled" * 50)
+    with pytest.raises(tables.TableError, match="unreadable"):
+        size.contexts_of(plan, tmp_path)
+
+
+def test_design_without_model_sizes_fails():
+    with pytest.raises(ModelError, match="lacks a size"):
+        core_model.sizes_from_design({"bias": {}, "spiral": DESIGN["spiral"]})
+
+
+# ------------------------------------------------------------------------------
+# Whole sizing runs
+# ------------------------------------------------------------------------------
+
+def test_snap_holds_the_grid_and_integers():
+    vector = [333.3333, 8.0012, 2.0026, 3.4, 4.6, 1.2, 2.7, 0.2, 17.4, 4.3021, 1.6, 44.5, 0.2026]
+    snapped = size.snap(vector)
+    assert snapped[0] == 333.335 and snapped[1] == 8.0 and snapped[2] == 2.005
+    assert snapped[3] == 3 and snapped[4] == 5 and snapped[11] == 44 and snapped[12] == 0.205
+    assert size.sizes_of(vector).cross_fingers == 40
+
+
+def test_design_text_reads_back(plan, contexts, sizes):
+    found = {name: core_model.corner_figures(sizes, context) for name, context in contexts.items()}
+    text = size.design_text(plan, sizes, found, "gradetank size plans/vco2g44.toml")
+    assert core_model.sizes_from_design(tomllib.loads(text)) == sizes
+
+
+def test_committed_design_meets_the_margins(plan, contexts, sizes):
+    found = {name: core_model.corner_figures(sizes, context) for name, context in contexts.items()}
+    assert {name: value for name, value in size.violations(plan, found, sizes).items() if value > 0} == {}
+
+
+def test_unreachable_plan_names_the_current():
+    with pytest.raises(size.SizingError, match="binding constraint is current"):
+        size.size(plan_module.load(CASES / "plan_0p3ma.toml"), BUILT)
+
+
+def test_plan_for_another_band_sizes(plan):
+    other = plan_module.load(CASES / "plan_2g3.toml")
+    found_sizes, found, fom, count = size.size(other, BUILT)
+    assert count > 1000 and fom < -170
+    for item in found.values():
+        assert item["coverage_margin_mhz"] >= 0
+        low, high = item["f_low_ghz"][item["code"]], item["f_high_ghz"][item["code"]]
+        assert low <= 2.300 - 0.040 and high >= 2.3835 + 0.040
+
+
+# ------------------------------------------------------------------------------
+# Model figures against hand calculations and second runs
+# ------------------------------------------------------------------------------
+
+def test_large_signal_average_by_hand():
+    # for C(V) = V^2 the weight (2/pi) sin^2 t gives V0^2 + a^2 / 4
+    grid = np.linspace(-2.0, 2.0, 4001)
+    curve = (grid, grid ** 2, np.zeros_like(grid))
+    c_eff, _ = core_model.varactor_admittance(curve, 0.5, 0.4, 2)
+    assert float(c_eff) == pytest.approx(0.25 + 0.04, rel=1e-3)
+
+
+def test_phase_noise_by_hand(plan):
+    point = {"gm": 10e-3, "tail_a": 1.3e-3, "tail_gm": 20e-3}
+    leeson, isf, tail = core_model.phase_noise(plan, point, 2.44e9, 2e-3, 500e-15, 1.0, 1e9)
+    # Leeson: kT = 4.1419e-21 J, R_p = 500 ohm, node noise 4kT (1/250 + 10e-3 / 2),
+    # F = 1 + 250 x 5e-3 = 2.25, P = 0.5^2 / 1000 = 0.25 mW,
+    # Q = 500 x 2 pi 2.44e9 x 500e-15 = 3.833, w0 / (2 Q dw) = 318.3,
+    # L = 2 x 2.25 x 4.1419e-21 / 0.25e-3 x (1 + 318.3^2) = 7.555e-12, -111.2 dBc/Hz
+    assert float(leeson) == pytest.approx(-111.22, abs=0.02)
+    assert float(isf) == pytest.approx(float(leeson), abs=0.01)
+    # tail: ratio 52, MN0 gm 0.3846 mS, XD1 corner 0.3846e-3 / (2 pi 10 pF) = 6.12 MHz,
+    # 4kT x 20 mS x (1 + 52 / (1 + (1 / 6.12)^2)) = 1.711e-20 A^2/Hz at 1 GHz/A:
+    # 1e18 x 1.711e-20 / (2 x 1e12) = 8.56e-15, -140.7 dBc/Hz
+    assert float(tail) == pytest.approx(-140.68, abs=0.05)
+
+
+def test_gn_by_hand(plan, contexts, sizes):
+    context = contexts["tt"]
+    point = core_model.operating_point(sizes, context, sizes.mirror_ratio * 25e-6)
+    aux = core_model.aux_pair(sizes, context)
+    found = core_model.corner_figures(sizes, context)
+    omega = 2 * math.pi * found["f0_small_ghz"][0] * 1e9
+    # eq 4-3, two equal terms
+    expected = 2 * omega ** 2 * point["cgs"] * (aux["c3"] + point["cgd"]) / point["gm"]
+    assert found["gn_ms"] == pytest.approx(expected * 1e3, rel=1e-9)
+    assert 0.1 < found["gn_ms"] < 2.0
+
+
+def test_kv2_against_the_table_reader(contexts, sizes):
+    table = contexts["tt"].table
+    found = core_model.corner_figures(sizes, contexts["tt"])
+    slope = (table.varactor("c", sizes.varactor_w_um, sizes.varactor_l_um, 0.52)
+             - table.varactor("c", sizes.varactor_w_um, sizes.varactor_l_um, 0.48)) / 0.04
+    assert found["kv2_ff_per_v"] == pytest.approx(-sizes.varactor_count * slope * 1e15, rel=0.01)
+
+
+def test_vibias_against_ngspice(tmp_path, plan, contexts, sizes):
+    corner = contexts["tt"].corner
+    lines = ["* MN0 diode at IBIAS", *tables.model_lines(corner), f".temp {corner.temp:g}",
+             f"xmn0 nbias nbias 0 0 {tables.NFET} L=0.5 W=20 nf=4 {tables.diffusion(20.0, 4)} sa=0 sb=0 sd=0",
+             "iref 0 nbias 25u", ".control", "op", "let v = v(nbias)", "echo vibias = $&v", ".endc", ".end"]
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "mn0.spice").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "mn0.spice"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    direct = float(next(line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("vibias")))
+    found = core_model.corner_figures(sizes, contexts["tt"])
+    assert found["v_ibias_v"] == pytest.approx(direct, abs=2e-3)

@@ -22,8 +22,9 @@ extracted netlists.
 ## 1 Status
 
 The cross pair and auxiliary pair cell `vco2g44_gm` is drawn and passes drc,
-lvs and pex in sign-off. Its sizes are a hand calculation (doc/design.rst,
-section "Cross pair") until the sizing engine is built. The device tables that
+lvs and pex in sign-off. The sizing engine sizes the whole core from the plan
+plans/vco2g44.toml into designs/vco2g44/design.toml (doc/design.rst, section
+"Sizing"), and the gm cell is drawn from that file. The device tables that
 the sizing engine will read are built at every corner (doc/design.rst, section
 "Device tables"), and the spiral has a closed-form model with its substrate
 branch and leads (section "Spiral"), checked against one published measured
@@ -47,8 +48,8 @@ The ports of the finished block `vco2g44` are listed in the following table.
 
 | command      | what it does                                                          |
 |--------------|-----------------------------------------------------------------------|
-| `make vco`   | the main job: builds the default plan's netlists and layout and runs sign-off |
-| `make test`  | the tests: builds the same views and the device tables, runs the project's tests and the whole sign-off |
+| `make vco`   | the main job: sizes the default plan, builds its netlists and layout and runs sign-off |
+| `make test`  | the tests: builds the same views, the device tables and the sizing, runs the project's tests and the whole sign-off |
 
 Both work with an empty HOME. `.ci/run` installs what the project uses,
 including a virtual environment with the package and its test tools, calls
@@ -58,7 +59,10 @@ tables` builds the device tables in build/tables, `make figures` redraws
 doc/figures/ and runs/device_tables.md from them, and `make table-accuracy`
 repeats the interpolation study (runs/table_accuracy.md). `make spiral`
 writes the spiral subcircuit, and `make spiral-report` also writes
-runs/spiral.md and doc/figures/spiral_q.png. `make
+runs/spiral.md and doc/figures/spiral_q.png. `make size` sizes the plan into
+build/size/design.toml, which sign-off compares with the committed file, and
+`make design` writes the committed file. `make thesis-fom` prints the figure
+of merit of the reference thesis beside its claim. `make
 lock` copies the locked limits and pending list from the shared lock, which
 only starts a project's copy.
 
@@ -75,6 +79,7 @@ packages come with the machine, and the kit is SKY130A under PDK_ROOT.
 | Magic and netgen          | layout of the active cells, extraction and LVS (through signoff) |
 | KLayout (Python module)   | guard-ring rule, and later the spiral and top cell    |
 | Python 3.11, numpy, pytest| the package `gradetank` and its tests                 |
+| scipy                     | differential evolution of the sizing                  |
 | matplotlib                | the figures of the device tables                      |
 
 `signoff run signoff/vco2g44.toml` judges what the build made. Only SIGNOFF
@@ -92,7 +97,7 @@ files go to build/ and are never committed.
 
 | view                         | source                                  | built                            |
 |------------------------------|-----------------------------------------|----------------------------------|
-| device sizes                 | designs/vco2g44/design.toml (hand-written for now) | read by every step below |
+| device sizes                 | designs/vco2g44/design.toml, written by `gradetank size plans/vco2g44.toml` and committed | build/size/design.toml; signoff's rebuilt check compares the two |
 | schematic of vco2g44_gm      | xschem/vco2g44_gm.sch, written by `gradetank schematic` and committed | build/xschem/vco2g44_gm.spice; signoff's rebuilt check compares the committed file with build/xschem/sch/ |
 | layout of vco2g44_gm         | layout/vco2g44_gm.tcl (Magic)           | build/gds/vco2g44_gm.gds, build/mag/ |
 | extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |

@@ -1,7 +1,7 @@
 # Run cross_pair_op
 
 Made by `make cross-pair-calc` (doc/calc/cross_pair.py) from
-designs/vco2g44/design.toml, one ngspice run a corner. The tank is the
+doc/calc/hand_design.toml, one ngspice run a corner. The tank is the
 assumed one of doc/design.rst, G_tank = 1.953 mS differential.
 
 | corner | VGS V | gm mS | gds mS | gm/ID 1/V | G_neg mS | ratio | ratio, 0.8 W | ratio, half W | Cgs1 fF | Cgd1 fF | C3 fF | Cgb3 fF | G_N mS |

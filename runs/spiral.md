@@ -3,17 +3,17 @@
 Made by `gradetank spiral` from designs/vco2g44/design.toml and the corners of signoff/vco2g44.limits.toml,
 with the closed-form model of gradetank/spiral.py at 2.44 GHz. No field solver was run.
 
-The design's spiral is an octagon of 360 um, 3 turns of 10 um at 3 um spacing (inner diameter 288 um, area 129600 um2). Its figures at each corner are these.
+The design's spiral is an octagon of 327.235 um, 4 turns of 8.58 um at 1.9 um spacing (inner diameter 247.195 um, area 107083 um2). Its figures at each corner are these.
 
 | corner | L nH | R ohm | Cox fF | Cunder fF | Rsub ohm | Csub fF | Q | Q lossless sub | SRF GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5.936 | 11.55 | 208.1 | 13.68 | 1006 | 10.47 | 6.151 | 7.143 | 15.05 |
-| tt_cold | 5.936 | 8.785 | 208.1 | 13.68 | 1006 | 10.47 | 7.659 | 9.401 | 15.05 |
-| tt_hot | 5.936 | 13.89 | 208.1 | 13.68 | 1006 | 10.47 | 5.274 | 5.939 | 15.05 |
-| ss_cold | 5.936 | 9.683 | 208.1 | 13.68 | 1006 | 10.47 | 7.096 | 8.528 | 15.05 |
-| ss_hot | 5.936 | 15.28 | 208.1 | 13.68 | 1006 | 10.47 | 4.859 | 5.394 | 15.05 |
-| ff_cold | 5.936 | 7.888 | 208.1 | 13.68 | 1006 | 10.47 | 8.318 | 10.47 | 15.05 |
-| ff_hot | 5.936 | 12.49 | 208.1 | 13.68 | 1006 | 10.47 | 5.768 | 6.609 | 15.05 |
+| tt | 8.66 | 15.33 | 211.1 | 15.1 | 879.3 | 11.98 | 5.826 | 7.446 | 11.72 |
+| tt_cold | 8.66 | 11.66 | 211.1 | 15.1 | 879.3 | 11.98 | 7.063 | 9.8 | 11.72 |
+| tt_hot | 8.66 | 18.43 | 211.1 | 15.1 | 879.3 | 11.98 | 5.074 | 6.19 | 11.72 |
+| ss_cold | 8.66 | 12.97 | 211.1 | 15.1 | 879.3 | 11.98 | 6.566 | 8.807 | 11.72 |
+| ss_hot | 8.66 | 20.47 | 211.1 | 15.1 | 879.3 | 11.98 | 4.676 | 5.57 | 11.72 |
+| ff_cold | 8.66 | 10.31 | 211.1 | 15.1 | 879.3 | 11.98 | 7.663 | 11.09 | 11.72 |
+| ff_hot | 8.66 | 16.31 | 211.1 | 15.1 | 879.3 | 11.98 | 5.567 | 7 | 11.72 |
 
 Q lossless sub takes the oxide capacitance straight to a lossless ground, so it leaves out the substrate loss but keeps the capacitance.
 
@@ -32,15 +32,15 @@ The substrate resistivity is an assumption, because the kit does not state it. T
 
 | ohm cm | depth / mean radius | Q tt | Q ss_hot |
 |---|---|---|---|
-| 1 | 0.5 | 6.83 | 5.21 |
-| 1 | 1 | 6.57 | 5.06 |
-| 1 | 2 | 6.17 | 4.82 |
-| 10 | 0.5 | 5.94 | 4.70 |
-| 10 | 1 | 6.15 | 4.86 |
-| 10 | 2 | 6.65 | 5.18 |
-| 50 | 0.5 | 6.94 | 5.35 |
-| 50 | 1 | 7.24 | 5.54 |
-| 50 | 2 | 7.45 | 5.67 |
+| 1 | 0.5 | 6.99 | 5.31 |
+| 1 | 1 | 6.60 | 5.08 |
+| 1 | 2 | 6.04 | 4.74 |
+| 10 | 0.5 | 5.63 | 4.52 |
+| 10 | 1 | 5.83 | 4.68 |
+| 10 | 2 | 6.51 | 5.14 |
+| 50 | 0.5 | 7.00 | 5.43 |
+| 50 | 1 | 7.49 | 5.74 |
+| 50 | 2 | 7.87 | 5.97 |
 
 The model against the published spiral of tests/fixtures/spiral_l6n2.toml (IHP SG13G2 L6n2, measured), with that chip's stack, is this. L is in nH.
 

@@ -30,6 +30,8 @@ The nfet errors are these.
 | cgs_w, table L | 560 | 0.158 % | ss_hot, L 1 um, VGS 0.740 V, VDS 0.122 V, VSB 0.502 V | 0.032 % |
 | cgd_w, table L | 560 | 0.094 % | ss_hot, L 0.75 um, VGS 0.960 V, VDS 0.310 V, VSB 0.098 V | 0.012 % |
 | cgb_w, table L | 560 | 0.169 % | ss_hot, L 1 um, VGS 0.740 V, VDS 0.122 V, VSB 0.502 V | 0.0034 % |
+| cjd_w, table L | 560 | 0.029 % | ss_hot, L 0.75 um, VGS 0.546 V, VDS 0.054 V, VSB 0.127 V | 0.015 % |
+| cjs_w, table L | 560 | 0.041 % | ss_hot, L 0.35 um, VGS 0.336 V, VDS 0.756 V, VSB 0.023 V | 0.032 % |
 | id_w, off-grid L | 200 | 28.2 % | tt, L 0.2 um, VGS 0.301 V, VDS 1.172 V, VSB 0.493 V | 16.6 % |
 | gm_id, off-grid L | 200 | 6.25 % | tt, L 0.2 um, VGS 0.884 V, VDS 1.041 V, VSB 0.222 V | 1.55 % |
 | gds_w, off-grid L | 200 | 46.2 % | tt, L 0.2 um, VGS 0.301 V, VDS 1.172 V, VSB 0.493 V | 37.3 % |
@@ -37,6 +39,8 @@ The nfet errors are these.
 | cgs_w, off-grid L | 200 | 3.53 % | tt, L 0.6 um, VGS 0.517 V, VDS 1.086 V, VSB 0.009 V | 3.39 % |
 | cgd_w, off-grid L | 200 | 1.33 % | ss_hot, L 0.42 um, VGS 0.950 V, VDS 0.072 V, VSB 0.519 V | 0.431 % |
 | cgb_w, off-grid L | 200 | 2.86 % | tt, L 0.6 um, VGS 0.237 V, VDS 0.317 V, VSB 0.335 V | 1.27 % |
+| cjd_w, off-grid L | 200 | 0.026 % | ss_hot, L 0.6 um, VGS 0.406 V, VDS 0.188 V, VSB 0.020 V | 0.016 % |
+| cjs_w, off-grid L | 200 | 0.047 % | tt, L 0.2 um, VGS 0.942 V, VDS 1.039 V, VSB 0.184 V | 0.033 % |
 
 At the 28 on-grid control points the largest error of any quantity was 1.7e-13 %.
 
