@@ -349,10 +349,10 @@ device at L = 0.15 um and VDS = VGS at the seven corners.
 
 .. image:: figures/gm_id.png
 
-At the 3.25 uA/um of the sized cross pair (1.3 mA in 200 um) the device
-needs a VGS of 0.694 V and gives a gm/ID of 17.6 per volt at tt. The spread
-over the corners is 0.620 V (ff_hot) to 0.769 V (ss_cold) in VGS and 15.3 to
-22.4 per volt in gm/ID. At the 3.125 uA/um of the hand sizing the tables agree
+At the 4.14 uA/um of the sized cross pair (1.325 mA in 160 um) the device
+needs a VGS of 0.708 V and gives a gm/ID of 17.0 per volt at tt. The spread
+over the corners is 0.635 V (ff_hot) to 0.780 V (ss_cold) in VGS and 14.7 to
+21.5 per volt in gm/ID. At the 3.125 uA/um of the hand sizing the tables agree
 with the direct operating points of section 1.2 within 1 mV in VGS.
 
 The second figure shows the capacitance and Q of one 5 x 0.5 um varactor
@@ -454,10 +454,11 @@ met5.2, 1.6 um), or a shape other than square or octagon is refused.
 -----------
 
 The design's spiral is the one the sizing engine chose (section 5), an
-octagon of 327.235 um with 4 turns of 8.58 um at 1.9 um spacing. Its figures
-at 2.44 GHz at the corners of the specification are listed in the following
-table (run spiral, ``make spiral-report``, report in runs/spiral.md). The
-Q without substrate loss takes the oxide capacitance to a lossless ground.
+octagon of 336.475 um with 4 turns of 8.955 um at 3.015 um spacing. Its
+figures at 2.44 GHz at the corners of the specification are listed in the
+following table (run spiral, ``make spiral-report``, report in
+runs/spiral.md). The Q without substrate loss takes the oxide capacitance to
+a lossless ground.
 
 .. list-table::
    :header-rows: 1
@@ -470,43 +471,43 @@ Q without substrate loss takes the oxide capacitance to a lossless ground.
      - Q without substrate loss
      - Self-resonance (GHz)
    * - tt
-     - 8.66
-     - 15.3
-     - 211
-     - 5.83
-     - 7.45
-     - 11.7
+     - 8.48
+     - 14.7
+     - 224
+     - 5.86
+     - 7.57
+     - 11.4
    * - ss_cold
-     - 8.66
-     - 13.0
-     - 211
+     - 8.48
+     - 12.5
+     - 224
      - 6.57
-     - 8.81
-     - 11.7
+     - 8.92
+     - 11.4
    * - ss_hot
-     - 8.66
-     - 20.5
-     - 211
-     - 4.68
-     - 5.57
-     - 11.7
+     - 8.48
+     - 19.7
+     - 224
+     - 4.70
+     - 5.64
+     - 11.4
    * - ff_cold
-     - 8.66
-     - 10.3
-     - 211
-     - 7.66
-     - 11.1
-     - 11.7
+     - 8.48
+     - 9.78
+     - 224
+     - 7.70
+     - 11.4
+     - 11.4
 
 Six sizes around the plan's expectation, 3.5 to 7.4 nH and 300 to 450 um
 across, give a Q of 5.6 to 6.2 at tt and 4.5 to 4.9 at ss_hot, 85 C, as
 listed in runs/spiral.md. This is below the Q of 7 at 85 C that the hand
 sizing of the cross pair in section 1 assumed. The sizing engine went to
-8.66 nH, above the expected 4 to 6 nH, because at a given tank frequency a
+8.48 nH, above the expected 4 to 6 nH, because at a given tank frequency a
 larger inductance lowers the spiral's conductance 1/(Q w0 L) more than its
 lower Q raises it. Over substrate resistivities of 1 to 50 ohm cm and depths
 of half to twice the mean radius, the design's Q at ss_hot lies between 4.5
-and 6.0.
+and 6.1.
 
 The figure shows Q against frequency for the design's spiral at tt and for the
 model of the reference spiral, with its measured points.
@@ -562,7 +563,7 @@ crowding factor grows as the square of frequency without bound, while the
 loss of the real spiral grows more slowly well above f_crit (0.9 GHz for this
 spiral). The model also puts the self-resonance at 26.9 GHz against the
 measured 11.07 GHz, because it has no capacitance between neighbouring turns.
-For the design's spiral f / f_crit is 1.6 at 2.44 GHz, between the two
+For the design's spiral f / f_crit is 1.5 at 2.44 GHz, between the two
 reference frequencies, so the model's Q there may be pessimistic. The miss
 stays in the tests and on the pending list as
 ``gradetank:case:substrate_loss`` with both figures.
@@ -634,7 +635,8 @@ Each cross-pair device carries half the tail current with its gate and drain
 at VDD, so its VGS comes from the tables with VDS = VGS, and the tail node
 sits at VDD - VGS. MN0 is four 5 um fingers at L = 0.5 um carrying IBIAS as
 a diode, and MN1 repeats them once per 25 uA, so the tail current moves in
-steps of IBIAS. The saturation voltage of MN1 is taken as 2 / (gm/ID) at its
+steps of IBIAS. The gate of MN1 is fed from NBIAS through a 2 Mohm resistor
+and decoupled by XD1. The saturation voltage of MN1 is taken as 2 / (gm/ID) at its
 bias, which holds in weak and in strong inversion.
 
 The tank holds the spiral model of section 4, the varactors and the bank from
@@ -657,16 +659,24 @@ capacitance is the fundamental-charge average
 where a is the single-ended peak. Coverage uses this large-signal tank, and
 start-up uses the small-signal tank at the operating point.
 
-The start-up ratio is (gm - gds) / 2 over G_tank (eq 2-1). The swing is the
-smaller of (4/pi) I R_p peak to peak and 4 V(TAIL), where the conducting
-drain reaches the tail node. Phase noise at 1 MHz is the worst of Leeson's
-expression (eq 2-14) with the noise factor of the cross pair, the ISF
-estimate (eq 2-18) with Gamma_rms = 1/sqrt(2), and the tail-current term of
-the second review's case 1, in which the noise of MN1 and that of MN0
-mirrored by the ratio and filtered by the 10 pF on NBIAS modulate the
-frequency through its slope against tail current. The channel noise factor is
-taken as 1. Leeson and the ISF estimate agree exactly for a sinusoidal ISF,
-and the tail term sets the worst figure at ff_hot. The figure of merit is
+The start-up ratio is (gm - gds) / 2 over G_tank (eq 2-1). The swing is
+(4/pi) I R_p peak to peak. A transient of the kit's pair on an ideal tank
+follows it to 2.6 Vpp with the drains swinging far below the tail node, so
+no voltage limit is applied, and the compliance of MN1 is held by the
+tail-saturation constraint. Phase noise at 1 MHz is the worst of Leeson's
+expression (eq 2-14), the ISF estimate (eq 2-18) with Gamma_rms = 1/sqrt(2),
+and the tail-current term of the second review's case 1. Both of the first
+two take the noise of the switching pair as gamma times that of the tank,
+whatever its gm (J. J. Rael and A. A. Abidi, 'Physical processes of phase
+noise in differential LC oscillators', Custom Integrated Circuits
+Conference, 2000), with gamma = 1, and they agree exactly for a sinusoidal
+ISF. Their term for the tail's noise near 2 f0 is left out, and the pn bench
+must show it. In the tail-current term the noise of MN1, and the gate noise
+of MN1 from MN0 and from the 2 Mohm filter resistor through the 10 pF of XD1
+(a pole near 8 kHz), modulate the frequency through its slope against tail
+current. Without the resistor, MN0's noise mirrored by the ratio of 53 would
+set the phase noise of the sized design to -102.6 dBc/Hz at tt_cold, past
+the row, so the bias cell carries it. The figure of merit is
 eq 4-9. The model also reports G_N of eq 4-3, kv1 and kv2 of eqs 4-5 (kv1
 the slope of the auxiliary pair's capacitance on one side with the common
 mode, kv2 minus that of the varactors), their mismatch of eq 4-8, and the
@@ -722,18 +732,20 @@ table.
    * - Part
      - Size
    * - spiral
-     - octagon of 327.235 um, 4 turns of 8.58 um at 1.9 um, 8.66 nH
+     - octagon of 336.475 um, 4 turns of 8.955 um at 3.015 um, 8.48 nH
    * - cross pair
-     - 40 fingers of 5 um at L = 0.15 um each
+     - 32 fingers of 5 um at L = 0.15 um each
    * - auxiliary pair
-     - 16 fingers of 5 um at L = 0.5 um each, VB = 0.205 V
+     - 16 fingers of 5 um at L = 0.5 um each, VB = 0.09 V
    * - varactors
-     - 17 fingers of 2 x 0.75 um per side
+     - 31 fingers of 5 x 0.25 um per side
    * - bank
-     - 3 bits of 1, 2 and 4 MIM units of 4.295 x 4.295 um per side,
-       switches of 8, 16 and 32 um
+     - 3 bits of 1, 2 and 4 MIM units of 7.4 x 7.4 um per side, switches of
+       8, 16 and 32 um
    * - tail
-     - 1.3 mA, MN1 of 52 x 4 fingers
+     - 1.325 mA, MN1 of 53 x 4 fingers, 2 Mohm and 10 pF on its gate
+   * - area
+     - 140133 um2 with the 80 um core allowance
 
 The model's figures at each corner are listed in the following table, from
 the [model] sections of design.toml. Coverage is the margin of the covering
@@ -754,80 +766,83 @@ code beyond the band plus 40 MHz.
      - V(IBIAS) (V)
    * - tt
      - 0
-     - 10.3
-     - 3.57
-     - 3.57
-     - 1.09
-     - -111.7
-     - -178.0
-     - 197
+     - 55.9
+     - 3.58
+     - 3.37
+     - 1.13
+     - -114.4
+     - -180.3
+     - 184
      - 0.660
    * - tt_cold
-     - 1
-     - 10.2
-     - 5.10
-     - 4.92
-     - 1.09
-     - -110.5
-     - -177.4
-     - 179
+     - 0
+     - 44.9
+     - 5.25
+     - 4.78
+     - 1.39
+     - -113.2
+     - -180.2
+     - 167
      - 0.703
    * - tt_hot
      - 0
-     - 20.4
-     - 2.67
-     - 2.74
-     - 0.94
-     - -110.7
-     - -176.9
-     - 212
+     - 67.2
+     - 2.69
+     - 2.59
+     - 0.98
+     - -112.5
+     - -178.4
+     - 197
      - 0.628
    * - ss_cold
-     - 1
-     - 14.9
-     - 4.68
-     - 4.54
-     - 0.93
-     - -109.0
-     - -175.9
-     - 137
+     - 0
+     - 0.1
+     - 4.99
+     - 4.55
+     - 1.31
+     - -115.9
+     - -182.0
+     - 126
      - 0.721
    * - ss_hot
      - 0
-     - 0.2
-     - 2.55
+     - 25.6
      - 2.64
-     - 0.87
-     - -109.6
-     - -175.8
-     - 175
-     - 0.647
+     - 2.55
+     - 0.92
+     - -111.3
+     - -177.4
+     - 160
+     - 0.646
    * - ff_cold
      - 0
-     - 15.1
-     - 6.11
-     - 5.87
-     - 1.32
-     - -112.0
-     - -178.9
-     - 237
+     - 9.7
+     - 6.02
+     - 5.46
+     - 1.52
+     - -114.7
+     - -181.5
+     - 227
      - 0.685
    * - ff_hot
      - 0
-     - 8.8
-     - 2.85
-     - 2.85
-     - 1.04
-     - -110.1
-     - -177.0
-     - 258
+     - 7.4
+     - 2.82
+     - 2.65
+     - 1.07
+     - -114.0
+     - -179.8
+     - 243
      - 0.610
 
-The coverage at ss_hot and the phase noise at ss_cold bind. The start-up
-ratio holds with margin, and with the cross pair halved it stays at 4.54 at
-ss_cold and 2.64 at ss_hot, because the smaller pair adds less capacitance
-and the tank, at a higher frequency, loses less. By this model the planted
-fault cross_pair_halved would not breach the start-up row at ss.
+The coverage at ss_cold binds, with the coverage at ff_hot and ff_cold next.
+Code 0 covers the band at every corner, so the varactors alone span it and
+the bank stays off. The start-up ratio holds with margin, and with the cross
+pair halved it stays at 4.55 at ss_cold and 2.55 at ss_hot, because the
+smaller pair adds less capacitance and the tank, at a higher frequency, loses
+less. By this model the planted fault cross_pair_halved would not breach the
+start-up row at ss. The worst-corner figure of merit is -177.4 dBc/Hz, at
+ss_hot. The tail-current term sets the phase noise at tt_cold and ff_cold.
 
 5.5 Checks of the model
 -----------------------
@@ -835,14 +850,34 @@ fault cross_pair_halved would not breach the start-up row at ss.
 The tank of the model was compared with an ngspice AC run of the same tank
 built from the kit's varactors, MIM capacitors and switch cells, the spiral
 subcircuit, the load, and the model's device capacitance as an ideal
-capacitor. At tt, code 3, Vtune 0, the model gives 2.2454 GHz and 1.611 mS
-against 2.2439 GHz and 1.613 mS, and at ss_hot, code 5, Vtune 1.0 V,
-2.3222 GHz and 1.751 mS against 2.3210 GHz and 1.752 mS (tests/test_size.py).
+capacitor (tests/test_size.py). The results are listed in the following
+table. Evaluating the bank and the varactors at the resonance itself, rather
+than converting their 2.44 GHz admittance into a fixed C and G, was needed to
+hold a bank with its switches on: a first version of the model was 7% and
+17% high in frequency at codes 3 and 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, Vtune
+     - Model
+     - ngspice
+   * - tt, 0, 0 V
+     - 2.3036 GHz, 1.488 mS
+     - 2.3016 GHz, 1.489 mS
+   * - tt, 3, 0 V
+     - 2.0329 GHz, 2.072 mS
+     - 2.0321 GHz, 2.070 mS
+   * - ss_hot, 5, 1.0 V
+     - 2.0213 GHz, 2.956 mS
+     - 2.0199 GHz, 2.954 mS
 
 The swing model was compared with a transient of the kit's cross pair at
 W = 200 um on an ideal tank of 500 ohm at tt (tests/test_amplitude_model.py).
 At a tail of 1.0 mA the transient swings 0.685 Vpp against 0.637 Vpp of
-(4/pi) I R_p, 7.5% more, and at 2.0 mA twice that within 3%.
+(4/pi) I R_p, 7.5% more, and at 2.0 mA twice that within 3%. A pair of
+40 um on a 2 kohm tank swings 2.61 Vpp against 2.55 Vpp, with the tail node
+near 0.35 V.
 
 ``gradetank thesis-fom`` recomputes eq 4-9 from the measured figures of the
 thesis, section 4.5 and Table 4.2 (-112.24 dBc/Hz at 1 MHz, 3.3 GHz, 1 mW),

@@ -100,7 +100,7 @@ KEYS = {
     "operating_point": lambda sizes: (sizes.cross_fingers,),
     "aux_pair": lambda sizes: (sizes.aux_fingers, sizes.vb_v),
     "varactor_curve": lambda sizes: (sizes.varactor_w_um, sizes.varactor_l_um),
-    "bank_admittance": lambda sizes: (sizes.mim_w_um, sizes.mim_l_um, sizes.switch_um),
+    "bank_elements": lambda sizes: (sizes.mim_w_um, sizes.mim_l_um, sizes.switch_um),
     "spiral_values": lambda sizes: (sizes.spiral,),
 }
 
@@ -195,27 +195,25 @@ def varactor_admittance(curve, volts, amplitude, count):
 
 
 @cached
-def bank_admittance(sizes, context):
-    """Differential C and G of every code at the tables' frequency."""
+def bank_elements(sizes, context):
+    """Per code and bit, the MIM of one side and the switch cell's plate-to-
+    plate G and C, from the tables; bank_codes evaluates them at w."""
     table = context.table
-    omega = 2 * math.pi * float(table.data["frequency_hz"])
     try:
         unit = table.mim(sizes.mim_w_um, sizes.mim_l_um)
         bits = []
         for bit in range(BITS):
             width = sizes.switch_um * 2 ** bit
-            mim = unit * 2 ** bit
-            states = []
-            for state in ("on", "off"):
-                plate = table.switch(f"g_{state}", width) + 1j * omega * table.switch(f"c_{state}", width)
-                states.append(1 / (2 / (1j * omega * mim) + 1 / plate))
-            bits.append(states)
+            bits.append({state: (table.switch(f"g_{state}", width), table.switch(f"c_{state}", width))
+                         for state in ("on", "off")})
     except TableError as error:
         raise ModelError("bank", str(error)) from None
-    codes = np.zeros(CODES, dtype=complex)
-    for code in range(CODES):
-        codes[code] = sum(bits[bit][0] if code >> bit & 1 else bits[bit][1] for bit in range(BITS))
-    return codes.imag / omega, codes.real
+    mim = np.array([unit * 2 ** bit for bit in range(BITS)])
+    plate_g = np.array([[bits[bit]["on" if code >> bit & 1 else "off"][0] for bit in range(BITS)]
+                        for code in range(CODES)])
+    plate_c = np.array([[bits[bit]["on" if code >> bit & 1 else "off"][1] for bit in range(BITS)]
+                        for code in range(CODES)])
+    return mim, plate_g, plate_c
 
 
 @cached
@@ -233,17 +231,23 @@ def spiral_admittance(values, omega):
     return 0.5 / half + 0.5 * oxide * ground / (oxide + ground) + 1j * omega * values.underpass_f
 
 
-def resonance(values, c_other, iterations=RESONANCE_STEPS):
-    """Frequency where the spiral's susceptance cancels c_other, by
-    iterating w = 1 / sqrt(L_e(w) C) with the spiral's effective L."""
-    c_other = np.asarray(c_other, dtype=float)
-    omega = 1 / np.sqrt(values.inductance_h * c_other)
-    for _ in range(iterations):
+def resonance(values, other, iterations=RESONANCE_STEPS):
+    """Frequency where the spiral's susceptance cancels that of the rest of
+    the tank, other(w), by iterating w = 1 / sqrt(L_e(w) C(w)); returns the
+    frequency, the tank conductance and the rest's capacitance there."""
+    omega = None
+    for _ in range(iterations + 1):
+        if omega is None:
+            start = other(None)
+            omega = 1 / np.sqrt(values.inductance_h * start)
+            continue
+        capacitance = other(omega).imag / omega
         susceptance = spiral_admittance(values, omega).imag
-        if np.any(susceptance >= 0):
+        if np.any(susceptance >= 0) or np.any(capacitance <= 0):
             raise ModelError("resonance", "the tank is above the spiral's self-resonance")
-        omega = np.sqrt(-susceptance / (omega * c_other)) * omega
-    return omega / (2 * math.pi), spiral_admittance(values, omega).real
+        omega = np.sqrt(-susceptance / (omega * capacitance)) * omega
+    rest = other(omega)
+    return omega / (2 * math.pi), spiral_admittance(values, omega).real + rest.real, rest.imag / omega
 
 
 # ------------------------------------------------------------------------------
@@ -259,8 +263,10 @@ def fixed_capacitance(sizes, context, point):
 
 
 def tank_elements(sizes, context, point, amplitude):
-    """C and G beside the spiral at every code and both Vtune ends;
-    amplitude is the single-ended peak, 0 for the small-signal tank."""
+    """The tank beside the spiral at every code and both Vtune ends, as a
+    function of w; amplitude is the single-ended peak, 0 for small signal.
+    The varactor is a charge in series with a resistance in the kit's model,
+    so its table admittance is turned into series R and C once."""
     conditions = context.plan.conditions
     vdd = conditions["vdd_v"]
     tune = np.array([conditions["vtune_min_v"], conditions["vtune_max_v"]])
@@ -268,33 +274,50 @@ def tank_elements(sizes, context, point, amplitude):
     curve = varactor_curve(sizes, context)
     c_var, g_var = varactor_admittance(curve, volts, np.broadcast_to(amplitude, (CODES, 2)),
                                        sizes.varactor_count)
-    c_bank, g_bank = bank_admittance(sizes, context)
-    c_other = c_bank[:, None] + c_var + fixed_capacitance(sizes, context, point)
-    return c_other, g_bank[:, None] + g_var
+    table_omega = 2 * math.pi * float(context.table.data["frequency_hz"])
+    series = 1 / (g_var + 1j * table_omega * c_var)
+    series_r, series_c = series.real, -1 / (table_omega * series.imag)
+    bank = bank_elements(sizes, context)
+    fixed = fixed_capacitance(sizes, context, point)
+
+    def other(omega):
+        if omega is None:
+            start = np.full((CODES, 2), table_omega)
+            return series_c + fixed + bank_codes(bank, start).imag / table_omega
+        return 1 / (series_r + 1 / (1j * omega * series_c)) + 1j * omega * fixed + bank_codes(bank, omega)
+    return other
+
+
+def bank_codes(bank, omega):
+    """Differential admittance of each code's bank at w of shape (CODES, 2):
+    every bit is its MIM, the switch cell and the other side's MIM in series."""
+    mim, plate_g, plate_c = bank
+    omega = np.asarray(omega)[..., None]
+    plate = plate_g[:, None, :] + 1j * omega * plate_c[:, None, :]
+    return (1 / (2 / (1j * omega * mim) + 1 / plate)).sum(axis=-1)
 
 
 def tanks(sizes, context, elements):
-    """Frequency and tank conductance of several tanks in one resonance run.
-    The varactor and bank loss is that of a series resistance, so their
-    conductance from the tables' frequency is scaled by (f / f_table)^2."""
-    c_other = np.stack([c for c, _ in elements])
-    frequency, g_spiral = resonance(spiral_values(sizes, context), c_other)
-    scale = (frequency / float(context.table.data["frequency_hz"])) ** 2
-    return [{"frequency": frequency[index], "g_tank": g_spiral[index] + g * scale[index], "c_other": c}
-            for index, (c, g) in enumerate(elements)]
+    """Frequency and tank conductance of several tanks in one resonance run."""
+    def other(omega):
+        if omega is None:
+            return np.stack([element(None) for element in elements])
+        return np.stack([element(omega[index]) for index, element in enumerate(elements)])
+    frequency, g_tank, c_other = resonance(spiral_values(sizes, context), other)
+    return [{"frequency": frequency[index], "g_tank": g_tank[index], "c_other": c_other[index]}
+            for index in range(len(elements))]
 
 
 def tank(sizes, context, point, amplitude):
     return tanks(sizes, context, [tank_elements(sizes, context, point, amplitude)])[0]
 
 
-def headroom_vpp(point):
-    """The conducting drain may swing down to the tail node."""
-    return 4 * max(point["v_tail"], 0.0)
-
-
 def swing(point, g_tank):
-    return np.minimum(model.swing_vpp(point["tail_a"], 1 / g_tank), headroom_vpp(point))
+    """Current-limited swing. A transient of the kit's pair on an ideal tank
+    follows it up to 2.6 Vpp (tests/test_amplitude_model.py), well above the
+    swing of any sized design, so no voltage limit is applied; the tail
+    source's compliance is held by the tail-saturation constraint."""
+    return model.swing_vpp(point["tail_a"], 1 / g_tank)
 
 
 def oscillation(sizes, context, points):
@@ -325,26 +348,30 @@ def phase_noise(plan, point, frequency, g_tank, c_other, vpp, tail_sensitivity):
     offset = plan.conditions["offset_hz"]
     omega = 2 * math.pi * frequency
     rp = 1 / g_tank
-    side_r = rp / 2
     amplitude = vpp / 2
 
-    # noise at one node: its half of the tank and the device that conducts half the cycle
-    node_noise = 4 * kt / side_r + 4 * kt * gamma * point["gm"] / 2
-    noise_factor = node_noise / (4 * kt / side_r)
+    # The switching pair adds gamma times the tank's noise, whatever its gm
+    # (Rael and Abidi, 'Physical processes of phase noise in differential LC
+    # oscillators', Custom Integrated Circuits Conference, 2000); their term
+    # for the tail's noise near 2 f0 is left out.
+    noise_factor = 1 + gamma
+    tank_noise = 4 * kt / rp
 
     quality = rp * omega * c_other
     power = amplitude ** 2 / (2 * rp)
     leeson = 10 * np.log10(2 * noise_factor * kt / power * (1 + (omega / (2 * quality * 2 * math.pi * offset)) ** 2))
 
-    # The two nodes' noise, referred across the tank, is node_noise / 2 (each
-    # node's current appears at half strength in the differential mode).
     charge = c_other * amplitude
-    isf = 10 * np.log10(node_noise / 2 / (2 * charge ** 2) * 0.5 / (2 * math.pi * offset) ** 2)
+    isf = 10 * np.log10(noise_factor * tank_noise / (2 * charge ** 2) * 0.5 / (2 * math.pi * offset) ** 2)
 
-    # MN1 noise and MN0 noise mirrored by the ratio, the latter filtered by XD1
+    # MN1's own noise, and the gate noise of MN1 from MN0 and the filter
+    # resistor, low-passed by the resistor and XD1
     ratio = point["tail_a"] / (plan.conditions["ibias_ua"] * 1e-6)
-    corner = point["tail_gm"] / ratio / (2 * math.pi * plan.fixed["bias_decap_pf"] * 1e-12)
-    tail_noise = 4 * kt * gamma * point["tail_gm"] * (1 + ratio / (1 + (offset / corner) ** 2))
+    mn0_gm = point["tail_gm"] / ratio
+    resistance = plan.fixed["bias_filter_mohm"] * 1e6
+    pole = 1 / (2 * math.pi * (resistance + 1 / mn0_gm) * plan.fixed["bias_decap_pf"] * 1e-12)
+    gate_noise = (4 * kt * gamma / mn0_gm + 4 * kt * resistance) / (1 + (offset / pole) ** 2)
+    tail_noise = 4 * kt * gamma * point["tail_gm"] + point["tail_gm"] ** 2 * gate_noise
     tail = 10 * np.log10(tail_sensitivity ** 2 * tail_noise / (2 * offset ** 2))
     return leeson, isf, tail
 

@@ -25,7 +25,8 @@ SECTIONS = {
                    "vtune_max_v", "frequency_ghz"),
     "margins": ("startup_ratio", "band_edge_mhz", "current_ma", "phase_noise_dbc", "swing_vpp", "area_um2",
                 "tail_saturation_mv", "vibias_headroom_v"),
-    "fixed": ("cross_l_um", "aux_l_um", "finger_um", "tail_l_um", "tail_unit_fingers", "bias_decap_pf",
+    "fixed": ("cross_l_um", "aux_l_um", "finger_um", "tail_l_um", "tail_unit_fingers", "bias_filter_mohm",
+              "bias_decap_pf",
               "core_height_um", "noise_gamma"),
 }
 

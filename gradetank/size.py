@@ -18,7 +18,7 @@ POPULATION    = 6       # members per variable
 GENERATIONS   = 40
 RECOMBINATION = 0.9
 MUTATION      = (0.5, 1.0)
-POLISH        = 3       # passes of the coordinate search
+POLISH        = 12      # passes of the coordinate search, at most
 PROCESS_STEPS = (0.25, 0.5, 0.75)
 GRID_UM       = 0.005
 PENALTY       = 1000.0
@@ -144,7 +144,10 @@ def cost(plan, contexts, vector, memo):
     if key not in memo:
         fom, shortfalls, _ = evaluate(plan, contexts, key)
         penalty = PENALTY * sum(shortfalls.values())
-        memo[key] = (0.0 if math.isinf(fom) else fom) + penalty + (PENALTY * 10 if math.isinf(fom) else 0.0)
+        value = (0.0 if math.isinf(fom) else fom) + penalty + (PENALTY * 10 if math.isinf(fom) else 0.0)
+        # Rounded, so that the last-bit differences between numpy builds
+        # cannot steer the search.
+        memo[key] = round(value, 6)
     return memo[key]
 
 
@@ -161,20 +164,25 @@ def contexts_of(plan, tables_folder):
 
 
 def polish(plan, contexts, vector, memo):
-    """Coordinate search over the grid: one step either way on each variable."""
+    """Coordinate search over the grid: a small and a large step either way
+    on each variable, pass after pass until nothing improves."""
     best = snap(vector)
     best_cost = cost(plan, contexts, best, memo)
     for _ in range(POLISH):
         moved = False
         for index, (_, low, high, kind) in enumerate(VARIABLES):
-            step = 1 if kind == "integer" else max(GRID_UM, round((high - low) / 200 / GRID_UM) * GRID_UM)
-            for sign in (-1, 1):
-                trial = list(best)
-                trial[index] = best[index] + sign * step
-                trial = snap(trial)
-                trial_cost = cost(plan, contexts, trial, memo)
-                if trial_cost < best_cost:
-                    best, best_cost, moved = trial, trial_cost, True
+            if kind == "integer":
+                steps = (1, 2)
+            else:
+                steps = tuple(max(GRID_UM, round((high - low) / parts / GRID_UM) * GRID_UM) for parts in (200, 40))
+            for step in steps:
+                for sign in (-1, 1):
+                    trial = list(best)
+                    trial[index] = best[index] + sign * step
+                    trial = snap(trial)
+                    trial_cost = cost(plan, contexts, trial, memo)
+                    if trial_cost < best_cost:
+                        best, best_cost, moved = trial, trial_cost, True
         if not moved:
             break
     return best
@@ -255,6 +263,8 @@ def design_text(plan, sizes, figures, command):
         f"mirror_ratio = {sizes.mirror_ratio}",
         f"vb_v         = {exact(sizes.vb_v)}",
         f"tail_l_um    = {exact(fixed['tail_l_um'])}",
+        f"mn0_fingers  = {int(fixed['tail_unit_fingers'])}",
+        f"filter_mohm  = {exact(fixed['bias_filter_mohm'])}",
         f"decap_pf     = {exact(fixed['bias_decap_pf'])}",
         "",
         "[cross_pair]",

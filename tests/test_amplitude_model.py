@@ -48,13 +48,13 @@ def tt_corner():
     return next(corner for corner in corners if corner.name == "tt")
 
 
-def pair_device(name, nets):
+def pair_device(name, nets, width_um=WIDTH_UM, fingers=FINGERS):
     # tables.device caps fingers at 4 um, so the 5 um fingers are written here
-    return (f"{name} {nets} {tables.NFET} L={LENGTH_UM:g} W={WIDTH_UM:g} nf={FINGERS} "
-            f"{tables.diffusion(WIDTH_UM, FINGERS)} sa=0 sb=0 sd=0")
+    return (f"{name} {nets} {tables.NFET} L={LENGTH_UM:g} W={width_um:g} nf={fingers} "
+            f"{tables.diffusion(width_um, fingers)} sa=0 sb=0 sd=0")
 
 
-def oscillator_deck(tail_a, corner, models=True):
+def oscillator_deck(tail_a, corner, models=True, rp_ohm=RP_OHM, width_um=WIDTH_UM, fingers=FINGERS):
     late, early = STOP_S - WINDOW_S, STOP_S - 2 * WINDOW_S
     lines = [
         f"* NMOS cross pair on an ideal tank, tail {tail_a * 1e3:g} mA, corner {corner.name}",
@@ -66,14 +66,14 @@ def oscillator_deck(tail_a, corner, models=True):
         f"itail tail 0 dc {tail_a:g}",
 
         "* cross pair",
-        pair_device("xm1", "outp outn tail tail"),
-        pair_device("xm2", "outn outp tail tail"),
+        pair_device("xm1", "outp outn tail tail", width_um, fingers),
+        pair_device("xm2", "outn outp tail tail", width_um, fingers),
 
         "* tank",
         f"l1 vdd outp {L_SIDE_H:g}",
         f"l2 vdd outn {L_SIDE_H:g}",
         f"ctank outp outn {C_DIFF_F:.6g}",
-        f"rtank outp outn {RP_OHM:g}",
+        f"rtank outp outn {rp_ohm:g}",
 
         "* start-up kick",
         "ikick outp outn pulse(0 50u 0.1n 20p 20p 100p 1)",
@@ -180,6 +180,16 @@ def test_swing_doubles_with_tail_current(runs):
 # ------------------------------------------------------------------------------
 # Broken deck
 # ------------------------------------------------------------------------------
+
+# A narrow pair on a 2 kohm tank puts the drains far below the tail node's
+# 0.35 V; the swing stays current-limited, which is why the sizing model
+# applies no voltage limit.
+def test_large_swing_stays_current_limited(tmp_path):
+    measured, _ = run_oscillator(tmp_path, oscillator_deck(TAIL_A, tt_corner(), rp_ohm=2000.0, width_um=40.0,
+                                                           fingers=8))
+    assert measured["swing"] == pytest.approx(swing_vpp(TAIL_A, 2000.0), rel=TOLERANCE)
+    assert measured["swing"] > 4 * measured["tail_v"]
+
 
 def test_deck_without_models_raises(tmp_path):
     deck = oscillator_deck(TAIL_A, tt_corner(), models=False)

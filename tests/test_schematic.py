@@ -10,7 +10,8 @@ import pytest
 from gradetank import design, schematic
 
 ROOT   = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "vco2g44" / "design.toml"
+# the hand design, whose sizes these checks spell out
+DESIGN = ROOT / "doc" / "calc" / "hand_design.toml"
 
 
 def devices(text):

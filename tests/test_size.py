@@ -97,7 +97,7 @@ def ngspice_resonance(folder, deck):
 
 # The active devices enter both sides as the model's differential
 # capacitance, an ideal capacitor here, so the tank resonates near 2.44 GHz.
-@pytest.mark.parametrize("name, code, tune_index", [("tt", 3, 0), ("ss_hot", 5, 1)])
+@pytest.mark.parametrize("name, code, tune_index", [("tt", 0, 0), ("tt", 3, 0), ("ss_hot", 5, 1)])
 def test_tank_against_ngspice(tmp_path, plan, contexts, sizes, name, code, tune_index):
     context = contexts[name]
     vtune = (plan.conditions["vtune_min_v"], plan.conditions["vtune_max_v"])[tune_index]
@@ -326,16 +326,17 @@ def test_large_signal_average_by_hand():
 def test_phase_noise_by_hand(plan):
     point = {"gm": 10e-3, "tail_a": 1.3e-3, "tail_gm": 20e-3}
     leeson, isf, tail = core_model.phase_noise(plan, point, 2.44e9, 2e-3, 500e-15, 1.0, 1e9)
-    # Leeson: kT = 4.1419e-21 J, R_p = 500 ohm, node noise 4kT (1/250 + 10e-3 / 2),
-    # F = 1 + 250 x 5e-3 = 2.25, P = 0.5^2 / 1000 = 0.25 mW,
-    # Q = 500 x 2 pi 2.44e9 x 500e-15 = 3.833, w0 / (2 Q dw) = 318.3,
-    # L = 2 x 2.25 x 4.1419e-21 / 0.25e-3 x (1 + 318.3^2) = 7.555e-12, -111.2 dBc/Hz
-    assert float(leeson) == pytest.approx(-111.22, abs=0.02)
+    # Leeson: kT = 4.14195e-21 J, F = 1 + gamma = 2, R_p = 500 ohm,
+    # P = 0.5^2 / 1000 = 0.25 mW, Q = 500 x 2 pi 2.44e9 x 500e-15 = 3.8327,
+    # w0 / (2 Q dw) = 318.31, L = 4 x 4.14195e-21 / 0.25e-3 x (1 + 318.31^2)
+    # = 6.715e-12, -111.73 dBc/Hz
+    assert float(leeson) == pytest.approx(-111.73, abs=0.01)
     assert float(isf) == pytest.approx(float(leeson), abs=0.01)
-    # tail: ratio 52, MN0 gm 0.3846 mS, XD1 corner 0.3846e-3 / (2 pi 10 pF) = 6.12 MHz,
-    # 4kT x 20 mS x (1 + 52 / (1 + (1 / 6.12)^2)) = 1.711e-20 A^2/Hz at 1 GHz/A:
-    # 1e18 x 1.711e-20 / (2 x 1e12) = 8.56e-15, -140.7 dBc/Hz
-    assert float(tail) == pytest.approx(-140.68, abs=0.05)
+    # tail: ratio 52, MN0 gm 0.38462 mS, filter pole 1 / (2 pi (2 Mohm + 2.6 kohm)
+    # 10 pF) = 7947 Hz, gate noise (4kT / 0.38462 mS + 4kT 2 Mohm) / 15834
+    # = 2.0955e-18 V^2/Hz, current noise 4kT 20 mS + (20 mS)^2 x 2.0955e-18
+    # = 1.1696e-21 A^2/Hz, at 1 GHz/A: 1e18 x 1.1696e-21 / 2e12, -152.33 dBc/Hz
+    assert float(tail) == pytest.approx(-152.33, abs=0.02)
 
 
 def test_gn_by_hand(plan, contexts, sizes):

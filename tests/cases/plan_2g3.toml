@@ -47,6 +47,7 @@ aux_l_um          = 0.5
 finger_um         = 5.0
 tail_l_um         = 0.5
 tail_unit_fingers = 4       # MN0; MN1 repeats these fingers once per 25 uA of tail
-bias_decap_pf     = 10.0    # XD1 on NBIAS
+bias_filter_mohm  = 2.0     # p-poly resistor from NBIAS to the gate of MN1
+bias_decap_pf     = 10.0    # XD1 on the gate of MN1
 core_height_um    = 80.0    # the core and its spacing below the spiral, until the core is drawn
 noise_gamma       = 1.0     # channel thermal-noise factor, short channel

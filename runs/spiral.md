@@ -3,17 +3,17 @@
 Made by `gradetank spiral` from designs/vco2g44/design.toml and the corners of signoff/vco2g44.limits.toml,
 with the closed-form model of gradetank/spiral.py at 2.44 GHz. No field solver was run.
 
-The design's spiral is an octagon of 327.235 um, 4 turns of 8.58 um at 1.9 um spacing (inner diameter 247.195 um, area 107083 um2). Its figures at each corner are these.
+The design's spiral is an octagon of 336.475 um, 4 turns of 8.955 um at 3.015 um spacing (inner diameter 246.745 um, area 113215 um2). Its figures at each corner are these.
 
 | corner | L nH | R ohm | Cox fF | Cunder fF | Rsub ohm | Csub fF | Q | Q lossless sub | SRF GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8.66 | 15.33 | 211.1 | 15.1 | 879.3 | 11.98 | 5.826 | 7.446 | 11.72 |
-| tt_cold | 8.66 | 11.66 | 211.1 | 15.1 | 879.3 | 11.98 | 7.063 | 9.8 | 11.72 |
-| tt_hot | 8.66 | 18.43 | 211.1 | 15.1 | 879.3 | 11.98 | 5.074 | 6.19 | 11.72 |
-| ss_cold | 8.66 | 12.97 | 211.1 | 15.1 | 879.3 | 11.98 | 6.566 | 8.807 | 11.72 |
-| ss_hot | 8.66 | 20.47 | 211.1 | 15.1 | 879.3 | 11.98 | 4.676 | 5.57 | 11.72 |
-| ff_cold | 8.66 | 10.31 | 211.1 | 15.1 | 879.3 | 11.98 | 7.663 | 11.09 | 11.72 |
-| ff_hot | 8.66 | 16.31 | 211.1 | 15.1 | 879.3 | 11.98 | 5.567 | 7 | 11.72 |
+| tt | 8.484 | 14.66 | 223.7 | 16.45 | 842.5 | 12.51 | 5.856 | 7.574 | 11.4 |
+| tt_cold | 8.484 | 11.15 | 223.7 | 16.45 | 842.5 | 12.51 | 7.075 | 9.967 | 11.4 |
+| tt_hot | 8.484 | 17.62 | 223.7 | 16.45 | 842.5 | 12.51 | 5.11 | 6.296 | 11.4 |
+| ss_cold | 8.484 | 12.46 | 223.7 | 16.45 | 842.5 | 12.51 | 6.566 | 8.918 | 11.4 |
+| ss_hot | 8.484 | 19.65 | 223.7 | 16.45 | 842.5 | 12.51 | 4.699 | 5.641 | 11.4 |
+| ff_cold | 8.484 | 9.779 | 223.7 | 16.45 | 842.5 | 12.51 | 7.701 | 11.37 | 11.4 |
+| ff_hot | 8.484 | 15.48 | 223.7 | 16.45 | 842.5 | 12.51 | 5.631 | 7.175 | 11.4 |
 
 Q lossless sub takes the oxide capacitance straight to a lossless ground, so it leaves out the substrate loss but keeps the capacitance.
 
@@ -32,15 +32,15 @@ The substrate resistivity is an assumption, because the kit does not state it. T
 
 | ohm cm | depth / mean radius | Q tt | Q ss_hot |
 |---|---|---|---|
-| 1 | 0.5 | 6.99 | 5.31 |
-| 1 | 1 | 6.60 | 5.08 |
-| 1 | 2 | 6.04 | 4.74 |
-| 10 | 0.5 | 5.63 | 4.52 |
-| 10 | 1 | 5.83 | 4.68 |
-| 10 | 2 | 6.51 | 5.14 |
-| 50 | 0.5 | 7.00 | 5.43 |
-| 50 | 1 | 7.49 | 5.74 |
-| 50 | 2 | 7.87 | 5.97 |
+| 1 | 0.5 | 7.07 | 5.36 |
+| 1 | 1 | 6.66 | 5.11 |
+| 1 | 2 | 6.05 | 4.75 |
+| 10 | 0.5 | 5.64 | 4.53 |
+| 10 | 1 | 5.86 | 4.70 |
+| 10 | 2 | 6.58 | 5.19 |
+| 50 | 0.5 | 7.10 | 5.50 |
+| 50 | 1 | 7.62 | 5.82 |
+| 50 | 2 | 8.02 | 6.07 |
 
 The model against the published spiral of tests/fixtures/spiral_l6n2.toml (IHP SG13G2 L6n2, measured), with that chip's stack, is this. L is in nH.
 
