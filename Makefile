@@ -14,7 +14,7 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 export PDK_ROOT
 
-.PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom \
+.PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
         signoff test cross-pair-calc table-accuracy clean
 
 # ------------------------------------------------------------------------------
@@ -37,14 +37,25 @@ lock:
 schematic:
 	$(PYTHON) -m gradetank.cli schematic $(DESIGN) --out $(BUILD)/xschem/sch
 
-# xschem wants its user folder even in batch mode
-netlist: schematic
+# xschem wants its user folder even in batch mode; cells are netlisted as
+# subcircuits, benches as decks
+CELLS   := vco2g44_gm vco2g44_tank vco2g44_bias vco2g44_core
+BENCHES := tb_op tb_leak
+
+netlist: schematic spiral
 	mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	sed 's|^set XSCHEM_START_WINDOW.*||' $(XSCHEMRC) > $(BUILD)/xschem/xschemrc
 	echo 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' >> $(BUILD)/xschem/xschemrc
-	xschem -n -s -q -x --rcfile $(BUILD)/xschem/xschemrc -o $(BUILD)/xschem \
-	    --tcl 'set top_is_subckt 1' xschem/vco2g44_gm.sch
-	test -s $(BUILD)/xschem/vco2g44_gm.spice
+	for cell in $(CELLS); do \
+	    xschem -n -s -q -x --rcfile $(BUILD)/xschem/xschemrc -o $(BUILD)/xschem \
+	        --tcl 'set top_is_subckt 1' xschem/$$cell.sch || exit 1; \
+	    test -s $(BUILD)/xschem/$$cell.spice || exit 1; \
+	done
+	for bench in $(BENCHES); do \
+	    xschem -n -s -q -x --rcfile $(BUILD)/xschem/xschemrc -o $(BUILD)/xschem \
+	        xschem/$$bench.sch || exit 1; \
+	    test -s $(BUILD)/xschem/$$bench.spice || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -94,6 +105,13 @@ design: tables
 thesis-fom:
 	$(PYTHON) -m gradetank.cli thesis-fom
 
+# writes the committed cace/vco2g44.yaml; signoff compares it with the rebuild
+datasheet:
+	$(PYTHON) -m gradetank.cli datasheet $(PLAN)
+
+datasheet-check:
+	$(PYTHON) -m gradetank.cli datasheet $(PLAN) --out $(BUILD)/cace/vco2g44.yaml
+
 # ------------------------------------------------------------------------------
 # Spiral model, doc/design.rst section "Spiral"
 # ------------------------------------------------------------------------------
@@ -111,10 +129,10 @@ spiral-report:
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: size netlist layout
+signoff: size netlist layout datasheet-check
 	signoff run signoff/vco2g44.toml
 
-test: netlist spiral layout tables size
+test: netlist spiral layout tables size datasheet-check
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml

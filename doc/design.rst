@@ -271,8 +271,9 @@ CPU-minutes that the plan allows.
 3.1 Grids
 ---------
 
-The grids of the tables are listed below. Both transistors are swept as one
-5 um finger, and their figures are per um of width. The VDS steps are finer
+The grids of the tables are listed below. The nfet is swept as a row of 16
+fingers of 5 um, whose drains and sources two fingers share as in the drawn
+rows, and the pfet as one finger of 5 um. Their figures are per um of width. The VDS steps are finer
 below 0.3 V, where ID and gds bend hardest. The pfet only pulls the bank
 plates up, so it is swept with its body on its source.
 
@@ -283,8 +284,8 @@ plates up, so it is swept with its body on its source.
      - Quantities
      - Grid
    * - nfet_01v8
-     - ID/W, gm/ID, gds/W, Cgg, Cgs, Cgd, Cgb and the drain and source
-       junction capacitances per um
+     - ID/W, gm/ID, gds/W, Cgg, Cgs, Cgd, Cgb, the drain row Cdd and Cdg,
+       and the drain and source junction capacitances per um
      - L 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1 um; VGS 0 to 1 V in 10 mV;
        VDS 0.05 to 0.15 V in 6.25 mV, to 0.3 V in 12.5 mV, to 1.2 V in
        25 mV; VSB 0 to 0.6 V in 50 mV and to 1 V in 100 mV
@@ -305,8 +306,9 @@ plates up, so it is swept with its body on its source.
 ngspice reports BSIM4's cgs, cgd and cgb as derivatives of the intrinsic gate
 charge, so they are negative, and the overlap terms are reported apart. The
 tables hold positive capacitances with the overlaps added, converted once when
-the table is written. The junction capacitances are those of the table's
-single finger, with 0.29 um of diffusion per um of width on each side. VSB
+the table is written. The drain row is kept too, because the charge
+partition makes dQd/dVg differ from dQg/dVd in saturation, and a cross pair
+drives a drain and a gate in antiphase on each tank node. VSB
 reaches 1 V for the auxiliary pair, whose body sits at VB under a source at
 VDD, and the varactor voltage reaches 1.6 V for the swing on top of the
 tuning window.
@@ -351,10 +353,10 @@ device at L = 0.15 um and VDS = VGS at the seven corners.
 
 .. image:: figures/gm_id.png
 
-At the 4.14 uA/um of the sized cross pair (1.325 mA in 160 um) the device
-needs a VGS of 0.708 V and gives a gm/ID of 17.0 per volt at tt. The spread
-over the corners is 0.635 V (ff_hot) to 0.780 V (ss_cold) in VGS and 14.7 to
-21.5 per volt in gm/ID. At the 3.125 uA/um of the hand sizing the tables agree
+At the 5.52 uA/um of the sized cross pair (1.325 mA in 120 um) the device
+needs a VGS of 0.724 V and gives a gm/ID of 16.2 per volt at tt. The spread
+over the corners is 0.656 V (ff_hot) to 0.792 V (ss_cold) in VGS and 14.0 to
+20.4 per volt in gm/ID. At the 3.125 uA/um of the hand sizing the tables agree
 with the direct operating points of section 1.2 within 1 mV in VGS.
 
 The second figure shows the capacitance and Q of one 5 x 0.5 um varactor
@@ -456,7 +458,7 @@ met5.2, 1.6 um), or a shape other than square or octagon is refused.
 -----------
 
 The design's spiral is the one the sizing engine chose (section 5), an
-octagon of 336.475 um with 4 turns of 8.955 um at 3.015 um spacing. Its
+octagon of 393.01 um with 4 turns of 8.585 um at 3.875 um spacing. Its
 figures at 2.44 GHz at the corners of the specification are listed in the
 following table (run spiral, ``make spiral-report``, report in
 runs/spiral.md). The Q without substrate loss takes the oxide capacitance to
@@ -473,43 +475,43 @@ a lossless ground.
      - Q without substrate loss
      - Self-resonance (GHz)
    * - tt
-     - 8.48
-     - 14.7
-     - 224
-     - 5.86
-     - 7.57
-     - 11.4
+     - 10.65
+     - 17.4
+     - 255
+     - 5.45
+     - 7.50
+     - 10.5
    * - ss_cold
-     - 8.48
-     - 12.5
-     - 224
-     - 6.57
-     - 8.92
-     - 11.4
+     - 10.65
+     - 14.9
+     - 255
+     - 6.01
+     - 8.77
+     - 10.5
    * - ss_hot
-     - 8.48
-     - 19.7
-     - 224
-     - 4.70
-     - 5.64
-     - 11.4
+     - 10.65
+     - 23.6
+     - 255
+     - 4.44
+     - 5.54
+     - 10.5
    * - ff_cold
-     - 8.48
-     - 9.78
-     - 224
-     - 7.70
+     - 10.65
      - 11.4
-     - 11.4
+     - 255
+     - 7.00
+     - 11.5
+     - 10.5
 
 Six sizes around the plan's expectation, 3.5 to 7.4 nH and 300 to 450 um
 across, give a Q of 5.6 to 6.2 at tt and 4.5 to 4.9 at ss_hot, 85 C, as
 listed in runs/spiral.md. This is below the Q of 7 at 85 C that the hand
 sizing of the cross pair in section 1 assumed. The sizing engine went to
-8.48 nH, above the expected 4 to 6 nH, because at a given tank frequency a
+10.65 nH, above the expected 4 to 6 nH, because at a given tank frequency a
 larger inductance lowers the spiral's conductance 1/(Q w0 L) more than its
 lower Q raises it. Over substrate resistivities of 1 to 50 ohm cm and depths
-of half to twice the mean radius, the design's Q at ss_hot lies between 4.5
-and 6.1.
+of half to twice the mean radius, the design's Q at ss_hot lies between 4.1
+and 6.2.
 
 The figure shows Q against frequency for the design's spiral at tt and for the
 model of the reference spiral, with its measured points.
@@ -565,7 +567,7 @@ crowding factor grows as the square of frequency without bound, while the
 loss of the real spiral grows more slowly well above f_crit (0.9 GHz for this
 spiral). The model also puts the self-resonance at 26.9 GHz against the
 measured 11.07 GHz, because it has no capacitance between neighbouring turns.
-For the design's spiral f / f_crit is 1.5 at 2.44 GHz, between the two
+For the design's spiral f / f_crit is 1.3 at 2.44 GHz, between the two
 reference frequencies, so the model's Q there may be pessimistic. The miss
 stays in the tests and on the pending list as
 ``gradetank:case:substrate_loss`` with both figures.
@@ -643,15 +645,18 @@ bias, which holds in weak and in strong inversion.
 
 The tank holds the spiral model of section 4, the varactors and the bank from
 the tables, the load, and the capacitance of the devices at the operating
-point. The cross pair adds (Cgs + Cgb + Cdb) / 2 + 2 Cgd differentially, and
-each auxiliary device Cgs3 + Cgd3 across the tank, with its gate-to-body
-capacitance and its drain and source junctions on the other side. Junctions
-are half those of the tables' single finger, because every diffusion of the
-drawn rows is shared by two fingers. A bank bit is its MIM units, the switch
-cell and the MIM units of the other side in series. The varactor and bank
-conductance is scaled from 2.44 GHz as (f / 2.44 GHz)^2, as for a series
-resistance. The resonance is found by iterating w = 1 / sqrt(L_e(w) C) with
-the spiral's effective inductance.
+point. Each tank node holds a drain and a gate of the cross pair, driven in
+antiphase, so the pair adds (C_dd - C_dg + C_gg - C_gd) / 2 of the devices'
+capacitance matrix, junctions and overlaps included. Each node also holds
+the gate of one auxiliary device and the drain and source of the other, whose
+drain row stands for the source row as well, because at VDS = 0 the device is
+symmetric. The junctions are those of the tables' 16-finger row. The
+varactors are the kit's charge in series with its resistance, so their table
+admittance at 2.44 GHz is turned into series R and C once. A bank bit is its
+MIM units, the switch cell and the MIM units of the other side in series, and
+the varactors and the bank are evaluated at the frequency of each step of
+the resonance, which is found by iterating w = 1 / sqrt(L_e(w) C(w)) with the
+spiral's effective inductance.
 
 In oscillation each varactor sees its bias plus the swing, and its
 capacitance is the fundamental-charge average
@@ -738,20 +743,20 @@ table.
    * - Part
      - Size
    * - spiral
-     - octagon of 336.475 um, 4 turns of 8.955 um at 3.015 um, 8.48 nH
+     - octagon of 393.01 um, 4 turns of 8.585 um at 3.875 um, 10.65 nH
    * - cross pair
-     - 32 fingers of 5 um at L = 0.15 um each
+     - 24 fingers of 5 um at L = 0.15 um each
    * - auxiliary pair
-     - 16 fingers of 5 um at L = 0.5 um each, VB = 0.09 V
+     - 8 fingers of 5 um at L = 0.5 um each, VB = 0.29 V
    * - varactors
-     - 31 fingers of 5 x 0.25 um per side
+     - 44 fingers of 2 x 0.35 um per side
    * - bank
-     - 3 bits of 1, 2 and 4 MIM units of 7.4 x 7.4 um per side, switches of
-       8, 16 and 32 um
+     - 3 bits of 1, 2 and 4 MIM units of 21.955 x 21.955 um per side,
+       switches of 8, 16 and 32 um
    * - tail
      - 1.325 mA, MN1 of 53 x 4 fingers, 2 Mohm and 10 pF on its gate
    * - area
-     - 140133 um2 with the 80 um core allowance
+     - 185898 um2 with the 80 um core allowance
 
 The model's figures at each corner are listed in the following table, from
 the [model] sections of design.toml. Coverage is the margin of the covering
@@ -772,83 +777,83 @@ code beyond the band plus 40 MHz.
      - V(IBIAS) (V)
    * - tt
      - 0
-     - 55.9
-     - 3.58
-     - 3.37
-     - 1.13
-     - -114.4
-     - -180.3
-     - 184
+     - 48.7
+     - 4.16
+     - 3.82
+     - 1.38
+     - -113.8
+     - -180.8
+     - 167
      - 0.660
    * - tt_cold
      - 0
-     - 44.9
-     - 5.25
-     - 4.78
-     - 1.39
-     - -113.2
-     - -180.2
-     - 167
+     - 38.0
+     - 5.93
+     - 5.27
+     - 1.67
+     - -112.2
+     - -179.2
+     - 153
      - 0.703
    * - tt_hot
      - 0
-     - 67.2
-     - 2.69
-     - 2.59
-     - 0.98
-     - -112.5
-     - -178.4
-     - 197
+     - 58.5
+     - 3.17
+     - 2.99
+     - 1.20
+     - -113.1
+     - -179.0
+     - 178
      - 0.628
    * - ss_cold
      - 0
-     - 0.1
-     - 4.99
-     - 4.55
-     - 1.31
-     - -115.9
-     - -182.0
-     - 126
-     - 0.721
+     - 0.0
+     - 5.60
+     - 4.97
+     - 1.56
+     - -113.3
+     - -180.5
+     - 114
+     - 0.720
    * - ss_hot
      - 0
-     - 25.6
-     - 2.64
-     - 2.55
-     - 0.92
-     - -111.3
-     - -177.4
-     - 160
-     - 0.646
+     - 24.0
+     - 3.09
+     - 2.91
+     - 1.12
+     - -111.9
+     - -177.9
+     - 144
+     - 0.645
    * - ff_cold
      - 0
-     - 9.7
+     - 28.3
+     - 6.82
      - 6.02
-     - 5.46
-     - 1.52
-     - -114.7
-     - -181.5
-     - 227
-     - 0.685
+     - 1.82
+     - -114.0
+     - -180.8
+     - 211
+     - 0.686
    * - ff_hot
      - 0
-     - 7.4
-     - 2.82
-     - 2.65
-     - 1.07
-     - -114.0
-     - -179.8
-     - 243
-     - 0.610
+     - 27.5
+     - 3.32
+     - 3.05
+     - 1.32
+     - -114.6
+     - -180.4
+     - 222
+     - 0.611
 
-The coverage at ss_cold binds, with the coverage at ff_hot and ff_cold next.
-Code 0 covers the band at every corner, so the varactors alone span it and
-the bank stays off. The start-up ratio holds with margin, and with the cross
-pair halved it stays at 4.55 at ss_cold and 2.55 at ss_hot, because the
-smaller pair adds less capacitance and the tank, at a higher frequency, loses
-less. By this model the planted fault cross_pair_halved would not breach the
-start-up row at ss. The worst-corner figure of merit is -177.4 dBc/Hz, at
-ss_hot. The tail-current term sets the phase noise at tt_cold and ff_cold.
+The coverage at ss_cold binds. Code 0 covers the band at every corner, so the
+varactors alone span it and the bank stays off. The start-up ratio holds with
+margin, and with the cross pair halved it stays at 4.97 at ss_cold and 2.91
+at ss_hot, because the smaller pair adds less capacitance and the tank, at a
+higher frequency, loses less. By this model the planted fault
+cross_pair_halved would not breach the start-up row at ss. The worst-corner
+figure of merit is -177.9 dBc/Hz, at ss_hot. The tail-current term sets the
+phase noise at tt, tt_cold, ss_cold and ff_cold.
 
 5.5 Checks of the model
 -----------------------
@@ -869,14 +874,20 @@ hold a bank with its switches on: a first version of the model was 7% and
      - Model
      - ngspice
    * - tt, 0, 0 V
-     - 2.3036 GHz, 1.488 mS
-     - 2.3016 GHz, 1.489 mS
+     - 2.3104 GHz, 1.222 mS
+     - 2.3074 GHz, 1.223 mS
    * - tt, 3, 0 V
-     - 2.0329 GHz, 2.072 mS
-     - 2.0321 GHz, 2.070 mS
+     - 1.4701 GHz, 8.677 mS
+     - 1.4636 GHz, 8.687 mS
    * - ss_hot, 5, 1.0 V
-     - 2.0213 GHz, 2.956 mS
-     - 2.0199 GHz, 2.954 mS
+     - 1.3896 GHz, 13.70 mS
+     - 1.3615 GHz, 13.72 mS
+
+The last case misses the limit of 1% by 2.1% in frequency, and stays in the
+tests as a listed miss (``gradetank:case:bank_far_codes``). With bits 0 and
+2 on, the tank sits at 1.36 GHz, far below the 2.44 GHz at which the switch
+cell is tabulated, and the switch cell's admittance there is no longer a
+constant conductance and capacitance. The covering code 0 is within 0.2%.
 
 The swing model was compared with a transient of the kit's cross pair at
 W = 200 um on an ideal tank of 500 ohm at tt (tests/test_amplitude_model.py).
@@ -889,3 +900,131 @@ near 0.35 V.
 thesis, section 4.5 and Table 4.2 (-112.24 dBc/Hz at 1 MHz, 3.3 GHz, 1 mW),
 and gets -182.61 dBc/Hz against the -192 dBc/Hz claimed in section 4.4. The
 comparison gates nothing.
+
+
+6 Core schematics and benches
+=============================
+
+``gradetank schematic designs/vco2g44/design.toml`` writes the xschem
+schematics and symbols of the cells and the two testbenches into xschem/,
+where they are committed, and signoff's rebuilt check compares each with the
+rebuild in build/xschem/sch/. No ideal element is in any cell. The cells are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Contents
+   * - vco2g44_gm
+     - OUTP OUTN TAIL VB VDD VSS
+     - cross pair M1 and M2, auxiliary pair M3 and M4
+   * - vco2g44_tank
+     - OUTP OUTN VTUNE B0 B1 B2 VDD VSS
+     - 44 cap_var_lvt fingers of 2 x 0.35 um per side, gate on the tank and
+       well on VTUNE; per bit, 2^k MIM units on each side, an nfet switch of
+       8 x 2^k um between the plates, nfet pull-downs of a quarter and pfet
+       pull-ups of an eighth of that width at L = 1 um
+   * - vco2g44_bias
+     - IBIAS TAIL VSS
+     - MN0 of four 5 um fingers as a diode on IBIAS, a 0.35 um xhigh_po
+       resistor of 271 um (2.0 Mohm) to the gate of MN1, eight MIM units of
+       25 um (10.1 pF) on that gate, and MN1 of 212 fingers
+   * - vco2g44_core
+     - OUTP OUTN VTUNE B0 B1 B2 VB IBIAS VDD VSS
+     - the three cells; the spiral joins OUTP, OUTN and VDD outside
+
+Every instance is repeated rather than multiplied. The resistor's length
+comes from one ngspice run of the resistor at tt, 737.4 kohm for 100 um.
+
+6.1 Benches
+-----------
+
+The benches are xschem testbenches whose sources are symbols and whose
+analyses are a code block. xschem netlists them into plain ngspice decks with
+a title line and {vdd}, which signoff runs at every corner with the spiral
+subcircuit included, and which gradetank.bench_run runs under plain ngspice
+with the kit's models added. Both set the covering code of tt, VB from
+design.toml and the load of 20 fF per side.
+
+The op bench finds the DC operating point of the core with the spiral. A
+second core, a second gm cell and a second spiral are then held at that
+point by sources on their tank nodes, which also drive them differentially,
+and an AC run from 1 to 6 GHz in 1001 points gives the differential
+admittance of each. f0 is where the imaginary part of the core and the
+spiral together crosses zero, G_neg is minus the real part of the gm cell,
+and G_tank is the real part of the core plus G_neg plus that of the spiral.
+The bench does this at both band edges and prints the worse ratio with its
+G_neg, G_tank and f0, the tail margin V(TAIL) - Vdsat of MN1, V(IBIAS), and
+the model's G_N of eq 4-3 as a note. The leak bench sweeps VB from 0 to
+0.4 V in 50 mV steps with the core at its operating point and prints the
+largest body current of the auxiliary pair and the one at 0.4 V.
+
+The op bench runs in about 2.7 s of CPU and the leak bench in 0.4 s at a
+corner, on the schematic netlists. In the sign-off run of this revision,
+with the gm cell extracted and the other cells from their schematics, the
+startup row held on the schematic (item startup/schematic) at every corner,
+least at ss_hot with a ratio of 2.47. The core's own row stays pending until
+the core is drawn.
+
+6.2 Results at tt
+-----------------
+
+The benches were compared with the model and with second readings at tt on
+the schematic netlists (tests/test_benches.py). The results are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second reading
+     - Limit
+   * - start-up ratio
+     - 3.84
+     - model 4.16
+     - 10%
+   * - f0 at Vtune 0
+     - 2.3045 GHz
+     - model 2.3104 GHz
+     - 1%
+   * - V(IBIAS)
+     - 0.6603 V
+     - model 0.6603 V
+     - 2 mV
+   * - ratio with a further 500 ohm across the tank
+     - 1.459
+     - 4.705 mS / (1.225 mS + 2 mS) = 1.459 by hand
+     - 5%
+   * - ratio with the cross pair left out
+     - -0.007
+     - below 1, so the startup row fails
+     -
+   * - body current at VB = 0.4 V
+     - 2.44 pA
+     - sum of the auxiliary devices' junction currents, 2.44 pA
+     - 5%
+
+The bench's ratio is 8% below the model's, from a G_neg at 2.3 GHz below the
+(gm - gds) / 2 of the tables. Its f0 first came out 2.4% below the model's,
+which then took each device's capacitance from the gate's row of the
+capacitance matrix alone, with the junctions of a single finger. The model
+now holds the drain row and the junctions of a 16-finger row, and the gm
+cell's differential capacitance of the model (319.6 fF) is within 0.4% of
+the bench's (320.8 fF). The largest body current over the sweep, 4.0 pA at
+VB = 0, is the figure of the stretch row body_leakage.
+
+6.3 CACE datasheet
+------------------
+
+``gradetank datasheet plans/vco2g44.toml`` (``make datasheet``) writes
+cace/vco2g44.yaml in CACE format 5.2, with every row of the limits file as a
+parameter and its limits taken from that file, the stretch rows marked with
+CACE's fail = false, and the pins of the port table. CACE 2.13's own loader
+reads it back in the tests. CACE runs none of the benches yet: they print
+name = value lines rather than the data files that CACE reads, and CACE
+netlists a top cell vco2g44 that does not exist, so CI runs no CACE pass and
+the row ``gradetank:cace_benches`` stays pending. Rows whose bench is not
+built carry status skip, which only CACE's interface reads.

@@ -35,6 +35,11 @@ def main(argv=None):
     size.add_arguments(commands.add_parser(
         "size", help="size a frequency plan into design.toml"))
 
+    # CACE datasheet
+    from gradetank import datasheet
+    datasheet.add_arguments(commands.add_parser(
+        "datasheet", help="CACE datasheet of a plan"))
+
     # spiral model
     from gradetank import spiral
     spiral.add_arguments(commands.add_parser(

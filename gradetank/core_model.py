@@ -14,10 +14,6 @@ from gradetank.tables import TableError
 BITS  = 3
 CODES = 2 ** BITS
 
-# Drain and source diffusions of the drawn rows are shared by two fingers,
-# so a finger carries half the junction of the tables' single finger.
-SHARED_JUNCTION = 0.5
-
 # the auxiliary device's drain and source are one net; the tables start at
 # VDS = 50 mV, where its capacitances differ from VDS = 0 by little
 AUX_VDS_V = 0.05
@@ -126,8 +122,8 @@ def operating_point(sizes, context, tail_a, cross_fingers=None):
 
     gm = device("gm_id") * tail_a / 2
     gds = device("gds_w") * width
-    cgs, cgd, cgb = (device(name) * width for name in ("cgs_w", "cgd_w", "cgb_w"))
-    cdb = device("cjd_w") * width * SHARED_JUNCTION
+    cgs, cgd, cgb, cgg = (device(name) * width for name in ("cgs_w", "cgd_w", "cgb_w", "cgg_w"))
+    cdd, cdg, cdb = (device(name) * width for name in ("cdd_w", "cdg_w", "cjd_w"))
 
     # tail mirror: MN0 is a diode carrying IBIAS, MN1 repeats its fingers
     ibias = plan.conditions["ibias_ua"] * 1e-6
@@ -140,8 +136,9 @@ def operating_point(sizes, context, tail_a, cross_fingers=None):
     return {
         "tail_a": tail_a, "vgs": vgs, "v_tail": v_tail, "gm": gm, "gds": gds,
         "g_neg": (gm - gds) / 2, "cgs": cgs, "cgd": cgd, "cgb": cgb, "cdb": cdb,
-        # differential capacitance of the pair: Cgs, Cgb and Cdb to TAIL, Cgd across
-        "c_pair": (cgs + cgb + cdb) / 2 + 2 * cgd,
+        # Each tank node holds one drain and one gate, driven in antiphase:
+        # (C_dd - C_dg + C_gg - C_gd) / 2 of the devices' capacitance matrix.
+        "c_pair": (cdd + cdb + cdg + cgg + cgd) / 2,
         "v_ibias": v_ibias, "tail_gm": tail_gm_id * tail_a,
         # saturation voltage of MN1 taken as 2 / (gm/ID), right in weak and strong inversion
         "tail_margin_v": v_tail - 2 / tail_gm_id,
@@ -157,13 +154,18 @@ def aux_pair(sizes, context, common_mode=None):
     vsb = vdd - sizes.vb_v
     try:
         values = {name: float(table.nfet(name, length, 0.0, AUX_VDS_V, vsb)) * width
-                  for name in ("cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")}
+                  for name in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w", "cjd_w", "cjs_w")}
     except TableError as error:
         raise ModelError("operating point", f"auxiliary pair: {error}") from None
     across = values["cgs_w"] + values["cgd_w"]
-    side = values["cgb_w"] + (values["cjd_w"] + values["cjs_w"]) * SHARED_JUNCTION
-    # M3 and M4 each sit across the tank; each side holds one gate and one drain-source net
-    return {"c3": across, "cgb3": values["cgb_w"], "c_side": side, "c_aux": 2 * across + side / 2}
+    side = values["cgb_w"] + values["cjd_w"] + values["cjs_w"]
+
+    # Each tank node holds M3's gate and M4's drain and source. At VDS = 0
+    # the device is symmetric, so the source row is taken equal to the drain
+    # row of the tables.
+    gate = (values["cgg_w"] + across) / 2
+    channel = (2 * values["cdd_w"] + values["cjd_w"] + values["cjs_w"] + 2 * values["cdg_w"]) / 2
+    return {"c3": across, "cgb3": values["cgb_w"], "c_side": side, "c_aux": gate + channel}
 
 
 # ------------------------------------------------------------------------------

@@ -17,7 +17,7 @@ import numpy as np
 
 from gradetank.design import DesignError
 
-FORMAT    = "gradetank-tables 2"
+FORMAT    = "gradetank-tables 3"
 LIMITS    = "signoff/vco2g44.limits.toml"
 FOLDER    = "build/tables"
 LIBRARY   = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -43,7 +43,10 @@ def steps(start, stop, step):
 
 
 # The low-VDS part is stepped finer because ID and gds bend hardest there.
-NFET_W_UM      = 5.0
+# the nfet is a row of 16 fingers of 5 um, so its junctions per um are those
+# of the drawn rows, whose diffusions two fingers share
+NFET_FINGERS   = 16
+NFET_W_UM      = 5.0 * NFET_FINGERS
 NFET_L_UM      = np.array([0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0])
 NFET_VGS       = steps(0.0, 1.0, 0.01)
 NFET_VDS_PARTS = ((0.05, 0.15, 0.00625), (0.1625, 0.3, 0.0125), (0.325, 1.2, 0.025))
@@ -75,11 +78,12 @@ PULLUP_RATIO   = 0.125
 PULLUP_L_UM    = 1.0
 FINGER_MAX_UM  = 4.0
 
-NFET_QUANTITIES = ("id_w", "gm_id", "gds_w", "cgg_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")
-NFET_PARAMETERS = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+NFET_QUANTITIES = ("id_w", "gm_id", "gds_w", "cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w", "cjd_w",
+                   "cjs_w")
+NFET_PARAMETERS = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "cdd", "cdg", "cgso", "cgdo", "cgbo", "capbd",
+                   "capbs")
 
-# The junction capacitances are those of the table's single finger, whose
-# drain and source each have 0.29 um of diffusion per um of width.
+# diffusion beside each gate, as the kit's xschem symbols draw it
 DIFFUSION_UM = 0.29
 LOG_QUANTITIES  = ("id_w", "gds_w")
 
@@ -201,8 +205,8 @@ def nfet_deck(corner):
              f".temp {corner.temp:g}",
              "vg g 0 0", "vd d 0 0", "vb b 0 0"]
     for index, length in enumerate(NFET_L_UM):
-        lines.append(f"xn{index} d g 0 b {NFET} L={length:g} W={NFET_W_UM:g} nf=1 "
-                     f"{diffusion(NFET_W_UM, 1)} sa=0 sb=0 sd=0")
+        lines.append(f"xn{index} d g 0 b {NFET} L={length:g} W={NFET_W_UM:g} nf={NFET_FINGERS} "
+                     f"{diffusion(NFET_W_UM, NFET_FINGERS)} sa=0 sb=0 sd=0")
     lines.append(".save v(g) v(d) v(b)")
     for index in range(len(NFET_L_UM)):
         lines.append(".save " + " ".join(probe(index, parameter) for parameter in NFET_PARAMETERS))
@@ -434,7 +438,10 @@ def transistor_quantities(raw, width):
     # ngspice reports BSIM4's cgg, cgs, cgd and cgb as dQg/dVx of the intrinsic
     # gate charge, so cgs, cgd and cgb are negative, and the overlap terms
     # (cgso, cgdo, cgbo) are reported apart. Tables hold positive capacitances
-    # with overlaps included. For the pfet ngspice gives id, gm and gds as
+    # with overlaps included. The drain row, cdd = dQd/dVd and cdg = dQd/dVg,
+    # is kept too, because the charge partition makes dQd/dVg differ from
+    # dQg/dVd in saturation; cdd_w holds cdd and the drain overlap, cdg_w
+    # minus cdg and the overlap. For the pfet ngspice gives id, gm and gds as
     # positive magnitudes too, so one conversion serves both.
     # stored in single precision, which keeps a corner near 17 MB
     arrays = {
@@ -445,6 +452,8 @@ def transistor_quantities(raw, width):
         "cgs_w": (raw["cgso"] - raw["cgs"]) / width,
         "cgd_w": (raw["cgdo"] - raw["cgd"]) / width,
         "cgb_w": (raw["cgbo"] - raw["cgb"]) / width,
+        "cdd_w": (raw["cdd"] + raw["cgdo"]) / width,
+        "cdg_w": (raw["cgdo"] - raw["cdg"]) / width,
         "cjd_w": raw["capbd"] / width,
         "cjs_w": raw["capbs"] / width,
     }

@@ -58,9 +58,10 @@ def run(folder, lines):
     return found
 
 
+# 16 fingers of 5 um: drains 8 x 5 x 0.29 um2, sources 9 x 5 x 0.29 um2
 def nfet_line(name, d, g, s, b):
-    return (f"{name} {d} {g} {s} {b} {NFET} L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 "
-            "nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0")
+    return (f"{name} {d} {g} {s} {b} {NFET} L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 "
+            "nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0")
 
 
 @pytest.fixture(scope="module")
@@ -85,7 +86,9 @@ def nfet_direct(built, tmp_path_factory):
               "ac lin 1 1e6 1e6", "let w = 2*pi*1e6",
               "let cggv = -imag(i(vgg))/w", "let cgdv = imag(i(vgd))/w",
               "let cgsv = imag(i(vgs))/w", "let cgbv = imag(i(vgb))/w",
+              "let cddv = -imag(i(vdd))/w", "let cdgv = imag(i(vdg))/w",
               "echo cgg = $&cggv", "echo cgd = $&cgdv", "echo cgs = $&cgsv", "echo cgb = $&cgbv",
+              "echo cdd = $&cddv", "echo cdg = $&cdgv",
               ".endc", ".end"]
     return run(tmp_path_factory.mktemp(f"nfet_{name}"), lines)
 
@@ -170,14 +173,21 @@ def passive_direct(built, tmp_path_factory):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("quantity, direct", [
-    ("id_w", lambda d: d["id"] / 5), ("gm_id", lambda d: d["gm"] / d["id"]),
-    ("gds_w", lambda d: d["gds"] / 5), ("cgg_w", lambda d: d["cgg"] / 5),
-    ("cgs_w", lambda d: d["cgs"] / 5), ("cgd_w", lambda d: d["cgd"] / 5), ("cgb_w", lambda d: d["cgb"] / 5),
-    ("cjd_w", lambda d: d["cjd"] / 5), ("cjs_w", lambda d: d["cjs"] / 5),
+    ("id_w", lambda d: d["id"] / 80), ("gm_id", lambda d: d["gm"] / d["id"]),
+    ("gds_w", lambda d: d["gds"] / 80), ("cgg_w", lambda d: d["cgg"] / 80),
+    ("cgs_w", lambda d: d["cgs"] / 80), ("cgd_w", lambda d: d["cgd"] / 80), ("cgb_w", lambda d: d["cgb"] / 80),
+    ("cdg_w", lambda d: d["cdg"] / 80), ("cjd_w", lambda d: d["cjd"] / 80), ("cjs_w", lambda d: d["cjs"] / 80),
 ])
 def test_nfet_against_direct(built, nfet_direct, quantity, direct):
     _, table = built
     assert table.nfet(quantity, 0.15, VGS, VDS, VSB) == pytest.approx(direct(nfet_direct), rel=0.01)
+
+
+def test_nfet_drain_self_capacitance_against_ac(built, nfet_direct):
+    # the drain's AC current holds the junction as well
+    _, table = built
+    found = table.nfet("cdd_w", 0.15, VGS, VDS, VSB) + table.nfet("cjd_w", 0.15, VGS, VDS, VSB)
+    assert found == pytest.approx(nfet_direct["cdd"] / 80, rel=0.01)
 
 
 # the pfet's current, gm and gds come from its terminal currents, not from
@@ -369,10 +379,12 @@ def small_table(folder, name="small", drop=(), **changes):
         "format": np.array(tables.FORMAT), "corner": np.array(name), "model_lines": np.array(["* none"]),
         "frequency_hz": np.array(2.44e9), "nfet_l_um": l, "nfet_vgs": vgs, "nfet_vds": vds, "nfet_vsb": vsb,
         "id_w": 1e-9 * ramp, "gm_id": np.full(shape, 10.0), "gds_w": 1e-10 * ramp,
-        **{key: np.full(shape, 1e-15) for key in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")},
+        **{key: np.full(shape, 1e-15) for key in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w", "cjd_w",
+                                                  "cjs_w")},
         "pfet_l_um": l, "pfet_vsg": vgs, "pfet_vsd": vds,
         "pfet_id_w": 1e-9 * ramp[0], "pfet_gm_id": np.full(shape[1:], 10.0), "pfet_gds_w": 1e-10 * ramp[0],
-        **{f"pfet_{key}": np.full(shape[1:], 1e-15) for key in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")},
+        **{f"pfet_{key}": np.full(shape[1:], 1e-15)
+           for key in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w", "cjd_w", "cjs_w")},
         "varactor_w_um": np.array([1.0, 5.0]), "varactor_l_um": np.array([0.18, 0.5]), "varactor_v": volts,
         "varactor_c": np.full((2, 2, 12), 1e-14), "varactor_g": np.full((2, 2, 12), 1e-5),
         "mim_area_f_um2": np.array(2e-15), "mim_perimeter_f_um": np.array(1.5e-16), "mim_fixed_f": np.array(0.0),

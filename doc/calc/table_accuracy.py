@@ -41,7 +41,7 @@ SWITCH_CONTROL_UM     = (8.0, 32.0)
 MIM_OFF_GRID_UM       = ((5.0, 5.0), (7.3, 13.1), (25.0, 3.0))
 MIM_CONTROL_UM        = ((30.0, 30.0),)
 
-CAPACITANCES = ("cgg_w", "cgs_w", "cgd_w", "cgb_w")
+CAPACITANCES = ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w")
 
 
 def draw_points():
@@ -69,8 +69,8 @@ def nfet_deck(corner, points):
     lines = header(corner, "nfet operating points")
     width = tables.NFET_W_UM
     for index, (length, vgs, vds, vsb) in enumerate(points):
-        lines += [f"xn{index} d{index} g{index} 0 b{index} {tables.NFET} L={length:g} W={width:g} nf=1 "
-                  f"{tables.diffusion(width, 1)} sa=0 sb=0 sd=0",
+        lines += [f"xn{index} d{index} g{index} 0 b{index} {tables.NFET} L={length:g} W={width:g} "
+                  f"nf={tables.NFET_FINGERS} {tables.diffusion(width, tables.NFET_FINGERS)} sa=0 sb=0 sd=0",
                   f"vg{index} g{index} 0 {vgs:.9g}",
                   f"vd{index} d{index} 0 {vds:.9g}",
                   f"vb{index} b{index} 0 {-vsb:.9g}"]

@@ -1,0 +1,64 @@
+# ==============================================================================
+# bench_run.py  plain ngspice runs of the benches
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from gradetank.tables import SPICEINIT, TableError, model_lines
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(bench, corner, includes, extra=()):
+    """The bench as ngspice runs it outside signoff: models, temperature,
+    supply and the cell and spiral netlists added, {vdd} filled in."""
+    text = Path(bench).read_text().replace("{vdd}", f"{corner.vdd:g}")
+    lines = text.splitlines()
+    if not lines:
+        raise BenchError(f"{bench} is empty")
+    try:
+        models = model_lines(corner)
+    except TableError as error:
+        raise BenchError(str(error)) from None
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([lines[0], *models, f".temp {corner.temp:g}",
+                      *(f".include {Path(path).resolve()}" for path in includes), *extra, *body, ".end"]) + "\n"
+
+
+def run(bench, corner, includes, folder, extra=()):
+    """Figures printed as 'name = value'; any ngspice error fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "bench.spice").write_text(deck(bench, corner, includes, extra))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "bench.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|.*\berror\b)", line, re.I)]
+    if result.returncode != 0 or errors:
+        tail = "\n".join(log.splitlines()[-12:])
+        raise BenchError(f"ngspice failed on {bench} at {corner.name} (exit {result.returncode}):\n{tail}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise BenchError(f"{bench}: '{line.strip()}' is not a number") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{bench}: {match[1]} is not finite")
+            figures[match[1]] = value
+    if not figures:
+        raise BenchError(f"{bench} printed no figure at {corner.name}")
+    return figures

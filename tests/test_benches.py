@@ -1,0 +1,132 @@
+# ==============================================================================
+# test_benches.py  op and leak benches on the schematic netlists
+# ==============================================================================
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from gradetank import bench_run, core_model, plan as plan_module, size, tables
+from gradetank.bench_run import BenchError
+
+ROOT    = Path(__file__).resolve().parents[1]
+BUILD   = ROOT / "build"
+CASES   = ROOT / "tests" / "cases"
+OP      = BUILD / "xschem" / "tb_op.spice"
+LEAK    = BUILD / "xschem" / "tb_leak.spice"
+SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
+DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
+LIMITS  = tomllib.loads((ROOT / "signoff" / "vco2g44.limits.toml").read_text())
+
+
+def corner(name):
+    return {item.name: item for item in tables.read_corners(ROOT / tables.LIMITS)}[name]
+
+
+def limit(row, bound):
+    return next(item[bound] for item in LIMITS["spec"] if item["name"] == row)
+
+
+@pytest.fixture(scope="module")
+def op_tt(tmp_path_factory):
+    for path in (OP, LEAK, SPIRAL):
+        assert path.is_file(), f"{path} is missing; 'make netlist' builds it before the tests"
+    return bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path_factory.mktemp("op_tt"))
+
+
+@pytest.fixture(scope="module")
+def model_tt():
+    plan = plan_module.load(ROOT / "plans" / "vco2g44.toml")
+    context = next(item for item in size.contexts_of(plan, BUILD / "tables") if item.corner.name == "tt")
+    return core_model.corner_figures(core_model.sizes_from_design(DESIGN), context)
+
+
+# ------------------------------------------------------------------------------
+# op bench against the sizing model
+# ------------------------------------------------------------------------------
+
+def test_op_prints_every_figure(op_tt):
+    for name in ("gneg_ratio", "gneg_ms", "gtank_ms", "f0_ghz", "tail_margin_mv", "vibias_v", "gn_model_ms"):
+        assert name in op_tt
+
+
+def test_op_ratio_against_the_model(op_tt, model_tt):
+    assert op_tt["gneg_ratio"] == pytest.approx(model_tt["startup_ratio"], rel=0.10)
+
+
+def test_op_f0_against_the_model(op_tt, model_tt):
+    # band edge 0, Vtune 0 V, small signal
+    assert op_tt["f0_edge0_ghz"] == pytest.approx(model_tt["f0_small_ghz"][0], rel=0.01)
+
+
+def test_op_vibias_against_the_model(op_tt, model_tt):
+    assert op_tt["vibias_v"] == pytest.approx(model_tt["v_ibias_v"], abs=2e-3)
+
+
+def test_op_with_a_further_500_ohm(tmp_path, op_tt):
+    # the differential 500 ohm adds 2 mS to the tank at the same frequency
+    extra = (CASES / "op_load_500ohm.spice").read_text().splitlines()
+    loaded = bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path, extra=extra)
+    expected = op_tt["gneg_ms"] / (op_tt["gtank_ms"] + 2.0)
+    assert loaded["gneg_ratio"] == pytest.approx(expected, rel=0.05)
+    assert loaded["gneg_ratio"] < op_tt["gneg_ratio"]
+
+
+def test_core_without_cross_pair_fails_startup(tmp_path):
+    # the case's gm cell comes first, so the bench's own definition is ignored
+    found = bench_run.run(OP, corner("tt"), [CASES / "gm_without_cross_pair.spice", SPIRAL], tmp_path)
+    assert found["gneg_ratio"] < 1
+    assert found["gneg_ratio"] < limit("startup", "min")
+
+
+# ------------------------------------------------------------------------------
+# leak bench against the junction currents
+# ------------------------------------------------------------------------------
+
+def junction_deck(path, folder):
+    """The leak bench at VB = 0.4 V, reading the auxiliary devices' body currents."""
+    text = LEAK.read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    probes = [f"@m.xcore.xgm.{device}.msky130_fd_pr__nfet_01v8[{current}]"
+              for device in ("xm3", "xm4") for current in ("ibd", "ibs")]
+    replacement = "\n".join([".control", "alter vvb dc = 0.4", "op",
+                             "let body = (" + " + ".join(f"abs({probe})" for probe in probes) + ") * 1e6",
+                             "echo junction_ua = $&body", ".endc"])
+    path.write_text(text.replace(control, replacement))
+    return path
+
+
+def test_leak_against_junction_currents(tmp_path):
+    leak = bench_run.run(LEAK, corner("tt"), [SPIRAL], tmp_path / "leak")
+    deck = junction_deck(tmp_path / "junction.spice", tmp_path)
+    junction = bench_run.run(deck, corner("tt"), [SPIRAL], tmp_path / "junction")
+    # the sweep ends at VB = 0.4 V; the largest current is at VB = 0, where
+    # the body sits furthest below the tank
+    assert leak["vb_stop_ua"] == pytest.approx(junction["junction_ua"], rel=0.05)
+    assert leak["vb_stop_ua"] <= leak["vb_ua"] < limit("body_leakage", "max")
+
+
+# ------------------------------------------------------------------------------
+# Runs that cannot measure
+# ------------------------------------------------------------------------------
+
+def test_broken_bench_fails(tmp_path):
+    path = tmp_path / "broken.spice"
+    path.write_text("* broken\nxq a b nodevice\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(BenchError, match="ngspice failed"):
+        bench_run.run(path, corner("tt"), [], tmp_path / "run")
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench_run.run(tmp_path / "none.spice", corner("tt"), [], tmp_path / "run")
+
+
+@pytest.mark.parametrize("echo, word", [("gneg_ratio = abc", "not a number"), ("", "printed no figure")])
+def test_garbled_output_fails(tmp_path, echo, word):
+    path = tmp_path / "bench.spice"
+    path.write_text(f"* prints {echo or 'nothing'}\nr1 a 0 1\nv1 a 0 1\n.control\nop\necho {echo}\n.endc\n.end\n")
+    with pytest.raises(BenchError, match=word):
+        bench_run.run(path, corner("tt"), [], tmp_path / "run")

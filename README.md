@@ -24,12 +24,15 @@ extracted netlists.
 The cross pair and auxiliary pair cell `vco2g44_gm` is drawn and passes drc,
 lvs and pex in sign-off. The sizing engine sizes the whole core from the plan
 plans/vco2g44.toml into designs/vco2g44/design.toml (doc/design.rst, section
-"Sizing"), and the gm cell is drawn from that file. The device tables that
-the sizing engine will read are built at every corner (doc/design.rst, section
-"Device tables"), and the spiral has a closed-form model with its substrate
-branch and leads (section "Spiral"), checked against one published measured
-spiral. The tank, bias cell,
-core, spiral, top cell and benches are not built yet. Everything that is not
+"Sizing"), and the gm cell is drawn from that file. The tank, bias and core
+cells have schematics but no layout yet; the op and leak benches run on them
+under sign-off, and the CACE datasheet cace/vco2g44.yaml is written from the
+plan (section "Core schematics and benches"). The sizing reads the device
+tables built at every corner (section "Device tables") and the closed-form
+spiral model with its substrate branch and leads (section "Spiral"), checked
+against one published measured spiral. The layouts of the tank, bias and
+core cells, the spiral and the top cell, and the tune, amp, pn, isf and push
+benches, are not built yet. Everything that is not
 built or not met is listed in signoff/pending, which CI prints, and no release
 is cut while it holds a row.
 
@@ -62,7 +65,8 @@ writes the spiral subcircuit, and `make spiral-report` also writes
 runs/spiral.md and doc/figures/spiral_q.png. `make size` sizes the plan into
 build/size/design.toml, which sign-off compares with the committed file, and
 `make design` writes the committed file. `make thesis-fom` prints the figure
-of merit of the reference thesis beside its claim. `make
+of merit of the reference thesis beside its claim, and `make datasheet`
+writes the CACE datasheet cace/vco2g44.yaml. `make
 lock` copies the locked limits and pending list from the shared lock, which
 only starts a project's copy.
 
@@ -98,7 +102,8 @@ files go to build/ and are never committed.
 | view                         | source                                  | built                            |
 |------------------------------|-----------------------------------------|----------------------------------|
 | device sizes                 | designs/vco2g44/design.toml, written by `gradetank size plans/vco2g44.toml` and committed | build/size/design.toml; signoff's rebuilt check compares the two |
-| schematic of vco2g44_gm      | xschem/vco2g44_gm.sch, written by `gradetank schematic` and committed | build/xschem/vco2g44_gm.spice; signoff's rebuilt check compares the committed file with build/xschem/sch/ |
+| schematics of the cells and benches | xschem/*.sch and *.sym, written by `gradetank schematic` and committed | build/xschem/*.spice; signoff's rebuilt check compares the committed files with build/xschem/sch/ |
+| CACE datasheet               | cace/vco2g44.yaml, written by `gradetank datasheet` and committed | build/cace/vco2g44.yaml for the rebuilt check |
 | layout of vco2g44_gm         | layout/vco2g44_gm.tcl (Magic)           | build/gds/vco2g44_gm.gds, build/mag/ |
 | extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |
 | device tables                | `gradetank tables` (gradetank/tables.py) | build/tables/CORNER.npz; figures in doc/figures/ and runs/device_tables.md, committed |

@@ -3,17 +3,17 @@
 Made by `gradetank spiral` from designs/vco2g44/design.toml and the corners of signoff/vco2g44.limits.toml,
 with the closed-form model of gradetank/spiral.py at 2.44 GHz. No field solver was run.
 
-The design's spiral is an octagon of 336.475 um, 4 turns of 8.955 um at 3.015 um spacing (inner diameter 246.745 um, area 113215 um2). Its figures at each corner are these.
+The design's spiral is an octagon of 393.01 um, 4 turns of 8.585 um at 3.875 um spacing (inner diameter 301.08 um, area 154457 um2). Its figures at each corner are these.
 
 | corner | L nH | R ohm | Cox fF | Cunder fF | Rsub ohm | Csub fF | Q | Q lossless sub | SRF GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8.484 | 14.66 | 223.7 | 16.45 | 842.5 | 12.51 | 5.856 | 7.574 | 11.4 |
-| tt_cold | 8.484 | 11.15 | 223.7 | 16.45 | 842.5 | 12.51 | 7.075 | 9.967 | 11.4 |
-| tt_hot | 8.484 | 17.62 | 223.7 | 16.45 | 842.5 | 12.51 | 5.11 | 6.296 | 11.4 |
-| ss_cold | 8.484 | 12.46 | 223.7 | 16.45 | 842.5 | 12.51 | 6.566 | 8.918 | 11.4 |
-| ss_hot | 8.484 | 19.65 | 223.7 | 16.45 | 842.5 | 12.51 | 4.699 | 5.641 | 11.4 |
-| ff_cold | 8.484 | 9.779 | 223.7 | 16.45 | 842.5 | 12.51 | 7.701 | 11.37 | 11.4 |
-| ff_hot | 8.484 | 15.48 | 223.7 | 16.45 | 842.5 | 12.51 | 5.631 | 7.175 | 11.4 |
+| tt | 10.65 | 17.43 | 255.1 | 15.12 | 878.8 | 11.99 | 5.451 | 7.499 | 10.52 |
+| tt_cold | 10.65 | 13.25 | 255.1 | 15.12 | 878.8 | 11.99 | 6.446 | 9.874 | 10.52 |
+| tt_hot | 10.65 | 20.95 | 255.1 | 15.12 | 878.8 | 11.99 | 4.821 | 6.232 | 10.52 |
+| ss_cold | 10.65 | 14.92 | 255.1 | 15.12 | 878.8 | 11.99 | 6.009 | 8.766 | 10.52 |
+| ss_hot | 10.65 | 23.55 | 255.1 | 15.12 | 878.8 | 11.99 | 4.44 | 5.537 | 10.52 |
+| ff_cold | 10.65 | 11.43 | 255.1 | 15.12 | 878.8 | 11.99 | 7.002 | 11.45 | 10.52 |
+| ff_hot | 10.65 | 18.09 | 255.1 | 15.12 | 878.8 | 11.99 | 5.32 | 7.222 | 10.52 |
 
 Q lossless sub takes the oxide capacitance straight to a lossless ground, so it leaves out the substrate loss but keeps the capacitance.
 
@@ -32,15 +32,15 @@ The substrate resistivity is an assumption, because the kit does not state it. T
 
 | ohm cm | depth / mean radius | Q tt | Q ss_hot |
 |---|---|---|---|
-| 1 | 0.5 | 7.07 | 5.36 |
-| 1 | 1 | 6.66 | 5.11 |
-| 1 | 2 | 6.05 | 4.75 |
-| 10 | 0.5 | 5.64 | 4.53 |
-| 10 | 1 | 5.86 | 4.70 |
-| 10 | 2 | 6.58 | 5.19 |
-| 50 | 0.5 | 7.10 | 5.50 |
-| 50 | 1 | 7.62 | 5.82 |
-| 50 | 2 | 8.02 | 6.07 |
+| 1 | 0.5 | 6.66 | 5.06 |
+| 1 | 1 | 6.03 | 4.69 |
+| 1 | 2 | 5.25 | 4.21 |
+| 10 | 0.5 | 4.98 | 4.08 |
+| 10 | 1 | 5.45 | 4.44 |
+| 10 | 2 | 6.44 | 5.11 |
+| 50 | 0.5 | 7.04 | 5.47 |
+| 50 | 1 | 7.74 | 5.92 |
+| 50 | 2 | 8.28 | 6.24 |
 
 The model against the published spiral of tests/fixtures/spiral_l6n2.toml (IHP SG13G2 L6n2, measured), with that chip's stack, is this. L is in nH.
 

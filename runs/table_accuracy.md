@@ -23,26 +23,30 @@ The nfet errors are these.
 
 | quantity | points | largest error | where | 95th percentile |
 |---|---|---|---|---|
-| id_w, table L | 560 | 0.171 % | ss_hot, L 0.75 um, VGS 0.546 V, VDS 0.054 V, VSB 0.127 V | 0.1 % |
+| id_w, table L | 560 | 0.172 % | ss_hot, L 0.75 um, VGS 0.546 V, VDS 0.054 V, VSB 0.127 V | 0.1 % |
 | gm_id, table L | 560 | 0.092 % | tt, L 0.18 um, VGS 0.924 V, VDS 0.069 V, VSB 0.182 V | 0.043 % |
 | gds_w, table L | 560 | 0.324 % | tt, L 0.15 um, VGS 0.419 V, VDS 0.058 V, VSB 0.387 V | 0.142 % |
 | cgg_w, table L | 560 | 0.045 % | tt, L 0.75 um, VGS 0.960 V, VDS 0.310 V, VSB 0.098 V | 0.029 % |
-| cgs_w, table L | 560 | 0.158 % | ss_hot, L 1 um, VGS 0.740 V, VDS 0.122 V, VSB 0.502 V | 0.032 % |
+| cgs_w, table L | 560 | 0.159 % | ss_hot, L 1 um, VGS 0.740 V, VDS 0.122 V, VSB 0.502 V | 0.032 % |
 | cgd_w, table L | 560 | 0.094 % | ss_hot, L 0.75 um, VGS 0.960 V, VDS 0.310 V, VSB 0.098 V | 0.012 % |
-| cgb_w, table L | 560 | 0.169 % | ss_hot, L 1 um, VGS 0.740 V, VDS 0.122 V, VSB 0.502 V | 0.0034 % |
-| cjd_w, table L | 560 | 0.029 % | ss_hot, L 0.75 um, VGS 0.546 V, VDS 0.054 V, VSB 0.127 V | 0.015 % |
-| cjs_w, table L | 560 | 0.041 % | ss_hot, L 0.35 um, VGS 0.336 V, VDS 0.756 V, VSB 0.023 V | 0.032 % |
+| cgb_w, table L | 560 | 0.17 % | ss_hot, L 1 um, VGS 0.740 V, VDS 0.122 V, VSB 0.502 V | 0.0034 % |
+| cdd_w, table L | 560 | 0.108 % | ss_hot, L 0.75 um, VGS 0.960 V, VDS 0.310 V, VSB 0.098 V | 0.015 % |
+| cdg_w, table L | 560 | 0.052 % | tt, L 0.75 um, VGS 0.960 V, VDS 0.310 V, VSB 0.098 V | 0.012 % |
+| cjd_w, table L | 560 | 0.032 % | ss_hot, L 0.75 um, VGS 0.546 V, VDS 0.054 V, VSB 0.127 V | 0.017 % |
+| cjs_w, table L | 560 | 0.044 % | ss_hot, L 0.35 um, VGS 0.336 V, VDS 0.756 V, VSB 0.023 V | 0.035 % |
 | id_w, off-grid L | 200 | 28.2 % | tt, L 0.2 um, VGS 0.301 V, VDS 1.172 V, VSB 0.493 V | 16.6 % |
-| gm_id, off-grid L | 200 | 6.25 % | tt, L 0.2 um, VGS 0.884 V, VDS 1.041 V, VSB 0.222 V | 1.55 % |
+| gm_id, off-grid L | 200 | 6.25 % | tt, L 0.2 um, VGS 0.884 V, VDS 1.041 V, VSB 0.222 V | 1.54 % |
 | gds_w, off-grid L | 200 | 46.2 % | tt, L 0.2 um, VGS 0.301 V, VDS 1.172 V, VSB 0.493 V | 37.3 % |
 | cgg_w, off-grid L | 200 | 4.44 % | tt, L 0.6 um, VGS 0.455 V, VDS 1.180 V, VSB 0.232 V | 4.26 % |
 | cgs_w, off-grid L | 200 | 3.53 % | tt, L 0.6 um, VGS 0.517 V, VDS 1.086 V, VSB 0.009 V | 3.39 % |
-| cgd_w, off-grid L | 200 | 1.33 % | ss_hot, L 0.42 um, VGS 0.950 V, VDS 0.072 V, VSB 0.519 V | 0.431 % |
+| cgd_w, off-grid L | 200 | 1.33 % | ss_hot, L 0.42 um, VGS 0.950 V, VDS 0.072 V, VSB 0.519 V | 0.432 % |
 | cgb_w, off-grid L | 200 | 2.86 % | tt, L 0.6 um, VGS 0.237 V, VDS 0.317 V, VSB 0.335 V | 1.27 % |
-| cjd_w, off-grid L | 200 | 0.026 % | ss_hot, L 0.6 um, VGS 0.406 V, VDS 0.188 V, VSB 0.020 V | 0.016 % |
-| cjs_w, off-grid L | 200 | 0.047 % | tt, L 0.2 um, VGS 0.942 V, VDS 1.039 V, VSB 0.184 V | 0.033 % |
+| cdd_w, off-grid L | 200 | 1.22 % | ss_hot, L 0.42 um, VGS 0.950 V, VDS 0.072 V, VSB 0.519 V | 0.391 % |
+| cdg_w, off-grid L | 200 | 1.45 % | ss_hot, L 0.6 um, VGS 0.763 V, VDS 0.279 V, VSB 0.336 V | 1.34 % |
+| cjd_w, off-grid L | 200 | 0.029 % | ss_hot, L 0.6 um, VGS 0.406 V, VDS 0.188 V, VSB 0.020 V | 0.019 % |
+| cjs_w, off-grid L | 200 | 0.052 % | tt, L 0.2 um, VGS 0.942 V, VDS 1.039 V, VSB 0.184 V | 0.035 % |
 
-At the 28 on-grid control points the largest error of any quantity was 1.7e-13 %.
+At the 28 on-grid control points the largest error of any quantity was 1.9e-13 %.
 
 ## Varactor
 
