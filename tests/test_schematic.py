@@ -34,7 +34,7 @@ def devices(text):
 # ------------------------------------------------------------------------------
 
 def test_gm_cell_devices_and_nets(tmp_path):
-    text = schematic.write(DESIGN, tmp_path)[0].read_text()
+    text = schematic.write(DESIGN, tmp_path, cells=("vco2g44_gm",))[0].read_text()
     found = devices(text)
     assert found["M1"] == {"L": "0.15", "W": "200", "nf": "40",
                            "D": "OUTP", "G": "OUTN", "S": "TAIL", "B": "TAIL"}
@@ -52,7 +52,7 @@ def test_gm_cell_devices_and_nets(tmp_path):
 def test_width_follows_design(tmp_path):
     text = DESIGN.read_text().replace("fingers   = 40", "fingers   = 44")
     (tmp_path / "design.toml").write_text(text)
-    found = devices(schematic.write(tmp_path / "design.toml", tmp_path)[0].read_text())
+    found = devices(schematic.write(tmp_path / "design.toml", tmp_path, cells=("vco2g44_gm",))[0].read_text())
     assert found["M1"]["W"] == "220" and found["M2"]["nf"] == "44"
 
 
@@ -111,3 +111,40 @@ def test_tcl_reader_fails_on_missing_value(tmp_path):
     (tmp_path / "design.toml").write_text("[cross_pair]\nl_um = 0.15\n")
     result = read_in_tcl(tmp_path / "design.toml")
     assert result.returncode != 0 and "no value for cross_pair.fingers" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Tank, bias and core cells of the sized design
+# ------------------------------------------------------------------------------
+
+SIZED = ROOT / "designs" / "vco2g44" / "design.toml"
+
+
+def test_every_cell_and_bench_is_written(tmp_path):
+    from gradetank import benches
+    paths = schematic.write(SIZED, tmp_path) + benches.write(SIZED, tmp_path)
+    names = sorted(path.name for path in paths)
+    for cell in schematic.CELLS:
+        assert f"{cell}.sch" in names and f"{cell}.sym" in names
+    assert "tb_op.sch" in names and "tb_leak.sch" in names
+
+
+def test_tank_repeats_its_varactors(tmp_path):
+    sized = design.load(SIZED)
+    text = schematic.write(SIZED, tmp_path, cells=("vco2g44_tank",))[0].read_text()
+    count = int(sized["varactor"]["count"])
+    assert text.count("{sky130_fd_pr/cap_var_lvt.sym}") == 2 * count
+    assert "VM=1" in text and "MF=1" in text
+    units = sum(2 ** bit for bit in range(int(sized["bank"]["bits"])))
+    assert text.count("{sky130_fd_pr/cap_mim_m3_1.sym}") == 2 * units
+
+
+def test_bias_filter_resistor_by_hand():
+    # 2 Mohm at 7374 ohm per um of 0.35 um xhigh_po
+    assert schematic.filter_length_um(2.0) == pytest.approx(271.2, abs=0.05)
+    assert schematic.decap_units(10.0) == 8
+
+
+def test_design_without_a_tank_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="needs 'varactor'"):
+        schematic.write(DESIGN, tmp_path, cells=("vco2g44_tank",))
