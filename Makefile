@@ -126,13 +126,28 @@ spiral-report:
 	    --report runs/spiral.md --plot doc/figures/spiral_q.png
 
 # ------------------------------------------------------------------------------
+# CACE
+# ------------------------------------------------------------------------------
+
+.PHONY: cace
+
+# One CACE pass of the op bench at the typical conditions. CACE netlists the
+# block and the template from xschem/cace itself; the template includes the
+# spiral. The pass fails on a failed limit and on any error.
+cace: spiral
+	mkdir -p $(BUILD)/cace $(HOME)/.xschem
+	/usr/bin/time -f "cace time: %U s user, %S s system, %e s elapsed" \
+	    $(PYTHON) -m gradetank.cace_run cace/vco2g44.yaml startup \
+	    --runs $(BUILD)/cace/runs --out $(BUILD)/cace/startup.toml
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
 signoff: size netlist layout datasheet-check
 	signoff run signoff/vco2g44.toml
 
-test: netlist spiral layout tables size datasheet-check
+test: netlist spiral layout tables size datasheet-check cace
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml

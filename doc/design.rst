@@ -300,8 +300,8 @@ plates up, so it is swept with its body on its source.
      - C per area, per perimeter and per corner
      - plates 2 x 2, 30 x 30 and 2 x 30 um
    * - bank switch
-     - on conductance, off capacitance at 2.44 GHz
-     - W 4, 8, 16, 32, 64 um at L 0.15 um
+     - plate-to-plate G and C, on and off, at 2.44 GHz and over frequency
+     - W 4, 8, 16, 32, 64 um at L 0.15 um; 0.5 to 6 GHz in 0.25 GHz
 
 ngspice reports BSIM4's cgs, cgd and cgb as derivatives of the intrinsic gate
 charge, so they are negative, and the overlap terms are reported apart. The
@@ -458,11 +458,10 @@ met5.2, 1.6 um), or a shape other than square or octagon is refused.
 -----------
 
 The design's spiral is the one the sizing engine chose (section 5), an
-octagon of 393.01 um with 4 turns of 8.585 um at 3.875 um spacing. Its
-figures at 2.44 GHz at the corners of the specification are listed in the
-following table (run spiral, ``make spiral-report``, report in
-runs/spiral.md). The Q without substrate loss takes the oxide capacitance to
-a lossless ground.
+octagon of 375.24 um with 4 turns of 9.2 um at 4 um spacing. Its figures at
+2.44 GHz at the corners of the specification are listed in the following
+table (run spiral, ``make spiral-report``, report in runs/spiral.md). The Q
+without substrate loss takes the oxide capacitance to a lossless ground.
 
 .. list-table::
    :header-rows: 1
@@ -475,43 +474,43 @@ a lossless ground.
      - Q without substrate loss
      - Self-resonance (GHz)
    * - tt
-     - 10.65
-     - 17.4
-     - 255
-     - 5.45
-     - 7.50
-     - 10.5
+     - 9.60
+     - 15.7
+     - 257
+     - 5.59
+     - 7.62
+     - 10.4
    * - ss_cold
-     - 10.65
-     - 14.9
-     - 255
-     - 6.01
-     - 8.77
-     - 10.5
+     - 9.60
+     - 13.4
+     - 257
+     - 6.19
+     - 8.95
+     - 10.4
    * - ss_hot
-     - 10.65
-     - 23.6
-     - 255
-     - 4.44
-     - 5.54
-     - 10.5
+     - 9.60
+     - 21.1
+     - 257
+     - 4.55
+     - 5.65
+     - 10.4
    * - ff_cold
-     - 10.65
-     - 11.4
-     - 255
-     - 7.00
+     - 9.60
+     - 10.4
+     - 257
+     - 7.18
      - 11.5
-     - 10.5
+     - 10.4
 
 Six sizes around the plan's expectation, 3.5 to 7.4 nH and 300 to 450 um
 across, give a Q of 5.6 to 6.2 at tt and 4.5 to 4.9 at ss_hot, 85 C, as
 listed in runs/spiral.md. This is below the Q of 7 at 85 C that the hand
 sizing of the cross pair in section 1 assumed. The sizing engine went to
-10.65 nH, above the expected 4 to 6 nH, because at a given tank frequency a
+9.60 nH, above the expected 4 to 6 nH, because at a given tank frequency a
 larger inductance lowers the spiral's conductance 1/(Q w0 L) more than its
 lower Q raises it. Over substrate resistivities of 1 to 50 ohm cm and depths
-of half to twice the mean radius, the design's Q at ss_hot lies between 4.1
-and 6.2.
+of half to twice the mean radius, the design's Q at ss_hot lies between 4.3
+and 6.3.
 
 The figure shows Q against frequency for the design's spiral at tt and for the
 model of the reference spiral, with its measured points.
@@ -567,7 +566,7 @@ crowding factor grows as the square of frequency without bound, while the
 loss of the real spiral grows more slowly well above f_crit (0.9 GHz for this
 spiral). The model also puts the self-resonance at 26.9 GHz against the
 measured 11.07 GHz, because it has no capacitance between neighbouring turns.
-For the design's spiral f / f_crit is 1.3 at 2.44 GHz, between the two
+For the design's spiral f / f_crit is 1.4 at 2.44 GHz, between the two
 reference frequencies, so the model's Q there may be pessimistic. The miss
 stays in the tests and on the pending list as
 ``gradetank:case:substrate_loss`` with both figures.
@@ -743,20 +742,20 @@ table.
    * - Part
      - Size
    * - spiral
-     - octagon of 393.01 um, 4 turns of 8.585 um at 3.875 um, 10.65 nH
+     - octagon of 375.24 um, 4 turns of 9.2 um at 4 um, 9.60 nH
    * - cross pair
      - 24 fingers of 5 um at L = 0.15 um each
    * - auxiliary pair
-     - 8 fingers of 5 um at L = 0.5 um each, VB = 0.29 V
+     - 16 fingers of 5 um at L = 0.5 um each, VB = 0.115 V
    * - varactors
-     - 44 fingers of 2 x 0.35 um per side
+     - 38 fingers of 2 x 0.35 um per side
    * - bank
-     - 3 bits of 1, 2 and 4 MIM units of 21.955 x 21.955 um per side,
-       switches of 8, 16 and 32 um
+     - 3 bits of 1, 2 and 4 MIM units of 4 x 4 um per side, switches of
+       8, 16 and 32 um
    * - tail
      - 1.325 mA, MN1 of 53 x 4 fingers, 2 Mohm and 10 pF on its gate
    * - area
-     - 185898 um2 with the 80 um core allowance
+     - 170824 um2 with the 80 um core allowance
 
 The model's figures at each corner are listed in the following table, from
 the [model] sections of design.toml. Coverage is the margin of the covering
@@ -777,83 +776,84 @@ code beyond the band plus 40 MHz.
      - V(IBIAS) (V)
    * - tt
      - 0
-     - 48.7
-     - 4.16
-     - 3.82
-     - 1.38
-     - -113.8
-     - -180.8
+     - 25.2
+     - 3.98
+     - 3.65
+     - 1.32
+     - -115.0
+     - -181.0
      - 167
      - 0.660
    * - tt_cold
      - 0
-     - 38.0
-     - 5.93
-     - 5.27
-     - 1.67
-     - -112.2
-     - -179.2
+     - 16.3
+     - 5.66
+     - 5.03
+     - 1.59
+     - -114.7
+     - -181.6
      - 153
      - 0.703
    * - tt_hot
      - 0
-     - 58.5
-     - 3.17
-     - 2.99
-     - 1.20
-     - -113.1
-     - -179.0
+     - 35.3
+     - 3.04
+     - 2.86
+     - 1.15
+     - -113.2
+     - -179.3
      - 178
      - 0.628
    * - ss_cold
-     - 0
-     - 0.0
-     - 5.60
-     - 4.97
-     - 1.56
-     - -113.3
-     - -180.5
+     - 1
+     - 24.4
+     - 5.17
+     - 4.57
+     - 1.44
+     - -116.2
+     - -182.2
      - 114
      - 0.720
    * - ss_hot
      - 0
-     - 24.0
-     - 3.09
-     - 2.91
-     - 1.12
-     - -111.9
-     - -177.9
+     - 11.4
+     - 2.95
+     - 2.78
+     - 1.07
+     - -112.1
+     - -178.2
      - 144
      - 0.645
    * - ff_cold
      - 0
-     - 28.3
-     - 6.82
-     - 6.02
-     - 1.82
-     - -114.0
-     - -180.8
+     - 7.4
+     - 6.49
+     - 5.73
+     - 1.73
+     - -116.0
+     - -182.8
      - 211
      - 0.686
    * - ff_hot
      - 0
-     - 27.5
-     - 3.32
-     - 3.05
-     - 1.32
-     - -114.6
-     - -180.4
+     - 3.2
+     - 3.17
+     - 2.92
+     - 1.27
+     - -114.7
+     - -180.6
      - 222
      - 0.611
 
-The coverage at ss_cold binds. Code 0 covers the band at every corner, so the
-varactors alone span it and the bank stays off. The start-up ratio holds with
-margin, and with the cross pair halved it stays at 4.97 at ss_cold and 2.91
+The coverage at ff_hot binds, with 3.2 MHz beyond the margin. The varactors
+span the band with code 0 at every corner but ss_cold, where code 1 covers
+it, so the bank mainly absorbs the process. The start-up ratio holds with
+margin, and with the cross pair halved it stays at 4.57 at ss_cold and 2.78
 at ss_hot, because the smaller pair adds less capacitance and the tank, at a
 higher frequency, loses less. By this model the planted fault
 cross_pair_halved would not breach the start-up row at ss. The worst-corner
-figure of merit is -177.9 dBc/Hz, at ss_hot. The tail-current term sets the
-phase noise at tt, tt_cold, ss_cold and ff_cold.
+figure of merit is -178.2 dBc/Hz, at ss_hot. The tail-current term sets the
+phase noise at tt_cold and ff_cold.
 
 5.5 Checks of the model
 -----------------------
@@ -870,24 +870,32 @@ hold a bank with its switches on: a first version of the model was 7% and
 .. list-table::
    :header-rows: 1
 
-   * - Corner, code, Vtune
+   * - Bank, corner, code, Vtune
      - Model
      - ngspice
-   * - tt, 0, 0 V
-     - 2.3104 GHz, 1.222 mS
-     - 2.3074 GHz, 1.223 mS
-   * - tt, 3, 0 V
-     - 1.4701 GHz, 8.677 mS
-     - 1.4636 GHz, 8.687 mS
-   * - ss_hot, 5, 1.0 V
-     - 1.3896 GHz, 13.70 mS
+   * - design, tt, 0, 0 V
+     - 2.3341 GHz, 1.278 mS
+     - 2.3324 GHz, 1.279 mS
+   * - design, tt, 3, 0 V
+     - 2.2380 GHz, 1.368 mS
+     - 2.2375 GHz, 1.368 mS
+   * - design, ss_hot, 5, 1.0 V
+     - 2.3519 GHz, 1.552 mS
+     - 2.3510 GHz, 1.552 mS
+   * - 21.955 um units, ss_hot, 5, 1.0 V
+     - 1.3897 GHz, 13.70 mS
      - 1.3615 GHz, 13.72 mS
 
-The last case misses the limit of 1% by 2.1% in frequency, and stays in the
-tests as a listed miss (``gradetank:case:bank_far_codes``). With bits 0 and
-2 on, the tank sits at 1.36 GHz, far below the 2.44 GHz at which the switch
-cell is tabulated, and the switch cell's admittance there is no longer a
-constant conductance and capacitance. The covering code 0 is within 0.2%.
+The last case, a bank of 21.955 um MIM units that an earlier sizing chose,
+misses the limit of 1% by 2.1% in frequency and stays in the tests as a
+listed miss (``gradetank:case:bank_far_codes``), while codes 3 and 7 of the
+same bank are within 0.6%. With bits 0 and 2 on and bit 1 off, the tank sits
+at 1.36 GHz. The switch cell is tabulated over 0.5 to 6 GHz in 0.25 GHz
+steps and the model reads it at the resonance, which did not change the
+figure, so the cause is not found yet. The off switch sits at VDS = 0, where
+the tables' 1 and 2 mV offsets decide which terminal BSIM takes as the
+source and the bank's plates in the tank do not (section 3.1), which is one
+place to look.
 
 The swing model was compared with a transient of the kit's cross pair at
 W = 200 um on an ideal tank of 500 ohm at tt (tests/test_amplitude_model.py).
@@ -922,7 +930,7 @@ listed in the following table.
      - cross pair M1 and M2, auxiliary pair M3 and M4
    * - vco2g44_tank
      - OUTP OUTN VTUNE B0 B1 B2 VDD VSS
-     - 44 cap_var_lvt fingers of 2 x 0.35 um per side, gate on the tank and
+     - 38 cap_var_lvt fingers of 2 x 0.35 um per side, gate on the tank and
        well on VTUNE; per bit, 2^k MIM units on each side, an nfet switch of
        8 x 2^k um between the plates, nfet pull-downs of a quarter and pfet
        pull-ups of an eighth of that width at L = 1 um
@@ -984,38 +992,38 @@ following table.
      - Second reading
      - Limit
    * - start-up ratio
-     - 3.84
-     - model 4.16
+     - 3.67
+     - model 3.98
      - 10%
    * - f0 at Vtune 0
-     - 2.3045 GHz
-     - model 2.3104 GHz
+     - 2.3298 GHz
+     - model 2.3341 GHz
      - 1%
    * - V(IBIAS)
      - 0.6603 V
      - model 0.6603 V
      - 2 mV
    * - ratio with a further 500 ohm across the tank
-     - 1.459
-     - 4.705 mS / (1.225 mS + 2 mS) = 1.459 by hand
+     - 1.433
+     - 4.702 mS / (1.281 mS + 2 mS) = 1.433 by hand
      - 5%
    * - ratio with the cross pair left out
      - -0.007
      - below 1, so the startup row fails
      -
    * - body current at VB = 0.4 V
-     - 2.44 pA
-     - sum of the auxiliary devices' junction currents, 2.44 pA
+     - 2.49 pA
+     - sum of the auxiliary devices' junction currents, 2.49 pA
      - 5%
 
 The bench's ratio is 8% below the model's, from a G_neg at 2.3 GHz below the
 (gm - gds) / 2 of the tables. Its f0 first came out 2.4% below the model's,
 which then took each device's capacitance from the gate's row of the
 capacitance matrix alone, with the junctions of a single finger. The model
-now holds the drain row and the junctions of a 16-finger row, and the gm
-cell's differential capacitance of the model (319.6 fF) is within 0.4% of
-the bench's (320.8 fF). The largest body current over the sweep, 4.0 pA at
-VB = 0, is the figure of the stretch row body_leakage.
+now holds the drain row and the junctions of a 16-finger row; for the gm cell
+of that design the model's differential capacitance (319.6 fF) was within
+0.4% of the bench's (320.8 fF). The largest body current over the sweep,
+4.1 pA at VB = 0, is the figure of the stretch row body_leakage.
 
 6.3 CACE datasheet
 ------------------
@@ -1023,9 +1031,22 @@ VB = 0, is the figure of the stretch row body_leakage.
 ``gradetank datasheet plans/vco2g44.toml`` (``make datasheet``) writes
 cace/vco2g44.yaml in CACE format 5.2, with every row of the limits file as a
 parameter and its limits taken from that file, the stretch rows marked with
-CACE's fail = false, and the pins of the port table. CACE 2.13's own loader
-reads it back in the tests. CACE runs none of the benches yet: they print
-name = value lines rather than the data files that CACE reads, and CACE
-netlists a top cell vco2g44 that does not exist, so CI runs no CACE pass and
-the row ``gradetank:cace_benches`` stays pending. Rows whose bench is not
-built carry status skip, which only CACE's interface reads.
+CACE's fail = false, and the pins of the port table. Rows whose bench is not
+built carry status skip, which only CACE's interface reads. CACE 2.13's own
+loader reads the datasheet back in the tests.
+
+CACE netlists a block named as the datasheet from its schematic folder, and
+the top cell vco2g44 is not drawn yet. ``gradetank schematic`` therefore also
+writes xschem/cace/: a stand-in vco2g44.sch that holds one vco2g44_core, an
+xschemrc that adds the cells, and CACE templates of the op and leak benches
+in xschem/cace/templates/, which instantiate the stand-in, include the kit's
+library and the spiral subcircuit, and write their figures in base units to
+the data file that CACE reads. ``make cace`` (gradetank/cace_run.py) makes one
+CACE pass of the startup row at the datasheet's typical conditions (tt,
+27 C, 1.0 V) through CACE's own API and fails on a failed limit or any error.
+It is part of ``make test``. The pass gives a start-up ratio of 3.67, the
+figure of the plain ngspice run, in about 7 s of CPU. CACE's corner is a
+process section only, without the high and low resistors and capacitors of
+the ss and ff corners, so a full CACE sweep is not the sign-off corners, and
+sign-off stays with signoff. When the top cell is drawn, the stand-in goes
+and the templates stop including the spiral.

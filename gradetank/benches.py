@@ -5,7 +5,9 @@
 from pathlib import Path
 
 from gradetank import design as design_file
-from gradetank.schematic import HEADER, PORTS, symbol_pin
+from gradetank.datasheet import BENCHES as DATASHEET_BENCHES, PDK
+from gradetank.schematic import HEADER, PORTS, pins, symbol, symbol_pin
+from gradetank.tables import LIBRARY, SPICEINIT
 
 AC_POINTS  = 1001
 AC_START   = 1.0e9
@@ -19,8 +21,8 @@ def escape(text):
     return text.replace("{", "\\{").replace("}", "\\}")
 
 
-def core_instance(x=0, y=0):
-    lines = [f"C {{vco2g44_core.sym}} {x} {y} 0 0 {{name=XCORE}}"]
+def core_instance(x=0, y=0, cell="vco2g44_core", name="XCORE"):
+    lines = [f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}"]
     for number, (_, net) in enumerate(PORTS["vco2g44_core"]):
         px, py = symbol_pin(number)
         lines.append(f"C {{lab_pin.sym}} {x + px} {y + py} 0 0 {{name=lcore{number} lab={net}}}")
@@ -71,7 +73,7 @@ def tank_load(design):
 # Operating point and start-up
 # ------------------------------------------------------------------------------
 
-def op_text(design):
+def op_text(design, core="xcore", data=()):
     gn = design["model"]["tt"]["gn_ms"]
     lines = tank_load(design) + [
         "* the core, the gm cell and the spiral again, their tank nodes held at",
@@ -87,8 +89,8 @@ def op_text(design):
         "",
         ".control",
         "op",
-        "let vp = v(OUTP)", "let vn = v(OUTN)", "let vt = v(xcore.tail)", "let vi = v(IBIAS)",
-        "let vdsat = @m.xcore.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]",
+        "let vp = v(OUTP)", "let vn = v(OUTN)", f"let vt = v({core}.tail)", "let vi = v(IBIAS)",
+        f"let vdsat = @m.{core}.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]",
         "let margin = (vt - vdsat) * 1000",
         "* each analysis makes a new plot, so results are kept as variables",
         "set tail_margin = $&margin", "set vibias = $&vi",
@@ -128,6 +130,7 @@ def op_text(design):
         "echo tail_margin_mv = $tail_margin",
         "echo vibias_v = $vibias",
         f"echo gn_model_ms = {gn:g}",
+        *data,
         ".endc",
     ]
     return "\n".join(lines)
@@ -137,7 +140,7 @@ def op_text(design):
 # Body leakage of the auxiliary pair
 # ------------------------------------------------------------------------------
 
-def leak_text(design):
+def leak_text(design, data=()):
     lines = tank_load(design) + [
         "",
         ".control",
@@ -147,12 +150,116 @@ def leak_text(design):
         "let vb_stop_ua = body[length(body) - 1] * 1e6",
         "echo vb_ua = $&vb_ua",
         "echo vb_stop_ua = $&vb_stop_ua",
+        *data,
         ".endc",
     ]
     return "\n".join(lines)
 
 
 BENCHES = {"tb_op": op_text, "tb_leak": leak_text}
+
+
+# ------------------------------------------------------------------------------
+# CACE views
+# ------------------------------------------------------------------------------
+
+# CACE netlists a cell of the datasheet's name, and only the core is drawn.
+# Its stand-in is one core under that name; the benches place the spiral
+# model on it as tb_op does. The templates sit apart from the stand-in's
+# symbol, or xschem would netlist the stand-in into them.
+CACE_FOLDER    = "cace"
+CACE_TEMPLATES = "templates"
+CACE_INSTANCE  = "XVCO"
+CACE_DATA      = "CACE{filename}_CACE{N}.data"
+
+# where the op bench keeps each column of the datasheet, per band edge
+OP_COLUMNS = {
+    "gneg_ratio":     "ratio{edge}",
+    "gneg_ms":        "gneg{edge}",
+    "gtank_ms":       "gtank{edge}",
+    "f0_ghz":         "f{edge}",
+    "tail_margin_mv": "tail_margin",
+    "vibias_v":       "vibias",
+}
+
+
+# The benches' {vdd} is filled in by bench_run in plain runs; under CACE it
+# is a parameter of the deck.
+def cace_prologue(name):
+    lines = ["* models, temperature and supply of the condition set",
+             f".lib CACE{{PDK_ROOT}}/{LIBRARY} CACE{{corner}}",
+             ".temp CACE{temperature}",
+             ".param vdd = CACE{vdd}",
+             "* the block as CACE netlists it, and the spiral",
+             ".include CACE{DUT_path}",
+             f".include CACE{{root}}/build/{name}/spiral.spice",
+             ""]
+    return "\n".join(lines) + "\n"
+
+
+def op_row(edge):
+    values = []
+    for column in DATASHEET_BENCHES["op"].results:
+        if column not in OP_COLUMNS:
+            raise design_file.DesignError(f"the op bench keeps no column {column} of the datasheet")
+        values.append("$" + OP_COLUMNS[column].format(edge=edge))
+    return f"  echo {' '.join(values)} > {CACE_DATA}"
+
+
+def cace_op_text(design):
+    data = ["* one row for CACE, the worse edge, in the datasheet's column order",
+            "if $ratio0 < $ratio1", op_row(0), "else", op_row(1), "end"]
+    core = f"{CACE_INSTANCE.lower()}.xcore"
+    return cace_prologue(design["name"]) + op_text(design, core=core, data=data)
+
+
+def cace_leak_text(design):
+    if DATASHEET_BENCHES["leak"].results != ("vb_ua",):
+        raise design_file.DesignError("the leak bench keeps only the column vb_ua of the datasheet")
+    # CACE scales the limit by the prefix of its unit, uA, so the row holds amperes
+    data = ["* one row for CACE, in amperes", "let vb_a = vecmax(body)", f"echo $&vb_a > {CACE_DATA}"]
+    return cace_prologue(design["name"]) + leak_text(design, data=data)
+
+
+CACE_BENCHES = {"tb_op": cace_op_text, "tb_leak": cace_leak_text}
+
+
+def xschemrc_text(source):
+    rule = "# " + "=" * 78
+    return "\n".join([
+        rule, "# xschemrc  xschem setup of the CACE views", rule,
+        f"# Generated by gradetank schematic from {source}; do not edit.",
+        "",
+        "# the kit's setup, then the cells one folder up",
+        f"source $env(PDK_ROOT)/{PDK}/libs.tech/xschem/xschemrc",
+        "append XSCHEM_LIBRARY_PATH :[file dirname [file dirname [file normalize [info script]]]]",
+        ""])
+
+
+def spiceinit_text(source):
+    return f"* Generated by gradetank schematic from {source}; do not edit.\n" + SPICEINIT
+
+
+def write_cace(design, design_path, folder, note):
+    name = design["name"]
+    files = {
+        f"{name}.sch": HEADER + note + "\n".join(core_instance() + pins(PORTS["vco2g44_core"], x=-400)) + "\n",
+        # the stand-in has the core's ports, and the symbol names no cell
+        f"{name}.sym": symbol("vco2g44_core"),
+        "xschemrc":    xschemrc_text(design_path),
+        f"{CACE_TEMPLATES}/spiceinit": spiceinit_text(design_path),
+    }
+    for bench, text in CACE_BENCHES.items():
+        body = (core_instance(cell=name, name=CACE_INSTANCE) + supplies(design)
+                + code_block("bench", text(design)))
+        files[f"{CACE_TEMPLATES}/{bench}.sch"] = HEADER + note + "\n".join(body) + "\n"
+    (folder / CACE_TEMPLATES).mkdir(parents=True, exist_ok=True)
+    paths = []
+    for file_name, text in files.items():
+        path = folder / file_name
+        path.write_text(text)
+        paths.append(path)
+    return paths
 
 
 def write(design_path, folder):
@@ -170,4 +277,8 @@ def write(design_path, folder):
         path = folder / f"{name}.sch"
         path.write_text(HEADER + note + "\n".join(body) + "\n")
         paths.append(path)
+    try:
+        paths += write_cace(design, design_path, folder / CACE_FOLDER, note)
+    except KeyError as error:
+        raise design_file.DesignError(f"{design_path}: the CACE views need {error} in the design") from None
     return paths

@@ -198,24 +198,24 @@ def varactor_admittance(curve, volts, amplitude, count):
 
 @cached
 def bank_elements(sizes, context):
-    """Per code and bit, the MIM of one side and the switch cell's plate-to-
-    plate G and C, from the tables; bank_codes evaluates them at w."""
+    """The MIM of one side per bit, and per code and bit the switch cell's
+    plate-to-plate admittance over the tables' frequency sweep."""
     table = context.table
     try:
         unit = table.mim(sizes.mim_w_um, sizes.mim_l_um)
-        bits = []
-        for bit in range(BITS):
-            width = sizes.switch_um * 2 ** bit
-            bits.append({state: (table.switch(f"g_{state}", width), table.switch(f"c_{state}", width))
-                         for state in ("on", "off")})
+        widths = [table.size_index("switch_w_um", sizes.switch_um * 2 ** bit, "switch W") for bit in range(BITS)]
     except TableError as error:
         raise ModelError("bank", str(error)) from None
     mim = np.array([unit * 2 ** bit for bit in range(BITS)])
-    plate_g = np.array([[bits[bit]["on" if code >> bit & 1 else "off"][0] for bit in range(BITS)]
-                        for code in range(CODES)])
-    plate_c = np.array([[bits[bit]["on" if code >> bit & 1 else "off"][1] for bit in range(BITS)]
-                        for code in range(CODES)])
-    return mim, plate_g, plate_c
+    data = table.data
+    axis = data["switch_f_hz"].astype(float)
+    scale = data["switch_w_um"][widths][:, None]
+    omega = 2 * math.pi * axis
+    plates = {state: (data[f"switch_g_{state}_wf"][widths] + 1j * omega * data[f"switch_c_{state}_wf"][widths])
+              * scale for state in ("on", "off")}
+    on = np.array([[code >> bit & 1 for bit in range(BITS)] for code in range(CODES)], dtype=bool)
+    grid = np.where(on[:, :, None], plates["on"][None], plates["off"][None])
+    return mim, axis, grid
 
 
 @cached
@@ -265,10 +265,10 @@ def fixed_capacitance(sizes, context, point):
 
 
 def tank_elements(sizes, context, point, amplitude):
-    """The tank beside the spiral at every code and both Vtune ends, as a
-    function of w; amplitude is the single-ended peak, 0 for small signal.
-    The varactor is a charge in series with a resistance in the kit's model,
-    so its table admittance is turned into series R and C once."""
+    """The tank beside the spiral at every code and both Vtune ends;
+    amplitude is the single-ended peak, 0 for small signal. The varactor is
+    a charge in series with a resistance in the kit's model, so its table
+    admittance is turned into series R and C once."""
     conditions = context.plan.conditions
     vdd = conditions["vdd_v"]
     tune = np.array([conditions["vtune_min_v"], conditions["vtune_max_v"]])
@@ -278,33 +278,45 @@ def tank_elements(sizes, context, point, amplitude):
                                        sizes.varactor_count)
     table_omega = 2 * math.pi * float(context.table.data["frequency_hz"])
     series = 1 / (g_var + 1j * table_omega * c_var)
-    series_r, series_c = series.real, -1 / (table_omega * series.imag)
-    bank = bank_elements(sizes, context)
-    fixed = fixed_capacitance(sizes, context, point)
+    return {"series_r": series.real, "series_c": -1 / (table_omega * series.imag),
+            "fixed": np.full((CODES, 2), fixed_capacitance(sizes, context, point))}
 
-    def other(omega):
-        if omega is None:
-            start = np.full((CODES, 2), table_omega)
-            return series_c + fixed + bank_codes(bank, start).imag / table_omega
-        return 1 / (series_r + 1 / (1j * omega * series_c)) + 1j * omega * fixed + bank_codes(bank, omega)
-    return other
+
+CODE_INDEX = np.arange(CODES)[:, None, None]
+BIT_INDEX  = np.arange(BITS)[None, None, :]
 
 
 def bank_codes(bank, omega):
-    """Differential admittance of each code's bank at w of shape (CODES, 2):
-    every bit is its MIM, the switch cell and the other side's MIM in series."""
-    mim, plate_g, plate_c = bank
-    omega = np.asarray(omega)[..., None]
-    plate = plate_g[:, None, :] + 1j * omega * plate_c[:, None, :]
-    return (1 / (2 / (1j * omega * mim) + 1 / plate)).sum(axis=-1)
+    """Differential admittance of each code's bank at w of shape (..., CODES, 2):
+    every bit is its MIM, the switch cell and the other side's MIM in series.
+    The plate admittance is interpolated on the sweep's even steps."""
+    mim, axis, grid = bank
+    omega = np.asarray(omega)
+    position = (omega / (2 * math.pi) - axis[0]) / (axis[1] - axis[0])
+    if np.any(position < 0) or np.any(position > len(axis) - 1):
+        raise ModelError("bank", f"the tank leaves the switch cell's sweep of {axis[0] / 1e9:g} to "
+                                 f"{axis[-1] / 1e9:g} GHz")
+    lower = np.minimum(position.astype(int), len(axis) - 2)[..., None]
+    fraction = position[..., None] - lower
+    plate = (grid[CODE_INDEX, BIT_INDEX, lower] * (1 - fraction)
+             + grid[CODE_INDEX, BIT_INDEX, lower + 1] * fraction)
+    return (1 / (2 / (1j * omega[..., None] * mim) + 1 / plate)).sum(axis=-1)
 
 
 def tanks(sizes, context, elements):
     """Frequency and tank conductance of several tanks in one resonance run."""
+    series_r = np.stack([element["series_r"] for element in elements])
+    series_c = np.stack([element["series_c"] for element in elements])
+    fixed = np.stack([element["fixed"] for element in elements])
+    bank = bank_elements(sizes, context)
+    table_omega = 2 * math.pi * float(context.table.data["frequency_hz"])
+
     def other(omega):
         if omega is None:
-            return np.stack([element(None) for element in elements])
-        return np.stack([element(omega[index]) for index, element in enumerate(elements)])
+            start = np.full(series_c.shape, table_omega)
+            return series_c + fixed + bank_codes(bank, start).imag / table_omega
+        return 1 / (series_r + 1 / (1j * omega * series_c)) + 1j * omega * fixed + bank_codes(bank, omega)
+
     frequency, g_tank, c_other = resonance(spiral_values(sizes, context), other)
     return [{"frequency": frequency[index], "g_tank": g_tank[index], "c_other": c_other[index]}
             for index in range(len(elements))]

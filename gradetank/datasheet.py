@@ -16,13 +16,15 @@ from gradetank.design import DesignError
 CACE_FORMAT = 5.2
 PDK         = "sky130A"
 FOLDER      = "cace"
+SPICEINIT   = "xschem/cace/templates/spiceinit"
 KEYS        = {"name", "figure", "min", "max", "unit", "about", "samples", "stretch"}
 
-# paths from the datasheet's folder, cace/
+# The root is taken from the datasheet's folder, cace/, and the rest from the
+# root. gradetank schematic writes the CACE views into xschem/cace.
 PATHS = {
     "root":          "..",
-    "schematic":     "xschem",
-    "templates":     "xschem",
+    "schematic":     "xschem/cace",
+    "templates":     "xschem/cace/templates",
     "layout":        "build/gds",
     "netlist":       "build/cace/netlist",
     "documentation": "build/cace/doc",
@@ -234,7 +236,7 @@ def parameter(plan, row):
     else:
         variables = list(bench.results) if bench.built else [result]
         tool = {"ngspice": {"template": bench.template, "format": "ascii", "suffix": ".data",
-                            "variables": variables}}
+                            "variables": variables, "spiceinit_path": SPICEINIT}}
         processes = dict.fromkeys(corner.process for corner in plan.corners)
         temperatures = dict.fromkeys(whole(corner.temp) for corner in plan.corners)
         conditions = {"corner":      {"enumerate": list(processes)},

@@ -17,7 +17,7 @@ import numpy as np
 
 from gradetank.design import DesignError
 
-FORMAT    = "gradetank-tables 3"
+FORMAT    = "gradetank-tables 4"
 LIMITS    = "signoff/vco2g44.limits.toml"
 FOLDER    = "build/tables"
 LIBRARY   = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -76,6 +76,10 @@ SWITCH_L_UM    = 0.15
 PULLDOWN_RATIO = 0.25
 PULLUP_RATIO   = 0.125
 PULLUP_L_UM    = 1.0
+
+# A bank with bits on pulls the tank far below 2.44 GHz, where the switch
+# cell is no constant conductance and capacitance, so it is swept in frequency.
+SWITCH_F_HZ    = steps(0.5e9, 6.0e9, 0.25e9)
 FINGER_MAX_UM  = 4.0
 
 NFET_QUANTITIES = ("id_w", "gm_id", "gds_w", "cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w", "cjd_w",
@@ -301,6 +305,8 @@ def passive_deck(corner):
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
               "wrdata fixed.txt " + " ".join(fixed),
+              f"ac lin {len(SWITCH_F_HZ)} {SWITCH_F_HZ[0]:g} {SWITCH_F_HZ[-1]:g}",
+              "wrdata switch.txt " + " ".join(fixed[len(MIM_SIZES_UM):]),
               "set appendwrite"]
     currents = " ".join(f"i(vv{index})" for index in range(varactor_count()))
     for voltage in VARACTOR_V:
@@ -363,7 +369,7 @@ def read_raw(path):
     return dict(zip(names, values.T))
 
 
-def read_wrdata(path, columns, rows):
+def read_wrdata(path, columns, rows, frequencies=None):
     """Complex columns of a wrdata file written with one scale; header rows skipped."""
     path = Path(path)
     try:
@@ -374,8 +380,9 @@ def read_wrdata(path, columns, rows):
     if len(data) != rows or any(len(row) != 1 + 2 * columns for row in data):
         raise TableError(f"{path}: expected {rows} rows of {1 + 2 * columns} numbers")
     values = np.array(data)
-    if not np.allclose(values[:, 0], FREQUENCY, rtol=1e-9):
-        raise TableError(f"{path}: rows are not at {FREQUENCY:g} Hz")
+    expected = FREQUENCY if frequencies is None else np.asarray(frequencies)
+    if not np.allclose(values[:, 0], expected, rtol=1e-9):
+        raise TableError(f"{path}: rows are not at the expected frequencies")
     return values[:, 1::2] + 1j * values[:, 2::2]
 
 
@@ -473,6 +480,10 @@ def passive_arrays(folder, corner):
 
     # a source's current is positive into its + node, so the plate current is -i(va)
     switch = -fixed[len(MIM_SIZES_UM):].reshape(len(SWITCH_W_UM), 2)
+    sweep = -read_wrdata(Path(folder) / "switch.txt", 2 * len(SWITCH_W_UM), len(SWITCH_F_HZ), SWITCH_F_HZ)
+    sweep = sweep.T.reshape(len(SWITCH_W_UM), 2, len(SWITCH_F_HZ))
+    sweep_omega = 2 * math.pi * SWITCH_F_HZ
+    widths = SWITCH_W_UM[:, None]
     return {
         "varactor_c": varactor.imag / omega,
         "varactor_g": varactor.real,
@@ -483,6 +494,10 @@ def passive_arrays(folder, corner):
         "switch_c_on_w": switch[:, 0].imag / omega / SWITCH_W_UM,
         "switch_g_off_w": switch[:, 1].real / SWITCH_W_UM,
         "switch_c_off_w": switch[:, 1].imag / omega / SWITCH_W_UM,
+        "switch_g_on_wf": sweep[:, 0].real / widths,
+        "switch_c_on_wf": sweep[:, 0].imag / sweep_omega / widths,
+        "switch_g_off_wf": sweep[:, 1].real / widths,
+        "switch_c_off_wf": sweep[:, 1].imag / sweep_omega / widths,
     }
 
 
@@ -493,7 +508,7 @@ def grid_arrays():
         "pfet_w_um": PFET_W_UM, "pfet_l_um": PFET_L_UM, "pfet_vsg": PFET_VSG, "pfet_vsd": PFET_VSD,
         "varactor_w_um": VARACTOR_W_UM, "varactor_l_um": VARACTOR_L_UM, "varactor_v": VARACTOR_V,
         "mim_sizes_um": np.array(MIM_SIZES_UM),
-        "switch_w_um": SWITCH_W_UM,
+        "switch_w_um": SWITCH_W_UM, "switch_f_hz": SWITCH_F_HZ,
         "switch_cell": np.array(f"nfet L {SWITCH_L_UM:g} um between the plates; nfet pull-downs "
                                 f"{PULLDOWN_RATIO:g} W; pfet pull-ups {PULLUP_RATIO:g} W, L {PULLUP_L_UM:g} um; "
                                 f"fingers at most {FINGER_MAX_UM:g} um"),
@@ -632,6 +647,7 @@ REQUIRED_KEYS = (
     "varactor_w_um", "varactor_l_um", "varactor_v", "varactor_c", "varactor_g",
     "mim_area_f_um2", "mim_perimeter_f_um", "mim_fixed_f", "mim_sizes_um",
     "switch_w_um", "switch_g_on_w", "switch_c_on_w", "switch_g_off_w", "switch_c_off_w",
+    "switch_f_hz", "switch_g_on_wf", "switch_c_on_wf", "switch_g_off_wf", "switch_c_off_wf",
 )
 
 
@@ -677,7 +693,9 @@ class Table:
                   **{f"pfet_{quantity}": pfet_shape for quantity in NFET_QUANTITIES},
                   "varactor_c": varactor_shape, "varactor_g": varactor_shape,
                   **{key: (len(d["switch_w_um"]),) for key in ("switch_g_on_w", "switch_c_on_w",
-                                                               "switch_g_off_w", "switch_c_off_w")}}
+                                                               "switch_g_off_w", "switch_c_off_w")},
+                  **{key: (len(d["switch_w_um"]), len(d["switch_f_hz"]))
+                     for key in ("switch_g_on_wf", "switch_c_on_wf", "switch_g_off_wf", "switch_c_off_wf")}}
         for key, shape in shapes.items():
             if d[key].shape != shape:
                 raise TableError(f"{self.path}: {key} has shape {d[key].shape}, not {shape}")
@@ -686,7 +704,7 @@ class Table:
                 raise TableError(f"{self.path}: {key} holds a value that is not finite")
         for axis in ("nfet_l_um", "nfet_vgs", "nfet_vds", "nfet_vsb", "pfet_l_um", "pfet_vsg", "pfet_vsd",
                      "varactor_w_um", "varactor_l_um",
-                     "varactor_v", "switch_w_um"):
+                     "varactor_v", "switch_w_um", "switch_f_hz"):
             if d[axis].ndim != 1 or len(d[axis]) < 2 or np.any(np.diff(d[axis]) <= 0):
                 raise TableError(f"{self.path}: axis {axis} is not increasing")
         for key in ("id_w", "gds_w", "pfet_id_w", "pfet_gds_w", "varactor_c", "varactor_g", "mim_area_f_um2", "switch_g_on_w", "switch_c_off_w"):
@@ -775,12 +793,17 @@ class Table:
         return float(d["mim_area_f_um2"] * w_um * l_um + d["mim_perimeter_f_um"] * 2 * (w_um + l_um)
                      + d["mim_fixed_f"])
 
-    def switch(self, quantity, w_um):
+    def switch(self, quantity, w_um, frequency=None):
+        """At the tables' frequency, or interpolated in frequency on the sweep."""
         key = f"switch_{quantity}_w"
         if key not in self.data:
             raise TableError(f"no switch quantity {quantity}; there are g_on, c_on, g_off and c_off")
         width = self.size_index("switch_w_um", w_um, "switch W")
-        return float(self.data[key][width] * self.data["switch_w_um"][width])
+        scale = float(self.data["switch_w_um"][width])
+        if frequency is None:
+            return float(self.data[key][width] * scale)
+        return interpolate((self.data["switch_f_hz"],), self.data[f"{key}f"][width] * scale, (frequency,),
+                           ("switch frequency (Hz)",))
 
 
 # ------------------------------------------------------------------------------

@@ -95,17 +95,26 @@ def ngspice_resonance(folder, deck):
             conductance[k] + fraction * (conductance[k + 1] - conductance[k]))
 
 
+# An earlier sized design with a bank of 21.955 um MIM units, whose far codes
+# the model misses (listed miss gradetank:case:bank_far_codes)
+LARGE_BANK = core_model.Sizes(spiral=spiral.Spiral(393.01, 8.585, 3.875, 4, 8.585, 21.045, 16), cross_fingers=24,
+                              aux_fingers=8, varactor_w_um=2.0, varactor_l_um=0.35, varactor_count=44,
+                              mim_w_um=21.955, mim_l_um=21.955, switch_um=8.0, mirror_ratio=53, vb_v=0.29)
+
+
 # The active devices enter both sides as the model's differential
 # capacitance, an ideal capacitor here; code 0 resonates in the band, and the
 # codes with bits on below it.
-@pytest.mark.parametrize("name, code, tune_index", [
-    ("tt", 0, 0), ("tt", 3, 0),
-    pytest.param("ss_hot", 5, 1, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss gradetank:case:bank_far_codes: with bits 0 and 2 on the tank sits at "
-                            "1.36 GHz, where the switch cell's 2.44 GHz admittance no longer holds; the model is "
-                            "2.1% high in frequency")),
+@pytest.mark.parametrize("bank, name, code, tune_index", [
+    ("design", "tt", 0, 0), ("design", "tt", 3, 0), ("design", "ss_hot", 5, 1), ("large", "tt", 3, 0),
+    ("large", "tt", 7, 0),
+    pytest.param("large", "ss_hot", 5, 1, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss gradetank:case:bank_far_codes: with bits 0 and 2 on and bit 1 off "
+                            "the model is 2.1% high in frequency at 1.36 GHz; the cause is not found")),
 ])
-def test_tank_against_ngspice(tmp_path, plan, contexts, sizes, name, code, tune_index):
+def test_tank_against_ngspice(tmp_path, plan, contexts, sizes, bank, name, code, tune_index):
+    if bank == "large":
+        sizes = LARGE_BANK
     context = contexts[name]
     vtune = (plan.conditions["vtune_min_v"], plan.conditions["vtune_max_v"])[tune_index]
     point = core_model.operating_point(sizes, context, sizes.mirror_ratio * plan.conditions["ibias_ua"] * 1e-6)

@@ -24,6 +24,7 @@ PFET   = "sky130_fd_pr__pfet_01v8"
 VGS, VDS, VSB = 0.6537, 0.4163, 0.1237
 VARACTOR_V    = 0.4137
 VSG, VSD      = 0.8537, 0.4163
+SWITCH_HZ     = 1.41e9
 
 
 def corner(name):
@@ -164,6 +165,12 @@ def passive_direct(built, tmp_path_factory):
              "let goff = -real(i(vaoff))", "let coff = -imag(i(vaoff))/w"]
     for vector in ("cv", "gv", "cm", "gon", "con", "goff", "coff"):
         lines.append(f"echo {vector} = $&{vector}")
+    # the switch again between the points of the tables' frequency sweep
+    lines += [f"ac lin 1 {SWITCH_HZ:g} {SWITCH_HZ:g}", "let w = 2*pi*frequency",
+              "let gons = -real(i(vaon))", "let cons = -imag(i(vaon))/w",
+              "let goffs = -real(i(vaoff))", "let coffs = -imag(i(vaoff))/w"]
+    for vector in ("gons", "cons", "goffs", "coffs"):
+        lines.append(f"echo {vector} = $&{vector}")
     lines += [".endc", ".end"]
     return run(tmp_path_factory.mktemp(f"passive_{name}"), lines)
 
@@ -227,6 +234,19 @@ def test_varactor_q_against_direct(built, passive_direct):
 def test_switch_against_direct(built, passive_direct, quantity, key):
     _, table = built
     assert table.switch(quantity, 16) == pytest.approx(passive_direct[key], rel=0.01)
+
+
+@pytest.mark.parametrize("quantity, key", [("g_on", "gons"), ("c_on", "cons"), ("g_off", "goffs"),
+                                           ("c_off", "coffs")])
+def test_switch_over_frequency_against_direct(built, passive_direct, quantity, key):
+    _, table = built
+    assert table.switch(quantity, 16, SWITCH_HZ) == pytest.approx(passive_direct[key], rel=0.01)
+
+
+def test_switch_frequency_outside_the_sweep_fails(built):
+    _, table = built
+    with pytest.raises(TableError, match="switch frequency"):
+        table.switch("g_on", 16, 0.4e9)
 
 
 def test_mim_against_direct(built, passive_direct):
@@ -391,7 +411,9 @@ def small_table(folder, name="small", drop=(), **changes):
         "mim_sizes_um": np.array([[2.0, 2.0], [30.0, 30.0], [2.0, 30.0]]),
         "switch_w_um": np.array([4.0, 16.0]), "switch_g_on_w": np.array([5e-4, 5e-4]),
         "switch_c_on_w": np.array([1e-15, 1e-15]), "switch_g_off_w": np.array([1e-7, 1e-7]),
-        "switch_c_off_w": np.array([5e-16, 5e-16]),
+        "switch_c_off_w": np.array([5e-16, 5e-16]), "switch_f_hz": np.array([1e9, 3e9]),
+        **{f"switch_{key}_wf": np.full((2, 2), value) for key, value in
+           (("g_on", 5e-4), ("c_on", 1e-15), ("g_off", 1e-7), ("c_off", 5e-16))},
     }
     data.update(changes)
     for key in drop:

@@ -65,8 +65,9 @@ writes the spiral subcircuit, and `make spiral-report` also writes
 runs/spiral.md and doc/figures/spiral_q.png. `make size` sizes the plan into
 build/size/design.toml, which sign-off compares with the committed file, and
 `make design` writes the committed file. `make thesis-fom` prints the figure
-of merit of the reference thesis beside its claim, and `make datasheet`
-writes the CACE datasheet cace/vco2g44.yaml. `make
+of merit of the reference thesis beside its claim, `make datasheet`
+writes the CACE datasheet cace/vco2g44.yaml, and `make cace` makes one CACE
+pass of the startup row at tt. `make
 lock` copies the locked limits and pending list from the shared lock, which
 only starts a project's copy.
 
@@ -84,6 +85,7 @@ packages come with the machine, and the kit is SKY130A under PDK_ROOT.
 | KLayout (Python module)   | guard-ring rule, and later the spiral and top cell    |
 | Python 3.11, numpy, pytest| the package `gradetank` and its tests                 |
 | scipy                     | differential evolution of the sizing                  |
+| CACE (Python package), PyYAML | the CACE datasheet and its pass of the op bench   |
 | matplotlib                | the figures of the device tables                      |
 
 `signoff run signoff/vco2g44.toml` judges what the build made. Only SIGNOFF
@@ -104,6 +106,7 @@ files go to build/ and are never committed.
 | device sizes                 | designs/vco2g44/design.toml, written by `gradetank size plans/vco2g44.toml` and committed | build/size/design.toml; signoff's rebuilt check compares the two |
 | schematics of the cells and benches | xschem/*.sch and *.sym, written by `gradetank schematic` and committed | build/xschem/*.spice; signoff's rebuilt check compares the committed files with build/xschem/sch/ |
 | CACE datasheet               | cace/vco2g44.yaml, written by `gradetank datasheet` and committed | build/cace/vco2g44.yaml for the rebuilt check |
+| CACE views                   | xschem/cace/, written by `gradetank schematic` and committed | runs in build/cace/runs |
 | layout of vco2g44_gm         | layout/vco2g44_gm.tcl (Magic)           | build/gds/vco2g44_gm.gds, build/mag/ |
 | extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |
 | device tables                | `gradetank tables` (gradetank/tables.py) | build/tables/CORNER.npz; figures in doc/figures/ and runs/device_tables.md, committed |

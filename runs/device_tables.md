@@ -3,7 +3,7 @@
 Made by `gradetank tables` (the tables in build/tables) and `gradetank tables --plot`
 (this summary and the figures doc/figures/gm_id.png and doc/figures/varactor.png),
 from the corners of signoff/vco2g44.limits.toml.
-The build printed: tables: 21 ngspice runs on 8 workers, 113.5 s user + 18.1 s system
+The build printed: tables: 21 ngspice runs on 8 workers, 131.8 s user + 17.8 s system
 
 The cross-pair device carries 5.521 uA/um at L 0.15 um with VDS = VGS and
 VSB = 0 (design.toml). The varactor is one 5 x 0.5 um finger over

@@ -3,17 +3,17 @@
 Made by `gradetank spiral` from designs/vco2g44/design.toml and the corners of signoff/vco2g44.limits.toml,
 with the closed-form model of gradetank/spiral.py at 2.44 GHz. No field solver was run.
 
-The design's spiral is an octagon of 393.01 um, 4 turns of 8.585 um at 3.875 um spacing (inner diameter 301.08 um, area 154457 um2). Its figures at each corner are these.
+The design's spiral is an octagon of 375.24 um, 4 turns of 9.2 um at 4 um spacing (inner diameter 277.64 um, area 140805 um2). Its figures at each corner are these.
 
 | corner | L nH | R ohm | Cox fF | Cunder fF | Rsub ohm | Csub fF | Q | Q lossless sub | SRF GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.65 | 17.43 | 255.1 | 15.12 | 878.8 | 11.99 | 5.451 | 7.499 | 10.52 |
-| tt_cold | 10.65 | 13.25 | 255.1 | 15.12 | 878.8 | 11.99 | 6.446 | 9.874 | 10.52 |
-| tt_hot | 10.65 | 20.95 | 255.1 | 15.12 | 878.8 | 11.99 | 4.821 | 6.232 | 10.52 |
-| ss_cold | 10.65 | 14.92 | 255.1 | 15.12 | 878.8 | 11.99 | 6.009 | 8.766 | 10.52 |
-| ss_hot | 10.65 | 23.55 | 255.1 | 15.12 | 878.8 | 11.99 | 4.44 | 5.537 | 10.52 |
-| ff_cold | 10.65 | 11.43 | 255.1 | 15.12 | 878.8 | 11.99 | 7.002 | 11.45 | 10.52 |
-| ff_hot | 10.65 | 18.09 | 255.1 | 15.12 | 878.8 | 11.99 | 5.32 | 7.222 | 10.52 |
+| tt | 9.598 | 15.72 | 257.3 | 17.36 | 820 | 12.85 | 5.586 | 7.617 | 10.44 |
+| tt_cold | 9.598 | 11.95 | 257.3 | 17.36 | 820 | 12.85 | 6.635 | 10.03 | 10.44 |
+| tt_hot | 9.598 | 18.89 | 257.3 | 17.36 | 820 | 12.85 | 4.926 | 6.33 | 10.44 |
+| ss_cold | 9.598 | 13.39 | 257.3 | 17.36 | 820 | 12.85 | 6.191 | 8.945 | 10.44 |
+| ss_hot | 9.598 | 21.13 | 257.3 | 17.36 | 820 | 12.85 | 4.546 | 5.654 | 10.44 |
+| ff_cold | 9.598 | 10.42 | 257.3 | 17.36 | 820 | 12.85 | 7.184 | 11.51 | 10.44 |
+| ff_hot | 9.598 | 16.49 | 257.3 | 17.36 | 820 | 12.85 | 5.41 | 7.258 | 10.44 |
 
 Q lossless sub takes the oxide capacitance straight to a lossless ground, so it leaves out the substrate loss but keeps the capacitance.
 
@@ -32,15 +32,15 @@ The substrate resistivity is an assumption, because the kit does not state it. T
 
 | ohm cm | depth / mean radius | Q tt | Q ss_hot |
 |---|---|---|---|
-| 1 | 0.5 | 6.66 | 5.06 |
-| 1 | 1 | 6.03 | 4.69 |
-| 1 | 2 | 5.25 | 4.21 |
-| 10 | 0.5 | 4.98 | 4.08 |
-| 10 | 1 | 5.45 | 4.44 |
-| 10 | 2 | 6.44 | 5.11 |
-| 50 | 0.5 | 7.04 | 5.47 |
-| 50 | 1 | 7.74 | 5.92 |
-| 50 | 2 | 8.28 | 6.24 |
+| 1 | 0.5 | 6.87 | 5.23 |
+| 1 | 1 | 6.30 | 4.89 |
+| 1 | 2 | 5.54 | 4.43 |
+| 10 | 0.5 | 5.20 | 4.25 |
+| 10 | 1 | 5.59 | 4.55 |
+| 10 | 2 | 6.51 | 5.18 |
+| 50 | 0.5 | 7.11 | 5.54 |
+| 50 | 1 | 7.77 | 5.96 |
+| 50 | 2 | 8.28 | 6.27 |
 
 The model against the published spiral of tests/fixtures/spiral_l6n2.toml (IHP SG13G2 L6n2, measured), with that chip's stack, is this. L is in nH.
 
