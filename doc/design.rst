@@ -265,7 +265,7 @@ are written to build/tables/CORNER.npz together with the grid and the
 corner's model lines. Every run uses the kit's ngspice initialisation
 (ngbehavior=hsa) and one thread, and the 21 runs (nfet, pfet and tank
 elements at each corner) share the cores. In a run of .ci/run on a clean
-clone the build took 133 s user and 21 s system on 8 workers, within the 3
+clone the build took 135 s user and 19 s system on 8 workers, within the 3
 CPU-minutes that the plan allows.
 
 3.1 Grids
@@ -703,7 +703,7 @@ counts as integers, so the final check runs on the design as written. A plan
 that no candidate can meet writes nothing and names the binding constraint,
 and a current or area margin that no size within the ranges can meet is
 named before the search. In a run of .ci/run on a clean clone the search took
-79 s of CPU over 3431 candidates, within the 2 CPU-minutes that the plan
+86 s of CPU over 3596 candidates, within the 2 CPU-minutes that the plan
 allows. Every cost is rounded to 1e-6 before the search compares it, so that
 two builds of numpy, whose last bits differ, size the plan alike; the Python
 of the machine and the virtual environment of CI gave the same design.toml.
@@ -973,8 +973,11 @@ The op bench runs in about 2.7 s of CPU and the leak bench in 0.4 s at a
 corner, on the schematic netlists. In the sign-off run of this revision,
 with the gm cell extracted and the other cells from their schematics, the
 startup row held on the schematic (item startup/schematic) at every corner,
-least at ss_hot with a ratio of 2.47, and the stretch row body_leakage was
-met with at most 3.1e-5 uA (31 pA), at ff_hot. The core's own row stays
+least at ss_hot with a ratio of 2.27, and the stretch row body_leakage was
+met with at most 5.3e-5 uA (53 pA), at ff_hot. The ratio of 2.27 against the
+model's 2.95 at ss_hot is the extracted gm cell's: its wiring takes more
+than the schematic's 8%, and the margin of the sizing model is what keeps
+the row. The core's own row stays
 pending until the core is drawn.
 
 6.2 Results at tt
