@@ -1028,6 +1028,12 @@ of that design the model's differential capacitance (319.6 fF) was within
 0.4% of the bench's (320.8 fF). The largest body current over the sweep,
 4.1 pA at VB = 0, is the figure of the stretch row body_leakage.
 
+With the cross pair halved at the same tail, the op bench on the schematic
+gives a ratio of 4.25 at ss_cold and 2.55 at ss_hot (4.84 and 2.75 whole), so
+the planted fault cross_pair_halved would not breach the startup row there.
+A run of the op bench takes 1.7 to 2.0 s of CPU and the leak bench 0.4 s at
+each of these corners.
+
 6.3 CACE datasheet
 ------------------
 

@@ -300,7 +300,8 @@ and (2/pi) I R_p its peak (0.685 Vpp at 1.0 mA and 500 ohm against 0.637 Vpp
 by the model). The factor of two stands only where (4/pi) I R_p was read as a
 peak. The sizing model uses (4/pi) I R_p peak to peak.
 
-For finding R6, the sizing model gives a start-up ratio of 4.54 at ss_cold
-and 2.64 at ss_hot with the cross pair halved at the same tail, above the row
-of 2, so by the model the planted fault cross_pair_halved would not be caught
-at ss. The op bench, which is not built yet, decides.
+For finding R6, the sizing model gives a start-up ratio of 4.57 at ss_cold
+and 2.78 at ss_hot with the cross pair halved at the same tail, and the op
+bench on the schematic 4.25 and 2.55, all above the row of 2, so the planted
+fault cross_pair_halved would not be caught at ss by the startup row
+(doc/design.rst, section "Core schematics and benches").
