@@ -212,9 +212,9 @@ def symbol(cell):
              "template=\"name=X1\"",
              "}",
              "V {}", "S {}", "E {}",
-             f"L 4 -60 -120 60 -120 {{}}", f"L 4 60 -120 60 {bottom} {{}}",
+             "L 4 -60 -120 60 -120 {}", f"L 4 60 -120 60 {bottom} {{}}",
              f"L 4 60 {bottom} -60 {bottom} {{}}", f"L 4 -60 {bottom} -60 -120 {{}}",
-             f"T {{@symname}} -50 -116 0 0 0.2 0.2 {{}}",
+             "T {@symname} -50 -116 0 0 0.2 0.2 {}",
              f"T {{@name}} -50 {bottom + 4} 0 0 0.2 0.2 {{}}"]
     for number, (kind, net) in enumerate(ports):
         x, y = symbol_pin(number)

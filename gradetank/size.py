@@ -4,7 +4,6 @@
 
 import math
 import resource
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -126,7 +125,7 @@ def evaluate(plan, contexts, vector):
     try:
         sizes = sizes_of(vector)
         figures = {context.corner.name: core_model.corner_figures(sizes, context) for context in contexts}
-    except spiral.SpiralError as error:
+    except spiral.SpiralError:
         return math.inf, {"spiral geometry": 1.0}, None
     except ModelError as error:
         return math.inf, {error.constraint: 1.0}, None

@@ -2,7 +2,6 @@
 # spiral_report.py  spiral summary, reference point and Q plot
 # ==============================================================================
 
-import math
 import tomllib
 from dataclasses import replace
 from pathlib import Path

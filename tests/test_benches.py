@@ -2,7 +2,6 @@
 # test_benches.py  op and leak benches on the schematic netlists
 # ==============================================================================
 
-import re
 import tomllib
 from pathlib import Path
 

@@ -4,7 +4,6 @@
 
 import importlib.util
 import math
-import os
 import subprocess
 from pathlib import Path
 
@@ -156,7 +155,7 @@ def passive_direct(built, tmp_path_factory):
     item = corner(name)
     lines = ["* varactor, MIM plate and 16 um bank switch at 2.44 GHz", *tables.model_lines(item),
              f".temp {item.temp:g}", "vdd vdd 0 1",
-             f"xv gv 0 0 sky130_fd_pr__cap_var_lvt w=5 l=0.5", f"vv gv 0 dc {VARACTOR_V} ac 1",
+             "xv gv 0 0 sky130_fd_pr__cap_var_lvt w=5 l=0.5", f"vv gv 0 dc {VARACTOR_V} ac 1",
              "xm cm 0 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=13.1", "vm cm 0 dc 0 ac 1",
              *switch_lines("on", True), *switch_lines("off", False),
              ".control", "ac lin 1 2.44e9 2.44e9", "let w = 2*pi*frequency",

@@ -294,7 +294,7 @@ def report(errors, tables_folder):
         "marked off-grid were interpolated by this script between the neighbouring table sizes (the transistor",
         "in 1/L, the varactor in W and L, the switch in W), which the reader refuses; they show why it refuses.", "",
         "## NFET", "",
-        f"Each nfet point is a separate instance with its own sources in one operating point run per corner and group.",
+        "Each nfet point is a separate instance with its own sources in one operating point run per corner and group.",
         f"There are {NFET_POINTS_PER_L} random biases at each table length and {NFET_POINTS_OFF_GRID} at each of the",
         f"off-grid lengths {', '.join(f'{l:g}' for l in NFET_OFF_GRID_L_UM)} um, drawn with numpy default_rng({SEED})",
         f"over VGS {NFET_LOW[0]:g} to {NFET_HIGH[0]:g} V, VDS {NFET_LOW[1]:g} to {NFET_HIGH[1]:g} V and VSB "
