@@ -225,24 +225,15 @@ def spiral_values(sizes, context):
 
 
 def spiral_admittance(values, omega):
-    """Differential admittance of the spiral model; the same network as
-    spiral.differential_impedance, written out for speed."""
-    half = values.series_ohm / 2 + 1j * omega * values.inductance_h / 2
-    oxide = 1j * omega * values.oxide_f / 2
-    ground = 1 / values.substrate_ohm + 1j * omega * values.substrate_f
-    return 0.5 / half + 0.5 * oxide * ground / (oxide + ground) + 1j * omega * values.underpass_f
+    return spiral.differential_admittance(values, omega / (2 * math.pi))
 
 
 def resonance(values, other, iterations=RESONANCE_STEPS):
     """Frequency where the spiral's susceptance cancels that of the rest of
     the tank, other(w), by iterating w = 1 / sqrt(L_e(w) C(w)); returns the
     frequency, the tank conductance and the rest's capacitance there."""
-    omega = None
-    for _ in range(iterations + 1):
-        if omega is None:
-            start = other(None)
-            omega = 1 / np.sqrt(values.inductance_h * start)
-            continue
+    omega = 1 / np.sqrt(values.inductance_h * other(None))
+    for _ in range(iterations):
         capacitance = other(omega).imag / omega
         susceptance = spiral_admittance(values, omega).imag
         if np.any(susceptance >= 0) or np.any(capacitance <= 0):

@@ -307,15 +307,20 @@ def elements(spiral, stack, temp, frequency=FREQUENCY, depth_um=None):
 # Differential impedance of the lumped model
 # ------------------------------------------------------------------------------
 
-def differential_impedance(values, frequency, substrate=True):
-    """Impedance from A to B with the centre tap and SUB at AC ground."""
+def differential_admittance(values, frequency, substrate=True):
+    """Admittance from A to B with the centre tap and SUB at AC ground."""
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
     half = values.series_ohm / 2 + 1j * omega * values.inductance_h / 2
     shunt = branch_admittance(values, frequency, substrate)
     bridge = 1j * omega * values.underpass_f
 
     # A is driven with +1 A and B with -1 A, so V_B = -V_A
-    return 2 / (1 / half + shunt + 2 * bridge)
+    return (1 / half + shunt) / 2 + bridge
+
+
+def differential_impedance(values, frequency, substrate=True):
+    """Impedance from A to B with the centre tap and SUB at AC ground."""
+    return 1 / differential_admittance(values, frequency, substrate)
 
 
 def branch_admittance(values, frequency, substrate=True):
