@@ -265,8 +265,8 @@ are written to build/tables/CORNER.npz together with the grid and the
 corner's model lines. Every run uses the kit's ngspice initialisation
 (ngbehavior=hsa) and one thread, and the 21 runs (nfet, pfet and tank
 elements at each corner) share the cores. In a run of .ci/run on a clean
-clone the build took 135 s user and 19 s system on 8 workers, within the 3
-CPU-minutes that the plan allows.
+clone of revision 5778dec the build took 125 s user and 19 s system on 8
+workers, within the 3 CPU-minutes that the plan allows.
 
 3.1 Grids
 ---------
@@ -702,11 +702,13 @@ that outweighs any figure of merit. Dimensions are held on the 5 nm grid and
 counts as integers, so the final check runs on the design as written. A plan
 that no candidate can meet writes nothing and names the binding constraint,
 and a current or area margin that no size within the ranges can meet is
-named before the search. In a run of .ci/run on a clean clone the search took
-86 s of CPU over 3596 candidates, within the 2 CPU-minutes that the plan
-allows. Every cost is rounded to 1e-6 before the search compares it, so that
-two builds of numpy, whose last bits differ, size the plan alike; the Python
-of the machine and the virtual environment of CI gave the same design.toml.
+named before the search. In a run of .ci/run on a clean clone of revision
+5778dec the search took 102 s of CPU over 3596 candidates, within the 2
+CPU-minutes that the plan allows; runs of this revision and the one before it
+on the same host took from 86 to 107 s. Every cost is rounded to 1e-6 before
+the search compares it, so that two builds of numpy, whose last bits differ,
+size the plan alike; the Python of the machine and the virtual environment of
+CI gave the same design.toml.
 
 .. list-table::
    :header-rows: 1
