@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from gradetank import model, spiral
-from gradetank.table_report import cross_pair_vgs
+from gradetank.tables import cross_pair_vgs
 from gradetank.tables import TableError
 
 BITS  = 3

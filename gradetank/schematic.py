@@ -247,21 +247,3 @@ def write(design_path, folder, cells=tuple(CELLS)):
         symbol_path.write_text(symbol(cell))
         paths.append(symbol_path)
     return paths
-
-
-def add_arguments(parser):
-    parser.add_argument("design", help="design.toml")
-    parser.add_argument("--out", default="xschem", help="folder of the schematics")
-    parser.set_defaults(run=run)
-
-
-def run(args):
-    from gradetank import benches
-    try:
-        paths = write(args.design, args.out) + benches.write(args.design, args.out)
-    except design_file.DesignError as error:
-        print(f"schematic: ERROR {error}")
-        return 2
-    for path in paths:
-        print(f"schematic: wrote {path}")
-    return 0

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from gradetank.design import DesignError
-from gradetank.tables import SPICEINIT, TableError, model_lines
+from gradetank.tables import SPICEINIT, model_lines
 
 MU0         = 4e-7 * math.pi
 EPS0        = 8.854187817e-12
@@ -462,37 +462,3 @@ def lead_subcircuit(lead):
         RESISTOR_MODELS[lead.layer],
         f".ends gradetank_lead_{lead.name}",
     ]) + "\n"
-
-
-# ------------------------------------------------------------------------------
-# Command
-# ------------------------------------------------------------------------------
-
-def add_arguments(parser):
-    parser.add_argument("design", help="design.toml with a [spiral] section")
-    parser.add_argument("--out", default="build/vco2g44/spiral.spice", help="spiral subcircuit")
-    parser.add_argument("--limits", default="signoff/vco2g44.limits.toml", help="corners of the summary")
-    parser.add_argument("--report", help="write the summary here (runs/spiral.md)")
-    parser.add_argument("--plot", help="write the plot of Q against frequency here")
-    parser.set_defaults(run=command)
-
-
-def command(args):
-    from gradetank import design as design_module
-    from gradetank.tables import read_corners
-    try:
-        design = design_module.load(args.design)
-        model = from_design(design)
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(spiral_subcircuit(model))
-        print(f"spiral: {args.out}, L {current_sheet_h(model) * 1e9:.3f} nH")
-        if args.report:
-            from gradetank import spiral_report
-            corners = read_corners(args.limits)
-            stacks = {corner.name: kit_stack(corner) for corner in corners}
-            spiral_report.write(design, corners, stacks, args.report, args.plot)
-            print(f"spiral: summary in {args.report}" + (f", plot in {args.plot}" if args.plot else ""))
-    except (DesignError, TableError) as error:
-        print(f"spiral: {error}")
-        return 1
-    return 0

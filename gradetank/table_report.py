@@ -8,6 +8,7 @@ import numpy as np
 
 from gradetank import design as design_file
 from gradetank import tables
+from gradetank.tables import cross_pair_vgs
 
 PLOT_L_UM     = 0.15
 PLOT_VDS      = 0.6
@@ -15,7 +16,6 @@ VARACTOR_W_UM = 5.0
 VARACTOR_L_UM = 0.5
 TUNE_WINDOW   = (0.0, 1.0)
 SWITCH_W_UM   = 16.0
-SETTLE_STEPS  = 30
 
 
 # ------------------------------------------------------------------------------
@@ -68,17 +68,6 @@ def plot(loaded, folder):
 # ------------------------------------------------------------------------------
 # Summary
 # ------------------------------------------------------------------------------
-
-def cross_pair_vgs(table, current_per_um, l_um):
-    """VGS of a cross-pair device with gate and drain at VDD, so VDS = VGS."""
-    vgs = 0.7
-    for _ in range(SETTLE_STEPS):
-        following = table.vgs(current_per_um, l_um, vgs, 0.0)
-        if abs(following - vgs) < 1e-7:
-            return following
-        vgs = following
-    raise tables.TableError(f"{table.path}: cross-pair VGS did not settle in {SETTLE_STEPS} steps")
-
 
 def least_q(table, w_um, l_um, window=TUNE_WINDOW):
     """Smallest varactor Q over the tuning window, with its voltage."""

@@ -15,8 +15,6 @@ from pathlib import Path
 
 import numpy as np
 
-from gradetank.design import DesignError
-
 FORMAT    = "gradetank-tables 4"
 LIMITS    = "signoff/vco2g44.limits.toml"
 FOLDER    = "build/tables"
@@ -810,6 +808,8 @@ class Table:
 # Lookup by corner
 # ------------------------------------------------------------------------------
 
+SETTLE_STEPS = 30
+
 _loaded = {}
 
 
@@ -844,45 +844,20 @@ def vgs_for(id_per_um, l_um, vds, vsb, corner, folder=FOLDER):
     return table(corner, folder).vgs(id_per_um, l_um, vds, vsb)
 
 
+def cross_pair_vgs(table, current_per_um, l_um):
+    """VGS of a cross-pair device with gate and drain at VDD, so VDS = VGS."""
+    vgs = 0.7
+    for _ in range(SETTLE_STEPS):
+        following = table.vgs(current_per_um, l_um, vgs, 0.0)
+        if abs(following - vgs) < 1e-7:
+            return following
+        vgs = following
+    raise TableError(f"{table.path}: cross-pair VGS did not settle in {SETTLE_STEPS} steps")
+
+
 def least(values):
     """The (key, value) with the smallest value; the first key wins a tie."""
     if not values:
         raise TableError("nothing to pick from")
     key = min(values, key=lambda name: values[name])
     return key, values[key]
-
-
-# ------------------------------------------------------------------------------
-# Command
-# ------------------------------------------------------------------------------
-
-def add_arguments(parser):
-    parser.add_argument("--limits", default=LIMITS, help="limits file whose corners are tabulated")
-    parser.add_argument("--out", default=FOLDER, help="folder of CORNER.npz")
-    parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
-    parser.add_argument("--plot", action="store_true",
-                        help="plot and summarise the tables already in --out instead of building them")
-    parser.add_argument("--figures", default="doc/figures", help="folder of the plots")
-    parser.add_argument("--report", default="runs/device_tables.md", help="summary written with --plot")
-    parser.set_defaults(run=command)
-
-
-def command(args):
-    try:
-        corners = read_corners(args.limits)
-        if args.corner:
-            unknown = set(args.corner) - {corner.name for corner in corners}
-            if unknown:
-                raise TableError(f"{args.limits} has no corner {', '.join(sorted(unknown))}")
-            corners = [corner for corner in corners if corner.name in args.corner]
-        if args.plot:
-            from gradetank import table_report
-            table_report.write(corners, args.out, args.figures, args.report)
-            print(f"tables: plots in {args.figures}, summary in {args.report}")
-        else:
-            print(build(corners, args.out, args.workers))
-    except (TableError, DesignError) as error:
-        print(f"tables: {error}")
-        return 1
-    return 0
