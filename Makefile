@@ -2,7 +2,6 @@
 # Makefile  build, sign-off and tests of gradetank
 # ==============================================================================
 
-PYTHON   ?= python3
 PLAN     ?= plans/vco2g44.toml
 DESIGN   ?= designs/vco2g44/design.toml
 BUILD    ?= build
@@ -14,6 +13,44 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 export PDK_ROOT
 
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+# The environment is kept outside the tree, because signoff copies the tree for
+# each planted fault. Its folder is named by a hash of the dependencies and test
+# tools in pyproject.toml, so a change of them builds a new one beside the old,
+# which can then be deleted. The package itself is not installed there. Every
+# command runs it from this tree with python -m, so that an install made from
+# another clone is never picked up. A PYTHON given to make is used as it is.
+BASE_PYTHON  ?= python3.11
+VENV_CACHE   := $(if $(HOME),$(HOME)/.cache/gradetank,/tmp/gradetank-$(shell id -u))
+DEPENDENCIES := $(shell $(BASE_PYTHON) -c 'import hashlib, shlex, tomllib; \
+                    project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+                    names = project["dependencies"] + project["optional-dependencies"]["test"]; \
+                    print(hashlib.sha256("\n".join(names).encode()).hexdigest()[:12], shlex.join(names))')
+VENV         := $(VENV_CACHE)/venv-$(firstword $(DEPENDENCIES))
+PYTHON       ?= $(VENV)/bin/python
+VENV_READY   := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/ready)
+
+.PHONY: venv
+
+venv: $(VENV_READY)
+
+# Builds that share HOME can reach this rule at once, so it holds a lock and
+# looks for the stamp again inside it.
+$(VENV)/ready:
+	$(if $(DEPENDENCIES),,$(error $(BASE_PYTHON) read no dependencies from pyproject.toml))
+	mkdir -p $(VENV_CACHE)
+	exec 9> $(VENV).lock; flock 9; \
+	if [ ! -f $@ ]; then \
+	    rm -rf $(VENV) && \
+	    $(BASE_PYTHON) -m venv $(VENV) && \
+	    $(VENV)/bin/python -m pip install -q --disable-pip-version-check \
+	        $(wordlist 2,$(words $(DEPENDENCIES)),$(DEPENDENCIES)) && \
+	    touch $@; \
+	fi
+
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
         signoff test cross-pair-calc table-accuracy clean
 
@@ -21,7 +58,7 @@ export PDK_ROOT
 # Main job
 # ------------------------------------------------------------------------------
 
-vco: size netlist spiral layout signoff
+vco: $(VENV_READY) size netlist spiral layout signoff
 
 # the locked limits and pending list start as copies of the shared lock
 lock:
@@ -34,7 +71,7 @@ lock:
 # ------------------------------------------------------------------------------
 
 # the committed schematic is netlisted; signoff compares it with this rebuild
-schematic:
+schematic: $(VENV_READY)
 	$(PYTHON) -m gradetank.cli schematic $(DESIGN) --out $(BUILD)/xschem/sch
 
 # xschem wants its user folder even in batch mode; cells are netlisted as
@@ -77,16 +114,16 @@ $(BUILD)/gds/vco2g44_gm.gds: layout/vco2g44_gm.tcl layout/devices.tcl layout/des
 tables: $(BUILD)/tables/build.txt
 
 # build.txt is written last, after every corner's table
-$(BUILD)/tables/build.txt: gradetank/tables.py signoff/vco2g44.limits.toml
+$(BUILD)/tables/build.txt: gradetank/tables.py signoff/vco2g44.limits.toml | $(VENV_READY)
 	/usr/bin/time -f "tables time: %U s user, %S s system, %e s elapsed" \
 	    $(PYTHON) -m gradetank.cli tables --out $(BUILD)/tables
 
 # the committed figures and runs/device_tables.md are made by this target
-figures: tables
+figures: $(VENV_READY) tables
 	$(PYTHON) -m gradetank.cli tables --out $(BUILD)/tables --plot
 
 # the accuracy study of the tables, runs/table_accuracy.md
-table-accuracy: tables
+table-accuracy: $(VENV_READY) tables
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/table_accuracy.py --tables $(BUILD)/tables
 
 # ------------------------------------------------------------------------------
@@ -94,22 +131,22 @@ table-accuracy: tables
 # ------------------------------------------------------------------------------
 
 # signoff's rebuilt check compares this with the committed design.toml
-size: tables
+size: $(VENV_READY) tables
 	/usr/bin/time -f "size time: %U s user, %S s system, %e s elapsed" \
 	    $(PYTHON) -m gradetank.cli size $(PLAN) --out $(BUILD)/size/design.toml
 
 # writes the committed design.toml
-design: tables
+design: $(VENV_READY) tables
 	$(PYTHON) -m gradetank.cli size $(PLAN)
 
-thesis-fom:
+thesis-fom: $(VENV_READY)
 	$(PYTHON) -m gradetank.cli thesis-fom
 
 # writes the committed cace/vco2g44.yaml; signoff compares it with the rebuild
-datasheet:
+datasheet: $(VENV_READY)
 	$(PYTHON) -m gradetank.cli datasheet $(PLAN)
 
-datasheet-check:
+datasheet-check: $(VENV_READY)
 	$(PYTHON) -m gradetank.cli datasheet $(PLAN) --out $(BUILD)/cace/vco2g44.yaml
 
 # ------------------------------------------------------------------------------
@@ -117,11 +154,11 @@ datasheet-check:
 # ------------------------------------------------------------------------------
 
 # the subcircuit that every bench includes
-spiral:
+spiral: $(VENV_READY)
 	$(PYTHON) -m gradetank.cli spiral $(DESIGN) --out $(BUILD)/vco2g44/spiral.spice
 
 # the committed summary and plot are made by this target
-spiral-report:
+spiral-report: $(VENV_READY)
 	$(PYTHON) -m gradetank.cli spiral $(DESIGN) --out $(BUILD)/vco2g44/spiral.spice \
 	    --report runs/spiral.md --plot doc/figures/spiral_q.png
 
@@ -134,7 +171,7 @@ spiral-report:
 # One CACE pass of the op bench at the typical conditions. CACE netlists the
 # block and the template from xschem/cace itself; the template includes the
 # spiral. The pass fails on a failed limit and on any error.
-cace: spiral
+cace: $(VENV_READY) spiral
 	mkdir -p $(BUILD)/cace $(HOME)/.xschem
 	/usr/bin/time -f "cace time: %U s user, %S s system, %e s elapsed" \
 	    $(PYTHON) -m gradetank.cace_run cace/vco2g44.yaml startup \
@@ -144,16 +181,16 @@ cace: spiral
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: size netlist layout datasheet-check
+signoff: size netlist spiral layout datasheet-check
 	signoff run signoff/vco2g44.toml
 
-test: netlist spiral layout tables size datasheet-check cace
+test: $(VENV_READY) netlist spiral layout tables size datasheet-check cace
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml
 
 # operating point of the hand sizing, doc/design.rst section "Cross pair"
-cross-pair-calc:
+cross-pair-calc: $(VENV_READY)
 	$(PYTHON) doc/calc/cross_pair.py --design doc/calc/hand_design.toml --build $(BUILD)/calc/cross_pair
 
 clean:

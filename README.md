@@ -54,22 +54,32 @@ The ports of the finished block `vco2g44` are listed in the following table.
 | `make vco`   | the main job: sizes the default plan, builds its netlists and layout and runs sign-off |
 | `make test`  | the tests: builds the same views, the device tables and the sizing, runs the project's tests and the whole sign-off |
 
-Both work with an empty HOME. `.ci/run` installs what the project uses,
-including a virtual environment with the package and its test tools, calls
-`make test` and prints signoff/pending. `make cross-pair-calc` repeats the
-operating-point run of the hand calculation (runs/cross_pair_op.md). `make
-tables` builds the device tables in build/tables, `make figures` redraws
-doc/figures/ and runs/device_tables.md from them, and `make table-accuracy`
-repeats the interpolation study (runs/table_accuracy.md). `make spiral`
-writes the spiral subcircuit, and `make spiral-report` also writes
-runs/spiral.md and doc/figures/spiral_q.png. `make size` sizes the plan into
-build/size/design.toml, which sign-off compares with the committed file, and
-`make design` writes the committed file. `make thesis-fom` prints the figure
-of merit of the reference thesis beside its claim, `make datasheet`
-writes the CACE datasheet cace/vco2g44.yaml, and `make cace` makes one CACE
-pass of the startup row at tt. `make
-lock` copies the locked limits and pending list from the shared lock, which
-only starts a project's copy.
+Both set themselves up on a fresh clone and work with an empty HOME. On first
+use they make a Python 3.11 virtual environment with the dependencies and test
+tools of pyproject.toml (`make venv` makes it alone). It is kept outside the
+tree, in $HOME/.cache/gradetank, or in /tmp/gradetank-UID (the user's number)
+when HOME is unset or empty, because signoff copies the tree for each planted
+fault. Its folder is named by a hash of those dependencies, so a change of
+them makes a new one. The environment holds no copy of gradetank, which always
+runs from the clone that make is called in. A PYTHON given to make is used
+instead, and then no environment is made. `.ci/run` installs the Debian
+packages that the build calls, checks the tools that come with the machine and
+calls `make test` alone, so that sign-off runs once. It prints the CPU and
+elapsed times of the run and then signoff/pending.
+
+`make cross-pair-calc` repeats the operating-point run of the hand calculation
+(runs/cross_pair_op.md). `make tables` builds the device tables in
+build/tables, `make figures` redraws doc/figures/ and runs/device_tables.md
+from them, and `make table-accuracy` repeats the interpolation study
+(runs/table_accuracy.md). `make spiral` writes the spiral subcircuit, and
+`make spiral-report` also writes runs/spiral.md and doc/figures/spiral_q.png.
+`make size` sizes the plan into build/size/design.toml, which sign-off
+compares with the committed file, and `make design` writes the committed file.
+`make thesis-fom` prints the figure of merit of the reference thesis beside
+its claim, `make datasheet` writes the CACE datasheet cace/vco2g44.yaml, and
+`make cace` makes one CACE pass of the startup row at tt. `make lock` copies
+the locked limits and pending list from the shared lock, which only starts a
+project's copy.
 
 ## 3 Tools
 
