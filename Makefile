@@ -15,7 +15,7 @@ endif
 export PDK_ROOT
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
-        signoff test cross-pair-calc table-accuracy clean
+        parasitics parasitics-check signoff test cross-pair-calc table-accuracy clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -113,6 +113,21 @@ datasheet-check:
 	$(PYTHON) -m gradetank.cli datasheet $(PLAN) --out $(BUILD)/cace/vco2g44.yaml
 
 # ------------------------------------------------------------------------------
+# Layout parasitics, doc/design.rst section "Layout parasitics"
+# ------------------------------------------------------------------------------
+
+# writes the committed parasitics.toml from the drawing points
+parasitics:
+	/usr/bin/time -f "parasitics time: %U s user, %S s system, %e s elapsed" \
+	    $(PYTHON) -m gradetank.cli parasitics $(PLAN) --build $(BUILD)/parasitics
+
+# signoff compares this with the committed parasitics.toml
+parasitics-check:
+	/usr/bin/time -f "parasitics time: %U s user, %S s system, %e s elapsed" \
+	    $(PYTHON) -m gradetank.cli parasitics $(PLAN) --build $(BUILD)/parasitics \
+	    --out $(BUILD)/parasitics/parasitics.toml
+
+# ------------------------------------------------------------------------------
 # Spiral model, doc/design.rst section "Spiral"
 # ------------------------------------------------------------------------------
 
@@ -144,10 +159,10 @@ cace: spiral
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: size netlist layout datasheet-check
+signoff: size netlist layout datasheet-check parasitics-check
 	signoff run signoff/vco2g44.toml
 
-test: netlist spiral layout tables size datasheet-check cace
+test: netlist spiral layout tables size datasheet-check parasitics-check cace
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml

@@ -45,6 +45,11 @@ def main(argv=None):
     spiral.add_arguments(commands.add_parser(
         "spiral", help="spiral subcircuit and summary from design.toml"))
 
+    # layout parasitics
+    from gradetank import parasitics
+    parasitics.add_arguments(commands.add_parser(
+        "parasitics", help="extracted-cell terms of the sizing model at fixed drawing points"))
+
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -64,7 +64,10 @@ repeats the interpolation study (runs/table_accuracy.md). `make spiral`
 writes the spiral subcircuit, and `make spiral-report` also writes
 runs/spiral.md and doc/figures/spiral_q.png. `make size` sizes the plan into
 build/size/design.toml, which sign-off compares with the committed file, and
-`make design` writes the committed file. `make thesis-fom` prints the figure
+`make design` writes the committed file. `make parasitics` draws, extracts
+and measures the gm cell at fixed points into designs/vco2g44/parasitics.toml
+(doc/design.rst, section "Layout parasitics"), and `make parasitics-check`
+writes the rebuild that sign-off compares with it. `make thesis-fom` prints the figure
 of merit of the reference thesis beside its claim, `make datasheet`
 writes the CACE datasheet cace/vco2g44.yaml, and `make cace` makes one CACE
 pass of the startup row at tt. `make
