@@ -911,6 +911,108 @@ thesis, section 4.5 and Table 4.2 (-112.24 dBc/Hz at 1 MHz, 3.3 GHz, 1 mW),
 and gets -182.61 dBc/Hz against the -192 dBc/Hz claimed in section 4.4. The
 comparison gates nothing.
 
+5.6 Layout parasitics
+---------------------
+
+The drawn gm cell adds capacitance and loss that its schematic does not
+hold. ``gradetank parasitics plans/vco2g44.toml`` (``make parasitics``)
+draws vco2g44_gm at seven fixed points with its Magic script, netlists the
+schematic of each point with xschem as the netlist rule does, and extracts
+the layout with signoff's extraction and the rc parasitics of sign-off. It
+then compares the extracted and the schematic netlist of each point in one
+ngspice AC run at tt and 2.44 GHz, and writes the terms and their fit to
+designs/vco2g44/parasitics.toml. The file is committed, and signoff's
+rebuilt check compares it with the rebuild of ``make parasitics-check``.
+The points are constants of the command, so the file follows the layout
+scripts and not design.toml.
+
+In the AC run, OUTP and OUTN of both netlists are held at VDD by sources
+that drive them with 0.5 V in antiphase, and a second copy of each is driven
+in common mode. TAIL is held at the voltage where the pair carries 1.325 mA,
+found by an operating point of a third copy with a current sink on TAIL.
+This is 53 times IBIAS, the largest tail of the search, because the G_neg
+lost through series resistance grows with gm. VB is 0.2 V, the middle of its
+range. The differential admittance Y = (i_N - i_P) / 2 gives
+C_diff = Im(Y) / w and G_neg = -Re(Y), and the common-mode drive gives the
+capacitance of each tank node to AC ground. The file holds the added
+differential capacitance c_diff in the units of the model's tank, where
+20 fF on each side is 10 fF, the added common-mode capacitance c_cm of each
+node, and the ratio of the extracted G_neg to the schematic's. The cell has
+gain, so its conductance difference is this loss of G_neg and is not given
+again as a conductance.
+
+Each quantity is fitted by least squares as q = a + b N_cross + c N_aux over
+all points. The reader of the file gives the fitted terms of a size and
+refuses a size outside the drawn 8 to 96 cross-pair and 8 to 32 auxiliary
+fingers. The points span the ranges of the search, and 8 cross-pair fingers
+cover the fault cross_pair_halved of a 16-finger pair. The results of the
+run parasitics (``make parasitics`` at revision 2858633) are listed in the
+following table, with the residual of the fit in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cross, aux fingers
+     - C_diff (fF), schematic, extracted
+     - c_diff (fF)
+     - c_cm (fF)
+     - G_neg (mS), schematic, extracted
+     - G_neg ratio
+   * - 8, 16
+     - 180.10, 255.23
+     - 75.12 (-8.83)
+     - -23.09 (-10.10)
+     - 3.723, 3.408
+     - 0.9153 (-0.0572)
+   * - 24, 16
+     - 275.80, 382.11
+     - 106.31 (0.56)
+     - -24.08 (-4.05)
+     - 4.992, 4.519
+     - 0.9053 (-0.0021)
+   * - 48, 16
+     - 416.27, 562.32
+     - 146.05 (7.59)
+     - -22.25 (8.33)
+     - 5.584, 4.755
+     - 0.8516 (0.0419)
+   * - 96, 16
+     - 692.07, 890.30
+     - 198.24 (-5.63)
+     - -58.53 (-6.84)
+     - 6.015, 3.652
+     - 0.6072 (-0.0071)
+   * - 48, 8
+     - 351.57, 481.03
+     - 129.47 (4.21)
+     - -20.80 (8.43)
+     - 5.589, 4.926
+     - 0.8814 (0.0163)
+   * - 48, 32
+     - 545.66, 714.07
+     - 168.41 (3.56)
+     - -25.46 (7.82)
+     - 5.566, 4.166
+     - 0.7484 (0.0497)
+   * - 96, 32
+     - 821.46, 1050.27
+     - 228.81 (-1.45)
+     - -58.00 (-3.61)
+     - 5.997, 2.770
+     - 0.4618 (-0.0416)
+
+The fit gives c_diff = 46.66 + 1.363 N_cross + 1.650 N_aux fF,
+c_cm = -6.77 - 0.440 N_cross - 0.169 N_aux fF and a ratio of
+1.1160 - 0.00407 N_cross - 0.00693 N_aux. Its largest residuals are
+8.83 fF, 10.10 fF and 0.057, more than the 2 fF and 0.01 set for the fit,
+so a straight fit does not hold this drawing of the cell. The ratio falls
+slowly up to 24 cross-pair fingers and steeply beyond, and at 96 and 32
+fingers it is 0.46, below the 0.50 that the two terms give when added.
+c_cm is below zero at every point. The likely cause is the pair's
+common-mode current, which with TAIL held flows through the extracted
+series resistance and lowers the apparent capacitance. The run took 82 s
+user and 4.5 s system of CPU.
+
 
 6 Core schematics and benches
 =============================
