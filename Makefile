@@ -52,7 +52,7 @@ $(VENV)/ready:
 	fi
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
-        parasitics parasitics-check signoff test cross-pair-calc table-accuracy clean
+        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -199,7 +199,22 @@ cace: $(VENV_READY) spiral
 signoff: size netlist spiral layout datasheet-check parasitics-check
 	signoff run signoff/vco2g44.toml
 
-test: $(VENV_READY) netlist spiral layout tables size datasheet-check parasitics-check cace
+# The gm cell as signoff extracts it, for the tests that hold the model to it.
+# gradetank parasitics removes signoff's shared output file, so it is copied.
+extracted: netlist layout
+	rm -f build/extracted/vco2g44_gm.spice
+	signoff extract signoff/vco2g44.toml vco2g44_gm > $(BUILD)/gds/extract.log 2>&1 \
+	    || { tail -20 $(BUILD)/gds/extract.log; exit 1; }
+	mkdir -p $(BUILD)/vco2g44
+	cp build/extracted/vco2g44_gm.spice $(BUILD)/vco2g44/vco2g44_gm.extracted.spice
+
+# the committed schematics, netlists and layout again from design.toml; the
+# planted fault cross_pair_halved changes design.toml and builds this
+redraw: $(VENV_READY)
+	$(PYTHON) -m gradetank.cli schematic $(DESIGN) --out xschem
+	$(MAKE) netlist layout
+
+test: $(VENV_READY) netlist spiral layout tables size datasheet-check parasitics-check cace extracted
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml

@@ -17,10 +17,28 @@ class BenchError(Exception):
     pass
 
 
-def deck(bench, corner, includes, extra=()):
+def swap_cells(text, cells):
+    """The deck with each named subcircuit taken from another netlist, such
+    as a cell's extracted one, in place of the schematic's."""
+    for name, path in cells.items():
+        pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n", re.I | re.M | re.S)
+        try:
+            netlist = Path(path).read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise BenchError(f"{path}: {error}") from None
+        found = pattern.search(netlist)
+        if not found:
+            raise BenchError(f"{path} holds no subcircuit {name}")
+        if len(pattern.findall(text)) != 1:
+            raise BenchError(f"the bench does not hold subcircuit {name} exactly once")
+        text = pattern.sub(lambda _: found[0], text)
+    return text
+
+
+def deck(bench, corner, includes, extra=(), cells=None):
     """The bench as ngspice runs it outside signoff: models, temperature,
     supply and the cell and spiral netlists added, {vdd} filled in."""
-    text = Path(bench).read_text().replace("{vdd}", f"{corner.vdd:g}")
+    text = swap_cells(Path(bench).read_text(), cells or {}).replace("{vdd}", f"{corner.vdd:g}")
     lines = text.splitlines()
     if not lines:
         raise BenchError(f"{bench} is empty")
@@ -33,12 +51,12 @@ def deck(bench, corner, includes, extra=()):
                       *(f".include {Path(path).resolve()}" for path in includes), *extra, *body, ".end"]) + "\n"
 
 
-def run(bench, corner, includes, folder, extra=()):
+def run(bench, corner, includes, folder, extra=(), cells=None):
     """Figures printed as 'name = value'; any ngspice error fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bench.spice").write_text(deck(bench, corner, includes, extra))
+    (folder / "bench.spice").write_text(deck(bench, corner, includes, extra, cells))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, env=environment,
                             capture_output=True, text=True)

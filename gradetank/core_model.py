@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from gradetank import model, spiral
-from gradetank.tables import cross_pair_vgs
-from gradetank.tables import TableError
+from gradetank.design import DesignError
+from gradetank.tables import TableError, cross_pair_vgs
 
 BITS  = 3
 CODES = 2 ** BITS
@@ -25,8 +25,8 @@ CYCLE_WEIGHT = 2 / CYCLE_POINTS * np.sin(THETA) ** 2
 
 TAIL_STEP = 0.02
 
-# iterations of the resonance; the frequency settles to 1e-8 in four
-RESONANCE_STEPS = 5
+# iterations of the resonance; the frequency settles to 4e-6 in three
+RESONANCE_STEPS = 3
 
 
 class ModelError(Exception):
@@ -77,6 +77,7 @@ class Context:
     corner: object
     table: object
     stack: object
+    parasitics: object
     cache: dict = field(default_factory=dict)
 
 
@@ -98,6 +99,8 @@ KEYS = {
     "varactor_curve": lambda sizes: (sizes.varactor_w_um, sizes.varactor_l_um),
     "bank_elements": lambda sizes: (sizes.mim_w_um, sizes.mim_l_um, sizes.switch_um),
     "spiral_values": lambda sizes: (sizes.spiral,),
+    "lead_values": lambda sizes: (sizes.spiral.width_um,),
+    "gm_terms": lambda sizes: (sizes.cross_fingers, sizes.aux_fingers),
 }
 
 
@@ -117,24 +120,21 @@ def operating_point(sizes, context, tail_a, cross_fingers=None):
         raise ModelError("operating point", f"cross pair: {error}") from None
     v_tail = vdd - vgs
 
-    def device(quantity):
-        return float(table.nfet(quantity, length, vgs, vgs, 0.0))
-
-    gm = device("gm_id") * tail_a / 2
-    gds = device("gds_w") * width
-    cgs, cgd, cgb, cgg = (device(name) * width for name in ("cgs_w", "cgd_w", "cgb_w", "cgg_w"))
-    cdd, cdg, cdb = (device(name) * width for name in ("cdd_w", "cdg_w", "cjd_w"))
+    gm_id, gds, cgs, cgd, cgb, cgg, cdd, cdg, cdb = table.nfet_many(
+        ("gm_id", "gds_w", "cgs_w", "cgd_w", "cgb_w", "cgg_w", "cdd_w", "cdg_w", "cjd_w"), length, vgs, vgs, 0.0)
+    gm = gm_id * tail_a / 2
+    gds, cgs, cgd, cgb, cgg, cdd, cdg, cdb = (value * width for value in (gds, cgs, cgd, cgb, cgg, cdd, cdg, cdb))
 
     # tail mirror: MN0 is a diode carrying IBIAS, MN1 repeats its fingers
-    ibias = plan.conditions["ibias_ua"] * 1e-6
     tail_length = fixed["tail_l_um"]
     try:
-        v_ibias = cross_pair_vgs(table, ibias / (fixed["tail_unit_fingers"] * fixed["finger_um"]), tail_length)
+        v_ibias = mirror_vgs(context)
         tail_gm_id = float(table.nfet("gm_id", tail_length, v_ibias, v_tail, 0.0))
     except TableError as error:
         raise ModelError("operating point", f"tail mirror: {error}") from None
     return {
-        "tail_a": tail_a, "vgs": vgs, "v_tail": v_tail, "gm": gm, "gds": gds,
+        "tail_a": tail_a, "cross_fingers": cross_fingers or sizes.cross_fingers, "vgs": vgs, "v_tail": v_tail,
+        "gm": gm, "gds": gds,
         "g_neg": (gm - gds) / 2, "cgs": cgs, "cgd": cgd, "cgb": cgb, "cdb": cdb,
         # Each tank node holds one drain and one gate, driven in antiphase:
         # (C_dd - C_dg + C_gg - C_gd) / 2 of the devices' capacitance matrix.
@@ -145,6 +145,15 @@ def operating_point(sizes, context, tail_a, cross_fingers=None):
     }
 
 
+def mirror_vgs(context):
+    """V(IBIAS) of the diode MN0, the same for every candidate of a corner."""
+    if "mirror_vgs" not in context.cache:
+        fixed = context.plan.fixed
+        density = context.plan.conditions["ibias_ua"] * 1e-6 / (fixed["tail_unit_fingers"] * fixed["finger_um"])
+        context.cache["mirror_vgs"] = cross_pair_vgs(context.table, density, fixed["tail_l_um"])
+    return context.cache["mirror_vgs"]
+
+
 @cached
 def aux_pair(sizes, context, common_mode=None):
     plan, table = context.plan, context.table
@@ -152,9 +161,9 @@ def aux_pair(sizes, context, common_mode=None):
     width = sizes.aux_fingers * plan.fixed["finger_um"]
     length = plan.fixed["aux_l_um"]
     vsb = vdd - sizes.vb_v
+    names = ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w", "cjd_w", "cjs_w")
     try:
-        values = {name: float(table.nfet(name, length, 0.0, AUX_VDS_V, vsb)) * width
-                  for name in ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w", "cjd_w", "cjs_w")}
+        values = {name: value * width for name, value in zip(names, table.nfet_many(names, length, 0.0, AUX_VDS_V, vsb))}
     except TableError as error:
         raise ModelError("operating point", f"auxiliary pair: {error}") from None
     across = values["cgs_w"] + values["cgd_w"]
@@ -166,6 +175,15 @@ def aux_pair(sizes, context, common_mode=None):
     gate = (values["cgg_w"] + across) / 2
     channel = (2 * values["cdd_w"] + values["cjd_w"] + values["cjs_w"] + 2 * values["cdg_w"]) / 2
     return {"c3": across, "cgb3": values["cgb_w"], "c_side": side, "c_aux": gate + channel}
+
+
+@cached
+def gm_terms(sizes, context, cross_fingers=None):
+    """What the drawn gm cell adds to its schematic, from its fit."""
+    try:
+        return context.parasitics.gm(cross_fingers or sizes.cross_fingers, sizes.aux_fingers)
+    except DesignError as error:
+        raise ModelError("parasitics", f"gm cell: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -228,34 +246,69 @@ def spiral_admittance(values, omega):
     return spiral.differential_admittance(values, omega / (2 * math.pi))
 
 
-def resonance(values, other, iterations=RESONANCE_STEPS):
-    """Frequency where the spiral's susceptance cancels that of the rest of
+@cached
+def lead_values(sizes, context):
+    """One lead from the spiral to the core, met5 at the spiral's width."""
+    lead = spiral.Lead("core", "met5", context.plan.allowances["lead_um"], sizes.spiral.width_um)
+    return spiral.lead_values(lead, context.stack, context.corner.temp)
+
+
+def coil(sizes, context, allowances):
+    """The spiral's differential admittance against w, with the series
+    impedance of both leads where the allowances hold, and the inductance
+    that starts the resonance."""
+    values = spiral_values(sizes, context)
+    if not allowances:
+        return (lambda omega: spiral_admittance(values, omega)), values.inductance_h
+    lead = lead_values(sizes, context)
+
+    def admittance(omega):
+        series = 2 * (lead["resistance_ohm"] + 1j * omega * lead["inductance_h"])
+        return 1 / (1 / spiral_admittance(values, omega) + series)
+    return admittance, values.inductance_h + 2 * lead["inductance_h"]
+
+
+def resonance(coil_admittance, inductance, other, iterations=RESONANCE_STEPS):
+    """Frequency where the coil's susceptance cancels that of the rest of
     the tank, other(w), by iterating w = 1 / sqrt(L_e(w) C(w)); returns the
     frequency, the tank conductance and the rest's capacitance there."""
-    omega = 1 / np.sqrt(values.inductance_h * other(None))
+    omega = 1 / np.sqrt(inductance * other(None))
     for _ in range(iterations):
         capacitance = other(omega).imag / omega
-        susceptance = spiral_admittance(values, omega).imag
-        if np.any(susceptance >= 0) or np.any(capacitance <= 0):
+        susceptance = coil_admittance(omega).imag
+        if (susceptance >= 0).any() or (capacitance <= 0).any():
             raise ModelError("resonance", "the tank is above the spiral's self-resonance")
         omega = np.sqrt(-susceptance / (omega * capacitance)) * omega
     rest = other(omega)
-    return omega / (2 * math.pi), spiral_admittance(values, omega).real + rest.real, rest.imag / omega
+    return omega / (2 * math.pi), coil_admittance(omega).real + rest.real, rest.imag / omega
 
 
 # ------------------------------------------------------------------------------
 # Corner figures
 # ------------------------------------------------------------------------------
 
-def fixed_capacitance(sizes, context, point):
-    """Devices and load; with no operating point, the load alone."""
+def allowance(sizes, context):
+    """Differential capacitance and conductance of what is not drawn yet."""
+    values = context.plan.allowances
+    per_side = values["tank_ff_per_side"] + values["core_ff_per_side"] + values["pin_ff_per_side"]
+    lead = lead_values(sizes, context)["capacitance_f"]
+    return (per_side / 2 + values["tank_ff_across"]) * 1e-15 + lead / 2, values["tank_us"] * 1e-6
+
+
+def fixed_capacitance(sizes, context, point, allowances=True):
+    """Devices with the drawn gm cell's added capacitance, the load, and
+    the allowances; with no operating point, the load alone."""
     load = context.plan.conditions["load_ff"] * 1e-15 / 2
     if point is None:
         return load
-    return point["c_pair"] + aux_pair(sizes, context)["c_aux"] + load
+    fixed = point["c_pair"] + aux_pair(sizes, context)["c_aux"] + load
+    fixed += gm_terms(sizes, context, point["cross_fingers"])["c_diff_f"]
+    if allowances:
+        fixed += allowance(sizes, context)[0]
+    return fixed
 
 
-def tank_elements(sizes, context, point, amplitude):
+def tank_elements(sizes, context, point, amplitude, allowances=True):
     """The tank beside the spiral at every code and both Vtune ends;
     amplitude is the single-ended peak, 0 for small signal. The varactor is
     a charge in series with a resistance in the kit's model, so its table
@@ -269,8 +322,10 @@ def tank_elements(sizes, context, point, amplitude):
                                        sizes.varactor_count)
     table_omega = 2 * math.pi * float(context.table.data["frequency_hz"])
     series = 1 / (g_var + 1j * table_omega * c_var)
+    conductance = allowance(sizes, context)[1] if allowances and point is not None else 0.0
     return {"series_r": series.real, "series_c": -1 / (table_omega * series.imag),
-            "fixed": np.full((CODES, 2), fixed_capacitance(sizes, context, point))}
+            "fixed": np.full((CODES, 2), fixed_capacitance(sizes, context, point, allowances)),
+            "conductance": np.full((CODES, 2), conductance)}
 
 
 CODE_INDEX = np.arange(CODES)[:, None, None]
@@ -294,11 +349,12 @@ def bank_codes(bank, omega):
     return (1 / (2 / (1j * omega[..., None] * mim) + 1 / plate)).sum(axis=-1)
 
 
-def tanks(sizes, context, elements):
+def tanks(sizes, context, elements, allowances=True):
     """Frequency and tank conductance of several tanks in one resonance run."""
     series_r = np.stack([element["series_r"] for element in elements])
     series_c = np.stack([element["series_c"] for element in elements])
     fixed = np.stack([element["fixed"] for element in elements])
+    conductance = np.stack([element["conductance"] for element in elements])
     bank = bank_elements(sizes, context)
     table_omega = 2 * math.pi * float(context.table.data["frequency_hz"])
 
@@ -306,15 +362,16 @@ def tanks(sizes, context, elements):
         if omega is None:
             start = np.full(series_c.shape, table_omega)
             return series_c + fixed + bank_codes(bank, start).imag / table_omega
-        return 1 / (series_r + 1 / (1j * omega * series_c)) + 1j * omega * fixed + bank_codes(bank, omega)
+        return (1 / (series_r + 1 / (1j * omega * series_c)) + conductance + 1j * omega * fixed
+                + bank_codes(bank, omega))
 
-    frequency, g_tank, c_other = resonance(spiral_values(sizes, context), other)
+    frequency, g_tank, c_other = resonance(*coil(sizes, context, allowances), other)
     return [{"frequency": frequency[index], "g_tank": g_tank[index], "c_other": c_other[index]}
             for index in range(len(elements))]
 
 
-def tank(sizes, context, point, amplitude):
-    return tanks(sizes, context, [tank_elements(sizes, context, point, amplitude)])[0]
+def tank(sizes, context, point, amplitude, allowances=True):
+    return tanks(sizes, context, [tank_elements(sizes, context, point, amplitude, allowances)], allowances)[0]
 
 
 def swing(point, g_tank):
@@ -344,6 +401,19 @@ def covering_code(plan, frequency_low, frequency_high):
     margin = np.minimum(low, high)
     code = int(np.argmax(margin))
     return code, float(margin[code])
+
+
+def tolerance_scales(plan):
+    """Frequency factors with the tank's whole capacitance at the low end of
+    the tolerance, at the model and at the high end."""
+    tolerance = plan.margins["capacitance_tolerance"]
+    return tuple(1 / math.sqrt(1 + change) for change in (-tolerance, 0.0, tolerance))
+
+
+def covering_codes(plan, frequency_low, frequency_high):
+    """The covering code and its margin at each capacitance of the tolerance."""
+    return [covering_code(plan, np.asarray(frequency_low) * scale, np.asarray(frequency_high) * scale)
+            for scale in tolerance_scales(plan)]
 
 
 def phase_noise(plan, point, frequency, g_tank, c_other, vpp, tail_sensitivity):
@@ -381,19 +451,25 @@ def phase_noise(plan, point, frequency, g_tank, c_other, vpp, tail_sensitivity):
     return leeson, isf, tail
 
 
-def corner_figures(sizes, context):
+def corner_figures(sizes, context, report=False):
+    """The figures of one corner. With report, also the op bench's view of
+    the design (the gm cell's fit, no allowances) and the halved cross pair,
+    which only predict and constrain nothing."""
     plan = context.plan
     conditions = plan.conditions
     tail_a = sizes.mirror_ratio * conditions["ibias_ua"] * 1e-6
     point = operating_point(sizes, context, tail_a)
     stepped_point = operating_point(sizes, context, tail_a * (1 + TAIL_STEP))
     (small, stepped_small), (large, stepped), (vpp, _) = oscillation(sizes, context, [point, stepped_point])
-    code, margin = covering_code(plan, large["frequency"][:, 0], large["frequency"][:, 1])
+    codes = covering_codes(plan, large["frequency"][:, 0], large["frequency"][:, 1])
+    code, margin = codes[1]
 
     # frequency against tail current, for the tail-noise term
     sensitivity = (stepped["frequency"][code] - large["frequency"][code]) / (tail_a * TAIL_STEP)
 
-    ratio = point["g_neg"] / small["g_tank"][code]
+    terms = gm_terms(sizes, context)
+    g_neg = point["g_neg"] * terms["gneg_ratio"]
+    ratio = g_neg / small["g_tank"][code]
     leeson, isf, tail = phase_noise(plan, point, large["frequency"][code], small["g_tank"][code],
                                     large["c_other"][code], vpp[code], sensitivity)
     noise = np.maximum(np.maximum(leeson, isf), tail)
@@ -401,24 +477,20 @@ def corner_figures(sizes, context):
     fom = [model.fom_dbc(float(noise[edge]), power, float(large["frequency"][code][edge]), conditions["offset_hz"])
            for edge in range(2)]
 
-    # start-up with the cross pair halved, same tail (review finding R6)
-    halved = operating_point(sizes, context, tail_a, sizes.cross_fingers // 2)
-    halved_small = tank(sizes, context, halved, 0.0)
-
     aux = aux_pair(sizes, context)
     omega = 2 * math.pi * small["frequency"][code][0]
     gn = 2 * omega ** 2 * point["cgs"] * (aux["c3"] + point["cgd"]) / point["gm"]
     kv1, kv2 = common_mode_slopes(sizes, context)
     worst = int(np.argmax(noise))
-    return {
+    figures = {
         "code": code,
+        "codes": [item[0] for item in codes],
         "coverage_margin_mhz": margin / 1e6,
+        "tolerance_margin_mhz": min(codes[0][1], codes[2][1]) / 1e6,
         "f_low_ghz": [float(value) / 1e9 for value in large["frequency"][:, 0]],
         "f_high_ghz": [float(value) / 1e9 for value in large["frequency"][:, 1]],
-        "f0_small_ghz": [float(value) / 1e9 for value in small["frequency"][code]],
         "startup_ratio": float(np.min(ratio)),
-        "startup_ratio_halved": float(np.min(halved["g_neg"] / halved_small["g_tank"][code])),
-        "g_neg_ms": point["g_neg"] * 1e3,
+        "g_neg_ms": g_neg * 1e3,
         "g_tank_ms": float(np.max(small["g_tank"][code])) * 1e3,
         "swing_vpp": float(np.min(vpp[code])),
         "pn_dbc": float(noise[worst]),
@@ -434,8 +506,32 @@ def corner_figures(sizes, context):
         "kv1_ff_per_v": kv1 * 1e15,
         "kv2_ff_per_v": kv2 * 1e15,
         "kv_mismatch_ff_per_v": abs(kv1 - kv2) * 1e15,
+        "gm_c_diff_ff": terms["c_diff_f"] * 1e15,
+        "gm_gneg_ratio": terms["gneg_ratio"],
         "c_total": large["c_other"],
     }
+    if report:
+        figures.update(bench_view(sizes, context, tail_a, point, code))
+    return figures
+
+
+def bench_view(sizes, context, tail_a, point, code):
+    """Small-signal f0 and start-up ratio as the op bench sees the design,
+    whole and with the cross pair halved at the same tail (review finding
+    R6). An error in the halved pair is reported, never raised."""
+    bench = tank(sizes, context, point, 0.0, allowances=False)
+    g_neg = point["g_neg"] * gm_terms(sizes, context)["gneg_ratio"]
+    found = {"f0_small_ghz": [float(value) / 1e9 for value in bench["frequency"][code]],
+             "startup_ratio_bench": float(np.min(g_neg / bench["g_tank"][code]))}
+    try:
+        halved = operating_point(sizes, context, tail_a, sizes.cross_fingers // 2)
+        halved_tank = tank(sizes, context, halved, 0.0, allowances=False)
+        halved_neg = halved["g_neg"] * gm_terms(sizes, context, halved["cross_fingers"])["gneg_ratio"]
+        found["startup_ratio_halved"] = float(np.min(halved_neg / halved_tank["g_tank"][code]))
+    except ModelError as error:
+        found["startup_ratio_halved"] = math.nan
+        found["halved_error"] = str(error)
+    return found
 
 
 def common_mode_slopes(sizes, context, step=0.02):

@@ -26,22 +26,30 @@ LAYOUT   = "layout/vco2g44_gm.tcl"
 MAGICRC  = "sky130A/libs.tech/magic/sky130A.magicrc"
 XSCHEMRC = "sky130A/libs.tech/xschem/xschemrc"
 
-# Drawing points as (cross-pair fingers, auxiliary-pair fingers). They span
-# the sizing's ranges of both pairs and reach down to the 8 fingers of a
-# halved 16-finger pair; the last point shows whether the two terms add.
-POINTS = ((8, 16), (24, 16), (48, 16), (96, 16), (48, 8), (48, 32), (96, 32))
-CROSS_RANGE = (min(cross for cross, _ in POINTS), max(cross for cross, _ in POINTS))
-AUX_RANGE   = (min(aux for _, aux in POINTS), max(aux for _, aux in POINTS))
+# Drawing points as (cross-pair fingers, auxiliary-pair fingers). One line
+# of points runs over the cross pair and one over the auxiliary pair, and they
+# cross at the reference; both span the sizing's ranges, and the cross line
+# reaches down to the 8 fingers of a halved 16-finger pair. The check point
+# lies off both lines and shows whether the two terms add.
+REFERENCE  = (48, 16)
+CROSS_LINE = (8, 16, 32, 48, 72, 96)
+AUX_LINE   = (8, 16, 24, 32)
+CHECK      = (96, 32)
+POINTS = (tuple((cross, REFERENCE[1]) for cross in CROSS_LINE)
+          + tuple((REFERENCE[0], aux) for aux in AUX_LINE if aux != REFERENCE[1]) + (CHECK,))
+CROSS_RANGE = (min(CROSS_LINE), max(CROSS_LINE))
+AUX_RANGE   = (min(AUX_LINE), max(AUX_LINE))
 
-# quantity: (decimals of a point and its residual, decimals of a coefficient)
+# quantity: decimals of a point and of the check point's error
 QUANTITIES = {
-    "c_diff_ff":  (2, 4),
-    "c_cm_ff":    (2, 4),
-    "gneg_ratio": (4, 6),
+    "c_diff_ff":  2,
+    "c_cm_ff":    2,
+    "gneg_ratio": 4,
 }
 
-# what a straight fit may leave before it is reported as too coarse
-FIT_LIMITS = {"c_diff_ff": 2.0, "c_cm_ff": 2.0, "gneg_ratio": 0.01}
+# what the sum of the two terms may miss at the check point before it is
+# reported as not adding
+CHECK_LIMITS = {"c_diff_ff": 5.0, "c_cm_ff": 5.0, "gneg_ratio": 0.03}
 
 
 class ParasiticsError(DesignError):
@@ -309,19 +317,16 @@ def draw_point(plan, cross, aux, conditions, build):
 
 def conditions_of(plan):
     """Corner, supply, VB, tail current and frequency of the measurement."""
-    # size imports the core model, so importing it at the top would be
-    # circular once the core model reads this module
-    from gradetank import size
-
     corner = next((item for item in plan.corners if item.name == CORNER), None)
     if corner is None:
         raise ParasiticsError(f"{plan.limits_path}: no corner {CORNER}")
-    # the largest tail the search allows, where series resistance costs the most G_neg
-    ratio = next(high for name, _, high, _ in size.VARIABLES if name == "mirror_ratio")
+    # the largest tail that the current margin leaves beside IBIAS, where
+    # series resistance costs the most G_neg
     conditions = plan.conditions
+    tail_ma = plan.margins["current_ma"] - conditions["ibias_ua"] * 1e-3
     return {"corner": corner, "vdd_v": corner.vdd,
             "vb_v": round((conditions["vb_min_v"] + conditions["vb_max_v"]) / 2, 6),
-            "tail_ma": round(ratio * conditions["ibias_ua"] * 1e-3, 6),
+            "tail_ma": round(tail_ma, 6),
             "frequency_ghz": conditions["frequency_ghz"]}
 
 
@@ -329,17 +334,42 @@ def conditions_of(plan):
 # Fit
 # ------------------------------------------------------------------------------
 
-def fit(points, values):
-    """Least squares of values on a constant and the two finger counts;
-    returns the coefficients and the residual of each point."""
-    matrix = np.array([[1.0, float(cross), float(aux)] for cross, aux in points])
-    values = np.asarray(values, dtype=float)
-    if len(values) != len(matrix) or len(values) < 4:
-        raise ParasiticsError("the fit needs a value at each of at least four points")
-    if np.linalg.matrix_rank(matrix) < 3:
+@dataclass(frozen=True)
+class Lines:
+    """One quantity along the cross line and the auxiliary line. Between
+    points each term is linear, and the two terms add about the reference."""
+    cross: tuple
+    cross_values: tuple
+    aux: tuple
+    aux_values: tuple
+    reference: float
+
+    def at(self, cross_fingers, aux_fingers):
+        return (float(np.interp(cross_fingers, self.cross, self.cross_values))
+                + float(np.interp(aux_fingers, self.aux, self.aux_values)) - self.reference)
+
+
+def lines(points, values, reference=REFERENCE):
+    """The two lines of one quantity from its values at the points, and the
+    check points, which lie on neither line."""
+    if len(points) != len(values):
+        raise ParasiticsError("the fit needs one value at each point")
+    table = {}
+    for point, value in zip(points, values):
+        if point in table:
+            raise ParasiticsError(f"point {point} is given twice")
+        table[tuple(point)] = float(value)
+    if tuple(reference) not in table:
+        raise ParasiticsError(f"no value at the reference {reference}")
+    cross = sorted(point for point in table if point[1] == reference[1])
+    aux = sorted((point for point in table if point[0] == reference[0]), key=lambda point: point[1])
+    if len(cross) < 2 or len(aux) < 2:
         raise ParasiticsError("the points do not span both finger counts")
-    coefficients = np.linalg.lstsq(matrix, values, rcond=None)[0]
-    return coefficients, values - matrix @ coefficients
+    checks = [point for point in table if point[0] != reference[0] and point[1] != reference[1]]
+    fitted = Lines(cross=tuple(point[0] for point in cross), cross_values=tuple(table[point] for point in cross),
+                   aux=tuple(point[1] for point in aux), aux_values=tuple(table[point] for point in aux),
+                   reference=table[tuple(reference)])
+    return fitted, {point: table[point] for point in checks}
 
 
 def largest(residuals):
@@ -357,17 +387,17 @@ def number(value, decimals):
 
 
 def terms(points, measured):
-    """Rounded point values, coefficients and residuals of each quantity.
-    The fit is taken on the rounded values and the residuals on the rounded
-    coefficients, so that the file's own numbers reproduce them."""
+    """Rounded point values, the lines and the error at the check points of
+    each quantity, all from the rounded values so that the file's own numbers
+    reproduce them."""
     result = {}
-    for name, (decimals, coefficient_decimals) in QUANTITIES.items():
+    for name, decimals in QUANTITIES.items():
         values = [rounded(figures[name], decimals) for figures in measured]
-        coefficients, _ = fit(points, values)
-        coefficients = [rounded(value, coefficient_decimals) for value in coefficients]
-        residuals = [value - (coefficients[0] + coefficients[1] * cross + coefficients[2] * aux)
-                     for value, (cross, aux) in zip(values, points)]
-        result[name] = (values, coefficients, residuals)
+        fitted, checks = lines(points, values)
+        if not checks:
+            raise ParasiticsError("no check point off both lines")
+        errors = [value - fitted.at(*point) for point, value in checks.items()]
+        result[name] = (values, fitted, errors)
     return result
 
 
@@ -378,12 +408,7 @@ def terms(points, measured):
 def file_text(plan_name, conditions, points, measured, command):
     fitted = terms(points, measured)
     rule = "# " + "=" * 78
-
-    def vector(name):
-        _, coefficient_decimals = QUANTITIES[name]
-        return "[" + ", ".join(number(value, coefficient_decimals) for value in fitted[name][1]) + "]"
-
-    lines = [
+    lines_out = [
         rule,
         f"# parasitics.toml  extracted-cell terms of the {plan_name} sizing model",
         rule,
@@ -394,23 +419,19 @@ def file_text(plan_name, conditions, points, measured, command):
         f'corner         = "{conditions["corner"].name}"',
         f"tail_ma        = {conditions['tail_ma']:g}",
         f"vb_v           = {conditions['vb_v']:g}",
+        f"reference      = [{REFERENCE[0]}, {REFERENCE[1]}]       # the two lines of points cross here",
         f"cross_fingers  = [{CROSS_RANGE[0]}, {CROSS_RANGE[1]}]        # drawn range; outside it the sizing "
         "refuses a candidate",
         f"aux_fingers    = [{AUX_RANGE[0]}, {AUX_RANGE[1]}]",
-        f"c_diff_ff      = {vector('c_diff_ff')}",
-        f"c_cm_ff        = {vector('c_cm_ff')}",
-        f"gneg_ratio     = {vector('gneg_ratio')}",
-        f"residual_c_diff_ff  = {number(largest(fitted['c_diff_ff'][2]), QUANTITIES['c_diff_ff'][0])}",
-        f"residual_c_cm_ff    = {number(largest(fitted['c_cm_ff'][2]), QUANTITIES['c_cm_ff'][0])}",
-        f"residual_gneg_ratio = {number(largest(fitted['gneg_ratio'][2]), QUANTITIES['gneg_ratio'][0])}",
     ]
+    for name, decimals in QUANTITIES.items():
+        lines_out.append(f"{'check_' + name:<17}= {number(largest(fitted[name][2]), decimals)}")
     for index, (cross, aux) in enumerate(points):
-        lines += ["", f"[[{CELL}.point]]", f"cross_fingers = {cross}", f"aux_fingers   = {aux}"]
-        for name, (decimals, _) in QUANTITIES.items():
-            values, _, residuals = fitted[name]
-            lines.append(f"{name:<13} = {number(values[index], decimals):<10} # residual "
-                         f"{number(residuals[index], decimals)}")
-    return "\n".join(lines) + "\n"
+        lines_out += ["", f"[[{CELL}.point]]", f"cross_fingers = {cross}", f"aux_fingers   = {aux}"]
+        for name, decimals in QUANTITIES.items():
+            values, _, _ = fitted[name]
+            lines_out.append(f"{name:<13} = {number(values[index], decimals)}")
+    return "\n".join(lines_out) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -426,8 +447,8 @@ class Parasitics:
     vb_v: float
     cross_range: tuple
     aux_range: tuple
-    coefficients: dict
-    residuals: dict
+    lines: dict
+    checks: dict
     points: tuple
 
     def gm(self, cross_fingers, aux_fingers):
@@ -435,10 +456,9 @@ class Parasitics:
         for label, value, (low, high) in (("cross-pair", cross_fingers, self.cross_range),
                                           ("auxiliary-pair", aux_fingers, self.aux_range)):
             if not low <= value <= high:
-                raise ParasiticsError(f"{self.path}: {CELL} is drawn at {low} to {high} {label} fingers, "
+                raise ParasiticsError(f"{self.path}: {CELL} is drawn at {low:g} to {high:g} {label} fingers, "
                                       f"not {value:g}")
-        value = {name: constant + per_cross * cross_fingers + per_aux * aux_fingers
-                 for name, (constant, per_cross, per_aux) in self.coefficients.items()}
+        value = {name: fitted.at(cross_fingers, aux_fingers) for name, fitted in self.lines.items()}
         return {"c_diff_f": value["c_diff_ff"] * 1e-15, "c_cm_f": value["c_cm_ff"] * 1e-15,
                 "gneg_ratio": value["gneg_ratio"]}
 
@@ -464,19 +484,19 @@ def load(path):
     if not isinstance(table, dict):
         raise ParasiticsError(f"{path}: no [{CELL}] section")
 
-    # conditions and fit
-    for key in ("frequency_ghz", "tail_ma", "vb_v") + tuple(f"residual_{name}" for name in QUANTITIES):
+    # conditions
+    for key in ("frequency_ghz", "tail_ma", "vb_v") + tuple(f"check_{name}" for name in QUANTITIES):
         if not is_number(table.get(key)):
             raise ParasiticsError(f"{path}: {CELL}.{key} must be a number")
     if not isinstance(table.get("corner"), str):
         raise ParasiticsError(f"{path}: {CELL}.corner must be a string")
+    reference = numbers(table, "reference", 2, path)
     ranges = {key: numbers(table, key, 2, path) for key in ("cross_fingers", "aux_fingers")}
-    coefficients = {name: numbers(table, name, 3, path) for name in QUANTITIES}
 
-    # points, which must reach the drawn range and reproduce the residuals
+    # points, which must reach the drawn range and reproduce the check
     points = table.get("point")
-    if not isinstance(points, list) or len(points) < 4:
-        raise ParasiticsError(f"{path}: {CELL} needs at least four [[{CELL}.point]] entries")
+    if not isinstance(points, list) or len(points) < 5:
+        raise ParasiticsError(f"{path}: {CELL} needs at least five [[{CELL}.point]] entries")
     rows = []
     for index, point in enumerate(points):
         where = f"{CELL}.point[{index}]"
@@ -486,24 +506,30 @@ def load(path):
             if not is_number(point.get(key)):
                 raise ParasiticsError(f"{path}: {where}.{key} must be a number")
         rows.append(point)
-    for key, (low, high) in ranges.items():
-        drawn = [row[key] for row in rows]
+    places = [(row["cross_fingers"], row["aux_fingers"]) for row in rows]
+    fits, checks = {}, {}
+    for name, decimals in QUANTITIES.items():
+        try:
+            fits[name], off = lines(places, [row[name] for row in rows], reference)
+        except ParasiticsError as error:
+            raise ParasiticsError(f"{path}: {error}") from None
+        if not off:
+            raise ParasiticsError(f"{path}: no point lies off both lines")
+        found = largest(value - fits[name].at(*point) for point, value in off.items())
+        if abs(found - table[f"check_{name}"]) > 10.0 ** -decimals:
+            raise ParasiticsError(f"{path}: the points give a check error of {found:.{decimals}f} in {name}, "
+                                  f"the file {table[f'check_{name}']:g}")
+        checks[name] = float(table[f"check_{name}"])
+    lines_of = fits["c_diff_ff"]
+    for key, drawn in (("cross_fingers", lines_of.cross), ("aux_fingers", lines_of.aux)):
+        low, high = ranges[key]
         if not 0 < low < high or (min(drawn), max(drawn)) != (low, high):
-            raise ParasiticsError(f"{path}: {CELL}.{key} [{low:g}, {high:g}] is not the range of its points")
-    for name, (decimals, _) in QUANTITIES.items():
-        constant, per_cross, per_aux = coefficients[name]
-        found = largest(row[name] - (constant + per_cross * row["cross_fingers"] + per_aux * row["aux_fingers"])
-                        for row in rows)
-        if abs(found - table[f"residual_{name}"]) > 10.0 ** -decimals:
-            raise ParasiticsError(f"{path}: the points give a residual of {found:.{decimals}f} in {name}, "
-                                  f"the file {table[f'residual_{name}']:g}")
+            raise ParasiticsError(f"{path}: {CELL}.{key} [{low:g}, {high:g}] is not the range of its line")
 
     return Parasitics(path=path, frequency_ghz=float(table["frequency_ghz"]), corner=table["corner"],
                       tail_ma=float(table["tail_ma"]), vb_v=float(table["vb_v"]),
-                      cross_range=ranges["cross_fingers"], aux_range=ranges["aux_fingers"],
-                      coefficients=coefficients,
-                      residuals={name: float(table[f"residual_{name}"]) for name in QUANTITIES},
-                      points=tuple((int(row["cross_fingers"]), int(row["aux_fingers"])) for row in rows))
+                      cross_range=ranges["cross_fingers"], aux_range=ranges["aux_fingers"], lines=fits,
+                      checks=checks, points=tuple((int(cross), int(aux)) for cross, aux in places))
 
 
 # ------------------------------------------------------------------------------
@@ -544,10 +570,10 @@ def command(args):
         out.unlink()
         print(f"parasitics: {error}")
         return 1
-    for name, limit in FIT_LIMITS.items():
-        residual = written.residuals[name]
-        note = "" if residual <= limit else f", more than the {limit:g} that a straight fit may leave"
-        print(f"parasitics: {name} = {list(written.coefficients[name])}, residual {residual:g}{note}")
+    for name, limit in CHECK_LIMITS.items():
+        error = written.checks[name]
+        note = "" if error <= limit else f", more than the {limit:g} that the two terms may miss"
+        print(f"parasitics: {name} at the check point {CHECK} is {error:g} from the sum of the two terms{note}")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"parasitics: {out}, {sum(item.ru_utime for item in usage):.1f} s user, "
           f"{sum(item.ru_stime for item in usage):.1f} s system")

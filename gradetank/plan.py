@@ -24,10 +24,12 @@ SECTIONS = {
     "conditions": ("vdd_v", "load_ff", "ibias_ua", "vb_min_v", "vb_max_v", "offset_hz", "vtune_min_v",
                    "vtune_max_v", "frequency_ghz"),
     "margins": ("startup_ratio", "band_edge_mhz", "current_ma", "phase_noise_dbc", "swing_vpp", "area_um2",
-                "tail_saturation_mv", "vibias_headroom_v"),
+                "tail_saturation_mv", "vibias_headroom_v", "capacitance_tolerance"),
     "fixed": ("cross_l_um", "aux_l_um", "finger_um", "tail_l_um", "tail_unit_fingers", "bias_filter_mohm",
               "bias_decap_pf",
               "core_height_um", "noise_gamma"),
+    "allowances": ("tank_ff_per_side", "tank_ff_across", "tank_us", "core_ff_per_side", "pin_ff_per_side",
+                   "lead_um"),
 }
 
 
@@ -37,11 +39,13 @@ class Plan:
     path: Path
     limits_path: Path
     design_path: Path
+    parasitics_path: Path
     corners: tuple
     limits: dict
     conditions: dict
     margins: dict
     fixed: dict
+    allowances: dict
 
     @property
     def band_low_ghz(self):
@@ -78,7 +82,7 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise PlanError(f"{path}: {error}") from None
-    for key in ("name", "limits", "design"):
+    for key in ("name", "limits", "design", "parasitics"):
         if not isinstance(data.get(key), str):
             raise PlanError(f"{path}: '{key}' must name a string")
     values = {}
@@ -91,6 +95,9 @@ def load(path):
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
                 raise PlanError(f"{path}: {section}.{key} must be a number")
         values[section] = {key: float(table[key]) for key in keys}
+    negative = [f"allowances.{key}" for key, value in values["allowances"].items() if value < 0]
+    if negative:
+        raise PlanError(f"{path}: {', '.join(negative)} must not be negative")
 
     limits_path = (path.parent / data["limits"]).resolve()
     limits = read_limits(limits_path)
@@ -111,11 +118,15 @@ def load(path):
         ("swing_vpp", margins["swing_vpp"] >= limits["swing"]),
         ("area_um2", margins["area_um2"] <= limits["area"]),
         ("band_edge_mhz", margins["band_edge_mhz"] >= 0),
+        ("capacitance_tolerance", margins["capacitance_tolerance"] >= 0),
     ) if not ok]
     if loose:
         raise PlanError(f"{path}: the margins {', '.join(loose)} are looser than the limits")
+    if margins["capacitance_tolerance"] >= 0.5:
+        raise PlanError(f"{path}: margins.capacitance_tolerance is a fraction of the tank's capacitance, below 0.5")
     if not limits["coverage_low"] < limits["coverage_high"]:
         raise PlanError(f"{limits_path}: the band edges are out of order")
     return Plan(name=data["name"], path=path, limits_path=limits_path,
-                design_path=(path.parent / data["design"]).resolve(), corners=corners, limits=limits,
+                design_path=(path.parent / data["design"]).resolve(),
+                parasitics_path=(path.parent / data["parasitics"]).resolve(), corners=corners, limits=limits,
                 **values)

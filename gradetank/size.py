@@ -2,13 +2,14 @@
 # size.py  sizing of a frequency plan into design.toml
 # ==============================================================================
 
+import json
 import math
 import resource
 from pathlib import Path
 
 import numpy as np
 
-from gradetank import core_model, plan as plan_module, spiral, tables
+from gradetank import core_model, parasitics, plan as plan_module, spiral, tables
 from gradetank.core_model import ModelError, Sizes
 from gradetank.design import DesignError
 
@@ -21,6 +22,8 @@ POLISH        = 12      # passes of the coordinate search, at most
 PROCESS_STEPS = (0.25, 0.5, 0.75)
 GRID_UM       = 0.005
 PENALTY       = 1000.0
+SHORTFALL_CAP = 1000.0  # largest scaled shortfall of one constraint
+UNEVALUABLE   = 1.0e12  # above every cost that the penalties can reach
 
 VARACTOR_W = tables.VARACTOR_W_UM
 VARACTOR_L = tables.VARACTOR_L_UM
@@ -77,7 +80,9 @@ def sizes_of(vector):
 
 def process_points(plan, figures):
     """Coverage margin (MHz) at process points between tt and each extreme
-    corner of the same temperature, the tank capacitance taken linearly."""
+    corner of the same temperature, the tank capacitance taken linearly;
+    each point gives the margin at the model's capacitance and the least
+    margin under the tolerance."""
     typical = {corner.temp: corner.name for corner in plan.corners if corner.process == "tt"}
     margins = {}
     for corner in plan.corners:
@@ -88,8 +93,9 @@ def process_points(plan, figures):
             low = 1 / np.sqrt((1 - step) / np.array(start["f_low_ghz"]) ** 2 + step / np.array(end["f_low_ghz"]) ** 2)
             high = 1 / np.sqrt((1 - step) / np.array(start["f_high_ghz"]) ** 2
                                + step / np.array(end["f_high_ghz"]) ** 2)
-            _, margin = core_model.covering_code(plan, low * 1e9, high * 1e9)
-            margins[f"{typical[corner.temp]}-{corner.name} at {step:g}"] = margin / 1e6
+            codes = core_model.covering_codes(plan, low * 1e9, high * 1e9)
+            margins[f"{typical[corner.temp]}-{corner.name} at {step:g}"] = (
+                codes[1][1] / 1e6, min(codes[0][1], codes[2][1]) / 1e6)
     return margins
 
 
@@ -105,6 +111,7 @@ def violations(plan, figures, sizes):
     found = {}
     for name, item in figures.items():
         found[f"coverage at {name}"] = max(0.0, -item["coverage_margin_mhz"]) / 100
+        found[f"coverage under the tolerance at {name}"] = max(0.0, -item["tolerance_margin_mhz"]) / 100
         found[f"start-up at {name}"] = max(0.0, margins["startup_ratio"] - item["startup_ratio"]) / margins["startup_ratio"]
         found[f"swing at {name}"] = max(0.0, margins["swing_vpp"] - item["swing_vpp"]) / margins["swing_vpp"]
         found[f"phase noise at {name}"] = max(0.0, item["pn_dbc"] - margins["phase_noise_dbc"]) / 3
@@ -112,19 +119,20 @@ def violations(plan, figures, sizes):
         found[f"tail saturation at {name}"] = max(0.0, margins["tail_saturation_mv"] - item["tail_margin_mv"]) / 50
         limit = plan.conditions["vdd_v"] - margins["vibias_headroom_v"]
         found[f"V(IBIAS) at {name}"] = max(0.0, item["v_ibias_v"] - limit) / 0.1
-    for name, margin in process_points(plan, figures).items():
+    for name, (margin, tolerance) in process_points(plan, figures).items():
         found[f"coverage between {name}"] = max(0.0, -margin) / 100
+        found[f"coverage under the tolerance between {name}"] = max(0.0, -tolerance) / 100
     found["area"] = max(0.0, area_um2(plan, sizes) - margins["area_um2"]) / margins["area_um2"]
     if not spiral.in_sizing_range(sizes.spiral):
         found["spiral sizing range"] = 1.0
     return found
 
 
-def evaluate(plan, contexts, vector):
+def evaluate(plan, contexts, vector, report=False):
     """Worst-corner FOM, the constraint shortfalls, and the figures."""
     try:
         sizes = sizes_of(vector)
-        figures = {context.corner.name: core_model.corner_figures(sizes, context) for context in contexts}
+        figures = {context.corner.name: core_model.corner_figures(sizes, context, report) for context in contexts}
     except spiral.SpiralError:
         return math.inf, {"spiral geometry": 1.0}, None
     except ModelError as error:
@@ -139,11 +147,16 @@ def worst_fom(figures):
 
 
 def cost(plan, contexts, vector, memo):
+    """The worst FOM plus the penalties. A candidate that the model cannot
+    evaluate costs more than any that it can, however far that one misses,
+    so each scaled shortfall is capped and the cap lies far below that cost."""
     key = snap(vector)
     if key not in memo:
         fom, shortfalls, _ = evaluate(plan, contexts, key)
-        penalty = PENALTY * sum(shortfalls.values())
-        value = (0.0 if math.isinf(fom) else fom) + penalty + (PENALTY * 10 if math.isinf(fom) else 0.0)
+        if math.isinf(fom):
+            value = UNEVALUABLE
+        else:
+            value = fom + PENALTY * sum(min(value, SHORTFALL_CAP) for value in shortfalls.values())
         # Rounded, so that the last-bit differences between numpy builds
         # cannot steer the search.
         memo[key] = round(value, 6)
@@ -155,10 +168,11 @@ def cost(plan, contexts, vector, memo):
 # ------------------------------------------------------------------------------
 
 def contexts_of(plan, tables_folder):
+    fits = parasitics.load(plan.parasitics_path)
     contexts = []
     for corner in plan.corners:
         table = tables.load(Path(tables_folder) / f"{corner.name}.npz")
-        contexts.append(core_model.Context(plan, corner, table, spiral.kit_stack(corner)))
+        contexts.append(core_model.Context(plan, corner, table, spiral.kit_stack(corner), fits))
     return contexts
 
 
@@ -221,12 +235,14 @@ def size(plan, tables_folder, generations=GENERATIONS, population=POPULATION):
         popsize=population, maxiter=generations, tol=0.0, atol=0.0, polish=False, init="latinhypercube",
         updating="immediate", strategy="best1bin", recombination=RECOMBINATION, mutation=MUTATION)
     best = polish(plan, contexts, result.x, memo)
-    fom, shortfalls, figures = evaluate(plan, contexts, best)
+    fom, shortfalls, figures = evaluate(plan, contexts, best, report=True)
     missed = {name: value for name, value in shortfalls.items() if value > 0}
     if missed:
         name = binding(missed)
+        others = sorted((item for item in missed if item != name), key=lambda item: -missed[item])[:4]
+        also = "; also " + ", ".join(f"{item} ({missed[item]:.3g})" for item in others) if others else ""
         raise SizingError(f"the plan cannot be met; the binding constraint is {name} "
-                          f"(shortfall {missed[name]:.3g} of its scale), {len(missed)} constraints missed")
+                          f"(shortfall {missed[name]:.3g} of its scale), {len(missed)} constraints missed{also}")
     return sizes_of(best), figures, fom, len(memo)
 
 
@@ -236,6 +252,8 @@ def size(plan, tables_folder, generations=GENERATIONS, population=POPULATION):
 
 def number(value):
     """A model figure, to four digits."""
+    if isinstance(value, float) and math.isnan(value):
+        return "nan"
     return f"{value:.4g}" if isinstance(value, float) else str(value)
 
 
@@ -299,15 +317,19 @@ def design_text(plan, sizes, figures, command):
         f"underpass_length_um = {exact(coil.underpass_length_um)}",
         f"via_count           = {coil.via_count}",
     ]
-    keys = ("code", "coverage_margin_mhz", "startup_ratio", "startup_ratio_halved", "g_neg_ms", "g_tank_ms",
-            "swing_vpp", "pn_dbc", "pn_leeson_dbc", "pn_isf_dbc", "pn_tail_dbc", "fom_dbc", "core_ma",
-            "tail_margin_mv", "v_ibias_v", "v_tail_v", "gn_ms", "kv1_ff_per_v", "kv2_ff_per_v",
-            "kv_mismatch_ff_per_v")
+    keys = ("code", "coverage_margin_mhz", "tolerance_margin_mhz", "startup_ratio", "startup_ratio_bench",
+            "startup_ratio_halved", "g_neg_ms", "g_tank_ms", "swing_vpp", "pn_dbc", "pn_leeson_dbc", "pn_isf_dbc",
+            "pn_tail_dbc", "fom_dbc", "core_ma", "tail_margin_mv", "v_ibias_v", "v_tail_v", "gn_ms",
+            "kv1_ff_per_v", "kv2_ff_per_v", "kv_mismatch_ff_per_v", "gm_c_diff_ff", "gm_gneg_ratio")
     for name, item in figures.items():
         lines += ["", f"[model.{name}]"]
         lines += [f"{key} = {number(float(item[key]) if key != 'code' else int(item[key]))}" for key in keys]
-        lines.append("f_low_ghz  = [" + ", ".join(f"{value:.4f}" for value in item["f_low_ghz"]) + "]")
-        lines.append("f_high_ghz = [" + ", ".join(f"{value:.4f}" for value in item["f_high_ghz"]) + "]")
+        if "halved_error" in item:
+            lines.append(f"halved_error = {json.dumps(item['halved_error'])}")
+        lines.append("codes        = [" + ", ".join(str(code) for code in item["codes"]) + "]")
+        lines.append("f0_small_ghz = [" + ", ".join(f"{value:.4f}" for value in item["f0_small_ghz"]) + "]")
+        lines.append("f_low_ghz    = [" + ", ".join(f"{value:.4f}" for value in item["f_low_ghz"]) + "]")
+        lines.append("f_high_ghz   = [" + ", ".join(f"{value:.4f}" for value in item["f_high_ghz"]) + "]")
     return "\n".join(lines) + "\n"
 
 

@@ -612,9 +612,10 @@ def interpolate(axes, values, point, names):
     return result if result.ndim else float(result)
 
 
-def interpolate_scalar(axes, values, point, names):
-    """The same for one point, without array overhead; the sizing calls it often."""
-    lower, fraction = [], []
+def scalar_weights(axes, point, names):
+    """Lower grid indices of one point and the weights of the cube of grid
+    points above them, in the order of values[i:i+2, j:j+2, ...]."""
+    lower, weight = [], np.ones(())
     for axis, value, name in zip(axes, point, names):
         value = float(value)
         first, last = float(axis[0]), float(axis[-1])
@@ -623,20 +624,16 @@ def interpolate_scalar(axes, values, point, names):
             raise TableError(f"{name} = {value:g} is outside the table ({first:g} to {last:g})")
         index = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
         low, high = float(axis[index]), float(axis[index + 1])
+        fraction = min(max((value - low) / (high - low), 0.0), 1.0)
         lower.append(index)
-        fraction.append(min(max((value - low) / (high - low), 0.0), 1.0))
-    result = 0.0
-    count = len(axes)
-    for corner in range(2 ** count):
-        weight = 1.0
-        index = []
-        for dimension in range(count):
-            upper = (corner >> dimension) & 1
-            weight *= fraction[dimension] if upper else 1 - fraction[dimension]
-            index.append(lower[dimension] + upper)
-        if weight:
-            result += weight * float(values[tuple(index)])
-    return result
+        weight = np.multiply.outer(weight, (1 - fraction, fraction))
+    return tuple(slice(index, index + 2) for index in lower), weight
+
+
+def interpolate_scalar(axes, values, point, names):
+    """The same for one point, without array overhead; the sizing calls it often."""
+    cube, weight = scalar_weights(axes, point, names)
+    return float(np.sum(values[cube] * weight))
 
 
 REQUIRED_KEYS = (
@@ -730,6 +727,18 @@ class Table:
         names = ("VSB (V)", "VDS (V)", "VGS (V)")
         value = interpolate(self.nfet_axes, self.nfet_values[quantity][length], (vsb, vds, vgs), names)
         return np.exp(value) if quantity in LOG_QUANTITIES else value
+
+    def nfet_many(self, quantities, l_um, vgs, vds, vsb):
+        """Several quantities at one bias, the weights found once."""
+        length = self.size_index("nfet_l_um", l_um, "L")
+        cube, weight = scalar_weights(self.nfet_axes, (vsb, vds, vgs), ("VSB (V)", "VDS (V)", "VGS (V)"))
+        found = []
+        for quantity in quantities:
+            if quantity not in NFET_QUANTITIES:
+                raise TableError(f"no nfet quantity {quantity}; there are {', '.join(NFET_QUANTITIES)}")
+            value = float(np.sum(self.nfet_values[quantity][length][cube] * weight))
+            found.append(math.exp(value) if quantity in LOG_QUANTITIES else value)
+        return found
 
     def pfet(self, quantity, l_um, vsg, vsd):
         """A pfet with its body on its source; currents and gains as magnitudes."""

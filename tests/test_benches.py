@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,7 @@ CASES   = ROOT / "tests" / "cases"
 OP      = BUILD / "xschem" / "tb_op.spice"
 LEAK    = BUILD / "xschem" / "tb_leak.spice"
 SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
+GM      = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
 DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
 LIMITS  = tomllib.loads((ROOT / "signoff" / "vco2g44.limits.toml").read_text())
 
@@ -35,11 +37,36 @@ def op_tt(tmp_path_factory):
     return bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path_factory.mktemp("op_tt"))
 
 
+class Schematic:
+    """The gm cell as its schematic, with nothing added by the drawing."""
+
+    def gm(self, cross_fingers, aux_fingers):
+        return {"c_diff_f": 0.0, "c_cm_f": 0.0, "gneg_ratio": 1.0}
+
+
+def model_at(name, fits=None):
+    plan = plan_module.load(ROOT / "plans" / "vco2g44.toml")
+    context = next(item for item in size.contexts_of(plan, BUILD / "tables") if item.corner.name == name)
+    if fits is not None:
+        context = replace(context, parasitics=fits, cache={})
+    return core_model.corner_figures(core_model.sizes_from_design(DESIGN), context, report=True)
+
+
 @pytest.fixture(scope="module")
 def model_tt():
-    plan = plan_module.load(ROOT / "plans" / "vco2g44.toml")
-    context = next(item for item in size.contexts_of(plan, BUILD / "tables") if item.corner.name == "tt")
-    return core_model.corner_figures(core_model.sizes_from_design(DESIGN), context)
+    return model_at("tt", Schematic())
+
+
+@pytest.fixture(scope="module")
+def drawn_tt():
+    return model_at("tt")
+
+
+@pytest.fixture(scope="module")
+def op_drawn_tt(tmp_path_factory):
+    assert GM.is_file(), f"{GM} is missing; 'make extracted' writes it before the tests"
+    return bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path_factory.mktemp("op_drawn_tt"),
+                         cells={"vco2g44_gm": GM})
 
 
 # ------------------------------------------------------------------------------
@@ -52,12 +79,32 @@ def test_op_prints_every_figure(op_tt):
 
 
 def test_op_ratio_against_the_model(op_tt, model_tt):
-    assert op_tt["gneg_ratio"] == pytest.approx(model_tt["startup_ratio"], rel=0.10)
+    assert op_tt["gneg_ratio"] == pytest.approx(model_tt["startup_ratio_bench"], rel=0.10)
 
 
-def test_op_f0_against_the_model(op_tt, model_tt):
-    # band edge 0, Vtune 0 V, small signal
-    assert op_tt["f0_edge0_ghz"] == pytest.approx(model_tt["f0_small_ghz"][0], rel=0.01)
+@pytest.mark.parametrize("edge", [0, 1])
+def test_op_f0_against_the_model(op_tt, model_tt, edge):
+    # small signal, Vtune 0 and 1.0 V, the gm cell's schematic
+    assert op_tt[f"f0_edge{edge}_ghz"] == pytest.approx(model_tt["f0_small_ghz"][edge], rel=0.01)
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_drawn_gm_cell_f0_against_the_model(op_drawn_tt, drawn_tt, edge):
+    # the extracted gm cell, which the model holds through its fit
+    assert op_drawn_tt[f"f0_edge{edge}_ghz"] == pytest.approx(drawn_tt["f0_small_ghz"][edge], rel=0.01)
+
+
+def test_drawn_gm_cell_ratio_against_the_model(op_drawn_tt, drawn_tt):
+    assert op_drawn_tt["gneg_ratio"] == pytest.approx(drawn_tt["startup_ratio_bench"], rel=0.10)
+
+
+def test_swapped_cell_must_be_in_the_netlist(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no cell here\n")
+    with pytest.raises(BenchError, match="no subcircuit vco2g44_gm"):
+        bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path / "run", cells={"vco2g44_gm": empty})
+    with pytest.raises(BenchError, match="No such file"):
+        bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path / "run", cells={"vco2g44_gm": tmp_path / "none"})
 
 
 def test_op_vibias_against_the_model(op_tt, model_tt):

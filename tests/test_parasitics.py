@@ -52,13 +52,17 @@ def measure(netlist, extracted, conditions, folder):
     return parasitics.measure(netlist, extracted, conditions["corner"], conditions, folder / "ac")
 
 
-def synthetic(offsets=None):
+def known(name, cross, aux):
+    constant, per_cross, per_aux = KNOWN[name]
+    return constant + per_cross * cross + per_aux * aux
+
+
+def synthetic(offsets=None, moved=parasitics.CHECK):
     """Values of the known coefficients at the drawing points, one point moved by offsets."""
     measured = []
-    for index, (cross, aux) in enumerate(parasitics.POINTS):
-        figures = {name: constant + per_cross * cross + per_aux * aux
-                   for name, (constant, per_cross, per_aux) in KNOWN.items()}
-        if offsets and index == 0:
+    for cross, aux in parasitics.POINTS:
+        figures = {name: known(name, cross, aux) for name in KNOWN}
+        if offsets and (cross, aux) == moved:
             figures = {name: value + offsets.get(name, 0.0) for name, value in figures.items()}
         measured.append(figures)
     return measured
@@ -90,6 +94,7 @@ def test_points_span_the_sizing_ranges():
     assert parasitics.CROSS_RANGE == (8, 8 * ranges["cross_groups"][1])
     assert parasitics.AUX_RANGE == (8 * ranges["aux_groups"][0], 8 * ranges["aux_groups"][1])
     assert 8 * ranges["cross_groups"][0] // 2 in {cross for cross, _ in parasitics.POINTS}
+    assert parasitics.CHECK[0] != parasitics.REFERENCE[0] and parasitics.CHECK[1] != parasitics.REFERENCE[1]
 
 
 # ------------------------------------------------------------------------------
@@ -149,21 +154,31 @@ def test_cell_without_cross_pair_fails(small_netlist, conditions, tmp_path):
 # Fit
 # ------------------------------------------------------------------------------
 
-def test_fit_recovers_known_coefficients():
-    for name, known in KNOWN.items():
-        coefficients, residuals = parasitics.fit(parasitics.POINTS, [item[name] for item in synthetic()])
-        assert coefficients == pytest.approx(known, abs=1e-9)
-        assert parasitics.largest(residuals) < 1e-9
+def test_lines_recover_a_plane():
+    for name in KNOWN:
+        fitted, checks = parasitics.lines(parasitics.POINTS, [item[name] for item in synthetic()])
+        assert list(checks) == [parasitics.CHECK]
+        for cross, aux in ((8, 8), (20, 12), (60, 30), (96, 32)):
+            assert fitted.at(cross, aux) == pytest.approx(known(name, cross, aux), abs=1e-9)
 
 
-def test_fit_reports_the_residual():
-    values = [item["c_diff_ff"] for item in synthetic({"c_diff_ff": 3.0})]
-    coefficients, residuals = parasitics.fit(parasitics.POINTS, values)
-    matrix = np.array([[1.0, cross, aux] for cross, aux in parasitics.POINTS])
-    assert residuals == pytest.approx(np.array(values) - matrix @ coefficients)
-    assert sum(residuals) == pytest.approx(0.0, abs=1e-9)
-    assert parasitics.largest(residuals) == pytest.approx(abs(residuals[0]))
-    assert 0 < parasitics.largest(residuals) < 3.0
+def test_interpolation_between_points_by_hand():
+    # c_diff 10 fF at 32 and 30 fF at 48 cross fingers, 16 aux; 5 fF more at
+    # 24 aux than at 16: (40, 20) gives 20 + 2.5 = 22.5 fF
+    points = [(8, 16), (32, 16), (48, 16), (96, 16), (48, 8), (48, 24), (48, 32), (96, 32)]
+    values = [0.0, 10.0, 30.0, 70.0, 25.0, 35.0, 40.0, 75.0]
+    fitted, checks = parasitics.lines(points, values)
+    assert fitted.at(40, 20) == pytest.approx(22.5)
+    # at (96, 32) the terms add to 70 + 40 - 30 = 80, 5 above the drawn 75
+    assert checks[(96, 32)] - fitted.at(96, 32) == pytest.approx(-5.0)
+
+
+def test_check_error_in_the_file():
+    measured = synthetic({"c_diff_ff": 3.0, "gneg_ratio": -0.02})
+    found = parasitics.terms(parasitics.POINTS, measured)
+    assert parasitics.largest(found["c_diff_ff"][2]) == pytest.approx(3.0, abs=1e-9)
+    assert parasitics.largest(found["gneg_ratio"][2]) == pytest.approx(0.02, abs=1e-9)
+    assert parasitics.largest(found["c_cm_ff"][2]) < 1e-9
 
 
 def test_largest_residual_in_both_orders():
@@ -172,20 +187,27 @@ def test_largest_residual_in_both_orders():
     assert parasitics.largest([-0.5, 2.0]) == 2.0
 
 
-def test_fit_needs_both_variables():
+@pytest.mark.parametrize("points", [[(8, 16), (24, 16), (48, 16), (96, 16)], [(48, 8), (48, 16), (48, 32)],
+                                    [(8, 16), (96, 16), (48, 8), (48, 32)]])
+def test_lines_need_both_variables_and_the_reference(points):
     with pytest.raises(ParasiticsError):
-        parasitics.fit([(8, 16), (24, 16), (48, 16), (96, 16)], [1.0, 2.0, 3.0, 4.0])
+        parasitics.lines(points, [1.0] * len(points))
+
+
+def test_point_given_twice_fails():
+    with pytest.raises(ParasiticsError, match="twice"):
+        parasitics.lines([(8, 16), (48, 16), (48, 16), (48, 8)], [1.0, 2.0, 3.0, 4.0])
 
 
 # ------------------------------------------------------------------------------
 # File and reader
 # ------------------------------------------------------------------------------
 
-def test_reader_gives_the_fit_in_farads(written):
+def test_reader_gives_the_terms_in_farads(written):
     terms = parasitics.load(written).gm(24, 16)
-    assert terms["c_diff_f"] == pytest.approx((40.0 + 1.5 * 24 + 2.0 * 16) * 1e-15)
-    assert terms["c_cm_f"] == pytest.approx((-5.0 - 0.25 * 24 + 0.125 * 16) * 1e-15)
-    assert terms["gneg_ratio"] == pytest.approx(1.0 - 0.002 * 24 - 0.004 * 16)
+    assert terms["c_diff_f"] == pytest.approx(known("c_diff_ff", 24, 16) * 1e-15)
+    assert terms["c_cm_f"] == pytest.approx(known("c_cm_ff", 24, 16) * 1e-15)
+    assert terms["gneg_ratio"] == pytest.approx(known("gneg_ratio", 24, 16))
 
 
 def test_reader_takes_the_drawn_edges(written):
@@ -200,15 +222,14 @@ def test_size_past_the_drawn_points_is_refused(written, cross, aux):
         parasitics.load(written).gm(cross, aux)
 
 
-def test_written_file_holds_the_residual(conditions, tmp_path):
+def test_written_file_holds_the_check(conditions, tmp_path):
     path = tmp_path / "parasitics.toml"
     path.write_text(parasitics.file_text("vco2g44", conditions, parasitics.POINTS, synthetic({"gneg_ratio": 0.02}),
                                          "gradetank parasitics plans/vco2g44.toml"))
     text = path.read_text()
-    assert "residual_c_diff_ff  = 0.00" in text
-    residual = float(text.split("residual_gneg_ratio = ")[1].split()[0])
-    assert 0.005 < residual < 0.02
-    parasitics.load(path)
+    assert "check_c_diff_ff  = 0.00" in text
+    assert "check_gneg_ratio = 0.0200" in text
+    assert parasitics.load(path).checks["gneg_ratio"] == pytest.approx(0.02)
 
 
 def test_missing_file_fails(tmp_path):
@@ -232,7 +253,7 @@ def test_truncated_file_fails(written, tmp_path):
             parasitics.load(path)
 
 
-@pytest.mark.parametrize("key", ["frequency_ghz", "cross_fingers  ", "c_cm_ff        ", "residual_gneg_ratio"])
+@pytest.mark.parametrize("key", ["frequency_ghz", "cross_fingers  ", "reference", "check_gneg_ratio"])
 def test_missing_key_fails(written, tmp_path, key):
     path = tmp_path / "parasitics.toml"
     path.write_text("\n".join(line for line in written.read_text().splitlines() if not line.startswith(key)))
@@ -240,10 +261,14 @@ def test_missing_key_fails(written, tmp_path, key):
         parasitics.load(path)
 
 
-def test_point_that_the_fit_does_not_give_fails(written, tmp_path):
+def test_check_point_that_the_file_does_not_give_fails(written, tmp_path):
+    # the check point, 96 and 32 fingers, is the file's last
+    value = known("c_diff_ff", *parasitics.CHECK)
+    text = written.read_text()
+    last = text.rindex(f"c_diff_ff     = {value:.2f}")
     path = tmp_path / "parasitics.toml"
-    path.write_text(written.read_text().replace("c_diff_ff     = 84.00", "c_diff_ff     = 94.00", 1))
-    with pytest.raises(ParasiticsError, match="residual"):
+    path.write_text(text[:last] + f"c_diff_ff     = {value + 10:.2f}" + text[last + len(f"c_diff_ff     = {value:.2f}"):])
+    with pytest.raises(ParasiticsError, match="check error"):
         parasitics.load(path)
 
 

@@ -132,7 +132,7 @@ def test_tank_against_ngspice(tmp_path, plan, contexts, sizes, bank, name, code,
 # ------------------------------------------------------------------------------
 
 def figures(**changes):
-    item = {"coverage_margin_mhz": 10.0, "startup_ratio": 3.0, "swing_vpp": 1.0, "pn_dbc": -112.0,
+    item = {"coverage_margin_mhz": 10.0, "tolerance_margin_mhz": 5.0, "startup_ratio": 3.0, "swing_vpp": 1.0, "pn_dbc": -112.0,
             "core_ma": 1.3, "tail_margin_mv": 150.0, "v_ibias_v": 0.65, "f_low_ghz": [2.3] * 8,
             "f_high_ghz": [2.6] * 8}
     item.update(changes)
@@ -148,6 +148,7 @@ def corners_with(plan, **changes):
 
 @pytest.mark.parametrize("key, inside, past, constraint", [
     ("coverage_margin_mhz", 0.001, -0.001, "coverage at tt"),
+    ("tolerance_margin_mhz", 0.001, -0.001, "coverage under the tolerance at tt"),
     ("startup_ratio", 2.2001, 2.1999, "start-up at tt"),
     ("swing_vpp", 0.7001, 0.6999, "swing at tt"),
     ("pn_dbc", -109.001, -108.999, "phase noise at tt"),
@@ -187,7 +188,10 @@ def test_process_point_by_hand(plan):
     margins = size.process_points(plan, found)
     edge = plan.margins["band_edge_mhz"]
     expected = min(2400 - edge - 2092.86, 2092.86 - 2483.5 - edge)
-    assert margins["tt_cold-ss_cold at 0.5"] == pytest.approx(expected, abs=0.1)
+    assert margins["tt_cold-ss_cold at 0.5"][0] == pytest.approx(expected, abs=0.1)
+    # 5% more capacitance: 2092.86 / sqrt(1.05) = 2042.43 MHz, 5% less: 2147.25 MHz
+    under = min(min(2400 - edge - 2042.43, 2042.43 - 2483.5 - edge), min(2400 - edge - 2147.25, 2147.25 - 2483.5 - edge))
+    assert margins["tt_cold-ss_cold at 0.5"][1] == pytest.approx(under, abs=0.1)
     assert len(margins) == 12
 
 
@@ -301,7 +305,7 @@ def test_snap_holds_the_grid_and_integers():
 
 
 def test_design_text_reads_back(plan, contexts, sizes):
-    found = {name: core_model.corner_figures(sizes, context) for name, context in contexts.items()}
+    found = {name: core_model.corner_figures(sizes, context, report=True) for name, context in contexts.items()}
     text = size.design_text(plan, sizes, found, "gradetank size plans/vco2g44.toml")
     assert core_model.sizes_from_design(tomllib.loads(text)) == sizes
 
@@ -359,7 +363,7 @@ def test_gn_by_hand(plan, contexts, sizes):
     point = core_model.operating_point(sizes, context, sizes.mirror_ratio * 25e-6)
     aux = core_model.aux_pair(sizes, context)
     found = core_model.corner_figures(sizes, context)
-    omega = 2 * math.pi * found["f0_small_ghz"][0] * 1e9
+    omega = 2 * math.pi * core_model.tank(sizes, context, point, 0.0)["frequency"][found["code"]][0]
     # eq 4-3, two equal terms
     expected = 2 * omega ** 2 * point["cgs"] * (aux["c3"] + point["cgd"]) / point["gm"]
     assert found["gn_ms"] == pytest.approx(expected * 1e3, rel=1e-9)
@@ -386,3 +390,110 @@ def test_vibias_against_ngspice(tmp_path, plan, contexts, sizes):
     direct = float(next(line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("vibias")))
     found = core_model.corner_figures(sizes, contexts["tt"])
     assert found["v_ibias_v"] == pytest.approx(direct, abs=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Tolerance, allowances and the ranking of the search
+# ------------------------------------------------------------------------------
+
+def test_tolerance_scales_by_hand(plan):
+    low, nominal, high = core_model.tolerance_scales(plan)
+    assert (low, nominal, high) == pytest.approx((1 / math.sqrt(0.95), 1.0, 1 / math.sqrt(1.05)), rel=1e-12)
+
+
+def test_each_capacitance_takes_its_own_code(plan):
+    # code 0 spans 2.30 to 2.60 GHz and code 1 2.20 to 2.50 GHz; 5% less
+    # capacitance lifts both by 2.6%, 5% more lowers them by 2.4%
+    low, high = np.array([2.30e9, 2.20e9]), np.array([2.60e9, 2.50e9])
+    codes = core_model.covering_codes(plan, low, high)
+    assert [code for code, _ in codes] == [1, 0, 0]
+    # at nominal, code 0 leaves min(2.36 - 2.30, 2.60 - 2.5235) GHz = 60 MHz
+    assert codes[1][1] == pytest.approx(60e6, rel=1e-6)
+
+
+def test_allowance_by_hand(plan, contexts, sizes):
+    context = contexts["tt"]
+    capacitance, conductance = core_model.allowance(sizes, context)
+    # per side 30 + 15 + 25 fF gives 35 fF across, 10 fF across the tank; one
+    # lead of 100 um by the spiral's width over 5.37 um of oxide, half of it
+    lead = 8.854187817e-12 * 3.9 * 100e-6 * sizes.spiral.width_um * 1e-6 / 5.37e-6
+    allowances = plan.allowances
+    per_side = allowances["tank_ff_per_side"] + allowances["core_ff_per_side"] + allowances["pin_ff_per_side"]
+    expected = (per_side / 2 + allowances["tank_ff_across"]) * 1e-15 + lead / 2
+    assert capacitance == pytest.approx(expected, rel=1e-6)
+    assert conductance == pytest.approx(allowances["tank_us"] * 1e-6, rel=1e-12)
+
+
+def test_leads_in_series_with_the_spiral_by_hand(contexts, sizes):
+    context = contexts["tt"]
+    omega = 2 * math.pi * 2.4e9
+    with_leads, _ = core_model.coil(sizes, context, allowances=True)
+    without, inductance = core_model.coil(sizes, context, allowances=False)
+    lead = core_model.lead_values(sizes, context)
+    expected = 1 / (1 / without(omega) + 2 * (lead["resistance_ohm"] + 1j * omega * lead["inductance_h"]))
+    assert with_leads(omega) == pytest.approx(expected, rel=1e-12)
+    # the leads lower the frequency and the bench view leaves them out
+    assert abs(with_leads(omega).imag) < abs(without(omega).imag)
+
+
+def test_bench_view_leaves_out_the_allowances(contexts, sizes):
+    context = contexts["tt"]
+    found = core_model.corner_figures(sizes, context, report=True)
+    point = core_model.operating_point(sizes, context, sizes.mirror_ratio * 25e-6)
+    design = core_model.tank(sizes, context, point, 0.0)["frequency"][found["code"]]
+    assert all(bench * 1e9 > model for bench, model in zip(found["f0_small_ghz"], design))
+    assert found["startup_ratio_bench"] > found["startup_ratio"]
+
+
+def wide_miss(plan):
+    """Figures that miss every constraint by far."""
+    return {corner.name: figures(coverage_margin_mhz=-5e5, tolerance_margin_mhz=-5e5, startup_ratio=0.01,
+                                 swing_vpp=0.001, pn_dbc=50.0, core_ma=900.0, tail_margin_mv=-900.0,
+                                 v_ibias_v=90.0, f_low_ghz=[90.0] * 8, f_high_ghz=[0.1] * 8)
+            for corner in plan.corners}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unevaluable_candidate_ranks_below_a_wide_miss(monkeypatch, plan, contexts, sizes, order):
+    missed = wide_miss(plan)
+    assert all(value > 0 for name, value in size.violations(plan, missed, sizes).items()
+               if not name.startswith("spiral") and name != "area")
+
+    def evaluate(plan, contexts, vector, report=False):
+        if vector[0] == size.snap(VECTORS[0])[0]:
+            return -100.0, size.violations(plan, missed, sizes), missed
+        return math.inf, {"operating point": 1.0}, None
+    monkeypatch.setattr(size, "evaluate", evaluate)
+    vectors = [VECTORS[index] for index in order]
+    memo = {}
+    picked = min(vectors, key=lambda vector: size.cost(plan, list(contexts.values()), vector, memo))
+    assert picked is VECTORS[0]
+    assert size.cost(plan, [], VECTORS[1], memo) == size.UNEVALUABLE
+
+
+VECTORS = ([320.0, 8.0, 2.0, 4, 4, 2, 1, 2, 30, 4.0, 1, 53, 0.1],
+           [400.0, 8.0, 2.0, 4, 4, 2, 1, 2, 30, 4.0, 1, 53, 0.1])
+
+
+def test_halved_pair_outside_the_tables_leaves_the_cost(monkeypatch, plan, contexts, sizes):
+    vector = [sizes.spiral.outer_um, sizes.spiral.width_um, sizes.spiral.spacing_um, sizes.spiral.turns,
+              sizes.cross_fingers // 8, sizes.aux_fingers // 8, list(size.VARACTOR_W).index(sizes.varactor_w_um),
+              list(size.VARACTOR_L).index(sizes.varactor_l_um), sizes.varactor_count, sizes.mim_w_um,
+              list(size.SWITCH_UNITS).index(sizes.switch_um), sizes.mirror_ratio, sizes.vb_v]
+    whole = size.cost(plan, list(contexts.values()), vector, {})
+    original = core_model.operating_point
+
+    def refused(sizes, context, tail_a, cross_fingers=None):
+        if cross_fingers is not None:
+            raise ModelError("operating point", "cross pair: VGS (V) = 1.2 is outside the table (0 to 1)")
+        return original(sizes, context, tail_a)
+    monkeypatch.setattr(core_model, "operating_point", refused)
+    for context in contexts.values():
+        context.cache.clear()
+    try:
+        assert size.cost(plan, list(contexts.values()), vector, {}) == whole
+        found = core_model.corner_figures(sizes, contexts["ss_hot"], report=True)
+        assert math.isnan(found["startup_ratio_halved"]) and "outside the table" in found["halved_error"]
+    finally:
+        for context in contexts.values():
+            context.cache.clear()
