@@ -21,6 +21,7 @@ set well_outside   0.50   ;# n-well ring outside the deep n-well edge
 set pocket_margin  [expr {$ring_inset + $ring_width + $well_gap + $well_inside}]
 set pocket_gap     6.50   ;# deep n-well spacing, dnwell.2 is 6.3
 set substrate_gap  1.00   ;# n-well to the p+ substrate ring
+set field_gap      0.075  ;# poly on field to diffusion, poly.4
 
 # ------------------------------------------------------------------------------
 # Painting
@@ -192,17 +193,25 @@ proc draw_unit {x l w side} {
 
 # A row of units on the diffusion y = 0 to w, from x0. Consecutive units share
 # a source opening while their source nets agree; a change of net starts a new
-# diffusion island. Each end of the row carries a dummy finger. Returns the
-# right edge of the last diffusion.
-proc draw_row {x0 units devices l w} {
-    global sd island_gap
+# diffusion island. Each end of the row carries a dummy finger, either a device
+# wholly on the net of the end opening or, with ends set to poly, a poly line
+# over field tied to the pocket's ring. Returns the right edge of the row,
+# which a device dummy's diffusion reaches.
+proc draw_row {x0 units devices l w {ends device}} {
+    global sd island_gap ring_inset ring_width field_gap
     set rows   [bus_rows $w]
     set first  [dict get $devices [lindex $units 0]]
     set last   [dict get $devices [lindex $units end]]
-    draw_end $x0 $l $w [lindex $rows [bus_index [dict get $first source]]] \
-        [opposite [dict get $first gate]] outer
     set x      [expr {$x0 + $sd + $l}]
-    set start  $x0
+    if {$ends eq "poly"} {
+        draw_field_end [expr {$x - $field_gap - $l}] $l $w [opposite [dict get $first gate]] \
+            [expr {$x0 - $ring_inset - $ring_width / 2}]
+        set start $x
+    } else {
+        draw_end $x0 $l $w [lindex $rows [bus_index [dict get $first source]]] \
+            [opposite [dict get $first gate]] outer
+        set start $x0
+    }
     set source ""
     foreach device $units {
         set spec [dict get $devices $device]
@@ -223,11 +232,42 @@ proc draw_row {x0 units devices l w} {
         draw_stripe $x $w $row_source
         set source [dict get $spec source]
     }
+    if {$ends eq "poly"} {
+        set edge [expr {$x + $sd + $l + $sd}]
+        draw_field_end [expr {$x + $sd + $field_gap}] $l $w [opposite [dict get $last gate]] \
+            [expr {$edge + $ring_inset + $ring_width / 2}]
+        rect ndiff $start 0 [expr {$x + $sd}] $w
+        return $edge
+    }
     draw_end $x $l $w [lindex $rows [bus_index [dict get $last source]]] \
         [opposite [dict get $last gate]] inner
     set x [expr {$x + $sd + $l + $sd}]
     rect ndiff $start 0 $x $w
     return $x
+}
+
+# Poly dummy over field whose left edge is x, tied by local interconnect to the
+# ring at ring_x. It keeps the outer finger's poly neighbour 0.075 um further
+# out than the row pitch (poly.4) and puts no device on the tank.
+proc draw_field_end {x l w side ring_x} {
+    global bar_gap bar_height
+    if {$side eq "top"} {
+        set pad1 [expr {$w + $bar_gap}]
+        set pad2 [expr {$pad1 + $bar_height}]
+        rect poly $x -0.13 [expr {$x + $l}] $pad2
+    } else {
+        set pad2 [expr {-$bar_gap}]
+        set pad1 [expr {$pad2 - $bar_height}]
+        rect poly $x $pad1 [expr {$x + $l}] [expr {$w + 0.13}]
+    }
+    set pc [expr {$x + $l / 2}]
+    set p1 [expr {min($x, $pc - 0.165)}]
+    set p2 [expr {max($x + $l, $pc + 0.165)}]
+    rect poly $p1 $pad1 $p2 $pad2
+    set y1 [expr {($pad1 + $pad2) / 2 - 0.085}]
+    set y2 [expr {$y1 + 0.17}]
+    rect pc [expr {$pc - 0.085}] $y1 [expr {$pc + 0.085}] $y2
+    rect li [expr {min($pc - 0.165, $ring_x)}] $y1 [expr {max($pc + 0.165, $ring_x)}] $y2
 }
 
 proc opposite {side} {

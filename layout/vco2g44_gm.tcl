@@ -65,13 +65,15 @@ set cross_units [abba_order $cross_fingers M1 M2]
 set cross_x     0.0
 set cross_end   [draw_row $cross_x $cross_units $pair_devices $cross_l $cross_w]
 
-# auxiliary pair: M3 gate on OUTP with drain and source on OUTN; M4 mirrored
+# Auxiliary pair: M3 gate on OUTP with drain and source on OUTN; M4 mirrored.
+# A device dummy at either end would sit wholly on a tank node, so the ends
+# carry poly dummies over field on VB.
 set aux_devices [dict create \
     M4 {gate top    drain bottom source bottom} \
     M3 {gate bottom drain top    source top}]
 set aux_units [abba_order $aux_fingers M4 M3]
 set aux_x     [expr {$cross_end + 2 * $pocket_margin + $pocket_gap}]
-set aux_end   [draw_row $aux_x $aux_units $aux_devices $aux_l $aux_w]
+set aux_end   [draw_row $aux_x $aux_units $aux_devices $aux_l $aux_w poly]
 
 # pockets, rings and wells
 set cross_box [draw_pocket $cross_x $cross_end $cross_w TAIL]
