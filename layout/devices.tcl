@@ -143,14 +143,19 @@ proc tie_middle_bus {x1 x2 w} {
 # Finger row
 # ------------------------------------------------------------------------------
 
-# source or drain opening whose left edge is x, wired to one bus row
+# Source or drain opening whose left edge is x, wired to one bus row. Metal 1
+# covers the opening only under its own bus, so it runs under no bus of
+# another net and beside the next opening's metal 1 nowhere; the local
+# interconnect carries the current along the rest of the opening.
 proc draw_stripe {x w row} {
     global sd
     set xc [expr {$x + $sd / 2}]
     rect ndc  [expr {$xc - 0.085}] 0.12 [expr {$xc + 0.085}] [expr {$w - 0.12}]
     rect li   [expr {$xc - 0.085}] 0.04 [expr {$xc + 0.085}] [expr {$w - 0.04}]
-    rect mcon [expr {$xc - 0.085}] 0.20 [expr {$xc + 0.085}] [expr {$w - 0.20}]
-    rect m1   [expr {$xc - 0.13}]  0.14 [expr {$xc + 0.13}]  [expr {$w - 0.14}]
+    lassign $row r1 r2
+    rect mcon [expr {$xc - 0.085}] [expr {max(0.2, $r1)}] [expr {$xc + 0.085}] [expr {min($w - 0.2, $r2)}]
+    rect m1   [expr {$xc - 0.13}]  [expr {max(0.14, $r1 - 0.06)}] \
+        [expr {$xc + 0.13}] [expr {min($w - 0.14, $r2 + 0.06)}]
     stripe_via $xc $row
 }
 
