@@ -159,33 +159,58 @@ proc draw_stripe {x w row} {
     stripe_via $xc $row
 }
 
+# poly bar of a unit on one side of the diffusion
+proc bar_row {side w} {
+    global bar_gap bar_height
+    if {$side eq "top"} {
+        set y1 [expr {$w + $bar_gap}]
+        return [list $y1 [expr {$y1 + $bar_height}]]
+    }
+    set y2 [expr {-$bar_gap}]
+    return [list [expr {$y2 - $bar_height}] $y2]
+}
+
+# Poly bar with its gate contacts and local interconnect. A bar wide enough
+# carries two contacts at xc +- 0.17, one beside each finger, and grows
+# 0.01 um either way for their enclosure. Returns the contacts' extent in y.
+proc bar_contacts {left right xc y1 y2} {
+    set pc1 [expr {($y1 + $y2) / 2 - 0.085}]
+    set pc2 [expr {$pc1 + 0.17}]
+    if {$right - $left >= 0.57} {
+        set left  [expr {min($left, $xc - 0.305)}]
+        set right [expr {max($right, $xc + 0.305)}]
+        foreach dx {-0.17 0.17} {
+            rect pc [expr {$xc + $dx - 0.085}] $pc1 [expr {$xc + $dx + 0.085}] $pc2
+        }
+        rect li [expr {$xc - 0.335}] $pc1 [expr {$xc + 0.335}] $pc2
+    } else {
+        rect pc [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
+        rect li [expr {$xc - 0.165}] $pc1 [expr {$xc + 0.165}] $pc2
+    }
+    rect mcon [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
+    rect poly $left $y1 $right $y2
+    return [list $pc1 $pc2]
+}
+
 # two gates around one drain, joined by a poly bar on the gate side
 proc draw_unit {x l w side} {
-    global sd bar_gap bar_height
+    global sd
     set left  [expr {$x + $sd}]
     set right [expr {$left + 2 * $l + $sd}]
     set xc    [expr {$left + $l + $sd / 2}]
+    lassign [bar_row $side $w] bar1 bar2
     if {$side eq "top"} {
-        set bar1 [expr {$w + $bar_gap}]
-        set bar2 [expr {$bar1 + $bar_height}]
         set end1 -0.13
         set end2 $bar2
     } else {
-        set bar2 [expr {-$bar_gap}]
-        set bar1 [expr {$bar2 - $bar_height}]
         set end1 $bar1
         set end2 [expr {$w + 0.13}]
     }
     rect poly $left $end1 [expr {$left + $l}] $end2
     rect poly [expr {$right - $l}] $end1 $right $end2
-    rect poly $left $bar1 $right $bar2
 
     # gate contact to its bus
-    set pc1 [expr {($bar1 + $bar2) / 2 - 0.085}]
-    set pc2 [expr {$pc1 + 0.17}]
-    rect pc   [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
-    rect li   [expr {$xc - 0.165}] $pc1 [expr {$xc + 0.165}] $pc2
-    rect mcon [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
+    lassign [bar_contacts $left $right $xc $bar1 $bar2] pc1 pc2
     lassign [gate_bus_row $side $w] g1 g2
     if {$side eq "top"} {
         rect m1 [expr {$xc - 0.13}] [expr {$pc1 - 0.06}] [expr {$xc + 0.13}] [expr {$g2 - 0.04}]
