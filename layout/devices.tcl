@@ -192,19 +192,24 @@ proc bar_contacts {left right xc y1 y2} {
     return [list $pc1 $pc2]
 }
 
-# two gates around one drain, joined by a poly bar on the gate side
-proc draw_unit {x l w side} {
+# Two gates around one drain, joined by a poly bar on the gate side. With
+# far set, a second bar on the other side is strapped in metal 3 across the
+# row to the gate bus, which also joins that bus to the drain bus of its side.
+# Magic puts a finger's gate at half its width, so the second bar halves the
+# extracted gate resistance.
+proc draw_unit {x l w side {far 0}} {
     global sd
     set left  [expr {$x + $sd}]
     set right [expr {$left + 2 * $l + $sd}]
     set xc    [expr {$left + $l + $sd / 2}]
     lassign [bar_row $side $w] bar1 bar2
+    lassign [bar_row [opposite $side] $w] far1 far2
     if {$side eq "top"} {
-        set end1 -0.13
+        set end1 [expr {$far ? $far1 : -0.13}]
         set end2 $bar2
     } else {
         set end1 $bar1
-        set end2 [expr {$w + 0.13}]
+        set end2 [expr {$far ? $far2 : $w + 0.13}]
     }
     rect poly $left $end1 [expr {$left + $l}] $end2
     rect poly [expr {$right - $l}] $end1 $right $end2
@@ -218,6 +223,27 @@ proc draw_unit {x l w side} {
         rect m1 [expr {$xc - 0.13}] [expr {$g1 + 0.04}] [expr {$xc + 0.13}] [expr {$pc2 + 0.06}]
     }
     stripe_via $xc [list [expr {$g1 + 0.1}] [expr {$g2 - 0.1}]]
+    if {!$far} {
+        return $xc
+    }
+
+    # Far bar, its via stack and the strap. Metal 3 is painted before the
+    # vias, which it would otherwise replace.
+    lassign [bar_contacts $left $right $xc $far1 $far2] pc1 pc2
+    set fc [expr {($pc1 + $pc2) / 2}]
+    lassign [lindex [bus_rows $w] [bus_index $side]] d1 d2
+    set gc [expr {($g1 + $g2) / 2}]
+    set stops [list $fc [expr {($d1 + $d2) / 2}] $gc]
+    rect m1 [expr {$xc - 0.13}] [expr {$fc - 0.18}] [expr {$xc + 0.13}] [expr {$fc + 0.18}]
+    rect m2 [expr {$xc - 0.25}] [expr {$fc - 0.2}] [expr {$xc + 0.25}] [expr {$fc + 0.2}]
+    rect m3 [expr {$xc - 0.15}] [expr {min($fc, $gc)}] [expr {$xc + 0.15}] [expr {max($fc, $gc)}]
+    foreach y $stops {
+        rect m3 [expr {$xc - 0.225}] [expr {$y - 0.225}] [expr {$xc + 0.225}] [expr {$y + 0.225}]
+    }
+    rect via1 [expr {$xc - 0.13}] [expr {$fc - 0.13}] [expr {$xc + 0.13}] [expr {$fc + 0.13}]
+    foreach y $stops {
+        rect via2 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
+    }
     return $xc
 }
 
@@ -225,9 +251,10 @@ proc draw_unit {x l w side} {
 # a source opening while their source nets agree; a change of net starts a new
 # diffusion island. Each end of the row carries a dummy finger, either a device
 # wholly on the net of the end opening or, with ends set to poly, a poly line
-# over field tied to the pocket's ring. Returns the right edge of the row,
-# which a device dummy's diffusion reaches.
-proc draw_row {x0 units devices l w {ends device}} {
+# over field tied to the pocket's ring. far gives every unit a second gate
+# bar. Returns the right edge of the row, which a device dummy's diffusion
+# reaches.
+proc draw_row {x0 units devices l w {ends device} {far 0}} {
     global sd island_gap ring_inset ring_width field_gap
     set rows   [bus_rows $w]
     set first  [dict get $devices [lindex $units 0]]
@@ -256,7 +283,7 @@ proc draw_row {x0 units devices l w {ends device}} {
         if {$source eq ""} {
             draw_stripe $x $w $row_source
         }
-        set xc [draw_unit $x $l $w [dict get $spec gate]]
+        set xc [draw_unit $x $l $w [dict get $spec gate] $far]
         draw_stripe [expr {$xc - $sd / 2}] $w $row_drain
         set x [expr {$x + 2 * ($sd + $l)}]
         draw_stripe $x $w $row_source

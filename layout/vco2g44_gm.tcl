@@ -57,13 +57,15 @@ load vco2g44_gm -silent
 box 0 0 0 0
 snap internal
 
-# cross pair: M1 drain on OUTP, gate on OUTN; M2 mirrored; sources on TAIL
+# Cross pair: M1 drain on OUTP, gate on OUTN; M2 mirrored; sources on TAIL.
+# Every unit has gate bars on both sides, because the gate resistance costs
+# the pair more than any wiring capacitance. The end dummies sit on TAIL.
 set pair_devices [dict create \
     M1 {gate top    drain bottom source middle} \
     M2 {gate bottom drain top    source middle}]
 set cross_units [abba_order $cross_fingers M1 M2]
 set cross_x     0.0
-set cross_end   [draw_row $cross_x $cross_units $pair_devices $cross_l $cross_w]
+set cross_end   [draw_row $cross_x $cross_units $pair_devices $cross_l $cross_w device 1]
 
 # Auxiliary pair: M3 gate on OUTP with drain and source on OUTN; M4 mirrored.
 # A device dummy at either end would sit wholly on a tank node, so the ends
@@ -81,9 +83,8 @@ set aux_box   [draw_pocket $aux_x $aux_end $aux_w VB]
 draw_well_band $cross_box $aux_box $cross_w
 draw_substrate_ring [lindex $cross_box 0] [lindex $aux_box 2] $cross_w
 
-# buses along both rows, straps and the tail tie
+# buses along both rows, the auxiliary row's straps and the tail tie
 draw_buses [expr {$cross_x - 0.6}] [expr {$aux_end + 0.6}] $cross_w
-draw_straps $cross_x $cross_end $cross_w 4
 draw_straps $aux_x $aux_end $aux_w 4
 tie_middle_bus [expr {$cross_x - $ring_inset - $ring_width}] \
     [expr {$cross_end + $ring_inset}] $cross_w
