@@ -19,24 +19,40 @@ set aux_l         [design_value $design aux_pair.l_um]
 set aux_w         [design_value $design aux_pair.finger_um]
 set aux_fingers   [design_value $design aux_pair.fingers]
 
-if {$cross_w != $aux_w} {
-    error "vco2g44_gm: the pairs share their buses, so their finger widths must be equal"
+# Magic exits with status 0 after a script error, so a refused size exits
+# with status 1 itself.
+proc refuse {message} {
+    puts stderr "vco2g44_gm: $message"
+    exit 1
 }
-# An even number of ABBA and BAAB groups ends the row on both devices, which
-# also puts the auxiliary pair's dummies one on OUTP and one on OUTN.
-foreach count [list $cross_fingers $aux_fingers] {
-    if {$count % 8 != 0} {
-        error "vco2g44_gm: finger counts must be multiples of 8 for the ABBA and BAAB order"
+
+if {$cross_w != $aux_w} {
+    refuse "the pairs share their buses, so their finger widths must be equal"
+}
+
+# Each device gets f/2 units of two fingers, and the row is cut into groups
+# of four units ordered ABBA and BAAB in turn. Any whole number of groups
+# keeps both devices on a common centroid, so the cross pair takes any
+# multiple of 4 fingers, which holds half of every count that the sizing can
+# choose. With an odd number of groups (ABBA BAAB ABBA) both row ends fall on
+# the same device, which unbalances nothing on the tank because the cross
+# pair's end dummies sit wholly on TAIL. The auxiliary pair keeps an even number of groups, a multiple of 8 fingers, so
+# that each of its devices has one row end beside a field dummy.
+proc check_fingers {name count step} {
+    if {![string is integer -strict $count] || $count <= 0 || $count % $step != 0} {
+        refuse "$name fingers must be a positive multiple of $step\
+            for the ABBA and BAAB groups, not '$count'"
     }
 }
+check_fingers "cross-pair" $cross_fingers 4
+check_fingers "auxiliary-pair" $aux_fingers 8
 
 # ------------------------------------------------------------------------------
 # Unit order
 # ------------------------------------------------------------------------------
 
 # A unit is two fingers around one drain, so a pair of devices with f fingers
-# each fills f units. Groups alternate ABBA and BAAB, which puts both devices
-# on a common centroid and gives each one end of the row.
+# each fills f units, in groups that alternate ABBA and BAAB.
 proc abba_order {units first second} {
     set order {}
     for {set k 0} {$k < $units / 4} {incr k} {

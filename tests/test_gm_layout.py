@@ -1,0 +1,131 @@
+# ==============================================================================
+# test_gm_layout.py  row rule and extraction of the gm cell
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gradetank import schematic
+
+ROOT    = Path(__file__).resolve().parents[1]
+DESIGN  = ROOT / "designs" / "vco2g44" / "design.toml"
+LIMITS  = ROOT / "signoff" / "vco2g44.limits.toml"
+SCRIPT  = ROOT / "layout" / "vco2g44_gm.tcl"
+PORTS   = "OUTP OUTN TAIL VB VDD VSS"
+
+
+def point_design(folder, cross=None, aux=None):
+    """The committed design with other finger counts."""
+    text = DESIGN.read_text()
+    for section, count in (("cross_pair", cross), ("aux_pair", aux)):
+        if count is not None:
+            text, found = re.subn(rf"(\[{section}\][^\[]*?fingers\s*=\s*)\d+", rf"\g<1>{count}", text)
+            assert found == 1, f"no {section}.fingers in {DESIGN}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "design.toml"
+    path.write_text(text)
+    return path
+
+
+def draw(folder, design):
+    """The cell drawn as the Makefile draws it."""
+    magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    environment = dict(os.environ, DESIGN=str(design), BUILD=str(folder))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def netlist(folder, design):
+    """The gm cell's schematic for the design, netlisted by xschem."""
+    schematic.write(design, folder / "sch", cells=("vco2g44_gm",))
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    rc = [line for line in kit.read_text().splitlines() if not line.startswith("set XSCHEM_START_WINDOW")]
+    rc.append(f"append XSCHEM_LIBRARY_PATH :{folder / 'sch'}")
+    (folder / "xschemrc").write_text("\n".join(rc) + "\n")
+    (Path(os.environ["HOME"]) / ".xschem").mkdir(exist_ok=True)
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschemrc"),
+                    "-o", str(folder), "--tcl", "set top_is_subckt 1", str(folder / "sch" / "vco2g44_gm.sch")],
+                   check=True, capture_output=True)
+    path = folder / "vco2g44_gm.spice"
+    assert path.stat().st_size > 0
+    return path
+
+
+def extract(folder, layout, netlist_path):
+    """signoff extract, which runs the LVS match, from the point's own folder."""
+    config = folder / "gm.toml"
+    config.write_text(f'include = "{LIMITS}"\n\n[[cell]]\nname = "vco2g44_gm"\nlayout = "{layout}"\n'
+                      f'schematic = "{netlist_path}"\nports = "{PORTS}"\nparasitics = "rc"\n')
+    return subprocess.run(["signoff", "extract", str(config), "vco2g44_gm"], cwd=folder,
+                          capture_output=True, text=True)
+
+
+def devices(path, length):
+    return sum(1 for line in path.read_text().splitlines()
+               if line.startswith("X") and line.split()[-1] == f"l={length}")
+
+
+@pytest.fixture(scope="module")
+def smallest(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gm_cross_8")
+    design = point_design(folder, cross=8)
+    drawn = draw(folder, design)
+    assert drawn.returncode == 0, drawn.stderr
+    return folder, folder / "gds" / "vco2g44_gm.gds", netlist(folder, design)
+
+
+# ------------------------------------------------------------------------------
+# Counts the sizing and the halved fault need
+# ------------------------------------------------------------------------------
+
+def test_smallest_halved_count_extracts(smallest):
+    folder, layout, netlist_path = smallest
+    result = extract(folder, layout, netlist_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    # one device a finger, and the two end dummies on TAIL
+    assert devices(folder / "build" / "extracted" / "vco2g44_gm.spice", 0.15) == 2 * 8 + 2
+
+
+# 12 is the halved design (three groups, both row ends on M1), 48 the largest
+@pytest.mark.parametrize("cross", [12, 48])
+def test_halved_count_extracts(tmp_path, cross):
+    design = point_design(tmp_path, cross=cross)
+    drawn = draw(tmp_path, design)
+    assert drawn.returncode == 0, drawn.stderr
+    result = extract(tmp_path, tmp_path / "gds" / "vco2g44_gm.gds", netlist(tmp_path, design))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert devices(tmp_path / "build" / "extracted" / "vco2g44_gm.spice", 0.15) == 2 * cross + 2
+
+
+def test_extract_fails_on_a_mismatch(smallest, tmp_path):
+    folder, layout, netlist_path = smallest
+    wrong = tmp_path / "vco2g44_gm.spice"
+    wrong.write_text(netlist_path.read_text().replace("W=40 nf=8", "W=60 nf=12", 1))
+    assert wrong.read_text() != netlist_path.read_text()
+    result = extract(tmp_path, layout, wrong)
+    assert result.returncode != 0
+    assert "does not match" in result.stdout + result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Refused counts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cross", [10, 0, "12.5"])
+def test_cross_count_off_the_groups_is_refused(tmp_path, cross):
+    drawn = draw(tmp_path, point_design(tmp_path, cross=cross))
+    assert drawn.returncode == 1
+    assert f"cross-pair fingers must be a positive multiple of 4 for the ABBA and BAAB groups, not '{cross}'" \
+        in drawn.stderr
+    assert not (tmp_path / "gds" / "vco2g44_gm.gds").exists()
+
+
+def test_aux_count_of_an_odd_group_number_is_refused(tmp_path):
+    drawn = draw(tmp_path, point_design(tmp_path, aux=12))
+    assert drawn.returncode == 1
+    assert "auxiliary-pair fingers must be a positive multiple of 8" in drawn.stderr
+    assert not (tmp_path / "gds" / "vco2g44_gm.gds").exists()
