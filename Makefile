@@ -15,7 +15,7 @@ endif
 export PDK_ROOT
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
-        signoff test cross-pair-calc table-accuracy clean
+        signoff test cross-pair-calc table-accuracy gm-parasitics clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -151,6 +151,14 @@ test: netlist spiral layout tables size datasheet-check cace
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml
+
+# where the drawn gm cell adds capacitance and loss, runs/gm_parasitics.md,
+# with the layout revisions of its mends from the one before them
+GM_REVISIONS := fb1cd47 e427eaa b751db8 8a9ec43 52759b7
+
+gm-parasitics: netlist spiral
+	/usr/bin/time -f "gm-parasitics time: %U s user, %S s system, %e s elapsed" \
+	    env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/gm_parasitics.py --revisions $(GM_REVISIONS)
 
 # operating point of the hand sizing, doc/design.rst section "Cross pair"
 cross-pair-calc:
