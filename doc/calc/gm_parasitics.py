@@ -333,78 +333,105 @@ def subject(revision):
 # Report
 # ------------------------------------------------------------------------------
 
-def report(tree, schematic, chain, pairs, loo, loo_full, steps):
+def op_row(name, figures):
+    return (f"| {name} | {figures['f0_edge0_ghz']:.4f} | {figures['f0_edge1_ghz']:.4f} | "
+            f"{figures['gneg_ratio_edge0']:.3f} | {figures['gneg_ratio_edge1']:.3f} | "
+            f"{figures['gm_cdiff_ff']:.1f} | {figures['gm_ccm_ff']:.1f} | {figures['gm_gneg_ms']:.3f} |")
+
+
+def breakdown(schematic, chain):
+    """Added differential C, CM C per node and share of G_neg lost, a row a step."""
+    rows, before = [], schematic
+    reference = schematic["gm_gneg_ms"]
+    for name, figures in chain + [("total", chain[-1][1])]:
+        base = schematic if name == "total" else before
+        rows.append((name, figures["gm_cdiff_ff"] - base["gm_cdiff_ff"], figures["gm_ccm_ff"] - base["gm_ccm_ff"],
+                     100 * (base["gm_gneg_ms"] - figures["gm_gneg_ms"]) / reference))
+        before = figures
+    return rows
+
+
+def report(tree, schematic, cells, steps):
+    """cells: (title, chain, wiring by pair, leave-one-out rows, all-rules run) for the
+    first revision and the work tree."""
+    first, last = cells
     lines = [
         "# Run gm_parasitics", "",
-        f"Made by `make gm-parasitics` (doc/calc/gm_parasitics.py) at revision {tree}, from the",
-        f"op bench at tt, code 0, with the gm cell of the work tree drawn, extracted by",
-        f"`signoff extract` with parasitics \"rc\" and included ahead of the deck's own cells.",
-        f"The gm cell's admittance is read from xgm2 at {FREQUENCY / 1e9:g} GHz, with its TAIL held.",
-        "The differential C is the imaginary part of the differential admittance over omega,",
-        "and the common-mode C per node that of one node with both driven in phase.", "",
+        f"Made by `make gm-parasitics` (doc/calc/gm_parasitics.py) at revision {tree}, from the op",
+        "bench at tt, code 0. The gm cell was drawn from the layout scripts of each revision and of",
+        "the work tree, extracted by `signoff extract` with parasitics \"rc\" and included ahead of",
+        "the deck's own cells, since ngspice keeps the first definition of a subcircuit. The gm",
+        f"cell's admittance is read from xgm2 at {FREQUENCY / 1e9:g} GHz with its TAIL held. The",
+        "differential C is the imaginary part of the differential admittance over omega, and the",
+        "common-mode C per node that of one node with both nodes driven in phase.", "",
         "## Op bench", "",
-        "The figures of the schematic and the extracted cell are listed in the following table.", "",
-        "| cell | f0 Vtune 0 GHz | f0 Vtune 1 GHz | ratio Vtune 0 | ratio Vtune 1 | differential C fF | CM C per node fF | G_neg mS |",
+        "The figures of the schematic cell and of the extracted cells are listed in the following table.", "",
+        "| cell | f0 Vtune 0 GHz | f0 Vtune 1 GHz | ratio Vtune 0 | ratio Vtune 1 | differential C fF "
+        "| CM C per node fF | G_neg mS |",
         "|---|---|---|---|---|---|---|---|",
-    ]
-    for name, figures in (("schematic", schematic), ("extracted", chain[-1][1])):
-        lines.append(f"| {name} | {figures['f0_edge0_ghz']:.4f} | {figures['f0_edge1_ghz']:.4f} | "
-                     f"{figures['gneg_ratio_edge0']:.3f} | {figures['gneg_ratio_edge1']:.3f} | "
-                     f"{figures['gm_cdiff_ff']:.1f} | {figures['gm_ccm_ff']:.1f} | {figures['gm_gneg_ms']:.3f} |")
-    lines += [
+        op_row("schematic", schematic),
+        op_row(f"extracted, {first[0]}", first[1][-1][1]),
+        op_row(f"extracted, {last[0]}", last[1][-1][1]),
         "", "## Breakdown", "",
         "Each row adds one source to the netlist of the row above, from the schematic cell to the",
-        "extracted one, so the rows add up to the total. A negative share of G_neg is a gain.",
-        "Resistance is taken out by tying the device terminals straight to their ports.", "",
-        "| source | added differential C fF | added CM C per node fF | share of G_neg lost % |",
-        "|---|---|---|---|",
+        "extracted one, so the rows add up to the total. Resistance is taken out by tying the device",
+        "terminals straight to their ports. A negative share of G_neg is a gain. The breakdown of both",
+        "layouts is listed in the following table.", "",
+        f"| source | {first[0]}: differential C fF | CM C per node fF | G_neg lost % "
+        f"| {last[0]}: differential C fF | CM C per node fF | G_neg lost % |",
+        "|---|---|---|---|---|---|---|",
     ]
-    before = schematic
-    reference = schematic["gm_gneg_ms"]
-    for name, figures in chain:
-        lines.append(f"| {name} | {figures['gm_cdiff_ff'] - before['gm_cdiff_ff']:+.1f} | "
-                     f"{figures['gm_ccm_ff'] - before['gm_ccm_ff']:+.1f} | "
-                     f"{100 * (before['gm_gneg_ms'] - figures['gm_gneg_ms']) / reference:+.2f} |")
-        before = figures
-    last = chain[-1][1]
-    lines.append(f"| total | {last['gm_cdiff_ff'] - schematic['gm_cdiff_ff']:+.1f} | "
-                 f"{last['gm_ccm_ff'] - schematic['gm_ccm_ff']:+.1f} | "
-                 f"{100 * (reference - last['gm_gneg_ms']) / reference:+.2f} |")
-    lines += ["", "The wiring capacitance of the extracted netlist by net pair is listed in the following table.", "",
-              "| nets | C fF |", "|---|---|"]
-    for (a, b), value in sorted(pairs.items()):
-        lines.append(f"| {a} to {b} | {value:.2f} |")
-    across, node, differential = tank_figures(loo_full)
+    for a, b in zip(breakdown(schematic, first[1]), breakdown(schematic, last[1])):
+        lines.append(f"| {a[0]} | {a[1]:+.1f} | {a[2]:+.1f} | {a[3]:+.2f} | {b[1]:+.1f} | {b[2]:+.1f} | {b[3]:+.2f} |")
+    lines += ["", "The wiring capacitance of the extracted netlists by net pair is listed in the following table.", "",
+              f"| nets | {first[0]}: C fF | {last[0]}: C fF |", "|---|---|---|"]
+    for key in sorted(set(first[2]) | set(last[2])):
+        lines.append(f"| {key[0]} to {key[1]} | {first[2].get(key, 0):.2f} | {last[2].get(key, 0):.2f} |")
     lines += [
         "", "## Wire classes", "",
-        "Magic's extraction of the same GDS was repeated with the kit's nominal capacitance rules of",
-        "one class of wire left out each time. Magic shares the fringe of each edge among its",
-        "neighbours, so the classes overlap and their rows do not add up to the total. The all-rules",
-        f"run gives {across:.2f} fF across the tank and {node:.2f} fF from each node to the other",
-        f"nets, {differential:.1f} fF differential. The rows are listed in the following table.", "",
-        "| class left out | C across fF | C per node to other nets fF | differential C fF |",
-        "|---|---|---|---|",
+        "Magic's extraction of each GDS was repeated with the kit's nominal capacitance rules of one",
+        "class of wire left out each time. Magic shares the fringe of each edge among its neighbours,",
+        "so the classes overlap and their rows do not add up to the total. A negative figure is",
+        "capacitance that the class took from another pair of nets. The following table lists the",
+        "runs with all rules first and then what each class adds.", "",
+        f"| class left out | {first[0]}: C across fF | C per node fF | differential C fF "
+        f"| {last[0]}: C across fF | C per node fF | differential C fF |",
+        "|---|---|---|---|---|---|---|",
+        "| none (all rules) | " + " | ".join(f"{x:.2f}" for x in tank_figures(first[4]) + tank_figures(last[4])) + " |",
     ]
-    for name, (a, n, d) in sorted(loo.items(), key=lambda item: -item[1][2]):
-        lines.append(f"| {name} | {a:.2f} | {n:.2f} | {d:.2f} |")
-    if steps:
-        lines += [
-            "", "## Layout revisions", "",
-            "The layout scripts of each revision were drawn from the same design.toml, extracted and",
-            "run on the op bench. The results are listed in the following table.", "",
-            "| revision | change | f0 Vtune 0 GHz | f0 Vtune 1 GHz | ratio Vtune 0 | ratio Vtune 1 | differential C fF | G_neg mS |",
-            "|---|---|---|---|---|---|---|---|",
-        ]
-        for revision, change, figures in steps:
-            lines.append(f"| {revision} | {change} | {figures['f0_edge0_ghz']:.4f} | {figures['f0_edge1_ghz']:.4f} | "
-                         f"{figures['gneg_ratio_edge0']:.3f} | {figures['gneg_ratio_edge1']:.3f} | "
-                         f"{figures['gm_cdiff_ff']:.1f} | {figures['gm_gneg_ms']:.3f} |")
+    for name in sorted(last[3], key=lambda name: -last[3][name][2]):
+        lines.append(f"| {name} | " + " | ".join(f"{x:.2f}" for x in first[3][name] + last[3][name]) + " |")
+    lines += [
+        "", "## Layout revisions", "",
+        "The layout scripts of each revision were drawn from the same design.toml, extracted and run",
+        "on the op bench. The results are listed in the following table.", "",
+        "| revision | change | f0 Vtune 0 GHz | f0 Vtune 1 GHz | ratio Vtune 0 | ratio Vtune 1 "
+        "| differential C fF | G_neg mS |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for revision, change, figures in steps:
+        lines.append(f"| {revision} | {change} | {figures['f0_edge0_ghz']:.4f} | {figures['f0_edge1_ghz']:.4f} | "
+                     f"{figures['gneg_ratio_edge0']:.3f} | {figures['gneg_ratio_edge1']:.3f} | "
+                     f"{figures['gm_cdiff_ff']:.1f} | {figures['gm_gneg_ms']:.3f} |")
     return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+
+def chain_variants(extracted, folder):
+    lines = parse(extracted)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for index, (name, direct, capacitors, dummies) in enumerate(CHAIN):
+        path = folder / f"step{index}.spice"
+        path.write_text(variant(lines, direct, capacitors, dummies))
+        paths.append((name, path))
+    if paths[-1][1].read_text() != "\n".join(lines) + "\n":
+        raise StudyError("the last step of the chain is not the extracted netlist")
+    return lines, paths
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="added capacitance and loss of the drawn gm cell")
@@ -415,7 +442,8 @@ def main(argv=None):
     parser.add_argument("--spiral", default="build/vco2g44/spiral.spice")
     parser.add_argument("--build", default="build/gm_parasitics")
     parser.add_argument("--out", default="runs/gm_parasitics.md")
-    parser.add_argument("--revisions", nargs="*", default=[], help="layout revisions to compare")
+    parser.add_argument("--revisions", nargs="+", required=True,
+                        help="layout revisions, oldest first; the first is broken down beside the work tree")
     args = parser.parse_args(argv)
 
     build = Path(args.build)
@@ -427,39 +455,36 @@ def main(argv=None):
         build.mkdir(parents=True, exist_ok=True)
         deck = study_deck(args.bench, build)
 
-        gds, extracted = draw_revision(None, args.design, args.schematic, args.limits, build / "worktree")
-        lines = parse(extracted)
-        variants = []
-        for index, (name, direct, capacitors, dummies) in enumerate(CHAIN):
-            path = build / "variants" / f"step{index}.spice"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(variant(lines, direct, capacitors, dummies))
-            variants.append((name, path))
-        if variants[-1][1].read_text() != "\n".join(lines) + "\n":
-            raise StudyError("the last step of the chain is not the extracted netlist")
-
         drawn = []
         for revision in args.revisions:
             folder = build / "revisions" / revision_name(revision)
-            drawn.append((revision, draw_revision(revision, args.design, args.schematic, args.limits, folder)[1]))
+            drawn.append((revision, *draw_revision(revision, args.design, args.schematic, args.limits, folder)))
+        tree = (revision_name(), *draw_revision(None, args.design, args.schematic, args.limits, build / "worktree"))
+        broken = [(revision_name(drawn[0][0]), drawn[0][1], drawn[0][2]), tree]
+        variants = [chain_variants(extracted, build / "variants" / name) for name, _, extracted in broken]
+
+        def run(name, cell=None):
+            return pool.submit(measure, deck, corner, args.spiral, build / "runs" / name, cell)
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            schematic = pool.submit(measure, deck, corner, args.spiral, build / "runs" / "schematic")
-            chain = [(name, pool.submit(measure, deck, corner, args.spiral, build / "runs" / path.stem, path))
-                     for name, path in variants]
-            steps = [(revision, pool.submit(measure, deck, corner, args.spiral,
-                                            build / "runs" / f"revision_{revision_name(revision)}", path))
-                     for revision, path in drawn]
-            loo_full, loo = leave_one_out(gds, build / "magic")
+            schematic = run("schematic")
+            chains = [[(step, run(f"{name}_{path.stem}", path)) for step, path in paths]
+                      for (name, _, _), (_, paths) in zip(broken, variants)]
+            steps = [(revision, run(f"revision_{revision_name(revision)}", extracted))
+                     for revision, _, extracted in drawn]
+            magic = [leave_one_out(gds, build / "magic" / name) for name, gds, _ in broken]
             schematic = schematic.result()
-            chain = [(name, future.result()) for name, future in chain]
+            chains = [[(step, future.result()) for step, future in chain] for chain in chains]
             steps = [(revision_name(revision), subject(revision), future.result()) for revision, future in steps]
 
-        pairs = wiring_by_pair(lines)
-        for key in pairs:
-            if not math.isclose(pairs[key], loo_full[key], rel_tol=0.01, abs_tol=0.01):
-                raise StudyError(f"Magic gives {loo_full[key]:.2f} fF for {key}, signoff {pairs[key]:.2f} fF")
-        text = report(revision_name(), schematic, chain, pairs, loo, loo_full, steps)
+        cells = []
+        for (name, _, _), (lines, _), chain, (full, rows) in zip(broken, variants, chains, magic):
+            pairs = wiring_by_pair(lines)
+            for key in pairs:
+                if not math.isclose(pairs[key], full[key], rel_tol=0.01, abs_tol=0.01):
+                    raise StudyError(f"{name}: Magic gives {full[key]:.2f} fF for {key}, signoff {pairs[key]:.2f} fF")
+            cells.append((name, chain, pairs, rows, full))
+        text = report(revision_name(), schematic, cells, steps)
     except (StudyError, bench_run.BenchError, tables.TableError, OSError) as error:
         print(f"gm_parasitics: {error}", file=sys.stderr)
         return 1
