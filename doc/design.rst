@@ -229,29 +229,244 @@ The sizes are listed in the following table.
 
 The cell is drawn by layout/vco2g44_gm.tcl in Magic from design.toml. Each
 unit of the row is two fingers around one drain, with the two gates joined by
-a poly bar and contacted once. M1 and M2 share one diffusion row in groups of
-four units ordered ABBA and BAAB in turn, so both lie on a common centroid
-along the row and each has one end of the row. The sources between units are
-shared on TAIL. M3 and M4 use the same order, with a new diffusion island
-wherever the drain-source net changes. A dummy finger at each end of a row
-keeps the poly pitch of the outer fingers. Every terminal of a dummy sits on
-the net of the opening beside it, so the cross pair's dummies are on TAIL, and
-the auxiliary pair's are on OUTP at one end and OUTN at the other, which keeps
-the added capacitance balanced. LVS drops them as shorted devices.
+a poly bar. M1 and M2 share one diffusion row in groups of four units ordered
+ABBA and BAAB in turn, so both lie on a common centroid along the row. The
+sources between units are shared on TAIL. M3 and M4 use the same order, with a
+new diffusion island wherever the drain-source net changes.
+
+2.1 Row rule
+------------
+
+Any whole number of groups keeps both devices on a common centroid, so the
+cross pair accepts any multiple of 4 fingers per device. This holds half of
+every count that the sizing can choose (16 to 96 in steps of 8), which the
+planted fault cross_pair_halved draws. With an odd number of groups, as in
+ABBA BAAB ABBA for 12 fingers, both row ends fall on M1. The cross pair's end
+dummies sit wholly on TAIL, so this puts no imbalance on the tank. The
+auxiliary pair keeps a multiple of 8 fingers, an even number of groups, so
+that each of its devices has one row end beside a field dummy. Any other
+count is refused with an error that names it, Magic exits with status 1, and
+no GDS is written. tests/test_gm_layout.py draws the cell at 8, 12 and 48
+cross fingers and passes each through ``signoff extract``, which runs the LVS
+match. It also shows that the match fails against a schematic of the wrong
+width and that 10 cross fingers and 12 auxiliary fingers are refused.
+
+2.2 Drawing
+-----------
 
 Every tank net runs on one side of the cell. The OUTP drain bus and the M2 and
 M3 gate bus, which are also OUTP, lie below the row centre, and the OUTN buses
-mirror them above. The TAIL bus runs along the middle of the cross pair. Metal
-3 straps join each gate bus to the drain bus of its own side. The two pairs sit
-in separate deep n-well pockets. Each pocket holds its own p-well, tied by a
-closed p+ ring to TAIL or VB, and has an n-well ring with an n+ tap at the deep
-n-well edge. Both n-well rings are on VDD, and a p+ substrate ring on VSS
+mirror them above. The TAIL bus runs along the middle of the cross pair. The
+metal 1 of each source or drain opening covers only the part under its own
+bus, and the local interconnect carries the current along the rest of the
+opening. A gate bar wide enough for two poly contacts carries one beside each
+finger. Every cross-pair unit has a second gate bar on the far side of the
+diffusion, whose via stack and metal 3 strap cross the row to the unit's own
+gate bus. Each strap also joins that gate bus to the drain bus of its side,
+and four metal 3 straps do the same along the auxiliary row.
+
+The cross pair's end dummies are devices wholly on TAIL, which LVS drops as
+shorted devices. The auxiliary row ends in poly dummies over field, 0.075 um
+beyond the diffusion (poly.4), tied by local interconnect to the VB ring, so
+no dummy device sits on a tank node. The two pairs sit in
+separate deep n-well pockets. Each pocket holds its own p-well, tied by a
+closed p+ ring to TAIL or VB, and has an n-well ring with an n+ tap at the
+deep n-well edge. Both n-well rings are on VDD, and a p+ substrate ring on VSS
 surrounds the cell. The ports are labelled on metal 2 (OUTP, OUTN, TAIL) and
 metal 1 (VB, VDD, VSS).
 
 The guard-ring rule of the project (``gradetank guard-ring``) checks the deep
 n-well enclosure and the closed p+ and n-well rings on the built GDS. DRC, LVS
-and extraction are run by signoff.
+and extraction are run by signoff. In the run of ``make test`` at revision
+6fc94b4 the guard-ring test, drc, lvs, pex and the planted fault aux_gate_open
+passed. The cell measures 81.38 by 17.55 um (1428.2 um2), as it did before the
+changes of section 2.4. In the same sign-off run, the op bench on the
+schematic core with this extracted gm cell gave a start-up ratio of at least
+2.40 over the corners.
+
+2.3 Added capacitance and loss
+------------------------------
+
+The run gm_parasitics (``make gm-parasitics``, report in
+runs/gm_parasitics.md, revision 35b0d53) draws the cell from the layout
+scripts of each revision, extracts it with ``signoff extract`` and parasitics
+"rc", and runs the op bench at tt, code 0. The extracted netlist must be
+included ahead of the deck's own cells, because ngspice keeps the first
+definition of a subcircuit and ignores a later one with a warning. The cell's
+admittance is read from the bench's second gm cell at 2.44 GHz, with its TAIL
+held by a source. The differential C is the imaginary part of the differential
+admittance over omega, and the common-mode C per node that of one node with
+both nodes driven in phase. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - f0 at Vtune 0 / 1.0 V (GHz)
+     - Ratio at Vtune 0 / 1.0 V
+     - Differential C (fF)
+     - CM C per node (fF)
+     - G_neg (mS)
+   * - schematic
+     - 2.3298 / 2.5991
+     - 3.671 / 4.487
+     - 273.9
+     - 220.3
+     - 4.701
+   * - extracted, before the changes (fb1cd47)
+     - 2.1062 / 2.3013
+     - 3.068 / 3.564
+     - 376.1
+     - 200.0
+     - 4.197
+   * - extracted, after the changes (35b0d53)
+     - 2.1597 / 2.3704
+     - 3.246 / 3.825
+     - 349.2
+     - 215.4
+     - 4.401
+
+The breakdown adds one source at a time to the extracted devices, from the
+schematic cell to the extracted one, so its rows add up to the total.
+Resistance is taken out by tying the device terminals straight to their
+ports. A negative share of G_neg is a gain. The breakdown of both layouts is
+listed in the following table (differential C, CM C per node, share of G_neg
+lost).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Before (fF, fF, %)
+     - After (fF, fF, %)
+   * - devices as extracted, against the schematic
+     - -4.1, -8.7, -0.97
+     - -3.9, -8.2, -0.97
+   * - auxiliary end dummies on the tank
+     - +2.8, +5.6, 0.00
+     - none
+   * - cross-pair gate resistance
+     - +42.5, -58.6, +5.93
+     - +19.1, -25.5, +2.20
+   * - auxiliary gate resistance
+     - +0.6, -1.0, +2.08
+     - +0.5, -0.6, +1.53
+   * - drain, source and body resistance
+     - +3.8, -1.9, +1.24
+     - +3.9, -5.2, +1.67
+   * - wiring from OUTP to OUTN
+     - +33.9, 0.0, +1.23
+     - +38.1, 0.0, +1.15
+   * - wiring from the tank nodes to TAIL
+     - +16.1, +31.6, +0.82
+     - +11.0, +21.8, +0.48
+   * - wiring from the tank nodes to VB
+     - +5.0, +9.9, +0.28
+     - +4.8, +9.6, +0.23
+   * - wiring from the tank nodes to VDD and VSS
+     - +1.4, +2.8, +0.08
+     - +1.7, +3.4, +0.08
+   * - total
+     - +102.1, -20.3, +10.71
+     - +75.3, -4.8, +6.38
+
+The extracted devices are not where the capacitance comes from. With the
+wiring capacitance removed and every terminal tied to its port, Magic's
+per-finger devices come within 4.1 fF of the schematic's multi-finger ones
+across the tank. For the cross pair their drain areas and perimeters add up
+to the schematic's, and their source areas are about 8% smaller, because the
+two devices share the openings between their units. The kit's nfet_01v8 model
+has rdsmod = 0 and rgatemod = 0, so neither nrd and nrs nor a gate resistance
+enters the schematic. The small
+difference is consistent with the auxiliary pair's junctions, where openings
+shared between units give each device 15.2 to 16.0 um2 of drain and source
+area in the extracted netlist against the 24.65 um2 of the schematic's
+formula. The two auxiliary end dummies, wholly on OUTP and OUTN with their
+body on VB, added 2.8 fF.
+
+The half of the shift that the first extraction put on the devices is the
+gate resistance of the cross pair. Magic places each finger's gate at half
+its width, so in its resistance extraction of revision fb1cd47 each 5 um
+finger reaches its bar through 862 ohm of poly, and each unit's single poly
+contact adds 166 ohm. That is about 50 ohm for each device by hand. The delay
+of the gate voltage turns part of gm into a capacitance across the tank and a
+negative one in common mode. It cost 42.5 fF and 5.9% of G_neg. Resistance
+elsewhere cost a further 3.3%. The larger part of it, 2.1%, is the auxiliary
+gate resistance, which sits in series with the auxiliary capacitors across
+the tank.
+
+The wiring added 56.4 fF of differential capacitance. The report's wire
+classes repeat Magic's extraction with the kit's nominal capacitance rules of
+one class left out at a time. The classes overlap, because Magic shares the
+fringe of each edge among its neighbours, so they show where the capacitance
+lies rather than adding up. Before the changes, the metal 1 stripes of the
+drains and sources ran side by side 0.18 um apart over the whole finger width
+(11.0 fF) and under the buses of other nets (11.3 fF), and the local
+interconnect and metal beside the gate poly of the other net gave 17.2 fF.
+The metal 2 buses side by side gave only 0.8 fF, and the well and deep n-well
+junctions lie between TAIL, VB, VDD and VSS, off the tank.
+
+2.4 Changes to the drawing
+--------------------------
+
+Each change was committed on its own and measured by the same run. The
+results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Revision
+     - Change
+     - f0 at Vtune 0 / 1.0 V (GHz)
+     - Ratio at Vtune 0 / 1.0 V
+     - Differential C (fF)
+     - G_neg (mS)
+   * - fb1cd47
+     - before the changes
+     - 2.1062 / 2.3013
+     - 3.068 / 3.564
+     - 376.1
+     - 4.197
+   * - e427eaa
+     - poly dummies over field on VB at the auxiliary row's ends
+     - 2.1122 / 2.3092
+     - 3.070 / 3.567
+     - 372.8
+     - 4.186
+   * - b751db8
+     - metal 1 of each opening only under its own bus
+     - 2.1490 / 2.3568
+     - 3.142 / 3.675
+     - 354.2
+     - 4.240
+   * - 8a9ec43
+     - two gate contacts on each bar wide enough for them
+     - 2.1586 / 2.3693
+     - 3.192 / 3.746
+     - 349.6
+     - 4.306
+   * - 52759b7
+     - second gate bar on every cross-pair unit, strapped in metal 3
+     - 2.1597 / 2.3704
+     - 3.246 / 3.825
+     - 349.2
+     - 4.401
+
+Together the changes raise f0 by 53.5 MHz at Vtune 0 and 69.1 MHz at 1.0 V
+and the start-up ratio from 3.068 to 3.246, against 2.3298 GHz and 3.671 for
+the schematic. The two gate contacts and the second gate bar together cut
+the cost of the cross-pair gate resistance from 42.5 to 19.1 fF and from 5.9%
+to 2.2% of G_neg. The second bar's straps add 13.7 fF of differential wiring
+capacitance in the wire classes, so that step gains G_neg (2.2%) rather than
+f0. A wider spacing of the metal 2 buses was not kept, since those buses add
+at most 2.4 fF. Moving the tank buses to metal 3 was not tried, because the
+straps cross the row in metal 3, and the buses must reach both rows. The
+largest terms left are the cross-pair gate resistance, the capacitance of the
+straps and of the local interconnect beside the gate poly, and the auxiliary
+gate resistance (1.5% of G_neg).
+
+The run takes 914 s of CPU (492 s elapsed on two workers), most of it in the
+op benches of the extracted netlists with their resistor networks.
 
 
 3 Device tables

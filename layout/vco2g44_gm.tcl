@@ -36,8 +36,9 @@ if {$cross_w != $aux_w} {
 # multiple of 4 fingers, which holds half of every count that the sizing can
 # choose. With an odd number of groups (ABBA BAAB ABBA) both row ends fall on
 # the same device, which unbalances nothing on the tank because the cross
-# pair's end dummies sit wholly on TAIL. The auxiliary pair keeps an even number of groups, a multiple of 8 fingers, so
-# that each of its devices has one row end beside a field dummy.
+# pair's end dummies sit wholly on TAIL. The auxiliary pair keeps an even
+# number of groups, a multiple of 8 fingers, so that each of its devices has
+# one row end beside a field dummy.
 proc check_fingers {name count step} {
     if {![string is integer -strict $count] || $count <= 0 || $count % $step != 0} {
         refuse "$name fingers must be a positive multiple of $step\
@@ -74,8 +75,8 @@ box 0 0 0 0
 snap internal
 
 # Cross pair: M1 drain on OUTP, gate on OUTN; M2 mirrored; sources on TAIL.
-# Every unit has gate bars on both sides, because the gate resistance costs
-# the pair more than any wiring capacitance. The end dummies sit on TAIL.
+# Every unit has gate bars on both sides, which halves the gate resistance
+# that Magic extracts. The end dummies sit on TAIL.
 set pair_devices [dict create \
     M1 {gate top    drain bottom source middle} \
     M2 {gate bottom drain top    source middle}]

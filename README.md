@@ -60,7 +60,9 @@ including a virtual environment with the package and its test tools, calls
 operating-point run of the hand calculation (runs/cross_pair_op.md). `make
 tables` builds the device tables in build/tables, `make figures` redraws
 doc/figures/ and runs/device_tables.md from them, and `make table-accuracy`
-repeats the interpolation study (runs/table_accuracy.md). `make spiral`
+repeats the interpolation study (runs/table_accuracy.md). `make
+gm-parasitics` measures what the drawn gm cell adds to its schematic on the op
+bench (runs/gm_parasitics.md). `make spiral`
 writes the spiral subcircuit, and `make spiral-report` also writes
 runs/spiral.md and doc/figures/spiral_q.png. `make size` sizes the plan into
 build/size/design.toml, which sign-off compares with the committed file, and
