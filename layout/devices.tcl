@@ -21,6 +21,7 @@ set well_outside   0.50   ;# n-well ring outside the deep n-well edge
 set pocket_margin  [expr {$ring_inset + $ring_width + $well_gap + $well_inside}]
 set pocket_gap     6.50   ;# deep n-well spacing, dnwell.2 is 6.3
 set substrate_gap  1.00   ;# n-well to the p+ substrate ring
+set field_gap      0.075  ;# poly on field to diffusion, poly.4
 
 # ------------------------------------------------------------------------------
 # Painting
@@ -142,44 +143,79 @@ proc tie_middle_bus {x1 x2 w} {
 # Finger row
 # ------------------------------------------------------------------------------
 
-# source or drain opening whose left edge is x, wired to one bus row
+# Source or drain opening whose left edge is x, wired to one bus row. Metal 1
+# covers the opening only under its own bus, so it runs under no bus of
+# another net and beside the next opening's metal 1 nowhere; the local
+# interconnect carries the current along the rest of the opening.
 proc draw_stripe {x w row} {
     global sd
     set xc [expr {$x + $sd / 2}]
     rect ndc  [expr {$xc - 0.085}] 0.12 [expr {$xc + 0.085}] [expr {$w - 0.12}]
     rect li   [expr {$xc - 0.085}] 0.04 [expr {$xc + 0.085}] [expr {$w - 0.04}]
-    rect mcon [expr {$xc - 0.085}] 0.20 [expr {$xc + 0.085}] [expr {$w - 0.20}]
-    rect m1   [expr {$xc - 0.13}]  0.14 [expr {$xc + 0.13}]  [expr {$w - 0.14}]
+    lassign $row r1 r2
+    rect mcon [expr {$xc - 0.085}] [expr {max(0.2, $r1)}] [expr {$xc + 0.085}] [expr {min($w - 0.2, $r2)}]
+    rect m1   [expr {$xc - 0.13}]  [expr {max(0.14, $r1 - 0.06)}] \
+        [expr {$xc + 0.13}] [expr {min($w - 0.14, $r2 + 0.06)}]
     stripe_via $xc $row
 }
 
-# two gates around one drain, joined by a poly bar on the gate side
-proc draw_unit {x l w side} {
-    global sd bar_gap bar_height
+# poly bar of a unit on one side of the diffusion
+proc bar_row {side w} {
+    global bar_gap bar_height
+    if {$side eq "top"} {
+        set y1 [expr {$w + $bar_gap}]
+        return [list $y1 [expr {$y1 + $bar_height}]]
+    }
+    set y2 [expr {-$bar_gap}]
+    return [list [expr {$y2 - $bar_height}] $y2]
+}
+
+# Poly bar with its gate contacts and local interconnect. A bar wide enough
+# carries two contacts at xc +- 0.17, one beside each finger, and grows
+# 0.01 um either way for their enclosure. Returns the contacts' extent in y.
+proc bar_contacts {left right xc y1 y2} {
+    set pc1 [expr {($y1 + $y2) / 2 - 0.085}]
+    set pc2 [expr {$pc1 + 0.17}]
+    if {$right - $left >= 0.57} {
+        set left  [expr {min($left, $xc - 0.305)}]
+        set right [expr {max($right, $xc + 0.305)}]
+        foreach dx {-0.17 0.17} {
+            rect pc [expr {$xc + $dx - 0.085}] $pc1 [expr {$xc + $dx + 0.085}] $pc2
+        }
+        rect li [expr {$xc - 0.335}] $pc1 [expr {$xc + 0.335}] $pc2
+    } else {
+        rect pc [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
+        rect li [expr {$xc - 0.165}] $pc1 [expr {$xc + 0.165}] $pc2
+    }
+    rect mcon [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
+    rect poly $left $y1 $right $y2
+    return [list $pc1 $pc2]
+}
+
+# Two gates around one drain, joined by a poly bar on the gate side. With
+# far set, a second bar on the other side is strapped in metal 3 across the
+# row to the gate bus, which also joins that bus to the drain bus of its side.
+# Magic puts a finger's gate at half its width, so the second bar halves the
+# extracted gate resistance.
+proc draw_unit {x l w side {far 0}} {
+    global sd
     set left  [expr {$x + $sd}]
     set right [expr {$left + 2 * $l + $sd}]
     set xc    [expr {$left + $l + $sd / 2}]
+    lassign [bar_row $side $w] bar1 bar2
+    lassign [bar_row [opposite $side] $w] far1 far2
     if {$side eq "top"} {
-        set bar1 [expr {$w + $bar_gap}]
-        set bar2 [expr {$bar1 + $bar_height}]
-        set end1 -0.13
+        set end1 [expr {$far ? $far1 : -0.13}]
         set end2 $bar2
     } else {
-        set bar2 [expr {-$bar_gap}]
-        set bar1 [expr {$bar2 - $bar_height}]
         set end1 $bar1
-        set end2 [expr {$w + 0.13}]
+        set end2 [expr {$far ? $far2 : $w + 0.13}]
     }
     rect poly $left $end1 [expr {$left + $l}] $end2
     rect poly [expr {$right - $l}] $end1 $right $end2
-    rect poly $left $bar1 $right $bar2
 
     # gate contact to its bus
-    set pc1 [expr {($bar1 + $bar2) / 2 - 0.085}]
-    set pc2 [expr {$pc1 + 0.17}]
-    rect pc   [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
-    rect li   [expr {$xc - 0.165}] $pc1 [expr {$xc + 0.165}] $pc2
-    rect mcon [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
+    lassign [bar_contacts $left $right $xc $bar1 $bar2] pc1 pc2
     lassign [gate_bus_row $side $w] g1 g2
     if {$side eq "top"} {
         rect m1 [expr {$xc - 0.13}] [expr {$pc1 - 0.06}] [expr {$xc + 0.13}] [expr {$g2 - 0.04}]
@@ -187,22 +223,52 @@ proc draw_unit {x l w side} {
         rect m1 [expr {$xc - 0.13}] [expr {$g1 + 0.04}] [expr {$xc + 0.13}] [expr {$pc2 + 0.06}]
     }
     stripe_via $xc [list [expr {$g1 + 0.1}] [expr {$g2 - 0.1}]]
+    if {!$far} {
+        return $xc
+    }
+
+    # Far bar, its via stack and the strap. Metal 3 is painted before the
+    # vias, which it would otherwise replace.
+    lassign [bar_contacts $left $right $xc $far1 $far2] pc1 pc2
+    set fc [expr {($pc1 + $pc2) / 2}]
+    lassign [lindex [bus_rows $w] [bus_index $side]] d1 d2
+    set gc [expr {($g1 + $g2) / 2}]
+    set stops [list $fc [expr {($d1 + $d2) / 2}] $gc]
+    rect m1 [expr {$xc - 0.13}] [expr {$fc - 0.18}] [expr {$xc + 0.13}] [expr {$fc + 0.18}]
+    rect m2 [expr {$xc - 0.25}] [expr {$fc - 0.2}] [expr {$xc + 0.25}] [expr {$fc + 0.2}]
+    rect m3 [expr {$xc - 0.15}] [expr {min($fc, $gc)}] [expr {$xc + 0.15}] [expr {max($fc, $gc)}]
+    foreach y $stops {
+        rect m3 [expr {$xc - 0.225}] [expr {$y - 0.225}] [expr {$xc + 0.225}] [expr {$y + 0.225}]
+    }
+    rect via1 [expr {$xc - 0.13}] [expr {$fc - 0.13}] [expr {$xc + 0.13}] [expr {$fc + 0.13}]
+    foreach y $stops {
+        rect via2 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
+    }
     return $xc
 }
 
 # A row of units on the diffusion y = 0 to w, from x0. Consecutive units share
 # a source opening while their source nets agree; a change of net starts a new
-# diffusion island. Each end of the row carries a dummy finger. Returns the
-# right edge of the last diffusion.
-proc draw_row {x0 units devices l w} {
-    global sd island_gap
+# diffusion island. Each end of the row carries a dummy finger, either a device
+# wholly on the net of the end opening or, with ends set to poly, a poly line
+# over field tied to the pocket's ring. far gives every unit a second gate
+# bar. Returns the right edge of the row, which a device dummy's diffusion
+# reaches.
+proc draw_row {x0 units devices l w {ends device} {far 0}} {
+    global sd island_gap ring_inset ring_width field_gap
     set rows   [bus_rows $w]
     set first  [dict get $devices [lindex $units 0]]
     set last   [dict get $devices [lindex $units end]]
-    draw_end $x0 $l $w [lindex $rows [bus_index [dict get $first source]]] \
-        [opposite [dict get $first gate]] outer
     set x      [expr {$x0 + $sd + $l}]
-    set start  $x0
+    if {$ends eq "poly"} {
+        draw_field_end [expr {$x - $field_gap - $l}] $l $w [opposite [dict get $first gate]] \
+            [expr {$x0 - $ring_inset - $ring_width / 2}]
+        set start $x
+    } else {
+        draw_end $x0 $l $w [lindex $rows [bus_index [dict get $first source]]] \
+            [opposite [dict get $first gate]] outer
+        set start $x0
+    }
     set source ""
     foreach device $units {
         set spec [dict get $devices $device]
@@ -217,17 +283,48 @@ proc draw_row {x0 units devices l w} {
         if {$source eq ""} {
             draw_stripe $x $w $row_source
         }
-        set xc [draw_unit $x $l $w [dict get $spec gate]]
+        set xc [draw_unit $x $l $w [dict get $spec gate] $far]
         draw_stripe [expr {$xc - $sd / 2}] $w $row_drain
         set x [expr {$x + 2 * ($sd + $l)}]
         draw_stripe $x $w $row_source
         set source [dict get $spec source]
+    }
+    if {$ends eq "poly"} {
+        set edge [expr {$x + $sd + $l + $sd}]
+        draw_field_end [expr {$x + $sd + $field_gap}] $l $w [opposite [dict get $last gate]] \
+            [expr {$edge + $ring_inset + $ring_width / 2}]
+        rect ndiff $start 0 [expr {$x + $sd}] $w
+        return $edge
     }
     draw_end $x $l $w [lindex $rows [bus_index [dict get $last source]]] \
         [opposite [dict get $last gate]] inner
     set x [expr {$x + $sd + $l + $sd}]
     rect ndiff $start 0 $x $w
     return $x
+}
+
+# Poly dummy over field whose left edge is x, tied by local interconnect to the
+# ring at ring_x. It keeps the outer finger's poly neighbour 0.075 um further
+# out than the row pitch (poly.4) and puts no device on the tank.
+proc draw_field_end {x l w side ring_x} {
+    global bar_gap bar_height
+    if {$side eq "top"} {
+        set pad1 [expr {$w + $bar_gap}]
+        set pad2 [expr {$pad1 + $bar_height}]
+        rect poly $x -0.13 [expr {$x + $l}] $pad2
+    } else {
+        set pad2 [expr {-$bar_gap}]
+        set pad1 [expr {$pad2 - $bar_height}]
+        rect poly $x $pad1 [expr {$x + $l}] [expr {$w + 0.13}]
+    }
+    set pc [expr {$x + $l / 2}]
+    set p1 [expr {min($x, $pc - 0.165)}]
+    set p2 [expr {max($x + $l, $pc + 0.165)}]
+    rect poly $p1 $pad1 $p2 $pad2
+    set y1 [expr {($pad1 + $pad2) / 2 - 0.085}]
+    set y2 [expr {$y1 + 0.17}]
+    rect pc [expr {$pc - 0.085}] $y1 [expr {$pc + 0.085}] $y2
+    rect li [expr {min($pc - 0.165, $ring_x)}] $y1 [expr {max($pc + 0.165, $ring_x)}] $y2
 }
 
 proc opposite {side} {

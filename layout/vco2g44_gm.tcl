@@ -19,24 +19,41 @@ set aux_l         [design_value $design aux_pair.l_um]
 set aux_w         [design_value $design aux_pair.finger_um]
 set aux_fingers   [design_value $design aux_pair.fingers]
 
-if {$cross_w != $aux_w} {
-    error "vco2g44_gm: the pairs share their buses, so their finger widths must be equal"
+# Magic exits with status 0 after a script error, so a refused size exits
+# with status 1 itself.
+proc refuse {message} {
+    puts stderr "vco2g44_gm: $message"
+    exit 1
 }
-# An even number of ABBA and BAAB groups ends the row on both devices, which
-# also puts the auxiliary pair's dummies one on OUTP and one on OUTN.
-foreach count [list $cross_fingers $aux_fingers] {
-    if {$count % 8 != 0} {
-        error "vco2g44_gm: finger counts must be multiples of 8 for the ABBA and BAAB order"
+
+if {$cross_w != $aux_w} {
+    refuse "the pairs share their buses, so their finger widths must be equal"
+}
+
+# Each device gets f/2 units of two fingers, and the row is cut into groups
+# of four units ordered ABBA and BAAB in turn. Any whole number of groups
+# keeps both devices on a common centroid, so the cross pair takes any
+# multiple of 4 fingers, which holds half of every count that the sizing can
+# choose. With an odd number of groups (ABBA BAAB ABBA) both row ends fall on
+# the same device, which unbalances nothing on the tank because the cross
+# pair's end dummies sit wholly on TAIL. The auxiliary pair keeps an even
+# number of groups, a multiple of 8 fingers, so that each of its devices has
+# one row end beside a field dummy.
+proc check_fingers {name count step} {
+    if {![string is integer -strict $count] || $count <= 0 || $count % $step != 0} {
+        refuse "$name fingers must be a positive multiple of $step\
+            for the ABBA and BAAB groups, not '$count'"
     }
 }
+check_fingers "cross-pair" $cross_fingers 4
+check_fingers "auxiliary-pair" $aux_fingers 8
 
 # ------------------------------------------------------------------------------
 # Unit order
 # ------------------------------------------------------------------------------
 
 # A unit is two fingers around one drain, so a pair of devices with f fingers
-# each fills f units. Groups alternate ABBA and BAAB, which puts both devices
-# on a common centroid and gives each one end of the row.
+# each fills f units, in groups that alternate ABBA and BAAB.
 proc abba_order {units first second} {
     set order {}
     for {set k 0} {$k < $units / 4} {incr k} {
@@ -57,21 +74,25 @@ load vco2g44_gm -silent
 box 0 0 0 0
 snap internal
 
-# cross pair: M1 drain on OUTP, gate on OUTN; M2 mirrored; sources on TAIL
+# Cross pair: M1 drain on OUTP, gate on OUTN; M2 mirrored; sources on TAIL.
+# Every unit has gate bars on both sides, which halves the gate resistance
+# that Magic extracts. The end dummies sit on TAIL.
 set pair_devices [dict create \
     M1 {gate top    drain bottom source middle} \
     M2 {gate bottom drain top    source middle}]
 set cross_units [abba_order $cross_fingers M1 M2]
 set cross_x     0.0
-set cross_end   [draw_row $cross_x $cross_units $pair_devices $cross_l $cross_w]
+set cross_end   [draw_row $cross_x $cross_units $pair_devices $cross_l $cross_w device 1]
 
-# auxiliary pair: M3 gate on OUTP with drain and source on OUTN; M4 mirrored
+# Auxiliary pair: M3 gate on OUTP with drain and source on OUTN; M4 mirrored.
+# A device dummy at either end would sit wholly on a tank node, so the ends
+# carry poly dummies over field on VB.
 set aux_devices [dict create \
     M4 {gate top    drain bottom source bottom} \
     M3 {gate bottom drain top    source top}]
 set aux_units [abba_order $aux_fingers M4 M3]
 set aux_x     [expr {$cross_end + 2 * $pocket_margin + $pocket_gap}]
-set aux_end   [draw_row $aux_x $aux_units $aux_devices $aux_l $aux_w]
+set aux_end   [draw_row $aux_x $aux_units $aux_devices $aux_l $aux_w poly]
 
 # pockets, rings and wells
 set cross_box [draw_pocket $cross_x $cross_end $cross_w TAIL]
@@ -79,9 +100,8 @@ set aux_box   [draw_pocket $aux_x $aux_end $aux_w VB]
 draw_well_band $cross_box $aux_box $cross_w
 draw_substrate_ring [lindex $cross_box 0] [lindex $aux_box 2] $cross_w
 
-# buses along both rows, straps and the tail tie
+# buses along both rows, the auxiliary row's straps and the tail tie
 draw_buses [expr {$cross_x - 0.6}] [expr {$aux_end + 0.6}] $cross_w
-draw_straps $cross_x $cross_end $cross_w 4
 draw_straps $aux_x $aux_end $aux_w 4
 tie_middle_bus [expr {$cross_x - $ring_inset - $ring_width}] \
     [expr {$cross_end + $ring_inset}] $cross_w

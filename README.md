@@ -71,7 +71,8 @@ elapsed times of the run and then signoff/pending.
 (runs/cross_pair_op.md). `make tables` builds the device tables in
 build/tables, `make figures` redraws doc/figures/ and runs/device_tables.md
 from them, and `make table-accuracy` repeats the interpolation study
-(runs/table_accuracy.md). `make spiral` writes the spiral subcircuit, and
+(runs/table_accuracy.md). `make gm-parasitics` measures what the drawn gm cell
+adds to its schematic on the op bench (runs/gm_parasitics.md). `make spiral` writes the spiral subcircuit, and
 `make spiral-report` also writes runs/spiral.md and doc/figures/spiral_q.png.
 `make size` sizes the plan into build/size/design.toml, which sign-off
 compares with the committed file, and `make design` writes the committed file.
