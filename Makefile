@@ -52,7 +52,7 @@ $(VENV)/ready:
 	fi
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
-        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics clean
+        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -226,6 +226,12 @@ GM_REVISIONS := fb1cd47 e427eaa b751db8 8a9ec43 52759b7
 gm-parasitics: $(VENV_READY) netlist spiral
 	/usr/bin/time -f "gm-parasitics time: %U s user, %S s system, %e s elapsed" \
 	    env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/gm_parasitics.py --revisions $(GM_REVISIONS)
+
+# op bench on the extracted gm cell at every corner's covering code, with the
+# cross pair halved at ss, runs/op_corners.md
+op-corners: $(VENV_READY) netlist spiral extracted
+	/usr/bin/time -f "op-corners time: %U s user, %S s system, %e s elapsed" \
+	    env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/op_corners.py --revision $$(git rev-parse --short HEAD)
 
 # operating point of the hand sizing, doc/design.rst section "Cross pair"
 cross-pair-calc: $(VENV_READY)

@@ -7,6 +7,7 @@
 name   = "vco2g44"
 limits = "../../signoff/vco2g44.limits.toml"
 design = "../../build/cases/plan_0p3ma/design.toml"
+parasitics = "../../designs/vco2g44/parasitics.toml"
 
 # ------------------------------------------------------------------------------
 # Operating conditions
@@ -36,6 +37,22 @@ swing_vpp          = 0.7
 area_um2           = 220000.0
 tail_saturation_mv = 50.0
 vibias_headroom_v  = 0.25  # V(IBIAS) at most VDD minus this
+capacitance_tolerance = 0.05
+
+# ------------------------------------------------------------------------------
+# Allowances for what is not drawn yet
+# ------------------------------------------------------------------------------
+# Each stands in the sizing model until the cell's own fit replaces it. They
+# are left out of the model's bench figures (f0_small_ghz), which are taken
+# as the op bench sees the design.
+
+[allowances]
+tank_ff_per_side = 30.0    # vco2g44_tank wiring to AC ground, near the drawn gm cell's 35 fF per node
+tank_ff_across   = 10.0    # vco2g44_tank wiring from OUTP to OUTN, whose buses need not cross
+tank_us          = 50.0    # vco2g44_tank wiring loss, about 2 ohm in series with its capacitance
+core_ff_per_side = 15.0    # vco2g44_core routing between its cells; vco2g44_bias adds only to TAIL
+pin_ff_per_side  = 25.0    # top-cell pin routes of OUTP and OUTN, second review case 4
+lead_um          = 100.0   # each met5 lead from spiral to core at the spiral's width, second review case 4
 
 # ------------------------------------------------------------------------------
 # Fixed choices

@@ -1,0 +1,104 @@
+# ==============================================================================
+# op_corners.py  op bench on the extracted gm cell at every corner
+# ==============================================================================
+
+import argparse
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from gradetank import bench_run, parasitics, plan as plan_module, tables
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def with_code(bench, code, folder):
+    """The op bench with the bank code set, as the benches of a corner's own
+    covering code will set it."""
+    text = Path(bench).read_text()
+    for bit in range(3):
+        value = "{vdd}" if code >> bit & 1 else "0"
+        text, count = re.subn(rf"(?m)^VB{bit} B{bit} 0 .*$", f"VB{bit} B{bit} 0 {value}", text)
+        if count != 1:
+            sys.exit(f"op_corners: {bench} has no single source VB{bit}")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "tb_op.spice"
+    path.write_text(text)
+    return path
+
+
+def halved_cell(plan, design, build):
+    """The gm cell drawn and extracted with the cross pair halved."""
+    cross = int(design["cross_pair"]["fingers"]) // 2
+    aux = int(design["aux_pair"]["fingers"])
+    conditions = parasitics.conditions_of(plan)
+    folder = parasitics.write_point(plan, cross, aux, conditions, build)
+    gds = parasitics.draw(folder)
+    netlist = parasitics.netlist(folder)
+    return cross, parasitics.extract(plan, folder, gds, netlist)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plan", default="plans/vco2g44.toml")
+    parser.add_argument("--build", default="build/calc/op_corners")
+    parser.add_argument("--report", default="runs/op_corners.md")
+    parser.add_argument("--revision", required=True)
+    args = parser.parse_args()
+
+    plan = plan_module.load(ROOT / args.plan)
+    design = tomllib.loads(plan.design_path.read_text())
+    build = ROOT / args.build
+    bench = ROOT / "build" / "xschem" / "tb_op.spice"
+    spiral = ROOT / "build" / "vco2g44" / "spiral.spice"
+    whole = ROOT / "build" / "vco2g44" / "vco2g44_gm.extracted.spice"
+    for path in (bench, spiral, whole):
+        if not path.is_file():
+            sys.exit(f"op_corners: {path} is missing; 'make netlist spiral extracted' writes it")
+    try:
+        cross, halved = halved_cell(plan, design, build / "halved")
+    except parasitics.ParasiticsError as error:
+        sys.exit(f"op_corners: {error}")
+
+    jobs = []
+    for corner in plan.corners:
+        code = int(design["model"][corner.name]["code"])
+        jobs.append((corner, "whole", with_code(bench, code, build / corner.name), whole))
+        if corner.process == "ss":
+            jobs.append((corner, "halved", with_code(bench, code, build / f"{corner.name}-halved"), halved))
+
+    def run(job):
+        corner, kind, deck, cell = job
+        folder = build / f"{corner.name}-{kind}-run"
+        return bench_run.run(deck, corner, [spiral], folder, cells={"vco2g44_gm": cell})
+
+    try:
+        with ThreadPoolExecutor(2) as pool:
+            found = list(pool.map(run, jobs))
+    except (bench_run.BenchError, tables.TableError) as error:
+        sys.exit(f"op_corners: {error}")
+
+    lines = ["# Run op_corners", "",
+             f"Made by `make op-corners` (doc/calc/op_corners.py) at revision {args.revision}. The op bench runs",
+             "at every corner on the gm cell as `signoff extract` gives it (parasitics \"rc\"), the other cells",
+             "from their schematics, at the corner's covering code from designs/vco2g44/design.toml. The",
+             f"model's figures are that file's f0_small_ghz and startup_ratio_bench. At ss the cross pair is",
+             f"also drawn, extracted and run with {cross} fingers, half of the design's.", "",
+             "| corner | code | cell | f0 Vtune 0 GHz, bench / model | f0 Vtune 1.0 V GHz, bench / model | "
+             "ratio, bench / model |",
+             "|---|---|---|---|---|---|"]
+    for (corner, kind, _, _), figures in zip(jobs, found):
+        model = design["model"][corner.name]
+        ratio = model["startup_ratio_bench"] if kind == "whole" else model["startup_ratio_halved"]
+        lines.append(f"| {corner.name} | {model['code']} | {kind} | {figures['f0_edge0_ghz']:.4f} / "
+                     f"{model['f0_small_ghz'][0]:.4f} | {figures['f0_edge1_ghz']:.4f} / "
+                     f"{model['f0_small_ghz'][1]:.4f} | {figures['gneg_ratio']:.3f} / {ratio:.3f} |")
+    report = ROOT / args.report
+    report.write_text("\n".join(lines) + "\n")
+    print(f"op_corners: {report}")
+
+
+if __name__ == "__main__":
+    main()
