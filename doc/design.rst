@@ -817,6 +817,11 @@ tighten the rows. The constraints are listed in the following table.
      - 40 MHz beyond both edges
      - one code at each corner and at process points 1/4, 1/2 and 3/4 of
        the way from tt to each extreme corner of the same temperature
+   * - coverage under the tolerance
+     - 2.400 and 2.4835 GHz
+     - 40 MHz beyond both edges, the tank's whole capacitance 5% above and
+       5% below the model
+     - as coverage, each capacitance with its own code
    * - start-up ratio
      - 2
      - 2.2
@@ -846,16 +851,59 @@ tighten the rows. The constraints are listed in the following table.
      - at most VDD - 0.25 V
      - MN0 at every corner
 
+The tolerance is the plan's, so that capacitance that no model holds yet
+moves the code and not the band edge. Scaling the whole capacitance scales
+the frequency by 1 / sqrt(1 + t), so the model's frequencies are scaled by
+1.026 and 0.976 and the covering code is found again at each. design.toml
+gives the three codes of each corner under the key codes, at 5% less
+capacitance, at the model's and at 5% more.
+
+The cells that are not drawn yet carry allowances, which the plan states
+with their reasons and which a cell's own fit replaces once it is drawn.
+They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Allowance
+     - Reason
+   * - vco2g44_tank wiring
+     - 30 fF per node to AC ground, 10 fF from OUTP to OUTN, 50 uS
+       across the tank
+     - near the drawn gm cell's 35 fF per node, whose tank buses need not
+       run beside each other in the tank cell; the conductance is about
+       2 ohm in series with the tank cell's capacitance
+   * - vco2g44_core routing
+     - 15 fF per node
+     - the routes between the three cells; vco2g44_bias adds only to TAIL,
+       a common-mode node
+   * - top-cell pin routes
+     - 25 fF per node
+     - the second review's case 4
+   * - leads from spiral to core
+     - 100 um of met5 at the spiral's width on each side
+     - the second review's case 4, through the lead model of section 4.1
+
 5.2 Model
 ---------
 
 Each cross-pair device carries half the tail current with its gate and drain
 at VDD, so its VGS comes from the tables with VDS = VGS, and the tail node
 sits at VDD - VGS. MN0 is four 5 um fingers at L = 0.5 um carrying IBIAS as
-a diode, and MN1 repeats them once per 25 uA, so the tail current moves in
-steps of IBIAS. The gate of MN1 is fed from NBIAS through a 2 Mohm resistor
-and decoupled by XD1. The saturation voltage of MN1 is taken as 2 / (gm/ID) at its
-bias, which holds in weak and in strong inversion.
+a diode, and MN1 repeats them once per 25 uA of nominal tail current. The
+drain of MN0 sits at V(IBIAS), near 0.66 V, and that of MN1 at V(TAIL), near
+0.25 V, so MN1 carries less than the ratio times IBIAS. The model takes its
+current as the ratio times IBIAS, scaled by the tables' drain current per um
+of MN1 at V(TAIL) over that of MN0 at V(IBIAS), and iterates it with V(TAIL)
+of the pair that carries it. At tt the design's MN1 carries 8% less than the
+ratio times IBIAS. A first version of the model took the ratio times IBIAS,
+and its start-up ratio came out 9% above the op bench's on the extracted gm
+cell, 3.49 against 3.20 at tt, with the G_neg of the bench 8% below the
+model's and G_tank within 0.2%. The op bench's MN1 carried 1.220 mA against
+the 1.325 mA taken. The gate of MN1 is fed from NBIAS through a 2 Mohm
+resistor and decoupled by XD1. The saturation voltage of MN1 is taken as
+2 / (gm/ID) at its bias, which holds in weak and in strong inversion.
 
 The tank holds the spiral model of section 4, the varactors and the bank from
 the tables, the load, and the capacitance of the devices at the operating
@@ -901,8 +949,27 @@ the row, so the bias cell carries it. The figure of merit is
 eq 4-9. The model also reports G_N of eq 4-3, kv1 and kv2 of eqs 4-5 (kv1
 the slope of the auxiliary pair's capacitance on one side with the common
 mode, kv2 minus that of the varactors), their mismatch of eq 4-8, and the
-start-up ratio with the cross pair halved at the same tail (review finding
+start-up ratio with the cross pair halved on the same mirror (review finding
 R6).
+
+The drawn gm cell enters through its terms of section 5.6. Its added
+differential capacitance joins the devices' in the tank, and its G_neg is
+that of the tables times the ratio of the extracted G_neg to the
+schematic's, at the cross-pair and auxiliary fingers of the candidate. A
+candidate outside the drawn points is refused. The allowances of section 5.1
+join the tank as a capacitance across it and a conductance, and the two
+leads as their series resistance and inductance in line with the spiral and
+half their capacitance to substrate on each node.
+
+The constraints use this whole model. The model also gives the design as
+the op bench sees it, with the gm cell's terms and without the allowances
+and leads, because the bench holds the extracted gm cell, the other cells
+from their schematics and the spiral alone. design.toml gives its
+small-signal f0 at the covering code at both Vtune ends under the key
+f0_small_ghz, its start-up ratio under startup_ratio_bench, and the start-up
+ratio with the cross pair halved under startup_ratio_halved. An error in the
+halved pair, such as a size outside the tables or the drawn points, is
+written as halved_error and constrains nothing.
 
 5.3 Search
 ----------
@@ -1131,11 +1198,11 @@ comparison gates nothing.
 
 The drawn gm cell adds capacitance and loss that its schematic does not
 hold. ``gradetank parasitics plans/vco2g44.toml`` (``make parasitics``)
-draws vco2g44_gm at seven fixed points with its Magic script, netlists the
+draws vco2g44_gm at ten fixed points with its Magic script, netlists the
 schematic of each point with xschem as the netlist rule does, and extracts
-the layout with signoff's extraction and the rc parasitics of sign-off. It
+the layout with ``signoff extract`` and the rc parasitics of sign-off. It
 then compares the extracted and the schematic netlist of each point in one
-ngspice AC run at tt and 2.44 GHz, and writes the terms and their fit to
+ngspice AC run at tt and 2.44 GHz, and writes the terms to
 designs/vco2g44/parasitics.toml. The file is committed, and signoff's
 rebuilt check compares it with the rebuild of ``make parasitics-check``.
 The points are constants of the command, so the file follows the layout
@@ -1143,26 +1210,33 @@ scripts and not design.toml.
 
 In the AC run, OUTP and OUTN of both netlists are held at VDD by sources
 that drive them with 0.5 V in antiphase, and a second copy of each is driven
-in common mode. TAIL is held at the voltage where the pair carries 1.325 mA,
-found by an operating point of a third copy with a current sink on TAIL.
-This is 53 times IBIAS, the largest tail of the search, because the G_neg
-lost through series resistance grows with gm. VB is 0.2 V, the middle of its
-range. The differential admittance Y = (i_N - i_P) / 2 gives
-C_diff = Im(Y) / w and G_neg = -Re(Y), and the common-mode drive gives the
-capacitance of each tank node to AC ground. The file holds the added
-differential capacitance c_diff in the units of the model's tank, where
-20 fF on each side is 10 fF, the added common-mode capacitance c_cm of each
-node, and the ratio of the extracted G_neg to the schematic's. The cell has
-gain, so its conductance difference is this loss of G_neg and is not given
-again as a conductance.
+in common mode. TAIL of each netlist is held at the voltage where its pair
+carries 1.325 mA, found by an operating point of a third copy with a current
+sink on TAIL. This is the largest tail that the current margin of the plan
+leaves beside IBIAS, because the G_neg lost through series resistance grows
+with gm. VB is 0.2 V, the middle of its range. The differential admittance
+Y = (i_N - i_P) / 2 gives C_diff = Im(Y) / w and G_neg = -Re(Y), and the
+common-mode drive gives the capacitance of each tank node to AC ground. The
+file holds the added differential capacitance c_diff in the units of the
+model's tank, where 20 fF on each side is 10 fF, the added common-mode
+capacitance c_cm of each node, and the ratio of the extracted G_neg to the
+schematic's. The cell has gain, so its conductance difference is this loss
+of G_neg and is not given again as a conductance (design review P2).
 
-Each quantity is fitted by least squares as q = a + b N_cross + c N_aux over
-all points. The reader of the file gives the fitted terms of a size and
+The points form two lines, one over the cross-pair fingers at 16 auxiliary
+fingers and one over the auxiliary fingers at 48 cross-pair fingers, which
+cross at 48 and 16 (design review P4). Between points each term is linear
+in its own variable, and the two terms add about the crossing. The reader
 refuses a size outside the drawn 8 to 96 cross-pair and 8 to 32 auxiliary
-fingers. The points span the ranges of the search, and 8 cross-pair fingers
-cover the fault cross_pair_halved of a 16-finger pair. The results of the
-run parasitics (``make parasitics`` at revision 2858633) are listed in the
-following table, with the residual of the fit in parentheses.
+fingers. The lines span the ranges of the search, and 8 cross-pair fingers
+cover the fault cross_pair_halved of a 16-finger pair. A tenth point at 96
+and 32 fingers lies on neither line and shows how far the sum of the terms
+is from a drawn cell. A straight fit of all points by least squares left
+8.8 fF and 0.057 of ratio on the first drawing of the cell and 3.4 fF and
+0.047 after its changes, because the ratio falls steeply beyond 48
+cross-pair fingers, so the terms are read along the lines instead. The
+results of the run parasitics (``make parasitics`` at revision 14376c0, the
+drawing of section 2) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1174,59 +1248,75 @@ following table, with the residual of the fit in parentheses.
      - G_neg (mS), schematic, extracted
      - G_neg ratio
    * - 8, 16
-     - 180.10, 255.23
-     - 75.12 (-8.83)
-     - -23.09 (-10.10)
-     - 3.723, 3.408
-     - 0.9153 (-0.0572)
-   * - 24, 16
-     - 275.80, 382.11
-     - 106.31 (0.56)
-     - -24.08 (-4.05)
-     - 4.992, 4.519
-     - 0.9053 (-0.0021)
+     - 180.10, 226.16
+     - 46.06
+     - -7.94
+     - 3.723, 3.513
+     - 0.9436
+   * - 16, 16
+     - 228.27, 290.30
+     - 62.03
+     - -8.02
+     - 4.572, 4.316
+     - 0.9441
+   * - 32, 16
+     - 322.91, 415.95
+     - 93.04
+     - -6.45
+     - 5.256, 4.951
+     - 0.9418
    * - 48, 16
-     - 416.27, 562.32
-     - 146.05 (7.59)
-     - -22.25 (8.33)
-     - 5.584, 4.755
-     - 0.8516 (0.0419)
+     - 416.27, 539.98
+     - 123.71
+     - -7.16
+     - 5.584, 5.133
+     - 0.9193
+   * - 72, 16
+     - 554.81, 718.89
+     - 164.08
+     - -16.30
+     - 5.858, 4.832
+     - 0.8249
    * - 96, 16
-     - 692.07, 890.30
-     - 198.24 (-5.63)
-     - -58.53 (-6.84)
-     - 6.015, 3.652
-     - 0.6072 (-0.0071)
+     - 692.07, 897.97
+     - 205.90
+     - -32.54
+     - 6.015, 4.435
+     - 0.7373
    * - 48, 8
-     - 351.57, 481.03
-     - 129.47 (4.21)
-     - -20.80 (8.43)
-     - 5.589, 4.926
-     - 0.8814 (0.0163)
+     - 351.57, 464.65
+     - 113.08
+     - -6.39
+     - 5.589, 5.265
+     - 0.9421
+   * - 48, 24
+     - 480.97, 614.56
+     - 133.59
+     - -7.88
+     - 5.576, 4.988
+     - 0.8945
    * - 48, 32
-     - 545.66, 714.07
-     - 168.41 (3.56)
-     - -25.46 (7.82)
-     - 5.566, 4.166
-     - 0.7484 (0.0497)
+     - 545.66, 683.95
+     - 138.29
+     - -10.87
+     - 5.566, 4.604
+     - 0.8270
    * - 96, 32
-     - 821.46, 1050.27
-     - 228.81 (-1.45)
-     - -58.00 (-3.61)
-     - 5.997, 2.770
-     - 0.4618 (-0.0416)
+     - 821.46, 1038.54
+     - 217.08
+     - -39.03
+     - 5.997, 3.710
+     - 0.6186
 
-The fit gives c_diff = 46.66 + 1.363 N_cross + 1.650 N_aux fF,
-c_cm = -6.77 - 0.440 N_cross - 0.169 N_aux fF and a ratio of
-1.1160 - 0.00407 N_cross - 0.00693 N_aux. Its largest residuals are
-8.83 fF, 10.10 fF and 0.057, more than the 2 fF and 0.01 set for the fit,
-so a straight fit does not hold this drawing of the cell. The ratio falls
-slowly up to 24 cross-pair fingers and steeply beyond, and at 96 and 32
-fingers it is 0.46, below the 0.50 that the two terms give when added.
-c_cm is below zero at every point. The likely cause is the pair's
-common-mode current, which with TAIL held flows through the extracted
-series resistance and lowers the apparent capacitance. The run took 82 s
-user and 4.5 s system of CPU.
+At the check point the sum of the two terms misses the drawn cell by
+3.4 fF in c_diff, 2.8 fF in c_cm and 0.026 in the ratio. The ratio falls
+with the cross-pair fingers beyond 48, where the gate and strap resistance of
+the longer row costs more of gm, and with the auxiliary fingers, whose
+channel resistance makes their capacitance lossy. c_cm is below zero at
+every point, because with TAIL held the pair's common-mode current flows
+through the extracted series resistance and lowers the apparent capacitance.
+The model does not use c_cm. The run took 112 s user and 6 s system of CPU,
+within the 3 CPU-minutes that the issue allows.
 
 
 6 Core schematics and benches

@@ -305,3 +305,83 @@ and 2.78 at ss_hot with the cross pair halved at the same tail, and the op
 bench on the schematic 4.25 and 2.55, all above the row of 2, so the planted
 fault cross_pair_halved would not be caught at ss by the startup row
 (doc/design.rst, section "Core schematics and benches").
+
+
+4 Review of the layout-parasitics change
+=========================================
+
+A reviewer read the plan's layout-parasitics loop, the capacitance tolerance
+on coverage and the self-setting-up main command against the requirements
+and the design of revision fb1cd47, after the op bench at tt showed f0
+falling from 2.330 to 2.105 GHz (Vtune 0, code 0) once the gm cell was
+extracted. Its figures are short calculations, not simulations. The findings
+and their cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - The core's extracted-minus-schematic difference already holds what
+       the gm and tank cells add, so adding every cell's fit counts them
+       twice. The model would put f0 at 1.935 GHz against about 2.105 GHz
+       and the start-up ratio 16% low.
+     - The core's fit is taken against a netlist of its subcells' extracted
+       netlists, never against its schematic. The rule stands in the comment
+       on the parasitics file in plans/vco2g44.toml.
+     - The core is not drawn yet, so its fit does not exist and the model
+       carries a routing allowance instead. Pending
+       ``gradetank:cell:vco2g44_core``.
+   * - P2
+     - The op bench puts the gm cell's whole real part into G_neg, so the
+       cell's added conductance and its lost G_neg are one quantity. Counted
+       both ways, the model's ratio at tt is 1.95 to 2.44 against the bench's
+       3.09.
+     - For a cell with gain the fit holds the added capacitance and the
+       ratio of G_neg only. Passive cells give capacitance and conductance.
+     - designs/vco2g44/parasitics.toml holds no conductance of the gm cell.
+       The test of the model against the op bench on the extracted gm cell
+       holds the start-up ratio at tt within 10% (tests/test_benches.py).
+   * - P3
+     - CI calling both ``make vco`` and ``make test`` runs sign-off twice,
+       past the 60-minute bound of CI on 2 cores at the plan's 80
+       CPU-minute sign-off budget.
+     - One Makefile rule makes the virtual environment, and both targets
+       depend on it. .ci/run calls ``make test`` only.
+     - .ci/run and the Makefile's venv rule. Fresh clones with an empty HOME
+       ran ``make vco`` and .ci/run to signoff's last line.
+   * - P4
+     - The gm cell's cross and auxiliary rows are sized apart and share
+       their buses, and the tank's variables are not finger counts. A fit
+       against one finger count drawn around the design misses up to about
+       28 fF (about 58 MHz) and changes with every re-sizing.
+     - Fixed drawing points span each cell's own size variables, with one
+       term per variable, and a candidate outside the points is refused, so
+       parasitics.toml does not follow design.toml.
+     - Ten points on two lines and a check point off both
+       (doc/design.rst, section "Layout parasitics"). tests/test_parasitics.py
+       refuses a size just past the points and recovers a known capacitor
+       across the tank within 2%. The tank and bias cells are not drawn yet
+       and carry the plan's allowances.
+   * - P5
+     - 24 cross-pair fingers halve to 12, which the gm cell's rule of
+       multiples of 8 refuses, so the fault's build would crash instead of
+       breaching start-up. Even drawn, the extracted ratio at ss_hot scales
+       to about 2.10, above 2.
+     - The row rule accepts half of every count the sizing can choose, and
+       the fault's build redraws and extracts the gm cell.
+     - The cross pair takes any multiple of 4 fingers; tests/test_gm_layout.py
+       draws and matches the cell at 8, 12 and 48. The planted fault
+       cross_pair_halved in signoff/vco2g44.toml. HALVED_TEXT
+
+The review also found sound that the extracted-over-model start-up ratio of
+0.777 at tt and 0.770 at ss_hot lets a ratio taken at tt carry to the
+corners, and that the 5% capacitance tolerance fits a bank of 8 codes, with
+4.4% of capacitance a code step and three steps for the spread of the
+corners and the tolerance. With the design of section 5 of the design notes
+the codes that cover the band at the three capacitances lie within the
+8 codes at every corner (design.toml, key codes).

@@ -25,6 +25,10 @@ CYCLE_WEIGHT = 2 / CYCLE_POINTS * np.sin(THETA) ** 2
 
 TAIL_STEP = 0.02
 
+# iterations of the tail current against V(TAIL), which settles to 1e-9 A
+# in three or four
+MIRROR_STEPS = 8
+
 # iterations of the resonance; the frequency settles to 4e-6 in three
 RESONANCE_STEPS = 3
 
@@ -95,6 +99,7 @@ def cached(function):
 
 KEYS = {
     "operating_point": lambda sizes: (sizes.cross_fingers,),
+    "tail_current": lambda sizes: (sizes.cross_fingers, sizes.mirror_ratio),
     "aux_pair": lambda sizes: (sizes.aux_fingers, sizes.vb_v),
     "varactor_curve": lambda sizes: (sizes.varactor_w_um, sizes.varactor_l_um),
     "bank_elements": lambda sizes: (sizes.mim_w_um, sizes.mim_l_um, sizes.switch_um),
@@ -143,6 +148,30 @@ def operating_point(sizes, context, tail_a, cross_fingers=None):
         # saturation voltage of MN1 taken as 2 / (gm/ID), right in weak and strong inversion
         "tail_margin_v": v_tail - 2 / tail_gm_id,
     }
+
+
+@cached
+def tail_current(sizes, context, cross_fingers=None):
+    """The current of MN1, whose drain sits at V(TAIL) while MN0's sits at
+    V(IBIAS): IBIAS times the mirror ratio, scaled by the drain current per
+    um of the two at their own drain voltages. V(TAIL) is that of the pair
+    carrying this current, so the two are iterated."""
+    plan, table = context.plan, context.table
+    length = plan.fixed["tail_l_um"]
+    nominal = sizes.mirror_ratio * plan.conditions["ibias_ua"] * 1e-6
+    try:
+        v_ibias = mirror_vgs(context)
+        diode = float(table.nfet("id_w", length, v_ibias, v_ibias, 0.0))
+        current = nominal
+        for _ in range(MIRROR_STEPS):
+            v_tail = operating_point(sizes, context, current, cross_fingers)["v_tail"]
+            following = nominal * float(table.nfet("id_w", length, v_ibias, v_tail, 0.0)) / diode
+            if abs(following - current) < 1e-9:
+                return following
+            current = following
+    except TableError as error:
+        raise ModelError("operating point", f"tail mirror: {error}") from None
+    raise ModelError("operating point", f"the tail current did not settle in {MIRROR_STEPS} steps")
 
 
 def mirror_vgs(context):
@@ -457,7 +486,7 @@ def corner_figures(sizes, context, report=False):
     which only predict and constrain nothing."""
     plan = context.plan
     conditions = plan.conditions
-    tail_a = sizes.mirror_ratio * conditions["ibias_ua"] * 1e-6
+    tail_a = tail_current(sizes, context)
     point = operating_point(sizes, context, tail_a)
     stepped_point = operating_point(sizes, context, tail_a * (1 + TAIL_STEP))
     (small, stepped_small), (large, stepped), (vpp, _) = oscillation(sizes, context, [point, stepped_point])
@@ -511,20 +540,21 @@ def corner_figures(sizes, context, report=False):
         "c_total": large["c_other"],
     }
     if report:
-        figures.update(bench_view(sizes, context, tail_a, point, code))
+        figures.update(bench_view(sizes, context, point, code))
     return figures
 
 
-def bench_view(sizes, context, tail_a, point, code):
+def bench_view(sizes, context, point, code):
     """Small-signal f0 and start-up ratio as the op bench sees the design,
-    whole and with the cross pair halved at the same tail (review finding
+    whole and with the cross pair halved on the same mirror (review finding
     R6). An error in the halved pair is reported, never raised."""
     bench = tank(sizes, context, point, 0.0, allowances=False)
     g_neg = point["g_neg"] * gm_terms(sizes, context)["gneg_ratio"]
     found = {"f0_small_ghz": [float(value) / 1e9 for value in bench["frequency"][code]],
              "startup_ratio_bench": float(np.min(g_neg / bench["g_tank"][code]))}
     try:
-        halved = operating_point(sizes, context, tail_a, sizes.cross_fingers // 2)
+        halved_fingers = sizes.cross_fingers // 2
+        halved = operating_point(sizes, context, tail_current(sizes, context, halved_fingers), halved_fingers)
         halved_tank = tank(sizes, context, halved, 0.0, allowances=False)
         halved_neg = halved["g_neg"] * gm_terms(sizes, context, halved["cross_fingers"])["gneg_ratio"]
         found["startup_ratio_halved"] = float(np.min(halved_neg / halved_tank["g_tank"][code]))

@@ -5,25 +5,32 @@
 import json
 import math
 import resource
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from gradetank import core_model, parasitics, plan as plan_module, spiral, tables
+from gradetank import core_model, design as design_file, parasitics, plan as plan_module, spiral, tables
 from gradetank.core_model import ModelError, Sizes
 from gradetank.design import DesignError
 
 SEED          = 1
 POPULATION    = 6       # members per variable
 GENERATIONS   = 40
+STRATEGY      = "best1bin"
 RECOMBINATION = 0.9
 MUTATION      = (0.5, 1.0)
-POLISH        = 12      # passes of the coordinate search, at most
+POLISH        = 600     # new candidates of the compass search, at most
 PROCESS_STEPS = (0.25, 0.5, 0.75)
 GRID_UM       = 0.005
 PENALTY       = 1000.0
 SHORTFALL_CAP = 1000.0  # largest scaled shortfall of one constraint
+INFEASIBLE    = 100.0   # more than the spread of FOM over all candidates
 UNEVALUABLE   = 1.0e12  # above every cost that the penalties can reach
+
+# The tail mirror's ratio is not searched: each candidate takes the largest
+# whose core current meets the current margin at every corner.
+MIRROR_RATIOS = (24, 60)
 
 VARACTOR_W = tables.VARACTOR_W_UM
 VARACTOR_L = tables.VARACTOR_L_UM
@@ -42,7 +49,6 @@ VARIABLES = (
     ("varactor_count", 1, 60, "integer"),
     ("mim_um", 4.0, 30.0, "grid"),
     ("switch", 0, len(SWITCH_UNITS) - 1, "integer"),
-    ("mirror_ratio", 24, 53, "integer"),
     ("vb_v", 0.0, 0.4, "grid"),
 )
 
@@ -64,14 +70,33 @@ def snap(vector):
     return tuple(snapped)
 
 
-def sizes_of(vector):
-    (outer, width, spacing, turns, cross_groups, aux_groups, var_w, var_l, var_count, mim, switch, ratio,
+def sizes_of(vector, ratio=MIRROR_RATIOS[1]):
+    (outer, width, spacing, turns, cross_groups, aux_groups, var_w, var_l, var_count, mim, switch,
      vb) = snap(vector)
     coil = spiral.Spiral(outer, width, spacing, turns, width, round(2 * width + spacing, 6), 16)
     return Sizes(spiral=coil, cross_fingers=8 * cross_groups, aux_fingers=8 * aux_groups,
                  varactor_w_um=float(VARACTOR_W[var_w]), varactor_l_um=float(VARACTOR_L[var_l]),
                  varactor_count=var_count, mim_w_um=mim, mim_l_um=mim, switch_um=SWITCH_UNITS[switch],
                  mirror_ratio=ratio, vb_v=vb)
+
+
+def vector_of(sizes):
+    """The search vector of a design's sizes; a size the search cannot hold
+    is an error."""
+    coil = sizes.spiral
+    try:
+        vector = (coil.outer_um, coil.width_um, coil.spacing_um, coil.turns, sizes.cross_fingers / 8,
+                  sizes.aux_fingers / 8, list(VARACTOR_W).index(sizes.varactor_w_um),
+                  list(VARACTOR_L).index(sizes.varactor_l_um), sizes.varactor_count, sizes.mim_w_um,
+                  SWITCH_UNITS.index(sizes.switch_um), sizes.vb_v)
+    except ValueError as error:
+        raise SizingError(f"the start design holds a size that the search does not ({error})") from None
+    for value, (name, low, high, kind) in zip(vector, VARIABLES):
+        if not low <= value <= high or (kind == "integer" and value != int(value)):
+            raise SizingError(f"the start design's {name} = {value:g} is outside the search")
+    if sizes.mim_l_um != sizes.mim_w_um or coil.underpass_width_um != coil.width_um:
+        raise SizingError("the start design holds a size that the search does not (a MIM or underpass shape)")
+    return [float(value) for value in vector]
 
 
 # ------------------------------------------------------------------------------
@@ -128,10 +153,33 @@ def violations(plan, figures, sizes):
     return found
 
 
+def core_ma(plan, contexts, sizes):
+    """The largest core current over the corners, IBIAS counted."""
+    ibias = plan.conditions["ibias_ua"] * 1e-6
+    return max(core_model.tail_current(sizes, context) + ibias for context in contexts) * 1e3
+
+
+def mirror_ratio(plan, contexts, sizes):
+    """The largest ratio whose core current meets the current margin at
+    every corner, or the smallest of the range where none does. The current
+    grows with the ratio, so the ratios are halved."""
+    low, high = MIRROR_RATIOS
+    if core_ma(plan, contexts, replace(sizes, mirror_ratio=low)) > plan.margins["current_ma"]:
+        return low
+    while low < high:
+        middle = (low + high + 1) // 2
+        if core_ma(plan, contexts, replace(sizes, mirror_ratio=middle)) <= plan.margins["current_ma"]:
+            low = middle
+        else:
+            high = middle - 1
+    return low
+
+
 def evaluate(plan, contexts, vector, report=False):
     """Worst-corner FOM, the constraint shortfalls, and the figures."""
     try:
         sizes = sizes_of(vector)
+        sizes = replace(sizes, mirror_ratio=mirror_ratio(plan, contexts, sizes))
         figures = {context.corner.name: core_model.corner_figures(sizes, context, report) for context in contexts}
     except spiral.SpiralError:
         return math.inf, {"spiral geometry": 1.0}, None
@@ -147,16 +195,19 @@ def worst_fom(figures):
 
 
 def cost(plan, contexts, vector, memo):
-    """The worst FOM plus the penalties. A candidate that the model cannot
-    evaluate costs more than any that it can, however far that one misses,
-    so each scaled shortfall is capped and the cap lies far below that cost."""
+    """The worst FOM plus the penalties. Any miss costs more than the FOM
+    can gain, so a candidate that meets every constraint beats every one that
+    does not. A candidate that the model cannot evaluate costs more than any
+    that it can, however far that one misses, so each scaled shortfall is
+    capped and the cap lies far below that cost."""
     key = snap(vector)
     if key not in memo:
         fom, shortfalls, _ = evaluate(plan, contexts, key)
+        missed = sum(min(value, SHORTFALL_CAP) for value in shortfalls.values())
         if math.isinf(fom):
             value = UNEVALUABLE
         else:
-            value = fom + PENALTY * sum(min(value, SHORTFALL_CAP) for value in shortfalls.values())
+            value = fom + (INFEASIBLE + PENALTY * missed if missed > 0 else 0.0)
         # Rounded, so that the last-bit differences between numpy builds
         # cannot steer the search.
         memo[key] = round(value, 6)
@@ -176,28 +227,37 @@ def contexts_of(plan, tables_folder):
     return contexts
 
 
-def polish(plan, contexts, vector, memo):
-    """Coordinate search over the grid: a small and a large step either way
-    on each variable, pass after pass until nothing improves."""
+def polish(plan, contexts, vector, memo, budget=None):
+    """Compass search over the grid from the best of the evolution: each
+    variable is stepped either way and a step that lowers the cost is kept.
+    When no step helps, the steps are halved, down to one grid step or one
+    count; the search stops there or after budget new candidates."""
+    budget = POLISH if budget is None else budget
+    limit = len(memo) + budget
     best = snap(vector)
     best_cost = cost(plan, contexts, best, memo)
-    for _ in range(POLISH):
+    steps = [max(1, (high - low) // 4) if kind == "integer" else max(GRID_UM, round((high - low) / 8, 6))
+             for _, low, high, kind in VARIABLES]
+    while len(memo) < limit:
         moved = False
-        for index, (_, low, high, kind) in enumerate(VARIABLES):
-            if kind == "integer":
-                steps = (1, 2)
-            else:
-                steps = tuple(max(GRID_UM, round((high - low) / parts / GRID_UM) * GRID_UM) for parts in (200, 40))
-            for step in steps:
-                for sign in (-1, 1):
-                    trial = list(best)
-                    trial[index] = best[index] + sign * step
-                    trial = snap(trial)
-                    trial_cost = cost(plan, contexts, trial, memo)
-                    if trial_cost < best_cost:
-                        best, best_cost, moved = trial, trial_cost, True
-        if not moved:
+        for index in range(len(VARIABLES)):
+            for sign in (-1, 1):
+                trial = list(best)
+                trial[index] = best[index] + sign * steps[index]
+                trial = snap(trial)
+                trial_cost = cost(plan, contexts, trial, memo)
+                if trial_cost < best_cost:
+                    best, best_cost, moved = trial, trial_cost, True
+                if len(memo) >= limit:
+                    return best
+        if moved:
+            continue
+        finest = all(step == (1 if kind == "integer" else GRID_UM)
+                     for step, (_, _, _, kind) in zip(steps, VARIABLES))
+        if finest:
             break
+        steps = [max(1, step // 2) if kind == "integer" else max(GRID_UM, round(step / 2 / GRID_UM) * GRID_UM)
+                 for step, (_, _, _, kind) in zip(steps, VARIABLES)]
     return best
 
 
@@ -205,7 +265,7 @@ def bound_checks(plan):
     """Constraints that no candidate inside the variable bounds can meet."""
     found = []
     ibias = plan.conditions["ibias_ua"] * 1e-3
-    lowest = VARIABLES[[name for name, *_ in VARIABLES].index("mirror_ratio")][1] * ibias + ibias
+    lowest = MIRROR_RATIOS[0] * ibias + ibias
     if lowest > plan.margins["current_ma"]:
         found.append(f"current: the smallest tail of the search draws {lowest:.3g} mA with IBIAS, "
                      f"above {plan.margins['current_ma']:g} mA")
@@ -221,7 +281,9 @@ def binding(missed):
     return max(sorted(missed), key=lambda name: missed[name])
 
 
-def size(plan, tables_folder, generations=GENERATIONS, population=POPULATION):
+def size(plan, tables_folder, generations=GENERATIONS, population=POPULATION, start=None):
+    """Sizes the plan; start is a design to place in the first population,
+    for example the plan's own design of an earlier sizing."""
     from scipy.optimize import differential_evolution
 
     unreachable = bound_checks(plan)
@@ -233,7 +295,8 @@ def size(plan, tables_folder, generations=GENERATIONS, population=POPULATION):
     result = differential_evolution(
         lambda vector: cost(plan, contexts, vector, memo), bounds, seed=SEED, workers=1,
         popsize=population, maxiter=generations, tol=0.0, atol=0.0, polish=False, init="latinhypercube",
-        updating="immediate", strategy="best1bin", recombination=RECOMBINATION, mutation=MUTATION)
+        updating="immediate", strategy=STRATEGY, recombination=RECOMBINATION, mutation=MUTATION,
+        x0=None if start is None else vector_of(start))
     best = polish(plan, contexts, result.x, memo)
     fom, shortfalls, figures = evaluate(plan, contexts, best, report=True)
     missed = {name: value for name, value in shortfalls.items() if value > 0}
@@ -243,7 +306,8 @@ def size(plan, tables_folder, generations=GENERATIONS, population=POPULATION):
         also = "; also " + ", ".join(f"{item} ({missed[item]:.3g})" for item in others) if others else ""
         raise SizingError(f"the plan cannot be met; the binding constraint is {name} "
                           f"(shortfall {missed[name]:.3g} of its scale), {len(missed)} constraints missed{also}")
-    return sizes_of(best), figures, fom, len(memo)
+    sizes = sizes_of(best)
+    return replace(sizes, mirror_ratio=mirror_ratio(plan, contexts, sizes)), figures, fom, len(memo)
 
 
 # ------------------------------------------------------------------------------
@@ -276,7 +340,7 @@ def design_text(plan, sizes, figures, command):
         "",
         "[bias]",
         f"ibias_ua     = {exact(conditions['ibias_ua'])}",
-        f"tail_ma      = {exact(tail_ma)}",
+        f"tail_ma      = {exact(tail_ma):<8} # mirror ratio times IBIAS; the model's core_ma holds MN1's own",
         f"mirror_ratio = {sizes.mirror_ratio}",
         f"vb_v         = {exact(sizes.vb_v)}",
         f"tail_l_um    = {exact(fixed['tail_l_um'])}",
@@ -341,15 +405,26 @@ def add_arguments(parser):
     parser.add_argument("plan", help="plan file, for example plans/vco2g44.toml")
     parser.add_argument("--out", help="design.toml to write (default: the plan's design)")
     parser.add_argument("--tables", default=tables.FOLDER, help="folder of CORNER.npz")
+    parser.add_argument("--cold", action="store_true", help="do not start from the plan's own design")
     parser.set_defaults(run=command)
+
+
+def start_design(plan, cold):
+    """The plan's design of an earlier sizing, where one exists."""
+    if cold or not plan.design_path.is_file():
+        return None
+    return core_model.sizes_from_design(design_file.load(plan.design_path))
 
 
 def command(args):
     before = resource.getrusage(resource.RUSAGE_SELF)
     try:
         plan = plan_module.load(args.plan)
-        sizes, figures, fom, count = size(plan, args.tables)
-    except (DesignError, tables.TableError) as error:
+        start = start_design(plan, args.cold)
+        if start is not None:
+            print(f"size: the search starts from {plan.design_path}")
+        sizes, figures, fom, count = size(plan, args.tables, start=start)
+    except (DesignError, ModelError, tables.TableError) as error:
         print(f"size: {error}")
         return 1
     out = Path(args.out) if args.out else plan.design_path

@@ -297,10 +297,10 @@ def test_design_without_model_sizes_fails():
 # ------------------------------------------------------------------------------
 
 def test_snap_holds_the_grid_and_integers():
-    vector = [333.3333, 8.0012, 2.0026, 3.4, 4.6, 1.2, 2.7, 0.2, 17.4, 4.3021, 1.6, 44.5, 0.2026]
+    vector = [333.3333, 8.0012, 2.0026, 3.4, 4.6, 1.2, 2.7, 0.2, 17.4, 4.3021, 1.6, 0.2026]
     snapped = size.snap(vector)
     assert snapped[0] == 333.335 and snapped[1] == 8.0 and snapped[2] == 2.005
-    assert snapped[3] == 3 and snapped[4] == 5 and snapped[11] == 44 and snapped[12] == 0.205
+    assert snapped[3] == 3 and snapped[4] == 5 and snapped[8] == 17 and snapped[11] == 0.205
     assert size.sizes_of(vector).cross_fingers == 40
 
 
@@ -318,6 +318,48 @@ def test_committed_design_meets_the_margins(plan, contexts, sizes):
 def test_unreachable_plan_names_the_current():
     with pytest.raises(size.SizingError, match="binding constraint is current"):
         size.size(plan_module.load(CASES / "plan_0p3ma.toml"), BUILT)
+
+
+def test_vector_of_a_design_reads_back(sizes):
+    found = size.sizes_of(size.vector_of(sizes), sizes.mirror_ratio)
+    assert found == sizes
+
+
+@pytest.mark.parametrize("change, word", [({"cross_fingers": 12}, "cross_groups"), ({"varactor_w_um": 4.0}, "does not"),
+                                          ({"vb_v": 0.5}, "vb_v")])
+def test_start_design_outside_the_search_fails(sizes, change, word):
+    with pytest.raises(size.SizingError, match=word):
+        size.vector_of(replace(sizes, **change))
+
+
+def tolerance_plan(folder, tolerance):
+    text = (CASES / "plan_tolerance.toml").read_text()
+    text = text.replace("capacitance_tolerance = 0.2", f"capacitance_tolerance = {tolerance:g}")
+    path = folder / "plan_tolerance.toml"
+    path.write_text(text.replace('limits = "../../signoff/vco2g44.limits.toml"',
+                                 f'limits = "{ROOT / "signoff" / "vco2g44.limits.toml"}"').replace(
+        'parasitics = "../../designs/vco2g44/parasitics.toml"',
+        f'parasitics = "{ROOT / "designs" / "vco2g44" / "parasitics.toml"}"'))
+    return plan_module.load(path)
+
+
+def test_bank_that_reaches_the_band_only_at_nominal_capacitance(tmp_path, sizes):
+    # the case's tolerance of 20% moves the tank by -8.7% and +11.8%, which
+    # no code of a bank with the band at its nominal capacitance covers
+    with pytest.raises(size.SizingError, match="binding constraint is coverage under the tolerance"):
+        size.size(tolerance_plan(tmp_path, 0.2), BUILT, start=sizes)
+
+
+def test_same_plan_without_the_tolerance_sizes(tmp_path, sizes):
+    found_sizes, found, fom, count = size.size(tolerance_plan(tmp_path, 0.0), BUILT, start=sizes)
+    for item in found.values():
+        assert item["coverage_margin_mhz"] >= 0 and item["tolerance_margin_mhz"] == item["coverage_margin_mhz"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss gradetank:case:cold_start: from its seed alone the search "
+                                       "settles in a basin that misses start-up at ss_hot")
+def test_plan_sizes_from_a_cold_start(plan):
+    size.size(plan, BUILT)
 
 
 def test_plan_for_another_band_sizes(plan):
@@ -471,15 +513,15 @@ def test_unevaluable_candidate_ranks_below_a_wide_miss(monkeypatch, plan, contex
     assert size.cost(plan, [], VECTORS[1], memo) == size.UNEVALUABLE
 
 
-VECTORS = ([320.0, 8.0, 2.0, 4, 4, 2, 1, 2, 30, 4.0, 1, 53, 0.1],
-           [400.0, 8.0, 2.0, 4, 4, 2, 1, 2, 30, 4.0, 1, 53, 0.1])
+VECTORS = ([320.0, 8.0, 2.0, 4, 4, 2, 1, 2, 30, 4.0, 1, 0.1],
+           [400.0, 8.0, 2.0, 4, 4, 2, 1, 2, 30, 4.0, 1, 0.1])
 
 
 def test_halved_pair_outside_the_tables_leaves_the_cost(monkeypatch, plan, contexts, sizes):
     vector = [sizes.spiral.outer_um, sizes.spiral.width_um, sizes.spiral.spacing_um, sizes.spiral.turns,
               sizes.cross_fingers // 8, sizes.aux_fingers // 8, list(size.VARACTOR_W).index(sizes.varactor_w_um),
               list(size.VARACTOR_L).index(sizes.varactor_l_um), sizes.varactor_count, sizes.mim_w_um,
-              list(size.SWITCH_UNITS).index(sizes.switch_um), sizes.mirror_ratio, sizes.vb_v]
+              list(size.SWITCH_UNITS).index(sizes.switch_um), sizes.vb_v]
     whole = size.cost(plan, list(contexts.values()), vector, {})
     original = core_model.operating_point
 

@@ -91,10 +91,13 @@ def main():
              "|---|---|---|---|---|---|"]
     for (corner, kind, _, _), figures in zip(jobs, found):
         model = design["model"][corner.name]
-        ratio = model["startup_ratio_bench"] if kind == "whole" else model["startup_ratio_halved"]
-        lines.append(f"| {corner.name} | {model['code']} | {kind} | {figures['f0_edge0_ghz']:.4f} / "
-                     f"{model['f0_small_ghz'][0]:.4f} | {figures['f0_edge1_ghz']:.4f} / "
-                     f"{model['f0_small_ghz'][1]:.4f} | {figures['gneg_ratio']:.3f} / {ratio:.3f} |")
+        if kind == "whole":
+            ratio, low, high = (model["startup_ratio_bench"], *(f"{value:.4f}" for value in model["f0_small_ghz"]))
+        else:
+            # the model gives the halved pair's start-up ratio only
+            ratio, low, high = model["startup_ratio_halved"], "-", "-"
+        lines.append(f"| {corner.name} | {model['code']} | {kind} | {figures['f0_edge0_ghz']:.4f} / {low} | "
+                     f"{figures['f0_edge1_ghz']:.4f} / {high} | {figures['gneg_ratio']:.3f} / {ratio:.3f} |")
     report = ROOT / args.report
     report.write_text("\n".join(lines) + "\n")
     print(f"op_corners: {report}")
