@@ -977,20 +977,44 @@ written as halved_error and constrains nothing.
 The search is scipy's differential evolution over the variables of the
 following table, with seed 1, one worker, a population of 6 per variable,
 40 generations with no early stop, the best1bin strategy, recombination 0.9
-and mutation 0.5 to 1. It is followed by three passes of a coordinate search
-that moves each variable one grid step either way. The objective is the
-worst-corner figure of merit, and each constraint's shortfall adds a penalty
-that outweighs any figure of merit. Dimensions are held on the 5 nm grid and
-counts as integers, so the final check runs on the design as written. A plan
-that no candidate can meet writes nothing and names the binding constraint,
-and a current or area margin that no size within the ranges can meet is
-named before the search. In a run of .ci/run on a clean clone of revision
-5778dec the search took 102 s of CPU over 3596 candidates, within the 2
-CPU-minutes that the plan allows; runs of this revision and the one before it
-on the same host took from 86 to 107 s. Every cost is rounded to 1e-6 before
-the search compares it, so that two builds of numpy, whose last bits differ,
-size the plan alike; the Python of the machine and the virtual environment of
-CI gave the same design.toml.
+and mutation 0.5 to 1. The mirror ratio is not searched. Each candidate
+takes the largest ratio whose core current meets the current margin at every
+corner, found by halving the range of 24 to 60. The evolution is followed by
+a compass search that steps each variable either way, keeps a step that
+lowers the cost, and halves the steps when none does, down to one grid step
+or one count, for at most 600 new candidates.
+
+The objective is the worst-corner figure of merit. A candidate that misses a
+constraint pays 100, more than the spread of the figure of merit over all
+candidates, plus 1000 times the sum of its scaled shortfalls, each capped at
+1000. A candidate that meets every constraint therefore beats every one that
+does not. A candidate that the model cannot evaluate costs 1e12, more than
+the capped penalties can reach, so it ranks below every candidate that the
+model can evaluate. Before this rule an error cost 11 penalties, less than a
+candidate that misses widely, and on a hard plan the search could settle on
+an error. The halved cross pair only predicts a planted fault and is
+evaluated for the written design alone.
+
+Dimensions are held on the 5 nm grid and counts as integers, so the final
+check runs on the design as written. A plan that no candidate can meet
+writes nothing and names the binding constraint with the next four, and a
+current or area margin that no size within the ranges can meet is named
+before the search. Every cost is rounded to 1e-6 before the search compares
+it, so that two builds of numpy, whose last bits differ, size the plan alike.
+
+The search places the plan's own design of an earlier sizing, where one
+exists, in its first population (``gradetank size --cold`` leaves it out).
+From seed 1 alone the evolution settles in a basin of the plans/vco2g44.toml
+landscape with three spiral turns and 16 auxiliary fingers, where start-up
+at ss_hot misses by 6 to 7%. Of seeds 1 to 4 only seed 2 found a design,
+and longer runs (120 generations) and four starts of 30 generations did not
+mend it. The design below was found from seed 1 under the model before the
+mirror correction of section 5.2, and the search started from it twice more
+until it returned the same design, which the rebuilt check repeats. The
+cold start stays on the pending list as ``gradetank:case:cold_start``. The
+plan of tests/cases/plan_2g3.toml sizes from seed 1 alone. In the run of
+``make design`` at revision 1ee6b5c the search took 77 s of CPU over 3040
+candidates, within the 2 CPU-minutes that the plan allows.
 
 .. list-table::
    :header-rows: 1
@@ -1002,15 +1026,14 @@ CI gave the same design.toml.
    * - spiral turns
      - 2 to 5
    * - cross-pair fingers of 5 um
-     - 16 to 96, in steps of 8 as the gm cell's rows need
+     - 16 to 96, in steps of 8, so that half of each is a count the gm
+       cell draws
    * - auxiliary-pair fingers of 5 um
      - 8 to 32, in steps of 8
    * - varactor finger W and L, fingers per side
      - the tables' sizes, 1 to 60
    * - bank MIM unit (square) and switch width of bit 0
      - 4 to 30 um, 4, 8 or 16 um
-   * - tail current
-     - 24 to 53 times IBIAS
    * - VB
      - 0 to 0.4 V
 
@@ -1026,130 +1049,139 @@ table.
    * - Part
      - Size
    * - spiral
-     - octagon of 375.24 um, 4 turns of 9.2 um at 4 um, 9.60 nH
+     - octagon of 367.685 um, 4 turns of 9.23 um at 4 um, 9.28 nH
    * - cross pair
-     - 24 fingers of 5 um at L = 0.15 um each
+     - 16 fingers of 5 um at L = 0.15 um each
    * - auxiliary pair
-     - 16 fingers of 5 um at L = 0.5 um each, VB = 0.115 V
+     - 8 fingers of 5 um at L = 0.5 um each, VB = 0.02 V
    * - varactors
-     - 38 fingers of 2 x 0.35 um per side
+     - 24 fingers of 3 x 0.35 um per side
    * - bank
      - 3 bits of 1, 2 and 4 MIM units of 4 x 4 um per side, switches of
        8, 16 and 32 um
    * - tail
-     - 1.325 mA, MN1 of 53 x 4 fingers, 2 Mohm and 10 pF on its gate
+     - mirror ratio 56 (1.251 to 1.322 mA over the corners), MN1 of 224
+       fingers, 2 Mohm and 10 pF on its gate
    * - area
-     - 170824 um2 with the 80 um core allowance
+     - 164607 um2 with the 80 um core allowance
 
 The model's figures at each corner are listed in the following table, from
-the [model] sections of design.toml. Coverage is the margin of the covering
-code beyond the band plus 40 MHz.
+the [model] sections of design.toml. The codes are those that cover the band
+at 5% less capacitance, at the model's and at 5% more. Coverage is the
+margin of the model's covering code beyond the band plus 40 MHz, and under
+the tolerance the least margin of the other two. The start-up ratio is the
+model's with the allowances, beside the op bench's view without them, whole
+and with the cross pair halved.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Coverage (MHz)
+     - Codes
+     - Coverage, under the tolerance (MHz)
      - Start-up
-     - Halved
+     - Bench view, halved
      - Swing (Vpp)
      - PN (dBc/Hz)
      - FOM (dBc/Hz)
+     - Core (mA)
      - Tail margin (mV)
-     - V(IBIAS) (V)
    * - tt
-     - 0
-     - 25.2
-     - 3.98
-     - 3.65
-     - 1.32
-     - -115.0
-     - -181.0
-     - 167
-     - 0.660
-   * - tt_cold
-     - 0
-     - 16.3
-     - 5.66
-     - 5.03
-     - 1.59
-     - -114.7
-     - -181.6
-     - 153
-     - 0.703
-   * - tt_hot
-     - 0
-     - 35.3
-     - 3.04
-     - 2.86
-     - 1.15
-     - -113.2
-     - -179.3
-     - 178
-     - 0.628
-   * - ss_cold
-     - 1
-     - 24.4
-     - 5.17
-     - 4.57
-     - 1.44
-     - -116.2
-     - -182.2
-     - 114
-     - 0.720
-   * - ss_hot
-     - 0
-     - 11.4
-     - 2.95
-     - 2.78
-     - 1.07
-     - -112.1
-     - -178.2
+     - 4, 3, 1
+     - 16.4, 12.7
+     - 3.15
+     - 3.40, 2.92
+     - 1.17
+     - -113.8
+     - -179.9
+     - 1.316
      - 144
-     - 0.645
+   * - tt_cold
+     - 4, 3, 1
+     - 17.3, 5.7
+     - 4.32
+     - 4.65, 3.88
+     - 1.36
+     - -115.9
+     - -182.1
+     - 1.287
+     - 134
+   * - tt_hot
+     - 4, 2, 1
+     - 13.1, 20.8
+     - 2.53
+     - 2.74, 2.42
+     - 1.06
+     - -112.3
+     - -178.4
+     - 1.335
+     - 150
+   * - ss_cold
+     - 4, 3, 2
+     - 18.6, 7.5
+     - 3.95
+     - 4.24, 3.48
+     - 1.23
+     - -114.6
+     - -180.9
+     - 1.276
+     - 95
+   * - ss_hot
+     - 4, 2, 1
+     - 4.1, 17.5
+     - 2.41
+     - 2.60, 2.27
+     - 0.97
+     - -110.9
+     - -177.2
+     - 1.326
+     - 116
    * - ff_cold
-     - 0
-     - 7.4
-     - 6.49
-     - 5.73
-     - 1.73
-     - -116.0
-     - -182.8
-     - 211
-     - 0.686
+     - 4, 2, 1
+     - 6.8, 3.5
+     - 5.18
+     - 5.60, 4.67
+     - 1.56
+     - -117.0
+     - -183.7
+     - 1.304
+     - 193
    * - ff_hot
-     - 0
-     - 3.2
-     - 3.17
-     - 2.92
-     - 1.27
-     - -114.7
-     - -180.6
-     - 222
-     - 0.611
+     - 4, 2, 0
+     - 21.8, 17.3
+     - 2.67
+     - 2.89, 2.50
+     - 1.20
+     - -113.8
+     - -179.9
+     - 1.347
+     - 194
 
-The coverage at ff_hot binds, with 3.2 MHz beyond the margin. The varactors
-span the band with code 0 at every corner but ss_cold, where code 1 covers
-it, so the bank mainly absorbs the process. The start-up ratio holds with
-margin, and with the cross pair halved it stays at 4.57 at ss_cold and 2.78
-at ss_hot, because the smaller pair adds less capacitance and the tank, at a
-higher frequency, loses less. By this model the planted fault
-cross_pair_halved would not breach the start-up row at ss. The worst-corner
-figure of merit is -178.2 dBc/Hz, at ss_hot. The tail-current term sets the
-phase noise at tt_cold and ff_cold.
+The binding figures are coverage at ss_hot (4.1 MHz beyond the margin) and
+under the tolerance at ff_cold (3.5 MHz), and the core current at ff_hot,
+where MN1 sees the highest V(TAIL) and carries the most. The bank covers the
+band with code 2 or 3 at the model's capacitance, and codes 0 to 4 take the
+tolerance, so it absorbs the process and the tolerance while the varactors
+span the band. The smallest cross pair of the search was chosen, because a
+wider one adds more capacitance and, once drawn, loses more of its G_neg
+(section 5.6). The start-up ratio holds with 9% beyond the model margin at
+ss_hot. With the cross pair halved the op bench's view still gives 2.27 at
+ss_hot and 3.48 at ss_cold, above the row of 2, so by this model the planted
+fault cross_pair_halved is not caught at ss. The worst-corner figure of
+merit is -177.2 dBc/Hz at ss_hot.
 
 5.5 Checks of the model
 -----------------------
 
 The tank of the model was compared with an ngspice AC run of the same tank
 built from the kit's varactors, MIM capacitors and switch cells, the spiral
-subcircuit, the load, and the model's device capacitance as an ideal
-capacitor (tests/test_size.py). The results are listed in the following
-table. Evaluating the bank and the varactors at the resonance itself, rather
-than converting their 2.44 GHz admittance into a fixed C and G, was needed to
-hold a bank with its switches on: a first version of the model was 7% and
-17% high in frequency at codes 3 and 5.
+subcircuit, the load, and the model's device capacitance, with the gm cell's
+added capacitance, as an ideal capacitor (tests/test_size.py). The
+allowances and leads are left out of both. The results are listed in the
+following table. Evaluating the bank and the varactors at the resonance
+itself, rather than converting their 2.44 GHz admittance into a fixed C and
+G, was needed to hold a bank with its switches on: a first version of the
+model was 7% and 17% high in frequency at codes 3 and 5.
 
 .. list-table::
    :header-rows: 1
@@ -1158,28 +1190,28 @@ hold a bank with its switches on: a first version of the model was 7% and
      - Model
      - ngspice
    * - design, tt, 0, 0 V
-     - 2.3341 GHz, 1.278 mS
-     - 2.3324 GHz, 1.279 mS
+     - 2.5894 GHz, 1.210 mS
+     - 2.5872 GHz, 1.211 mS
    * - design, tt, 3, 0 V
-     - 2.2380 GHz, 1.368 mS
-     - 2.2375 GHz, 1.368 mS
+     - 2.4644 GHz, 1.304 mS
+     - 2.4636 GHz, 1.304 mS
    * - design, ss_hot, 5, 1.0 V
-     - 2.3519 GHz, 1.552 mS
-     - 2.3510 GHz, 1.552 mS
+     - 2.6020 GHz, 1.448 mS
+     - 2.6008 GHz, 1.448 mS
    * - 21.955 um units, ss_hot, 5, 1.0 V
-     - 1.3897 GHz, 13.70 mS
-     - 1.3615 GHz, 13.72 mS
+     - 1.2908 GHz, 13.56 mS
+     - 1.2844 GHz, 13.61 mS
 
 The last case, a bank of 21.955 um MIM units that an earlier sizing chose,
-misses the limit of 1% by 2.1% in frequency and stays in the tests as a
-listed miss (``gradetank:case:bank_far_codes``), while codes 3 and 7 of the
-same bank are within 0.6%. With bits 0 and 2 on and bit 1 off, the tank sits
-at 1.36 GHz. The switch cell is tabulated over 0.5 to 6 GHz in 0.25 GHz
-steps and the model reads it at the resonance, which did not change the
-figure, so the cause is not found yet. The off switch sits at VDS = 0, where
-the tables' 1 and 2 mV offsets decide which terminal BSIM takes as the
-source and the bank's plates in the tank do not (section 3.1), which is one
-place to look.
+was 2.1% high in frequency and stood as the listed miss
+``gradetank:case:bank_far_codes``. Its cause was the resonance iteration
+w = 1 / sqrt(L_e(w) C(w)), which crawls where the bank's capacitance moves
+with frequency, and had not settled after its five steps when the tank sits
+far below the tables' 2.44 GHz. The resonance now takes the secant of the
+total susceptance after the first such step and stops once the frequency
+moves by less than 1e-7, within 16 steps. The case is 0.50% high, within the
+1% of the test, and the row is gone. For the design's codes the frequencies
+did not move by more than 0.1 MHz.
 
 The swing model was compared with a transient of the kit's cross pair at
 W = 200 um on an ideal tank of 500 ohm at tt (tests/test_amplitude_model.py).
@@ -1317,6 +1349,82 @@ every point, because with TAIL held the pair's common-mode current flows
 through the extracted series resistance and lowers the apparent capacitance.
 The model does not use c_cm. The run took 112 s user and 6 s system of CPU,
 within the 3 CPU-minutes that the issue allows.
+
+
+5.7 Model against the extracted gm cell
+---------------------------------------
+
+The model's view of the design as the op bench sees it was compared with the
+op bench at every corner, run on the gm cell as ``signoff extract`` gives it
+and on the other cells from their schematics, at each corner's covering
+code (run op_corners, ``make op-corners``, report in runs/op_corners.md,
+revision REVISION). At ss the cross pair was also drawn, extracted and run
+with 8 fingers, half of the design's. The results are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f0 at Vtune 0 (GHz), bench, model
+     - f0 at Vtune 1.0 V (GHz), bench, model
+     - Start-up ratio, bench, model
+   * - tt
+     - 3
+     - 2.4554, 2.4649
+     - 2.7422, 2.7543
+     - 3.316, 3.399
+   * - tt_cold
+     - 3
+     - 2.4535, 2.4716
+     - 2.7373, 2.7616
+     - 4.528, 4.646
+   * - tt_hot
+     - 2
+     - 2.4915, 2.4970
+     - 2.7949, 2.8014
+     - 2.672, 2.742
+   * - ss_cold
+     - 3
+     - 2.4608, 2.4779
+     - 2.7162, 2.7388
+     - 4.148, 4.235
+   * - ss_cold, halved
+     - 3
+     - 2.6762
+     - 3.0143
+     - 3.331, 3.481
+   * - ss_hot
+     - 2
+     - 2.5034, 2.5094
+     - 2.7780, 2.7855
+     - 2.546, 2.603
+   * - ss_hot, halved
+     - 2
+     - 2.7277
+     - 3.0918
+     - 2.171, 2.267
+   * - ff_cold
+     - 2
+     - 2.4815, 2.4996
+     - 2.7843, 2.8076
+     - 5.418, 5.599
+   * - ff_hot
+     - 2
+     - 2.4805, 2.4850
+     - 2.7879, 2.7912
+     - 2.795, 2.891
+
+At tt the model is 0.39% high in f0 at Vtune 0 and 0.44% at 1.0 V, and 2.5%
+high in the start-up ratio, within the 1% and 10% that the tests hold
+(tests/test_benches.py). Over the corners the model is 0.2% to 0.9% high in
+f0, most at the cold corners, and 2% to 4% high in the start-up ratio. The
+gm cell's terms were measured at tt only, so the cold corners carry a part
+of the cell's capacitance that the fit does not follow with temperature.
+With the cross pair halved the bench gives 2.171 at ss_hot and 3.331 at
+ss_cold, above the row of 2, so the planted fault cross_pair_halved is not
+caught at ss (design review, findings R6 and P5).
 
 
 6 Core schematics and benches

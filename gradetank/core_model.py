@@ -29,8 +29,12 @@ TAIL_STEP = 0.02
 # in three or four
 MIRROR_STEPS = 8
 
-# iterations of the resonance; the frequency settles to 4e-6 in three
-RESONANCE_STEPS = 3
+# Iterations of the resonance, at most; it stops once the frequency moves by
+# less than RESONANCE_SETTLED. A tank near the tables' frequency settles in
+# three or four, one far below it, such as a bank with most bits on at
+# 1.3 GHz, needs about eight.
+RESONANCE_STEPS   = 16
+RESONANCE_SETTLED = 1e-7
 
 
 class ModelError(Exception):
@@ -299,15 +303,34 @@ def coil(sizes, context, allowances):
 
 def resonance(coil_admittance, inductance, other, iterations=RESONANCE_STEPS):
     """Frequency where the coil's susceptance cancels that of the rest of
-    the tank, other(w), by iterating w = 1 / sqrt(L_e(w) C(w)); returns the
-    frequency, the tank conductance and the rest's capacitance there."""
-    omega = 1 / np.sqrt(inductance * other(None))
-    for _ in range(iterations):
-        capacitance = other(omega).imag / omega
-        susceptance = coil_admittance(omega).imag
-        if (susceptance >= 0).any() or (capacitance <= 0).any():
+    the tank, other(w); returns the frequency, the tank conductance and the
+    rest's capacitance there. The first step is w = 1 / sqrt(L_e(w) C(w)),
+    and the secant of the total susceptance takes it on, because the plain
+    iteration crawls where the bank's capacitance moves with frequency."""
+
+    def susceptance(omega):
+        coil_part = coil_admittance(omega).imag
+        rest = other(omega).imag
+        if (coil_part >= 0).any() or (rest <= 0).any():
             raise ModelError("resonance", "the tank is above the spiral's self-resonance")
-        omega = np.sqrt(-susceptance / (omega * capacitance)) * omega
+        return coil_part, rest
+
+    before = 1 / np.sqrt(inductance * other(None))
+    coil_part, rest = susceptance(before)
+    omega = before * np.sqrt(-coil_part / rest)
+    total_before = coil_part + rest
+    for _ in range(iterations):
+        coil_part, rest = susceptance(omega)
+        total = coil_part + rest
+        slope = total - total_before
+        flat = slope == 0
+        following = np.where(flat, omega, omega - total * (omega - before) / np.where(flat, 1.0, slope))
+        following = np.where(following > 0, following, omega * np.sqrt(-coil_part / rest))
+        before, total_before, omega = omega, total, following
+        if (np.abs(omega / before - 1) < RESONANCE_SETTLED).all():
+            break
+    else:
+        raise ModelError("resonance", f"the frequency did not settle in {iterations} steps")
     rest = other(omega)
     return omega / (2 * math.pi), coil_admittance(omega).real + rest.real, rest.imag / omega
 

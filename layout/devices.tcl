@@ -303,10 +303,9 @@ proc draw_row {x0 units devices l w {ends device} {far 0}} {
     return $x
 }
 
-# Poly dummy over field whose left edge is x, tied by local interconnect to the
-# ring at ring_x. It keeps the outer finger's poly neighbour 0.075 um further
-# out than the row pitch (poly.4) and puts no device on the tank.
-proc draw_field_end {x l w side ring_x} {
+# Dummy gate whose left edge is x, running past the diffusion into a pad
+# on the given side; returns the pad's lower and upper edge.
+proc dummy_gate {x l w side} {
     global bar_gap bar_height
     if {$side eq "top"} {
         set pad1 [expr {$w + $bar_gap}]
@@ -317,6 +316,14 @@ proc draw_field_end {x l w side ring_x} {
         set pad1 [expr {$pad2 - $bar_height}]
         rect poly $x $pad1 [expr {$x + $l}] [expr {$w + 0.13}]
     }
+    return [list $pad1 $pad2]
+}
+
+# Poly dummy over field whose left edge is x, tied by local interconnect to the
+# ring at ring_x. It keeps the outer finger's poly neighbour 0.075 um further
+# out than the row pitch (poly.4) and puts no device on the tank.
+proc draw_field_end {x l w side ring_x} {
+    lassign [dummy_gate $x $l $w $side] pad1 pad2
     set pc [expr {$x + $l / 2}]
     set p1 [expr {min($x, $pc - 0.165)}]
     set p2 [expr {max($x + $l, $pc + 0.165)}]
@@ -337,7 +344,7 @@ proc opposite {side} {
 # sits on the side away from the neighbour's gate bar and leans outwards, so
 # its poly keeps clear of the neighbour's finger.
 proc draw_end {x l w row side end} {
-    global sd bar_gap bar_height
+    global sd
     set gate [expr {$x + $sd}]
     if {$end eq "outer"} {
         set outer $x
@@ -351,15 +358,7 @@ proc draw_end {x l w row side end} {
     set xs [expr {$outer + $sd / 2}]
 
     # pad and contact on the free side
-    if {$side eq "top"} {
-        set pad1 [expr {$w + $bar_gap}]
-        set pad2 [expr {$pad1 + $bar_height}]
-        rect poly $gate -0.13 [expr {$gate + $l}] $pad2
-    } else {
-        set pad2 [expr {-$bar_gap}]
-        set pad1 [expr {$pad2 - $bar_height}]
-        rect poly $gate $pad1 [expr {$gate + $l}] [expr {$w + 0.13}]
-    }
+    lassign [dummy_gate $gate $l $w $side] pad1 pad2
     rect poly $p1 $pad1 $p2 $pad2
     set pc [expr {($p1 + $p2) / 2}]
     set y1 [expr {($pad1 + $pad2) / 2 - 0.085}]

@@ -45,11 +45,16 @@ class Schematic:
 
 
 def model_at(name, fits=None):
+    """The model as the op bench sees the design, at the bench's code, which
+    is the covering code of tt."""
     plan = plan_module.load(ROOT / "plans" / "vco2g44.toml")
     context = next(item for item in size.contexts_of(plan, BUILD / "tables") if item.corner.name == name)
     if fits is not None:
         context = replace(context, parasitics=fits, cache={})
-    return core_model.corner_figures(core_model.sizes_from_design(DESIGN), context, report=True)
+    sizes = core_model.sizes_from_design(DESIGN)
+    point = core_model.operating_point(sizes, context, core_model.tail_current(sizes, context))
+    found = core_model.bench_view(sizes, context, point, int(DESIGN["model"]["tt"]["code"]))
+    return {**found, "v_ibias_v": point["v_ibias"]}
 
 
 @pytest.fixture(scope="module")

@@ -107,10 +107,7 @@ LARGE_BANK = core_model.Sizes(spiral=spiral.Spiral(393.01, 8.585, 3.875, 4, 8.58
 # codes with bits on below it.
 @pytest.mark.parametrize("bank, name, code, tune_index", [
     ("design", "tt", 0, 0), ("design", "tt", 3, 0), ("design", "ss_hot", 5, 1), ("large", "tt", 3, 0),
-    ("large", "tt", 7, 0),
-    pytest.param("large", "ss_hot", 5, 1, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss gradetank:case:bank_far_codes: with bits 0 and 2 on and bit 1 off "
-                            "the model is 2.1% high in frequency at 1.36 GHz; the cause is not found")),
+    ("large", "tt", 7, 0), ("large", "ss_hot", 5, 1),
 ])
 def test_tank_against_ngspice(tmp_path, plan, contexts, sizes, bank, name, code, tune_index):
     if bank == "large":
@@ -118,8 +115,10 @@ def test_tank_against_ngspice(tmp_path, plan, contexts, sizes, bank, name, code,
     context = contexts[name]
     vtune = (plan.conditions["vtune_min_v"], plan.conditions["vtune_max_v"])[tune_index]
     point = core_model.operating_point(sizes, context, sizes.mirror_ratio * plan.conditions["ibias_ua"] * 1e-6)
-    device_f = core_model.fixed_capacitance(sizes, context, point) - core_model.fixed_capacitance(sizes, context, None)
-    model = core_model.tanks(sizes, context, [core_model.tank_elements(sizes, context, point, 0.0)])[0]
+    device_f = (core_model.fixed_capacitance(sizes, context, point, allowances=False)
+                - core_model.fixed_capacitance(sizes, context, None))
+    model = core_model.tanks(sizes, context, [core_model.tank_elements(sizes, context, point, 0.0, allowances=False)],
+                             allowances=False)[0]
     centre = model["frequency"][code, tune_index]
     deck = tank_deck(plan, sizes, context.corner, code, vtune, centre, device_f)
     frequency, conductance = ngspice_resonance(tmp_path, deck)

@@ -24,17 +24,21 @@ extracted netlists.
 The cross pair and auxiliary pair cell `vco2g44_gm` is drawn and passes drc,
 lvs and pex in sign-off. The sizing engine sizes the whole core from the plan
 plans/vco2g44.toml into designs/vco2g44/design.toml (doc/design.rst, section
-"Sizing"), and the gm cell is drawn from that file. The tank, bias and core
-cells have schematics but no layout yet; the op and leak benches run on them
-under sign-off, and the CACE datasheet cace/vco2g44.yaml is written from the
-plan (section "Core schematics and benches"). The sizing reads the device
-tables built at every corner (section "Device tables") and the closed-form
-spiral model with its substrate branch and leads (section "Spiral"), checked
-against one published measured spiral. The layouts of the tank, bias and
-core cells, the spiral and the top cell, and the tune, amp, pn, isf and push
-benches, are not built yet. Everything that is not
-built or not met is listed in signoff/pending, which CI prints, and no release
-is cut while it holds a row.
+"Sizing"), and the gm cell is drawn from that file. The sizing model holds
+what the drawn gm cell adds to its schematic, from extractions at fixed
+drawing points in designs/vco2g44/parasitics.toml (section "Layout
+parasitics"), allowances for the cells not drawn yet, and a 5% tolerance on
+the tank's capacitance in the coverage. The tank, bias and core cells have
+schematics but no layout yet; the op and leak benches run on them under
+sign-off with the gm cell extracted, and the CACE datasheet cace/vco2g44.yaml
+is written from the plan (section "Core schematics and benches"). The sizing
+reads the device tables built at every corner (section "Device tables") and
+the closed-form spiral model with its substrate branch and leads (section
+"Spiral"), checked against one published measured spiral. The layouts of the
+tank, bias and core cells, the spiral and the top cell, and the tune, amp,
+pn, isf and push benches, are not built yet. Everything that is not built or
+not met is listed in signoff/pending, which CI prints, and no release is cut
+while it holds a row.
 
 The ports of the finished block `vco2g44` are listed in the following table.
 
@@ -72,14 +76,19 @@ elapsed times of the run and then signoff/pending.
 build/tables, `make figures` redraws doc/figures/ and runs/device_tables.md
 from them, and `make table-accuracy` repeats the interpolation study
 (runs/table_accuracy.md). `make gm-parasitics` measures what the drawn gm cell
-adds to its schematic on the op bench (runs/gm_parasitics.md). `make spiral` writes the spiral subcircuit, and
+adds to its schematic on the op bench (runs/gm_parasitics.md), and `make
+op-corners` runs the op bench on the extracted gm cell at every corner beside
+the model (runs/op_corners.md). `make spiral` writes the spiral subcircuit, and
 `make spiral-report` also writes runs/spiral.md and doc/figures/spiral_q.png.
 `make size` sizes the plan into build/size/design.toml, which sign-off
 compares with the committed file, and `make design` writes the committed file.
 `make parasitics` draws, extracts and measures the gm cell at fixed points into
 designs/vco2g44/parasitics.toml (doc/design.rst, section "Layout
 parasitics"), and `make parasitics-check` writes the rebuild that sign-off
-compares with it.
+compares with it. `make extracted` copies signoff's extraction of the gm cell
+to build/vco2g44 for the tests, and `make redraw` writes the committed
+schematics, netlists and layout again from design.toml, as the planted fault
+cross_pair_halved does.
 `make thesis-fom` prints the figure of merit of the reference thesis beside
 its claim, `make datasheet` writes the CACE datasheet cace/vco2g44.yaml, and
 `make cace` makes one CACE pass of the startup row at tt. `make lock` copies
@@ -119,6 +128,7 @@ files go to build/ and are never committed.
 | view                         | source                                  | built                            |
 |------------------------------|-----------------------------------------|----------------------------------|
 | device sizes                 | designs/vco2g44/design.toml, written by `gradetank size plans/vco2g44.toml` and committed | build/size/design.toml; signoff's rebuilt check compares the two |
+| layout parasitics of vco2g44_gm | designs/vco2g44/parasitics.toml, written by `gradetank parasitics plans/vco2g44.toml` and committed | build/parasitics/; signoff's rebuilt check compares the file with build/parasitics/parasitics.toml |
 | schematics of the cells and benches | xschem/*.sch and *.sym, written by `gradetank schematic` and committed | build/xschem/*.spice; signoff's rebuilt check compares the committed files with build/xschem/sch/ |
 | CACE datasheet               | cace/vco2g44.yaml, written by `gradetank datasheet` and committed | build/cace/vco2g44.yaml for the rebuilt check |
 | CACE views                   | xschem/cace/, written by `gradetank schematic` and committed | runs in build/cace/runs |
