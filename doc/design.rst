@@ -1358,7 +1358,7 @@ The model's view of the design as the op bench sees it was compared with the
 op bench at every corner, run on the gm cell as ``signoff extract`` gives it
 and on the other cells from their schematics, at each corner's covering
 code (run op_corners, ``make op-corners``, report in runs/op_corners.md,
-revision REVISION). At ss the cross pair was also drawn, extracted and run
+revision 4cfe714). At ss the cross pair was also drawn, extracted and run
 with 8 fingers, half of the design's. The results are listed in the
 following table.
 
@@ -1486,23 +1486,26 @@ the model's G_N of eq 4-3 as a note. The leak bench sweeps VB from 0 to
 0.4 V in 50 mV steps with the core at its operating point and prints the
 largest body current of the auxiliary pair and the one at 0.4 V.
 
-The op bench runs in about 2.7 s of CPU and the leak bench in 0.4 s at a
-corner, on the schematic netlists. In the sign-off run of this revision,
-with the gm cell extracted and the other cells from their schematics, the
-startup row held on the schematic (item startup/schematic) at every corner,
-least at ss_hot with a ratio of 2.27, and the stretch row body_leakage was
-met with at most 5.3e-5 uA (53 pA), at ff_hot. The ratio of 2.27 against the
-model's 2.95 at ss_hot is the extracted gm cell's: its wiring takes more
-than the schematic's 8%, and the margin of the sizing model is what keeps
-the row. The core's own row stays
-pending until the core is drawn.
+In the sign-off run of revision 4cfe714 (``make signoff``), with the gm cell
+extracted and the other cells from their schematics, the startup row held on
+the schematic (item startup/schematic) at every corner, least at ss_hot with
+a ratio of 2.47, and the stretch row body_leakage was met with at most
+3.1e-5 uA (31 pA), at ff_hot. The bench sets the covering code of tt, code
+3, at every corner, so at ss_hot and ff_hot it runs one code above the
+corner's own. The planted fault cross_pair_halved redraws the gm cell with 8
+cross-pair fingers, and the same run gives 3.33 at ss_cold and 2.10 at
+ss_hot, so the fault is not caught and stands on the pending list with
+these figures. The core's own row stays pending until the core is drawn.
 
 6.2 Results at tt
 -----------------
 
-The benches were compared with the model and with second readings at tt on
-the schematic netlists (tests/test_benches.py). The results are listed in the
-following table.
+The benches were compared with the model and with second readings at tt
+(tests/test_benches.py), on the schematic netlists and on the gm cell as
+``signoff extract`` gives it (``make extracted``). The model takes the op
+bench's view, without the allowances, at the bench's code 3. For the
+schematic rows a stand-in gives the gm cell no added terms. The results at
+revision 4cfe714 are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1511,45 +1514,49 @@ following table.
      - Bench
      - Second reading
      - Limit
-   * - start-up ratio
-     - 3.67
-     - model 3.98
+   * - start-up ratio, schematic
+     - 3.570
+     - model 3.657
      - 10%
-   * - f0 at Vtune 0
-     - 2.3298 GHz
-     - model 2.3341 GHz
+   * - f0 at Vtune 0 and 1.0 V, schematic
+     - 2.6231, 2.9807 GHz
+     - model 2.6278, 2.9869 GHz
+     - 1%
+   * - start-up ratio, extracted gm cell
+     - 3.316
+     - model 3.399
+     - 10%
+   * - f0 at Vtune 0 and 1.0 V, extracted gm cell
+     - 2.4554, 2.7422 GHz
+     - model 2.4649, 2.7544 GHz
      - 1%
    * - V(IBIAS)
      - 0.6603 V
      - model 0.6603 V
      - 2 mV
    * - ratio with a further 500 ohm across the tank
-     - 1.433
-     - 4.702 mS / (1.281 mS + 2 mS) = 1.433 by hand
+     - 1.377
+     - 4.482 mS / (1.255 mS + 2 mS) = 1.377 by hand
      - 5%
    * - ratio with the cross pair left out
-     - -0.007
+     - -0.005
      - below 1, so the startup row fails
      -
    * - body current at VB = 0.4 V
-     - 2.49 pA
-     - sum of the auxiliary devices' junction currents, 2.49 pA
+     - 2.44 pA
+     - sum of the auxiliary devices' junction currents, 2.44 pA
      - 5%
 
-The bench's ratio is 8% below the model's, from a G_neg at 2.3 GHz below the
-(gm - gds) / 2 of the tables. Its f0 first came out 2.4% below the model's,
-which then took each device's capacitance from the gate's row of the
+The model's ratio is 2.4% above the bench's on the schematic and 2.5% on the
+extracted gm cell. Before the model took MN1's current at its own drain
+voltage (section 5.2), the gap was 8 to 9%. An earlier gap in f0 of 2.4% came
+from a model that took each device's capacitance from the gate's row of the
 capacitance matrix alone, with the junctions of a single finger. The model
-now holds the drain row and the junctions of a 16-finger row; for the gm cell
-of that design the model's differential capacitance (319.6 fF) was within
-0.4% of the bench's (320.8 fF). The largest body current over the sweep,
-4.1 pA at VB = 0, is the figure of the stretch row body_leakage.
-
-With the cross pair halved at the same tail, the op bench on the schematic
-gives a ratio of 4.25 at ss_cold and 2.55 at ss_hot (4.84 and 2.75 whole), so
-the planted fault cross_pair_halved would not breach the startup row there.
-A run of the op bench takes 1.7 to 2.0 s of CPU and the leak bench 0.4 s at
-each of these corners.
+holds the drain row and the junctions of a 16-finger row. The largest body
+current over the sweep, 4.0 pA at VB = 0, is the figure of the stretch row
+body_leakage. A run of the op bench takes about 2 s of CPU on the schematic
+netlists and about 10 s with the extracted gm cell (run op_corners), and the leak bench
+0.4 s.
 
 6.3 CACE datasheet
 ------------------

@@ -108,12 +108,10 @@ table, serious ones first.
        modelled. The sizing tool prints the halved-width ratio at each
        corner. A fault that the design survives stands as a listed miss with
        its numbers, and the design is not weakened to catch it.
-     - Pending ``gradetank:fault:cross_pair_halved``. The cross pair is sized
-       by hand for now with a start-up ratio of 2.2 at the worst corner
-       (doc/design.rst, section "Cross pair"). With the assumed tank the
-       halved pair still gives 2.15 at ss_hot and 2.62 at ss_cold (run
-       cross_pair_op), so the fault is likely to stand as a listed miss. The
-       op bench on the extracted core decides.
+     - The planted fault cross_pair_halved in signoff/vco2g44.toml, not
+       caught, and listed as ``vco2g44:faults:cross_pair_halved`` with its
+       figures. The sizing tool writes the halved pair's ratio at each
+       corner (startup_ratio_halved in design.toml).
    * - R7
      - Top-cell lvs cannot match, because Magic extracts the drawn spiral as
        one net and the inductors of the kit are not extracted. A release
@@ -300,11 +298,13 @@ and (2/pi) I R_p its peak (0.685 Vpp at 1.0 mA and 500 ohm against 0.637 Vpp
 by the model). The factor of two stands only where (4/pi) I R_p was read as a
 peak. The sizing model uses (4/pi) I R_p peak to peak.
 
-For finding R6, the sizing model gives a start-up ratio of 4.57 at ss_cold
-and 2.78 at ss_hot with the cross pair halved at the same tail, and the op
-bench on the schematic 4.25 and 2.55, all above the row of 2, so the planted
-fault cross_pair_halved would not be caught at ss by the startup row
-(doc/design.rst, section "Core schematics and benches").
+For finding R6, the sized design of 16 cross-pair fingers gives a start-up
+ratio of 3.48 at ss_cold and 2.27 at ss_hot with the cross pair halved on
+the same mirror by the model's bench view, and the op bench on the extracted
+halved cell 3.33 and 2.10 in sign-off, all above the row of 2, so the
+planted fault cross_pair_halved is not caught at ss by the startup row
+(doc/design.rst, sections "Results" and "Model against the extracted gm
+cell").
 
 
 4 Review of the layout-parasitics change
@@ -376,7 +376,10 @@ and their cover are listed in the following table.
        the fault's build redraws and extracts the gm cell.
      - The cross pair takes any multiple of 4 fingers; tests/test_gm_layout.py
        draws and matches the cell at 8, 12 and 48. The planted fault
-       cross_pair_halved in signoff/vco2g44.toml. HALVED_TEXT
+       cross_pair_halved in signoff/vco2g44.toml draws and extracts the
+       halved cell in every CI run. It is not caught (3.33 at ss_cold and
+       2.10 at ss_hot in the sign-off run of revision 4cfe714) and stands
+       as ``vco2g44:faults:cross_pair_halved`` with these figures.
 
 The review also found sound that the extracted-over-model start-up ratio of
 0.777 at tt and 0.770 at ss_hot lets a ratio taken at tt carry to the

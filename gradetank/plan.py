@@ -46,6 +46,7 @@ class Plan:
     margins: dict
     fixed: dict
     allowances: dict
+    ranges: dict
 
     @property
     def band_low_ghz(self):
@@ -95,6 +96,17 @@ def load(path):
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
                 raise PlanError(f"{path}: {section}.{key} must be a number")
         values[section] = {key: float(table[key]) for key in keys}
+    # optional narrower ranges of the search, such as a spiral already drawn
+    ranges = data.get("ranges", {})
+    if not isinstance(ranges, dict):
+        raise PlanError(f"{path}: [ranges] must be a table")
+    for key, value in ranges.items():
+        if (not isinstance(value, list) or len(value) != 2
+                or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
+                           for item in value) or value[0] > value[1]):
+            raise PlanError(f"{path}: ranges.{key} must be [low, high] with low at most high")
+    values["ranges"] = {key: (float(value[0]), float(value[1])) for key, value in ranges.items()}
+
     negative = [f"allowances.{key}" for key, value in values["allowances"].items() if value < 0]
     if negative:
         raise PlanError(f"{path}: {', '.join(negative)} must not be negative")

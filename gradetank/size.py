@@ -61,10 +61,45 @@ class SizingError(DesignError):
 # Candidates
 # ------------------------------------------------------------------------------
 
-def snap(vector):
+# the plan's names of the variables, with the search's own: a size, a count of
+# 8 fingers, or the index of a table size
+RANGES = {
+    "outer_um": ("outer_um", None), "width_um": ("width_um", None), "spacing_um": ("spacing_um", None),
+    "turns": ("turns", None), "cross_fingers": ("cross_groups", 8), "aux_fingers": ("aux_groups", 8),
+    "varactor_w_um": ("varactor_w", VARACTOR_W), "varactor_l_um": ("varactor_l", VARACTOR_L),
+    "varactor_count": ("varactor_count", None), "mim_um": ("mim_um", None), "switch_um": ("switch", SWITCH_UNITS),
+    "vb_v": ("vb_v", None),
+}
+
+
+def bounds_of(plan):
+    """The search's bounds, narrowed by the plan's [ranges]."""
+    bounds = {name: (low, high) for name, low, high, _ in VARIABLES}
+    for key, (low, high) in plan.ranges.items():
+        if key not in RANGES:
+            raise SizingError(f"{plan.path}: ranges.{key} names no variable; there are {', '.join(RANGES)}")
+        name, scale = RANGES[key]
+        if scale is None:
+            narrowed = (low, high)
+        elif isinstance(scale, int):
+            narrowed = (low / scale, high / scale)
+        else:
+            inside = [index for index, value in enumerate(scale) if low - 1e-9 <= value <= high + 1e-9]
+            if not inside:
+                raise SizingError(f"{plan.path}: ranges.{key} holds no table size")
+            narrowed = (inside[0], inside[-1])
+        widest = bounds[name]
+        if narrowed[0] < widest[0] - 1e-9 or narrowed[1] > widest[1] + 1e-9:
+            raise SizingError(f"{plan.path}: ranges.{key} reaches outside the search")
+        bounds[name] = narrowed
+    return [bounds[name] for name, *_ in VARIABLES]
+
+
+def snap(vector, bounds=None):
     """The vector on the grid and the integers that a design can hold."""
     snapped = []
-    for value, (_, low, high, kind) in zip(vector, VARIABLES):
+    bounds = bounds or [(low, high) for _, low, high, _ in VARIABLES]
+    for value, (low, high), (_, _, _, kind) in zip(vector, bounds, VARIABLES):
         value = min(max(float(value), low), high)
         snapped.append(int(round(value)) if kind == "integer" else round(round(value / GRID_UM) * GRID_UM, 6))
     return tuple(snapped)
@@ -234,7 +269,8 @@ def polish(plan, contexts, vector, memo, budget=None):
     count; the search stops there or after budget new candidates."""
     budget = POLISH if budget is None else budget
     limit = len(memo) + budget
-    best = snap(vector)
+    bounds = bounds_of(plan)
+    best = snap(vector, bounds)
     best_cost = cost(plan, contexts, best, memo)
     steps = [max(1, (high - low) // 4) if kind == "integer" else max(GRID_UM, round((high - low) / 8, 6))
              for _, low, high, kind in VARIABLES]
@@ -244,7 +280,7 @@ def polish(plan, contexts, vector, memo, budget=None):
             for sign in (-1, 1):
                 trial = list(best)
                 trial[index] = best[index] + sign * steps[index]
-                trial = snap(trial)
+                trial = snap(trial, bounds)
                 trial_cost = cost(plan, contexts, trial, memo)
                 if trial_cost < best_cost:
                     best, best_cost, moved = trial, trial_cost, True
@@ -291,12 +327,12 @@ def size(plan, tables_folder, generations=GENERATIONS, population=POPULATION, st
         raise SizingError(f"the plan cannot be met; the binding constraint is {unreachable[0]}")
     contexts = contexts_of(plan, tables_folder)
     memo = {}
-    bounds = [(low, high) for _, low, high, _ in VARIABLES]
+    bounds = bounds_of(plan)
     result = differential_evolution(
         lambda vector: cost(plan, contexts, vector, memo), bounds, seed=SEED, workers=1,
         popsize=population, maxiter=generations, tol=0.0, atol=0.0, polish=False, init="latinhypercube",
         updating="immediate", strategy=STRATEGY, recombination=RECOMBINATION, mutation=MUTATION,
-        x0=None if start is None else vector_of(start))
+        x0=None if start is None else list(snap(vector_of(start), bounds)))
     best = polish(plan, contexts, result.x, memo)
     fom, shortfalls, figures = evaluate(plan, contexts, best, report=True)
     missed = {name: value for name, value in shortfalls.items() if value > 0}

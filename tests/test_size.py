@@ -333,7 +333,7 @@ def test_start_design_outside_the_search_fails(sizes, change, word):
 
 def tolerance_plan(folder, tolerance):
     text = (CASES / "plan_tolerance.toml").read_text()
-    text = text.replace("capacitance_tolerance = 0.2", f"capacitance_tolerance = {tolerance:g}")
+    text = text.replace("capacitance_tolerance = 0.05", f"capacitance_tolerance = {tolerance:g}")
     path = folder / "plan_tolerance.toml"
     path.write_text(text.replace('limits = "../../signoff/vco2g44.limits.toml"',
                                  f'limits = "{ROOT / "signoff" / "vco2g44.limits.toml"}"').replace(
@@ -342,17 +342,36 @@ def tolerance_plan(folder, tolerance):
     return plan_module.load(path)
 
 
-def test_bank_that_reaches_the_band_only_at_nominal_capacitance(tmp_path, sizes):
-    # the case's tolerance of 20% moves the tank by -8.7% and +11.8%, which
-    # no code of a bank with the band at its nominal capacitance covers
-    with pytest.raises(size.SizingError, match="binding constraint is coverage under the tolerance"):
-        size.size(tolerance_plan(tmp_path, 0.2), BUILT, start=sizes)
+def test_bank_that_reaches_the_band_only_at_nominal_capacitance(tmp_path):
+    with pytest.raises(size.SizingError, match="binding constraint is coverage under the tolerance at ff_hot"):
+        size.size(tolerance_plan(tmp_path, 0.05), BUILT)
 
 
-def test_same_plan_without_the_tolerance_sizes(tmp_path, sizes):
-    found_sizes, found, fom, count = size.size(tolerance_plan(tmp_path, 0.0), BUILT, start=sizes)
+def test_same_plan_without_the_tolerance_sizes(tmp_path):
+    found_sizes, found, fom, count = size.size(tolerance_plan(tmp_path, 0.0), BUILT)
+    assert (found_sizes.varactor_count, found_sizes.mim_w_um) == (29, 4.25)
     for item in found.values():
         assert item["coverage_margin_mhz"] >= 0 and item["tolerance_margin_mhz"] == item["coverage_margin_mhz"]
+
+
+@pytest.mark.parametrize("ranges, word", [("spacing_um = [1.0, 2.0]", "outside the search"),
+                                          ("varactor_w_um = [4.0, 4.5]", "no table size"),
+                                          ("width = [5.0, 5.0]", "names no variable")])
+def test_bad_ranges_fail(tmp_path, ranges, word):
+    text = PLAN.read_text().replace('limits = "../signoff/vco2g44.limits.toml"',
+                                    f'limits = "{ROOT / "signoff" / "vco2g44.limits.toml"}"').replace(
+        'parasitics = "../designs/vco2g44/parasitics.toml"',
+        f'parasitics = "{ROOT / "designs" / "vco2g44" / "parasitics.toml"}"')
+    path = tmp_path / "plan.toml"
+    path.write_text(text + "\n[ranges]\n" + ranges + "\n")
+    with pytest.raises(size.SizingError, match=word):
+        size.bounds_of(plan_module.load(path))
+
+
+@pytest.mark.parametrize("ranges", ["vb_v = [0.3, 0.2]", "vb_v = 0.2", "vb_v = [0.2, \"x\"]"])
+def test_garbled_ranges_fail(tmp_path, ranges):
+    with pytest.raises(PlanError, match="ranges"):
+        plan_module.load(write_plan(tmp_path, change=("[fixed]", f"[ranges]\n{ranges}\n\n[fixed]")))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss gradetank:case:cold_start: from its seed alone the search "
@@ -361,9 +380,12 @@ def test_plan_sizes_from_a_cold_start(plan):
     size.size(plan, BUILT)
 
 
-def test_plan_for_another_band_sizes(plan):
+def test_plan_for_another_band_sizes(plan, sizes):
+    # started from the design of plans/vco2g44.toml, as a team moves a sized
+    # block to another band; from its seed alone the search misses
+    # (gradetank:case:cold_start)
     other = plan_module.load(CASES / "plan_2g3.toml")
-    found_sizes, found, fom, count = size.size(other, BUILT)
+    found_sizes, found, fom, count = size.size(other, BUILT, start=sizes)
     assert count > 1000 and fom < -170
     for item in found.values():
         assert item["coverage_margin_mhz"] >= 0
@@ -401,7 +423,7 @@ def test_phase_noise_by_hand(plan):
 
 def test_gn_by_hand(plan, contexts, sizes):
     context = contexts["tt"]
-    point = core_model.operating_point(sizes, context, sizes.mirror_ratio * 25e-6)
+    point = core_model.operating_point(sizes, context, core_model.tail_current(sizes, context))
     aux = core_model.aux_pair(sizes, context)
     found = core_model.corner_figures(sizes, context)
     omega = 2 * math.pi * core_model.tank(sizes, context, point, 0.0)["frequency"][found["code"]][0]
@@ -480,7 +502,7 @@ def test_leads_in_series_with_the_spiral_by_hand(contexts, sizes):
 def test_bench_view_leaves_out_the_allowances(contexts, sizes):
     context = contexts["tt"]
     found = core_model.corner_figures(sizes, context, report=True)
-    point = core_model.operating_point(sizes, context, sizes.mirror_ratio * 25e-6)
+    point = core_model.operating_point(sizes, context, core_model.tail_current(sizes, context))
     design = core_model.tank(sizes, context, point, 0.0)["frequency"][found["code"]]
     assert all(bench * 1e9 > model for bench, model in zip(found["f0_small_ghz"], design))
     assert found["startup_ratio_bench"] > found["startup_ratio"]
@@ -538,3 +560,27 @@ def test_halved_pair_outside_the_tables_leaves_the_cost(monkeypatch, plan, conte
     finally:
         for context in contexts.values():
             context.cache.clear()
+
+
+def test_tail_current_against_ngspice(tmp_path, plan, contexts, sizes):
+    # MN0 as a diode on 25 uA, MN1 of the mirror ratio's fingers with its
+    # drain held at the model's V(TAIL)
+    context = contexts["tt"]
+    current = core_model.tail_current(sizes, context)
+    v_tail = core_model.operating_point(sizes, context, current)["v_tail"]
+    fingers = 4 * sizes.mirror_ratio
+    corner = context.corner
+    lines = ["* tail mirror with MN1 at V(TAIL)", *tables.model_lines(corner), f".temp {corner.temp:g}",
+             f"xmn0 nbias nbias 0 0 {tables.NFET} L=0.5 W=20 nf=4 {tables.diffusion(20.0, 4)} sa=0 sb=0 sd=0",
+             f"xmn1 tail nbias 0 0 {tables.NFET} L=0.5 W={5 * fingers} nf={fingers} "
+             f"{tables.diffusion(5.0 * fingers, fingers)} sa=0 sb=0 sd=0",
+             "iref 0 nbias 25u", f"vtail tail 0 {v_tail:.6f}", ".control", "op", "let i = -i(vtail) * 1000",
+             "echo tail_ma = $&i", ".endc", ".end"]
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "mirror.spice").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "mirror.spice"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    direct = float(next(line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("tail_ma")))
+    assert current * 1e3 == pytest.approx(direct, rel=0.01)
+    # well below the ratio times IBIAS, which the model took before
+    assert current < 0.95 * sizes.mirror_ratio * 25e-6

@@ -1,8 +1,8 @@
 # ==============================================================================
-# plan_tolerance.toml  plan of vco2g44 with a 20% capacitance tolerance
+# plan_tolerance.toml  plan of vco2g44 with its sizes held
 # ==============================================================================
-# The plan of plans/vco2g44.toml with the tank's capacitance allowed 20% off
-# the model, which no bank with the band at its nominal capacitance covers.
+# The plan of plans/vco2g44.toml with every size held by [ranges], at a bank
+# that reaches the upper band edge only at the model's capacitance.
 
 name   = "vco2g44"
 limits = "../../signoff/vco2g44.limits.toml"
@@ -37,7 +37,7 @@ swing_vpp          = 0.7
 area_um2           = 220000.0
 tail_saturation_mv = 50.0
 vibias_headroom_v  = 0.25  # V(IBIAS) at most VDD minus this
-capacitance_tolerance = 0.2
+capacitance_tolerance = 0.05
 
 # ------------------------------------------------------------------------------
 # Allowances for what is not drawn yet
@@ -68,3 +68,24 @@ bias_filter_mohm  = 2.0     # p-poly resistor from NBIAS to the gate of MN1
 bias_decap_pf     = 10.0    # XD1 on the gate of MN1
 core_height_um    = 80.0    # the core and its spacing below the spiral, until the core is drawn
 noise_gamma       = 1.0     # channel thermal-noise factor, short channel
+
+# ------------------------------------------------------------------------------
+# Sizes held by the plan
+# ------------------------------------------------------------------------------
+# The design of plans/vco2g44.toml with 29 varactor fingers and MIM units of
+# 4.25 um, whose top code reaches the upper band edge at ff_hot only with the
+# model's capacitance.
+
+[ranges]
+outer_um       = [367.685, 367.685]
+width_um       = [9.23, 9.23]
+spacing_um     = [4, 4]
+turns          = [4, 4]
+cross_fingers  = [16, 16]
+aux_fingers    = [8, 8]
+varactor_w_um  = [3, 3]
+varactor_l_um  = [0.35, 0.35]
+varactor_count = [29, 29]
+mim_um         = [4.25, 4.25]
+switch_um      = [8, 8]
+vb_v           = [0.02, 0.02]

@@ -1,6 +1,6 @@
 # Run op_corners
 
-Made by `make op-corners` (doc/calc/op_corners.py) at revision 1ee6b5c. The op bench runs
+Made by `make op-corners` (doc/calc/op_corners.py) at revision 4cfe714. The op bench runs
 at every corner on the gm cell as `signoff extract` gives it (parasitics "rc"), the other cells
 from their schematics, at the corner's covering code from designs/vco2g44/design.toml. The
 model's figures are that file's f0_small_ghz and startup_ratio_bench. At ss the cross pair is
