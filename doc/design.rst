@@ -851,6 +851,15 @@ tighten the rows. The constraints are listed in the following table.
      - at most VDD - 0.25 V
      - MN0 at every corner
 
+A plan may narrow the range of any variable of the search in a [ranges]
+table, in its own units (for example ``cross_fingers = [16, 32]``), or hold
+it with equal bounds, as for a spiral that is already drawn. A range outside
+the search's own, or one that holds no table size, is refused. The case
+tests/cases/plan_tolerance.toml holds every size at a bank that reaches the
+upper band edge at ff_hot only with the model's capacitance, and the sizing
+refuses it naming coverage under the tolerance at ff_hot, while the same
+plan with no tolerance sizes (tests/test_size.py).
+
 The tolerance is the plan's, so that capacitance that no model holds yet
 moves the code and not the band edge. Scaling the whole capacitance scales
 the frequency by 1 / sqrt(1 + t), so the model's frequencies are scaled by
@@ -1012,7 +1021,10 @@ mend it. The design below was found from seed 1 under the model before the
 mirror correction of section 5.2, and the search started from it twice more
 until it returned the same design, which the rebuilt check repeats. The
 cold start stays on the pending list as ``gradetank:case:cold_start``. The
-plan of tests/cases/plan_2g3.toml sizes from seed 1 alone. In the run of
+plan of tests/cases/plan_2g3.toml, a band 100 MHz lower, misses area by 5%
+and start-up at ss_hot by 3% from seed 1 alone and sizes when started from
+the design of plans/vco2g44.toml, as a team would move a sized block to
+another band. In the run of
 ``make design`` at revision 1ee6b5c the search took 77 s of CPU over 3040
 candidates, within the 2 CPU-minutes that the plan allows.
 
