@@ -673,7 +673,7 @@ met5.2, 1.6 um), or a shape other than square or octagon is refused.
 -----------
 
 The design's spiral is the one the sizing engine chose (section 5), an
-octagon of 375.24 um with 4 turns of 9.2 um at 4 um spacing. Its figures at
+octagon of 367.685 um with 4 turns of 9.23 um at 4 um spacing. Its figures at
 2.44 GHz at the corners of the specification are listed in the following
 table (run spiral, ``make spiral-report``, report in runs/spiral.md). The Q
 without substrate loss takes the oxide capacitance to a lossless ground.
@@ -689,43 +689,43 @@ without substrate loss takes the oxide capacitance to a lossless ground.
      - Q without substrate loss
      - Self-resonance (GHz)
    * - tt
-     - 9.60
-     - 15.7
-     - 257
-     - 5.59
-     - 7.62
-     - 10.4
+     - 9.28
+     - 15.3
+     - 252
+     - 5.66
+     - 7.64
+     - 10.6
    * - ss_cold
-     - 9.60
-     - 13.4
-     - 257
-     - 6.19
-     - 8.95
-     - 10.4
+     - 9.28
+     - 13.1
+     - 252
+     - 6.28
+     - 8.97
+     - 10.6
    * - ss_hot
-     - 9.60
-     - 21.1
-     - 257
-     - 4.55
-     - 5.65
-     - 10.4
+     - 9.28
+     - 20.6
+     - 252
+     - 4.59
+     - 5.67
+     - 10.6
    * - ff_cold
-     - 9.60
-     - 10.4
-     - 257
-     - 7.18
+     - 9.28
+     - 10.2
+     - 252
+     - 7.31
      - 11.5
-     - 10.4
+     - 10.6
 
 Six sizes around the plan's expectation, 3.5 to 7.4 nH and 300 to 450 um
 across, give a Q of 5.6 to 6.2 at tt and 4.5 to 4.9 at ss_hot, 85 C, as
 listed in runs/spiral.md. This is below the Q of 7 at 85 C that the hand
 sizing of the cross pair in section 1 assumed. The sizing engine went to
-9.60 nH, above the expected 4 to 6 nH, because at a given tank frequency a
+9.28 nH, above the expected 4 to 6 nH, because at a given tank frequency a
 larger inductance lowers the spiral's conductance 1/(Q w0 L) more than its
 lower Q raises it. Over substrate resistivities of 1 to 50 ohm cm and depths
 of half to twice the mean radius, the design's Q at ss_hot lies between 4.3
-and 6.3.
+and 6.2.
 
 The figure shows Q against frequency for the design's spiral at tt and for the
 model of the reference spiral, with its measured points.
@@ -952,8 +952,8 @@ ISF. Their term for the tail's noise near 2 f0 is left out, and the pn bench
 must show it. In the tail-current term the noise of MN1, and the gate noise
 of MN1 from MN0 and from the 2 Mohm filter resistor through the 10 pF of XD1
 (a pole near 8 kHz), modulate the frequency through its slope against tail
-current. Without the resistor, MN0's noise mirrored by the ratio of 53 would
-set the phase noise of the sized design to -102.6 dBc/Hz at tt_cold, past
+current. Without the resistor, MN0's noise mirrored by the ratio of 53 set
+the phase noise of an earlier sized design to -102.6 dBc/Hz at tt_cold, past
 the row, so the bias cell carries it. The figure of merit is
 eq 4-9. The model also reports G_N of eq 4-3, kv1 and kv2 of eqs 4-5 (kv1
 the slope of the auxiliary pair's capacitance on one side with the common

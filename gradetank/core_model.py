@@ -25,14 +25,13 @@ CYCLE_WEIGHT = 2 / CYCLE_POINTS * np.sin(THETA) ** 2
 
 TAIL_STEP = 0.02
 
-# iterations of the tail current against V(TAIL), which settles to 1e-9 A
-# in three or four
+# iterations of the tail current against V(TAIL), at most; the design's
+# settles to 1 nA in four or five
 MIRROR_STEPS = 8
 
 # Iterations of the resonance, at most; it stops once the frequency moves by
-# less than RESONANCE_SETTLED. A tank near the tables' frequency settles in
-# three or four, one far below it, such as a bank with most bits on at
-# 1.3 GHz, needs about eight.
+# less than RESONANCE_SETTLED. The design's tanks settle in four, and a bank
+# with most bits on near 1.3 GHz in seven.
 RESONANCE_STEPS   = 16
 RESONANCE_SETTLED = 1e-7
 
@@ -196,7 +195,8 @@ def aux_pair(sizes, context, common_mode=None):
     vsb = vdd - sizes.vb_v
     names = ("cgg_w", "cgs_w", "cgd_w", "cgb_w", "cdd_w", "cdg_w", "cjd_w", "cjs_w")
     try:
-        values = {name: value * width for name, value in zip(names, table.nfet_many(names, length, 0.0, AUX_VDS_V, vsb))}
+        found = table.nfet_many(names, length, 0.0, AUX_VDS_V, vsb)
+        values = {name: value * width for name, value in zip(names, found)}
     except TableError as error:
         raise ModelError("operating point", f"auxiliary pair: {error}") from None
     across = values["cgs_w"] + values["cgd_w"]

@@ -3,17 +3,17 @@
 Made by `gradetank spiral` from designs/vco2g44/design.toml and the corners of signoff/vco2g44.limits.toml,
 with the closed-form model of gradetank/spiral.py at 2.44 GHz. No field solver was run.
 
-The design's spiral is an octagon of 375.24 um, 4 turns of 9.2 um at 4 um spacing (inner diameter 277.64 um, area 140805 um2). Its figures at each corner are these.
+The design's spiral is an octagon of 367.685 um, 4 turns of 9.23 um at 4 um spacing (inner diameter 269.845 um, area 135192 um2). Its figures at each corner are these.
 
 | corner | L nH | R ohm | Cox fF | Cunder fF | Rsub ohm | Csub fF | Q | Q lossless sub | SRF GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.598 | 15.72 | 257.3 | 17.36 | 820 | 12.85 | 5.586 | 7.617 | 10.44 |
-| tt_cold | 9.598 | 11.95 | 257.3 | 17.36 | 820 | 12.85 | 6.635 | 10.03 | 10.44 |
-| tt_hot | 9.598 | 18.89 | 257.3 | 17.36 | 820 | 12.85 | 4.926 | 6.33 | 10.44 |
-| ss_cold | 9.598 | 13.39 | 257.3 | 17.36 | 820 | 12.85 | 6.191 | 8.945 | 10.44 |
-| ss_hot | 9.598 | 21.13 | 257.3 | 17.36 | 820 | 12.85 | 4.546 | 5.654 | 10.44 |
-| ff_cold | 9.598 | 10.42 | 257.3 | 17.36 | 820 | 12.85 | 7.184 | 11.51 | 10.44 |
-| ff_hot | 9.598 | 16.49 | 257.3 | 17.36 | 820 | 12.85 | 5.41 | 7.258 | 10.44 |
+| tt | 9.283 | 15.33 | 252.1 | 17.48 | 817.4 | 12.89 | 5.655 | 7.636 | 10.59 |
+| tt_cold | 9.283 | 11.66 | 252.1 | 17.48 | 817.4 | 12.89 | 6.74 | 10.05 | 10.59 |
+| tt_hot | 9.283 | 18.42 | 252.1 | 17.48 | 817.4 | 12.89 | 4.977 | 6.346 | 10.59 |
+| ss_cold | 9.283 | 13.06 | 252.1 | 17.48 | 817.4 | 12.89 | 6.28 | 8.968 | 10.59 |
+| ss_hot | 9.283 | 20.6 | 252.1 | 17.48 | 817.4 | 12.89 | 4.588 | 5.669 | 10.59 |
+| ff_cold | 9.283 | 10.17 | 252.1 | 17.48 | 817.4 | 12.89 | 7.308 | 11.53 | 10.59 |
+| ff_hot | 9.283 | 16.09 | 252.1 | 17.48 | 817.4 | 12.89 | 5.472 | 7.273 | 10.59 |
 
 Q lossless sub takes the oxide capacitance straight to a lossless ground, so it leaves out the substrate loss but keeps the capacitance.
 
@@ -32,15 +32,15 @@ The substrate resistivity is an assumption, because the kit does not state it. T
 
 | ohm cm | depth / mean radius | Q tt | Q ss_hot |
 |---|---|---|---|
-| 1 | 0.5 | 6.87 | 5.23 |
-| 1 | 1 | 6.30 | 4.89 |
-| 1 | 2 | 5.54 | 4.43 |
-| 10 | 0.5 | 5.20 | 4.25 |
-| 10 | 1 | 5.59 | 4.55 |
-| 10 | 2 | 6.51 | 5.18 |
-| 50 | 0.5 | 7.11 | 5.54 |
-| 50 | 1 | 7.77 | 5.96 |
-| 50 | 2 | 8.28 | 6.27 |
+| 1 | 0.5 | 6.94 | 5.28 |
+| 1 | 1 | 6.40 | 4.96 |
+| 1 | 2 | 5.67 | 4.52 |
+| 10 | 0.5 | 5.30 | 4.32 |
+| 10 | 1 | 5.65 | 4.59 |
+| 10 | 2 | 6.54 | 5.19 |
+| 50 | 0.5 | 7.12 | 5.54 |
+| 50 | 1 | 7.76 | 5.94 |
+| 50 | 2 | 8.25 | 6.24 |
 
 The model against the published spiral of tests/fixtures/spiral_l6n2.toml (IHP SG13G2 L6n2, measured), with that chip's stack, is this. L is in nH.
 
