@@ -481,7 +481,10 @@ corner's model lines. Every run uses the kit's ngspice initialisation
 (ngbehavior=hsa) and one thread, and the 21 runs (nfet, pfet and tank
 elements at each corner) share the cores. In a run of .ci/run on a clean
 clone of revision 5778dec the build took 125 s user and 19 s system on 8
-workers, within the 3 CPU-minutes that the plan allows.
+workers, within the 3 CPU-minutes that the plan allows. In the run of
+revision f5af0cb on another host, with the same sweeps, the build took
+224 s user and 26 s system, past that budget, and it stands on the pending
+list as ``gradetank:budget:tables``.
 
 3.1 Grids
 ---------
