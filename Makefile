@@ -199,8 +199,7 @@ cace: $(VENV_READY) spiral
 signoff: size netlist spiral layout datasheet-check parasitics-check
 	signoff run signoff/vco2g44.toml
 
-# The gm cell as signoff extracts it, for the tests that hold the model to it.
-# gradetank parasitics removes signoff's shared output file, so it is copied.
+# the gm cell as signoff extracts it, for the tests that hold the model to it
 extracted: netlist layout
 	rm -f build/extracted/vco2g44_gm.spice
 	signoff extract signoff/vco2g44.toml vco2g44_gm > $(BUILD)/gds/extract.log 2>&1 \

@@ -1247,7 +1247,15 @@ The drawn gm cell adds capacitance and loss that its schematic does not
 hold. ``gradetank parasitics plans/vco2g44.toml`` (``make parasitics``)
 draws vco2g44_gm at ten fixed points with its Magic script, netlists the
 schematic of each point with xschem as the netlist rule does, and extracts
-the layout with ``signoff extract`` and the rc parasitics of sign-off. It
+the layout with ``signoff extract`` and the rc parasitics of sign-off. The
+extraction runs from a scratch folder of its own under /tmp, whose path is
+13 characters long. Magic's resistance network of one GDS came out
+differently when the project's folder was 15 characters or longer (c_diff
+140.64 against 138.29 fF at 48 and 32 fingers), while folders of 7 to 14
+characters agreed, so an extraction in the project's own folder would tie
+the file to where the project sits. Sign-off's own extraction of the
+design's gm cell moves with the folder too, by 0.07% in the start-up ratio
+at tt between /work/main and a folder of 15 characters. It
 then compares the extracted and the schematic netlist of each point in one
 ngspice AC run at tt and 2.44 GHz, and writes the terms to
 designs/vco2g44/parasitics.toml. The file is committed, and signoff's

@@ -8,6 +8,7 @@ import re
 import resource
 import shutil
 import subprocess
+import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +25,7 @@ CORNER   = "tt"
 FOLDER   = "build/parasitics"
 LAYOUT   = "layout/vco2g44_gm.tcl"
 MAGICRC  = "sky130A/libs.tech/magic/sky130A.magicrc"
+SCRATCH  = "/tmp"
 XSCHEMRC = "sky130A/libs.tech/xschem/xschemrc"
 
 # Drawing points as (cross-pair fingers, auxiliary-pair fingers). One line
@@ -207,10 +209,10 @@ def point_design(plan, cross, aux, conditions):
         ""])
 
 
-def call(command, folder, log, environment=None):
+def call(command, folder, log, environment=None, where=ROOT):
     """A tool run from the project root, its output kept in folder/log."""
     try:
-        result = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+        result = subprocess.run(command, cwd=where, env=environment, stdin=subprocess.DEVNULL,
                                 capture_output=True, text=True)
     except OSError as error:
         raise ParasiticsError(f"{command[0]} cannot run: {error}") from None
@@ -232,10 +234,6 @@ def signoff_cell(plan):
         raise ParasiticsError(f"{path}: no [[cell]] {CELL} with its ports")
     # signoff's own default is "c"
     return entry["ports"], entry.get("parasitics", "c")
-
-
-def relative(path):
-    return os.path.relpath(Path(path).resolve(), ROOT)
 
 
 def kit_file(name):
@@ -280,29 +278,40 @@ def netlist(folder):
 
 
 def extract(plan, folder, gds, schematic_netlist):
-    """Extraction with sign-off's setting. signoff writes every extraction to
-    the same file, so it is removed first and copied at once."""
+    """Extraction with sign-off's setting, from a scratch root of its own.
+    Magic's resistance network of the same GDS came out differently when the
+    project's folder was 15 characters long or more (c_diff 140.64 against
+    138.29 fF at 48 and 32 fingers), so the extraction runs from a folder
+    whose path has a fixed length of 13 characters, made fresh for each
+    point, and the file does not depend on where the project sits."""
     ports, setting = signoff_cell(plan)
-    config = folder / "extract.toml"
-    config.write_text("\n".join([
-        f"# extraction of drawing point {folder.name} of gradetank parasitics",
-        f'include = "{relative(plan.limits_path)}"',
-        "",
-        "[[cell]]",
-        f'name       = "{CELL}"',
-        f'layout     = "{relative(gds)}"',
-        f'schematic  = "{relative(schematic_netlist)}"',
-        f'ports      = "{ports}"',
-        f'parasitics = "{setting}"',
-        ""]))
-    written = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    written.unlink(missing_ok=True)
-    call(["signoff", "extract", relative(config), CELL], folder, "extract.log")
-    if not written.is_file():
-        raise ParasiticsError(f"signoff extract wrote no {written}")
-    path = folder / "extracted.spice"
-    shutil.copyfile(written, path)
-    written.unlink()
+    scratch = Path(tempfile.mkdtemp(prefix="", dir=SCRATCH))
+    try:
+        (scratch / "signoff").mkdir()
+        shutil.copyfile(plan.limits_path, scratch / "signoff" / plan.limits_path.name)
+        shutil.copyfile(gds, scratch / f"{CELL}.gds")
+        shutil.copyfile(schematic_netlist, scratch / f"{CELL}.spice")
+        config = "\n".join([
+            f"# extraction of drawing point {folder.name} of gradetank parasitics",
+            f'include = "signoff/{plan.limits_path.name}"',
+            "",
+            "[[cell]]",
+            f'name       = "{CELL}"',
+            f'layout     = "{CELL}.gds"',
+            f'schematic  = "{CELL}.spice"',
+            f'ports      = "{ports}"',
+            f'parasitics = "{setting}"',
+            ""])
+        (scratch / "extract.toml").write_text(config)
+        (folder / "extract.toml").write_text(config)
+        call(["signoff", "extract", "extract.toml", CELL], folder, "extract.log", where=scratch)
+        written = scratch / "build" / "extracted" / f"{CELL}.spice"
+        if not written.is_file():
+            raise ParasiticsError(f"signoff extract wrote no {written}")
+        path = folder / "extracted.spice"
+        shutil.copyfile(written, path)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     return path
 
 
