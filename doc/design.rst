@@ -1027,9 +1027,10 @@ cold start stays on the pending list as ``gradetank:case:cold_start``. The
 plan of tests/cases/plan_2g3.toml, a band 100 MHz lower, misses area by 5%
 and start-up at ss_hot by 3% from seed 1 alone and sizes when started from
 the design of plans/vco2g44.toml, as a team would move a sized block to
-another band. In the run of
-``make design`` at revision 1ee6b5c the search took 77 s of CPU over 3040
-candidates, within the 2 CPU-minutes that the plan allows.
+another band. In the run of .ci/run at revision 49d3b19, started from the
+committed design, the search took 103 s of CPU over 3041 candidates, within
+the 2 CPU-minutes that the plan allows but close to them. A run at revision
+550b267 beside another full build on the same host took 135 s.
 
 .. list-table::
    :header-rows: 1
@@ -1370,8 +1371,9 @@ the longer row costs more of gm, and with the auxiliary fingers, whose
 channel resistance makes their capacitance lossy. c_cm is below zero at
 every point, because with TAIL held the pair's common-mode current flows
 through the extracted series resistance and lowers the apparent capacitance.
-The model does not use c_cm. The run took 112 s user and 6 s system of CPU,
-within the 3 CPU-minutes that the issue allows.
+The model does not use c_cm. In the run of .ci/run at revision 49d3b19 the
+rebuild took 129 s user and 7 s system of CPU, within the 3 CPU-minutes that
+the issue allows.
 
 
 5.7 Model against the extracted gm cell
