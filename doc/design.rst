@@ -1256,7 +1256,7 @@ differently when the project's folder was 15 characters or longer (c_diff
 characters agreed, so an extraction in the project's own folder would tie
 the file to where the project sits. Sign-off's own extraction of the
 design's gm cell moves with the folder too, by 0.07% in the start-up ratio
-at tt between /work/main and a folder of 15 characters. It
+at tt between a project folder of 10 characters and one of 15. It
 then compares the extracted and the schematic netlist of each point in one
 ngspice AC run at tt and 2.44 GHz, and writes the terms to
 designs/vco2g44/parasitics.toml. The file is committed, and signoff's
