@@ -1445,8 +1445,9 @@ At tt the model is 0.39% high in f0 at Vtune 0 and 0.44% at 1.0 V, and 2.5%
 high in the start-up ratio, within the 1% and 10% that the tests hold
 (tests/test_benches.py). Over the corners the model is 0.2% to 0.9% high in
 f0, most at the cold corners, and 2% to 4% high in the start-up ratio. The
-gm cell's terms were measured at tt only, so the cold corners carry a part
-of the cell's capacitance that the fit does not follow with temperature.
+gm cell's terms were measured at tt only, which may leave out how the
+extracted cell's capacitance moves with temperature; no extraction was
+compared at the cold corners.
 With the cross pair halved the bench gives 2.171 at ss_hot and 3.331 at
 ss_cold, above the row of 2, so the planted fault cross_pair_halved is not
 caught at ss (design review, findings R6 and P5).
