@@ -292,8 +292,11 @@ runs/gm_parasitics.md, revision 35b0d53) draws the cell from the layout
 scripts of each revision, extracts it with ``signoff extract`` and parasitics
 "rc", and runs the op bench at tt, code 0. The extracted netlist must be
 included ahead of the deck's own cells, because ngspice keeps the first
-definition of a subcircuit and ignores a later one with a warning. The cell's
-admittance is read from the bench's second gm cell at 2.44 GHz, with its TAIL
+definition of a subcircuit and ignores a later one with a warning. The study
+script now extracts through ``gradetank parasitics``, from a scratch folder of
+fixed path length (section 5.6), and puts the extracted cell in the deck in
+place of the schematic's; the run of this section was made before that change
+and has not been repeated. The cell's admittance is read from the bench's second gm cell at 2.44 GHz, with its TAIL
 held by a source. The differential C is the imaginary part of the differential
 admittance over omega, and the common-mode C per node that of one node with
 both nodes driven in phase. The results are listed in the following table.

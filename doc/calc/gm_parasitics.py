@@ -12,7 +12,7 @@ from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gradetank import bench_run, tables
+from gradetank import bench_run, parasitics, plan as plan_module, tables
 
 CELL      = "vco2g44_gm"
 PORTS     = "OUTP OUTN TAIL VB VDD VSS"
@@ -69,10 +69,7 @@ def study_deck(bench, folder):
 
 
 def measure(deck, corner, spiral, folder, cell=None):
-    # ngspice keeps the first definition of a subcircuit and ignores a later
-    # one, so the extracted cell goes in ahead of the deck's own cells
-    includes = ([cell] if cell else []) + [spiral]
-    figures = bench_run.run(deck, corner, includes, folder)
+    figures = bench_run.run(deck, corner, [spiral], folder, cells={CELL: cell} if cell else None)
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise StudyError(f"{folder}: the bench printed no {', '.join(missing)}")
@@ -280,19 +277,7 @@ def leave_one_out(gds, folder):
 # Layouts of given revisions
 # ------------------------------------------------------------------------------
 
-def signoff_extract(folder, layout, schematic, limits):
-    config = folder / "gm.toml"
-    config.write_text(f'include = "{Path(limits).resolve()}"\n\n[[cell]]\nname = "{CELL}"\n'
-                      f'layout = "{Path(layout).resolve()}"\nschematic = "{Path(schematic).resolve()}"\n'
-                      f'ports = "{PORTS}"\nparasitics = "rc"\n')
-    result = subprocess.run(["signoff", "extract", str(config), CELL], cwd=folder,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StudyError(f"signoff extract failed in {folder}:\n{result.stdout[-800:]}{result.stderr[-800:]}")
-    return folder / "build" / "extracted" / f"{CELL}.spice"
-
-
-def draw_revision(revision, design, schematic, limits, folder):
+def draw_revision(revision, design, schematic, plan, folder):
     """Draws the cell from the layout scripts of a revision, or of the work
     tree for None, and extracts it. Returns the GDS and the netlist."""
     folder = folder.resolve()
@@ -315,7 +300,10 @@ def draw_revision(revision, design, schematic, limits, folder):
     gds = folder / "gds" / f"{CELL}.gds"
     if result.returncode != 0 or not gds.is_file():
         raise StudyError(f"the layout of {revision or 'the work tree'} was not drawn:\n{result.stderr[-800:]}")
-    return gds, signoff_extract(folder, gds, schematic, limits)
+    try:
+        return gds, parasitics.extract(plan, folder, gds, schematic)
+    except parasitics.ParasiticsError as error:
+        raise StudyError(str(error)) from None
 
 
 def revision_name(revision=None):
@@ -436,7 +424,7 @@ def chain_variants(extracted, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="added capacitance and loss of the drawn gm cell")
     parser.add_argument("--design", default="designs/vco2g44/design.toml")
-    parser.add_argument("--limits", default="signoff/vco2g44.limits.toml")
+    parser.add_argument("--plan", default="plans/vco2g44.toml")
     parser.add_argument("--bench", default="build/xschem/tb_op.spice")
     parser.add_argument("--schematic", default="build/xschem/vco2g44_gm.spice")
     parser.add_argument("--spiral", default="build/vco2g44/spiral.spice")
@@ -451,15 +439,16 @@ def main(argv=None):
         for path in (args.bench, args.schematic, args.spiral):
             if not Path(path).is_file():
                 raise StudyError(f"{path} is missing; 'make netlist spiral' builds it")
-        corner = {item.name: item for item in tables.read_corners(args.limits)}["tt"]
+        plan = plan_module.load(args.plan)
+        corner = {item.name: item for item in plan.corners}["tt"]
         build.mkdir(parents=True, exist_ok=True)
         deck = study_deck(args.bench, build)
 
         drawn = []
         for revision in args.revisions:
             folder = build / "revisions" / revision_name(revision)
-            drawn.append((revision, *draw_revision(revision, args.design, args.schematic, args.limits, folder)))
-        tree = (revision_name(), *draw_revision(None, args.design, args.schematic, args.limits, build / "worktree"))
+            drawn.append((revision, *draw_revision(revision, args.design, args.schematic, plan, folder)))
+        tree = (revision_name(), *draw_revision(None, args.design, args.schematic, plan, build / "worktree"))
         broken = [(revision_name(drawn[0][0]), drawn[0][1], drawn[0][2]), tree]
         variants = [chain_variants(extracted, build / "variants" / name) for name, _, extracted in broken]
 
@@ -485,7 +474,7 @@ def main(argv=None):
                     raise StudyError(f"{name}: Magic gives {full[key]:.2f} fF for {key}, signoff {pairs[key]:.2f} fF")
             cells.append((name, chain, pairs, rows, full))
         text = report(revision_name(), schematic, cells, steps)
-    except (StudyError, bench_run.BenchError, tables.TableError, OSError) as error:
+    except (StudyError, plan_module.PlanError, bench_run.BenchError, tables.TableError, OSError) as error:
         print(f"gm_parasitics: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)
