@@ -1253,11 +1253,18 @@ draws vco2g44_gm at ten fixed points with its Magic script, netlists the
 schematic of each point with xschem as the netlist rule does, and extracts
 the layout with ``signoff extract`` and the rc parasitics of sign-off. The
 extraction runs from a scratch folder of its own under /tmp, whose path is
-13 characters long. Magic's resistance network of one GDS came out
-differently when the project's folder was 15 characters or longer (c_diff
-140.64 against 138.29 fF at 48 and 32 fingers), while folders of 7 to 14
-characters agreed, so an extraction in the project's own folder would tie
-the file to where the project sits. Sign-off's own extraction of the
+13 characters long, with PDK_ROOT given as a link of 8 characters under
+/tmp. Magic attaches the device terminals of one GDS to other points of its
+resistance network when a path that it reads changes length. A project
+folder of 15 characters or longer gave c_diff 140.64 against 138.29 fF at 48
+and 32 fingers, while folders of 7 to 14 characters agreed, and a PDK_ROOT
+of another length moved the netlist in the same way. An extraction in the
+project's own folder with the host's PDK_ROOT would tie the file to where
+the project and the kit sit. The resistor values of the two netlists are the
+same and only their terminals move. The CI run of fbbeaac rebuilt a file
+that differed from the committed one, and the link was added after it. With
+the link, a rebuild from a project folder of 45 characters with a PDK_ROOT of
+42 characters gave the committed file byte for byte. Sign-off's own extraction of the
 design's gm cell moves with the folder too, by 0.07% in the start-up ratio
 at tt between a project folder of 10 characters and one of 15. It
 then compares the extracted and the schematic netlist of each point in one

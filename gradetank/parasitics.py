@@ -4,9 +4,11 @@
 
 import math
 import os
+import random
 import re
 import resource
 import shutil
+import string
 import subprocess
 import tempfile
 import tomllib
@@ -277,16 +279,34 @@ def netlist(folder):
     return path
 
 
+def kit_link():
+    """A symbolic link to PDK_ROOT whose path is 8 characters long."""
+    kit_file(MAGICRC)
+    target = Path(os.environ["PDK_ROOT"])
+    for _ in range(1000):
+        link = Path(SCRATCH) / "".join(random.choices(string.ascii_lowercase, k=3))
+        try:
+            link.symlink_to(target, target_is_directory=True)
+        except FileExistsError:
+            continue
+        return link
+    raise ParasiticsError(f"no free name for a link to {target} in {SCRATCH}")
+
+
 def extract(plan, folder, gds, schematic_netlist):
     """Extraction with sign-off's setting, from a scratch root of its own.
-    Magic's resistance network of the same GDS came out differently when the
-    project's folder was 15 characters long or more (c_diff 140.64 against
-    138.29 fF at 48 and 32 fingers), so the extraction runs from a folder
-    whose path has a fixed length of 13 characters, made fresh for each
-    point, and the file does not depend on where the project sits."""
+    Magic attaches device terminals to other points of the resistance network
+    when the strings it reads change length: the project folder at 15
+    characters or more gave c_diff 140.64 against 138.29 fF at 48 and 32
+    fingers, and PDK_ROOT at another length did the same. The extraction
+    therefore runs from a fresh folder of 13 characters, with PDK_ROOT given
+    as a link of 8 characters, so the file does not depend on where the
+    project or the kit sits."""
     ports, setting = signoff_cell(plan)
     scratch = Path(tempfile.mkdtemp(prefix="", dir=SCRATCH))
+    link = None
     try:
+        link = kit_link()
         (scratch / "signoff").mkdir()
         shutil.copyfile(plan.limits_path, scratch / "signoff" / plan.limits_path.name)
         shutil.copyfile(gds, scratch / f"{CELL}.gds")
@@ -304,7 +324,8 @@ def extract(plan, folder, gds, schematic_netlist):
             ""])
         (scratch / "extract.toml").write_text(config)
         (folder / "extract.toml").write_text(config)
-        call(["signoff", "extract", "extract.toml", CELL], folder, "extract.log", where=scratch)
+        call(["signoff", "extract", "extract.toml", CELL], folder, "extract.log",
+             dict(os.environ, PDK_ROOT=str(link)), where=scratch)
         written = scratch / "build" / "extracted" / f"{CELL}.spice"
         if not written.is_file():
             raise ParasiticsError(f"signoff extract wrote no {written}")
@@ -312,6 +333,8 @@ def extract(plan, folder, gds, schematic_netlist):
         shutil.copyfile(written, path)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
+        if link is not None:
+            link.unlink(missing_ok=True)
     return path
 
 

@@ -282,3 +282,18 @@ def test_committed_file_is_readable():
     assert terms.points == parasitics.POINTS
     assert (terms.cross_range, terms.aux_range) == (parasitics.CROSS_RANGE, parasitics.AUX_RANGE)
     assert terms.gm(24, 16)["gneg_ratio"] > 0
+
+
+def test_kit_link_has_a_fixed_length():
+    link = parasitics.kit_link()
+    try:
+        assert len(str(link)) == 8
+        assert (link / parasitics.MAGICRC).is_file()
+    finally:
+        link.unlink()
+
+
+def test_kit_link_without_the_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(ParasiticsError, match="PDK_ROOT"):
+        parasitics.kit_link()
