@@ -51,8 +51,16 @@ def deck(bench, corner, includes, extra=(), cells=None):
                       *(f".include {Path(path).resolve()}" for path in includes), *extra, *body, ".end"]) + "\n"
 
 
-def run(bench, corner, includes, folder, extra=(), cells=None):
-    """Figures printed as 'name = value'; any ngspice error fails."""
+def failed_measure(line, may_fail):
+    """A measure that the bench expects to fail, as sign-off's may_fail lists it."""
+    match = re.match(r"\s*Error: measure\s+(\w+)\s", line)
+    return bool(match) and match[1] in may_fail
+
+
+def run(bench, corner, includes, folder, extra=(), cells=None, may_fail=(), required=()):
+    """Figures printed as 'name = value'; any ngspice error fails, but for
+    the failed measures that may_fail names, and so does a required figure
+    that is not printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -62,7 +70,8 @@ def run(bench, corner, includes, folder, extra=(), cells=None):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "bench.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|.*\berror\b)", line, re.I)]
+    errors = [line for line in log.splitlines()
+              if re.match(r"\s*(Error|.*\berror\b)", line, re.I) and not failed_measure(line, may_fail)]
     if result.returncode != 0 or errors:
         tail = "\n".join(log.splitlines()[-12:])
         raise BenchError(f"ngspice failed on {bench} at {corner.name} (exit {result.returncode}):\n{tail}")
@@ -79,4 +88,7 @@ def run(bench, corner, includes, folder, extra=(), cells=None):
             figures[match[1]] = value
     if not figures:
         raise BenchError(f"{bench} printed no figure at {corner.name}")
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise BenchError(f"{bench} printed no {', '.join(missing)} at {corner.name}")
     return figures

@@ -2,9 +2,11 @@
 # benches.py  xschem testbenches of the core
 # ==============================================================================
 
+import math
+import tomllib
 from pathlib import Path
 
-from gradetank import design as design_file
+from gradetank import design as design_file, spiral
 from gradetank.datasheet import BENCHES as DATASHEET_BENCHES, PDK
 from gradetank.schematic import HEADER, PORTS, pins, symbol, symbol_pin
 from gradetank.tables import LIBRARY, SPICEINIT
@@ -26,6 +28,23 @@ def core_instance(x=0, y=0, cell="vco2g44_core", name="XCORE"):
     for number, (_, net) in enumerate(PORTS["vco2g44_core"]):
         px, py = symbol_pin(number)
         lines.append(f"C {{lab_pin.sym}} {x + px} {y + py} 0 0 {{name=lcore{number} lab={net}}}")
+    return lines
+
+
+# Sign-off puts in a drawn cell's extracted netlist only where a bench places
+# the cell by name, so the transient benches place the core's three cells
+# until the core itself is drawn.
+CORE_CELLS = (("vco2g44_gm", "XGM"), ("vco2g44_tank", "XTANK"), ("vco2g44_bias", "XBIAS"))
+
+
+def cell_instances(x=0, y=0):
+    lines = []
+    for index, (cell, name) in enumerate(CORE_CELLS):
+        left = x + 300 * index
+        lines.append(f"C {{{cell}.sym}} {left} {y} 0 0 {{name={name}}}")
+        for number, (_, net) in enumerate(PORTS[cell]):
+            px, py = symbol_pin(number)
+            lines.append(f"C {{lab_pin.sym}} {left + px} {y + py} 0 0 {{name=l{name.lower()}{number} lab={net}}}")
     return lines
 
 
@@ -92,8 +111,9 @@ def op_text(design, core="xcore", data=()):
         "let vp = v(OUTP)", "let vn = v(OUTN)", f"let vt = v({core}.tail)", "let vi = v(IBIAS)",
         f"let vdsat = @m.{core}.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]",
         "let margin = (vt - vdsat) * 1000",
+        f"let supply = (@m.{core}.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] + {design['bias']['ibias_ua']:g}e-6) * 1000",
         "* each analysis makes a new plot, so results are kept as variables",
-        "set tail_margin = $&margin", "set vibias = $&vi",
+        "set tail_margin = $&margin", "set vibias = $&vi", "set supply_ma = $&supply",
         "alter vcp dc = $&vp", "alter vcn dc = $&vn",
         "alter vsp dc = $&vp", "alter vsn dc = $&vn",
         "alter vgp dc = $&vp", "alter vgn dc = $&vn", "alter vgt dc = $&vt",
@@ -117,6 +137,7 @@ def op_text(design, core="xcore", data=()):
             f"set ratio{edge} = $&ratio", f"set gneg{edge} = $&gneg_ms", f"set gtank{edge} = $&gtank_ms",
             f"set f{edge} = $&f0_ghz",
             f"echo f0_edge{edge}_ghz = $&f0_ghz", f"echo gneg_ratio_edge{edge} = $&ratio",
+            f"echo gtank_edge{edge}_ms = $&gtank_ms",
         ]
     lines += [
         "* the worse edge",
@@ -129,6 +150,7 @@ def op_text(design, core="xcore", data=()):
         "end",
         "echo tail_margin_mv = $tail_margin",
         "echo vibias_v = $vibias",
+        "echo core_dc_ma = $supply_ma",
         f"echo gn_model_ms = {gn:g}",
         *data,
         ".endc",
@@ -156,7 +178,376 @@ def leak_text(design, data=()):
     return "\n".join(lines)
 
 
-BENCHES = {"tb_op": op_text, "tb_leak": leak_text}
+# ------------------------------------------------------------------------------
+# Transient benches: tune, amp and push
+# ------------------------------------------------------------------------------
+
+# Each run starts from the DC operating point, because the 20 us of MN1's gate
+# filter leave a run from zero without tail current. A charge kicked across
+# the tank at t = 0 starts it near the model's swing. The trapezoidal rule
+# reads the frequency low by (w h)^2 / 12, 0.05% at 5 ps and 2.5 GHz.
+STEP_PS      = 5
+SETTLE_NS    = 1.5
+CYCLES       = 6
+STEADY_NS    = 4.5
+STARTUP_NS   = 9.0
+LATE_NS      = 6.0
+KICK_PS      = 15
+STARTUP_KICK = 0.01
+PUSH_VDD     = (0.95, 1.05)
+SUSTAINED    = 0.7
+PUSH_TUNE_V  = 0.5
+LIMITS       = Path(__file__).resolve().parents[1] / "signoff"
+
+
+def band(design):
+    """Band edges in GHz from the rows coverage_low and coverage_high."""
+    path = LIMITS / f"{design['name']}.limits.toml"
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+        return float(rows["coverage_low"]["max"]), float(rows["coverage_high"]["min"])
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise design_file.DesignError(f"{path}: no band edges ({error})") from None
+
+
+def kick_ma(design, fraction=1.0):
+    """Kick current whose charge sets the model's swing at tt across the
+    tank's differential capacitance at Vtune 0."""
+    model = design["model"]["tt"]
+    frequency = float(model["f0_small_ghz"][0]) * 1e9
+    inductance = spiral.current_sheet_h(spiral.from_design(design))
+    c_diff = 1 / ((2 * math.pi * frequency) ** 2 * inductance)
+    charge = fraction * float(model["swing_vpp"]) / 2 * c_diff
+    return charge / (KICK_PS * 1e-12) * 1e3
+
+
+def kicked_tank(design):
+    return tank_load(design) + [
+        "* a charge into OUTP and out of OUTN at t = 0",
+        f"ikick OUTN OUTP dc 0 pulse(0 {kick_ma(design):.4g}m 0 5p 5p {KICK_PS - 5}p)"]
+
+
+def transient(stop_ns):
+    return f"tran {STEP_PS}p {stop_ns:g}n 0 {STEP_PS}p"
+
+
+def steady_measures(start_ns, result="const.f"):
+    """Frequency over CYCLES rising zero crossings after start_ns. A tank that
+    crosses zero too seldom, or whose peak over the last two cycles is below
+    SUSTAINED of that over the first two, as a ringing tank's is, gives 0;
+    ta and tb bound the cycles."""
+    return [
+        "let vd = v(OUTP) - v(OUTN)",
+        "let ta = -1", "let tb = -1", "let tc = -1", "let te = -1", "let early = 0", "let late = 0",
+        f"meas tran ta when vd=0 rise=1 td={start_ns:g}n",
+        f"meas tran tc when vd=0 rise=3 td={start_ns:g}n",
+        f"meas tran te when vd=0 rise={CYCLES - 1} td={start_ns:g}n",
+        f"meas tran tb when vd=0 rise={CYCLES + 1} td={start_ns:g}n",
+        "if tb > 0",
+        "  meas tran early max vd from=$&ta to=$&tc",
+        "  meas tran late max vd from=$&te to=$&tb",
+        "end",
+        f"let {result} = 0",
+        f"if (tb > 0) & (late > {SUSTAINED:g} * early)",
+        f"  let {result} = {CYCLES} / (tb - ta) / 1e9",
+        "end",
+    ]
+
+
+def code_bits(design, code="const.code"):
+    """Bank bits of a code held in a vector, at the supply."""
+    lines = []
+    for bit in range(int(design["bank"]["bits"])):
+        lines += [f"let const.bit = floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)})",
+                  "let const.bit_v = const.bit * const.vdd_v",
+                  f"alter vb{bit} dc = $&const.bit_v"]
+    return lines
+
+
+def code_run(design, low, high):
+    """Both Vtune ends of the code in const.code."""
+    lines = [*code_bits(design)]
+    for store, tune in (("const.flow", low), ("const.fhigh", high)):
+        lines += [f"alter vtune dc = {tune:g}", transient(STEADY_NS), *steady_measures(SETTLE_NS),
+                  f"let {store}[const.code] = const.f"]
+    return lines + ["let const.seen[const.code] = 1"]
+
+
+def tune_text(design, data=()):
+    """Covering code by search: the first code is tt's, then the search jumps
+    by the steps of tt's codes, and at a covering code it tries the
+    neighbour on the side of the smaller margin while the margin grows."""
+    low_ghz, high_ghz = band(design)
+    model = design["model"]["tt"]
+    tune_low, tune_high = 0.0, 1.0
+    f_low = [float(value) for value in model["f_low_ghz"]]
+    codes = len(f_low)
+    step = math.log(f_low[0] / f_low[-1]) / (codes - 1)
+    lines = kicked_tank(design) + [
+        "",
+        ".control",
+        "option klu",
+        "* the search's state lives in the constants plot, made before any analysis",
+        f"let code = {int(model['code'])}",
+        f"let flow = vector({codes}) * 0", f"let fhigh = vector({codes}) * 0", f"let seen = vector({codes}) * 0",
+        "let best = -1", "let best_margin = -1", "let runs = 0", "let searching = 1",
+        "let f = 0", "let bit = 0", "let bit_v = 0", "let vdd_v = 0", "let next = 0",
+        "op",
+        "let const.vdd_v = v(VDD)",
+        f"while const.searching > 0",
+        *("  " + line for line in code_run(design, tune_low, tune_high)),
+        "  let const.runs = const.runs + 1",
+        "  let lowm = " + f"{low_ghz:g} - const.flow[const.code]",
+        "  let highm = " + f"const.fhigh[const.code] - {high_ghz:g}",
+        "  let const.searching = 0",
+        "  if (const.flow[const.code] > 0) & (const.fhigh[const.code] > 0)",
+        "    if (lowm >= 0) & (highm >= 0)",
+        "      let worst = lowm",
+        "      if highm < lowm",
+        "        let worst = highm",
+        "      end",
+        "      if (const.best < 0) | (worst > const.best_margin)",
+        "        let const.best = const.code",
+        "        let const.best_margin = worst",
+        "        let const.next = const.code + 1",
+        "        if highm < lowm",
+        "          let const.next = const.code - 1",
+        "        end",
+        f"        if (const.next >= 0) & (const.next < {codes})",
+        "          if const.seen[const.next] = 0",
+        "            let const.code = const.next",
+        "            let const.searching = 1",
+        "          end",
+        "        end",
+        "      end",
+        "    else",
+        "      if const.best < 0",
+        "        * jump by the codes' frequency step toward the band",
+        "        let const.next = const.code",
+        "        if lowm < 0",
+        f"          let const.next = const.code + ceil(ln(const.flow[const.code] / {low_ghz:g}) / {step:.6g})",
+        "        end",
+        "        if (highm < 0) & (lowm >= 0)",
+        f"          let const.next = const.code - ceil(ln({high_ghz:g} / const.fhigh[const.code]) / {step:.6g})",
+        "        end",
+        "        if const.next < 0",
+        "          let const.next = 0",
+        "        end",
+        f"        if const.next > {codes - 1}",
+        f"          let const.next = {codes - 1}",
+        "        end",
+        "        if (lowm < 0) & (highm < 0)",
+        "          let const.next = const.code",
+        "        end",
+        "        if const.seen[const.next] = 0",
+        "          let const.code = const.next",
+        "          let const.searching = 1",
+        "        end",
+        "      end",
+        "    end",
+        "  end",
+        f"  if const.runs >= {codes}",
+        "    let const.searching = 0",
+        "  end",
+        "end",
+        "",
+        "* a neighbour of the last code when no two neighbouring codes were run",
+        "let pairs = 0",
+        "let k = 0",
+        f"while k < {codes - 1}",
+        "  if (const.seen[k] > 0) & (const.seen[k + 1] > 0)",
+        "    let pairs = pairs + 1",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "if pairs = 0",
+        "  let const.next = const.code + 1",
+        f"  if const.code = {codes - 1}",
+        "    let const.next = const.code - 1",
+        "  end",
+        "  let const.code = const.next",
+        *("  " + line for line in code_run(design, tune_low, tune_high)),
+        "end",
+        "setplot const",
+        "",
+        "* least overlap of neighbouring codes that both oscillate",
+        "let overlap = 1e9",
+        "let k = 0",
+        f"while k < {codes - 1}",
+        "  if (seen[k] > 0) & (seen[k + 1] > 0) & (flow[k] > 0) & (fhigh[k + 1] > 0)",
+        "    if fhigh[k + 1] - flow[k] < overlap",
+        "      let overlap = fhigh[k + 1] - flow[k]",
+        "    end",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "",
+        "* without a covering code, the code that reaches the band's top gives the low",
+        "* edge and the code that reaches its bottom the high edge, so both rows fail",
+        "let live = 0",
+        "let top = -1", "let bottom = -1", "let lowest = 1e9", "let highest = 0",
+        "let k = 0",
+        f"while k < {codes}",
+        "  if (seen[k] > 0) & (flow[k] > 0) & (fhigh[k] > 0)",
+        "    let live = live + 1",
+        f"    if fhigh[k] >= {high_ghz:g}",
+        "      let top = k",
+        "    end",
+        f"    if (flow[k] <= {low_ghz:g}) & (bottom < 0)",
+        "      let bottom = k",
+        "    end",
+        "    if flow[k] < lowest",
+        "      let lowest = flow[k]",
+        "    end",
+        "    if fhigh[k] > highest",
+        "      let highest = fhigh[k]",
+        "    end",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "if live = 0",
+        "  echo tune: no code oscillates",
+        "else",
+        "  if best >= 0",
+        "    let f_low = flow[best]", "    let f_high = fhigh[best]",
+        "  else",
+        "    let f_low = lowest", "    let f_high = highest",
+        "    if top >= 0",
+        "      let f_low = flow[top]",
+        "    end",
+        "    if bottom >= 0",
+        "      let f_high = fhigh[bottom]",
+        "    end",
+        "  end",
+        "  let kvco = 0",
+        "  if best >= 0",
+        f"    let kvco = (fhigh[best] - flow[best]) * 1000 / {tune_high - tune_low:g}",
+        "  end",
+        "  let overlap_mhz = overlap * 1000",
+        "  if overlap > 1e8",
+        "    echo tune: no two neighbouring codes oscillate",
+        "  else",
+        "    echo overlap_mhz = $&overlap_mhz",
+        "  end",
+        "  echo f_low_ghz = $&f_low", "  echo f_high_ghz = $&f_high",
+        "  echo code = $&best", "  echo kvco_mhz_per_v = $&kvco", "  echo codes_run = $&runs",
+        "end",
+        *data,
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def window_measures(edge, stop_ns):
+    """Swing, mean supply current and frequency of one band edge over CYCLES
+    cycles, or over the run's tail when the tank does not oscillate."""
+    return [
+        *steady_measures(LATE_NS if stop_ns == STARTUP_NS else SETTLE_NS),
+        "let from = ta", "let to = tb",
+        "if const.f = 0",
+        f"  let from = {stop_ns - CYCLES * 0.4:g}e-9", f"  let to = {stop_ns:g}e-9",
+        "end",
+        "meas tran hi max vd from=$&from to=$&to",
+        "meas tran lo min vd from=$&from to=$&to",
+        "meas tran supply avg i(vvdd) from=$&from to=$&to",
+        f"let const.swing{edge} = hi - lo",
+        f"let const.current{edge} = -supply * 1000",
+        f"let const.f{edge} = const.f",
+        f"let const.lives{edge} = const.f > 0",
+    ]
+
+
+def amp_text(design, data=()):
+    """Band edge 0 starts from a small kick, which gives the start-up time,
+    and runs on to steady state; edge 1 starts near the model's swing."""
+    small = kick_ma(design, STARTUP_KICK)
+    lines = kicked_tank(design) + [
+        "",
+        ".control",
+        "option klu",
+        "let f = 0", "let swing0 = 0", "let swing1 = 0", "let current0 = 0", "let current1 = 0",
+        "let f0 = 0", "let f1 = 0", "let lives0 = 0", "let lives1 = 0", "let start = -1",
+        "* band edge 0: Vtune 0 from a small kick",
+        "alter vtune dc = 0",
+        f"alter @ikick[pulse] = [ 0 {small:.4g}m 0 5p 5p {KICK_PS - 5}p ]",
+        transient(STARTUP_NS),
+        *window_measures(0, STARTUP_NS),
+        "let crossing = 0.45 * const.swing0",
+        "let ts = -1",
+        "meas tran ts when vd=$&crossing rise=1",
+        "let const.start = ts * 1e9",
+        "* band edge 1: Vtune 1.0 V near the swing",
+        "alter vtune dc = 1.0",
+        f"alter @ikick[pulse] = [ 0 {kick_ma(design):.4g}m 0 5p 5p {KICK_PS - 5}p ]",
+        transient(STEADY_NS),
+        *window_measures(1, STEADY_NS),
+        "setplot const",
+        "* the worse edge",
+        "let worst = 0",
+        "if swing1 < swing0",
+        "  let worst = 1",
+        "end",
+        "let swing_vpp = swing0", "let f_ghz = f0",
+        "if worst = 1",
+        "  let swing_vpp = swing1", "  let f_ghz = f1",
+        "end",
+        "let core_ma = current0",
+        "if current1 > current0",
+        "  let core_ma = current1",
+        "end",
+        "echo swing_vpp = $&swing_vpp", "echo core_ma = $&core_ma",
+        "echo swing_edge0_vpp = $&swing0", "echo swing_edge1_vpp = $&swing1",
+        "echo core_edge0_ma = $&current0", "echo core_edge1_ma = $&current1",
+        "if (lives0 > 0) & (lives1 > 0)",
+        "  echo f_ghz = $&f_ghz", "  echo f_edge0_ghz = $&f0", "  echo f_edge1_ghz = $&f1",
+        "else",
+        "  echo amp: the tank does not oscillate at both band edges",
+        "end",
+        "if (lives0 > 0) & (start > 0)",
+        "  echo start_ns = $&start",
+        "end",
+        *data,
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def push_text(design, data=()):
+    """Band-centre frequency at the two supplies, the bank bits following
+    the supply."""
+    code = int(design["model"]["tt"]["code"])
+    lines = kicked_tank(design) + [
+        "",
+        ".control",
+        "option klu",
+        "let f = 0", "let f0 = 0", "let f1 = 0",
+        f"alter vtune dc = {PUSH_TUNE_V:g}",
+    ]
+    for index, supply in enumerate(PUSH_VDD):
+        lines += [f"* VDD {supply:g} V",
+                  f"alter vvdd dc = {supply:g}"]
+        for bit in range(int(design["bank"]["bits"])):
+            if code >> bit & 1:
+                lines.append(f"alter vb{bit} dc = {supply:g}")
+        lines += [transient(STEADY_NS), *steady_measures(SETTLE_NS), f"let const.f{index} = const.f"]
+    spread = PUSH_VDD[1] - PUSH_VDD[0]
+    lines += [
+        "setplot const",
+        "if (f0 > 0) & (f1 > 0)",
+        f"  let pushing = abs(f1 - f0) * 1000 / {spread:g}",
+        "  echo mhz_per_v = $&pushing",
+        "  echo f_low_vdd_ghz = $&f0", "  echo f_high_vdd_ghz = $&f1",
+        "else",
+        "  echo push: the tank does not oscillate at both supplies",
+        "end",
+        *data,
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+BENCHES = {"tb_op": op_text, "tb_leak": leak_text, "tb_tune": tune_text, "tb_amp": amp_text, "tb_push": push_text}
+CELL_BENCHES = ("tb_tune", "tb_amp", "tb_push")
 
 
 # ------------------------------------------------------------------------------
@@ -270,8 +661,9 @@ def write(design_path, folder):
             + ". Do not edit.} -600 -700 0 0 0.3 0.3 {}\n")
     paths = []
     for name, text in BENCHES.items():
+        placed = cell_instances() if name in CELL_BENCHES else core_instance()
         try:
-            body = core_instance() + supplies(design) + code_block("bench", text(design))
+            body = placed + supplies(design) + code_block("bench", text(design))
         except KeyError as error:
             raise design_file.DesignError(f"{design_path}: {name} needs {error} in the design") from None
         path = folder / f"{name}.sch"

@@ -587,6 +587,16 @@ def bench_view(sizes, context, point, code):
     return found
 
 
+def large_bench_view(sizes, context, point):
+    """Frequency and swing at every code and both Vtune ends as the
+    transient benches see the design: large signal, no allowances."""
+    small = tank(sizes, context, point, 0.0, allowances=False)
+    vpp = swing(point, small["g_tank"])
+    large = tank(sizes, context, point, vpp / 4, allowances=False)
+    return {"f_ghz": large["frequency"] / 1e9, "swing_vpp": vpp,
+            "core_ma": (point["tail_a"] + context.plan.conditions["ibias_ua"] * 1e-6) * 1e3}
+
+
 def common_mode_slopes(sizes, context, step=0.02):
     """kv1 and kv2 of eqs 4-5 per side, at mid-tune: C_N = C0 + kv1 Vncm for
     the auxiliary pair and C_V = C0 - kv2 Vncm for the varactors."""
