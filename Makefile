@@ -52,7 +52,7 @@ $(VENV)/ready:
 	fi
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
-        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners clean
+        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners tuning-curve clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -206,6 +206,11 @@ extracted: netlist layout
 	    || { tail -20 $(BUILD)/gds/extract.log; exit 1; }
 	mkdir -p $(BUILD)/vco2g44
 	cp build/extracted/vco2g44_gm.spice $(BUILD)/vco2g44/vco2g44_gm.extracted.spice
+
+# the tuning curve of every code at tt, doc/figures/tuning_curve.png and
+# runs/tuning_curve.md; outside CI
+tuning-curve: $(VENV_READY) netlist spiral extracted
+	env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/tuning_curve.py
 
 # the committed schematics, netlists and layout again from design.toml; the
 # planted fault cross_pair_halved changes design.toml and builds this

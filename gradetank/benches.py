@@ -264,13 +264,10 @@ def code_bits(design, code="const.code"):
     return lines
 
 
-def code_run(design, low, high):
-    """Both Vtune ends of the code in const.code."""
-    lines = [*code_bits(design)]
-    for store, tune in (("const.flow", low), ("const.fhigh", high)):
-        lines += [f"alter vtune dc = {tune:g}", transient(STEADY_NS), *steady_measures(SETTLE_NS),
-                  f"let {store}[const.code] = const.f"]
-    return lines + ["let const.seen[const.code] = 1"]
+def end_run(store, tune):
+    """One Vtune end of the code in const.code."""
+    return [f"alter vtune dc = {tune:g}", transient(STEADY_NS), *steady_measures(SETTLE_NS),
+            f"let {store}[const.code] = const.f"]
 
 
 def tune_text(design, data=()):
@@ -291,16 +288,29 @@ def tune_text(design, data=()):
         f"let code = {int(model['code'])}",
         f"let flow = vector({codes}) * 0", f"let fhigh = vector({codes}) * 0", f"let seen = vector({codes}) * 0",
         "let best = -1", "let best_margin = -1", "let runs = 0", "let searching = 1",
-        "let f = 0", "let bit = 0", "let bit_v = 0", "let vdd_v = 0", "let next = 0",
+        "let f = 0", "let bit = 0", "let bit_v = 0", "let vdd_v = 0", "let next = 0", "let skipped = 0",
         "op",
         "let const.vdd_v = v(VDD)",
         f"while const.searching > 0",
-        *("  " + line for line in code_run(design, tune_low, tune_high)),
+        *("  " + line for line in code_bits(design)),
+        *("  " + line for line in end_run("const.flow", tune_low)),
+        "  * a first code whose low end is above the band is left at once",
+        "  let const.skipped = 0",
+        f"  if (const.runs = 0) & (const.flow[const.code] > {low_ghz:g}) & (const.code < {codes - 1})",
+        "    let const.skipped = 1",
+        "  end",
+        "  if const.skipped = 0",
+        *("    " + line for line in end_run("const.fhigh", tune_high)),
+        "  end",
+        "  let const.seen[const.code] = 1",
         "  let const.runs = const.runs + 1",
         "  let lowm = " + f"{low_ghz:g} - const.flow[const.code]",
         "  let highm = " + f"const.fhigh[const.code] - {high_ghz:g}",
+        "  if const.skipped > 0",
+        "    let highm = 1",
+        "  end",
         "  let const.searching = 0",
-        "  if (const.flow[const.code] > 0) & (const.fhigh[const.code] > 0)",
+        "  if (const.flow[const.code] > 0) & ((const.fhigh[const.code] > 0) | (const.skipped > 0))",
         "    if (lowm >= 0) & (highm >= 0)",
         "      let worst = lowm",
         "      if highm < lowm",
@@ -351,22 +361,27 @@ def tune_text(design, data=()):
         "  end",
         "end",
         "",
-        "* a neighbour of the last code when no two neighbouring codes were run",
+        "* a neighbour of the last code when no two neighbouring codes were run,",
         "let pairs = 0",
         "let k = 0",
         f"while k < {codes - 1}",
-        "  if (const.seen[k] > 0) & (const.seen[k + 1] > 0)",
+        "  if (const.flow[k] > 0) & (const.fhigh[k + 1] > 0)",
         "    let pairs = pairs + 1",
         "  end",
         "  let k = k + 1",
         "end",
+        "* the one end of it that the overlap needs",
         "if pairs = 0",
-        "  let const.next = const.code + 1",
         f"  if const.code = {codes - 1}",
-        "    let const.next = const.code - 1",
+        "    let const.code = const.code - 1",
+        *("    " + line for line in code_bits(design)),
+        *("    " + line for line in end_run("const.flow", tune_low)),
+        "  else",
+        "    let const.code = const.code + 1",
+        *("    " + line for line in code_bits(design)),
+        *("    " + line for line in end_run("const.fhigh", tune_high)),
         "  end",
-        "  let const.code = const.next",
-        *("  " + line for line in code_run(design, tune_low, tune_high)),
+        "  let const.seen[const.code] = 1",
         "end",
         "setplot const",
         "",

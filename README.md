@@ -29,14 +29,15 @@ what the drawn gm cell adds to its schematic, from extractions at fixed
 drawing points in designs/vco2g44/parasitics.toml (section "Layout
 parasitics"), allowances for the cells not drawn yet, and a 5% tolerance on
 the tank's capacitance in the coverage. The tank, bias and core cells have
-schematics but no layout yet; the op and leak benches run on them under
-sign-off with the gm cell extracted, and the CACE datasheet cace/vco2g44.yaml
-is written from the plan (section "Core schematics and benches"). The sizing
+schematics but no layout yet; the op, leak, tune, amp and push benches run
+on them under sign-off with the gm cell extracted, and the CACE datasheet
+cace/vco2g44.yaml is written from the plan (section "Core schematics and
+benches"). The sizing
 reads the device tables built at every corner (section "Device tables") and
 the closed-form spiral model with its substrate branch and leads (section
 "Spiral"), checked against one published measured spiral. The layouts of the
-tank, bias and core cells, the spiral and the top cell, and the tune, amp,
-pn, isf and push benches, are not built yet. Everything that is not built or
+tank, bias and core cells, the spiral and the top cell, and the pn and isf
+benches, are not built yet. Everything that is not built or
 not met is listed in signoff/pending, which CI prints, and no release is cut
 while it holds a row.
 
