@@ -1467,7 +1467,7 @@ caught at ss (design review, findings R6 and P5).
 =============================
 
 ``gradetank schematic designs/vco2g44/design.toml`` writes the xschem
-schematics and symbols of the cells and the two testbenches into xschem/,
+schematics and symbols of the cells and the five testbenches into xschem/,
 where they are committed, and signoff's rebuilt check compares each with the
 rebuild in build/xschem/sch/. No ideal element is in any cell. The cells are
 listed in the following table.
@@ -1594,7 +1594,189 @@ body_leakage. A run of the op bench takes about 2 s of CPU on the schematic
 netlists and about 10 s with the extracted gm cell (run op_corners), and the leak bench
 0.4 s.
 
-6.3 CACE datasheet
+6.3 Transient benches
+---------------------
+
+The tune, amp and push benches run transients of the oscillating core. Each
+transient starts from the DC operating point, because the 2 Mohm and 10 pF on
+MN1's gate leave a run started from zero without tail current for tens of
+microseconds. A current pulse of 15 ps across the tank at t = 0 puts in the
+charge that gives the model's swing at tt across the differential tank
+capacitance, so the tank starts near its final amplitude. The step is fixed
+at 5 ps, where the trapezoidal rule reads the frequency 0.05% low at
+2.5 GHz, and every deck uses KLU and one thread. The frequency is taken
+over 6 rising zero crossings of V(OUTP) - V(OUTN) after 1.5 ns. A 12 ns run
+at tt moved by 0.04% between 1 and 7 ns, so the window holds the frequency
+to 0.1%. A tank whose peak over the last two cycles of the window is below
+0.7 of that over the first two is taken as not oscillating, because a
+ringing tank also crosses zero. These benches place the gm, tank and bias
+cells by name in place of vco2g44_core, so that signoff puts in the
+extracted gm cell. When the core is drawn they place the core.
+
+The benches are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method
+     - Figures
+   * - tune
+     - both Vtune ends at tt's code, then a jump by the codes' frequency
+       step toward the band, then the neighbour on the side of the smaller
+       margin while the margin grows; a first code whose low end is above
+       the band is left after that end; one end of a neighbour when no two
+       neighbouring codes were run
+     - f_low_ghz, f_high_ghz, code, kvco_mhz_per_v, overlap_mhz
+   * - amp
+     - at tt's code, Vtune 0 from a kick of 1% of the charge for 9 ns, and
+       Vtune 1.0 V from the full kick for 4.5 ns
+     - swing_vpp, core_ma, f_ghz, start_ns, and each edge's figures
+   * - push
+     - at tt's code and Vtune 0.5 V, VDD and the bank bits at 0.95 and
+       1.05 V
+     - mhz_per_v
+
+tune prints the code with the largest worst margin. With no covering code,
+the low edge comes from the code that reaches the band's top and the high
+edge from the code that reaches its bottom, so both rows fail. When no code
+oscillates it prints no figure and the run fails. The overlap is the least
+of f_high of a code minus f_low of the code below it in frequency, over the
+neighbouring pairs that were run. amp prints the smaller swing, the larger
+mean current from VDD, which holds IBIAS, and the frequency of the edge with
+the smaller swing. start_ns is the first time the differential voltage
+reaches 0.9 of the final peak. The crossings that a tank which does not
+oscillate leaves unmeasured are listed in each bench's may_fail.
+
+In the sign-off run of revision 6d59497 (``signoff run --only pex,spec``),
+with the gm cell extracted and the tank and bias cells from their
+schematics, the results at each corner are listed in the following table.
+The tune bench ended at code 7 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_low, f_high (GHz)
+     - overlap (MHz)
+     - swing (Vpp)
+     - current (mA)
+     - start (ns)
+     - pushing (MHz/V)
+   * - tt
+     - 2.3924, 2.5966
+     - 170.8
+     - 1.557
+     - 1.463
+     - 2.42
+     - 325
+   * - tt_cold
+     - 2.3928, 2.5891
+     - 163.9
+     - 1.805
+     - 1.480
+     - 2.02
+     - 371
+   * - tt_hot
+     - 2.3775, 2.5885
+     - 177.0
+     - 1.351
+     - 1.451
+     - 2.84
+     - 300
+   * - ss_cold
+     - 2.3986, 2.5934
+     - 155.7
+     - 1.715
+     - 1.477
+     - 2.01
+     - 517
+   * - ss_hot
+     - 2.3643, 2.5682
+     - 162.4
+     - 1.231
+     - 1.444
+     - 2.45
+     - 416
+   * - ff_cold
+     - 2.3778, 2.5659
+     - 161.2
+     - 1.819
+     - 1.471
+     - 2.04
+     - 266
+   * - ff_hot
+     - 2.3743, 2.5785
+     - 176.7
+     - 1.442
+     - 1.442
+     - 2.86
+     - 172
+
+Every binding row holds at every corner on these netlists. The bench's
+covering code is the bank's last, code 7, four codes above the design's
+code 3, because the sizing model holds allowances for the wiring of the
+tank, bias and core cells, the pins and the leads (section 5.6), which these
+netlists do not have yet. In the same run 2 of the 20 Monte Carlo samples at
+tt found no covering code, with a low edge of 2.405 GHz at code 7, since no
+code lies beyond it, so coverage_low_mc misses. The amp and push benches run
+at the design's code 3, where the finished core is expected to sit. Pushing
+is 172 to 517 MHz/V against the stretch goal of 50 MHz/V. The varactors see
+VDD - Vtune, so the supply moves them as Vtune does, and the auxiliary
+pair's kv1 of -15 fF/V at tt cancels little of their kv2 of -160 fF/V. The
+tuning curve of every code at tt is in doc/figures/tuning_curve.png, with
+its figures in runs/tuning_curve.md (``make tuning-curve``, outside CI).
+
+At ss_cold a corner took 36 s of CPU for tune, 33 s for amp and 22 s for
+push in ``signoff sim --samples 0`` at revision 1f79998.
+
+The benches were compared with the model and with hand calculations at tt
+(tests/test_transient_benches.py). The model is taken as the benches see the
+design, large signal and without the allowances, from
+core_model.large_bench_view. The results at revision 6d59497 are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second reading
+     - Limit
+   * - f_low, f_high at code 7
+     - 2.3918, 2.5954 GHz
+     - model 2.3220, 2.5381 GHz
+     - 1%, missed
+   * - swing at code 3, Vtune 0
+     - 1.562 Vpp
+     - model 1.261 Vpp
+     - 15%, missed
+   * - swing at code 3, Vtune 0
+     - 1.562 Vpp
+     - (4/pi) I R_p with the op bench's G_tank and the mean tail current, 1.40 Vpp
+     - 15%
+   * - mean current
+     - 1.464 mA
+     - op bench's DC 1.313 mA, model 1.316 mA
+     - 5%, missed
+   * - ideal tank, tune
+     - within 0.2%
+     - 1/(2 pi sqrt(LC))
+     - 0.2%
+   * - ideal tank, amp swing
+     - within 3%
+     - 2 sqrt(4 g1 / (3 g3)) of the cubic
+     - 3%
+
+The small-signal f0 of the op bench agrees with the model within 0.4%, but
+at code 3 and Vtune 0 the oscillating tank runs at 2.537 GHz, 3.3% above
+the op bench's 2.4554 GHz. The model's large-signal edges move only the
+varactors with the swing, and are 2.3 to 3.0% below the bench's. The mean current in oscillation is 11% above
+the DC current, because MN1 carries more while the tail node swings. The
+model's current-limited swing takes the DC tail current, and is 19% below
+the bench. These three misses stand on the pending list with their figures.
+
+6.4 CACE datasheet
 ------------------
 
 ``gradetank datasheet plans/vco2g44.toml`` (``make datasheet``) writes

@@ -138,6 +138,16 @@ def test_codes_that_miss_overlapping(tmp_path, gap_mhz):
     assert found["overlap_mhz"] == pytest.approx(-gap_mhz, abs=0.3)
 
 
+def test_search_from_a_code_below_the_band(tmp_path):
+    # the gap case moved by two codes: code 1 covers, and tt's code 3 lies
+    # below the band, with codes four times as far apart as the design's
+    values = dict(GAP, c_base=GAP["c_base"] + 2 * GAP["c_code"])
+    found = ideal("tune", tmp_path, values)
+    assert found["code"] == 1
+    assert found["f_low_ghz"] == pytest.approx(2.380, rel=0.002)
+    assert found["f_high_ghz"] == pytest.approx(2.500, rel=0.002)
+
+
 @pytest.mark.parametrize("sense", [1, -1])
 def test_amp_picks_the_worse_edge(tmp_path, sense):
     # the swing falls and the current rises toward one Vtune end, then the other
