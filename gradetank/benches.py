@@ -285,7 +285,7 @@ def tune_text(design, data=()):
         ".control",
         "option klu",
         "* the search's state lives in the constants plot, made before any analysis",
-        f"let code = {int(model['code'])}",
+        f"let code = {int(model['bench_code'])}",
         f"let flow = vector({codes}) * 0", f"let fhigh = vector({codes}) * 0", f"let seen = vector({codes}) * 0",
         "let best = -1", "let best_margin = -1", "let runs = 0", "let searching = 1",
         "let f = 0", "let bit = 0", "let bit_v = 0", "let vdd_v = 0", "let next = 0", "let skipped = 0",
@@ -489,6 +489,10 @@ def amp_text(design, data=()):
         "option klu",
         "let f = 0", "let swing0 = 0", "let swing1 = 0", "let current0 = 0", "let current1 = 0",
         "let f0 = 0", "let f1 = 0", "let lives0 = 0", "let lives1 = 0", "let start = -1",
+        f"let code = {int(design['model']['tt']['bench_code'])}", "let bit = 0", "let bit_v = 0", "let vdd_v = 0",
+        "op",
+        "let const.vdd_v = v(VDD)",
+        *code_bits(design),
         "* band edge 0: Vtune 0 from a small kick",
         "alter vtune dc = 0",
         f"alter @ikick[pulse] = [ 0 {small:.4g}m 0 5p 5p {KICK_PS - 5}p ]",
@@ -537,7 +541,7 @@ def amp_text(design, data=()):
 def push_text(design, data=()):
     """Band-centre frequency at the two supplies, the bank bits following
     the supply."""
-    code = int(design["model"]["tt"]["code"])
+    code = int(design["model"]["tt"]["bench_code"])
     lines = kicked_tank(design) + [
         "",
         ".control",

@@ -570,11 +570,15 @@ def corner_figures(sizes, context, report=False):
 def bench_view(sizes, context, point, code):
     """Small-signal f0 and start-up ratio as the op bench sees the design,
     whole and with the cross pair halved on the same mirror (review finding
-    R6). An error in the halved pair is reported, never raised."""
+    R6), and the code that covers the band without the allowances, where the
+    transient benches start. An error in the halved pair is reported, never
+    raised."""
     bench = tank(sizes, context, point, 0.0, allowances=False)
     g_neg = point["g_neg"] * gm_terms(sizes, context)["gneg_ratio"]
+    large = large_bench_view(sizes, context, point)["f_ghz"] * 1e9
     found = {"f0_small_ghz": [float(value) / 1e9 for value in bench["frequency"][code]],
-             "startup_ratio_bench": float(np.min(g_neg / bench["g_tank"][code]))}
+             "startup_ratio_bench": float(np.min(g_neg / bench["g_tank"][code])),
+             "bench_code": covering_code(context.plan, large[:, 0], large[:, 1])[0]}
     try:
         halved_fingers = sizes.cross_fingers // 2
         halved = operating_point(sizes, context, tail_current(sizes, context, halved_fingers), halved_fingers)

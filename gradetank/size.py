@@ -417,13 +417,13 @@ def design_text(plan, sizes, figures, command):
         f"underpass_length_um = {exact(coil.underpass_length_um)}",
         f"via_count           = {coil.via_count}",
     ]
-    keys = ("code", "coverage_margin_mhz", "tolerance_margin_mhz", "startup_ratio", "startup_ratio_bench",
+    keys = ("code", "bench_code", "coverage_margin_mhz", "tolerance_margin_mhz", "startup_ratio", "startup_ratio_bench",
             "startup_ratio_halved", "g_neg_ms", "g_tank_ms", "swing_vpp", "pn_dbc", "pn_leeson_dbc", "pn_isf_dbc",
             "pn_tail_dbc", "fom_dbc", "core_ma", "tail_margin_mv", "v_ibias_v", "v_tail_v", "gn_ms",
             "kv1_ff_per_v", "kv2_ff_per_v", "kv_mismatch_ff_per_v", "gm_c_diff_ff", "gm_gneg_ratio")
     for name, item in figures.items():
         lines += ["", f"[model.{name}]"]
-        lines += [f"{key} = {number(float(item[key]) if key != 'code' else int(item[key]))}" for key in keys]
+        lines += [f"{key} = {number(int(item[key]) if key.endswith('code') else float(item[key]))}" for key in keys]
         if "halved_error" in item:
             lines.append(f"halved_error = {json.dumps(item['halved_error'])}")
         lines.append("codes        = [" + ", ".join(str(code) for code in item["codes"]) + "]")

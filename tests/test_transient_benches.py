@@ -43,9 +43,17 @@ FIXED = {"c_base": 0.4787e-12, "c_code": 0.0, "c_tune": 0.0, "g_one": 0.4e-3, "g
 # the same swing with a g1 that starts the tank within the start-up run
 STRONG = dict(FIXED, g_one=1.5e-3, g_three=5.5556e-3)
 
-# code 3 spans 2.380 to 2.500 GHz; code 2 starts at 2.501 GHz, 1 MHz above
-GAP = {"c_base": 0.34618e-12, "c_code": 0.04689e-12, "c_tune": 0.04653e-12, "g_one": 0.4e-3,
-       "g_tune": 0.0, "g_three": 1.4815e-3, "i_core": 1.2e-3, "i_tune": 0.0}
+# The covering code spans 2.380 to 2.500 GHz, and the code above it in
+# frequency starts at 2.501 GHz, 1 MHz above. The tune bench starts at the
+# code that design.toml gives the benches at tt.
+START   = int(DESIGN["model"]["tt"]["bench_code"])
+COVER_F = 0.48685e-12
+STEP_F  = 0.04689e-12
+
+
+def gap(cover):
+    return {"c_base": COVER_F - cover * STEP_F, "c_code": STEP_F, "c_tune": 0.04653e-12, "g_one": 0.4e-3,
+            "g_tune": 0.0, "g_three": 1.4815e-3, "i_core": 1.2e-3, "i_tune": 0.0}
 
 
 def corner(name):
@@ -92,8 +100,18 @@ def drawn(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def op_drawn(tmp_path_factory):
-    return bench_run.run(deck("op"), corner("tt"), [SPIRAL], tmp_path_factory.mktemp("op"),
-                         cells={"vco2g44_gm": GM})
+    """The op bench at the transient benches' code, its bank sources set to it."""
+    folder = tmp_path_factory.mktemp("op")
+    code = int(DESIGN["model"]["tt"]["bench_code"])
+    lines = []
+    for line in deck("op").read_text().splitlines():
+        for bit in range(DESIGN["bank"]["bits"]):
+            if line.startswith(f"VB{bit} "):
+                line = f"VB{bit} B{bit} 0 " + ("{vdd}" if code >> bit & 1 else "0")
+        lines.append(line)
+    path = folder / "tb_op_code.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return bench_run.run(path, corner("tt"), [SPIRAL], folder / "run", cells={"vco2g44_gm": GM})
 
 
 @pytest.fixture(scope="module")
@@ -126,24 +144,23 @@ def test_ideal_tank_covers_no_band(tmp_path):
 
 @pytest.mark.parametrize("gap_mhz", [1.0, -1.0])
 def test_codes_that_miss_overlapping(tmp_path, gap_mhz):
-    # code 2 starts 1 MHz above the top of code 3, or 1 MHz below it
-    values = dict(GAP)
-    top = resonance_ghz(GAP["c_base"] + 3 * GAP["c_code"] - GAP["c_tune"])
+    # the code above the covering one starts 1 MHz above its top, or 1 MHz below it
+    values = gap(START)
+    cover = values["c_base"] + START * values["c_code"]
+    top = resonance_ghz(cover - values["c_tune"])
     start = top + gap_mhz / 1000
-    values["c_code"] = (GAP["c_base"] + 3 * GAP["c_code"]
-                        - (1 / ((2 * math.pi * start * 1e9) ** 2 * INDUCTANCE_H) - LOAD_F))
-    values["c_base"] = GAP["c_base"] + 3 * GAP["c_code"] - 3 * values["c_code"]
+    values["c_code"] = cover - (1 / ((2 * math.pi * start * 1e9) ** 2 * INDUCTANCE_H) - LOAD_F)
+    values["c_base"] = cover - START * values["c_code"]
     found = ideal("tune", tmp_path, values)
-    assert found["code"] == 3
+    assert found["code"] == START
     assert found["overlap_mhz"] == pytest.approx(-gap_mhz, abs=0.3)
 
 
 def test_search_from_a_code_below_the_band(tmp_path):
-    # the gap case moved by two codes: code 1 covers, and tt's code 3 lies
-    # below the band, with codes four times as far apart as the design's
-    values = dict(GAP, c_base=GAP["c_base"] + 2 * GAP["c_code"])
-    found = ideal("tune", tmp_path, values)
-    assert found["code"] == 1
+    # two codes below the covering one, which lie four times as far apart
+    # as the design's
+    found = ideal("tune", tmp_path, gap(START - 2))
+    assert found["code"] == START - 2
     assert found["f_low_ghz"] == pytest.approx(2.380, rel=0.002)
     assert found["f_high_ghz"] == pytest.approx(2.500, rel=0.002)
 
@@ -252,7 +269,7 @@ def test_tune_edges_against_the_model(drawn, model, edge, figure):
 
 @pytest.mark.xfail(strict=True, reason="listed miss gradetank:model:swing")
 def test_amp_swing_against_the_model(drawn, model):
-    code = int(DESIGN["model"]["tt"]["code"])
+    code = int(DESIGN["model"]["tt"]["bench_code"])
     assert drawn["amp"]["swing_vpp"] == pytest.approx(min(model["swing_vpp"][code]), rel=0.15)
 
 
