@@ -6,8 +6,10 @@ import math
 import tomllib
 from pathlib import Path
 
+from cace.common.spiceunits import spice_unit_convert
+
 from gradetank import design as design_file, spiral
-from gradetank.datasheet import BENCHES as DATASHEET_BENCHES, PDK
+from gradetank.datasheet import BENCHES as DATASHEET_BENCHES, PDK, PLOTS, read_rows
 from gradetank.schematic import HEADER, PORTS, pins, symbol, symbol_pin
 from gradetank.tables import LIBRARY, SPICEINIT
 
@@ -562,6 +564,8 @@ CACE_FOLDER    = "cace"
 CACE_TEMPLATES = "templates"
 CACE_INSTANCE  = "XVCO"
 CACE_DATA      = "CACE{filename}_CACE{N}.data"
+CURVE_STEP_V   = 0.1
+CURVE_STOP_V   = 1.0
 
 # where the op bench keeps each column of the datasheet, per band edge
 OP_COLUMNS = {
@@ -612,7 +616,112 @@ def cace_leak_text(design):
     return cace_prologue(design["name"]) + leak_text(design, data=data)
 
 
-CACE_BENCHES = {"tb_op": cace_op_text, "tb_leak": cace_leak_text}
+def cace_scales(design):
+    """Factor of each limited figure in a data row. CACE multiplies a limit
+    by the prefix of its unit before it compares, so the row holds such a
+    figure without the prefix, in GHz a row of Hz."""
+    path = LIMITS / f"{design['name']}.limits.toml"
+    scales = {}
+    for row in read_rows(path):
+        scale = float(spice_unit_convert((row["unit"], "1")))
+        if scales.setdefault(row["figure"], scale) != scale:
+            raise design_file.DesignError(f"{path}: the rows of {row['figure']} differ in the prefix of their unit")
+    return scales
+
+
+def cace_row(design, bench, vectors, measured):
+    """One row of the bench's datasheet columns, each the deck's vector that
+    vectors names. A deck that leaves a column unmeasured writes no row, and
+    CACE then fails the run for its missing data file."""
+    scales = cace_scales(design)
+    lines, values = [], []
+    for column in DATASHEET_BENCHES[bench].results:
+        if column not in vectors:
+            raise design_file.DesignError(f"the {bench} bench keeps no column {column} of the datasheet")
+        vector = vectors[column]
+        scale = scales.get(f"{bench}.{column}", 1.0)
+        if scale != 1:
+            lines.append(f"let cace_{column} = {vector} * {scale:g}")
+            vector = f"cace_{column}"
+        values.append(f"$&{vector}")
+    return ["* one row for CACE in the datasheet's column order, limited figures in base units",
+            f"if {measured}",
+            *("  " + line for line in lines),
+            f"  echo {' '.join(values)} > {CACE_DATA}",
+            "else",
+            f"  echo {bench}: a column is not measured, no row for CACE",
+            "end"]
+
+
+def cace_tune_text(design):
+    vectors = {"f_low_ghz": "f_low", "f_high_ghz": "f_high", "code": "best", "kvco_mhz_per_v": "kvco",
+               "overlap_mhz": "overlap_mhz"}
+    data = cace_row(design, "tune", vectors, "(live > 0) & (overlap <= 1e8)")
+    return cace_prologue(design["name"]) + tune_text(design, data=data)
+
+
+def cace_amp_text(design):
+    vectors = {"swing_vpp": "swing_vpp", "core_ma": "core_ma", "f_ghz": "f_ghz", "start_ns": "start"}
+    data = cace_row(design, "amp", vectors, "(lives0 > 0) & (lives1 > 0) & (start > 0)")
+    return cace_prologue(design["name"]) + amp_text(design, data=data)
+
+
+def cace_push_text(design):
+    data = cace_row(design, "push", {"mhz_per_v": "pushing"}, "(f0 > 0) & (f1 > 0)")
+    return cace_prologue(design["name"]) + push_text(design, data=data)
+
+
+def cace_tune_curve_text(design):
+    """Frequency at each Vtune step, one row a step. The deck runs no code
+    search and sets the bank to the datasheet's condition code, the covering
+    code of tt that the sizing found. On the schematic netlist no code
+    covers the band at tt, as the gm cell's drawn capacitance is missing, so
+    a searched code would leave no curve, and the search would triple the
+    run."""
+    if PLOTS["tuning_curve"].results != ("vtune_v", "f_ghz"):
+        raise design_file.DesignError("the tuning curve keeps only the columns vtune_v and f_ghz")
+    steps = round(CURVE_STOP_V / CURVE_STEP_V) + 1
+    lines = kicked_tank(design) + [
+        "",
+        ".control",
+        "option klu",
+        "* the state lives in the constants plot, made before any analysis",
+        "let code = CACE{code}",
+        f"let curve = vector({steps}) * 0",
+        "let step = 0", "let tune_v = 0", "let f_step = 0",
+        "let f = 0", "let bit = 0", "let bit_v = 0", "let vdd_v = 0",
+        "op",
+        "let const.vdd_v = v(VDD)",
+        *code_bits(design),
+        f"while const.step < {steps}",
+        f"  let const.tune_v = const.step * {CURVE_STEP_V:g}",
+        "  alter vtune dc = $&const.tune_v",
+        f"  {transient(STEADY_NS)}",
+        *("  " + line for line in steady_measures(SETTLE_NS)),
+        "  let const.curve[const.step] = const.f",
+        "  let const.step = const.step + 1",
+        "end",
+        "setplot const",
+        "echo code = $&code",
+        "* rows for CACE only when the tank oscillates at every step",
+        "if vecmin(curve) > 0",
+        "  let step = 0",
+        f"  while step < {steps}",
+        f"    let tune_v = step * {CURVE_STEP_V:g}",
+        "    let f_step = curve[step]",
+        f"    echo $&tune_v $&f_step >> {CACE_DATA}",
+        "    let step = step + 1",
+        "  end",
+        "else",
+        "  echo tune curve: the tank stops at a Vtune step, no rows for CACE",
+        "end",
+        ".endc",
+    ]
+    return cace_prologue(design["name"]) + "\n".join(lines)
+
+
+CACE_BENCHES = {"tb_op": cace_op_text, "tb_leak": cace_leak_text, "tb_tune": cace_tune_text,
+                "tb_amp": cace_amp_text, "tb_push": cace_push_text, "tb_tune_curve": cace_tune_curve_text}
 
 
 def xschemrc_text(source):

@@ -74,17 +74,41 @@ class Bench:
 
 
 # The results of a built bench are the columns of its data file, in order.
+# No bench draws mismatch yet, so the Monte Carlo rows wait.
 BENCHES = {
     # prefix         tool          template       built  results
     "op":      Bench("ngspice",    "tb_op.sch",   True,  ("gneg_ratio", "gneg_ms", "gtank_ms", "f0_ghz",
                                                           "tail_margin_mv", "vibias_v")),
     "leak":    Bench("ngspice",    "tb_leak.sch", True,  ("vb_ua",)),
-    "tune":    Bench("ngspice",    "tb_tune.sch", False),
-    "amp":     Bench("ngspice",    "tb_amp.sch",  False),
+    "tune":    Bench("ngspice",    "tb_tune.sch", True,  ("f_low_ghz", "f_high_ghz", "code", "kvco_mhz_per_v",
+                                                          "overlap_mhz")),
+    "amp":     Bench("ngspice",    "tb_amp.sch",  True,  ("swing_vpp", "core_ma", "f_ghz", "start_ns")),
     "pn":      Bench("ngspice",    "tb_pn.sch",   False),
     "isf":     Bench("ngspice",    "tb_isf.sch",  False),
-    "push":    Bench("ngspice",    "tb_push.sch", False),
+    "push":    Bench("ngspice",    "tb_push.sch", True,  ("mhz_per_v",)),
     "vco2g44": Bench("magic_area", None,          False, ("area",)),
+}
+
+
+@dataclass(frozen=True)
+class Plot:
+    template: str
+    xaxis: tuple
+    yaxis: tuple
+    about: str
+
+    @property
+    def results(self):
+        return (self.xaxis[0], self.yaxis[0])
+
+
+# A plot holds no limit, so it is no row of the limits file. CACE draws it
+# from the rows of its parameter's one run at tt; each axis is a column of
+# the data file with its display name and unit.
+PLOTS = {
+    # name               template                 x axis                       y axis
+    "tuning_curve": Plot("tb_tune_curve.sch",     ("vtune_v", "Vtune", "V"),   ("f_ghz", "Frequency", "GHz"),
+                         "frequency against Vtune at the covering code of tt"),
 }
 
 
@@ -225,9 +249,12 @@ def parameter(plan, row):
     words.append(sentence(row["about"]))
     if "samples" in row:
         words.append(f"Monte Carlo, {row['samples']} samples.")
+    waiting = not bench.built or "samples" in row
     if not bench.built:
         words.append(f"The {prefix} bench is not built yet." if bench.tool == "ngspice"
                      else f"The layout of {plan.name} is not built yet.")
+    elif waiting:
+        words.append(f"The mismatch of the {prefix} bench is not built yet.")
 
     # tool and conditions
     if bench.tool == "magic_area":
@@ -248,7 +275,7 @@ def parameter(plan, row):
     entry = {"display": row["name"] + (" (stretch)" if stretch else ""), "description": " ".join(words)}
     # CACE 2.13 runs every parameter that the command line does not skip, and
     # only its GUI knows the status skip. The mark is for the reader and the run.
-    if not bench.built:
+    if waiting:
         entry["status"] = "skip"
     entry["spec"] = {result: {"description": f"figure {row['figure']} of the limits", "unit": row["unit"],
                               **limits}}
@@ -258,9 +285,32 @@ def parameter(plan, row):
     return entry
 
 
+def plot_parameter(plan, design, name, plot):
+    typical = next(corner for corner in plan.corners if corner.name == "tt")
+    code = design["model"]["tt"]["code"]
+    axes = (plot.xaxis, plot.yaxis)
+    return {
+        "display":     name,
+        "description": sentence(plot.about) + " A plot without limits.",
+        "tool":        {"ngspice": {"template": plot.template, "format": "ascii", "suffix": ".data",
+                                    "variables": list(plot.results), "spiceinit_path": SPICEINIT}},
+        "variables":   {column: {"display": display, "unit": unit} for column, display, unit in axes},
+        "plot":        {name: {"type": "xyplot", "xaxis": plot.xaxis[0], "yaxis": plot.yaxis[0],
+                               "title": f"{plot.yaxis[1]} against {plot.xaxis[1]}, code {code}, {typical.name}"}},
+        "conditions":  {"corner":      {"enumerate": [typical.process]},
+                        "temperature": {"enumerate": [whole(typical.temp)]}},
+    }
+
+
 def datasheet(plan, design):
     rows = read_rows(plan.limits_path)
+    clashes = sorted({row["name"] for row in rows} & set(PLOTS))
+    if clashes:
+        raise DatasheetError(f"{plan.limits_path}: rows {', '.join(clashes)} share a plot's name")
     limits = plan.limits
+    conditions = default_conditions(plan, design)
+    parameters = {row["name"]: parameter(plan, row) for row in rows}
+    parameters.update((name, plot_parameter(plan, design, name, plot)) for name, plot in PLOTS.items())
     return {
         "name":               plan.name,
         "description":        (f"NMOS cross-coupled LC VCO for the {limits['coverage_low']:g} to "
@@ -270,8 +320,8 @@ def datasheet(plan, design):
         "authorship":         {"designer": "gradetank (generated)"},
         "paths":              dict(PATHS),
         "pins":               pins(plan),
-        "default_conditions": default_conditions(plan, design),
-        "parameters":         {row["name"]: parameter(plan, row) for row in rows},
+        "default_conditions": conditions,
+        "parameters":         parameters,
     }
 
 
@@ -307,5 +357,5 @@ def command(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     waiting = [name for name, entry in sheet["parameters"].items() if entry.get("status") == "skip"]
-    print(f"datasheet: {out}, {len(sheet['parameters'])} parameters, {len(waiting)} without a bench")
+    print(f"datasheet: {out}, {len(sheet['parameters'])} parameters, {len(waiting)} marked skip")
     return 0

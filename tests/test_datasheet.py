@@ -47,7 +47,7 @@ def test_header_and_format(written, sheet):
 
 
 def test_limits_come_from_the_limits_file(sheet):
-    assert set(sheet["parameters"]) == {row["name"] for row in ROWS}
+    assert set(sheet["parameters"]) == {row["name"] for row in ROWS} | set(datasheet.PLOTS)
     for row in ROWS:
         spec = sheet["parameters"][row["name"]]["spec"]
         assert len(spec) == 1
@@ -74,13 +74,49 @@ def test_stretch_rows_are_marked(sheet):
 
 def test_benches(sheet):
     parameters = sheet["parameters"]
-    assert parameters["startup"]["tool"]["ngspice"]["template"] == "tb_op.sch"
-    assert parameters["body_leakage"]["tool"]["ngspice"]["template"] == "tb_leak.sch"
+    templates = {"startup": "tb_op.sch", "body_leakage": "tb_leak.sch", "coverage_low": "tb_tune.sch",
+                 "coverage_high": "tb_tune.sch", "core_current": "tb_amp.sch", "swing": "tb_amp.sch",
+                 "pushing": "tb_push.sch", "tuning_curve": "tb_tune_curve.sch"}
+    for name, template in templates.items():
+        assert parameters[name]["tool"]["ngspice"]["template"] == template, name
     assert parameters["area"]["tool"] == "magic_area"
-    built = {"startup", "body_leakage"}
     for name, parameter in parameters.items():
-        assert ("status" not in parameter) if name in built else (parameter["status"] == "skip"), name
-        assert (name in built) != ("not built yet" in parameter["description"]), name
+        assert ("status" not in parameter) if name in templates else (parameter["status"] == "skip"), name
+        assert (name in templates) != ("not built yet" in parameter["description"]), name
+
+
+def test_built_benches_read_every_column(sheet):
+    for row in ROWS:
+        prefix, _, result = row["figure"].partition(".")
+        bench = datasheet.BENCHES[prefix]
+        tool = sheet["parameters"][row["name"]]["tool"]
+        if bench.built and bench.tool == "ngspice":
+            assert tool["ngspice"]["variables"] == list(bench.results), row["name"]
+            assert result in bench.results, row["name"]
+    assert datasheet.BENCHES["tune"].results == ("f_low_ghz", "f_high_ghz", "code", "kvco_mhz_per_v",
+                                                 "overlap_mhz")
+    assert datasheet.BENCHES["amp"].results == ("swing_vpp", "core_ma", "f_ghz", "start_ns")
+    assert datasheet.BENCHES["push"].results == ("mhz_per_v",)
+
+
+def test_monte_carlo_rows_wait_for_mismatch(sheet):
+    for row in ROWS:
+        if "samples" in row:
+            parameter = sheet["parameters"][row["name"]]
+            assert parameter["status"] == "skip", row["name"]
+            assert "not built yet" in parameter["description"], row["name"]
+
+
+def test_tuning_curve(sheet):
+    curve = sheet["parameters"]["tuning_curve"]
+    assert curve["tool"]["ngspice"]["variables"] == ["vtune_v", "f_ghz"]
+    assert curve["plot"]["tuning_curve"]["xaxis"] == "vtune_v"
+    assert curve["plot"]["tuning_curve"]["yaxis"] == "f_ghz"
+    assert curve["plot"]["tuning_curve"].get("type", "xyplot") == "xyplot"
+    assert curve["variables"]["vtune_v"]["unit"] == "V" and curve["variables"]["f_ghz"]["unit"] == "GHz"
+    assert curve["conditions"] == {"corner": {"enumerate": ["tt"]}, "temperature": {"enumerate": [27]}}
+    assert not curve["spec"]
+    assert "code" in sheet["default_conditions"]
 
 
 def test_pins_are_the_readme_ports(sheet):
@@ -166,3 +202,10 @@ def test_missing_plan_fails(tmp_path, capsys):
     assert datasheet.command(Namespace(plan=str(tmp_path / "none.toml"), out=str(tmp_path / "out.yaml"))) == 1
     assert "No such file" in capsys.readouterr().out
     assert not (tmp_path / "out.yaml").exists()
+
+
+def test_plot_named_as_a_row_fails(monkeypatch):
+    monkeypatch.setitem(datasheet.PLOTS, "startup", datasheet.PLOTS["tuning_curve"])
+    plan = plan_module.load(PLAN)
+    with pytest.raises(DatasheetError, match="rows startup share a plot's name"):
+        datasheet.datasheet(plan, tomllib.loads(plan.design_path.read_text()))
