@@ -183,14 +183,20 @@ spiral-report: $(VENV_READY)
 
 .PHONY: cace
 
-# One CACE pass of the op bench at the typical conditions. CACE netlists the
-# block and the template from xschem/cace itself; the template includes the
-# spiral. The pass fails on a failed limit and on any error.
+# One CACE pass each of the op and tune benches at the typical conditions.
+# CACE netlists the block and the template from xschem/cace itself; the
+# templates include the spiral. The op pass fails on a failed limit and on any
+# error. The schematic alone misses coverage_low at tt, since the band rests on
+# the drawn gm cell's capacitance, so the tune pass stops only on an error and
+# tests/test_cace.py judges its record.
 cace: $(VENV_READY) spiral
 	mkdir -p $(BUILD)/cace $(HOME)/.xschem
 	/usr/bin/time -f "cace time: %U s user, %S s system, %e s elapsed" \
 	    $(PYTHON) -m gradetank.cace_run cace/vco2g44.yaml startup \
 	    --runs $(BUILD)/cace/runs --out $(BUILD)/cace/startup.toml
+	/usr/bin/time -f "cace tune time: %U s user, %S s system, %e s elapsed" \
+	    $(PYTHON) -m gradetank.cace_run cace/vco2g44.yaml coverage_low --record-fail \
+	    --runs $(BUILD)/cace/runs --out $(BUILD)/cace/tune.toml
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
