@@ -1601,21 +1601,45 @@ netlists and about 10 s with the extracted gm cell (run op_corners), and the lea
 cace/vco2g44.yaml in CACE format 5.2, with every row of the limits file as a
 parameter and its limits taken from that file, the stretch rows marked with
 CACE's fail = false, and the pins of the port table. Rows whose bench is not
-built carry status skip, which only CACE's interface reads. CACE 2.13's own
-loader reads the datasheet back in the tests.
+built carry status skip, which only CACE's interface reads, and so do the
+Monte Carlo rows, because no bench draws mismatch yet. A further parameter,
+tuning_curve, holds no limit and draws the frequency against Vtune from 0 to
+1.0 V in steps of 0.1 V at tt as a CACE plot. CACE 2.13's own loader reads
+the datasheet back in the tests.
 
 CACE netlists a block named as the datasheet from its schematic folder, and
 the top cell vco2g44 is not drawn yet. ``gradetank schematic`` therefore also
 writes xschem/cace/: a stand-in vco2g44.sch that holds one vco2g44_core, an
-xschemrc that adds the cells, and CACE templates of the op and leak benches
-in xschem/cace/templates/, which instantiate the stand-in, include the kit's
-library and the spiral subcircuit, and write their figures in base units to
-the data file that CACE reads. ``make cace`` (gradetank/cace_run.py) makes one
-CACE pass of the startup row at the datasheet's typical conditions (tt,
-27 C, 1.0 V) through CACE's own API and fails on a failed limit or any error.
-It is part of ``make test``. The pass gives a start-up ratio of 3.67, the
-figure of the plain ngspice run, in about 7 s of CPU. CACE's corner is a
-process section only, without the high and low resistors and capacitors of
-the ss and ff corners, so a full CACE sweep is not the sign-off corners, and
-sign-off stays with signoff. When the top cell is drawn, the stand-in goes
-and the templates stop including the spiral.
+xschemrc that adds the cells, and CACE templates of the op, leak, tune, amp
+and push benches and of the tuning curve in xschem/cace/templates/, which
+instantiate the stand-in, include the kit's library and the spiral
+subcircuit, and write their figures to the data file that CACE reads. CACE
+scales a limit by the prefix of its unit before it compares, so a figure
+with a limit is written in base units, the band edges in Hz and the core
+current in A. A deck that leaves a column unmeasured writes no row, and
+cace_run fails a pass whose data file is missing, unreadable, short of a
+column, holds a number that is not finite, or holds other than one row a
+run, since CACE itself passes a short row or a NaN.
+
+The tuning curve sets the bank to the datasheet's condition code, the
+covering code of tt from the sizing, and runs no code search. On the
+schematic netlist no code covers the band at tt, so a searched code would
+leave no curve. At code 3 the curve runs from 2.628 GHz at 0 V to 2.875 GHz
+at 1.0 V, in about 74 s of CPU.
+
+``make cace`` (gradetank/cace_run.py) makes two CACE passes at the
+datasheet's typical conditions (tt, 27 C, 1.0 V) through CACE's own API, one
+of the startup row and one of coverage_low on the tune bench. It is part of
+``make test``. The startup pass fails on a failed limit or any error and
+gives a start-up ratio of 3.57, the figure of the plain ngspice run, in about
+12 s of CPU. The tune pass gives the plain run's figures, a low edge of
+2.4782 GHz and a high edge of 2.8746 GHz with no covering code, in 34 to 45 s
+of CPU. Without the drawn gm cell's capacitance the band lies above the
+row, so the pass fails coverage_low, a listed miss that tests/test_cace.py
+holds, and stops the build only on an error. CACE's passes of swing and
+pushing at tt give the plain runs' 1.716 Vpp, 1.476 mA and 395 MHz/V.
+
+CACE's corner is a process section only, without the high and low resistors
+and capacitors of the ss and ff corners, so a full CACE sweep is not the
+sign-off corners, and sign-off stays with signoff. When the top cell is
+drawn, the stand-in goes and the templates stop including the spiral.

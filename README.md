@@ -91,9 +91,9 @@ schematics, netlists and layout again from design.toml, as the planted fault
 cross_pair_halved does.
 `make thesis-fom` prints the figure of merit of the reference thesis beside
 its claim, `make datasheet` writes the CACE datasheet cace/vco2g44.yaml, and
-`make cace` makes one CACE pass of the startup row at tt. `make lock` copies
-the locked limits and pending list from the shared lock, which only starts a
-project's copy.
+`make cace` makes one CACE pass each of the startup row and of coverage_low
+on the tune bench at tt. `make lock` copies the locked limits and pending
+list from the shared lock, which only starts a project's copy.
 
 ## 3 Tools
 
