@@ -1622,22 +1622,26 @@ The benches are listed in the following table.
      - Method
      - Figures
    * - tune
-     - both Vtune ends at tt's code, then a jump by the codes' frequency
+     - both Vtune ends at tt's bench code, then a jump by the codes' frequency
        step toward the band, then the neighbour on the side of the smaller
        margin while the margin grows; a first code whose low end is above
        the band is left after that end; one end of a neighbour when no two
        neighbouring codes were run
      - f_low_ghz, f_high_ghz, code, kvco_mhz_per_v, overlap_mhz
    * - amp
-     - at tt's code, Vtune 0 from a kick of 1% of the charge for 9 ns, and
+     - at tt's bench code, Vtune 0 from a kick of 1% of the charge for 9 ns, and
        Vtune 1.0 V from the full kick for 4.5 ns
      - swing_vpp, core_ma, f_ghz, start_ns, and each edge's figures
    * - push
-     - at tt's code and Vtune 0.5 V, VDD and the bank bits at 0.95 and
+     - at tt's bench code and Vtune 0.5 V, VDD and the bank bits at 0.95 and
        1.05 V
      - mhz_per_v
 
-tune prints the code with the largest worst margin. With no covering code,
+The bench code of a corner (bench_code in design.toml) is the code that
+covers the band in the model without the allowances, large signal, which is
+how these netlists are built. It is 7 at tt, the bank's last, and 6 at
+ss_cold and ss_hot. The decks cannot know their corner, so every corner
+starts at tt's. tune prints the code with the largest worst margin. With no covering code,
 the low edge comes from the code that reaches the band's top and the high
 edge from the code that reaches its bottom, so both rows fail. When no code
 oscillates it prints no figure and the run fails. The overlap is the least
@@ -1648,10 +1652,10 @@ the smaller swing. start_ns is the first time the differential voltage
 reaches 0.9 of the final peak. The crossings that a tank which does not
 oscillate leaves unmeasured are listed in each bench's may_fail.
 
-In the sign-off run of revision 6d59497 (``signoff run --only pex,spec``),
-with the gm cell extracted and the tank and bias cells from their
-schematics, the results at each corner are listed in the following table.
-The tune bench ended at code 7 at every corner.
+In the sign-off run of revision e61ceea (``.ci/run``), with the gm cell
+extracted and the tank and bias cells from their schematics, the results at
+each corner are listed in the following table. The tune bench ended at
+code 7 at every corner, after three transients.
 
 .. list-table::
    :header-rows: 1
@@ -1666,74 +1670,79 @@ The tune bench ended at code 7 at every corner.
    * - tt
      - 2.3924, 2.5966
      - 170.8
-     - 1.557
-     - 1.463
-     - 2.42
-     - 325
+     - 1.452
+     - 1.456
+     - 2.60
+     - 260
    * - tt_cold
      - 2.3928, 2.5891
      - 163.9
-     - 1.805
-     - 1.480
-     - 2.02
-     - 371
+     - 1.722
+     - 1.475
+     - 2.56
+     - 340
    * - tt_hot
      - 2.3775, 2.5885
      - 177.0
-     - 1.351
-     - 1.451
-     - 2.84
-     - 300
+     - 1.238
+     - 1.441
+     - 3.04
+     - 225
    * - ss_cold
      - 2.3986, 2.5934
      - 155.7
-     - 1.715
-     - 1.477
-     - 2.01
-     - 517
+     - 1.569
+     - 1.463
+     - 2.58
+     - 433
    * - ss_hot
      - 2.3643, 2.5682
      - 162.4
-     - 1.231
-     - 1.444
-     - 2.45
-     - 416
+     - 1.079
+     - 1.425
+     - 3.06
+     - 326
    * - ff_cold
      - 2.3778, 2.5659
      - 161.2
-     - 1.819
-     - 1.471
-     - 2.04
-     - 266
+     - 1.789
+     - 1.470
+     - 2.55
+     - 240
    * - ff_hot
      - 2.3743, 2.5785
      - 176.7
-     - 1.442
-     - 1.442
-     - 2.86
-     - 172
+     - 1.364
+     - 1.436
+     - 3.43
+     - 129
 
-Every binding row holds at every corner on these netlists. The bench's
-covering code is the bank's last, code 7, four codes above the design's
-code 3, because the sizing model holds allowances for the wiring of the
-tank, bias and core cells, the pins and the leads (section 5.6), which these
-netlists do not have yet. In the same run 2 of the 20 Monte Carlo samples at
-tt found no covering code, with a low edge of 2.405 GHz at code 7, since no
-code lies beyond it, so coverage_low_mc misses. The amp and push benches run
-at the design's code 3, where the finished core is expected to sit. Pushing
-is 172 to 517 MHz/V against the stretch goal of 50 MHz/V. The varactors see
-VDD - Vtune, so the supply moves them as Vtune does, and the auxiliary
-pair's kv1 of -15 fF/V at tt cancels little of their kv2 of -160 fF/V. The
-tuning curve of every code at tt is in doc/figures/tuning_curve.png, with
-its figures in runs/tuning_curve.md (``make tuning-curve``, outside CI).
+Every binding row holds at every corner on these netlists, and the planted
+fault varactor_undersized, a quarter of the varactor fingers, is caught: no
+code covers the band, and the printed low edge lies between 2.58 and
+2.65 GHz. The bench's covering code is the bank's last, code 7, four codes
+above the design's code 3, because the sizing model holds allowances for the
+wiring of the tank, bias and core cells, the pins and the leads (section
+5.6), which these netlists do not have yet. In the same run 2 of the 20
+Monte Carlo samples at tt found no covering code, with a low edge of
+2.405 GHz at code 7, since no code lies beyond it, so coverage_low_mc misses.
+Pushing is 129 to 433 MHz/V against the stretch goal of 50 MHz/V. The
+varactors see VDD - Vtune, so the supply moves them as Vtune does, and the
+auxiliary pair's kv1 of -15 fF/V at tt cancels little of their kv2 of
+-160 fF/V. The tuning curve of every code at tt is in
+doc/figures/tuning_curve.png, with its figures in runs/tuning_curve.md
+(``make tuning-curve``, outside CI).
 
 At ss_cold a corner took 36 s of CPU for tune, 33 s for amp and 22 s for
-push in ``signoff sim --samples 0`` at revision 1f79998.
+push in ``signoff sim --samples 0`` at revision 1f79998. At e61ceea, 21 runs
+at tt (the nominal and 20 samples) took 523 s for tune and 567 s for amp, so
+the Monte Carlo rows take about 17 CPU-minutes. About 7 s of each run loads
+the kit's mismatch models and finds the operating point.
 
 The benches were compared with the model and with hand calculations at tt
 (tests/test_transient_benches.py). The model is taken as the benches see the
 design, large signal and without the allowances, from
-core_model.large_bench_view. The results at revision 6d59497 are listed in
+core_model.large_bench_view. The results at revision e61ceea are listed in
 the following table.
 
 .. list-table::
@@ -1744,19 +1753,20 @@ the following table.
      - Second reading
      - Limit
    * - f_low, f_high at code 7
-     - 2.3918, 2.5954 GHz
+     - 2.3924, 2.5966 GHz
      - model 2.3220, 2.5381 GHz
      - 1%, missed
-   * - swing at code 3, Vtune 0
-     - 1.562 Vpp
-     - model 1.261 Vpp
+   * - swing at code 7, Vtune 0
+     - 1.452 Vpp
+     - model 1.156 Vpp
      - 15%, missed
-   * - swing at code 3, Vtune 0
-     - 1.562 Vpp
-     - (4/pi) I R_p with the op bench's G_tank and the mean tail current, 1.40 Vpp
+   * - swing at code 7, Vtune 0
+     - 1.452 Vpp
+     - (4/pi) I R_p with the op bench's G_tank at code 7 and the mean tail
+       current, 1.272 Vpp
      - 15%
    * - mean current
-     - 1.464 mA
+     - 1.456 mA
      - op bench's DC 1.313 mA, model 1.316 mA
      - 5%, missed
    * - ideal tank, tune
@@ -1767,14 +1777,19 @@ the following table.
      - within 3%
      - 2 sqrt(4 g1 / (3 g3)) of the cubic
      - 3%
+   * - ideal tank, codes 1 MHz apart
+     - overlap within 0.3 MHz of -1 and +1 MHz
+     - the tank's L and C by hand
+     - 0.3 MHz
 
 The small-signal f0 of the op bench agrees with the model within 0.4%, but
-at code 3 and Vtune 0 the oscillating tank runs at 2.537 GHz, 3.3% above
-the op bench's 2.4554 GHz. The model's large-signal edges move only the
-varactors with the swing, and are 2.3 to 3.0% below the bench's. The mean current in oscillation is 11% above
-the DC current, because MN1 carries more while the tail node swings. The
-model's current-limited swing takes the DC tail current, and is 19% below
-the bench. These three misses stand on the pending list with their figures.
+at code 7 and Vtune 0 the oscillating tank runs at 2.392 GHz, 3.4% above
+the op bench's 2.314 GHz. The model's large-signal edges move only the
+varactors with the swing, and are 2.3 to 3.0% below the bench's. The mean
+current in oscillation is 11% above the DC current, because MN1 carries
+more while the tail node swings. The model's current-limited swing takes the
+DC tail current, and is 20% below the bench. These three misses stand on
+the pending list with their figures.
 
 6.4 CACE datasheet
 ------------------
@@ -1806,20 +1821,21 @@ run, since CACE itself passes a short row or a NaN.
 The tuning curve sets the bank to the datasheet's condition code, the
 covering code of tt from the sizing, and runs no code search. On the
 schematic netlist no code covers the band at tt, so a searched code would
-leave no curve. At code 3 the curve runs from 2.628 GHz at 0 V to 2.875 GHz
-at 1.0 V, in about 74 s of CPU.
+leave no curve. At code 3 the curve ran from 2.628 GHz at 0 V to 2.875 GHz
+at 1.0 V, in about 74 s of CPU, in a CACE run at revision 17026e2.
 
 ``make cace`` (gradetank/cace_run.py) makes two CACE passes at the
 datasheet's typical conditions (tt, 27 C, 1.0 V) through CACE's own API, one
 of the startup row and one of coverage_low on the tune bench. It is part of
-``make test``. The startup pass fails on a failed limit or any error and
-gives a start-up ratio of 3.57, the figure of the plain ngspice run, in about
-12 s of CPU. The tune pass gives the plain run's figures, a low edge of
-2.4782 GHz and a high edge of 2.8746 GHz with no covering code, in 34 to 45 s
-of CPU. Without the drawn gm cell's capacitance the band lies above the
-row, so the pass fails coverage_low, a listed miss that tests/test_cace.py
+``make test``. The startup pass fails on a failed limit or any error. In the
+run of e61ceea (``.ci/run``) it gave a start-up ratio of 3.57, the figure of
+the plain ngspice run, in 11 s of CPU, and the tune pass gave the plain
+run's figures, a low edge of 2.4782 GHz and a high edge of 2.6914 GHz with
+no covering code, in 26 s of CPU. Without the drawn gm cell's capacitance
+the band lies above the row, so the pass fails coverage_low, a listed miss that tests/test_cace.py
 holds, and stops the build only on an error. CACE's passes of swing and
-pushing at tt give the plain runs' 1.716 Vpp, 1.476 mA and 395 MHz/V.
+pushing at tt gave the plain runs' 1.716 Vpp, 1.476 mA and 395 MHz/V at
+revision 17026e2, when the amp and push benches still ran at code 3.
 
 CACE's corner is a process section only, without the high and low resistors
 and capacitors of the ss and ff corners, so a full CACE sweep is not the

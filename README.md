@@ -88,8 +88,10 @@ designs/vco2g44/parasitics.toml (doc/design.rst, section "Layout
 parasitics"), and `make parasitics-check` writes the rebuild that sign-off
 compares with it. `make extracted` copies signoff's extraction of the gm cell
 to build/vco2g44 for the tests, and `make redraw` writes the committed
-schematics, netlists and layout again from design.toml, as the planted fault
-cross_pair_halved does.
+schematics, netlists and layout again from design.toml, as the planted
+faults cross_pair_halved and varactor_undersized do. `make tuning-curve` runs
+the tune bench's deck at every code over Vtune at tt into
+doc/figures/tuning_curve.png and runs/tuning_curve.md.
 `make thesis-fom` prints the figure of merit of the reference thesis beside
 its claim, `make datasheet` writes the CACE datasheet cace/vco2g44.yaml, and
 `make cace` makes one CACE pass each of the startup row and of coverage_low
