@@ -1602,16 +1602,19 @@ transient starts from the DC operating point, because the 2 Mohm and 10 pF on
 MN1's gate leave a run started from zero without tail current for tens of
 microseconds. A current pulse of 15 ps across the tank at t = 0 puts in the
 charge that gives the model's swing at tt across the differential tank
-capacitance, so the tank starts near its final amplitude. The step is fixed
-at 5 ps, where the trapezoidal rule reads the frequency 0.05% low at
-2.5 GHz, and every deck uses KLU and one thread. The frequency is taken
-over 6 rising zero crossings of V(OUTP) - V(OUTN) after 1.5 ns. A 12 ns run
-at tt moved by 0.04% between 1 and 7 ns, so the window holds the frequency
-to 0.1%. A tank whose peak over the last two cycles of the window is below
-0.7 of that over the first two is taken as not oscillating, because a
-ringing tank also crosses zero. These benches place the gm, tank and bias
-cells by name in place of vco2g44_core, so that signoff puts in the
-extracted gm cell. When the core is drawn they place the core.
+capacitance, so the tank starts near its final amplitude. An .ic on the tank
+nodes would be held through the spiral's DC path in the operating point and
+start the inductors with a large current, so the charge is kicked in instead.
+The step is fixed at 5 ps, where the trapezoidal rule reads the frequency
+0.05% low at 2.5 GHz, and every deck uses KLU and one thread. The frequency
+is taken over 6 rising zero crossings of V(OUTP) - V(OUTN) after 1.5 ns. In a
+12 ns run at tt and code 3 with the extracted gm cell, a trial made while the
+benches were written and not kept, the frequency moved by 0.04% between 1 and
+7 ns, so the window holds it to 0.1%. A tank whose peak over the last two
+cycles of the window is below 0.7 of that over the first two is taken as not
+oscillating, because a ringing tank also crosses zero. These benches place
+the gm, tank and bias cells by name in place of vco2g44_core, so that signoff
+puts in the extracted gm cell. When the core is drawn they place the core.
 
 The benches are listed in the following table.
 

@@ -29,7 +29,7 @@ def curve_deck(design, code, corner, folder):
     """The tune bench with its search replaced by a Vtune sweep at one code."""
     text = TUNE.read_text()
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
-    lines = [".control", "option klu", "let f = 0", "let bit = 0", "let bit_v = 0",
+    lines = [".control", "option klu", "set num_threads = 1", "let f = 0", "let bit = 0", "let bit_v = 0",
              f"let vdd_v = {corner.vdd:g}", f"let code = {code}"]
     lines += benches.code_bits(design)
     for step in range(STEPS):
