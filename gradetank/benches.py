@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import tomllib
 from pathlib import Path
 
 from cace.common.spiceunits import spice_unit_convert
@@ -203,13 +202,10 @@ LIMITS       = Path(__file__).resolve().parents[1] / "signoff"
 
 
 def band(design):
-    """Band edges in GHz from the rows coverage_low and coverage_high."""
-    path = LIMITS / f"{design['name']}.limits.toml"
-    try:
-        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
-        return float(rows["coverage_low"]["max"]), float(rows["coverage_high"]["min"])
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise design_file.DesignError(f"{path}: no band edges ({error})") from None
+    """Band edges in GHz from the rows coverage_low and coverage_high, whose
+    bounds read_rows holds to."""
+    rows = {row["name"]: row for row in read_rows(LIMITS / f"{design['name']}.limits.toml")}
+    return float(rows["coverage_low"]["max"]), float(rows["coverage_high"]["min"])
 
 
 def kick_ma(design, fraction=1.0):
@@ -463,11 +459,12 @@ def tune_text(design, data=()):
     return "\n".join(lines)
 
 
-def window_measures(edge, stop_ns):
+def window_measures(edge, start_ns, stop_ns):
     """Swing, mean supply current and frequency of one band edge over CYCLES
-    cycles, or over the run's tail when the tank does not oscillate."""
+    cycles after start_ns, or over the run's tail when the tank does not
+    oscillate."""
     return [
-        *steady_measures(LATE_NS if stop_ns == STARTUP_NS else SETTLE_NS),
+        *steady_measures(start_ns),
         "let from = ta", "let to = tb",
         "if const.f = 0",
         f"  let from = {stop_ns - CYCLES * 0.4:g}e-9", f"  let to = {stop_ns:g}e-9",
@@ -501,7 +498,7 @@ def amp_text(design, data=()):
         "alter vtune dc = 0",
         f"alter @ikick[pulse] = [ 0 {small:.4g}m 0 5p 5p {KICK_PS - 5}p ]",
         transient(STARTUP_NS),
-        *window_measures(0, STARTUP_NS),
+        *window_measures(0, LATE_NS, STARTUP_NS),
         "let crossing = 0.45 * const.swing0",
         "let ts = -1",
         "meas tran ts when vd=$&crossing rise=1",
@@ -510,7 +507,7 @@ def amp_text(design, data=()):
         "alter vtune dc = 1.0",
         f"alter @ikick[pulse] = [ 0 {kick_ma(design):.4g}m 0 5p 5p {KICK_PS - 5}p ]",
         transient(STEADY_NS),
-        *window_measures(1, STEADY_NS),
+        *window_measures(1, SETTLE_NS, STEADY_NS),
         "setplot const",
         "* the worse edge",
         "let worst = 0",
