@@ -5,6 +5,7 @@
 import argparse
 import resource
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,8 +22,8 @@ GM       = ROOT / "build" / "vco2g44" / "vco2g44_gm.extracted.spice"
 DESIGN   = ROOT / "designs" / "vco2g44" / "design.toml"
 FIGURE   = ROOT / "doc" / "figures" / "tuning_curve.png"
 REPORT   = ROOT / "runs" / "tuning_curve.md"
+CONFIG   = ROOT / "signoff" / "vco2g44.toml"
 STEPS    = 11
-MAY_FAIL = ("ta", "tb", "tc", "te")
 
 
 def curve_deck(design, code, corner, folder):
@@ -43,8 +44,9 @@ def curve_deck(design, code, corner, folder):
 
 def run_code(design, code, corner, folder):
     deck = curve_deck(design, code, corner, folder)
+    benches_of = {item["name"]: item for item in tomllib.loads(CONFIG.read_text())["bench"]}
     found = bench_run.run(deck, corner, [SPIRAL], folder / f"code{code}", cells={"vco2g44_gm": GM},
-                          may_fail=MAY_FAIL)
+                          may_fail=benches_of["tune"]["may_fail"])
     return [found[f"f_{step}_ghz"] for step in range(STEPS)]
 
 
