@@ -158,11 +158,12 @@ parasitics: $(VENV_READY)
 	/usr/bin/time -f "parasitics time: %U s user, %S s system, %e s elapsed" \
 	    $(PYTHON) -m gradetank.cli parasitics $(PLAN) --build $(BUILD)/parasitics
 
-# signoff compares this with the committed parasitics.toml
+# a rebuild held to the committed parasitics.toml within the extraction's
+# scatter; signoff's byte compare of the two stays open (signoff/pending)
 parasitics-check: $(VENV_READY)
 	/usr/bin/time -f "parasitics time: %U s user, %S s system, %e s elapsed" \
 	    $(PYTHON) -m gradetank.cli parasitics $(PLAN) --build $(BUILD)/parasitics \
-	    --out $(BUILD)/parasitics/parasitics.toml
+	    --out $(BUILD)/parasitics/parasitics.toml --against designs/vco2g44/parasitics.toml
 
 # ------------------------------------------------------------------------------
 # Spiral model, doc/design.rst section "Spiral"

@@ -1251,26 +1251,37 @@ The drawn gm cell adds capacitance and loss that its schematic does not
 hold. ``gradetank parasitics plans/vco2g44.toml`` (``make parasitics``)
 draws vco2g44_gm at ten fixed points with its Magic script, netlists the
 schematic of each point with xschem as the netlist rule does, and extracts
-the layout with ``signoff extract`` and the rc parasitics of sign-off. The
-extraction runs from a scratch folder of its own under /tmp, whose path is
-13 characters long, with PDK_ROOT given as a link of 8 characters under
-/tmp. Magic attaches the device terminals of one GDS to other points of its
-resistance network when a path that it reads changes length. A project
-folder of 15 characters or longer gave c_diff 140.64 against 138.29 fF at 48
-and 32 fingers, while folders of 7 to 14 characters agreed, and a PDK_ROOT
-of another length moved the netlist in the same way. An extraction in the
-project's own folder with the host's PDK_ROOT would tie the file to where
-the project and the kit sit. The resistor values of the two netlists are the
-same and only their terminals move. The CI run of fbbeaac rebuilt a file
-that differed from the committed one, and the link was added after it. With
-the link, a rebuild from a project folder of 45 characters with a PDK_ROOT of
-42 characters gave the committed file byte for byte. Sign-off's own extraction of the
-design's gm cell moves with the folder too, by 0.07% in the start-up ratio
-at tt between a project folder of 10 characters and one of 15. It
+the layout with ``signoff extract`` and the rc parasitics of sign-off. It
 then compares the extracted and the schematic netlist of each point in one
 ngspice AC run at tt and 2.44 GHz, and writes the terms to
-designs/vco2g44/parasitics.toml. The file is committed, and signoff's
-rebuilt check compares it with the rebuild of ``make parasitics-check``.
+designs/vco2g44/parasitics.toml, which is committed.
+
+Magic's resistance extraction is not repeatable to the last digit. For one
+GDS, Magic lists the coupling capacitors of the .ext file in an order that
+follows its memory layout, and extresist then attaches device terminals to
+other points of the resistance network, with the same resistor values. The
+path lengths that Magic reads move the memory layout, and so does a
+preloaded library. A project folder of 15 characters or longer gave c_diff
+140.64 against 138.29 fF at 48 and 32 fingers. A rebuild at efcb1fe with
+libfaketime preloaded (at real time) gave 3.91 fF less c_diff and 0.0065 less
+G_neg ratio at 96 and 32 fingers, under 0.5 fF and 0.002 at the other
+points, and four points unchanged. The environment's variables, the locale, the process numbers, the
+time and the stack limit changed nothing. The extraction therefore runs from
+a scratch folder of 13 characters under /tmp, with PDK_ROOT given as a link
+of 8 characters, which ties the file neither to the project's folder nor to
+the kit's. The CI runs of fbbeaac and efcb1fe still rebuilt files that
+differed from the committed one, while every rebuild on the development host
+gave it byte for byte, so the host's CI run moves Magic's memory in a way not
+found here.
+
+``make parasitics-check`` rebuilds the file and holds it to the committed one
+point by point, within 3% of the added differential capacitance, 3 fF of the
+common-mode capacitance and 0.01 of the G_neg ratio. The first is 1.5 fF at
+the design's size, 0.2% of f0, and the last moves the start-up ratio by
+about 0.03. Signoff's rebuilt check compares the two files byte for byte and
+stays open in signoff/pending with a row that starts with 'tool:'. Sign-off's
+own extraction of the design's gm cell moves in the same way, by 0.07% in the
+start-up ratio at tt between a project folder of 10 characters and one of 15.
 The points are constants of the command, so the file follows the layout
 scripts and not design.toml.
 

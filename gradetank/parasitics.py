@@ -55,6 +55,15 @@ QUANTITIES = {
 # reported as not adding
 CHECK_LIMITS = {"c_diff_ff": 5.0, "c_cm_ff": 5.0, "gneg_ratio": 0.03}
 
+# what a rebuilt file may differ from the committed one at a point, as a
+# share of the committed value plus a constant. Magic's resistance extraction
+# of one GDS attaches terminals elsewhere when its memory layout changes, and
+# a preloaded library alone moved the added capacitance at (96, 32) by 1.8%
+# and the ratio of G_neg by 0.0065. 3% of the added differential capacitance
+# is 1.5 fF at the design's size, 0.2% of f0, and 0.01 of G_neg moves the
+# start-up ratio by about 0.03.
+REBUILD_LIMITS = {"c_diff_ff": (0.03, 0.0), "c_cm_ff": (0.0, 3.0), "gneg_ratio": (0.0, 0.01)}
+
 
 class ParasiticsError(DesignError):
     pass
@@ -482,6 +491,7 @@ class Parasitics:
     lines: dict
     checks: dict
     points: tuple
+    values: dict
 
     def gm(self, cross_fingers, aux_fingers):
         """Added terms of the gm cell in farads and as a ratio of G_neg."""
@@ -561,7 +571,46 @@ def load(path):
     return Parasitics(path=path, frequency_ghz=float(table["frequency_ghz"]), corner=table["corner"],
                       tail_ma=float(table["tail_ma"]), vb_v=float(table["vb_v"]),
                       cross_range=ranges["cross_fingers"], aux_range=ranges["aux_fingers"], lines=fits,
-                      checks=checks, points=tuple((int(cross), int(aux)) for cross, aux in places))
+                      checks=checks, points=tuple((int(cross), int(aux)) for cross, aux in places),
+                      values={(int(row["cross_fingers"]), int(row["aux_fingers"])):
+                              {name: float(row[name]) for name in QUANTITIES} for row in rows})
+
+
+# ------------------------------------------------------------------------------
+# Rebuild against the committed file
+# ------------------------------------------------------------------------------
+
+def allowed(name, committed_value):
+    share, constant = REBUILD_LIMITS[name]
+    return share * abs(committed_value) + constant
+
+
+def differences(committed, rebuilt):
+    """For each quantity, the point whose difference between two files takes
+    the largest part of its limit, as (difference, limit, point). Conditions
+    and points must be the same."""
+    for field in ("frequency_ghz", "corner", "tail_ma", "vb_v", "cross_range", "aux_range", "points"):
+        if getattr(committed, field) != getattr(rebuilt, field):
+            raise ParasiticsError(f"{rebuilt.path}: {field} is {getattr(rebuilt, field)}, "
+                                  f"{committed.path} has {getattr(committed, field)}")
+    found = {}
+    for name in QUANTITIES:
+        rows = [(rebuilt.values[point][name] - committed.values[point][name],
+                 allowed(name, committed.values[point][name]), point) for point in committed.points]
+        found[name] = max(rows, key=lambda row: abs(row[0]) / row[1])
+    return found
+
+
+def compare(committed_path, rebuilt_path):
+    """Lines of the comparison and whether every quantity is within its limit."""
+    found = differences(load(committed_path), load(rebuilt_path))
+    report, within = [], True
+    for name, (difference, limit, point) in found.items():
+        verdict = "within" if abs(difference) <= limit else "past"
+        within = within and verdict == "within"
+        report.append(f"parasitics: {name} of the rebuild differs by {difference:+.4g} at {point}, "
+                      f"{verdict} the {limit:.4g} allowed there")
+    return report, within
 
 
 # ------------------------------------------------------------------------------
@@ -572,6 +621,7 @@ def add_arguments(parser):
     parser.add_argument("plan", help="plan file, for example plans/vco2g44.toml")
     parser.add_argument("--out", help="parasitics.toml to write (default: beside the plan's design)")
     parser.add_argument("--build", default=FOLDER, help="folder of the drawing points")
+    parser.add_argument("--against", help="committed parasitics.toml that the written one must reproduce")
     parser.set_defaults(run=command)
 
 
@@ -609,4 +659,12 @@ def command(args):
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"parasitics: {out}, {sum(item.ru_utime for item in usage):.1f} s user, "
           f"{sum(item.ru_stime for item in usage):.1f} s system")
-    return 0
+    if not args.against:
+        return 0
+    try:
+        report, within = compare(args.against, out)
+    except ParasiticsError as error:
+        print(f"parasitics: {error}")
+        return 1
+    print("\n".join(report))
+    return 0 if within else 1

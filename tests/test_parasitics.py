@@ -297,3 +297,77 @@ def test_kit_link_without_the_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(ParasiticsError, match="PDK_ROOT"):
         parasitics.kit_link()
+
+
+# ------------------------------------------------------------------------------
+# Rebuild against the committed file
+# ------------------------------------------------------------------------------
+
+# a point on the cross line with a large added capacitance, and another
+FAR, NEAR = (96, 16), (8, 16)
+
+
+def rebuilt(conditions, folder, offsets, moved=FAR, name="rebuilt.toml"):
+    path = folder / name
+    path.write_text(parasitics.file_text("vco2g44", conditions, parasitics.POINTS, synthetic(offsets, moved),
+                                         "gradetank parasitics plans/vco2g44.toml"))
+    return path
+
+
+def limit_at(name, point):
+    return parasitics.allowed(name, known(name, *point))
+
+
+def test_same_file_is_within(written):
+    report, within = parasitics.compare(written, written)
+    assert within and len(report) == len(parasitics.QUANTITIES)
+
+
+@pytest.mark.parametrize("name", sorted(parasitics.QUANTITIES))
+@pytest.mark.parametrize("sign", (1, -1))
+def test_rebuild_just_inside_and_past_each_limit(written, conditions, tmp_path, name, sign):
+    step = 10.0 ** -parasitics.QUANTITIES[name]
+    inside = rebuilt(conditions, tmp_path, {name: sign * (limit_at(name, FAR) - 2 * step)}, name="inside.toml")
+    past = rebuilt(conditions, tmp_path, {name: sign * (limit_at(name, FAR) + 2 * step)}, name="past.toml")
+    assert parasitics.compare(written, inside)[1]
+    report, within = parasitics.compare(written, past)
+    assert not within
+    assert any(line.startswith(f"parasitics: {name} ") and "past" in line for line in report)
+
+
+def test_c_diff_limit_follows_the_committed_value(written, conditions, tmp_path):
+    # 3% of the far point's capacitance is past the near point's limit
+    offset = 0.9 * limit_at("c_diff_ff", FAR)
+    assert offset > limit_at("c_diff_ff", NEAR)
+    assert parasitics.compare(written, rebuilt(conditions, tmp_path, {"c_diff_ff": offset}, FAR, "far.toml"))[1]
+    assert not parasitics.compare(written, rebuilt(conditions, tmp_path, {"c_diff_ff": offset}, NEAR,
+                                                   "near.toml"))[1]
+
+
+@pytest.mark.parametrize("order", ((FAR, NEAR), (NEAR, FAR)))
+def test_worst_point_in_both_orders(conditions, tmp_path, order):
+    # the larger part of a limit wins, whichever file holds it
+    small, large = order
+    base = rebuilt(conditions, tmp_path, {"c_cm_ff": 0.5}, small, "base.toml")
+    other = rebuilt(conditions, tmp_path, {"c_cm_ff": 2.5}, large, "other.toml")
+    for first, second in ((base, other), (other, base)):
+        found = parasitics.differences(parasitics.load(first), parasitics.load(second))
+        difference, _, point = found["c_cm_ff"]
+        assert point == large
+        assert abs(difference) == pytest.approx(2.5, abs=0.01)
+
+
+def test_rebuild_at_other_conditions_fails(written, conditions, tmp_path):
+    path = rebuilt(conditions, tmp_path, {})
+    path.write_text(path.read_text().replace("tail_ma        = ", "tail_ma        = 1", 1))
+    with pytest.raises(ParasiticsError, match="tail_ma"):
+        parasitics.compare(written, path)
+
+
+def test_missing_or_garbled_rebuild_fails(written, tmp_path):
+    with pytest.raises(ParasiticsError):
+        parasitics.compare(written, tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(written.read_text()[:300] + "\n[[[")
+    with pytest.raises(ParasiticsError):
+        parasitics.compare(written, garbled)
