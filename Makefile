@@ -77,7 +77,7 @@ schematic: $(VENV_READY)
 # xschem wants its user folder even in batch mode; cells are netlisted as
 # subcircuits, benches as decks
 CELLS   := vco2g44_gm vco2g44_tank vco2g44_bias vco2g44_core
-BENCHES := tb_op tb_leak tb_tune tb_amp tb_push
+BENCHES := tb_op tb_leak tb_tune tb_amp tb_push tb_isf tb_pn
 
 netlist: schematic spiral
 	mkdir -p $(BUILD)/xschem $(HOME)/.xschem

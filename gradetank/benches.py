@@ -574,8 +574,189 @@ def push_text(design, data=()):
     return "\n".join(lines)
 
 
-BENCHES = {"tb_op": op_text, "tb_leak": leak_text, "tb_tune": tune_text, "tb_amp": amp_text, "tb_push": push_text}
-CELL_BENCHES = ("tb_tune", "tb_amp", "tb_push")
+# ------------------------------------------------------------------------------
+# Impulse sensitivity and phase noise
+# ------------------------------------------------------------------------------
+
+# A pilot run of PILOT_CYCLES past the settling gives the period and a rising
+# crossing. The reference and the injected runs then step at exactly a
+# hundredth of that period and share every breakpoint, because every run
+# holds the same pulses, at zero where a run does not inject. Each injection
+# is a trapezoid of one step's rise, flat top and fall, so its charge is the
+# current times two steps. The 1 ohm probes conduct only in the noise runs,
+# through 1 F, and stand at 1e15 ohm in the transients.
+INJECTIONS     = 16
+SPACING        = 8
+PILOT_CYCLES   = 6
+FIRST_CYCLE    = 2
+TAIL_CYCLES    = 3
+STEP_SHARE     = 100
+PILOT_MARGIN   = 1.25
+DQ_SHARE       = 0.005
+NOISE_LOW_HZ   = 1.0e4
+PROBE_OPEN     = 1.0e15
+ISF_RUNS       = ("ref", "diff", "outp", "tail")
+
+# run: the nets that its charge leaves and enters
+INJECTED = {"diff": ("OUTN", "OUTP"), "outp": ("OUTP", "TAIL"), "tail": ("TAIL", "VSS")}
+PROBES   = {"diff": ("OUTP", "OUTN"), "outp": ("OUTP", "TAIL"), "tail": ("TAIL", "VSS")}
+
+
+def pilot_step_s(design):
+    """The pilot's step, a hundredth of the model's shortest period at the
+    bench's code with room for the model's error and the corners."""
+    model = design["model"]["tt"]
+    code = int(model["bench_code"])
+    highest = max(float(model["f_high_ghz"][code]), float(model["f_low_ghz"][code])) * 1e9
+    return 1 / (STEP_SHARE * PILOT_MARGIN * highest)
+
+
+def isf_charge_c(design):
+    """DQ_SHARE of q_max = C_d V_d with the model's swing at tt."""
+    model = design["model"]["tt"]
+    frequency = float(model["f0_small_ghz"][0]) * 1e9
+    inductance = spiral.current_sheet_h(spiral.from_design(design))
+    c_diff = 1 / ((2 * math.pi * frequency) ** 2 * inductance)
+    return DQ_SHARE * c_diff * float(model["swing_vpp"]) / 2
+
+
+def isf_elements(step_ps):
+    """Parked injection sources and the noise probes."""
+    lines = ["* injections, parked past the run until the pilot places them"]
+    for run, (leave, enter) in INJECTED.items():
+        for k in range(INJECTIONS):
+            lines.append(f"i{run}{k} {leave} {enter} dc 0 pulse(0 0 1 {step_ps:g}p {step_ps:g}p {step_ps:g}p 1)")
+    lines.append("* noise probes and the noise runs' input")
+    for probe, (plus, minus) in PROBES.items():
+        lines += [f"rp{probe} {plus} p{probe} {PROBE_OPEN:g} noisy=0", f"cp{probe} p{probe} {minus} 1"]
+    lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1 noisy=0"]
+    return lines
+
+
+def isf_noise(edge):
+    """Short-circuit noise current of each probe at the pilot's f0 and at
+    NOISE_LOW_HZ, in A^2/Hz, and the per-device file of the differential
+    probe at f0. ngspice's noise analysis does not run under KLU, and saves
+    nothing while a transient's save list stands."""
+    lines = ["option sparse", "delete all", "save all"]
+    for probe, (plus, _) in PROBES.items():
+        lines += [f"alter rp{probe} = 1"]
+        for key, hz in (("white", "$&const.f0"), ("low", f"{NOISE_LOW_HZ:g}")):
+            lines += [f"noise v({plus},p{probe}) vnin lin 1 {hz} {hz} 1"]
+            if probe == "diff" and key == "white":
+                lines.append(f"print all > isf_e{edge}_noise.txt")
+            lines += ["let const.s = onoise_spectrum * onoise_spectrum",
+                      f"echo isf: {edge} noise_{probe}_{key} $&const.s",
+                      "destroy $curplot"]
+        lines.append(f"alter rp{probe} = {PROBE_OPEN:g}")
+    return lines + [f"echo isf: {edge} noise_low_hz {NOISE_LOW_HZ:g}"]
+
+
+def isf_placed(run, amplitude):
+    """The injections of one run at the delays the pilot gave."""
+    return [f"alter @i{run}{k}[pulse] = [ 0 {amplitude} $&const.d{k} $&const.h $&const.h $&const.h 1 ]"
+            for k in range(INJECTIONS)]
+
+
+def isf_edge(design, edge, tune):
+    """Noise, pilot, reference and the three injected runs at one Vtune."""
+    model = design["model"]["tt"]
+    code = int(model["bench_code"])
+    frequency = (float(model["f_low_ghz"][code]) + (float(model["f_high_ghz"][code])
+                 - float(model["f_low_ghz"][code])) * tune) * 1e9
+    charge = isf_charge_c(design)
+    inductance = spiral.current_sheet_h(spiral.from_design(design))
+    last = FIRST_CYCLE + SPACING * (INJECTIONS - 1)
+    lines = [f"* edge {edge}: Vtune {tune:g} V",
+             f"alter vtune dc = {tune:g}",
+             f"echo isf: {edge} tune_v {tune:g}",
+             f"echo isf: {edge} vdd_v $&const.vdd_v",
+             f"echo isf: {edge} dq_c {charge:.6g}",
+             f"echo isf: {edge} inductance_h {inductance:.6g}",
+             "option klu",
+             "* pilot: the period and the last rising crossing before the first injection",
+             "delete all",
+             "save OUTP OUTN",
+             f"let const.pilot = {SETTLE_NS:g}e-9 + {PILOT_CYCLES + 1:g} / {frequency:.6g}",
+             f"tran {pilot_step_s(design):.6g} $&const.pilot 0 {pilot_step_s(design):.6g}",
+             "let vd = v(OUTP) - v(OUTN)",
+             "let ta = -1", "let tb = -1",
+             f"meas tran ta when vd=0 rise=1 td={SETTLE_NS:g}n",
+             f"meas tran tb when vd=0 rise={PILOT_CYCLES + 1} td={SETTLE_NS:g}n",
+             f"let const.period = (tb - ta) / {PILOT_CYCLES}",
+             "let const.first = tb",
+             "let const.f0 = 1 / const.period",
+             f"let const.h = const.period / {STEP_SHARE}",
+             f"let const.amp = {charge:.6g} / (2 * const.h)",
+             f"echo isf: {edge} step_s $&const.h",
+             "destroy $curplot",
+             *isf_noise(edge),
+             "option klu",
+             "delete all",
+             "save OUTP OUTN vvdd#branch"]
+    for k in range(INJECTIONS):
+        lines += [f"let const.d{k} = const.first + ({FIRST_CYCLE + SPACING * k} + {k}/{INJECTIONS}) * const.period"
+                  " - 1.5 * const.h",
+                  f"let const.c{k} = const.d{k} + 1.5 * const.h",
+                  f"echo isf: {edge} inject_{k}_s $&const.c{k}"]
+    lines.append(f"let const.stop = const.first + ({last} + {SPACING + TAIL_CYCLES} + 1/2) * const.period")
+    for run in INJECTED:
+        lines += isf_placed(run, 0)
+    for run in ISF_RUNS:
+        if run != "ref":
+            lines += isf_placed(run, "$&const.amp")
+        lines += [f"* run {run}",
+                  "tran $&const.h $&const.stop 0 $&const.h",
+                  "let vd = v(OUTP) - v(OUTN)",
+                  f"wrdata isf_e{edge}_{run}.data vd"]
+        if run == "ref":
+            lines += ["let ta = -1", "let tb = -1", "let supply = 0",
+                      "meas tran ta when vd=0 rise=1 td=$&const.first",
+                      f"meas tran tb when vd=0 rise={last + 1} td=$&const.first",
+                      f"let const.period = (tb - ta) / {last}",
+                      "meas tran supply avg i(vvdd) from=$&const.first to=$&const.stop",
+                      "let const.supply = -supply",
+                      f"echo isf: {edge} period_s $&const.period",
+                      f"echo isf: {edge} supply_a $&const.supply"]
+        else:
+            lines += isf_placed(run, 0)
+        lines.append("destroy $curplot")
+    return lines
+
+
+def isf_deck(design, tunes, data=()):
+    names = ["vdd_v", "bit", "bit_v", "code", "s", "h", "amp", "pilot", "period", "first", "f0", "stop", "supply"]
+    names += [f"{prefix}{k}" for k in range(INJECTIONS) for prefix in ("d", "c")]
+    lines = kicked_tank(design) + isf_elements(pilot_step_s(design) * 1e12) + [
+        "",
+        ".control",
+        "set num_threads = 1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *(f"let {name} = 0" for name in names),
+        f"let code = {int(design['model']['tt']['bench_code'])}",
+        "op",
+        "let const.vdd_v = v(VDD)",
+        *code_bits(design),
+    ]
+    for edge, tune in enumerate(tunes):
+        lines += isf_edge(design, edge, tune)
+    return "\n".join(lines + [*data, ".endc"])
+
+
+def isf_text(design, data=()):
+    """The three injections at band centre."""
+    return isf_deck(design, (PUSH_TUNE_V,), data)
+
+
+def pn_text(design, data=()):
+    """The three injections at both band edges."""
+    return isf_deck(design, (0.0, 1.0), data)
+
+
+BENCHES = {"tb_op": op_text, "tb_leak": leak_text, "tb_tune": tune_text, "tb_amp": amp_text, "tb_push": push_text,
+           "tb_isf": isf_text, "tb_pn": pn_text}
+CELL_BENCHES = ("tb_tune", "tb_amp", "tb_push", "tb_isf", "tb_pn")
 
 
 # ------------------------------------------------------------------------------
