@@ -584,7 +584,8 @@ def push_text(design, data=()):
 # holds the same pulses, at zero where a run does not inject. Each injection
 # is a trapezoid of one step's rise, flat top and fall, so its charge is the
 # current times two steps. The 1 ohm probes conduct only in the noise runs,
-# through 1 F, and stand at 1e15 ohm in the transients.
+# through 1 F. In the transients they stand at 1e15 ohm and 1e-18 F, since a
+# farad's companion conductance stalls the step control.
 INJECTIONS     = 16
 SPACING        = 8
 PILOT_CYCLES   = 6
@@ -595,6 +596,8 @@ PILOT_MARGIN   = 1.25
 DQ_SHARE       = 0.005
 NOISE_LOW_HZ   = 1.0e4
 PROBE_OPEN     = 1.0e15
+PROBE_BLOCK    = 1.0
+PROBE_CUT      = 1.0e-18
 ISF_RUNS       = ("ref", "diff", "outp", "tail")
 
 # run: the nets that its charge leaves and enters
@@ -628,7 +631,7 @@ def isf_elements(step_ps):
             lines.append(f"i{run}{k} {leave} {enter} dc 0 pulse(0 0 1 {step_ps:g}p {step_ps:g}p {step_ps:g}p 1)")
     lines.append("* noise probes and the noise runs' input")
     for probe, (plus, minus) in PROBES.items():
-        lines += [f"rp{probe} {plus} p{probe} {PROBE_OPEN:g} noisy=0", f"cp{probe} p{probe} {minus} 1"]
+        lines += [f"rp{probe} {plus} p{probe} {PROBE_OPEN:g} noisy=0", f"cp{probe} p{probe} {minus} {PROBE_CUT:g}"]
     lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1 noisy=0"]
     return lines
 
@@ -640,7 +643,7 @@ def isf_noise(edge):
     nothing while a transient's save list stands."""
     lines = ["option sparse", "delete all", "save all"]
     for probe, (plus, _) in PROBES.items():
-        lines += [f"alter rp{probe} = 1"]
+        lines += [f"alter rp{probe} = 1", f"alter cp{probe} = {PROBE_BLOCK:g}"]
         for key, hz in (("white", "$&const.f0"), ("low", f"{NOISE_LOW_HZ:g}")):
             lines += [f"noise v({plus},p{probe}) vnin lin 1 {hz} {hz} 1"]
             if probe == "diff" and key == "white":
@@ -648,7 +651,7 @@ def isf_noise(edge):
             lines += ["let const.s = onoise_spectrum * onoise_spectrum",
                       f"echo isf: {edge} noise_{probe}_{key} $&const.s",
                       "destroy $curplot"]
-        lines.append(f"alter rp{probe} = {PROBE_OPEN:g}")
+        lines += [f"alter rp{probe} = {PROBE_OPEN:g}", f"alter cp{probe} = {PROBE_CUT:g}"]
     return lines + [f"echo isf: {edge} noise_low_hz {NOISE_LOW_HZ:g}"]
 
 
