@@ -1855,3 +1855,123 @@ CACE's corner is a process section only, without the high and low resistors
 and capacitors of the ss and ff corners, so a full CACE sweep is not the
 sign-off corners, and sign-off stays with signoff. When the top cell is
 drawn, the stand-in goes and the templates stop including the spiral.
+
+6.5 ISF post-processing
+-----------------------
+
+The isf and pn benches take the impulse sensitivity function of the core from
+transients, after the Hajimiri model ('Fully integrated low-voltage low-power
+LC VCO', thesis, section 2.3.2). Once the oscillation has settled, a charge dq
+is injected at 16 phases a sixteenth of a cycle apart, one injection every
+8 cycles, in one transient, and a reference transient without injections is
+run on the same time grid. Three injection runs are made: diff (OUTN to OUTP),
+outp (OUTP to TAIL) and tail (TAIL to VSS). After each deck, signoff runs
+``python3 -m gradetank.isf isf`` or ``python3 -m gradetank.isf pn`` from the
+project's root, which reads the deck's files in $SIGNOFF_DIR. It imports only
+numpy from outside the standard library, so that the system python3 can run
+it.
+
+The zero crossings of vd = V(OUTP) - V(OUTN), rising and falling, are found
+by linear interpolation, and each crossing of a run is paired with the
+reference's crossing of the same index and type. The time shift of injection
+K is the mean shift of the crossings from 5 to 7.5 periods after it, and the
+shift before the first injection is taken from 3 to 0.5 periods ahead of it.
+The phase step is minus 2 pi times the change of shift over the period, so an
+earlier crossing is an advance. The phase of an injection is measured from
+the last rising crossing of the reference before it. Gamma_K is q_max times
+the step over dq, where q_max = C_d V_d, C_d = 1 / (w0^2 L) with the
+inductance that the deck gives, and V_d is the peak of vd in the reference
+over the injections. The same q_max normalises the three runs. Gamma_rms is
+the rms of the 16 values, c0 is twice their mean, and c1 to c7 are printed
+with their phases in a table after the figures.
+
+The phase noise at 1 MHz is the sum of four parts, listed in the following
+table. S is the single-sided short-circuit noise current at f0 that the deck
+gives for each probe, and the flicker corner of a probe is
+f_low (S_low / S - 1) from its noise at noise_low_hz, or zero where S_low is
+not above S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Run
+     - Expression
+   * - thermal
+     - diff
+     - eq 2-18, S Gamma_rms^2 / (2 q_max^2 dw^2)
+   * - flicker
+     - outp
+     - eq 2-19, S c0^2 / (8 q_max^2 dw^2) times f_c / df
+   * - tail thermal
+     - tail
+     - eq 2-18 with the tail's Gamma_rms and S
+   * - tail flicker
+     - tail
+     - eq 2-19 with the tail's c0, S and corner
+
+The printed figures are listed in the following table. In the pn mode every
+figure of an edge carries the suffix _edge0 or _edge1, and pn_1m_dbc and
+fom_dbc follow for the edge with the higher phase noise. fom_dbc is eq 4-9
+(section 4.4 of the thesis) with P_DC = vdd_v times supply_a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - gamma_rms
+     - Gamma_rms of the diff run
+   * - c0
+     - c0 of the outp run
+   * - pn_1m_dbc
+     - sum of the four parts, dBc/Hz
+   * - pn_thermal_dbc, pn_flicker_dbc
+     - the first two parts, dBc/Hz
+   * - pn_tail_dbc, pn_tail_thermal_dbc, pn_tail_flicker_dbc
+     - the two tail parts together and apart, dBc/Hz
+   * - gamma_rms_tail, c0_tail
+     - Gamma_rms and c0 of the tail run
+   * - f_ghz
+     - 1 / period_s
+   * - amplitude_change
+     - largest relative move of the peak of abs(vd) in the cycle after an
+       injection, over the three runs
+   * - pn_share_spiral_dbc, pn_share_gm_dbc, pn_share_tank_dbc,
+       pn_share_bias_dbc
+     - the thermal part of each source's share of the diff noise, dBc/Hz
+
+A part whose power is zero, such as a flicker part below its corner, is
+printed as -inf, which signoff reads as no number. The script exits with 1
+and gives the reason on stderr when an input cannot be used. The limits of a
+usable set of runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+   * - amplitude after an injection, against the reference (dq too large)
+     - 1%
+   * - injection phase off its sixteenth of a cycle
+     - 0.01 cycle
+   * - phase before the first injection
+     - 1% of the run's rms phase step
+   * - period_s against the reference's rising crossings over the injections
+     - 0.2%
+   * - sum of the four shares against noise_diff_white
+     - 2%
+   * - shift of a paired crossing
+     - 0.25 period
+   * - next injection after the window of the last
+     - more than 7.5 periods
+
+A run is also refused when a file is missing, empty or garbled, when its
+header is not a time column with vd, when time does not increase, when its
+crossing count before the first injection differs from the reference's, or
+when no injection moved its phase. Linear interpolation reads each phase
+step long by up to (w0 h)^2 / 6 for a time step h when every crossing falls
+at the same place between two samples, 0.1% at the 5 ps step of the
+transient benches. tests/test_isf.py recovers a known ISF of the first two
+harmonics from synthetic runs within 0.1%, and checks each limit from both
+sides.

@@ -80,7 +80,7 @@ table, serious ones first.
      - A single-ended injection from OUTP to TAIL, along the drain noise path
        of M1, gives C0. The differential injection carries the tank noise.
      - Synthetic phase shifts with known coefficients, recovered within
-       0.1%. Pending ``gradetank:isf_postprocessing``.
+       0.1% (tests/test_isf.py, design notes, section 6.5).
    * - R5
      - Bench and Monte Carlo time exceeded the budgets two to five times. The
        ISF needs a step of T/100 (Gamma_rms error 0.3%, 6% at T/25). A

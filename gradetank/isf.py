@@ -1,0 +1,477 @@
+# ==============================================================================
+# isf.py  ISF and phase noise from the injection transients
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gradetank.model import fom_dbc
+
+INJECTIONS = 16
+RUNS       = ("diff", "outp", "tail")
+SOURCES    = ("spiral", "gm", "tank", "bias")
+OFFSET_HZ  = 1e6
+ORDERS     = 7
+
+# windows of the time shifts, in periods after an injection and before the first
+SETTLED  = (5.0, 7.5)
+BASELINE = (-3.0, -0.5)
+
+# limits of a usable set of runs
+AMPLITUDE_LIMIT = 0.01    # relative move of the peak in the cycle after an injection
+SPACING_LIMIT   = 0.01    # injection phase off its slot, in cycles
+BASELINE_LIMIT  = 0.01    # phase before the first injection, of the rms phase step
+PERIOD_LIMIT    = 0.002   # period_s against the reference's crossings
+SHARE_LIMIT     = 0.02    # sum of the shares against noise_diff_white
+SLIP_LIMIT      = 0.25    # shift of a matched crossing, in periods
+
+KEYS = ("tune_v", "vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
+        *(f"inject_{k}_s" for k in range(INJECTIONS)),
+        *(f"noise_{run}_{part}" for run in RUNS for part in ("white", "low")),
+        *(f"share_{source}" for source in SOURCES))
+
+POSITIVE = ("vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
+            *(f"noise_{run}_white" for run in RUNS))
+
+LOG_LINE = re.compile(r"\s*isf:(.*)")
+
+
+class IsfError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def read_log(path):
+    """{edge: {key: value}} of the 'isf: EDGE KEY VALUE' lines of an ngspice log."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise IsfError(f"{path}: {error}") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = LOG_LINE.match(line)
+        if not match:
+            continue
+        words = match[1].split()
+        try:
+            edge, key, value = int(words[0]), words[1], float(words[2])
+        except (ValueError, IndexError):
+            raise IsfError(f"{path}:{number}: '{line.strip()}' is not 'isf: EDGE KEY VALUE'") from None
+        if len(words) != 3 or edge < 0 or not re.fullmatch(r"\w+", key):
+            raise IsfError(f"{path}:{number}: '{line.strip()}' is not 'isf: EDGE KEY VALUE'")
+        if not math.isfinite(value):
+            raise IsfError(f"{path}:{number}: {key} of edge {edge} is not finite")
+        values = found.setdefault(edge, {})
+        if key in values and values[key] != value:
+            raise IsfError(f"{path}:{number}: {key} of edge {edge} is given twice, as {values[key]:g} and {value:g}")
+        values[key] = value
+    return found
+
+
+def edge_values(log, edge, path):
+    """The keys of one edge, every one present, the physical ones above zero
+    and the shares adding up to the diff noise."""
+    values = log.get(edge)
+    if not values:
+        raise IsfError(f"{path}: no isf line of edge {edge}")
+    missing = [key for key in KEYS if key not in values]
+    if missing:
+        raise IsfError(f"{path}: edge {edge} has no {', '.join(missing)}")
+    for key in POSITIVE:
+        if values[key] <= 0:
+            raise IsfError(f"{path}: {key} of edge {edge} must be above zero, not {values[key]:g}")
+    negative = [key for key in KEYS if key.startswith(("noise_", "share_")) and values[key] < 0]
+    if negative:
+        raise IsfError(f"{path}: edge {edge} has a negative {', '.join(negative)}")
+    shares = sum(values[f"share_{source}"] for source in SOURCES)
+    if abs(shares / values["noise_diff_white"] - 1) > SHARE_LIMIT:
+        raise IsfError(f"{path}: the shares of edge {edge} add up to {shares:.4g} A^2/Hz against "
+                       f"noise_diff_white {values['noise_diff_white']:.4g}, past {100 * SHARE_LIMIT:g}%")
+    return values
+
+
+def read_waveform(path):
+    """(time, vd) of an ngspice wrdata file with one time column and vector names."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise IsfError(f"{path}: {error}") from None
+    if not lines:
+        raise IsfError(f"{path}: empty")
+    names = lines[0].lower().split()
+    if names[:1] != ["time"] or names.count("vd") != 1 or names.count("time") != 1:
+        raise IsfError(f"{path}: the header '{lines[0].strip()}' has no time column followed by vd")
+    if len(lines) < 3:
+        raise IsfError(f"{path}: fewer than two rows")
+    try:
+        rows = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise IsfError(f"{path}: garbled row ({error})") from None
+    if rows.shape[1] != len(names):
+        raise IsfError(f"{path}: {rows.shape[1]} columns under a header of {len(names)}")
+    if not np.all(np.isfinite(rows)):
+        raise IsfError(f"{path}: a value is not finite")
+    time, vd = rows[:, 0], rows[:, names.index("vd")]
+    if np.any(np.diff(time) <= 0):
+        raise IsfError(f"{path}: time does not increase at row {int(np.argmax(np.diff(time) <= 0)) + 2}")
+    return time, vd
+
+
+# ------------------------------------------------------------------------------
+# Waveform measures
+# ------------------------------------------------------------------------------
+
+def crossings(time, values):
+    """(rising, falling) zero crossings, linearly interpolated; a sample at
+    exactly zero counts as positive."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    negative = values < 0
+    found = []
+    for index in (np.flatnonzero(negative[:-1] & ~negative[1:]), np.flatnonzero(~negative[:-1] & negative[1:])):
+        before, after = values[index], values[index + 1]
+        found.append(time[index] - before * (time[index + 1] - time[index]) / (after - before))
+    return tuple(found)
+
+
+def peak(time, values, start, stop):
+    """Largest value in [start, stop], on a parabola through the three samples
+    at the largest one where its vertex lies between them."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    if inside.size == 0:
+        raise IsfError(f"no sample between {start:.6g} and {stop:.6g} s")
+    k = inside[np.argmax(values[inside])]
+    if k == 0 or k == time.size - 1:
+        return float(values[k])
+
+    # times taken from the middle sample to keep the squares well scaled
+    left, right = time[k - 1] - time[k], time[k + 1] - time[k]
+    slope_left = (values[k] - values[k - 1]) / -left
+    slope_right = (values[k + 1] - values[k]) / right
+    curvature = (slope_right - slope_left) / (right - left)
+    if curvature >= 0:
+        return float(values[k])
+    linear = slope_left - curvature * left
+    vertex = -linear / (2 * curvature)
+    if not left <= vertex <= right:
+        return float(values[k])
+    return float(values[k] + linear * vertex + curvature * vertex ** 2)
+
+
+def time_shift(reference, run, start, stop, period):
+    """Mean of run minus reference over the crossings whose reference time
+    lies in [start, stop], matched by index and type."""
+    shifts = []
+    for reference_times, run_times in zip(reference, run):
+        index = np.flatnonzero((reference_times >= start) & (reference_times <= stop))
+        if index.size and index[-1] >= run_times.size:
+            raise IsfError(f"the run ends before the crossings up to {stop:.6g} s")
+        shifts.append(run_times[index] - reference_times[index])
+    shifts = np.concatenate(shifts)
+    if shifts.size == 0:
+        raise IsfError(f"no crossing between {start:.6g} and {stop:.6g} s")
+
+    # beyond a quarter period the index pairs a crossing with its neighbour
+    if np.max(np.abs(shifts)) > SLIP_LIMIT * period:
+        raise IsfError(f"a crossing moved by {np.max(np.abs(shifts)) / period:.3f} of a period "
+                       f"between {start:.6g} and {stop:.6g} s, past the {SLIP_LIMIT:g} that index matching allows")
+    return float(np.mean(shifts))
+
+
+def phase_steps(reference, run, injections, period):
+    """(steps, baseline): the phase step of each injection, rad, an earlier
+    crossing being an advance, and the phase before the first one."""
+    shifts = [time_shift(reference, run, injections[0] + BASELINE[0] * period,
+                         injections[0] + BASELINE[1] * period, period)]
+    for time in injections:
+        shifts.append(time_shift(reference, run, time + SETTLED[0] * period, time + SETTLED[1] * period, period))
+    shifts = np.array(shifts)
+    return -2 * math.pi * np.diff(shifts) / period, -2 * math.pi * shifts[0] / period
+
+
+def injection_phases(rising, injections, period):
+    """Phase of each injection after the last rising crossing of the reference, rad."""
+    phases = []
+    for time in injections:
+        before = rising[rising < time]
+        if before.size == 0:
+            raise IsfError(f"no rising crossing of the reference before the injection at {time:.6g} s")
+        phases.append(2 * math.pi * (time - before[-1]) / period)
+    return np.array(phases)
+
+
+def check_spacing(phases, count=INJECTIONS):
+    """Refuse phases that are not count equally spaced values of a cycle."""
+    phases = np.asarray(phases, float)
+    if phases.size != count:
+        raise IsfError(f"{phases.size} injection phases, not {count}")
+    slot = 2 * math.pi / count
+    offset = np.angle(np.mean(np.exp(1j * count * phases))) / count
+    slots = np.round((phases - offset) / slot)
+    errors = (phases - offset - slots * slot) / (2 * math.pi)
+    worst = int(np.argmax(np.abs(errors)))
+    if abs(errors[worst]) > SPACING_LIMIT:
+        raise IsfError(f"injection {worst} lies {abs(errors[worst]):.4f} of a cycle off its slot, "
+                       f"past {SPACING_LIMIT:g}; the phases are not equally spaced")
+    if len(set(np.mod(slots, count).astype(int))) != count:
+        raise IsfError("two injections share a phase slot; the phases are not equally spaced")
+
+
+def amplitude_change(reference, run, injections, period):
+    """Largest relative move of the peak |vd| in the cycle after each injection."""
+    changes = []
+    for time in injections:
+        before = peak(reference[0], np.abs(reference[1]), time, time + period)
+        after = peak(run[0], np.abs(run[1]), time, time + period)
+        changes.append(abs(after / before - 1))
+    return max(changes)
+
+
+# ------------------------------------------------------------------------------
+# ISF
+# ------------------------------------------------------------------------------
+
+def tank_charge(period, inductance, peak_v):
+    """q_max = C_d V_d, with C_d = 1 / (w0^2 L)."""
+    return peak_v * period ** 2 / (4 * math.pi ** 2 * inductance)
+
+
+def gamma_rms(gamma):
+    return float(np.sqrt(np.mean(np.square(gamma))))
+
+
+def fourier(phases, gamma, orders=ORDERS):
+    """(c, theta) of Gamma(x) = c0/2 + sum c_n cos(n x + theta_n), n = 0 .. orders."""
+    phases, gamma = np.asarray(phases, float), np.asarray(gamma, float)
+    c, theta = [2 * float(np.mean(gamma))], [0.0]
+    for n in range(1, orders + 1):
+        term = 2 * np.mean(gamma * np.exp(-1j * n * phases))
+        c.append(float(abs(term)))
+        theta.append(float(np.angle(term)))
+    return c, theta
+
+
+# ------------------------------------------------------------------------------
+# Phase noise
+# ------------------------------------------------------------------------------
+
+def flicker_corner(white, low, low_hz):
+    """Corner of a white plus 1/f current noise from its PSD at two frequencies."""
+    return low_hz * (low / white - 1) if low > white else 0.0
+
+
+def pn_thermal(white, gamma, charge, offset_hz=OFFSET_HZ):
+    """Eq 2-18 as a power ratio, 1/Hz."""
+    return white * (gamma / charge) ** 2 / (2 * (2 * math.pi * offset_hz) ** 2)
+
+
+def pn_flicker(white, c0, charge, corner_hz, offset_hz=OFFSET_HZ):
+    """Eq 2-19 as a power ratio, 1/Hz."""
+    return white * (c0 / charge) ** 2 / (8 * (2 * math.pi * offset_hz) ** 2) * corner_hz / offset_hz
+
+
+def dbc(ratio):
+    return 10 * math.log10(ratio) if ratio > 0 else -math.inf
+
+
+def worse_edge(pn_by_edge):
+    """The edge with the higher phase noise; the first one on a tie."""
+    edges = list(pn_by_edge)
+    if not edges:
+        raise IsfError("no edge to compare")
+    return max(edges, key=lambda edge: (pn_by_edge[edge], -edges.index(edge)))
+
+
+# ------------------------------------------------------------------------------
+# One edge
+# ------------------------------------------------------------------------------
+
+def injection_times(values):
+    period = values["period_s"]
+    times = np.array([values[f"inject_{k}_s"] for k in range(INJECTIONS)])
+    gaps = np.diff(times)
+    if np.any(gaps <= SETTLED[1] * period):
+        k = int(np.argmax(gaps <= SETTLED[1] * period))
+        raise IsfError(f"injection {k + 1} is not later than the window of injection {k}, "
+                       f"{SETTLED[1]:g} periods after it")
+    return times
+
+
+def measure_run(folder, edge, run, reference, reference_crossings, injections, period):
+    path = Path(folder) / f"isf_e{edge}_{run}.data"
+    waveform = read_waveform(path)
+    run_crossings = crossings(*waveform)
+
+    # both runs are the same transient up to the first injection
+    before = injections[0] + BASELINE[1] * period
+    counts = [sum(int(np.sum(times < before)) for times in found) for found in (reference_crossings, run_crossings)]
+    if counts[0] != counts[1]:
+        raise IsfError(f"{path}: {counts[1]} crossings before {before:.6g} s against the reference's {counts[0]}")
+
+    change = amplitude_change(reference, waveform, injections, period)
+    if change > AMPLITUDE_LIMIT:
+        raise IsfError(f"{path}: the amplitude moves by {100 * change:.2f}% after an injection, past "
+                       f"{100 * AMPLITUDE_LIMIT:g}%; dq is too large")
+
+    try:
+        steps, baseline = phase_steps(reference_crossings, run_crossings, injections, period)
+    except IsfError as error:
+        raise IsfError(f"{path}: {error}") from None
+    spread = float(np.sqrt(np.mean(steps ** 2)))
+    if spread == 0:
+        raise IsfError(f"{path}: no injection moved the phase")
+    if abs(baseline) > BASELINE_LIMIT * spread:
+        raise IsfError(f"{path}: the phase before the first injection is {baseline:.3e} rad, past "
+                       f"{BASELINE_LIMIT:g} of the rms step of {spread:.3e} rad; the run is not the reference's transient")
+    return steps, change
+
+
+def analyse_edge(folder, edge, values):
+    """The ISF of the three injection runs of one edge and its phase-noise budget."""
+    folder = Path(folder)
+    period = values["period_s"]
+    injections = injection_times(values)
+
+    # reference
+    path = folder / f"isf_e{edge}_ref.data"
+    reference = read_waveform(path)
+    reference_crossings = crossings(*reference)
+    start, stop = injections[0] + BASELINE[0] * period, injections[-1] + SETTLED[1] * period
+    if reference[0][0] > start or reference[0][-1] < stop:
+        raise IsfError(f"{path}: runs from {reference[0][0]:.6g} to {reference[0][-1]:.6g} s, "
+                       f"not over {start:.6g} to {stop:.6g} s")
+    rising = reference_crossings[0][(reference_crossings[0] >= start) & (reference_crossings[0] <= stop)]
+    if rising.size < 2:
+        raise IsfError(f"{path}: no oscillation between {start:.6g} and {stop:.6g} s")
+    measured = (rising[-1] - rising[0]) / (rising.size - 1)
+    if abs(measured / period - 1) > PERIOD_LIMIT:
+        raise IsfError(f"{path}: the reference's period is {measured:.6g} s against period_s {period:.6g} s, "
+                       f"past {100 * PERIOD_LIMIT:g}%")
+    try:
+        phases = injection_phases(reference_crossings[0], injections, period)
+        check_spacing(phases)
+    except IsfError as error:
+        raise IsfError(f"{path}: {error}") from None
+    charge = tank_charge(period, values["inductance_h"], peak(*reference, start, stop))
+
+    # injections
+    figures = {"q_max_c": charge, "f_ghz": 1e-9 / period, "amplitude_change": 0.0}
+    coefficients = {}
+    for run in RUNS:
+        steps, change = measure_run(folder, edge, run, reference, reference_crossings, injections, period)
+        gamma = charge * steps / values["dq_c"]
+        coefficients[run] = fourier(phases, gamma)
+        figures[f"gamma_rms_{run}"] = gamma_rms(gamma)
+        figures[f"c0_{run}"] = coefficients[run][0][0]
+        figures["amplitude_change"] = max(figures["amplitude_change"], change)
+
+    # budget
+    corners = {run: flicker_corner(values[f"noise_{run}_white"], values[f"noise_{run}_low"], values["noise_low_hz"])
+               for run in RUNS}
+    parts = {
+        "thermal":      pn_thermal(values["noise_diff_white"], figures["gamma_rms_diff"], charge),
+        "flicker":      pn_flicker(values["noise_outp_white"], figures["c0_outp"], charge, corners["outp"]),
+        "tail_thermal": pn_thermal(values["noise_tail_white"], figures["gamma_rms_tail"], charge),
+        "tail_flicker": pn_flicker(values["noise_tail_white"], figures["c0_tail"], charge, corners["tail"]),
+    }
+    figures |= {f"pn_{name}": ratio for name, ratio in parts.items()}
+    figures["pn_total"] = sum(parts.values())
+    figures |= {f"pn_share_{source}": pn_thermal(values[f"share_{source}"], figures["gamma_rms_diff"], charge)
+                for source in SOURCES}
+    figures |= {f"corner_{run}_hz": corner for run, corner in corners.items()}
+    figures["power_w"] = values["vdd_v"] * values["supply_a"]
+    return figures, coefficients
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def report_lines(figures, suffix=""):
+    """The figures of one edge as 'name = number'."""
+    printed = [
+        ("gamma_rms",           figures["gamma_rms_diff"]),
+        ("c0",                  figures["c0_outp"]),
+        ("pn_1m_dbc",           dbc(figures["pn_total"])),
+        ("pn_thermal_dbc",      dbc(figures["pn_thermal"])),
+        ("pn_flicker_dbc",      dbc(figures["pn_flicker"])),
+        ("pn_tail_dbc",         dbc(figures["pn_tail_thermal"] + figures["pn_tail_flicker"])),
+        ("pn_tail_thermal_dbc", dbc(figures["pn_tail_thermal"])),
+        ("pn_tail_flicker_dbc", dbc(figures["pn_tail_flicker"])),
+        ("gamma_rms_tail",      figures["gamma_rms_tail"]),
+        ("c0_tail",             figures["c0_tail"]),
+        ("f_ghz",               figures["f_ghz"]),
+        ("amplitude_change",    figures["amplitude_change"]),
+        *((f"pn_share_{source}_dbc", dbc(figures[f"pn_share_{source}"])) for source in SOURCES),
+    ]
+    return [f"{name}{suffix} = {value:.6g}" for name, value in printed]
+
+
+def coefficient_lines(coefficients, edge):
+    """Fourier coefficients of the three runs, as a table without '='."""
+    lines = [f"isf coefficients of edge {edge}, c_n and theta_n (rad)",
+             "  n" + "".join(f"  {run + ' c_n':>12}  {run + ' theta_n':>12}" for run in RUNS)]
+    for n in range(ORDERS + 1):
+        lines.append(f"{n:3d}" + "".join(f"  {coefficients[run][0][n]:12.5g}  {coefficients[run][1][n]:12.4f}"
+                                          for run in RUNS))
+    return lines
+
+
+def isf_command(folder):
+    path = Path(folder) / "run.log"
+    log = read_log(path)
+    figures, coefficients = analyse_edge(folder, 0, edge_values(log, 0, path))
+    return report_lines(figures) + coefficient_lines(coefficients, 0)
+
+
+def pn_command(folder):
+    path = Path(folder) / "run.log"
+    log = read_log(path)
+    results = {edge: analyse_edge(folder, edge, edge_values(log, edge, path)) for edge in (0, 1)}
+    lines = []
+    for edge, (figures, _) in results.items():
+        lines += report_lines(figures, f"_edge{edge}")
+    worse = worse_edge({edge: dbc(figures["pn_total"]) for edge, (figures, _) in results.items()})
+    figures = results[worse][0]
+    noise = dbc(figures["pn_total"])
+    lines += [f"pn_1m_dbc = {noise:.6g}",
+              f"fom_dbc = {fom_dbc(noise, figures['power_w'], figures['f_ghz'] * 1e9, OFFSET_HZ):.6g}"]
+    for edge, (_, coefficients) in results.items():
+        lines += coefficient_lines(coefficients, edge)
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gradetank.isf",
+                                     description="ISF and phase noise of the injection transients in $SIGNOFF_DIR")
+    parser.add_argument("mode", choices=("isf", "pn"), help="isf: edge 0; pn: edges 0 and 1 and the worse")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise IsfError("SIGNOFF_DIR is not set")
+        lines = isf_command(folder) if args.mode == "isf" else pn_command(folder)
+    except IsfError as error:
+        print(f"isf: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,498 @@
+# ==============================================================================
+# test_isf.py  ISF post-processing on synthetic injection runs
+# ==============================================================================
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gradetank import isf
+from gradetank.isf import IsfError
+from gradetank.model import fom_dbc
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LOG   = CASES / "isf_run_log.txt"
+
+# Known ISFs as (c0, (c1, theta1), (c2, theta2)); the tail's is mostly its
+# second harmonic, as a common-mode node sees it
+SHAPES = {
+    "diff": (0.10, (0.70, -math.pi / 2), (0.08, 0.4)),
+    "outp": (0.30, (0.50, 1.0), (0.10, -0.5)),
+    "tail": (0.04, (0.02, 0.3), (0.05, 1.2)),
+}
+AMPLITUDE = {0: 1.2, 1: 1.1}
+
+# Samples a period. Not a whole number, so that the crossings fall at every
+# place between two samples, as in an ngspice run; on a commensurate grid
+# every crossing sits at the same place and linear interpolation reads each
+# phase step up to (2 pi / 100)^2 / 6 = 0.07% long.
+SAMPLES = 97.3
+
+# the kicked injection of the amplitude cases
+KICKED = 5
+
+
+def gamma_of(run, phase):
+    c0, (c1, theta1), (c2, theta2) = SHAPES[run]
+    return c0 / 2 + c1 * np.cos(phase + theta1) + c2 * np.cos(2 * phase + theta2)
+
+
+def rms_of(run):
+    c0, (c1, _), (c2, _) = SHAPES[run]
+    return math.sqrt(c0 ** 2 / 4 + c1 ** 2 / 2 + c2 ** 2 / 2)
+
+
+def raised(u):
+    """0 before 0, 1 after 1, a raised cosine between."""
+    return (1 - np.cos(math.pi * np.clip(u, 0, 1))) / 2
+
+
+def waveform(values, edge, run, kick=0.0, offset=0.0):
+    """(time, vd): a sine whose phase steps by Gamma(phi_K) dq / q_max over a
+    quarter period at each injection. kick raises the amplitude in the two
+    cycles after injection KICKED; offset shifts the phase of the whole run."""
+    period = values["period_s"]
+    injections = np.array([values[f"inject_{k}_s"] for k in range(isf.INJECTIONS)])
+    time = np.arange(injections[0] - 5 * period, injections[-1] + 9 * period, period / SAMPLES)
+    phase = np.full_like(time, offset)
+    amplitude = np.full_like(time, AMPLITUDE[edge])
+    if run != "ref":
+        charge = isf.tank_charge(period, values["inductance_h"], AMPLITUDE[edge])
+        for k, start in enumerate(injections):
+            step = gamma_of(run, 2 * math.pi * ((start / period) % 1)) * values["dq_c"] / charge
+            phase += step * raised((time - start) / (0.25 * period) + 0.5)
+            if k == KICKED:
+                bump = raised((time - start) / (0.1 * period)) - raised((time - start - 2 * period) / period)
+                amplitude *= 1 + kick * bump
+    return time, amplitude * np.sin(2 * math.pi * time / period + phase)
+
+
+def write_waveform(path, time, vd):
+    np.savetxt(path, np.column_stack([time, vd]), fmt="%.8e", header=" time            vd", comments="")
+
+
+def write_case(folder, edges=(0, 1), **runs):
+    """The case log and the data files of edges; runs maps 'eEDGE_RUN' to
+    the keywords of waveform."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(LOG, folder / "run.log")
+    log = isf.read_log(LOG)
+    for edge in edges:
+        for run in ("ref", *isf.RUNS):
+            write_waveform(folder / f"isf_e{edge}_{run}.data",
+                           *waveform(log[edge], edge, run, **runs.get(f"e{edge}_{run}", {})))
+    return folder
+
+
+def set_key(folder, edge, key, value):
+    path = folder / "run.log"
+    lines = path.read_text().splitlines()
+    prefix = f"isf: {edge} {key} "
+    index = next(k for k, line in enumerate(lines) if line.startswith(prefix))
+    if value is None:
+        del lines[index]
+    else:
+        lines[index] = prefix + format(value, ".9e")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def refused(capsys, mode, match):
+    assert isf.main([mode]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert match in captured.err
+    return captured.err
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    return write_case(tmp_path_factory.mktemp("isf") / "run")
+
+
+@pytest.fixture
+def case(written, tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    shutil.copytree(written, folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return folder
+
+
+@pytest.fixture(scope="module")
+def edge0(written):
+    log = isf.read_log(written / "run.log")
+    return isf.analyse_edge(written, 0, isf.edge_values(log, 0, written / "run.log"))
+
+
+# ------------------------------------------------------------------------------
+# Synthetic ISF
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("run", isf.RUNS)
+def test_known_isf_is_recovered(edge0, run):
+    figures, coefficients = edge0
+    c, theta = coefficients[run]
+    c0, (c1, theta1), (c2, theta2) = SHAPES[run]
+    assert figures[f"c0_{run}"] == pytest.approx(c0, rel=1e-3)
+    assert figures[f"gamma_rms_{run}"] == pytest.approx(rms_of(run), rel=1e-3)
+    assert c[1] == pytest.approx(c1, rel=1e-3) and c[2] == pytest.approx(c2, rel=1e-3)
+    assert theta[1] == pytest.approx(theta1, abs=1e-2) and theta[2] == pytest.approx(theta2, abs=1e-2)
+    assert max(c[3:]) < 1e-3 * max(c)
+
+
+def test_fourier_of_exact_samples():
+    phases = 0.3 + 2 * math.pi * np.arange(16) / 16
+    c, theta = isf.fourier(phases, gamma_of("outp", phases))
+    assert c[:3] == pytest.approx([0.30, 0.50, 0.10], abs=1e-12)
+    assert theta[1:3] == pytest.approx([1.0, -0.5], abs=1e-12)
+    assert isf.gamma_rms(gamma_of("outp", phases)) == pytest.approx(rms_of("outp"), rel=1e-12)
+
+
+def test_isf_mode_prints_the_budget(case, capsys):
+    assert isf.main(["isf"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert set(figures) == {"gamma_rms", "c0", "pn_1m_dbc", "pn_thermal_dbc", "pn_flicker_dbc", "pn_tail_dbc",
+                            "pn_tail_thermal_dbc", "pn_tail_flicker_dbc", "gamma_rms_tail", "c0_tail", "f_ghz",
+                            "amplitude_change", "pn_share_spiral_dbc", "pn_share_gm_dbc", "pn_share_tank_dbc",
+                            "pn_share_bias_dbc"}
+
+    # gamma_rms from the diff injection, c0 from outp
+    assert figures["gamma_rms"] == pytest.approx(rms_of("diff"), rel=1e-3)
+    assert figures["c0"] == pytest.approx(SHAPES["outp"][0], rel=1e-3)
+    assert figures["c0_tail"] == pytest.approx(SHAPES["tail"][0], rel=1e-3)
+    assert figures["f_ghz"] == pytest.approx(2.5)
+    assert figures["amplitude_change"] < 1e-4
+
+    def power(name):
+        return 10 ** (figures[name] / 10)
+
+    parts = power("pn_thermal_dbc") + power("pn_flicker_dbc") + power("pn_tail_dbc")
+    assert figures["pn_1m_dbc"] == pytest.approx(10 * math.log10(parts), abs=2e-3)
+    tail = power("pn_tail_thermal_dbc") + power("pn_tail_flicker_dbc")
+    assert figures["pn_tail_dbc"] == pytest.approx(10 * math.log10(tail), abs=2e-3)
+    shares = sum(power(f"pn_share_{source}_dbc") for source in isf.SOURCES)
+    assert 10 * math.log10(shares) == pytest.approx(figures["pn_thermal_dbc"], abs=2e-3)
+
+
+def test_pn_mode_takes_the_worse_edge(case, capsys):
+    assert isf.main(["pn"]) == 0
+    figures = printed(capsys.readouterr().out)
+    edges = [figures["pn_1m_dbc_edge0"], figures["pn_1m_dbc_edge1"]]
+    assert edges[0] != edges[1]
+    assert figures["pn_1m_dbc"] == max(edges)
+
+    # the case log's edge 1 draws 1.52 mA from 1.0 V at 1 / 0.42 ns
+    worse = edges.index(max(edges))
+    power = {0: 1.45e-3, 1: 1.52e-3}[worse]
+    assert figures["f_ghz_edge1"] == pytest.approx(1 / 0.42, rel=1e-5)
+    assert figures["fom_dbc"] == pytest.approx(
+        fom_dbc(figures["pn_1m_dbc"], power, figures[f"f_ghz_edge{worse}"] * 1e9, 1e6), abs=2e-3)
+    assert "gamma_rms_edge0" in figures and "c0_tail_edge1" in figures and "gamma_rms" not in figures
+
+
+def test_white_outp_noise_prints_no_flicker(case, capsys):
+    set_key(case, 0, "noise_outp_low", 5e-23)
+    assert isf.main(["isf"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["pn_flicker_dbc"] == -math.inf
+    assert math.isfinite(figures["pn_1m_dbc"])
+
+
+# ------------------------------------------------------------------------------
+# Phase noise by hand
+# ------------------------------------------------------------------------------
+
+def test_thermal_term_by_hand():
+    # 1e-22 A^2/Hz, Gamma_rms 0.5, q_max 1 pC: 1e-22 (5e11)^2 / (2 (2 pi 1e6)^2)
+    # = 25 / 7.8957e13 = 3.1663e-13, -124.994 dBc/Hz
+    ratio = isf.pn_thermal(1e-22, 0.5, 1e-12, 1e6)
+    assert ratio == pytest.approx(3.1663e-13, rel=1e-4)
+    assert isf.dbc(ratio) == pytest.approx(-124.994, abs=0.01)
+
+
+def test_flicker_term_by_hand():
+    # c0 0.2, corner 100 kHz: 1e-22 (2e11)^2 / (8 (2 pi 1e6)^2) 0.1
+    # = 4 / 3.1583e14 * 0.1 = 1.2665e-15, -148.974 dBc/Hz
+    ratio = isf.pn_flicker(1e-22, 0.2, 1e-12, 1e5, 1e6)
+    assert ratio == pytest.approx(1.2665e-15, rel=1e-4)
+    assert isf.dbc(ratio) == pytest.approx(-148.974, abs=0.01)
+
+
+def test_flicker_corner():
+    # ten times the white level at 10 kHz is a corner of 90 kHz
+    assert isf.flicker_corner(1e-22, 1e-21, 1e4) == pytest.approx(9e4)
+    assert isf.flicker_corner(1e-22, 1e-22, 1e4) == 0.0
+    assert isf.flicker_corner(1e-22, 0.9e-22, 1e4) == 0.0
+    assert isf.pn_flicker(1e-22, 0.2, 1e-12, 0.0) == 0.0
+
+
+def test_tank_charge():
+    # 2 nH at 2.5 GHz is 2.0264 pF, 2.4317 pC at 1.2 V
+    assert isf.tank_charge(0.4e-9, 2e-9, 1.2) == pytest.approx(2.4317e-12, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Worse edge
+# ------------------------------------------------------------------------------
+
+def test_worse_edge_in_both_orders():
+    assert isf.worse_edge({0: -110.0, 1: -112.5}) == 0
+    assert isf.worse_edge({0: -112.5, 1: -110.0}) == 1
+    assert isf.worse_edge({0: -111.0, 1: -111.0}) == 0
+
+
+def test_worse_edge_of_nothing_fails():
+    with pytest.raises(IsfError):
+        isf.worse_edge({})
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+
+def test_missing_log_fails(case, capsys):
+    (case / "run.log").unlink()
+    refused(capsys, "isf", "run.log")
+
+
+def test_unset_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    refused(capsys, "isf", "SIGNOFF_DIR")
+
+
+def test_missing_data_file_fails(case, capsys):
+    (case / "isf_e0_outp.data").unlink()
+    refused(capsys, "isf", "isf_e0_outp.data")
+
+
+def test_missing_edge_file_fails_in_pn_mode(case, capsys):
+    (case / "isf_e1_ref.data").unlink()
+    refused(capsys, "pn", "isf_e1_ref.data")
+
+
+def test_garbled_data_file_fails(case, capsys):
+    path = case / "isf_e0_diff.data"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].split()[0] + " 1.2e-01x"
+    path.write_text("\n".join(lines) + "\n")
+    refused(capsys, "isf", "garbled")
+
+
+def test_short_row_fails(case, capsys):
+    path = case / "isf_e0_diff.data"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+    refused(capsys, "isf", "isf_e0_diff.data")
+
+
+def test_empty_data_file_fails(case, capsys):
+    (case / "isf_e0_tail.data").write_text("")
+    refused(capsys, "isf", "empty")
+
+
+def test_header_without_vd_fails(case, capsys):
+    path = case / "isf_e0_ref.data"
+    path.write_text(path.read_text().replace(" vd", " v(outp)", 1))
+    refused(capsys, "isf", "no time column")
+
+
+def test_time_going_back_fails(case, capsys):
+    path = case / "isf_e0_ref.data"
+    lines = path.read_text().splitlines()
+    lines[700], lines[701] = lines[701], lines[700]
+    path.write_text("\n".join(lines) + "\n")
+    refused(capsys, "isf", "does not increase")
+
+
+def test_not_finite_sample_fails(case, capsys):
+    path = case / "isf_e0_ref.data"
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700].split()[0] + " nan"
+    path.write_text("\n".join(lines) + "\n")
+    refused(capsys, "isf", "not finite")
+
+
+def test_log_without_a_key_fails(case, capsys):
+    set_key(case, 0, "noise_outp_low", None)
+    refused(capsys, "isf", "noise_outp_low")
+
+
+def test_log_without_an_injection_fails(case, capsys):
+    set_key(case, 1, "inject_9_s", None)
+    refused(capsys, "pn", "inject_9_s")
+
+
+def test_garbled_log_line_fails(case, capsys):
+    with open(case / "run.log", "a") as log:
+        log.write("isf: 0 period_s 4.0e-10s\n")
+    refused(capsys, "isf", "is not 'isf: EDGE KEY VALUE'")
+
+
+def test_log_key_given_twice_fails(case, capsys):
+    with open(case / "run.log", "a") as log:
+        log.write("isf: 0 dq_c 2.4e-14\n")
+    refused(capsys, "isf", "given twice")
+
+
+def test_negative_inductance_fails(case, capsys):
+    set_key(case, 0, "inductance_h", -2e-9)
+    refused(capsys, "isf", "inductance_h")
+
+
+def test_other_lines_of_the_log_are_ignored(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("period = 4.0e-10\n  isf: 3 dq_c 1e-14\nnote: isf: 0 dq_c x\nisf: 3 dq_c 1e-14\n")
+    assert isf.read_log(path) == {3: {"dq_c": 1e-14}}
+
+
+# ------------------------------------------------------------------------------
+# Refused runs
+# ------------------------------------------------------------------------------
+
+def test_extra_crossing_before_the_first_injection_fails(case, capsys):
+    # one sample of the diff run pulled below zero at a peak, 2 periods before the first injection
+    time, vd = isf.read_waveform(case / "isf_e0_diff.data")
+    inside = (time > time[0] + 3 * 0.4e-9) & (time < time[0] + 4 * 0.4e-9)
+    k = int(np.argmax(np.where(inside, vd, -np.inf)))
+    vd[k] = -0.01
+    write_waveform(case / "isf_e0_diff.data", time, vd)
+    refused(capsys, "isf", "crossings before")
+
+
+def test_run_without_phase_steps_fails(case, capsys):
+    shutil.copy(case / "isf_e0_ref.data", case / "isf_e0_tail.data")
+    refused(capsys, "isf", "no injection moved the phase")
+
+
+@pytest.mark.parametrize("kick, passes", [(0.0099, True), (0.0101, False)])
+def test_amplitude_limit(tmp_path, monkeypatch, capsys, kick, passes):
+    folder = write_case(tmp_path / "run", edges=(0,), e0_outp={"kick": kick})
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if passes:
+        assert isf.main(["isf"]) == 0
+        assert printed(capsys.readouterr().out)["amplitude_change"] == pytest.approx(kick, rel=1e-3)
+    else:
+        message = refused(capsys, "isf", "dq is too large")
+        assert "1.01%" in message
+
+
+@pytest.mark.parametrize("factor, passes", [(0.97, True), (1.03, False)])
+def test_phase_before_the_first_injection(tmp_path, monkeypatch, capsys, factor, passes):
+    # the whole diff run shifted by a phase near the limit, 1% of its rms step
+    values = isf.read_log(LOG)[0]
+    charge = isf.tank_charge(values["period_s"], values["inductance_h"], AMPLITUDE[0])
+    offset = factor * isf.BASELINE_LIMIT * rms_of("diff") * values["dq_c"] / charge
+    folder = write_case(tmp_path / "run", edges=(0,), e0_diff={"offset": offset})
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if passes:
+        assert isf.main(["isf"]) == 0
+    else:
+        refused(capsys, "isf", "before the first injection")
+
+
+@pytest.mark.parametrize("change, passes", [(0.0019, True), (0.0021, False)])
+def test_period_against_the_reference(case, capsys, change, passes):
+    set_key(case, 0, "period_s", 4e-10 * (1 + change))
+    if passes:
+        assert isf.main(["isf"]) == 0
+    else:
+        refused(capsys, "isf", "against period_s")
+
+
+@pytest.mark.parametrize("change, passes", [(0.019, True), (0.021, False)])
+def test_shares_against_the_diff_noise(case, capsys, change, passes):
+    set_key(case, 0, "share_spiral", 3.3e-23 + change * 8e-23)
+    if passes:
+        assert isf.main(["isf"]) == 0
+    else:
+        refused(capsys, "isf", "shares")
+
+
+@pytest.mark.parametrize("off, passes", [(0.009, True), (0.011, False)])
+def test_injection_off_its_phase_in_the_log(case, capsys, off, passes):
+    set_key(case, 0, "inject_6_s", isf.read_log(LOG)[0]["inject_6_s"] + off * 4e-10)
+    if passes:
+        assert isf.main(["isf"]) == 0
+    else:
+        refused(capsys, "isf", "not equally spaced")
+
+
+@pytest.mark.parametrize("off, passes", [(0.009, True), (0.011, False)])
+def test_spacing_limit(off, passes):
+    phases = 0.2 + 2 * math.pi * np.arange(16) / 16
+    phases[3] += 2 * math.pi * off
+    if passes:
+        isf.check_spacing(phases)
+    else:
+        with pytest.raises(IsfError, match="not equally spaced"):
+            isf.check_spacing(phases)
+
+
+def test_spacing_across_the_wrap():
+    # slot 0 on either side of the rising crossing
+    phases = np.mod(-0.001 + 2 * math.pi * np.arange(16) / 16, 2 * math.pi)
+    isf.check_spacing(phases)
+
+
+def test_two_injections_in_one_slot_fail():
+    phases = 2 * math.pi * np.arange(16) / 16
+    phases[4] = phases[3]
+    with pytest.raises(IsfError):
+        isf.check_spacing(phases)
+
+
+@pytest.mark.parametrize("gap, passes", [(7.51, True), (7.49, False)])
+def test_injections_clear_of_the_previous_window(gap, passes):
+    values = {"period_s": 1.0, **{f"inject_{k}_s": 10.0 + 8.0625 * k for k in range(16)}}
+    values["inject_8_s"] = values["inject_7_s"] + gap
+    if passes:
+        isf.injection_times(values)
+    else:
+        with pytest.raises(IsfError, match="injection 8"):
+            isf.injection_times(values)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.24, True), (0.26, False)])
+def test_slip_limit(shift, passes):
+    reference = (np.arange(20.0), np.arange(20.0) + 0.5)
+    run = tuple(times + shift for times in reference)
+    if passes:
+        assert isf.time_shift(reference, run, 5, 15, 1.0) == pytest.approx(shift)
+    else:
+        with pytest.raises(IsfError, match="moved by"):
+            isf.time_shift(reference, run, 5, 15, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Waveform measures
+# ------------------------------------------------------------------------------
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 3, 3 * 97 + 1) + 0.01
+    rising, falling = isf.crossings(time, np.sin(2 * math.pi * time))
+    assert rising == pytest.approx([1, 2, 3], abs=1e-5)
+    assert falling == pytest.approx([0.5, 1.5, 2.5], abs=1e-5)
+
+
+def test_peak_between_samples():
+    # the nearest of 40 samples a period is 2 cos(0.02 pi) = 1.9961
+    time = np.linspace(0, 1, 41)
+    assert isf.peak(time, 2 * np.cos(2 * math.pi * (time - 0.51)), 0, 1) == pytest.approx(2, rel=1e-4)
+
+
+def test_peak_outside_the_file_fails():
+    with pytest.raises(IsfError, match="no sample"):
+        isf.peak(np.linspace(0, 1, 11), np.zeros(11), 2, 3)
