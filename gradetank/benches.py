@@ -578,12 +578,13 @@ def push_text(design, data=()):
 # Impulse sensitivity and phase noise
 # ------------------------------------------------------------------------------
 
-# A pilot run of PILOT_CYCLES past the settling gives the period and a rising
-# crossing. The reference and the injected runs then step at exactly a
-# hundredth of that period and share every breakpoint, because every run
-# holds the same pulses, at zero where a run does not inject. Each injection
-# is a trapezoid of one step's rise, flat top and fall, so its charge is the
-# current times two steps. The 1 ohm probes conduct only in the noise runs,
+# A pilot run of PILOT_CYCLES past the settling gives the period, so that
+# the reference and the injected runs step at a hundredth of it. Each
+# injection is placed from the reference's own rising crossing and cycle,
+# because the period still drifts by parts in 1e4 while the amplitude
+# settles, and 128 cycles of a pilot's period would smear the 16 phases.
+# Each injection is a Gaussian whose width is one step, so its charge is
+# its peak current times the step times sqrt(pi). The 1 ohm probes conduct only in the noise runs,
 # through 1 F. In the transients they stand at 1e15 ohm and 1e-18 F, since a
 # farad's companion conductance stalls the step control.
 INJECTIONS     = 16
@@ -598,7 +599,6 @@ NOISE_LOW_HZ   = 1.0e4
 PROBE_OPEN     = 1.0e15
 PROBE_BLOCK    = 1.0
 PROBE_CUT      = 1.0e-18
-ISF_RUNS       = ("ref", "diff", "outp", "tail")
 
 # run: the nets that its charge leaves and enters
 INJECTED = {"diff": ("OUTN", "OUTP"), "outp": ("OUTP", "TAIL"), "tail": ("TAIL", "VSS")}
@@ -623,12 +623,18 @@ def isf_charge_c(design):
     return DQ_SHARE * c_diff * float(model["swing_vpp"]) / 2
 
 
-def isf_elements(step_ps):
-    """Parked injection sources and the noise probes."""
-    lines = ["* injections, parked past the run until the pilot places them"]
+def isf_elements():
+    """Injection sources and the noise probes. An injection is a Gaussian
+    current of width isf_w about each time isf_tK, from a behavioural source,
+    because a pulse source's breakpoints add steps that the reference lacks
+    and move its crossings by about 1e-4 rad."""
+    lines = ["* injection times, width and amplitudes, parked past the run"]
+    lines += [f"vt{k} isf_t{k} 0 dc 1" for k in range(INJECTIONS)]
+    lines += ["vw isf_w 0 dc 1e-12"] + [f"va{run} isf_a{run} 0 dc 0" for run in INJECTED]
+    pulses = " + ".join(f"exp(-(time - v(isf_t{k})) * (time - v(isf_t{k})) / (v(isf_w) * v(isf_w)))"
+                        for k in range(INJECTIONS))
     for run, (leave, enter) in INJECTED.items():
-        for k in range(INJECTIONS):
-            lines.append(f"i{run}{k} {leave} {enter} dc 0 pulse(0 0 1 {step_ps:g}p {step_ps:g}p {step_ps:g}p 1)")
+        lines.append(f"b{run} {leave} {enter} i = v(isf_a{run}) * ({pulses})")
     lines.append("* noise probes and the noise runs' input")
     for probe, (plus, minus) in PROBES.items():
         lines += [f"rp{probe} {plus} p{probe} {PROBE_OPEN:g} noisy=0", f"cp{probe} p{probe} {minus} {PROBE_CUT:g}"]
@@ -653,12 +659,6 @@ def isf_noise(edge):
                       "destroy $curplot"]
         lines += [f"alter rp{probe} = {PROBE_OPEN:g}", f"alter cp{probe} = {PROBE_CUT:g}"]
     return lines + [f"echo isf: {edge} noise_low_hz {NOISE_LOW_HZ:g}"]
-
-
-def isf_placed(run, amplitude):
-    """The injections of one run at the delays the pilot gave."""
-    return [f"alter @i{run}{k}[pulse] = [ 0 {amplitude} $&const.d{k} $&const.h $&const.h $&const.h 1 ]"
-            for k in range(INJECTIONS)]
 
 
 def isf_edge(design, edge, tune):
@@ -690,47 +690,54 @@ def isf_edge(design, edge, tune):
              "let const.first = tb",
              "let const.f0 = 1 / const.period",
              f"let const.h = const.period / {STEP_SHARE}",
-             f"let const.amp = {charge:.6g} / (2 * const.h)",
+             f"let const.amp = {charge:.6g} / (const.h * sqrt(pi))",
              f"echo isf: {edge} step_s $&const.h",
              "destroy $curplot",
              *isf_noise(edge),
              "option klu",
              "delete all",
              "save OUTP OUTN vvdd#branch"]
+    lines += [f"let const.stop = const.first + ({last} + {SPACING + TAIL_CYCLES} + 1/2) * const.period",
+              "* reference: each injection is placed from its own rising crossing and cycle",
+              "tran $&const.h $&const.stop 0 $&const.h",
+              "let vd = v(OUTP) - v(OUTN)",
+              f"wrdata isf_e{edge}_ref.data vd"]
     for k in range(INJECTIONS):
-        lines += [f"let const.d{k} = const.first + ({FIRST_CYCLE + SPACING * k} + {k}/{INJECTIONS}) * const.period"
-                  " - 1.5 * const.h",
-                  f"let const.c{k} = const.d{k} + 1.5 * const.h",
+        lines += [f"let const.slot = const.first + ({FIRST_CYCLE + SPACING * k} - 0.5) * const.period",
+                  "let ta = -1", "let tb = -1",
+                  "meas tran ta when vd=0 rise=1 td=$&const.slot",
+                  "meas tran tb when vd=0 rise=2 td=$&const.slot",
+                  f"let const.c{k} = ta + {k}/{INJECTIONS} * (tb - ta)",
+                  f"alter vt{k} dc = $&const.c{k}",
                   f"echo isf: {edge} inject_{k}_s $&const.c{k}"]
-    lines.append(f"let const.stop = const.first + ({last} + {SPACING + TAIL_CYCLES} + 1/2) * const.period")
+        if k == 0:
+            lines.append("let const.start = ta")
+    lines += ["let supply = 0",
+              f"let const.period = (ta - const.start) / {SPACING * (INJECTIONS - 1)}",
+              "meas tran supply avg i(vvdd) from=$&const.first to=$&const.stop",
+              "let const.supply = -supply",
+              f"echo isf: {edge} period_s $&const.period",
+              f"echo isf: {edge} supply_a $&const.supply",
+              "destroy $curplot"]
+    lines.append("alter vw dc = $&const.h")
     for run in INJECTED:
-        lines += isf_placed(run, 0)
-    for run in ISF_RUNS:
-        if run != "ref":
-            lines += isf_placed(run, "$&const.amp")
         lines += [f"* run {run}",
+                  f"alter va{run} dc = $&const.amp",
                   "tran $&const.h $&const.stop 0 $&const.h",
                   "let vd = v(OUTP) - v(OUTN)",
-                  f"wrdata isf_e{edge}_{run}.data vd"]
-        if run == "ref":
-            lines += ["let ta = -1", "let tb = -1", "let supply = 0",
-                      "meas tran ta when vd=0 rise=1 td=$&const.first",
-                      f"meas tran tb when vd=0 rise={last + 1} td=$&const.first",
-                      f"let const.period = (tb - ta) / {last}",
-                      "meas tran supply avg i(vvdd) from=$&const.first to=$&const.stop",
-                      "let const.supply = -supply",
-                      f"echo isf: {edge} period_s $&const.period",
-                      f"echo isf: {edge} supply_a $&const.supply"]
-        else:
-            lines += isf_placed(run, 0)
-        lines.append("destroy $curplot")
+                  f"wrdata isf_e{edge}_{run}.data vd",
+                  "destroy $curplot",
+                  f"alter va{run} dc = 0"]
+    for k in range(INJECTIONS):
+        lines.append(f"alter vt{k} dc = 1")
     return lines
 
 
 def isf_deck(design, tunes, data=()):
-    names = ["vdd_v", "bit", "bit_v", "code", "s", "h", "amp", "pilot", "period", "first", "f0", "stop", "supply"]
-    names += [f"{prefix}{k}" for k in range(INJECTIONS) for prefix in ("d", "c")]
-    lines = kicked_tank(design) + isf_elements(pilot_step_s(design) * 1e12) + [
+    names = ["vdd_v", "bit", "bit_v", "code", "s", "h", "amp", "pilot", "period", "first", "f0", "stop", "supply",
+             "slot", "start"]
+    names += [f"{prefix}{k}" for k in range(INJECTIONS) for prefix in ("c",)]
+    lines = kicked_tank(design) + isf_elements() + [
         "",
         ".control",
         "set num_threads = 1",

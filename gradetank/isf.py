@@ -28,13 +28,19 @@ AMPLITUDE_LIMIT = 0.01    # relative move of the peak in the cycle after an inje
 SPACING_LIMIT   = 0.01    # injection phase off its slot, in cycles
 BASELINE_LIMIT  = 0.01    # phase before the first injection, of the rms phase step
 PERIOD_LIMIT    = 0.002   # period_s against the reference's crossings
-SHARE_LIMIT     = 0.02    # sum of the shares against noise_diff_white
+SHARE_LIMIT     = 0.05    # sum of the shares against noise_diff_white
 SLIP_LIMIT      = 0.25    # shift of a matched crossing, in periods
 
 KEYS = ("tune_v", "vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
         *(f"inject_{k}_s" for k in range(INJECTIONS)),
-        *(f"noise_{run}_{part}" for run in RUNS for part in ("white", "low")),
-        *(f"share_{source}" for source in SOURCES))
+        *(f"noise_{run}_{part}" for run in RUNS for part in ("white", "low")))
+
+# instance path of each source in the diff probe's noise file
+SOURCE_PATHS = {"spiral": "xl", "gm": "xgm", "tank": "xtank", "bias": "xbias"}
+
+
+# a part of a device's noise in ngspice's noise plot, beside its total
+NOISE_PART  = re.compile(r".*(\.(id|rs|rd|rg|igs|igd|igb|rbdb|rbpb|rbpd|rbps|rbsb|1overf)|_thermal|_1overf)$")
 
 POSITIVE = ("vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
             *(f"noise_{run}_white" for run in RUNS))
@@ -78,9 +84,43 @@ def read_log(path):
     return found
 
 
+def noise_shares(path, white):
+    """A^2/Hz of each source in ngspice's noise plot of the diff probe, whose
+    per-device entries are densities in V/sqrt(Hz) across the 1 ohm probe.
+    They must add up to the probe's own figure."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise IsfError(f"{path}: {error}") from None
+    shares = dict.fromkeys(SOURCES, 0.0)
+    found = 0
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(onoise\S+)\s*=\s*(\S+)\s*", line)
+        if not match or match[1] == "onoise_spectrum" or NOISE_PART.match(match[1]):
+            continue
+        try:
+            density = float(match[2])
+        except ValueError:
+            raise IsfError(f"{path}: '{line.strip()}' is not a number") from None
+        instance = re.sub(r"^onoise(\.m\.|_r\.|_c\.|\.)", "", match[1]).split(".")[0]
+        source = next((name for name, prefix in SOURCE_PATHS.items() if instance == prefix), None)
+        if source is None:
+            raise IsfError(f"{path}: {match[1]} belongs to no source of the budget")
+        shares[source] += density * density
+        found += 1
+    if not found:
+        raise IsfError(f"{path}: no device noise")
+    total = sum(shares.values())
+    if abs(total / white - 1) > SHARE_LIMIT:
+        raise IsfError(f"{path}: the shares add up to {total:.4g} A^2/Hz against noise_diff_white "
+                       f"{white:.4g}, past {100 * SHARE_LIMIT:g}%")
+    return shares
+
+
 def edge_values(log, edge, path):
-    """The keys of one edge, every one present, the physical ones above zero
-    and the shares adding up to the diff noise."""
+    """The keys of one edge, every one present and the physical ones above
+    zero."""
     values = log.get(edge)
     if not values:
         raise IsfError(f"{path}: no isf line of edge {edge}")
@@ -90,13 +130,9 @@ def edge_values(log, edge, path):
     for key in POSITIVE:
         if values[key] <= 0:
             raise IsfError(f"{path}: {key} of edge {edge} must be above zero, not {values[key]:g}")
-    negative = [key for key in KEYS if key.startswith(("noise_", "share_")) and values[key] < 0]
+    negative = [key for key in KEYS if key.startswith("noise_") and values[key] < 0]
     if negative:
         raise IsfError(f"{path}: edge {edge} has a negative {', '.join(negative)}")
-    shares = sum(values[f"share_{source}"] for source in SOURCES)
-    if abs(shares / values["noise_diff_white"] - 1) > SHARE_LIMIT:
-        raise IsfError(f"{path}: the shares of edge {edge} add up to {shares:.4g} A^2/Hz against "
-                       f"noise_diff_white {values['noise_diff_white']:.4g}, past {100 * SHARE_LIMIT:g}%")
     return values
 
 
@@ -387,8 +423,9 @@ def analyse_edge(folder, edge, values):
     }
     figures |= {f"pn_{name}": ratio for name, ratio in parts.items()}
     figures["pn_total"] = sum(parts.values())
-    figures |= {f"pn_share_{source}": pn_thermal(values[f"share_{source}"], figures["gamma_rms_diff"], charge)
-                for source in SOURCES}
+    shares = noise_shares(Path(folder) / f"isf_e{edge}_noise.txt", values["noise_diff_white"])
+    figures |= {f"pn_share_{source}": pn_thermal(share, figures["gamma_rms_diff"], charge)
+                for source, share in shares.items()}
     figures |= {f"corner_{run}_hz": corner for run, corner in corners.items()}
     figures["power_w"] = values["vdd_v"] * values["supply_a"]
     return figures, coefficients

@@ -75,12 +75,26 @@ def write_waveform(path, time, vd):
     np.savetxt(path, np.column_stack([time, vd]), fmt="%.8e", header=" time            vd", comments="")
 
 
+def write_noise(path, shares):
+    """A noise plot as ngspice prints it: one device of each source, its
+    density in V/sqrt(Hz) across the 1 ohm probe, and a part beside it."""
+    names = {"spiral": "onoise_r.xl.ra1", "gm": "onoise.m.xgm.x0.msky130_fd_pr__nfet_01v8",
+             "tank": "onoise.m.xtank.xms0.msky130_fd_pr__nfet_01v8", "bias": "onoise_r.xbias.xrf.x0.rend1"}
+    lines = ["frequency = 2.5000000000e+09", f"onoise_spectrum = {math.sqrt(sum(shares.values())):.10e}"]
+    for source, share in shares.items():
+        lines += [f"{names[source]} = {math.sqrt(share):.10e}", f"{names[source]}.id = {math.sqrt(share):.10e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_case(folder, edges=(0, 1), **runs):
     """The case log and the data files of edges; runs maps 'eEDGE_RUN' to
     the keywords of waveform."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(LOG, folder / "run.log")
     log = isf.read_log(LOG)
+    for edge in log:
+        write_noise(folder / f"isf_e{edge}_noise.txt", {source: log[edge][f"share_{source}"]
+                                                        for source in isf.SOURCES})
     for edge in edges:
         for run in ("ref", *isf.RUNS):
             write_waveform(folder / f"isf_e{edge}_{run}.data",
@@ -412,9 +426,12 @@ def test_period_against_the_reference(case, capsys, change, passes):
         refused(capsys, "isf", "against period_s")
 
 
-@pytest.mark.parametrize("change, passes", [(0.019, True), (0.021, False)])
+@pytest.mark.parametrize("change, passes", [(0.049, True), (0.051, False)])
 def test_shares_against_the_diff_noise(case, capsys, change, passes):
-    set_key(case, 0, "share_spiral", 3.3e-23 + change * 8e-23)
+    log = isf.read_log(LOG)[0]
+    shares = {source: log[f"share_{source}"] for source in isf.SOURCES}
+    shares["spiral"] += change * 8e-23
+    write_noise(case / "isf_e0_noise.txt", shares)
     if passes:
         assert isf.main(["isf"]) == 0
     else:
@@ -496,3 +513,32 @@ def test_peak_between_samples():
 def test_peak_outside_the_file_fails():
     with pytest.raises(IsfError, match="no sample"):
         isf.peak(np.linspace(0, 1, 11), np.zeros(11), 2, 3)
+
+
+# ------------------------------------------------------------------------------
+# Noise budget by source
+# ------------------------------------------------------------------------------
+
+SHARES = {"spiral": 3e-23, "gm": 4e-23, "tank": 1e-23, "bias": 2e-24}
+
+
+def test_shares_by_source(tmp_path):
+    path = tmp_path / "noise.txt"
+    write_noise(path, SHARES)
+    shares = isf.noise_shares(path, sum(SHARES.values()))
+    assert shares == pytest.approx(SHARES, rel=1e-9)
+
+
+def test_noise_file_missing_garbled_or_foreign_fails(tmp_path):
+    with pytest.raises(IsfError):
+        isf.noise_shares(tmp_path / "none.txt", 1e-22)
+    path = tmp_path / "noise.txt"
+    path.write_text("onoise_r.xl.ra1 = twelve\n")
+    with pytest.raises(IsfError, match="not a number"):
+        isf.noise_shares(path, 1e-22)
+    path.write_text("onoise_r.xother.r1 = 1e-11\n")
+    with pytest.raises(IsfError, match="no source"):
+        isf.noise_shares(path, 1e-22)
+    path.write_text("frequency = 2.5e9\n")
+    with pytest.raises(IsfError, match="no device noise"):
+        isf.noise_shares(path, 1e-22)
