@@ -57,10 +57,11 @@ def failed_measure(line, may_fail):
     return bool(match) and match[1] in may_fail
 
 
-def run(bench, corner, includes, folder, extra=(), cells=None, may_fail=(), required=()):
+def run(bench, corner, includes, folder, extra=(), cells=None, may_fail=(), required=(), printed=True):
     """Figures printed as 'name = value'; any ngspice error fails, but for
     the failed measures that may_fail names, and so does a required figure
-    that is not printed."""
+    that is not printed. A deck whose figures come from its post-processing
+    runs with printed False."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -86,7 +87,7 @@ def run(bench, corner, includes, folder, extra=(), cells=None, may_fail=(), requ
             if not math.isfinite(value):
                 raise BenchError(f"{bench}: {match[1]} is not finite")
             figures[match[1]] = value
-    if not figures:
+    if printed and not figures:
         raise BenchError(f"{bench} printed no figure at {corner.name}")
     missing = [name for name in required if name not in figures]
     if missing:

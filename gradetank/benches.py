@@ -579,7 +579,8 @@ def push_text(design, data=()):
 # ------------------------------------------------------------------------------
 
 # A pilot run of PILOT_CYCLES past the settling gives the period, so that
-# the reference and the injected runs step at a hundredth of it. Each
+# the reference and the injected runs step at a 101st of it, which keeps the
+# step under a hundredth of the settled period. Each
 # injection is placed from the reference's own rising crossing and cycle,
 # because the period still drifts by parts in 1e4 while the amplitude
 # settles, and 128 cycles of a pilot's period would smear the 16 phases.
@@ -592,7 +593,7 @@ SPACING        = 8
 PILOT_CYCLES   = 6
 FIRST_CYCLE    = 2
 TAIL_CYCLES    = 3
-STEP_SHARE     = 100
+STEP_SHARE     = 101
 PILOT_MARGIN   = 1.25
 DQ_SHARE       = 0.005
 NOISE_LOW_HZ   = 1.0e4

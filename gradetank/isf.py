@@ -30,6 +30,7 @@ BASELINE_LIMIT  = 0.01    # phase before the first injection, of the rms phase s
 PERIOD_LIMIT    = 0.002   # period_s against the reference's crossings
 SHARE_LIMIT     = 0.05    # sum of the shares against noise_diff_white
 SLIP_LIMIT      = 0.25    # shift of a matched crossing, in periods
+STEPS_PER_PERIOD = 100    # the fewest time steps in a period
 
 KEYS = ("tune_v", "vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
         *(f"inject_{k}_s" for k in range(INJECTIONS)),
@@ -399,6 +400,11 @@ def analyse_edge(folder, edge, values):
         check_spacing(phases)
     except IsfError as error:
         raise IsfError(f"{path}: {error}") from None
+    inside = (reference[0] >= start) & (reference[0] <= stop)
+    step = float(np.max(np.diff(reference[0][inside])))
+    if step > period / STEPS_PER_PERIOD:
+        raise IsfError(f"{path}: steps of up to {step:.6g} s, more than a {STEPS_PER_PERIOD}th of the period "
+                       f"{period:.6g} s")
     charge = tank_charge(period, values["inductance_h"], peak(*reference, start, stop))
 
     # injections

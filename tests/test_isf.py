@@ -30,7 +30,7 @@ AMPLITUDE = {0: 1.2, 1: 1.1}
 # place between two samples, as in an ngspice run; on a commensurate grid
 # every crossing sits at the same place and linear interpolation reads each
 # phase step up to (2 pi / 100)^2 / 6 = 0.07% long.
-SAMPLES = 97.3
+SAMPLES = 101.3
 
 # the kicked injection of the amplitude cases
 KICKED = 5
@@ -542,3 +542,14 @@ def test_noise_file_missing_garbled_or_foreign_fails(tmp_path):
     path.write_text("frequency = 2.5e9\n")
     with pytest.raises(IsfError, match="no device noise"):
         isf.noise_shares(path, 1e-22)
+
+
+@pytest.mark.parametrize("samples, passes", [(100.4, True), (99.6, False)])
+def test_step_of_a_hundredth_of_the_period(tmp_path, monkeypatch, capsys, samples, passes):
+    monkeypatch.setitem(globals(), "SAMPLES", samples)
+    folder = write_case(tmp_path / "run", edges=(0,))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if passes:
+        assert isf.main(["isf"]) == 0
+    else:
+        refused(capsys, "isf", "more than a 100th of the period")
