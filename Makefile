@@ -52,7 +52,7 @@ $(VENV)/ready:
 	fi
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
-        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners tuning-curve clean
+        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners tuning-curve isf-figure clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -218,6 +218,11 @@ extracted: netlist layout
 # runs/tuning_curve.md; outside CI
 tuning-curve: $(VENV_READY) netlist spiral extracted
 	env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/tuning_curve.py
+
+# the ISF over phase and the noise budget at tt, doc/figures/isf.png and
+# runs/isf.md; outside CI
+isf-figure: $(VENV_READY) netlist spiral extracted
+	env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/isf_figure.py
 
 # the committed schematics, netlists and layout again from design.toml; the
 # planted fault cross_pair_halved changes design.toml and builds this

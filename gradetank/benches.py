@@ -579,15 +579,19 @@ def push_text(design, data=()):
 # ------------------------------------------------------------------------------
 
 # A pilot run of PILOT_CYCLES past the settling gives the period, so that
-# the reference and the injected runs step at a 101st of it, which keeps the
-# step under a hundredth of the settled period. Each
-# injection is placed from the reference's own rising crossing and cycle,
-# because the period still drifts by parts in 1e4 while the amplitude
-# settles, and 128 cycles of a pilot's period would smear the 16 phases.
-# Each injection is a Gaussian whose width is one step, so its charge is
-# its peak current times the step times sqrt(pi). The 1 ohm probes conduct only in the noise runs,
-# through 1 F. In the transients they stand at 1e15 ohm and 1e-18 F, since a
-# farad's companion conductance stalls the step control.
+# the reference and the injected runs step at a 101st of it, under a
+# hundredth of the settled period. Each injection is placed from the
+# reference's own rising crossing and cycle, because the period drifts by
+# parts in 1e4 while the amplitude settles, and 128 cycles of the pilot's
+# period would smear the 16 phases. An injection is a Gaussian one step wide,
+# whose charge is its peak current times the step times sqrt(pi).
+#
+# The flicker corner is read at the 1 MHz offset itself, because MN1's gate
+# filter passes MN0's flicker noise, mirrored 56 times, below about 8 kHz,
+# and a corner read lower would carry it to the offset. The 1 ohm probes
+# conduct only in the noise runs, through 1 F. In the transients they stand
+# at 1e15 ohm and 1e-18 F, since a farad's companion conductance stalls the
+# step control.
 INJECTIONS     = 16
 SPACING        = 8
 PILOT_CYCLES   = 6
@@ -596,7 +600,7 @@ TAIL_CYCLES    = 3
 STEP_SHARE     = 101
 PILOT_MARGIN   = 1.25
 DQ_SHARE       = 0.005
-NOISE_LOW_HZ   = 1.0e4
+NOISE_LOW_HZ   = 1.0e6
 PROBE_OPEN     = 1.0e15
 PROBE_BLOCK    = 1.0
 PROBE_CUT      = 1.0e-18
@@ -628,14 +632,16 @@ def isf_elements():
     """Injection sources and the noise probes. An injection is a Gaussian
     current of width isf_w about each time isf_tK, from a behavioural source,
     because a pulse source's breakpoints add steps that the reference lacks
-    and move its crossings by about 1e-4 rad."""
+    and move its crossings by about 1e-4 rad. The train of Gaussians is one
+    node, so that it is worked out once a step for the three injections."""
     lines = ["* injection times, width and amplitudes, parked past the run"]
     lines += [f"vt{k} isf_t{k} 0 dc 1" for k in range(INJECTIONS)]
     lines += ["vw isf_w 0 dc 1e-12"] + [f"va{run} isf_a{run} 0 dc 0" for run in INJECTED]
     pulses = " + ".join(f"exp(-(time - v(isf_t{k})) * (time - v(isf_t{k})) / (v(isf_w) * v(isf_w)))"
                         for k in range(INJECTIONS))
+    lines.append(f"bpulses isf_p 0 v = {pulses}")
     for run, (leave, enter) in INJECTED.items():
-        lines.append(f"b{run} {leave} {enter} i = v(isf_a{run}) * ({pulses})")
+        lines.append(f"b{run} {leave} {enter} i = v(isf_a{run}) * v(isf_p)")
     lines.append("* noise probes and the noise runs' input")
     for probe, (plus, minus) in PROBES.items():
         lines += [f"rp{probe} {plus} p{probe} {PROBE_OPEN:g} noisy=0", f"cp{probe} p{probe} {minus} {PROBE_CUT:g}"]
