@@ -1856,40 +1856,72 @@ and capacitors of the ss and ff corners, so a full CACE sweep is not the
 sign-off corners, and sign-off stays with signoff. When the top cell is
 drawn, the stand-in goes and the templates stop including the spiral.
 
-6.5 ISF post-processing
------------------------
+6.5 ISF and phase-noise benches
+-------------------------------
 
-The isf and pn benches take the impulse sensitivity function of the core from
-transients, after the Hajimiri model ('Fully integrated low-voltage low-power
-LC VCO', thesis, section 2.3.2). Once the oscillation has settled, a charge dq
-is injected at 16 phases a sixteenth of a cycle apart, one injection every
-8 cycles, in one transient, and a reference transient without injections is
-run on the same time grid. Three injection runs are made: diff (OUTN to OUTP),
-outp (OUTP to TAIL) and tail (TAIL to VSS). After each deck, signoff runs
-``python3 -m gradetank.isf isf`` or ``python3 -m gradetank.isf pn`` from the
-project's root, which reads the deck's files in $SIGNOFF_DIR. It imports only
-numpy from outside the standard library, so that the system python3 can run
-it.
+The isf and pn benches take the impulse sensitivity function (ISF) of the
+core from transients, after the Hajimiri model ('Fully integrated
+low-voltage low-power LC VCO', thesis, section 2.3.2). isf runs at band
+centre (Vtune 0.5 V) and pn at both band edges (Vtune 0 and 1.0 V), both at
+the code that design.toml gives the benches at tt. Each edge runs, in one
+ngspice session, the noise of three probes at the operating point, a pilot
+transient, a reference transient and three injected transients. After the
+deck, signoff runs ``python3 -m gradetank.isf isf`` or ``pn`` from the
+project's root, which reads the deck's files in $SIGNOFF_DIR. The module
+imports only numpy from outside the standard library, so that the system
+python3 can run it.
 
-The zero crossings of vd = V(OUTP) - V(OUTN), rising and falling, are found
-by linear interpolation, and each crossing of a run is paired with the
-reference's crossing of the same index and type. The time shift of injection
-K is the mean shift of the crossings from 5 to 7.5 periods after it, and the
-shift before the first injection is taken from 3 to 0.5 periods ahead of it.
-The phase step is minus 2 pi times the change of shift over the period, so an
-earlier crossing is an advance. The phase of an injection is measured from
-the last rising crossing of the reference before it. Gamma_K is q_max times
-the step over dq, where q_max = C_d V_d, C_d = 1 / (w0^2 L) with the
-inductance that the deck gives, and V_d is the peak of vd in the reference
-over the injections. The same q_max normalises the three runs. Gamma_rms is
-the rms of the 16 values, c0 is twice their mean, and c1 to c7 are printed
-with their phases in a table after the figures.
+The pilot runs 1.5 ns to settle and 6 cycles more, and gives the period T.
+The reference and the injected runs then step at T/101, under a hundredth of
+the settled period, for 2 cycles, 16 injections 8 cycles apart and 11.5
+cycles after the last. Injection K is placed from the reference's own rising
+zero crossing of vd = V(OUTP) - V(OUTN) at slot 2 + 8K, plus K/16 of that
+cycle, because the period drifts by parts in 1e4 while the amplitude settles
+and a pilot's period carried over 128 cycles put the sixteenth phase 0.017
+cycle off. Three injections are run, each from its own source: diff (OUTN to
+OUTP, across the tank), outp (OUTP to TAIL, the path of M1's drain current)
+and tail (TAIL to VSS, MN1's drain current). The charge dq of an injection
+is 0.5% of the model's q_max at tt, 1.31 fC.
+
+An injection is a Gaussian current one step wide from a behavioural source
+whose train of 16 pulses is one node. A pulse source was tried first, and
+its breakpoints added 13 steps an injection that the reference lacks. On the
+ideal tank of the tests those steps alone moved the crossings by about 1e-4
+rad and gave the tail run, which cannot reach the tank there, a Gamma_rms of
+0.020 and a c0 of 0.036. With the Gaussian the four runs have the same time
+grid to the last point, and the tail run's Gamma_rms is 4e-10.
+
+The noise currents come from ngspice's noise analysis of the core at its
+operating point, across a 1 ohm probe with noisy=0 in series with 1 F, one
+probe across each injection's two nets. A probe stands at 1e15 ohm and
+1e-18 F in the transients, since a farad's companion conductance stalls the
+step control. ngspice runs no noise analysis under KLU, so the noise runs
+switch to Sparse 1.3 and back. Each probe is read at f0 and at 1 MHz, and
+the flicker corner of a probe is 1 MHz (S(1 MHz) / S(f0) - 1). The corner
+is read at the offset itself, because MN1's gate filter passes MN0's
+flicker noise, mirrored 56 times, below about 8 kHz, and a corner read at
+10 kHz carried it to the offset (tail flicker corner 27 MHz at 10 kHz
+against 22 MHz at 1 MHz, at tt). The spiral's 4kT/R_p is in the diff probe's
+figure as the noise of its passive subcircuit, which at f0 is 4kT Re(Y). The
+diff probe's per-device noise, printed by the deck, gives the budget by
+source (the spiral, the gm, tank and bias cells).
+
+The module finds the zero crossings of vd, rising and falling, by linear
+interpolation, and pairs each crossing of a run with the reference's
+crossing of the same index and type. The time shift of injection K is the
+mean shift of the crossings from 5 to 7.5 periods after it, and the shift
+before the first injection is taken from 3 to 0.5 periods ahead of it. The
+phase step is minus 2 pi times the change of shift over the period, so an
+earlier crossing is an advance. Gamma_K is q_max times the step over dq,
+where q_max = C_d V_d, C_d = 1 / (w0^2 L) with the spiral model's inductance,
+and V_d is the peak of vd in the reference over the injections. The same
+q_max normalises the three runs. Gamma_rms is the rms of the 16 values, c0
+is twice their mean, and c1 to c7 are printed with their phases in a table
+after the figures.
 
 The phase noise at 1 MHz is the sum of four parts, listed in the following
-table. S is the single-sided short-circuit noise current at f0 that the deck
-gives for each probe, and the flicker corner of a probe is
-f_low (S_low / S - 1) from its noise at noise_low_hz, or zero where S_low is
-not above S.
+table. S is the single-sided short-circuit noise current at f0 of the run's
+probe, and f_c its flicker corner.
 
 .. list-table::
    :header-rows: 1
@@ -1908,12 +1940,14 @@ not above S.
      - eq 2-18 with the tail's Gamma_rms and S
    * - tail flicker
      - tail
-     - eq 2-19 with the tail's c0, S and corner
+     - eq 2-19 with the tail's c0, S and f_c
 
-The printed figures are listed in the following table. In the pn mode every
-figure of an edge carries the suffix _edge0 or _edge1, and pn_1m_dbc and
-fom_dbc follow for the edge with the higher phase noise. fom_dbc is eq 4-9
-(section 4.4 of the thesis) with P_DC = vdd_v times supply_a.
+The thermal part of the outp run is not added, because the diff probe holds
+the same devices' thermal noise. The printed figures are listed in the
+following table. In the pn mode every figure of an edge carries the suffix
+_edge0 or _edge1, and pn_1m_dbc and fom_dbc follow for the edge with the
+higher phase noise. fom_dbc is eq 4-9 (thesis, section 4.4) with P_DC =
+VDD times the reference's mean supply current.
 
 .. list-table::
    :header-rows: 1
@@ -1939,10 +1973,10 @@ fom_dbc follow for the edge with the higher phase noise. fom_dbc is eq 4-9
        injection, over the three runs
    * - pn_share_spiral_dbc, pn_share_gm_dbc, pn_share_tank_dbc,
        pn_share_bias_dbc
-     - the thermal part of each source's share of the diff noise, dBc/Hz
+     - the thermal part through each source's share of the diff noise, dBc/Hz
 
 A part whose power is zero, such as a flicker part below its corner, is
-printed as -inf, which signoff reads as no number. The script exits with 1
+printed as -inf, which signoff reads as no number. The module exits with 1
 and gives the reason on stderr when an input cannot be used. The limits of a
 usable set of runs are listed in the following table.
 
@@ -1953,14 +1987,16 @@ usable set of runs are listed in the following table.
      - Limit
    * - amplitude after an injection, against the reference (dq too large)
      - 1%
+   * - time step in the reference over the injections
+     - a hundredth of the period
    * - injection phase off its sixteenth of a cycle
      - 0.01 cycle
    * - phase before the first injection
      - 1% of the run's rms phase step
    * - period_s against the reference's rising crossings over the injections
      - 0.2%
-   * - sum of the four shares against noise_diff_white
-     - 2%
+   * - sum of the per-device noise against the diff probe's figure
+     - 5%
    * - shift of a paired crossing
      - 0.25 period
    * - next injection after the window of the last
@@ -1969,9 +2005,26 @@ usable set of runs are listed in the following table.
 A run is also refused when a file is missing, empty or garbled, when its
 header is not a time column with vd, when time does not increase, when its
 crossing count before the first injection differs from the reference's, or
-when no injection moved its phase. Linear interpolation reads each phase
-step long by up to (w0 h)^2 / 6 for a time step h when every crossing falls
-at the same place between two samples, 0.1% at the 5 ps step of the
-transient benches. tests/test_isf.py recovers a known ISF of the first two
-harmonics from synthetic runs within 0.1%, and checks each limit from both
-sides.
+when no injection moved its phase. The per-device noise falls 2% short of
+the probe's figure at tt, because ngspice itemises no noise of the
+varactors' behavioural resistors. Linear interpolation reads each phase step
+long by up to (w0 h)^2 / 6 for a time step h when every crossing falls at
+the same place between two samples, 0.04% at T/101.
+
+The cross-checks are listed in the following table, with their cases and
+results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Case
+     - Result
+   * - ISF on an ideal tank (tests/test_isf_benches.py)
+     - the isf deck on an RLC tank of 9 nH with a cubic negative resistor
+       at 2.40 GHz and 1.2 Vpp
+     - Gamma_rms 0.7076 against 1/sqrt(2), within 2%; c0 -0.0028, within
+       0.02 of zero; tail run 4e-10 (run of 347b87a)
+   * - ISF post-processing (tests/test_isf.py)
+     - synthetic runs with a known ISF of two harmonics and a c0
+     - c0 and Gamma_rms within 0.1%

@@ -29,15 +29,16 @@ what the drawn gm cell adds to its schematic, from extractions at fixed
 drawing points in designs/vco2g44/parasitics.toml (section "Layout
 parasitics"), allowances for the cells not drawn yet, and a 5% tolerance on
 the tank's capacitance in the coverage. The tank, bias and core cells have
-schematics but no layout yet; the op, leak, tune, amp and push benches run
-on them under sign-off with the gm cell extracted, and the CACE datasheet
+schematics but no layout yet; the op, leak, tune, amp, push, isf and pn
+benches run on them under sign-off with the gm cell extracted, and the CACE
+datasheet
 cace/vco2g44.yaml is written from the plan (section "Core schematics and
 benches"). The sizing
 reads the device tables built at every corner (section "Device tables") and
 the closed-form spiral model with its substrate branch and leads (section
 "Spiral"), checked against one published measured spiral. The layouts of the
-tank, bias and core cells, the spiral and the top cell, and the pn and isf
-benches, are not built yet. Everything that is not built or
+tank, bias and core cells, the spiral and the top cell are not built yet.
+Everything that is not built or
 not met is listed in signoff/pending, which CI prints, and no release is cut
 while it holds a row.
 
@@ -85,13 +86,14 @@ the model (runs/op_corners.md). `make spiral` writes the spiral subcircuit, and
 compares with the committed file, and `make design` writes the committed file.
 `make parasitics` draws, extracts and measures the gm cell at fixed points into
 designs/vco2g44/parasitics.toml (doc/design.rst, section "Layout
-parasitics"), and `make parasitics-check` writes the rebuild that sign-off
-compares with it. `make extracted` copies signoff's extraction of the gm cell
+parasitics"), and `make parasitics-check` writes the rebuild and holds it to the
+committed file within the extraction's scatter. `make extracted` copies signoff's extraction of the gm cell
 to build/vco2g44 for the tests, and `make redraw` writes the committed
 schematics, netlists and layout again from design.toml, as the planted
 faults cross_pair_halved and varactor_undersized do. `make tuning-curve` runs
 the tune bench's deck at every code over Vtune at tt into
-doc/figures/tuning_curve.png and runs/tuning_curve.md.
+doc/figures/tuning_curve.png and runs/tuning_curve.md, and `make isf-figure`
+runs the isf bench at tt into doc/figures/isf.png and runs/isf.md.
 `make thesis-fom` prints the figure of merit of the reference thesis beside
 its claim, `make datasheet` writes the CACE datasheet cace/vco2g44.yaml, and
 `make cace` makes one CACE pass each of the startup row and of coverage_low
