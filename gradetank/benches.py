@@ -651,17 +651,16 @@ def isf_elements():
 
 def isf_noise(edge):
     """Short-circuit noise current of each probe at the pilot's f0 and at
-    NOISE_LOW_HZ, in A^2/Hz, and the per-device file of the differential
-    probe at f0. ngspice's noise analysis does not run under KLU, and saves
-    nothing while a transient's save list stands."""
+    NOISE_LOW_HZ, in A^2/Hz, each with its per-device file. ngspice's noise
+    analysis does not run under KLU, and saves nothing while a transient's
+    save list stands."""
     lines = ["option sparse", "delete all", "save all"]
     for probe, (plus, _) in PROBES.items():
         lines += [f"alter rp{probe} = 1", f"alter cp{probe} = {PROBE_BLOCK:g}"]
         for key, hz in (("white", "$&const.f0"), ("low", f"{NOISE_LOW_HZ:g}")):
-            lines += [f"noise v({plus},p{probe}) vnin lin 1 {hz} {hz} 1"]
-            if probe == "diff" and key == "white":
-                lines.append(f"print all > isf_e{edge}_noise.txt")
-            lines += ["let const.s = onoise_spectrum * onoise_spectrum",
+            lines += [f"noise v({plus},p{probe}) vnin lin 1 {hz} {hz} 1",
+                      f"print all > isf_e{edge}_noise_{probe}_{key}.txt",
+                      "let const.s = onoise_spectrum * onoise_spectrum",
                       f"echo isf: {edge} noise_{probe}_{key} $&const.s",
                       "destroy $curplot"]
         lines += [f"alter rp{probe} = {PROBE_OPEN:g}", f"alter cp{probe} = {PROBE_CUT:g}"]

@@ -36,8 +36,14 @@ KEYS = ("tune_v", "vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "nois
         *(f"inject_{k}_s" for k in range(INJECTIONS)),
         *(f"noise_{run}_{part}" for run in RUNS for part in ("white", "low")))
 
-# instance path of each source in the diff probe's noise file
+# instance path of each source in a probe's noise file
 SOURCE_PATHS = {"spiral": "xl", "gm": "xgm", "tank": "xtank", "bias": "xbias"}
+
+# the sources whose noise a run's injection carries. The outp probe shorts
+# OUTP to TAIL, and the spiral grounds OUTP at 1 MHz, so MN1's noise flows
+# through it too; only the gm cell's devices follow M1's drain current, and
+# only the bias cell's the tail's.
+CARRIED = {"diff": SOURCES, "outp": ("gm",), "tail": ("bias",)}
 
 
 # a part of a device's noise in ngspice's noise plot, beside its total
@@ -86,9 +92,9 @@ def read_log(path):
 
 
 def noise_shares(path, white):
-    """A^2/Hz of each source in ngspice's noise plot of the diff probe, whose
+    """A^2/Hz of each source in ngspice's noise plot of a probe, whose
     per-device entries are densities in V/sqrt(Hz) across the 1 ohm probe.
-    They must add up to the probe's own figure."""
+    They must add up to the probe's own figure, white."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
@@ -114,7 +120,7 @@ def noise_shares(path, white):
         raise IsfError(f"{path}: no device noise")
     total = sum(shares.values())
     if abs(total / white - 1) > SHARE_LIMIT:
-        raise IsfError(f"{path}: the shares add up to {total:.4g} A^2/Hz against noise_diff_white "
+        raise IsfError(f"{path}: the shares add up to {total:.4g} A^2/Hz against the probe's "
                        f"{white:.4g}, past {100 * SHARE_LIMIT:g}%")
     return shares
 
@@ -418,20 +424,23 @@ def analyse_edge(folder, edge, values):
         figures[f"c0_{run}"] = coefficients[run][0][0]
         figures["amplitude_change"] = max(figures["amplitude_change"], change)
 
-    # budget
-    corners = {run: flicker_corner(values[f"noise_{run}_white"], values[f"noise_{run}_low"], values["noise_low_hz"])
+    # budget, each run weighted by the noise of the sources it carries
+    shares = {(run, part): noise_shares(Path(folder) / f"isf_e{edge}_noise_{run}_{part}.txt",
+                                        values[f"noise_{run}_{part}"])
+              for run in RUNS for part in ("white", "low")}
+    carried = {(run, part): sum(found[source] for source in CARRIED[run]) for (run, part), found in shares.items()}
+    corners = {run: flicker_corner(carried[run, "white"], carried[run, "low"], values["noise_low_hz"])
                for run in RUNS}
     parts = {
-        "thermal":      pn_thermal(values["noise_diff_white"], figures["gamma_rms_diff"], charge),
-        "flicker":      pn_flicker(values["noise_outp_white"], figures["c0_outp"], charge, corners["outp"]),
-        "tail_thermal": pn_thermal(values["noise_tail_white"], figures["gamma_rms_tail"], charge),
-        "tail_flicker": pn_flicker(values["noise_tail_white"], figures["c0_tail"], charge, corners["tail"]),
+        "thermal":      pn_thermal(carried["diff", "white"], figures["gamma_rms_diff"], charge),
+        "flicker":      pn_flicker(carried["outp", "white"], figures["c0_outp"], charge, corners["outp"]),
+        "tail_thermal": pn_thermal(carried["tail", "white"], figures["gamma_rms_tail"], charge),
+        "tail_flicker": pn_flicker(carried["tail", "white"], figures["c0_tail"], charge, corners["tail"]),
     }
     figures |= {f"pn_{name}": ratio for name, ratio in parts.items()}
     figures["pn_total"] = sum(parts.values())
-    shares = noise_shares(Path(folder) / f"isf_e{edge}_noise.txt", values["noise_diff_white"])
     figures |= {f"pn_share_{source}": pn_thermal(share, figures["gamma_rms_diff"], charge)
-                for source, share in shares.items()}
+                for source, share in shares["diff", "white"].items()}
     figures |= {f"corner_{run}_hz": corner for run, corner in corners.items()}
     figures["power_w"] = values["vdd_v"] * values["supply_a"]
     return figures, coefficients
@@ -456,6 +465,8 @@ def report_lines(figures, suffix=""):
         ("c0_tail",             figures["c0_tail"]),
         ("f_ghz",               figures["f_ghz"]),
         ("amplitude_change",    figures["amplitude_change"]),
+        ("corner_outp_mhz",     figures["corner_outp_hz"] * 1e-6),
+        ("corner_tail_mhz",     figures["corner_tail_hz"] * 1e-6),
         *((f"pn_share_{source}_dbc", dbc(figures[f"pn_share_{source}"])) for source in SOURCES),
     ]
     return [f"{name}{suffix} = {value:.6g}" for name, value in printed]

@@ -86,6 +86,21 @@ def write_noise(path, shares):
     path.write_text("\n".join(lines) + "\n")
 
 
+# the share of a probe's noise that its injection carries, outp and tail
+CARRIED_SHARE = {"outp": 0.8, "tail": 0.9}
+
+
+def split(values, run, total):
+    """Shares of a probe's noise by source: the diff probe's as the case log
+    gives them at f0, scaled to total; the others part carried, part not."""
+    if run == "diff":
+        given = {source: values[f"share_{source}"] for source in isf.SOURCES}
+        return {source: share * total / sum(given.values()) for source, share in given.items()}
+    own = isf.CARRIED[run][0]
+    other = "bias" if own == "gm" else "gm"
+    return {own: CARRIED_SHARE[run] * total, other: (1 - CARRIED_SHARE[run]) * total}
+
+
 def write_case(folder, edges=(0, 1), **runs):
     """The case log and the data files of edges; runs maps 'eEDGE_RUN' to
     the keywords of waveform."""
@@ -93,8 +108,10 @@ def write_case(folder, edges=(0, 1), **runs):
     shutil.copy(LOG, folder / "run.log")
     log = isf.read_log(LOG)
     for edge in log:
-        write_noise(folder / f"isf_e{edge}_noise.txt", {source: log[edge][f"share_{source}"]
-                                                        for source in isf.SOURCES})
+        for run in isf.RUNS:
+            for part in ("white", "low"):
+                write_noise(folder / f"isf_e{edge}_noise_{run}_{part}.txt",
+                            split(log[edge], run, log[edge][f"noise_{run}_{part}"]))
     for edge in edges:
         for run in ("ref", *isf.RUNS):
             write_waveform(folder / f"isf_e{edge}_{run}.data",
@@ -179,8 +196,8 @@ def test_isf_mode_prints_the_budget(case, capsys):
     figures = printed(capsys.readouterr().out)
     assert set(figures) == {"gamma_rms", "c0", "pn_1m_dbc", "pn_thermal_dbc", "pn_flicker_dbc", "pn_tail_dbc",
                             "pn_tail_thermal_dbc", "pn_tail_flicker_dbc", "gamma_rms_tail", "c0_tail", "f_ghz",
-                            "amplitude_change", "pn_share_spiral_dbc", "pn_share_gm_dbc", "pn_share_tank_dbc",
-                            "pn_share_bias_dbc"}
+                            "amplitude_change", "corner_outp_mhz", "corner_tail_mhz", "pn_share_spiral_dbc",
+                            "pn_share_gm_dbc", "pn_share_tank_dbc", "pn_share_bias_dbc"}
 
     # gamma_rms from the diff injection, c0 from outp
     assert figures["gamma_rms"] == pytest.approx(rms_of("diff"), rel=1e-3)
@@ -217,7 +234,9 @@ def test_pn_mode_takes_the_worse_edge(case, capsys):
 
 
 def test_white_outp_noise_prints_no_flicker(case, capsys):
-    set_key(case, 0, "noise_outp_low", 5e-23)
+    log = isf.read_log(case / "run.log")[0]
+    set_key(case, 0, "noise_outp_low", log["noise_outp_white"])
+    write_noise(case / "isf_e0_noise_outp_low.txt", split(log, "outp", log["noise_outp_white"]))
     assert isf.main(["isf"]) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["pn_flicker_dbc"] == -math.inf
@@ -431,7 +450,7 @@ def test_shares_against_the_diff_noise(case, capsys, change, passes):
     log = isf.read_log(LOG)[0]
     shares = {source: log[f"share_{source}"] for source in isf.SOURCES}
     shares["spiral"] += change * 8e-23
-    write_noise(case / "isf_e0_noise.txt", shares)
+    write_noise(case / "isf_e0_noise_diff_white.txt", shares)
     if passes:
         assert isf.main(["isf"]) == 0
     else:
@@ -553,3 +572,20 @@ def test_step_of_a_hundredth_of_the_period(tmp_path, monkeypatch, capsys, sample
         assert isf.main(["isf"]) == 0
     else:
         refused(capsys, "isf", "more than a 100th of the period")
+
+
+def test_runs_carry_only_their_own_sources(case, capsys):
+    # the outp flicker part by hand from the gm cell's share alone
+    log = isf.read_log(case / "run.log")[0]
+    assert isf.main(["isf"]) == 0
+    figures = printed(capsys.readouterr().out)
+    white, low = (CARRIED_SHARE["outp"] * log[f"noise_outp_{part}"] for part in ("white", "low"))
+    corner = log["noise_low_hz"] * (low / white - 1)
+    assert figures["corner_outp_mhz"] == pytest.approx(corner * 1e-6, rel=1e-9)
+    values = isf.edge_values(isf.read_log(case / "run.log"), 0, case / "run.log")
+    reference = isf.read_waveform(case / "isf_e0_ref.data")
+    start = isf.injection_times(values)[0] + isf.BASELINE[0] * values["period_s"]
+    stop = isf.injection_times(values)[-1] + isf.SETTLED[1] * values["period_s"]
+    charge = isf.tank_charge(values["period_s"], values["inductance_h"], isf.peak(*reference, start, stop))
+    expected = white * (figures["c0"] / charge) ** 2 / (8 * (2 * math.pi * 1e6) ** 2) * corner / 1e6
+    assert figures["pn_flicker_dbc"] == pytest.approx(10 * math.log10(expected), abs=0.01)
