@@ -52,7 +52,8 @@ $(VENV)/ready:
 	fi
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
-        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners tuning-curve isf-figure clean
+        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners tuning-curve \
+        isf-figure pn-second-simulation clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -223,6 +224,15 @@ tuning-curve: $(VENV_READY) netlist spiral extracted
 # runs/isf.md; outside CI
 isf-figure: $(VENV_READY) netlist spiral extracted
 	env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/isf_figure.py
+
+# L(1 MHz) from the phase diffusion of trnoise runs on the isf bench's run
+# at tt, against that run's ISF figure, runs/pn_second_simulation.md; outside
+# CI, after 'signoff sim signoff/vco2g44.toml isf --corner tt'
+ISF_RUN ?= $(BUILD)/signoff/vco2g44.sim.isf/spec/isf/tt
+
+pn-second-simulation: $(VENV_READY)
+	/usr/bin/time -f "pn-second-simulation time: %U s user, %S s system, %e s elapsed" \
+	    env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/pn_second_simulation.py --run $(ISF_RUN)
 
 # the committed schematics, netlists and layout again from design.toml; the
 # planted fault cross_pair_halved changes design.toml and builds this

@@ -1,0 +1,505 @@
+# ==============================================================================
+# pn_second_simulation.py  L(1 MHz) from phase diffusion under trnoise
+# ==============================================================================
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gradetank import benches, design as design_file, isf, noise_sources as noise
+
+ROOT    = Path(__file__).resolve().parents[2]
+RUN     = ROOT / "build" / "signoff" / "vco2g44.sim.isf" / "spec" / "isf" / "tt"
+BUILD   = ROOT / "build" / "pn_second_simulation"
+REPORT  = ROOT / "runs" / "pn_second_simulation.md"
+DESIGN  = ROOT / "designs" / "vco2g44" / "design.toml"
+
+OFFSET_HZ     = isf.OFFSET_HZ
+STEP_SHARE    = 50
+SETTLE_CYCLES = 40
+AGREEMENT_DB  = 1.5
+FACTORS       = (100, 1000)
+
+# cycles of each run after the settling, at the first and the second factor;
+# the quiet run holds no source and shows the integration's own diffusion
+CYCLES       = {"white": (600, 300), "flicker": (1600, 800)}
+QUIET_CYCLES = 300
+
+# lags in cycles: the white run's structure function is fitted over short
+# lags, the 1/f run's Allan variance averaged over lags past the 15 or so
+# cycles in which the amplitude passes a slow tail current on to the phase
+WHITE_LAGS    = tuple(range(1, 9))
+FLICKER_LAGS  = (20, 28, 40, 56, 80, 113, 160, 226)
+FLICKER_SHARE = 6
+QUARTERS      = 4
+
+# keys of the isf bench's log that size the sources
+KEYS = ("tune_v", "period_s", "noise_low_hz", "noise_diff_white", "noise_tail_white", "noise_tail_low",
+        "noise_outp_white", "noise_outp_low")
+
+# the ISF figures of the same run, as its post-processing prints them
+ISF_FIGURES = ("pn_1m_dbc", "pn_thermal_dbc", "pn_flicker_dbc", "pn_tail_thermal_dbc", "pn_tail_flicker_dbc")
+
+# nets of the isf deck's injections and noise probes, idle in these runs
+IDLE_NETS = re.compile(r"(?i)\b(isf_\w+|p(?:diff|outp|tail))\b")
+
+
+class StudyError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# The isf bench's run
+# ------------------------------------------------------------------------------
+
+def bench_values(path):
+    """The keys of edge 0 of the isf bench's log, every one present and
+    above zero."""
+    try:
+        values = isf.read_log(path).get(0, {})
+    except isf.IsfError as error:
+        raise StudyError(str(error)) from None
+    missing = [key for key in KEYS if key not in values]
+    if missing:
+        raise StudyError(f"{path}: edge 0 has no {', '.join(missing)}")
+    negative = [key for key in KEYS if key != "tune_v" and values[key] <= 0]
+    if negative:
+        raise StudyError(f"{path}: {', '.join(negative)} must be above zero")
+    return {key: values[key] for key in KEYS}
+
+
+def isf_figures(path):
+    """The phase-noise figures that the post-processing printed."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"{path}: {error}") from None
+    figures = {}
+    for name in ISF_FIGURES:
+        try:
+            figures[name] = noise.read_figure(text, name)
+        except noise.NoiseError as error:
+            raise StudyError(f"{path}: {error}") from None
+    return figures
+
+
+def bench_header(path):
+    """run.sp up to its control block, without the injections and probes."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"{path}: {error}") from None
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(starts) != 1:
+        raise StudyError(f"{path}: {len(starts)} control blocks, not one")
+    header = [line for line in lines[:starts[0]] if not IDLE_NETS.search(line)]
+    if not any(line.lower().startswith(".include cells.spice") for line in header):
+        raise StudyError(f"{path}: the header does not include cells.spice")
+    return header
+
+
+def bench_code(path):
+    """The bank code that the deck sets last before its first analysis."""
+    text = Path(path).read_text()
+    control = text[text.lower().find(".control"):]
+    found = re.findall(r"(?m)^let code = (\d+)\s*$", control[:control.find("\nop\n")])
+    if ".control" not in text.lower() or "\nop\n" not in control or not found:
+        raise StudyError(f"{path}: no 'let code = N' before the operating point of its control block")
+    return int(found[-1])
+
+
+def shown(path):
+    """A run folder as the project names it, from its build folder on."""
+    parts = Path(path).parts
+    return str(Path(*parts[parts.index("build"):])) if "build" in parts else str(path)
+
+
+def gm_netlist(path):
+    text = Path(path).read_text()
+    match = re.search(r"(?im)^\*\s*vco2g44_gm\b(.*)$", text)
+    return "extracted" if match and "extracted" in match[1].lower() else "schematic"
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def noise_lines(values, kind, factor, period):
+    """trnoise sources with every density scaled by factor. The white ones
+    sample at the time step, the 1/f ones once a period, since they matter
+    only far below f0."""
+    step = period / STEP_SHARE
+    if kind == "quiet":
+        return []
+    if kind == "white":
+        return [noise.current_source("indiff", "OUTN", "OUTP", factor * values["noise_diff_white"], step),
+                noise.current_source("intail", "TAIL", "VSS", factor * values["noise_tail_white"], step)]
+    flicker = {probe: noise.flicker_coefficient(values[f"noise_{probe}_white"], values[f"noise_{probe}_low"],
+                                                values["noise_low_hz"]) for probe in ("outp", "tail")}
+    return [noise.current_source("inoutp", "OUTP", "TAIL", 0.0, period, factor * flicker["outp"]),
+            noise.current_source("intail", "TAIL", "VSS", 0.0, period, factor * flicker["tail"])]
+
+
+def deck_text(header, sources, design, code, tune, period, cycles):
+    step = period / STEP_SHARE
+    stop = benches.SETTLE_NS * 1e-9 + (SETTLE_CYCLES + cycles + 1) * period
+    return "\n".join([
+        *header,
+        "* noise sources",
+        *sources,
+        "",
+        ".control",
+        "set num_threads = 1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option klu",
+        "let vdd_v = 0", "let bit = 0", "let bit_v = 0",
+        f"let code = {code}",
+        "op",
+        "let const.vdd_v = v(VDD)",
+        *benches.code_bits(design),
+        f"alter vtune dc = {tune:g}",
+        "save OUTP OUTN",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "let vd = v(OUTP) - v(OUTN)",
+        "wrdata tank.data vd",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@dataclass
+class Run:
+    kind: str
+    factor: float
+    cycles: int
+    folder: Path
+    cpu_s: float = 0.0
+
+
+def simulate(run, deck, source):
+    """One ngspice run in its own folder, with the isf bench's cells and
+    start-up file; returns its CPU time."""
+    shutil.rmtree(run.folder, ignore_errors=True)
+    run.folder.mkdir(parents=True)
+    shutil.copy(source / "cells.spice", run.folder / "cells.spice")
+    shutil.copy(source / "spiceinit", run.folder / ".spiceinit")
+    (run.folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(run.folder))
+    with open(run.folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run.folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    run.cpu_s = usage.ru_utime + usage.ru_stime
+    text = (run.folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|.*\berror\b)", line, re.I)]
+    if os.waitstatus_to_exitcode(status) != 0 or errors:
+        tail = "\n".join(text.splitlines()[-12:])
+        raise StudyError(f"ngspice failed in {run.folder}:\n{tail}")
+    return run.cpu_s
+
+
+# ------------------------------------------------------------------------------
+# Phase diffusion
+# ------------------------------------------------------------------------------
+
+def timing_deviation(rising, settle=SETTLE_CYCLES):
+    """(period, x): the rising crossings after the settling less an ideal
+    clock fitted to them. A record whose cycles stray by a tenth from the
+    median period is refused, because a crossing would then be missed or
+    doubled."""
+    rising = np.asarray(rising, float)[settle:]
+    if rising.size < 2 * WHITE_LAGS[-1] + 2:
+        raise StudyError(f"{rising.size} cycles after the settling are too few")
+    cycles = np.diff(rising)
+    median = float(np.median(cycles))
+    if np.any(np.abs(cycles / median - 1) > 0.1):
+        raise StudyError("the cycles stray by more than a tenth from the median period")
+    index = np.arange(rising.size)
+    slope, offset = np.polyfit(index, rising, 1)
+    return float(slope), rising - (offset + slope * index)
+
+
+def structure(x, lag):
+    """Mean square of the timing change over lag cycles."""
+    x = np.asarray(x, float)
+    return float(np.mean((x[lag:] - x[:-lag]) ** 2))
+
+
+def allan(x, period, lag):
+    """Overlapping Allan variance of the fractional frequency over lag cycles."""
+    x = np.asarray(x, float)
+    second = x[2 * lag:] - 2 * x[lag:-lag] + x[:-2 * lag]
+    return float(np.mean(second ** 2) / (2 * (lag * period) ** 2))
+
+
+def diffusion(x, period, lags=WHITE_LAGS):
+    """(c, jitter): the slope in s^2/s of a line through the structure
+    function over lags, whose intercept is twice the short-term jitter."""
+    taus = np.array(lags, float) * period
+    values = np.array([structure(x, lag) for lag in lags])
+    slope, intercept = np.polyfit(taus, values, 1)
+    if slope <= 0:
+        raise StudyError("the timing does not diffuse")
+    return float(slope), float(intercept)
+
+
+def flicker_level(x, period, lags=FLICKER_LAGS):
+    """h of the flicker FM, S_y(f) = h / f, from the Allan variance 2 ln2 h
+    averaged over the lags that fit FLICKER_SHARE times in the record."""
+    usable = [lag for lag in lags if FLICKER_SHARE * lag <= len(x)]
+    if not usable:
+        raise StudyError(f"{len(x)} cycles hold no lag of the flicker plateau")
+    return float(np.mean([allan(x, period, lag) for lag in usable]) / (2 * math.log(2)))
+
+
+def white_pn(c, frequency, offset=OFFSET_HZ):
+    """L(offset) of a timing that diffuses as c tau."""
+    return c * frequency ** 2 / offset ** 2
+
+
+def flicker_pn(level, frequency, offset=OFFSET_HZ):
+    """L(offset) of flicker FM of level h."""
+    return level * frequency ** 2 / (2 * offset ** 3)
+
+
+def quarter_spread_db(x, estimate, *args):
+    """Standard error in dB of an estimate from its values on the four
+    quarters of the record."""
+    parts = [estimate(part, *args) for part in np.array_split(np.asarray(x, float), QUARTERS)]
+    return 10 * math.log10(1 + float(np.std(parts, ddof=1)) / math.sqrt(QUARTERS) / float(np.mean(parts)))
+
+
+def agreement(second_db, isf_db, limit=AGREEMENT_DB):
+    """(difference in dB, whether it is within limit)."""
+    difference = second_db - isf_db
+    return difference, abs(difference) <= limit
+
+
+def floor_share(quiet, white, lags=WHITE_LAGS):
+    """Largest share of the white run's structure function that the quiet
+    run reaches at the same lag."""
+    return max(structure(quiet, lag) / structure(white, lag) for lag in lags)
+
+
+def analyse(run):
+    """Figures of one run, divided by its factor."""
+    time_s, vd = isf.read_waveform(run.folder / "tank.data")
+    period, x = timing_deviation(isf.crossings(time_s, vd)[0])
+    frequency = 1 / period
+    found = {"period_s": period, "cycles": len(x), "x": x}
+    if run.kind == "quiet":
+        return found
+    if run.kind == "white":
+        c = diffusion(x, period)[0]
+        found |= {"c": c / run.factor, "pn": white_pn(c / run.factor, frequency),
+                  "spread_db": quarter_spread_db(x, lambda part: diffusion(part, period)[0]),
+                  "rate": {lag: structure(x, lag) / (lag * period) / run.factor for lag in WHITE_LAGS}}
+    else:
+        level = flicker_level(x, period)
+        found |= {"h": level / run.factor, "pn": flicker_pn(level / run.factor, frequency),
+                  "spread_db": quarter_spread_db(x, lambda part: flicker_level(part, period)),
+                  "allan": {lag: allan(x, period, lag) / run.factor for lag in FLICKER_LAGS
+                            if FLICKER_SHARE * lag <= len(x)}}
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def revision():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return (result.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty else "")
+
+
+def dbc(ratio):
+    return 10 * math.log10(ratio)
+
+
+def power_sum_dbc(*figures):
+    return dbc(sum(10 ** (figure / 10) for figure in figures))
+
+
+def report_text(context, runs, results, isf_values):
+    first, second = FACTORS
+    by = {(run.kind, run.factor): result for run, result in zip(runs, results)}
+    totals = {factor: by[("white", factor)]["pn"] + by[("flicker", factor)]["pn"] for factor in FACTORS}
+    second_db = dbc(totals[first])
+    isf_white = power_sum_dbc(isf_values["pn_thermal_dbc"], isf_values["pn_tail_thermal_dbc"])
+    isf_flicker = power_sum_dbc(isf_values["pn_flicker_dbc"], isf_values["pn_tail_flicker_dbc"])
+    difference, agrees = agreement(second_db, isf_values["pn_1m_dbc"])
+    spread = math.hypot(*(by[(kind, first)]["spread_db"] * by[(kind, first)]["pn"] / totals[first]
+                          for kind in ("white", "flicker")))
+    floor = floor_share(by[("quiet", 1)]["x"], by[("white", first)]["x"])
+    cpu = sum(run.cpu_s for run in runs)
+    period = by[("white", first)]["period_s"]
+
+    runs_rows = ["| run | K | cycles | figure / K | L(1 MHz), dBc/Hz | quarter spread, dB | CPU, s |",
+                 "|---|---|---|---|---|---|---|"]
+    for run, result in zip(runs, results):
+        if run.kind == "quiet":
+            runs_rows.append(f"| quiet | - | {result['cycles']} | - | - | - | {run.cpu_s:.0f} |")
+            continue
+        figure = f"c = {result['c']:.4g} s" if run.kind == "white" else f"h = {result['h']:.4g}"
+        runs_rows.append(f"| {run.kind} | {run.factor:g} | {result['cycles']} | {figure} | {dbc(result['pn']):.2f} | "
+                         f"{result['spread_db']:.2f} | {run.cpu_s:.0f} |")
+    rate_rows = ["| lag, cycles | " + " | ".join(f"K = {factor:g}" for factor in FACTORS) + " |",
+                 "|---|" + "---|" * len(FACTORS)]
+    for lag in WHITE_LAGS:
+        rate_rows.append(f"| {lag} | " + " | ".join(f"{by[('white', factor)]['rate'][lag]:.3e}" for factor in FACTORS)
+                         + " |")
+    allan_rows = ["| lag, cycles | " + " | ".join(f"K = {factor:g}" for factor in FACTORS) + " |",
+                  "|---|" + "---|" * len(FACTORS)]
+    for lag in FLICKER_LAGS:
+        cells = [by[("flicker", factor)]["allan"].get(lag) for factor in FACTORS]
+        if any(cell is not None for cell in cells):
+            allan_rows.append(f"| {lag} | " + " | ".join("-" if cell is None else f"{cell:.3e}" for cell in cells)
+                              + " |")
+    compare_rows = ["| part | second simulation, dBc/Hz | ISF, dBc/Hz |", "|---|---|---|",
+                    f"| white, tank and tail | {dbc(by[('white', first)]['pn']):.2f} | {isf_white:.2f} |",
+                    f"| 1/f, OUTP-TAIL and tail | {dbc(by[('flicker', first)]['pn']):.2f} | {isf_flicker:.2f} |",
+                    f"| total | {second_db:.2f} | {isf_values['pn_1m_dbc']:.2f} |"]
+
+    return "\n".join([
+        "# Second simulation of L(1 MHz)",
+        "",
+        f"The core runs as the isf bench ran it at tt ({context['run']}, run.sp sha256 {context['hash']}),",
+        f"with that run's header, models and cells, the {context['netlist']} gm cell among them, at code",
+        f"{context['code']} and Vtune {context['tune']:g} V. The bench's injection sources and noise probes carry no",
+        "current in a transient without injections and are left out. Each run starts from the operating point",
+        f"with the bench's charge kick and steps at a fixed {STEP_SHARE}th of the bench's period.",
+        "",
+        "## 1. Noise sources",
+        "",
+        "trnoise current sources are sized from the bench's .noise figures, with every density scaled by a",
+        "factor K. The white run holds the diff probe's white level across the tank (OUTN to OUTP) and the tail",
+        "probe's white level from TAIL to VSS, sampled at the time step. The 1/f run holds the 1/f parts of the",
+        "OUTP-TAIL and tail probes, each k = f_low (S_low - S_white), sampled once a period. The two parts add,",
+        "as the parts of the ISF budget do.",
+        "",
+        f"A step of a {STEP_SHARE}th of the period suffices, because the error of a fixed step repeats every",
+        "cycle and does not diffuse, and the white samples, joined by straight lines, lose",
+        f"{-dbc(float(np.sinc(1 / STEP_SHARE) ** 4)):.3f} dB at f0 and "
+        f"{-dbc(float(np.sinc(3 / STEP_SHARE) ** 4)):.2f} dB at 3 f0. The quiet run, without sources, reaches at",
+        f"most {floor:.1e} of the white run's timing change at K = {first:g} over the same lags.",
+        "",
+        "## 2. Phase diffusion",
+        "",
+        f"The rising zero crossings after {SETTLE_CYCLES} cycles, less an ideal clock fitted to them, give the",
+        "timing deviation x. In the white run a line through the mean square of x(n + m) - x(n) over",
+        f"m = {WHITE_LAGS[0]} to {WHITE_LAGS[-1]} cycles gives the slope c, and L = c f0^2 / df^2. In the 1/f run",
+        "the Allan variance of the fractional frequency stands on a plateau of 2 ln2 h, and",
+        "L = h f0^2 / (2 df^3). K is divided out of both. The quarter spread is the standard error of a figure",
+        "from its values on the four quarters of the record.",
+        "",
+        "ngspice fills the pool that trnoise draws from at start-up from its process id, and neither",
+        ".option seed nor setseed reaches it. A rerun therefore draws other samples, and its figures move",
+        "within the quarter spread.",
+        "",
+        "## 3. Runs",
+        "",
+        f"The runs of revision {context['revision']} were made by `make pn-second-simulation`",
+        f"(`{context['command']}`), with at most two ngspice processes at once, and are listed in the",
+        f"following table. The period is {period * 1e12:.2f} ps. The CPU time is {cpu:.0f} s in all.",
+        "",
+        *runs_rows,
+        "",
+        "The mean square timing change of the white runs over m cycles, divided by m T and by K, is listed in",
+        "the following table. It equals c where the timing diffuses.",
+        "",
+        *rate_rows,
+        "",
+        "The Allan variance of the 1/f runs, divided by K, is listed in the following table.",
+        "",
+        *allan_rows,
+        "",
+        "## 4. Comparison",
+        "",
+        f"The second simulation at K = {first:g} and the ISF figures of the same run folder are compared in",
+        "the following table.",
+        "",
+        *compare_rows,
+        "",
+        f"At K = {second:g} the total is {dbc(totals[second]):.2f} dBc/Hz, "
+        f"{dbc(totals[second]) - second_db:+.2f} dB from K = {first:g}. The second simulation lies",
+        f"{difference:+.2f} dB from the ISF figure, with a quarter spread of {spread:.2f} dB, so the two "
+        f"{'agree' if agrees else 'do not agree'} within {AGREEMENT_DB:g} dB.",
+        "",
+    ])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="L(1 MHz) from phase diffusion under trnoise sources")
+    parser.add_argument("--run", default=str(RUN), help="the isf bench's run folder at tt")
+    parser.add_argument("--spiceinit", help="ngspice start-up file of that run, by default its spice folder's")
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--scale", type=float, default=1.0, help="share of the cycles of every run")
+    args = parser.parse_args()
+    started = time.process_time()
+
+    # snapshot of the isf run
+    source = Path(args.run).resolve()
+    spiceinit = Path(args.spiceinit) if args.spiceinit else source.parents[2] / "spice" / ".spiceinit"
+    build = Path(args.build)
+    snapshot = build / "isf_run"
+    shutil.rmtree(snapshot, ignore_errors=True)
+    snapshot.mkdir(parents=True)
+    for name, path in (("run.sp", source / "run.sp"), ("run.log", source / "run.log"),
+                       ("post.log", source / "post.log"), ("cells.spice", source / "cells.spice"),
+                       ("spiceinit", spiceinit)):
+        if not path.is_file():
+            raise StudyError(f"{path} is missing; 'signoff sim signoff/vco2g44.toml isf --corner tt' makes it")
+        shutil.copy(path, snapshot / name)
+
+    values = bench_values(snapshot / "run.log")
+    isf_values = isf_figures(snapshot / "post.log")
+    header = bench_header(snapshot / "run.sp")
+    code = bench_code(snapshot / "run.sp")
+    design = design_file.load(DESIGN)
+    context = {"run": shown(source), "netlist": gm_netlist(snapshot / "cells.spice"),
+               "hash": hashlib.sha256((snapshot / "run.sp").read_bytes()).hexdigest()[:12], "code": code,
+               "tune": values["tune_v"], "revision": revision(),
+               "command": "doc/calc/pn_second_simulation.py"
+                          + ("" if source == RUN else f" --run {shown(source)}")
+                          + ("" if args.scale == 1 else f" --scale {args.scale:g}")}
+
+    # runs, the longest first
+    runs = [Run(kind, factor, round(args.scale * CYCLES[kind][k]), build / f"{kind}_k{factor:g}")
+            for k, factor in enumerate(FACTORS) for kind in CYCLES]
+    runs.append(Run("quiet", 1, round(args.scale * QUIET_CYCLES), build / "quiet"))
+    cost = {"white": 4, "flicker": 1, "quiet": 1}
+    runs.sort(key=lambda run: -run.cycles * cost[run.kind])
+    decks = {run.folder: deck_text(header, noise_lines(values, run.kind, run.factor, values["period_s"]), design,
+                                   code, values["tune_v"], values["period_s"], run.cycles) for run in runs}
+    with ThreadPoolExecutor(args.workers) as pool:
+        list(pool.map(lambda run: simulate(run, decks[run.folder], snapshot), runs))
+    order = ("white", "flicker", "quiet")
+    runs.sort(key=lambda run: (order.index(run.kind), run.factor))
+    results = [analyse(run) for run in runs]
+
+    Path(args.report).write_text(report_text(context, runs, results, isf_values))
+    cpu = sum(run.cpu_s for run in runs) + time.process_time() - started
+    print(f"pn second simulation: {args.report}, {cpu:.0f} s CPU")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (StudyError, isf.IsfError, noise.NoiseError, design_file.DesignError) as error:
+        raise SystemExit(f"pn second simulation: {error}")
