@@ -23,9 +23,13 @@ LENGTH_UM = 0.15
 WHITE_HZ  = 1.0e9
 LOW_HZ    = 1.0e6
 
+# ngspice fills the pool that trnoise draws from at start-up from its
+# process id, and neither .option seed nor setseed reaches it. Every run
+# draws other samples, and over the bands below the right source has kept
+# within 0.35 dB of the density and the source without the factor of two
+# 2.8 dB or more above it.
 TOLERANCE_DB = 0.5
 LOAD_OHM     = 1.0e3
-SEED         = 11
 
 # white: 1 us sampled every 10 ps, 100 MHz bins around WHITE_HZ
 WHITE_STEP_S   = 10e-12
@@ -67,8 +71,8 @@ def device(tmp_path_factory):
 
 
 def transient(folder, sources, step, stop, names):
-    """The sources into noiseless loads of LOAD_OHM, one thread, fixed seed."""
-    lines = ["* trnoise into noiseless loads", f".option seed={SEED}"]
+    """The sources into noiseless loads of LOAD_OHM, one thread."""
+    lines = ["* trnoise into noiseless loads"]
     for name, text in sources.items():
         lines += [f"i{name} 0 {name} dc 0 {text}", f"r{name} {name} 0 {LOAD_OHM:g} noisy=0"]
     lines += [".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames",

@@ -30,10 +30,10 @@ SETTLE_CYCLES = 40
 AGREEMENT_DB  = 1.5
 FACTORS       = (100, 1000)
 
-# cycles of each run after the settling, at the first and the second factor;
-# the quiet run holds no source and shows the integration's own diffusion
-CYCLES       = {"white": (600, 300), "flicker": (1600, 800)}
-QUIET_CYCLES = 300
+# cycles of each run after the settling, the same at both factors; the
+# quiet run holds no source and shows the integration's own diffusion
+CYCLES       = {"white": 400, "flicker": 1000}
+QUIET_CYCLES = 200
 
 # lags in cycles: the white run's structure function is fitted over short
 # lags, the 1/f run's Allan variance averaged over lags past the 15 or so
@@ -41,7 +41,6 @@ QUIET_CYCLES = 300
 WHITE_LAGS    = tuple(range(1, 9))
 FLICKER_LAGS  = (20, 28, 40, 56, 80, 113, 160, 226)
 FLICKER_SHARE = 6
-QUARTERS      = 4
 
 # keys of the isf bench's log that size the sources
 KEYS = ("tune_v", "period_s", "noise_low_hz", "noise_diff_white", "noise_tail_white", "noise_tail_low",
@@ -274,11 +273,9 @@ def flicker_pn(level, frequency, offset=OFFSET_HZ):
     return level * frequency ** 2 / (2 * offset ** 3)
 
 
-def quarter_spread_db(x, estimate, *args):
-    """Standard error in dB of an estimate from its values on the four
-    quarters of the record."""
-    parts = [estimate(part, *args) for part in np.array_split(np.asarray(x, float), QUARTERS)]
-    return 10 * math.log10(1 + float(np.std(parts, ddof=1)) / math.sqrt(QUARTERS) / float(np.mean(parts)))
+def halves(x, estimate):
+    """An estimate on each half of the record, which shows its scatter."""
+    return [estimate(part) for part in np.array_split(np.asarray(x, float), 2)]
 
 
 def agreement(second_db, isf_db, limit=AGREEMENT_DB):
@@ -287,10 +284,13 @@ def agreement(second_db, isf_db, limit=AGREEMENT_DB):
     return difference, abs(difference) <= limit
 
 
-def floor_share(quiet, white, lags=WHITE_LAGS):
-    """Largest share of the white run's structure function that the quiet
-    run reaches at the same lag."""
-    return max(structure(quiet, lag) / structure(white, lag) for lag in lags)
+def floor_share(quiet, noisy, measure, lags):
+    """Largest share of a noisy run's measure that the quiet run reaches at
+    the same lag, over the lags that fit FLICKER_SHARE times in both."""
+    usable = [lag for lag in lags if FLICKER_SHARE * lag <= min(len(quiet), len(noisy))]
+    if not usable:
+        raise StudyError("the quiet run is too short for every lag")
+    return max(measure(quiet, lag) / measure(noisy, lag) for lag in usable)
 
 
 def analyse(run):
@@ -304,12 +304,12 @@ def analyse(run):
     if run.kind == "white":
         c = diffusion(x, period)[0]
         found |= {"c": c / run.factor, "pn": white_pn(c / run.factor, frequency),
-                  "spread_db": quarter_spread_db(x, lambda part: diffusion(part, period)[0]),
+                  "halves": [value / run.factor for value in halves(x, lambda part: diffusion(part, period)[0])],
                   "rate": {lag: structure(x, lag) / (lag * period) / run.factor for lag in WHITE_LAGS}}
     else:
         level = flicker_level(x, period)
         found |= {"h": level / run.factor, "pn": flicker_pn(level / run.factor, frequency),
-                  "spread_db": quarter_spread_db(x, lambda part: flicker_level(part, period)),
+                  "halves": [value / run.factor for value in halves(x, lambda part: flicker_level(part, period))],
                   "allan": {lag: allan(x, period, lag) / run.factor for lag in FLICKER_LAGS
                             if FLICKER_SHARE * lag <= len(x)}}
     return found
@@ -334,29 +334,40 @@ def power_sum_dbc(*figures):
     return dbc(sum(10 ** (figure / 10) for figure in figures))
 
 
+def combined(by, frequency):
+    """(white, flicker) L(offset) from c and h averaged over the factors."""
+    c = float(np.mean([by[("white", factor)]["c"] for factor in FACTORS]))
+    level = float(np.mean([by[("flicker", factor)]["h"] for factor in FACTORS]))
+    return white_pn(c, frequency), flicker_pn(level, frequency)
+
+
 def report_text(context, runs, results, isf_values):
-    first, second = FACTORS
     by = {(run.kind, run.factor): result for run, result in zip(runs, results)}
-    totals = {factor: by[("white", factor)]["pn"] + by[("flicker", factor)]["pn"] for factor in FACTORS}
-    second_db = dbc(totals[first])
+    frequency = 1 / float(np.mean([by[(kind, factor)]["period_s"] for kind in CYCLES for factor in FACTORS]))
+    white, flicker = combined(by, frequency)
+    second_db = dbc(white + flicker)
     isf_white = power_sum_dbc(isf_values["pn_thermal_dbc"], isf_values["pn_tail_thermal_dbc"])
     isf_flicker = power_sum_dbc(isf_values["pn_flicker_dbc"], isf_values["pn_tail_flicker_dbc"])
     difference, agrees = agreement(second_db, isf_values["pn_1m_dbc"])
-    spread = math.hypot(*(by[(kind, first)]["spread_db"] * by[(kind, first)]["pn"] / totals[first]
-                          for kind in ("white", "flicker")))
-    floor = floor_share(by[("quiet", 1)]["x"], by[("white", first)]["x"])
+    per_factor = {factor: dbc(by[("white", factor)]["pn"] + by[("flicker", factor)]["pn"]) for factor in FACTORS}
+    quiet = by[("quiet", 1)]["x"]
+    floors = [floor_share(quiet, by[("white", FACTORS[0])]["x"], structure, WHITE_LAGS),
+              floor_share(quiet, by[("flicker", FACTORS[0])]["x"],
+                          lambda x, lag: allan(x, by[("quiet", 1)]["period_s"], lag), FLICKER_LAGS)]
     cpu = sum(run.cpu_s for run in runs)
-    period = by[("white", first)]["period_s"]
+    first, second = FACTORS
 
-    runs_rows = ["| run | K | cycles | figure / K | L(1 MHz), dBc/Hz | quarter spread, dB | CPU, s |",
+    runs_rows = ["| run | K | cycles | figure / K | halves / K | L(1 MHz), dBc/Hz | CPU, s |",
                  "|---|---|---|---|---|---|---|"]
     for run, result in zip(runs, results):
         if run.kind == "quiet":
             runs_rows.append(f"| quiet | - | {result['cycles']} | - | - | - | {run.cpu_s:.0f} |")
             continue
-        figure = f"c = {result['c']:.4g} s" if run.kind == "white" else f"h = {result['h']:.4g}"
-        runs_rows.append(f"| {run.kind} | {run.factor:g} | {result['cycles']} | {figure} | {dbc(result['pn']):.2f} | "
-                         f"{result['spread_db']:.2f} | {run.cpu_s:.0f} |")
+        name, value = ("c", result["c"]) if run.kind == "white" else ("h", result["h"])
+        unit = " s" if run.kind == "white" else ""
+        parts = ", ".join(f"{part:.3g}" for part in result["halves"])
+        runs_rows.append(f"| {run.kind} | {run.factor:g} | {result['cycles']} | {name} = {value:.4g}{unit} | {parts} | "
+                         f"{dbc(result['pn']):.2f} | {run.cpu_s:.0f} |")
     rate_rows = ["| lag, cycles | " + " | ".join(f"K = {factor:g}" for factor in FACTORS) + " |",
                  "|---|" + "---|" * len(FACTORS)]
     for lag in WHITE_LAGS:
@@ -370,9 +381,11 @@ def report_text(context, runs, results, isf_values):
             allan_rows.append(f"| {lag} | " + " | ".join("-" if cell is None else f"{cell:.3e}" for cell in cells)
                               + " |")
     compare_rows = ["| part | second simulation, dBc/Hz | ISF, dBc/Hz |", "|---|---|---|",
-                    f"| white, tank and tail | {dbc(by[('white', first)]['pn']):.2f} | {isf_white:.2f} |",
-                    f"| 1/f, OUTP-TAIL and tail | {dbc(by[('flicker', first)]['pn']):.2f} | {isf_flicker:.2f} |",
+                    f"| white, tank and tail | {dbc(white):.2f} | {isf_white:.2f} |",
+                    f"| 1/f, OUTP-TAIL and tail | {dbc(flicker):.2f} | {isf_flicker:.2f} |",
                     f"| total | {second_db:.2f} | {isf_values['pn_1m_dbc']:.2f} |"]
+    scatter = max(abs(dbc(result["halves"][0] / result["halves"][1])) for run, result in zip(runs, results)
+                  if run.kind != "quiet")
 
     return "\n".join([
         "# Second simulation of L(1 MHz)",
@@ -395,26 +408,28 @@ def report_text(context, runs, results, isf_values):
         "cycle and does not diffuse, and the white samples, joined by straight lines, lose",
         f"{-dbc(float(np.sinc(1 / STEP_SHARE) ** 4)):.3f} dB at f0 and "
         f"{-dbc(float(np.sinc(3 / STEP_SHARE) ** 4)):.2f} dB at 3 f0. The quiet run, without sources, reaches at",
-        f"most {floor:.1e} of the white run's timing change at K = {first:g} over the same lags.",
+        f"most {floors[0]:.1e} of the timing change of the white run at K = {first:g}, and {floors[1]:.1e} of the",
+        "Allan variance of the 1/f run, over the same lags.",
         "",
         "## 2. Phase diffusion",
         "",
         f"The rising zero crossings after {SETTLE_CYCLES} cycles, less an ideal clock fitted to them, give the",
         "timing deviation x. In the white run a line through the mean square of x(n + m) - x(n) over",
         f"m = {WHITE_LAGS[0]} to {WHITE_LAGS[-1]} cycles gives the slope c, and L = c f0^2 / df^2. In the 1/f run",
-        "the Allan variance of the fractional frequency stands on a plateau of 2 ln2 h, and",
-        "L = h f0^2 / (2 df^3). K is divided out of both. The quarter spread is the standard error of a figure",
-        "from its values on the four quarters of the record.",
+        "the Allan variance of the fractional frequency stands on a plateau of 2 ln2 h, averaged over lags",
+        f"from {FLICKER_LAGS[0]} cycles to a {FLICKER_SHARE}th of the record, and L = h f0^2 / (2 df^3).",
+        "K is divided out of c and h, and each is averaged over the two factors. The figures of the two halves",
+        "of a record show its statistical scatter.",
         "",
         "ngspice fills the pool that trnoise draws from at start-up from its process id, and neither",
         ".option seed nor setseed reaches it. A rerun therefore draws other samples, and its figures move",
-        "within the quarter spread.",
+        "by about the scatter of the halves.",
         "",
         "## 3. Runs",
         "",
         f"The runs of revision {context['revision']} were made by `make pn-second-simulation`",
-        f"(`{context['command']}`), with at most two ngspice processes at once, and are listed in the",
-        f"following table. The period is {period * 1e12:.2f} ps. The CPU time is {cpu:.0f} s in all.",
+        f"(`{context['command']}`), with at most two ngspice processes at once. They are listed in the",
+        f"following table, at a period of {1e12 / frequency:.2f} ps. The CPU time is {cpu:.0f} s in all.",
         "",
         *runs_rows,
         "",
@@ -429,14 +444,14 @@ def report_text(context, runs, results, isf_values):
         "",
         "## 4. Comparison",
         "",
-        f"The second simulation at K = {first:g} and the ISF figures of the same run folder are compared in",
-        "the following table.",
+        "The second simulation and the ISF figures of the same run folder are compared in the following table.",
         "",
         *compare_rows,
         "",
-        f"At K = {second:g} the total is {dbc(totals[second]):.2f} dBc/Hz, "
-        f"{dbc(totals[second]) - second_db:+.2f} dB from K = {first:g}. The second simulation lies",
-        f"{difference:+.2f} dB from the ISF figure, with a quarter spread of {spread:.2f} dB, so the two "
+        f"The total is {per_factor[first]:.2f} dBc/Hz at K = {first:g} and {per_factor[second]:.2f} dBc/Hz at",
+        f"K = {second:g}, {per_factor[second] - per_factor[first]:+.2f} dB apart, while the halves of one record "
+        f"differ by up to {scatter:.1f} dB.",
+        f"The second simulation lies {difference:+.2f} dB from the ISF figure, so the two "
         f"{'agree' if agrees else 'do not agree'} within {AGREEMENT_DB:g} dB.",
         "",
     ])
@@ -480,8 +495,8 @@ def main():
                           + ("" if args.scale == 1 else f" --scale {args.scale:g}")}
 
     # runs, the longest first
-    runs = [Run(kind, factor, round(args.scale * CYCLES[kind][k]), build / f"{kind}_k{factor:g}")
-            for k, factor in enumerate(FACTORS) for kind in CYCLES]
+    runs = [Run(kind, factor, round(args.scale * CYCLES[kind]), build / f"{kind}_k{factor:g}")
+            for factor in FACTORS for kind in CYCLES]
     runs.append(Run("quiet", 1, round(args.scale * QUIET_CYCLES), build / "quiet"))
     cost = {"white": 4, "flicker": 1, "quiet": 1}
     runs.sort(key=lambda run: -run.cycles * cost[run.kind])
