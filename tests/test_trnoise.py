@@ -25,21 +25,21 @@ LOW_HZ    = 1.0e6
 
 # ngspice fills the pool that trnoise draws from at start-up from its
 # process id, and neither .option seed nor setseed reaches it. Every run
-# draws other samples, and over the bands below the right source has kept
-# within 0.35 dB of the density and the source without the factor of two
-# 2.8 dB or more above it.
+# draws other samples. In 20 runs over the bands below, the white and 1/f
+# sources kept within 0.15 dB of their densities, and the source without
+# the factor of two stood 2.87 to 3.25 dB above its own.
 TOLERANCE_DB = 0.5
 LOAD_OHM     = 1.0e3
 
-# white: 1 us sampled every 10 ps, 100 MHz bins around WHITE_HZ
+# white: 2 us sampled every 10 ps, 100 MHz bins around WHITE_HZ
 WHITE_STEP_S   = 10e-12
-WHITE_STOP_S   = 1.0e-6
+WHITE_STOP_S   = 2.0e-6
 WHITE_SEGMENT  = 1000
 WHITE_BAND     = (0.5e9, 1.5e9)
 
-# 1/f: 40 us sampled every 1 ns, 0.5 MHz bins over a decade
+# 1/f: 160 us sampled every 1 ns, 0.5 MHz bins over a decade
 FLICKER_STEP_S  = 1e-9
-FLICKER_STOP_S  = 40e-6
+FLICKER_STOP_S  = 160e-6
 FLICKER_SEGMENT = 2000
 FLICKER_BAND    = (2e6, 20e6)
 
@@ -75,7 +75,9 @@ def transient(folder, sources, step, stop, names):
     lines = ["* trnoise into noiseless loads"]
     for name, text in sources.items():
         lines += [f"i{name} 0 {name} dc 0 {text}", f"r{name} {name} 0 {LOAD_OHM:g} noisy=0"]
-    lines += [".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames",
+    # ngspice takes steps of 1e-16 s after some breakpoints, which ten digits
+    # of time no longer tell apart late in the run
+    lines += [".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames", "set numdgt = 12",
               f"tran {step:g} {stop:g} 0 {step:g}",
               "wrdata loads.data " + " ".join(f"v({name})" for name in names), ".endc"]
     run(folder, lines)

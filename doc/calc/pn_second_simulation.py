@@ -36,8 +36,9 @@ CYCLES       = {"white": 400, "flicker": 1000}
 QUIET_CYCLES = 200
 
 # lags in cycles: the white run's structure function is fitted over short
-# lags, the 1/f run's Allan variance averaged over lags past the 15 or so
-# cycles in which the amplitude passes a slow tail current on to the phase
+# lags; the 1/f run's Allan variance rises over the first tens of cycles,
+# while a slow current moves the amplitude and through it the frequency, and
+# is averaged from 20 cycles on
 WHITE_LAGS    = tuple(range(1, 9))
 FLICKER_LAGS  = (20, 28, 40, 56, 80, 113, 160, 226)
 FLICKER_SHARE = 6
@@ -162,6 +163,7 @@ def deck_text(header, sources, design, code, tune, period, cycles):
         "set num_threads = 1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt = 12",
         "option klu",
         "let vdd_v = 0", "let bit = 0", "let bit_v = 0",
         f"let code = {code}",
