@@ -22,6 +22,7 @@ CASES  = ROOT / "tests" / "cases"
 LOG    = CASES / "pn_isf_run_log.txt"
 POST   = CASES / "pn_isf_post_log.txt"
 DECK   = CASES / "pn_isf_run.sp"
+NOISE  = CASES / "pn_noise"
 
 PERIOD = 409.7e-12
 C_TRUE = 2.3e-18
@@ -235,17 +236,49 @@ def test_deck_without_code_fails(tmp_path):
         study.bench_code(path)
 
 
-def test_sources_sized_from_the_log():
-    values = study.bench_values(LOG)
-    period, factor = values["period_s"], 100
-    white = study.noise_lines(values, "white", factor, period)
-    assert white[0] == noise.current_source("indiff", "OUTN", "OUTP", factor * 1.62297e-22, period / 50)
-    amplitude = float(white[0].split("trnoise(")[1].split()[0])
-    assert 2 * amplitude ** 2 * period / 50 == pytest.approx(factor * 1.62297e-22, rel=1e-5)
-    flicker = study.noise_lines(values, "flicker", factor, period)
-    expected = math.sqrt(math.pi * factor * (1.95691e-20 - 8.6999e-22) * 1e6)
+def test_densities_are_the_carried_shares():
+    densities, basis = study.probe_densities(NOISE, study.bench_values(LOG))
+    assert basis == "carried"
+    assert densities["diff", "white"] == pytest.approx(1.878e-23 + 1.418e-22 + 1.766e-24 + 7.152e-30, rel=1e-6)
+    assert densities["outp", "low"] == pytest.approx(1.673e-20, rel=1e-6)
+    assert densities["tail", "white"] == pytest.approx(6.863e-22, rel=1e-6)
+
+
+def test_densities_without_noise_files_are_the_totals():
+    densities, basis = study.probe_densities(CASES, study.bench_values(LOG))
+    assert basis == "totals"
+    assert densities["tail", "low"] == pytest.approx(1.95691e-20)
+
+
+def test_one_noise_file_missing_fails(tmp_path):
+    for path in NOISE.glob("*.txt"):
+        if "outp_low" not in path.name:
+            shutil.copy(path, tmp_path / path.name)
+    with pytest.raises(StudyError, match="isf_e0_noise_outp_low.txt missing"):
+        study.probe_densities(tmp_path, study.bench_values(LOG))
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    for path in NOISE.glob("*.txt"):
+        shutil.copy(path, tmp_path / path.name)
+    path = tmp_path / "isf_e0_noise_tail_white.txt"
+    path.write_text(path.read_text().replace("onoise_r.xl.r1 = ", "onoise_r.xl.r1 = x"))
+    with pytest.raises(StudyError):
+        study.probe_densities(tmp_path, study.bench_values(LOG))
+
+
+def test_sources_sized_from_the_densities():
+    densities, _ = study.probe_densities(NOISE, study.bench_values(LOG))
+    period, factor = 4.09748e-10, 100
+    white = study.noise_lines(densities, 1e6, "white", factor, period)
+    assert white[0] == noise.current_source("indiff", "OUTN", "OUTP", factor * densities["diff", "white"], period / 50)
+    amplitude = float(white[1].split("trnoise(")[1].split()[0])
+    assert 2 * amplitude ** 2 * period / 50 == pytest.approx(factor * 6.863e-22, rel=1e-5)
+    flicker = study.noise_lines(densities, 1e6, "flicker", factor, period)
+    expected = math.sqrt(math.pi * factor * (2.659e-21 - 6.863e-22) * 1e6)
+    assert flicker[1].startswith("intail TAIL VSS dc 0 trnoise(0 ")
     assert float(flicker[1].split("trnoise(")[1].split()[3].rstrip(")")) == pytest.approx(expected, rel=1e-5)
-    assert study.noise_lines(values, "quiet", factor, period) == []
+    assert study.noise_lines(densities, 1e6, "quiet", factor, period) == []
 
 
 def test_snapshot_of_a_run_folder_without_post_log_fails(tmp_path, monkeypatch):

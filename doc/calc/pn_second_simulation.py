@@ -44,11 +44,19 @@ FLICKER_LAGS  = (20, 28, 40, 56, 80, 113, 160, 226)
 FLICKER_SHARE = 6
 
 # keys of the isf bench's log that size the sources
-KEYS = ("tune_v", "period_s", "noise_low_hz", "noise_diff_white", "noise_tail_white", "noise_tail_low",
-        "noise_outp_white", "noise_outp_low")
+KEYS = ("tune_v", "period_s", "noise_low_hz", *(f"noise_{probe}_{part}" for probe in isf.RUNS
+                                                for part in ("white", "low")))
 
 # the ISF figures of the same run, as its post-processing prints them
 ISF_FIGURES = ("pn_1m_dbc", "pn_thermal_dbc", "pn_flicker_dbc", "pn_tail_thermal_dbc", "pn_tail_flicker_dbc")
+
+# how the densities were taken from the probes, for the report
+BASIS = {
+    "carried": "Each probe's densities are the shares of the cells that its injection carries, as the ISF budget "
+               "counts them: every cell for the diff probe, the gm cell for the OUTP-TAIL probe and the bias cell "
+               "for the tail probe.",
+    "totals":  "The run holds no noise file of each probe, so each probe's densities are its totals.",
+}
 
 # nets of the isf deck's injections and noise probes, idle in these runs
 IDLE_NETS = re.compile(r"(?i)\b(isf_\w+|p(?:diff|outp|tail))\b")
@@ -93,6 +101,30 @@ def isf_figures(path):
     return figures
 
 
+def probe_densities(folder, values):
+    """({(probe, part): A^2/Hz}, basis) of the white and low densities that
+    the sources carry. Where the run holds a noise file of every probe, each
+    probe keeps the shares of the cells that its injection carries, as the
+    ISF budget counts them; a run without those files gives the probe
+    totals."""
+    paths = {(probe, part): Path(folder) / f"isf_e0_noise_{probe}_{part}.txt"
+             for probe in isf.RUNS for part in ("white", "low")}
+    present = [path.is_file() for path in paths.values()]
+    if not any(present):
+        return {key: values[f"noise_{key[0]}_{key[1]}"] for key in paths}, "totals"
+    if not all(present):
+        missing = [path.name for path in paths.values() if not path.is_file()]
+        raise StudyError(f"{folder}: {', '.join(missing)} missing beside the other noise files")
+    densities = {}
+    for (probe, part), path in paths.items():
+        try:
+            shares = isf.noise_shares(path, values[f"noise_{probe}_{part}"])
+        except isf.IsfError as error:
+            raise StudyError(str(error)) from None
+        densities[probe, part] = sum(shares[source] for source in isf.CARRIED[probe])
+    return densities, "carried"
+
+
 def bench_header(path):
     """run.sp up to its control block, without the injections and probes."""
     try:
@@ -135,7 +167,7 @@ def gm_netlist(path):
 # Decks
 # ------------------------------------------------------------------------------
 
-def noise_lines(values, kind, factor, period):
+def noise_lines(densities, low_hz, kind, factor, period):
     """trnoise sources with every density scaled by factor. The white ones
     sample at the time step, the 1/f ones once a period, since they matter
     only far below f0."""
@@ -143,10 +175,10 @@ def noise_lines(values, kind, factor, period):
     if kind == "quiet":
         return []
     if kind == "white":
-        return [noise.current_source("indiff", "OUTN", "OUTP", factor * values["noise_diff_white"], step),
-                noise.current_source("intail", "TAIL", "VSS", factor * values["noise_tail_white"], step)]
-    flicker = {probe: noise.flicker_coefficient(values[f"noise_{probe}_white"], values[f"noise_{probe}_low"],
-                                                values["noise_low_hz"]) for probe in ("outp", "tail")}
+        return [noise.current_source("indiff", "OUTN", "OUTP", factor * densities["diff", "white"], step),
+                noise.current_source("intail", "TAIL", "VSS", factor * densities["tail", "white"], step)]
+    flicker = {probe: noise.flicker_coefficient(densities[probe, "white"], densities[probe, "low"], low_hz)
+               for probe in ("outp", "tail")}
     return [noise.current_source("inoutp", "OUTP", "TAIL", 0.0, period, factor * flicker["outp"]),
             noise.current_source("intail", "TAIL", "VSS", 0.0, period, factor * flicker["tail"])]
 
@@ -405,6 +437,7 @@ def report_text(context, runs, results, isf_values):
         "probe's white level from TAIL to VSS, sampled at the time step. The 1/f run holds the 1/f parts of the",
         "OUTP-TAIL and tail probes, each k = f_low (S_low - S_white), sampled once a period. The two parts add,",
         "as the parts of the ISF budget do.",
+        BASIS[context["basis"]],
         "",
         f"A step of a {STEP_SHARE}th of the period suffices, because the error of a fixed step repeats every",
         "cycle and does not diffuse, and the white samples, joined by straight lines, lose",
@@ -483,15 +516,18 @@ def main():
         if not path.is_file():
             raise StudyError(f"{path} is missing; 'signoff sim signoff/vco2g44.toml isf --corner tt' makes it")
         shutil.copy(path, snapshot / name)
+    for path in source.glob("isf_e0_noise_*.txt"):
+        shutil.copy(path, snapshot / path.name)
 
     values = bench_values(snapshot / "run.log")
+    densities, basis = probe_densities(snapshot, values)
     isf_values = isf_figures(snapshot / "post.log")
     header = bench_header(snapshot / "run.sp")
     code = bench_code(snapshot / "run.sp")
     design = design_file.load(DESIGN)
     context = {"run": shown(source), "netlist": gm_netlist(snapshot / "cells.spice"),
                "hash": hashlib.sha256((snapshot / "run.sp").read_bytes()).hexdigest()[:12], "code": code,
-               "tune": values["tune_v"], "revision": revision(),
+               "tune": values["tune_v"], "revision": revision(), "basis": basis,
                "command": "doc/calc/pn_second_simulation.py"
                           + ("" if source == RUN else f" --run {shown(source)}")
                           + ("" if args.scale == 1 else f" --scale {args.scale:g}")}
@@ -502,8 +538,9 @@ def main():
     runs.append(Run("quiet", 1, round(args.scale * QUIET_CYCLES), build / "quiet"))
     cost = {"white": 4, "flicker": 1, "quiet": 1}
     runs.sort(key=lambda run: -run.cycles * cost[run.kind])
-    decks = {run.folder: deck_text(header, noise_lines(values, run.kind, run.factor, values["period_s"]), design,
-                                   code, values["tune_v"], values["period_s"], run.cycles) for run in runs}
+    decks = {run.folder: deck_text(header, noise_lines(densities, values["noise_low_hz"], run.kind, run.factor,
+                                                       values["period_s"]),
+                                   design, code, values["tune_v"], values["period_s"], run.cycles) for run in runs}
     with ThreadPoolExecutor(args.workers) as pool:
         list(pool.map(lambda run: simulate(run, decks[run.folder], snapshot), runs))
     order = ("white", "flicker", "quiet")
