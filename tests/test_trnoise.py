@@ -15,19 +15,21 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 # nfet of two 2.5 um fingers at VGS 0.8 V and VDS 0.6 V, its drain fed
-# through a 1 H choke and shorted at AC through the 1 ohm probe
+# through a 1 H choke and shorted at AC through the 1 ohm probe; its drain
+# noise is 0.42 dB higher at 1 GHz than at WHITE_HZ, and 0.18 dB lower at
+# twice WHITE_HZ
 GATE_V    = 0.8
 DRAIN_V   = 0.6
 WIDTH_UM  = 5.0
 LENGTH_UM = 0.15
-WHITE_HZ  = 1.0e9
+WHITE_HZ  = tables.FREQUENCY
 LOW_HZ    = 1.0e6
 
 # ngspice fills the pool that trnoise draws from at start-up from its
 # process id, and neither .option seed nor setseed reaches it. Every run
 # draws other samples. In 20 runs over the bands below, the white and 1/f
-# sources kept within 0.15 dB of their densities, and the source without
-# the factor of two stood 2.87 to 3.25 dB above its own.
+# sources kept within 0.21 dB of their densities, and the source without
+# the factor of two stood 2.76 to 3.21 dB above its own.
 TOLERANCE_DB = 0.5
 LOAD_OHM     = 1.0e3
 
@@ -35,7 +37,7 @@ LOAD_OHM     = 1.0e3
 WHITE_STEP_S   = 10e-12
 WHITE_STOP_S   = 2.0e-6
 WHITE_SEGMENT  = 1000
-WHITE_BAND     = (0.5e9, 1.5e9)
+WHITE_BAND     = (WHITE_HZ - 0.5e9, WHITE_HZ + 0.5e9)
 
 # 1/f: 160 us sampled every 1 ns, 0.5 MHz bins over a decade
 FLICKER_STEP_S  = 1e-9
@@ -54,7 +56,8 @@ def run(folder, lines):
 
 @pytest.fixture(scope="module")
 def device(tmp_path_factory):
-    """Short-circuit drain noise of the nfet at WHITE_HZ and LOW_HZ, A^2/Hz."""
+    """Short-circuit drain noise of the nfet at WHITE_HZ, twice it and LOW_HZ,
+    A^2/Hz."""
     item = corner("tt")
     lines = ["* nfet drain noise through a 1 ohm probe", *tables.model_lines(item), f".temp {item.temp:g}",
              f"vg g 0 {GATE_V:g}", f"vd feed 0 {DRAIN_V:g}", "lfeed feed d 1",
@@ -63,11 +66,11 @@ def device(tmp_path_factory):
              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1 noisy=0",
              ".control", "set num_threads = 1", "op",
              f"let drain = @m.xn.m{tables.NFET}[id]", "print drain"]
-    for name, hz in (("white", WHITE_HZ), ("low", LOW_HZ)):
+    for name, hz in (("white", WHITE_HZ), ("white_twice", 2 * WHITE_HZ), ("low", LOW_HZ)):
         lines += [f"noise v(d,probe) vnin lin 1 {hz:g} {hz:g}",
                   f"let {name} = onoise_spectrum * onoise_spectrum", f"print {name}", "destroy $curplot"]
     log = run(tmp_path_factory.mktemp("device"), lines + [".endc"])
-    return {name: noise.read_figure(log, name) for name in ("drain", "white", "low")}
+    return {name: noise.read_figure(log, name) for name in ("drain", "white", "white_twice", "low")}
 
 
 def transient(folder, sources, step, stop, names):
@@ -85,7 +88,7 @@ def transient(folder, sources, step, stop, names):
 
 
 def band_level(columns, name, step, segment, band):
-    grid, values = noise.uniform(columns["time"], columns[f"v({name})"], step)
+    _, values = noise.uniform(columns["time"], columns[f"v({name})"], step)
     frequency, psd = noise.welch(values, step, segment)
     inside = (frequency >= band[0]) & (frequency <= band[1])
     return frequency[inside], psd[inside]
@@ -112,6 +115,7 @@ def white_runs(device, tmp_path_factory):
 
 def test_device_is_biased_and_white_at_the_probe(device):
     assert 1e-6 < device["drain"] < 1e-3
+    assert noise.within_db(device["white_twice"], device["white"], 0.25)
     assert device["low"] > device["white"] > 0
 
 
@@ -127,7 +131,7 @@ def test_source_sized_without_the_factor_two_misses(white_runs):
 
 def test_flicker_source_matches_noise_analysis(device, tmp_path):
     coefficient = noise.flicker_coefficient(device["white"], device["low"], LOW_HZ)
-    sources = {"flicker": f"trnoise(0 {FLICKER_STEP_S:g} 1 {noise.flicker_amplitude(coefficient):.6g})"}
+    sources = {"flicker": noise.trnoise(0.0, FLICKER_STEP_S, coefficient)}
     columns = transient(tmp_path, sources, FLICKER_STEP_S, FLICKER_STOP_S, sources)
     frequency, psd = band_level(columns, "flicker", FLICKER_STEP_S, FLICKER_SEGMENT, FLICKER_BAND)
     measured = float(np.mean(frequency * psd))
