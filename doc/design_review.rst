@@ -182,18 +182,18 @@ change to the plan.
    * - The area budget closes, with a spiral of about 0.16 mm2.
      - ``vco2g44:spec:area``
    * - The trnoise PSD check reaches about 0.14 dB with 900 bins.
-     - ``gradetank:trnoise_sizing``
+     - tests/test_trnoise.py (design notes, section 6.5)
    * - The L(1 MHz) cross-check needs a run of about 1 us and is kept
        outside CI.
-     - ``gradetank:pn_second_simulation``
+     - ``make pn-second-simulation``, runs/pn_second_simulation.md
 
 
 3 Second review
 ===============
 
 A later reading of the plan and the specification found four more cases. No
-simulation was run for them. The parts that would show each case do not exist
-yet, so each stands as a pending row. The cases are listed in the following
+simulation was run for them. Each case stands as a pending row until the parts
+that show it are built. The cases are listed in the following
 table.
 
 .. list-table::
@@ -221,8 +221,9 @@ table.
        the MN0 and MN1 noise that .noise refers to the tail current. It is
        added to each pn figure. The trnoise cross-check carries the same
        source.
-     - not built yet
-     - ``gradetank:case:tail_noise``
+     - built: the tail run of the isf and pn benches, weighted by the bias
+       cell's noise (design notes, section 6.5)
+     - none
    * - 2
      - Between process corners no single code may cover the band. Coverage is
        checked only at tt, ss and ff, and nothing bounds the bank step. For

@@ -1,9 +1,9 @@
 # ISF and phase-noise budget at tt
 
-Run of revision 358aef7 by `make isf-figure`: the isf bench's deck at tt, band centre
+Run of revision 9ffc3e7 by `make isf-figure`: the isf bench's deck at tt, band centre
 (Vtune 0.5 V), with the extracted gm cell and the tank and bias cells from their
 schematics, post-processed by gradetank.isf. The oscillation is at 2.4405 GHz, and
-q_max is 315.2 fC. CPU time 477 s user, 1 s system.
+q_max is 315.2 fC. CPU time 465 s user, 1 s system.
 
 Gamma_rms across the tank is 0.7737, C0 of the ISF from OUTP to TAIL is
 0.1754, and the largest move of the amplitude after an injection is
@@ -14,14 +14,14 @@ The noise budget at 1 MHz offset, in dBc/Hz, is given in the following table.
 | source | L(1 MHz) |
 |---|---|
 | thermal noise of the core and spiral, through the ISF across the tank | -109.1 |
-| device flicker noise, through C0 of the ISF from OUTP to TAIL | -107.7 |
-| tail source, thermal | -117.8 |
-| tail source, flicker | -107.2 |
+| device flicker noise, through C0 of the ISF from OUTP to TAIL | -108.2 |
+| tail source, thermal | -118.9 |
+| tail source, flicker | -117.0 |
 | spiral, part of the thermal line | -118.4 |
 | gm cell, part of the thermal line | -109.7 |
 | tank cell, part of the thermal line | -128.7 |
 | bias cell, part of the thermal line | -182.6 |
-| total | -103.0 |
+| total | -105.1 |
 
 The ISF of each injection is given in the following table.
 
