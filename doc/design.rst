@@ -1902,9 +1902,16 @@ is read at the offset itself, because MN1's gate filter passes MN0's
 flicker noise, mirrored 56 times, below about 8 kHz, and a corner read at
 10 kHz carried it to the offset (tail flicker corner 27 MHz at 10 kHz
 against 22 MHz at 1 MHz, at tt). The spiral's 4kT/R_p is in the diff probe's
-figure as the noise of its passive subcircuit, which at f0 is 4kT Re(Y). The
-diff probe's per-device noise, printed by the deck, gives the budget by
-source (the spiral, the gm, tank and bias cells).
+figure as the noise of its passive subcircuit, which at f0 is 4kT Re(Y).
+
+The deck prints each probe's per-device noise, which the module sums by
+cell: the spiral and the gm, tank and bias cells. Each injection is weighted
+by the noise of the cells whose current it follows: diff by all of them, outp
+by the gm cell and tail by the bias cell. The outp probe shorts OUTP to TAIL,
+and at 1 MHz the spiral grounds OUTP, so MN1's noise flows through that probe
+as well. Weighted by the probe's whole figure, the outp and tail runs counted
+the tail's flicker noise twice, and at tt, band centre, the total read 2.1 dB
+higher (-103.0 against -105.1 dBc/Hz).
 
 The module finds the zero crossings of vd, rising and falling, by linear
 interpolation, and pairs each crossing of a run with the reference's
@@ -1920,8 +1927,8 @@ is twice their mean, and c1 to c7 are printed with their phases in a table
 after the figures.
 
 The phase noise at 1 MHz is the sum of four parts, listed in the following
-table. S is the single-sided short-circuit noise current at f0 of the run's
-probe, and f_c its flicker corner.
+table. S is the single-sided short-circuit noise current at f0 of the cells
+that the run carries, and f_c its flicker corner.
 
 .. list-table::
    :header-rows: 1
@@ -1995,7 +2002,7 @@ usable set of runs are listed in the following table.
      - 1% of the run's rms phase step
    * - period_s against the reference's rising crossings over the injections
      - 0.2%
-   * - sum of the per-device noise against the diff probe's figure
+   * - sum of a probe's per-device noise against the probe's figure
      - 5%
    * - shift of a paired crossing
      - 0.25 period
@@ -2028,3 +2035,30 @@ results.
    * - ISF post-processing (tests/test_isf.py)
      - synthetic runs with a known ISF of two harmonics and a c0
      - c0 and Gamma_rms within 0.1%
+   * - trnoise sizing (tests/test_trnoise.py)
+     - an nfet at tt biased through a 1 H choke, its drain noise from
+       .noise across the 1 ohm probe, 2.09e-23 A^2/Hz at 2.44 GHz, and a
+       trnoise source of that density sized by NA = sqrt(S / (2 NT))
+     - within 0.5 dB of .noise; over 20 runs within 0.21 dB, and a source
+       sized S / NT 2.8 to 3.2 dB high
+   * - second simulation of L(1 MHz) (``make pn-second-simulation``,
+       runs/pn_second_simulation.md)
+     - trnoise sources across the tank and in the tail, and the 1/f parts
+       from OUTP to TAIL and in the tail, at tt, band centre, phase
+       diffusion from the zero crossings
+     - -105.83 dBc/Hz against the ISF figure's -105.11 of the same run
+       folder, 0.72 dB, within 1.5 dB (run of 444ba36)
+
+The trnoise source draws from a pool that ngspice fills from its process
+number, and neither .option seed nor setseed reaches it, so the trnoise
+test and the second simulation draw other samples at each run. The test's
+0.5 dB holds a margin of more than twice its spread over 20 runs. In the
+second simulation the two halves of one record differ by up to 2.6 dB, and
+its gap to the ISF figure was -0.32, -1.29 and -0.72 dB in three runs, the
+first two with the sources weighted by the probes' whole figures.
+
+6.6 Phase-noise results
+-----------------------
+
+PLACEHOLDER
+

@@ -414,11 +414,12 @@ def analyse_edge(folder, edge, values):
     charge = tank_charge(period, values["inductance_h"], peak(*reference, start, stop))
 
     # injections
-    figures = {"q_max_c": charge, "f_ghz": 1e-9 / period, "amplitude_change": 0.0}
+    figures = {"q_max_c": charge, "f_ghz": 1e-9 / period, "amplitude_change": 0.0, "phases": np.asarray(phases)}
     coefficients = {}
     for run in RUNS:
         steps, change = measure_run(folder, edge, run, reference, reference_crossings, injections, period)
         gamma = charge * steps / values["dq_c"]
+        figures[f"gamma_{run}"] = gamma
         coefficients[run] = fourier(phases, gamma)
         figures[f"gamma_rms_{run}"] = gamma_rms(gamma)
         figures[f"c0_{run}"] = coefficients[run][0][0]

@@ -30,22 +30,6 @@ def revision():
     return result.stdout.strip() or "unknown"
 
 
-def gammas(folder, values):
-    """Phase and Gamma of each injection of the three runs at edge 0."""
-    period = values["period_s"]
-    injections = isf.injection_times(values)
-    reference = isf.read_waveform(folder / "isf_e0_ref.data")
-    reference_crossings = isf.crossings(*reference)
-    phases = isf.injection_phases(reference_crossings[0], injections, period)
-    start, stop = injections[0] + isf.BASELINE[0] * period, injections[-1] + isf.SETTLED[1] * period
-    charge = isf.tank_charge(period, values["inductance_h"], isf.peak(*reference, start, stop))
-    found = {}
-    for run in isf.RUNS:
-        steps, _ = isf.measure_run(folder, 0, run, reference, reference_crossings, injections, period)
-        found[run] = charge * steps / values["dq_c"]
-    return np.asarray(phases), found, charge
-
-
 def main():
     parser = argparse.ArgumentParser(description="ISF over phase and noise budget at tt")
     parser.add_argument("--build", default=str(ROOT / "build" / "isf_figure"))
@@ -60,7 +44,9 @@ def main():
     figures = {match[1]: float(match[2]) for match in (re.fullmatch(r"(\w+) = (\S+)", line) for line in lines)
                if match}
     values = isf.edge_values(isf.read_log(folder / "run.log"), 0, folder / "run.log")
-    phases, found, charge = gammas(folder, values)
+    measured, _ = isf.analyse_edge(folder, 0, values)
+    phases, charge = measured["phases"], measured["q_max_c"]
+    found = {run: measured[f"gamma_{run}"] for run in isf.RUNS}
 
     # figure
     figure, axes = plt.subplots(figsize=(6, 4))
