@@ -2060,5 +2060,139 @@ first two with the sources weighted by the probes' whole figures.
 6.6 Phase-noise results
 -----------------------
 
-PLACEHOLDER
+The pn bench misses the phase_noise row of -106 dBc/Hz at every corner, on
+the extracted gm cell with the tank and bias cells from their schematics, in
+the CI run of 3466b69 (``.ci/run`` on a clean clone). Edge 1 (Vtune 1.0 V)
+is the worse edge at every corner. The figures are listed in the following
+table, with L in dBc/Hz at 1 MHz and the FOM of eq 4-9 at the worse edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f, GHz, edge 0 / 1
+     - L, edge 0 / 1
+     - FOM
+     - Gamma_rms, edge 1
+     - c0, edge 1
+   * - tt
+     - 2.392 / 2.596
+     - -102.5 / -97.1
+     - -163.8
+     - 0.969
+     - 0.544
+   * - tt_cold
+     - 2.391 / 2.588
+     - -98.5 / -94.4
+     - -161.0
+     - 1.171
+     - 0.759
+   * - tt_hot
+     - 2.377 / 2.588
+     - -105.7 / -99.6
+     - -166.3
+     - 0.845
+     - 0.374
+   * - ss_cold
+     - 2.398 / 2.593
+     - -102.0 / -97.4
+     - -164.1
+     - 0.986
+     - 0.526
+   * - ss_hot
+     - 2.364 / 2.568
+     - -106.7 / -103.2
+     - -169.8
+     - 0.777
+     - 0.188
+   * - ff_cold
+     - 2.375 / 2.564
+     - -96.5 / -92.8
+     - -159.4
+     - 1.284
+     - 0.904
+   * - ff_hot
+     - 2.374 / 2.578
+     - -103.2 / -98.2
+     - -164.9
+     - 0.899
+     - 0.484
+
+The thermal part alone lies between -106.4 and -110.0 dBc/Hz over the
+corners and edges, at the row's limit. What makes the misses is the flicker
+noise of the gm cell, whose corner in the OUTP to TAIL short-circuit current
+is 9 to 15 MHz, carried by the C0 of the ISF from OUTP to TAIL. C0 is larger at
+Vtune 1.0 V than at 0 V at every corner, and largest at the cold corners,
+whose swing is the largest (section 6.3). The parts at edge 1 are listed in
+the following table, in dBc/Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - thermal
+     - flicker
+     - tail
+   * - tt
+     - -107.1
+     - -98.3
+     - -105.8
+   * - tt_cold
+     - -107.4
+     - -95.3
+     - -103.4
+   * - tt_hot
+     - -106.8
+     - -101.4
+     - -108.2
+   * - ss_cold
+     - -107.9
+     - -98.5
+     - -106.4
+   * - ss_hot
+     - -106.4
+     - -107.0
+     - -113.2
+   * - ff_cold
+     - -106.9
+     - -93.6
+     - -101.9
+   * - ff_hot
+     - -106.8
+     - -99.7
+     - -106.3
+
+A Gamma_rms above 1/sqrt(2) is expected where the tank capacitance depends
+on the amplitude. The charge moves the amplitude, the varactors can turn the
+amplitude's decay into a shift of frequency, and the phase read 5 cycles
+later holds that shift too. No run has separated this part yet. The static
+operating point overstates the noise of a switching pair, so the figures are
+conservative, as the plan states.
+
+At tt, band centre (Vtune 0.5 V, 2.4405 GHz), the isf bench gives -105.1
+dBc/Hz, with the ISF over phase in doc/figures/isf.png and the budget by
+source in runs/isf.md (``make isf-figure``, run of 9ffc3e7). Of the thermal
+part of -109.1 dBc/Hz, the gm cell gives -109.7, the spiral -118.4, the tank
+cell -128.7 and the bias cell -182.6. The flicker part is -108.2 and the
+tail -114.8. The second simulation gives -105.83 dBc/Hz for the same run
+folder (section 6.5).
+
+.. figure:: figures/isf.png
+
+   ISF of the three injections at tt, band centre, run of 9ffc3e7.
+
+The sizing model gives -113.8 dBc/Hz at tt, with a Gamma_rms of 1/sqrt(2)
+and no flicker term, against -105.1 from the isf bench at band centre and
+-97.1 from the pn bench at the worse edge. The model misses by more than the
+3 dB that it may, and stands on the pending list
+(gradetank:model:phase_noise). The row phase_noise and its item on the
+schematic stand there too, with the figures above.
+
+ISF_MC_PLACEHOLDER
+
+An edge takes 554 s of CPU alone at tt (signoff sim at e28d806), so pn takes
+about 18 CPU-minutes a corner, against the 4 that the issue allows for isf
+and pn together. An edge holds about 59,000 steps of 6 to 6.5 ms on the
+extracted gm cell, of which the 48 varactor instances take about 55%. The
+overrun stands on the pending list (gradetank:budget:isf).
 
