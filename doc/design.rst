@@ -2188,11 +2188,17 @@ and no flicker term, against -105.1 from the isf bench at band centre and
 (gradetank:model:phase_noise). The row phase_noise and its item on the
 schematic stand there too, with the figures above.
 
-ISF_MC_PLACEHOLDER
+In 20 mismatch samples at tt the isf bench gives -104.42 to -106.61 dBc/Hz
+at band centre, and 16 samples miss the row phase_noise_mc, with C0 of the
+ISF from OUTP to TAIL from 0.120 to 0.199 and Gamma_rms from 0.759 to 0.784
+(CI run of 3466b69). The flicker part follows C0, from -111.3 dBc/Hz in the
+sample of the least C0 to -107.1 in that of the largest.
 
-An edge takes 554 s of CPU alone at tt (signoff sim at e28d806), so pn takes
-about 18 CPU-minutes a corner, against the 4 that the issue allows for isf
-and pn together. An edge holds about 59,000 steps of 6 to 6.5 ms on the
+An edge takes 554 s of CPU alone at tt (signoff sim at e28d806). In the CI
+run of 3466b69, with every core busy, pn took 17.7 to 20.2 minutes a corner
+and an isf sample 5.9 to 6.8, against the 4 CPU-minutes a corner that the
+issue allows for isf and pn together. Sign-off then took 15,892 s of CPU and
+2,384 s on the 8 cores, and the whole run 53 minutes. An edge holds about 59,000 steps of 6 to 6.5 ms on the
 extracted gm cell, of which the 48 varactor instances take about 55%. The
 overrun stands on the pending list (gradetank:budget:isf).
 
