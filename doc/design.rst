@@ -1263,16 +1263,16 @@ other points of the resistance network, with the same resistor values. The
 path lengths that Magic reads move the memory layout, and so does a
 preloaded library. A project folder of 15 characters or longer gave c_diff
 140.64 against 138.29 fF at 48 and 32 fingers. A rebuild at efcb1fe with
-libfaketime preloaded (at real time) gave 3.91 fF less c_diff and 0.0065 less
-G_neg ratio at 96 and 32 fingers, under 0.5 fF and 0.002 at the other
-points, and four points unchanged. The environment's variables, the locale, the process numbers, the
-time and the stack limit changed nothing. The extraction therefore runs from
-a scratch folder of 13 characters under /tmp, with PDK_ROOT given as a link
-of 8 characters, which ties the file neither to the project's folder nor to
-the kit's. The CI runs of fbbeaac and efcb1fe still rebuilt files that
-differed from the committed one, while every rebuild on the development host
-gave it byte for byte, so the host's CI run moves Magic's memory in a way not
-found here.
+libfaketime preloaded (at real time) gave 3.91 fF less c_diff and 0.0065
+less G_neg ratio at 96 and 32 fingers, under 0.5 fF and 0.002 at six others,
+and nothing at three. On the two to four points tried, the environment's
+variables, the locale, the process numbers, the time and the stack limit
+changed nothing. The extraction therefore runs from a scratch folder of 13
+characters under /tmp, with PDK_ROOT given as a link of 8 characters, which
+ties the file neither to the project's folder nor to the kit's. The CI runs
+of fbbeaac and efcb1fe still rebuilt files that differed from the committed
+one, while every rebuild on the development host gave it byte for byte, so
+the host's CI run moves Magic's memory in a way not found here.
 
 ``make parasitics-check`` rebuilds the file and holds it to the committed one
 point by point, within 3% of the added differential capacitance, 3 fF of the
