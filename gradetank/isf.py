@@ -28,7 +28,7 @@ AMPLITUDE_LIMIT = 0.01    # relative move of the peak in the cycle after an inje
 SPACING_LIMIT   = 0.01    # injection phase off its slot, in cycles
 BASELINE_LIMIT  = 0.01    # phase before the first injection, of the rms phase step
 PERIOD_LIMIT    = 0.002   # period_s against the reference's crossings
-SHARE_LIMIT     = 0.05    # sum of the shares against noise_diff_white
+SHARE_LIMIT     = 0.05    # sum of a probe's per-device noise against its figure
 SLIP_LIMIT      = 0.25    # shift of a matched crossing, in periods
 STEPS_PER_PERIOD = 100    # the fewest time steps in a period
 
@@ -38,6 +38,7 @@ KEYS = ("tune_v", "vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "nois
 
 # instance path of each source in a probe's noise file
 SOURCE_PATHS = {"spiral": "xl", "gm": "xgm", "tank": "xtank", "bias": "xbias"}
+SOURCE_OF    = {prefix: source for source, prefix in SOURCE_PATHS.items()}
 
 # the sources whose noise a run's injection carries. The outp probe shorts
 # OUTP to TAIL, and the spiral grounds OUTP at 1 MHz, so MN1's noise flows
@@ -111,7 +112,7 @@ def noise_shares(path, white):
         except ValueError:
             raise IsfError(f"{path}: '{line.strip()}' is not a number") from None
         instance = re.sub(r"^onoise(\.m\.|_r\.|_c\.|\.)", "", match[1]).split(".")[0]
-        source = next((name for name, prefix in SOURCE_PATHS.items() if instance == prefix), None)
+        source = SOURCE_OF.get(instance)
         if source is None:
             raise IsfError(f"{path}: {match[1]} belongs to no source of the budget")
         shares[source] += density * density

@@ -26,8 +26,11 @@ LABELS  = {"diff": "across the tank", "outp": "OUTP to TAIL", "tail": "TAIL to V
 
 
 def revision():
+    """The revision that the run starts from, and whether the tree differs."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return (result.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
 def main():
@@ -36,6 +39,7 @@ def main():
     args = parser.parse_args()
 
     folder = Path(args.build)
+    start = revision()
     corner = {item.name: item for item in tables.read_corners(ROOT / tables.LIMITS)}["tt"]
     bench_run.run(DECK, corner, [SPIRAL], folder, cells={"vco2g44_gm": GM}, printed=False)
     (folder / "run.log").write_text((folder / "bench.log").read_text())
@@ -61,7 +65,7 @@ def main():
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("phase of the injection after the rising zero crossing of OUTP - OUTN (cycles)")
     axes.set_ylabel("Gamma")
-    axes.set_title(f"vco2g44 ISF at tt, {figures['f_ghz']:.3f} GHz, extracted gm cell, run of {revision()}",
+    axes.set_title(f"vco2g44 ISF at tt, {figures['f_ghz']:.3f} GHz, extracted gm cell, run of {start}",
                    fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -84,7 +88,7 @@ def main():
     REPORT.write_text("\n".join([
         "# ISF and phase-noise budget at tt",
         "",
-        f"Run of revision {revision()} by `make isf-figure`: the isf bench's deck at tt, band centre",
+        f"Run of revision {start} by `make isf-figure`: the isf bench's deck at tt, band centre",
         f"(Vtune {values['tune_v']:g} V), with the extracted gm cell and the tank and bias cells from their",
         f"schematics, post-processed by gradetank.isf. The oscillation is at {figures['f_ghz']:.4f} GHz, and",
         f"q_max is {charge * 1e15:.1f} fC. CPU time {usage.ru_utime:.0f} s user, {usage.ru_stime:.0f} s system.",
