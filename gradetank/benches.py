@@ -81,11 +81,14 @@ def supplies(design):
     return lines
 
 
-def tank_load(design):
-    """The spiral and the divider's load on the tank nodes."""
+def tank_load(design, sense=False):
+    """The spiral and the divider's load on the tank nodes; with sense, the
+    centre tap is fed through vsense, which then carries the tail current."""
     load = float(design["load"]["ff_per_side"])
+    tap = "VDDL" if sense else "VDD"
     return ["* spiral on the core, centre tap at VDD, and the divider's load",
-            "xl OUTP OUTN VDD VSS vco2g44_spiral",
+            *(["vsense VDD VDDL dc 0"] if sense else []),
+            f"xl OUTP OUTN {tap} VSS vco2g44_spiral",
             f"cloadp OUTP 0 {load:g}f", f"cloadn OUTN 0 {load:g}f"]
 
 
@@ -95,7 +98,14 @@ def tank_load(design):
 
 def op_text(design, core="xcore", data=()):
     gn = design["model"]["tt"]["gn_ms"]
-    lines = tank_load(design) + [
+    bias = design["bias"]
+    fingers = int(bias["mn0_fingers"]) * int(bias["mirror_ratio"])
+    width = fingers * float(design["cross_pair"]["finger_um"])
+    lines = tank_load(design, sense=True) + [
+        "* a copy of MN1 held at its gate and drain voltages gives its Vdsat, since",
+        "* an extracted core's devices carry no names that a probe can reach",
+        f"xrep REPD REPG 0 0 sky130_fd_pr__nfet_01v8 L={bias['tail_l_um']:g} W={width:g} nf={fingers}",
+        "vrepd REPD 0 dc 0.25", "vrepg REPG 0 dc 0.65",
         "* the core, the gm cell and the spiral again, their tank nodes held at",
         "* the operating point by sources that also drive them differentially",
         "xcore2 CP CN VTUNE B0 B1 B2 VB IBIAS2 VDD VSS vco2g44_core",
@@ -110,14 +120,17 @@ def op_text(design, core="xcore", data=()):
         ".control",
         "op",
         "let vp = v(OUTP)", "let vn = v(OUTN)", f"let vt = v({core}.tail)", "let vi = v(IBIAS)",
-        f"let vdsat = @m.{core}.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]",
-        "let margin = (vt - vdsat) * 1000",
-        f"let supply = (@m.{core}.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] + {design['bias']['ibias_ua']:g}e-6) * 1000",
+        f"let supply = (i(vsense) + {design['bias']['ibias_ua']:g}e-6) * 1000",
         "* each analysis makes a new plot, so results are kept as variables",
-        "set tail_margin = $&margin", "set vibias = $&vi", "set supply_ma = $&supply",
+        "set vibias = $&vi", "set supply_ma = $&supply",
         "alter vcp dc = $&vp", "alter vcn dc = $&vn",
         "alter vsp dc = $&vp", "alter vsn dc = $&vn",
         "alter vgp dc = $&vp", "alter vgn dc = $&vn", "alter vgt dc = $&vt",
+        "* at DC the filter carries no current, so MN1's gate sits at V(IBIAS)",
+        "alter vrepd dc = $&vt", "alter vrepg dc = $&vi",
+        "op",
+        "let margin = (v(REPD) - @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]) * 1000",
+        "set tail_margin = $&margin",
     ]
     for edge, tune in ((0, "0"), (1, "1.0")):
         lines += [
