@@ -4,9 +4,15 @@
 
 # design.toml holds only tables of plain numbers, strings and lists of numbers
 # under plain or dotted section names, so a line reader serves; anything else
-# in it is an error rather than a silent default.
+# in it is an error rather than a silent default. Magic exits with status 0
+# after a script error, so an error here exits with status 1 itself.
+proc design_error {message} {
+    puts stderr "design.toml: $message"
+    exit 1
+}
+
 proc read_design {path} {
-    set file [open $path r]
+    if {[catch {open $path r} file]} { design_error "cannot open $path" }
     set design [dict create]
     set section ""
     foreach line [split [read $file] "\n"] {
@@ -15,7 +21,7 @@ proc read_design {path} {
         if {[regexp {^\[([A-Za-z0-9_.]+)\]$} $line -> section]} continue
         if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $line -> key value]} {
             close $file
-            error "design.toml: cannot read line '$line'"
+            design_error "cannot read line '$line'"
         }
         set value [string trim $value "\""]
         if {$section ne ""} { set key "$section.$key" }
@@ -26,6 +32,6 @@ proc read_design {path} {
 }
 
 proc design_value {design key} {
-    if {![dict exists $design $key]} { error "design.toml: no value for $key" }
+    if {![dict exists $design $key]} { design_error "no value for $key" }
     return [dict get $design $key]
 }

@@ -129,3 +129,23 @@ def test_aux_count_of_an_odd_group_number_is_refused(tmp_path):
     assert drawn.returncode == 1
     assert "auxiliary-pair fingers must be a positive multiple of 8" in drawn.stderr
     assert not (tmp_path / "gds" / "vco2g44_gm.gds").exists()
+
+
+@pytest.mark.parametrize("section", ["cross_pair", "aux_pair"])
+def test_missing_section_is_refused(tmp_path, section):
+    text, found = re.subn(rf"\[{section}\][^\[]*", "", DESIGN.read_text())
+    assert found == 1
+    design = tmp_path / "design.toml"
+    design.write_text(text)
+    drawn = draw(tmp_path, design)
+    assert drawn.returncode == 1
+    assert f"design.toml: no value for {section}." in drawn.stderr
+    assert not (tmp_path / "gds" / "vco2g44_gm.gds").exists()
+
+
+def test_garbled_design_is_refused(tmp_path):
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text().replace("[cross_pair]", "[cross_pair\nfingers 16", 1))
+    drawn = draw(tmp_path, design)
+    assert drawn.returncode == 1
+    assert "design.toml: cannot read line" in drawn.stderr
