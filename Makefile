@@ -99,14 +99,19 @@ netlist: schematic spiral
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(BUILD)/gds/vco2g44_gm.gds
+layout: $(BUILD)/gds/vco2g44_core.gds
 
-$(BUILD)/gds/vco2g44_gm.gds: layout/vco2g44_gm.tcl layout/devices.tcl layout/design.tcl $(DESIGN)
+# each cell's script also saves it and its generated devices in $(BUILD)/mag,
+# where the core's script places them
+$(BUILD)/gds/%.gds: layout/%.tcl layout/devices.tcl layout/design.tcl $(DESIGN)
 	mkdir -p $(BUILD)/gds
 	DESIGN=$(DESIGN) BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    layout/vco2g44_gm.tcl > $(BUILD)/gds/vco2g44_gm.log 2>&1 \
-	    || { tail -20 $(BUILD)/gds/vco2g44_gm.log; exit 1; }
+	    layout/$*.tcl > $(BUILD)/gds/$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/gds/$*.log; exit 1; }
 	test -s $@
+
+$(BUILD)/gds/vco2g44_core.gds: $(BUILD)/gds/vco2g44_gm.gds $(BUILD)/gds/vco2g44_tank.gds \
+                               $(BUILD)/gds/vco2g44_bias.gds
 
 # ------------------------------------------------------------------------------
 # Device tables, doc/design.rst section "Device tables"
