@@ -32,23 +32,6 @@ def core_instance(x=0, y=0, cell="vco2g44_core", name="XCORE"):
     return lines
 
 
-# Sign-off puts in a drawn cell's extracted netlist only where a bench places
-# the cell by name, so the transient benches place the core's three cells
-# until the core itself is drawn.
-CORE_CELLS = (("vco2g44_gm", "XGM"), ("vco2g44_tank", "XTANK"), ("vco2g44_bias", "XBIAS"))
-
-
-def cell_instances(x=0, y=0):
-    lines = []
-    for index, (cell, name) in enumerate(CORE_CELLS):
-        left = x + 300 * index
-        lines.append(f"C {{{cell}.sym}} {left} {y} 0 0 {{name={name}}}")
-        for number, (_, net) in enumerate(PORTS[cell]):
-            px, py = symbol_pin(number)
-            lines.append(f"C {{lab_pin.sym}} {left + px} {y + py} 0 0 {{name=l{name.lower()}{number} lab={net}}}")
-    return lines
-
-
 def code_block(name, text, x=-600, y=-600):
     return [f"C {{code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=false value=\"",
             escape(text), "\"}"]
@@ -618,9 +601,9 @@ PROBE_OPEN     = 1.0e15
 PROBE_BLOCK    = 1.0
 PROBE_CUT      = 1.0e-18
 
-# run: the nets that its charge leaves and enters
-INJECTED = {"diff": ("OUTN", "OUTP"), "outp": ("OUTP", "TAIL"), "tail": ("TAIL", "VSS")}
-PROBES   = {"diff": ("OUTP", "OUTN"), "outp": ("OUTP", "TAIL"), "tail": ("TAIL", "VSS")}
+# run: the nets that its charge leaves and enters; TAIL is the core's own
+INJECTED = {"diff": ("OUTN", "OUTP"), "outp": ("OUTP", "XCORE.TAIL"), "tail": ("XCORE.TAIL", "VSS")}
+PROBES   = {"diff": ("OUTP", "OUTN"), "outp": ("OUTP", "XCORE.TAIL"), "tail": ("XCORE.TAIL", "VSS")}
 
 
 def pilot_step_s(design):
@@ -787,7 +770,6 @@ def pn_text(design, data=()):
 
 BENCHES = {"tb_op": op_text, "tb_leak": leak_text, "tb_tune": tune_text, "tb_amp": amp_text, "tb_push": push_text,
            "tb_isf": isf_text, "tb_pn": pn_text}
-CELL_BENCHES = ("tb_tune", "tb_amp", "tb_push", "tb_isf", "tb_pn")
 
 
 # ------------------------------------------------------------------------------
@@ -1009,9 +991,8 @@ def write(design_path, folder):
             + ". Do not edit.} -600 -700 0 0 0.3 0.3 {}\n")
     paths = []
     for name, text in BENCHES.items():
-        placed = cell_instances() if name in CELL_BENCHES else core_instance()
         try:
-            body = placed + supplies(design) + code_block("bench", text(design))
+            body = core_instance() + supplies(design) + code_block("bench", text(design))
         except KeyError as error:
             raise design_file.DesignError(f"{design_path}: {name} needs {error} in the design") from None
         path = folder / f"{name}.sch"

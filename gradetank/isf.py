@@ -39,6 +39,7 @@ KEYS = ("tune_v", "vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "nois
 # instance path of each source in a probe's noise file
 SOURCE_PATHS = {"spiral": "xl", "gm": "xgm", "tank": "xtank", "bias": "xbias"}
 SOURCE_OF    = {prefix: source for source, prefix in SOURCE_PATHS.items()}
+CORE_PATH    = "xcore"
 
 # the sources whose noise a run's injection carries. The outp probe shorts
 # OUTP to TAIL, and the spiral grounds OUTP at 1 MHz, so MN1's noise flows
@@ -111,7 +112,11 @@ def noise_shares(path, white):
             density = float(match[2])
         except ValueError:
             raise IsfError(f"{path}: '{line.strip()}' is not a number") from None
-        instance = re.sub(r"^onoise(\.m\.|_r\.|_c\.|\.)", "", match[1]).split(".")[0]
+        path_names = re.sub(r"^onoise(\.m\.|_r\.|_c\.|\.)", "", match[1]).split(".")
+        # a core from its schematic holds the cells as instances of its own
+        if path_names[0] == CORE_PATH and len(path_names) > 1 and path_names[1] in SOURCE_OF:
+            path_names = path_names[1:]
+        instance = path_names[0]
         source = SOURCE_OF.get(instance)
         if source is None:
             raise IsfError(f"{path}: {match[1]} belongs to no source of the budget")

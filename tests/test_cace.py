@@ -104,7 +104,8 @@ def test_templates_place_the_stand_in():
     for bench in benches.CACE_BENCHES:
         text = (TEMPLATES / f"{bench}.sch").read_text()
         assert f"C {{vco2g44.sym}} 0 0 0 0 {{name={benches.CACE_INSTANCE}}}" in text, bench
-        assert not any(f"{cell}.sym" in text for cell, _ in benches.CORE_CELLS), bench
+        assert not any(f"{cell}.sym" in text for cell in ("vco2g44_core", "vco2g44_gm", "vco2g44_tank",
+                                                          "vco2g44_bias")), bench
 
 
 def test_every_run_parameter_has_its_template():

@@ -167,6 +167,10 @@ def gm_netlist(path):
 # Decks
 # ------------------------------------------------------------------------------
 
+# the core's own tail net, as the isf bench injects into it
+TAIL = benches.INJECTED["tail"][0]
+
+
 def noise_lines(densities, low_hz, kind, factor, period):
     """trnoise sources with every density scaled by factor. The white ones
     sample at the time step, the 1/f ones once a period, since they matter
@@ -176,11 +180,11 @@ def noise_lines(densities, low_hz, kind, factor, period):
         return []
     if kind == "white":
         return [noise.current_source("indiff", "OUTN", "OUTP", factor * densities["diff", "white"], step),
-                noise.current_source("intail", "TAIL", "VSS", factor * densities["tail", "white"], step)]
+                noise.current_source("intail", TAIL, "VSS", factor * densities["tail", "white"], step)]
     flicker = {probe: noise.flicker_coefficient(densities[probe, "white"], densities[probe, "low"], low_hz)
                for probe in ("outp", "tail")}
-    return [noise.current_source("inoutp", "OUTP", "TAIL", 0.0, period, factor * flicker["outp"]),
-            noise.current_source("intail", "TAIL", "VSS", 0.0, period, factor * flicker["tail"])]
+    return [noise.current_source("inoutp", "OUTP", TAIL, 0.0, period, factor * flicker["outp"]),
+            noise.current_source("intail", TAIL, "VSS", 0.0, period, factor * flicker["tail"])]
 
 
 def deck_text(header, sources, design, code, tune, period, cycles):
