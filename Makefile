@@ -212,13 +212,15 @@ cace: $(VENV_READY) spiral
 signoff: size netlist spiral layout datasheet-check parasitics-check
 	signoff run signoff/vco2g44.toml
 
-# the gm cell as signoff extracts it, for the tests that hold the model to it
+# the cells as signoff extracts them, for the tests that hold the model to them
 extracted: netlist layout
-	rm -f build/extracted/vco2g44_gm.spice
-	signoff extract signoff/vco2g44.toml vco2g44_gm > $(BUILD)/gds/extract.log 2>&1 \
-	    || { tail -20 $(BUILD)/gds/extract.log; exit 1; }
 	mkdir -p $(BUILD)/vco2g44
-	cp build/extracted/vco2g44_gm.spice $(BUILD)/vco2g44/vco2g44_gm.extracted.spice
+	for cell in $(CELLS); do \
+	    rm -f build/extracted/$$cell.spice; \
+	    signoff extract signoff/vco2g44.toml $$cell > $(BUILD)/gds/extract_$$cell.log 2>&1 \
+	        || { tail -20 $(BUILD)/gds/extract_$$cell.log; exit 1; }; \
+	    cp build/extracted/$$cell.spice $(BUILD)/vco2g44/$$cell.extracted.spice; \
+	done
 
 # the tuning curve of every code at tt, doc/figures/tuning_curve.png and
 # runs/tuning_curve.md; outside CI
