@@ -303,42 +303,48 @@ def kit_link():
 
 
 def extract(plan, folder, gds, schematic_netlist):
-    """Extraction with sign-off's setting, from a scratch root of its own.
-    Magic attaches device terminals to other points of the resistance network
-    when the strings it reads change length: the project folder at 15
-    characters or more gave c_diff 140.64 against 138.29 fF at 48 and 32
-    fingers, and PDK_ROOT at another length did the same. The extraction
-    therefore runs from a fresh folder of 13 characters, with PDK_ROOT given
-    as a link of 8 characters, so the file does not depend on where the
-    project or the kit sits."""
+    """The gm cell extracted with sign-off's setting."""
     ports, setting = signoff_cell(plan)
+    return extract_cell(plan.limits_path, CELL, ports, setting, gds, schematic_netlist, folder)
+
+
+def extract_cell(limits_path, cell, ports, setting, gds, schematic_netlist, folder, name="extracted.spice"):
+    """A cell extracted by signoff extract with the given setting, from a
+    scratch root of its own, into folder/name. Magic attaches device
+    terminals to other points of the resistance network when the strings it
+    reads change length: the project folder at 15 characters or more gave
+    c_diff 140.64 against 138.29 fF at 48 and 32 fingers, and PDK_ROOT at
+    another length did the same. The extraction therefore runs from a fresh
+    folder of 13 characters, with PDK_ROOT given as a link of 8 characters,
+    so the file does not depend on where the project or the kit sits."""
+    folder = Path(folder)
     scratch = Path(tempfile.mkdtemp(prefix="", dir=SCRATCH))
     link = None
     try:
         link = kit_link()
         (scratch / "signoff").mkdir()
-        shutil.copyfile(plan.limits_path, scratch / "signoff" / plan.limits_path.name)
-        shutil.copyfile(gds, scratch / f"{CELL}.gds")
-        shutil.copyfile(schematic_netlist, scratch / f"{CELL}.spice")
+        shutil.copyfile(limits_path, scratch / "signoff" / Path(limits_path).name)
+        shutil.copyfile(gds, scratch / f"{cell}.gds")
+        shutil.copyfile(schematic_netlist, scratch / f"{cell}.spice")
         config = "\n".join([
-            f"# extraction of drawing point {folder.name} of gradetank parasitics",
-            f'include = "signoff/{plan.limits_path.name}"',
+            f"# extraction of {cell} for {folder.name}",
+            f'include = "signoff/{Path(limits_path).name}"',
             "",
             "[[cell]]",
-            f'name       = "{CELL}"',
-            f'layout     = "{CELL}.gds"',
-            f'schematic  = "{CELL}.spice"',
+            f'name       = "{cell}"',
+            f'layout     = "{cell}.gds"',
+            f'schematic  = "{cell}.spice"',
             f'ports      = "{ports}"',
             f'parasitics = "{setting}"',
             ""])
         (scratch / "extract.toml").write_text(config)
-        (folder / "extract.toml").write_text(config)
-        call(["signoff", "extract", "extract.toml", CELL], folder, "extract.log",
+        (folder / f"extract_{cell}.toml").write_text(config)
+        call(["signoff", "extract", "extract.toml", cell], folder, f"extract_{cell}.log",
              dict(os.environ, PDK_ROOT=str(link)), where=scratch)
-        written = scratch / "build" / "extracted" / f"{CELL}.spice"
+        written = scratch / "build" / "extracted" / f"{cell}.spice"
         if not written.is_file():
             raise ParasiticsError(f"signoff extract wrote no {written}")
-        path = folder / "extracted.spice"
+        path = folder / name
         shutil.copyfile(written, path)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)

@@ -1,0 +1,252 @@
+# ==============================================================================
+# core_netlist.py  core netlist from its cells' extracted netlists
+# ==============================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from gradetank import parasitics
+
+CORE  = "vco2g44_core"
+CELLS = ("vco2g44_gm", "vco2g44_tank", "vco2g44_bias")
+
+# what a routing capacitor must reach to be kept, and the largest share of the
+# core's wiring capacitance that routing may shield from its cells before the
+# composition is refused
+SMALLEST_F       = 1e-18
+SHIELDED_LIMIT   = 0.05
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def joined_lines(text):
+    """SPICE lines with their continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.rstrip())
+    return lines
+
+
+def subcircuit(text, name, where):
+    """(ports, body lines) of a subcircuit, names compared without case."""
+    lines = joined_lines(text)
+    start = next((k for k, line in enumerate(lines)
+                  if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"
+                  and line.split()[1].lower() == name.lower()), None)
+    if start is None:
+        raise NetlistError(f"{where}: no subcircuit {name}")
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise NetlistError(f"{where}: {name} has no .ends")
+    return lines[start].split()[2:], lines[start + 1:end]
+
+
+def capacitors(body, where):
+    """Capacitance of each pair of nets, in farads, keyed by the two names in
+    lower case and in order."""
+    found = {}
+    for line in body:
+        if not line[:1].lower() == "c":
+            continue
+        words = line.split()
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError):
+            raise NetlistError(f"{where}: '{line}' is not 'C a b farads'") from None
+        if len(words) != 4 or value < 0:
+            raise NetlistError(f"{where}: '{line}' is not 'C a b farads'")
+        pair = tuple(sorted((words[1].lower(), words[2].lower())))
+        if pair[0] != pair[1]:
+            found[pair] = found.get(pair, 0.0) + value
+    return found
+
+
+def instances(body, cells, where):
+    """{instance: (cell, [nets])} of the schematic core's cell instances."""
+    found = {}
+    for line in body:
+        words = line.split()
+        if words[0][:1].lower() == "x" and words[-1].lower() in cells:
+            found[words[0]] = (words[-1].lower(), words[1:-1])
+    if sorted(cell for cell, _ in found.values()) != sorted(cells):
+        raise NetlistError(f"{where}: the core places {sorted(found.values())}, not one each of {sorted(cells)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+
+def core_name(instance, ports, nets, net):
+    """A cell's net as the flat core names it: the core's net on a port, else
+    the instance's name joined to the net's."""
+    for port, outer in zip(ports, nets):
+        if port.lower() == net:
+            return outer.lower()
+    return f"{instance.lower()}_{net}"
+
+
+def routing(core_caps, cell_caps):
+    """The core's own capacitors: the flat core's pairs less what its cells
+    hold on the same pairs. cell_caps holds each cell's pairs in the core's
+    names. Returns the kept pairs and the capacitance that the routing shields
+    from the cells, where a pair holds less in the core than in its cells."""
+    held = {}
+    for caps in cell_caps:
+        for pair, value in caps.items():
+            held[pair] = held.get(pair, 0.0) + value
+    kept, shielded = {}, 0.0
+    for pair in sorted(set(core_caps) | set(held)):
+        residual = core_caps.get(pair, 0.0) - held.get(pair, 0.0)
+        if residual >= SMALLEST_F:
+            kept[pair] = residual
+        elif residual < 0:
+            shielded -= residual
+    return kept, shielded
+
+
+def differential_ff(caps, plus="outp", minus="outn"):
+    """Differential capacitance of capacitors between the tank nodes, with
+    every other net at AC ground: the cross terms whole, each node's others
+    a quarter."""
+    across = caps.get(tuple(sorted((plus, minus))), 0.0)
+    others = sum(value for pair, value in caps.items()
+                 if (plus in pair or minus in pair) and set(pair) != {plus, minus})
+    return (across + others / 4) * 1e15
+
+
+# ------------------------------------------------------------------------------
+# Composition
+# ------------------------------------------------------------------------------
+
+def compose(schematic_text, core_c_text, cells_c_texts, cells_texts):
+    """The core as its cells' extracted netlists, placed as in its schematic,
+    with its own routing capacitors. cells_c_texts holds each cell's
+    capacitance-only extraction, which the flat core's is compared with, and
+    cells_texts the netlists that the core places, with sign-off's own
+    parasitics setting."""
+    ports, body = subcircuit(schematic_text, CORE, "core schematic")
+    placed = instances(body, [name.lower() for name in cells_texts], "core schematic")
+    core_ports, core_body = subcircuit(core_c_text, CORE, "core extraction")
+    if [port.lower() for port in core_ports] != [port.lower() for port in ports]:
+        raise NetlistError(f"core extraction: ports {core_ports}, the schematic has {ports}")
+    core_caps = capacitors(core_body, "core extraction")
+
+    cell_caps = []
+    for instance, (cell, nets) in placed.items():
+        cell_ports, cell_body = subcircuit(cells_c_texts[cell], cell, f"{cell} extraction")
+        if len(cell_ports) != len(nets):
+            raise NetlistError(f"{cell} extraction: {len(cell_ports)} ports, the core connects {len(nets)}")
+        cell_caps.append({tuple(sorted(core_name(instance, cell_ports, nets, net) for net in pair)): value
+                          for pair, value in capacitors(cell_body, f"{cell} extraction").items()})
+    kept, shielded = routing(core_caps, cell_caps)
+    wiring = sum(core_caps.values())
+    if wiring <= 0:
+        raise NetlistError("core extraction: no capacitance")
+    if shielded > SHIELDED_LIMIT * wiring:
+        raise NetlistError(f"the routing shields {shielded * 1e15:.2f} fF of the cells' capacitance, more than "
+                           f"{100 * SHIELDED_LIMIT:g}% of the core's {wiring * 1e15:.1f} fF")
+    names = {net.lower(): net for net in ports}
+    for instance, (cell, nets) in placed.items():
+        names.update({net.lower(): net for net in nets})
+    unknown = sorted({net for pair in kept for net in pair if net not in names})
+    if unknown:
+        raise NetlistError(f"routing capacitors reach nets that no cell port names: {', '.join(unknown)}")
+
+    lines = [f"* {CORE}: its cells' extracted netlists and its own routing",
+             f".subckt {CORE} {' '.join(ports)}"]
+    for instance, (cell, nets) in placed.items():
+        lines.append(f"{instance} {' '.join(nets)} {cell}_in_core")
+    for index, (pair, value) in enumerate(kept.items()):
+        lines.append(f"Cr{index} {names[pair[0]]} {names[pair[1]]} {value:.6g}")
+    lines.append(f".ends {CORE}")
+    for cell, text in cells_texts.items():
+        cell_ports, cell_body = subcircuit(text, cell, f"{cell} netlist")
+        lines += ["", f".subckt {cell}_in_core {' '.join(cell_ports)}", *cell_body, f".ends {cell}_in_core"]
+    report = {"routing_ff": sum(kept.values()) * 1e15, "shielded_ff": shielded * 1e15,
+              "core_ff": wiring * 1e15, "c_diff_ff": differential_ff(kept), "capacitors": len(kept)}
+    return "\n".join(lines) + "\n", report
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def read(path):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: {error}") from None
+
+
+def signoff_cells(config):
+    """{cell: (ports, parasitics)} of a sign-off configuration."""
+    try:
+        cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise NetlistError(f"{config}: {error}") from None
+    found = {}
+    for cell in cells:
+        if isinstance(cell, dict) and isinstance(cell.get("name"), str) and isinstance(cell.get("ports"), str):
+            found[cell["name"]] = (cell["ports"], cell.get("parasitics", "c"))
+    return found
+
+
+def build(config, limits, build_folder, out):
+    """Extracts the core and its cells and writes the composed netlist."""
+    cells = signoff_cells(config)
+    missing = [name for name in (CORE, *CELLS) if name not in cells]
+    if missing:
+        raise NetlistError(f"{config}: no [[cell]] with ports for {', '.join(missing)}")
+    folder = Path(build_folder).resolve() / "core_netlist"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def extracted(cell, setting):
+        ports, _ = cells[cell]
+        try:
+            return read(parasitics.extract_cell(limits, cell, ports, setting, Path(build_folder) / "gds" / f"{cell}.gds",
+                                                Path(build_folder) / "xschem" / f"{cell}.spice", folder,
+                                                f"{cell}.{setting}.spice"))
+        except parasitics.ParasiticsError as error:
+            raise NetlistError(str(error)) from None
+
+    core_c = extracted(CORE, "c")
+    cells_c = {cell: extracted(cell, "c") for cell in CELLS}
+    placed = {cell: cells_c[cell] if cells[cell][1] == "c" else extracted(cell, cells[cell][1]) for cell in CELLS}
+    text, report = compose(read(Path(build_folder) / "xschem" / f"{CORE}.spice"), core_c, cells_c, placed)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gradetank.core_netlist")
+    parser.add_argument("--config", default="signoff/vco2g44.toml")
+    parser.add_argument("--limits", default="signoff/vco2g44.limits.toml")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--out", default="build/vco2g44/vco2g44_core.composed.spice")
+    args = parser.parse_args(argv)
+    try:
+        report = build(args.config, args.limits, args.build, args.out)
+    except NetlistError as error:
+        print(f"core-netlist: {error}")
+        return 1
+    print(f"core-netlist: {args.out}, routing {report['routing_ff']:.2f} fF in {report['capacitors']} capacitors "
+          f"of the core's {report['core_ff']:.1f} fF, {report['shielded_ff']:.2f} fF shielded from the cells, "
+          f"differential {report['c_diff_ff']:.2f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
