@@ -92,16 +92,11 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
 }
 
-# a 2 x 2 array of via 3 on a met3 pad
+# Magic fills a contact area with cuts, so one area gives the array
 proc via3_at {x y} {
-    rect m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect m4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    foreach dx {-0.3 0.3} {
-        foreach dy {-0.3 0.3} {
-            rect via3 [expr {$x + $dx - 0.1}] [expr {$y + $dy - 0.1}] \
-                [expr {$x + $dx + 0.1}] [expr {$y + $dy + 0.1}]
-        }
-    }
+    rect m3   [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect m4   [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect via3 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
 }
 
 # ------------------------------------------------------------------------------
