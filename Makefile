@@ -99,13 +99,20 @@ netlist: schematic spiral
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(BUILD)/gds/vco2g44_gm.gds
+layout: $(BUILD)/gds/vco2g44_gm.gds $(BUILD)/gds/vco2g44_bias.gds
 
 $(BUILD)/gds/vco2g44_gm.gds: layout/vco2g44_gm.tcl layout/devices.tcl layout/design.tcl $(DESIGN)
 	mkdir -p $(BUILD)/gds
 	DESIGN=$(DESIGN) BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/vco2g44_gm.tcl > $(BUILD)/gds/vco2g44_gm.log 2>&1 \
 	    || { tail -20 $(BUILD)/gds/vco2g44_gm.log; exit 1; }
+	test -s $@
+
+$(BUILD)/gds/vco2g44_bias.gds: layout/vco2g44_bias.tcl layout/devices.tcl layout/design.tcl $(DESIGN)
+	mkdir -p $(BUILD)/gds
+	DESIGN=$(DESIGN) BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/vco2g44_bias.tcl > $(BUILD)/gds/vco2g44_bias.log 2>&1 \
+	    || { tail -20 $(BUILD)/gds/vco2g44_bias.log; exit 1; }
 	test -s $@
 
 # ------------------------------------------------------------------------------
