@@ -61,7 +61,7 @@ set pitch      [expr {$length + 0.29}]
 set end_poly   0.13
 set piece_gap  0.40   ;# diffusion gap between generated pieces
 set rows       2
-set row_pitch  [expr {$finger + 2.0}]
+set row_pitch  [expr {$finger + 3.0}]
 set ring_gap   1.50   ;# ring to anything inside
 set mim_gap    4.00   ;# channel between the two decap blocks, carries IBIAS
 set mim_cols   2      ;# columns of each decap block
@@ -193,7 +193,11 @@ proc wire_piece {x base fingers role} {
 
     for {set k 0} {$k <= $fingers} {incr k} {
         set xc [expr {$x + 0.145 + $k * $pitch}]
-        rect m1 [expr {$xc - 0.13}] $base [expr {$xc + 0.13}] [expr {$base + $finger}]
+        if {$k % 2 == 0} {
+            rect m1 [expr {$xc - 0.13}] [expr {$base - 1.3}] [expr {$xc + 0.13}] [expr {$base + $finger}]
+        } else {
+            rect m1 [expr {$xc - 0.13}] $base [expr {$xc + 0.13}] [expr {$base + $finger}]
+        }
         if {$k % 2 == 0 || $role eq "dummy"} {
             rect via1 [expr {$xc - 0.13}] [expr {$s1 + 0.1}] [expr {$xc + 0.13}] [expr {$s2 - 0.1}]
         }
@@ -251,6 +255,18 @@ for {set row 0} {$row < $rows} {incr row} {
         }
         set x [expr {$right + $piece_gap}]
     }
+
+    # Substrate tap below the row, so that no diffusion lies 15 um or more
+    # from a tap (LU.2); the source stripes reach down to its metal 1.
+    set t1 [expr {$base - 1.3}]
+    set t2 [expr {$base - 0.8}]
+    set c1 [expr {$t1 + 0.165}]
+    set c2 [expr {$t2 - 0.165}]
+    rect psd  $x0 $t1 [expr {$x - $piece_gap}] $t2
+    rect psc  [expr {$x0 + 0.3}] $c1 [expr {$x - $piece_gap - 0.3}] $c2
+    rect li   $x0 $t1 [expr {$x - $piece_gap}] $t2
+    rect mcon [expr {$x0 + 0.3}] $c1 [expr {$x - $piece_gap - 0.3}] $c2
+    rect m1   $x0 $t1 [expr {$x - $piece_gap}] $t2
 
     # source bus along the whole row, tied to the ring at both sides
     lassign [band $base source] s1 s2
