@@ -51,12 +51,17 @@ foreach {name count} [list mn0_fingers $unit_fingers mirror_ratio $ratio] {
 }
 set mirror_fingers [expr {$unit_fingers * $ratio}]
 
+# the source, drain and gate buses share the finger's height
+if {$finger < 3.0} {
+    refuse "fingers of $finger um leave no room for the source and drain buses; 3 um is the least"
+}
+
 # ------------------------------------------------------------------------------
 # Floorplan rules
 # ------------------------------------------------------------------------------
 
-# Finger pitch of the generator at this length, and the generated device's
-# height above and below its diffusion with the gate contacts on top.
+# the generator's finger pitch at this length and its poly end below the
+# diffusion
 set pitch      [expr {$length + 0.29}]
 set end_poly   0.13
 set piece_gap  0.40   ;# diffusion gap between generated pieces
@@ -65,6 +70,8 @@ set row_pitch  [expr {$finger + 3.0}]
 set ring_gap   1.50   ;# ring to anything inside
 set mim_gap    4.00   ;# channel between the two decap blocks, carries IBIAS
 set mim_cols   2      ;# columns of each decap block
+set plate_x    12.70  ;# first column's top plate centre from the block's edge
+set column_x   28.06  ;# column pitch of the generated 25 um units
 set max_width  130.0
 
 # MN0 is split into one piece in the middle of each row, so both rows see
@@ -189,7 +196,7 @@ proc wire_piece {x base fingers role} {
     lassign [band $base source] s1 s2
     lassign [band $base drain] d1 d2
     lassign [band $base gate] g1 g2
-    lassign [band $base gate_metal1] m1 m2
+    lassign [band $base gate_metal1] bar1 bar2
 
     for {set k 0} {$k <= $fingers} {incr k} {
         set xc [expr {$x + 0.145 + $k * $pitch}]
@@ -209,8 +216,8 @@ proc wire_piece {x base fingers role} {
     # gate contacts joined in metal 1 and dropped onto the gate bus
     set first [expr {$x + 0.31}]
     set last  [expr {$x + 0.77 + ($fingers - 1) * $pitch}]
-    rect m1   $first $m1 $last $m2
-    rect via1 [expr {$first + 0.05}] [expr {$m1 + 0.14}] [expr {$last - 0.05}] [expr {$m2 - 0.14}]
+    rect m1   $first $bar1 $last $bar2
+    rect via1 [expr {$first + 0.05}] [expr {$bar1 + 0.14}] [expr {$last - 0.05}] [expr {$bar2 - 0.14}]
 
     switch $role {
         mirror {
@@ -258,15 +265,16 @@ for {set row 0} {$row < $rows} {incr row} {
 
     # Substrate tap below the row, so that no diffusion lies 15 um or more
     # from a tap (LU.2); the source stripes reach down to its metal 1.
-    set t1 [expr {$base - 1.3}]
-    set t2 [expr {$base - 0.8}]
-    set c1 [expr {$t1 + 0.165}]
-    set c2 [expr {$t2 - 0.165}]
-    rect psd  $x0 $t1 [expr {$x - $piece_gap}] $t2
-    rect psc  [expr {$x0 + 0.3}] $c1 [expr {$x - $piece_gap - 0.3}] $c2
-    rect li   $x0 $t1 [expr {$x - $piece_gap}] $t2
-    rect mcon [expr {$x0 + 0.3}] $c1 [expr {$x - $piece_gap - 0.3}] $c2
-    rect m1   $x0 $t1 [expr {$x - $piece_gap}] $t2
+    set tap1 [expr {$base - 1.3}]
+    set tap2 [expr {$base - 0.8}]
+    set cut1 [expr {$tap1 + 0.165}]
+    set cut2 [expr {$tap2 - 0.165}]
+    set end  [expr {$x - $piece_gap}]
+    rect psd  $x0 $tap1 $end $tap2
+    rect psc  [expr {$x0 + 0.3}] $cut1 [expr {$end - 0.3}] $cut2
+    rect li   $x0 $tap1 $end $tap2
+    rect mcon [expr {$x0 + 0.3}] $cut1 [expr {$end - 0.3}] $cut2
+    rect m1   $x0 $tap1 $end $tap2
 
     # source bus along the whole row, tied to the ring at both sides
     lassign [band $base source] s1 s2
@@ -329,7 +337,7 @@ select clear
 foreach x [list $left_x $right_x] {
     # Bottom plates to the ring: metal 3 down over the ring, with the stack
     # beside and on the ring. The plates start 0.6 um inside the block's box,
-    # where the generator's metal 4 ends.
+    # which the generator's metal 4 links set.
     rect m3   $x 0 [expr {$x + $block_width}] [expr {$mim_bottom + 1.0}]
     rect m2   $x 0 [expr {$x + $block_width}] 1.1
     rect via2 [expr {$x + 0.5}] 0.6 [expr {$x + $block_width - 0.5}] 1.0
@@ -339,7 +347,7 @@ foreach x [list $left_x $right_x] {
     # the block's edge onto a metal 3 landing, the only metal 4 drawn here.
     # The generator joins the plates of a column but not the columns.
     for {set column 0} {$column < $mim_cols} {incr column} {
-        set xc [expr {$x + 12.7 + $column * 28.06}]
+        set xc [expr {$x + $plate_x + $column * $column_x}]
         rect m4   [expr {$xc - 0.4}] [expr {$mim_top - 3.0}] [expr {$xc + 0.4}] $n2
         rect m3   [expr {$xc - 0.6}] $n1 [expr {$xc + 1.6}] $n2
         rect via3 [expr {$xc - 0.25}] [expr {$n1 + 0.45}] [expr {$xc + 0.25}] [expr {$n2 - 0.45}]

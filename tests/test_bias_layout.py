@@ -151,6 +151,13 @@ def test_decap_past_three_rows_is_refused(tmp_path):
     assert "16 MIM units do not fill two blocks" in stderr
 
 
+def test_finger_below_the_buses_is_refused(tmp_path):
+    text, found = re.subn(r"(\[cross_pair\][^\[]*?finger_um\s*=\s*)[\d.]+", r"\g<1>2.9", DESIGN.read_text())
+    assert found == 1
+    stderr = refused(tmp_path, point_design(tmp_path, text=text))
+    assert "fingers of 2.9 um leave no room for the source and drain buses" in stderr
+
+
 # ------------------------------------------------------------------------------
 # Missing and garbled design.toml
 # ------------------------------------------------------------------------------
