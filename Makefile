@@ -52,7 +52,7 @@ $(VENV)/ready:
 	fi
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
-        parasitics parasitics-check extracted redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners tuning-curve \
+        parasitics parasitics-check extracted core-netlist redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners tuning-curve \
         isf-figure pn-second-simulation clean
 
 # ------------------------------------------------------------------------------
@@ -209,18 +209,24 @@ cace: $(VENV_READY) spiral
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: size netlist spiral layout datasheet-check parasitics-check
+signoff: size netlist spiral layout core-netlist datasheet-check parasitics-check
 	signoff run signoff/vco2g44.toml
 
 # the cells as signoff extracts them, for the tests that hold the model to them
 extracted: netlist layout
 	mkdir -p $(BUILD)/vco2g44
-	for cell in $(CELLS); do \
+	for cell in vco2g44_gm vco2g44_tank vco2g44_bias; do \
 	    rm -f build/extracted/$$cell.spice; \
 	    signoff extract signoff/vco2g44.toml $$cell > $(BUILD)/gds/extract_$$cell.log 2>&1 \
 	        || { tail -20 $(BUILD)/gds/extract_$$cell.log; exit 1; }; \
 	    cp build/extracted/$$cell.spice $(BUILD)/vco2g44/$$cell.extracted.spice; \
 	done
+
+# the core's netlist that sign-off simulates, of its cells' extracted netlists
+# and its own routing (signoff/vco2g44.toml)
+core-netlist: $(VENV_READY) netlist layout
+	/usr/bin/time -f "core-netlist time: %U s user, %S s system, %e s elapsed" \
+	    $(PYTHON) -m gradetank.core_netlist --build $(BUILD) --out $(BUILD)/vco2g44/vco2g44_core.composed.spice
 
 # the tuning curve of every code at tt, doc/figures/tuning_curve.png and
 # runs/tuning_curve.md; outside CI
@@ -245,9 +251,9 @@ pn-second-simulation: $(VENV_READY)
 # planted fault cross_pair_halved changes design.toml and builds this
 redraw: $(VENV_READY)
 	$(PYTHON) -m gradetank.cli schematic $(DESIGN) --out xschem
-	$(MAKE) netlist layout
+	$(MAKE) netlist layout core-netlist
 
-test: $(VENV_READY) netlist spiral layout tables size datasheet-check parasitics-check cace extracted
+test: $(VENV_READY) netlist spiral layout core-netlist tables size datasheet-check parasitics-check cace extracted
 	$(PYTHON) -m pytest -q tests
 	/usr/bin/time -f "signoff time: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/vco2g44.toml
