@@ -7,16 +7,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-from gradetank import parasitics
+from gradetank import extraction
 
 CORE  = "vco2g44_core"
 CELLS = ("vco2g44_gm", "vco2g44_tank", "vco2g44_bias")
 
 # what a routing capacitor must reach to be kept, and the largest share of the
-# core's wiring capacitance that routing may shield from its cells before the
-# composition is refused
-SMALLEST_F       = 1e-18
-SHIELDED_LIMIT   = 0.05
+# core's capacitance that the composition may leave out, where the routing
+# shields a cell's wiring or reaches a cell's inner net
+SMALLEST_F     = 1e-18
+LEFT_OUT_LIMIT = 0.01
 
 
 class NetlistError(Exception):
@@ -151,18 +151,21 @@ def compose(schematic_text, core_c_text, cells_c_texts, cells_texts):
         cell_caps.append({tuple(sorted(core_name(instance, cell_ports, nets, net) for net in pair)): value
                           for pair, value in capacitors(cell_body, f"{cell} extraction").items()})
     kept, shielded = routing(core_caps, cell_caps)
-    wiring = sum(core_caps.values())
-    if wiring <= 0:
-        raise NetlistError("core extraction: no capacitance")
-    if shielded > SHIELDED_LIMIT * wiring:
-        raise NetlistError(f"the routing shields {shielded * 1e15:.2f} fF of the cells' capacitance, more than "
-                           f"{100 * SHIELDED_LIMIT:g}% of the core's {wiring * 1e15:.1f} fF")
+    # A cell's inner net is out of the core's reach, so what the routing adds
+    # there is left out and counted with the shielded part.
     names = {net.lower(): net for net in ports}
     for instance, (cell, nets) in placed.items():
         names.update({net.lower(): net for net in nets})
-    unknown = sorted({net for pair in kept for net in pair if net not in names})
-    if unknown:
-        raise NetlistError(f"routing capacitors reach nets that no cell port names: {', '.join(unknown)}")
+    inner = {pair: value for pair, value in kept.items() if not set(pair) <= set(names)}
+    kept = {pair: value for pair, value in kept.items() if pair not in inner}
+    left_out = shielded + sum(inner.values())
+
+    wiring = sum(core_caps.values())
+    if wiring <= 0:
+        raise NetlistError("core extraction: no capacitance")
+    if left_out > LEFT_OUT_LIMIT * wiring:
+        raise NetlistError(f"{left_out * 1e15:.2f} fF of the core's routing is shielded or on its cells' inner "
+                           f"nets, more than {100 * LEFT_OUT_LIMIT:g}% of the core's {wiring * 1e15:.1f} fF")
 
     lines = [f"* {CORE}: its cells' extracted netlists and its own routing",
              f".subckt {CORE} {' '.join(ports)}"]
@@ -174,7 +177,7 @@ def compose(schematic_text, core_c_text, cells_c_texts, cells_texts):
     for cell, text in cells_texts.items():
         cell_ports, cell_body = subcircuit(text, cell, f"{cell} netlist")
         lines += ["", f".subckt {cell}_in_core {' '.join(cell_ports)}", *cell_body, f".ends {cell}_in_core"]
-    report = {"routing_ff": sum(kept.values()) * 1e15, "shielded_ff": shielded * 1e15,
+    report = {"routing_ff": sum(kept.values()) * 1e15, "left_out_ff": left_out * 1e15,
               "core_ff": wiring * 1e15, "c_diff_ff": differential_ff(kept), "capacitors": len(kept)}
     return "\n".join(lines) + "\n", report
 
@@ -215,10 +218,10 @@ def build(config, limits, build_folder, out):
     def extracted(cell, setting):
         ports, _ = cells[cell]
         try:
-            return read(parasitics.extract_cell(limits, cell, ports, setting, Path(build_folder) / "gds" / f"{cell}.gds",
+            return read(extraction.extract_cell(limits, cell, ports, setting, Path(build_folder) / "gds" / f"{cell}.gds",
                                                 Path(build_folder) / "xschem" / f"{cell}.spice", folder,
                                                 f"{cell}.{setting}.spice"))
-        except parasitics.ParasiticsError as error:
+        except extraction.ExtractionError as error:
             raise NetlistError(str(error)) from None
 
     core_c = extracted(CORE, "c")
@@ -243,7 +246,7 @@ def main(argv=None):
         print(f"core-netlist: {error}")
         return 1
     print(f"core-netlist: {args.out}, routing {report['routing_ff']:.2f} fF in {report['capacitors']} capacitors "
-          f"of the core's {report['core_ff']:.1f} fF, {report['shielded_ff']:.2f} fF shielded from the cells, "
+          f"of the core's {report['core_ff']:.1f} fF, {report['left_out_ff']:.2f} fF left out, "
           f"differential {report['c_diff_ff']:.2f} fF")
     return 0
 

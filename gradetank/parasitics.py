@@ -4,13 +4,9 @@
 
 import math
 import os
-import random
 import re
 import resource
 import shutil
-import string
-import subprocess
-import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from gradetank import plan as plan_module, schematic, tables
+from gradetank.extraction import call, extract_cell, kit_file
 from gradetank.design import DesignError
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -25,9 +22,7 @@ CELL     = "vco2g44_gm"
 PORTS    = ("OUTP", "OUTN", "TAIL", "VB", "VDD", "VSS")
 CORNER   = "tt"
 FOLDER   = "build/parasitics"
-LAYOUT   = "layout/vco2g44_gm.tcl"
 MAGICRC  = "sky130A/libs.tech/magic/sky130A.magicrc"
-SCRATCH  = "/tmp"
 XSCHEMRC = "sky130A/libs.tech/xschem/xschemrc"
 
 # Drawing points as (cross-pair fingers, auxiliary-pair fingers). One line
@@ -220,38 +215,18 @@ def point_design(plan, cross, aux, conditions):
         ""])
 
 
-def call(command, folder, log, environment=None, where=ROOT):
-    """A tool run from the project root, its output kept in folder/log."""
-    try:
-        result = subprocess.run(command, cwd=where, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise ParasiticsError(f"{command[0]} cannot run: {error}") from None
-    (folder / log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-12:])
-        raise ParasiticsError(f"{command[0]} failed for {folder.name} (exit {result.returncode}):\n{tail}")
-
-
-def signoff_cell(plan):
-    """The gm cell's entry of the plan's sign-off configuration."""
+def signoff_cell(plan, cell=CELL):
+    """A cell's ports and parasitics setting in the plan's sign-off configuration."""
     path = ROOT / "signoff" / f"{plan.name}.toml"
     try:
         cells = tomllib.loads(path.read_text()).get("cell", [])
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise ParasiticsError(f"{path}: {error}") from None
-    entry = next((cell for cell in cells if isinstance(cell, dict) and cell.get("name") == CELL), None)
+    entry = next((item for item in cells if isinstance(item, dict) and item.get("name") == cell), None)
     if entry is None or not isinstance(entry.get("ports"), str):
-        raise ParasiticsError(f"{path}: no [[cell]] {CELL} with its ports")
+        raise ParasiticsError(f"{path}: no [[cell]] {cell} with its ports")
     # signoff's own default is "c"
     return entry["ports"], entry.get("parasitics", "c")
-
-
-def kit_file(name):
-    path = Path(os.environ.get("PDK_ROOT", "")) / name
-    if not path.is_file():
-        raise ParasiticsError(f"{path} is missing; PDK_ROOT names the folder that holds sky130A")
-    return path
 
 
 def write_point(plan, cross, aux, conditions, build):
@@ -263,94 +238,35 @@ def write_point(plan, cross, aux, conditions, build):
     return folder
 
 
-def draw(folder):
-    """The layout, as the Makefile's layout rule draws it."""
+def draw(folder, cell=CELL):
+    """A cell's layout, as the Makefile's layout rule draws it."""
     environment = dict(os.environ, DESIGN=str(folder / "design.toml"), BUILD=str(folder))
-    call(["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file(MAGICRC)), LAYOUT], folder, "magic.log",
-         environment)
-    gds = folder / "gds" / f"{CELL}.gds"
+    call(["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file(MAGICRC)), f"layout/{cell}.tcl"], folder,
+         f"magic_{cell}.log", environment)
+    gds = folder / "gds" / f"{cell}.gds"
     if not gds.is_file() or gds.stat().st_size == 0:
-        raise ParasiticsError(f"Magic wrote no {gds}; see {folder / 'magic.log'}")
+        raise ParasiticsError(f"Magic wrote no {gds}; see {folder / f'magic_{cell}.log'}")
     return gds
 
 
-def netlist(folder):
-    """The schematic netlist, as the Makefile's netlist rule writes it."""
-    schematic.write(folder / "design.toml", folder / "sch", cells=(CELL,))
+def netlist(folder, cell=CELL):
+    """A cell's schematic netlist, as the Makefile's netlist rule writes it."""
+    schematic.write(folder / "design.toml", folder / "sch", cells=(cell,))
     rc = re.sub(r"(?m)^set XSCHEM_START_WINDOW.*$", "", kit_file(XSCHEMRC).read_text())
     (folder / "xschemrc").write_text(rc + f"append XSCHEM_LIBRARY_PATH :{ROOT / 'xschem'}\n")
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     call(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschemrc"), "-o", str(folder / "xschem"),
-          "--tcl", "set top_is_subckt 1", str(folder / "sch" / f"{CELL}.sch")], folder, "xschem.log")
-    path = folder / "xschem" / f"{CELL}.spice"
+          "--tcl", "set top_is_subckt 1", str(folder / "sch" / f"{cell}.sch")], folder, f"xschem_{cell}.log")
+    path = folder / "xschem" / f"{cell}.spice"
     if not path.is_file() or path.stat().st_size == 0:
         raise ParasiticsError(f"xschem wrote no {path}")
     return path
-
-
-def kit_link():
-    """A symbolic link to PDK_ROOT whose path is 8 characters long."""
-    kit_file(MAGICRC)
-    target = Path(os.environ["PDK_ROOT"])
-    for _ in range(1000):
-        link = Path(SCRATCH) / "".join(random.choices(string.ascii_lowercase, k=3))
-        try:
-            link.symlink_to(target, target_is_directory=True)
-        except FileExistsError:
-            continue
-        return link
-    raise ParasiticsError(f"no free name for a link to {target} in {SCRATCH}")
 
 
 def extract(plan, folder, gds, schematic_netlist):
     """The gm cell extracted with sign-off's setting."""
     ports, setting = signoff_cell(plan)
     return extract_cell(plan.limits_path, CELL, ports, setting, gds, schematic_netlist, folder)
-
-
-def extract_cell(limits_path, cell, ports, setting, gds, schematic_netlist, folder, name="extracted.spice"):
-    """A cell extracted by signoff extract with the given setting, from a
-    scratch root of its own, into folder/name. Magic attaches device
-    terminals to other points of the resistance network when the strings it
-    reads change length: the project folder at 15 characters or more gave
-    c_diff 140.64 against 138.29 fF at 48 and 32 fingers, and PDK_ROOT at
-    another length did the same. The extraction therefore runs from a fresh
-    folder of 13 characters, with PDK_ROOT given as a link of 8 characters,
-    so the file does not depend on where the project or the kit sits."""
-    folder = Path(folder)
-    scratch = Path(tempfile.mkdtemp(prefix="", dir=SCRATCH))
-    link = None
-    try:
-        link = kit_link()
-        (scratch / "signoff").mkdir()
-        shutil.copyfile(limits_path, scratch / "signoff" / Path(limits_path).name)
-        shutil.copyfile(gds, scratch / f"{cell}.gds")
-        shutil.copyfile(schematic_netlist, scratch / f"{cell}.spice")
-        config = "\n".join([
-            f"# extraction of {cell} for {folder.name}",
-            f'include = "signoff/{Path(limits_path).name}"',
-            "",
-            "[[cell]]",
-            f'name       = "{cell}"',
-            f'layout     = "{cell}.gds"',
-            f'schematic  = "{cell}.spice"',
-            f'ports      = "{ports}"',
-            f'parasitics = "{setting}"',
-            ""])
-        (scratch / "extract.toml").write_text(config)
-        (folder / f"extract_{cell}.toml").write_text(config)
-        call(["signoff", "extract", "extract.toml", cell], folder, f"extract_{cell}.log",
-             dict(os.environ, PDK_ROOT=str(link)), where=scratch)
-        written = scratch / "build" / "extracted" / f"{cell}.spice"
-        if not written.is_file():
-            raise ParasiticsError(f"signoff extract wrote no {written}")
-        path = folder / name
-        shutil.copyfile(written, path)
-    finally:
-        shutil.rmtree(scratch, ignore_errors=True)
-        if link is not None:
-            link.unlink(missing_ok=True)
-    return path
 
 
 def draw_point(plan, cross, aux, conditions, build):

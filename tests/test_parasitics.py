@@ -10,6 +10,7 @@ import pytest
 from gradetank import parasitics, plan as plan_module
 from gradetank.design import DesignError
 from gradetank.parasitics import ParasiticsError
+from gradetank import extraction
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
@@ -285,18 +286,18 @@ def test_committed_file_is_readable():
 
 
 def test_kit_link_has_a_fixed_length():
-    link = parasitics.kit_link()
+    link = extraction.kit_link()
     try:
         assert len(str(link)) == 8
-        assert (link / parasitics.MAGICRC).is_file()
+        assert (link / extraction.MAGICRC).is_file()
     finally:
         link.unlink()
 
 
 def test_kit_link_without_the_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    with pytest.raises(ParasiticsError, match="PDK_ROOT"):
-        parasitics.kit_link()
+    with pytest.raises(extraction.ExtractionError, match="PDK_ROOT"):
+        extraction.kit_link()
 
 
 # ------------------------------------------------------------------------------
