@@ -99,13 +99,20 @@ netlist: schematic spiral
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(BUILD)/gds/vco2g44_gm.gds
+layout: $(BUILD)/gds/vco2g44_gm.gds $(BUILD)/gds/vco2g44_tank.gds
 
 $(BUILD)/gds/vco2g44_gm.gds: layout/vco2g44_gm.tcl layout/devices.tcl layout/design.tcl $(DESIGN)
 	mkdir -p $(BUILD)/gds
 	DESIGN=$(DESIGN) BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/vco2g44_gm.tcl > $(BUILD)/gds/vco2g44_gm.log 2>&1 \
 	    || { tail -20 $(BUILD)/gds/vco2g44_gm.log; exit 1; }
+	test -s $@
+
+$(BUILD)/gds/vco2g44_tank.gds: layout/vco2g44_tank.tcl layout/devices.tcl layout/design.tcl $(DESIGN)
+	mkdir -p $(BUILD)/gds
+	DESIGN=$(DESIGN) BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/vco2g44_tank.tcl > $(BUILD)/gds/vco2g44_tank.log 2>&1 \
+	    || { tail -20 $(BUILD)/gds/vco2g44_tank.log; exit 1; }
 	test -s $@
 
 # ------------------------------------------------------------------------------
