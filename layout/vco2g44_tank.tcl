@@ -25,7 +25,7 @@ proc value {design key} {
     if {![string is double -strict $result]} {
         refuse "$key must be a number, not '$result'"
     }
-    return $result
+    return [expr {double($result)}]
 }
 
 # ------------------------------------------------------------------------------
@@ -52,13 +52,14 @@ set row_fingers 8
 set row_limit   8
 
 if {$bits != 3} {
-    refuse "the bank is drawn for 3 bits, not '$bits'"
+    refuse "the bank is drawn for 3 bits, not '[design_value $design bank.bits]'"
 }
-if {![string is integer -strict $var_count] || $var_count < 1 \
-        || $var_count > $row_fingers * $row_limit} {
+set bits 3
+if {$var_count != int($var_count) || $var_count < 1 || $var_count > $row_fingers * $row_limit} {
     refuse "varactor count must be a whole number from 1 to [expr {$row_fingers * $row_limit}]\
-        for $row_limit rows of $row_fingers, not '$var_count'"
+        for $row_limit rows of $row_fingers, not '[design_value $design varactor.count]'"
 }
+set var_count [expr {int($var_count)}]
 if {$var_w < 1.0 || $var_w > 10.0 || $var_l < 0.18 || $var_l > 1.0} {
     refuse "varactor w $var_w and l $var_l lie outside 1 to 10 um and 0.18 to 1 um"
 }
@@ -178,15 +179,18 @@ proc place {kind w l x y} {
     return [getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
 }
 
-# Single-finger transistor at (x, y) with its gate pad wired up to metal 2;
-# returns the gate via's centre height.
+# Single-finger transistor at (x, y) with its top gate pad wired up to metal
+# 2; returns the gate via's centre height. The bottom pad is only grown to
+# the least metal 1 area.
 proc finger {kind w l x y} {
     global pad_low pad_high
     place $kind $w $l $x $y
-    set top [expr {$y + $w / 2}]
+    set top    [expr {$y + $w / 2}]
+    set bottom [expr {$y - $w / 2}]
     rect m1 [expr {$x - 0.16}] [expr {$top + $pad_low}] [expr {$x + 0.16}] [expr {$top + $pad_high}]
+    rect m1 [expr {$x - 0.16}] [expr {$bottom - $pad_high}] [expr {$x + 0.16}] [expr {$bottom - $pad_low}]
     set yc [expr {$top + ($pad_low + $pad_high) / 2}]
-    rect m2   [expr {$x - 0.15}] [expr {$yc - 0.15}] [expr {$x + 0.15}] [expr {$yc + 0.15}]
+    rect m2   [expr {$x - 0.16}] [expr {$yc - 0.19}] [expr {$x + 0.16}] [expr {$yc + 0.19}]
     rect via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
     return $yc
 }
@@ -286,9 +290,9 @@ proc draw_band {bit y0 edge} {
     # bit line, the gate lines and the bit's stub to the left edge
     set low  [expr {$y0 + $line_low}]
     set high [expr {$y0 + $line_high}]
-    rect m2 [expr {-$column_x - 0.15}] $low [expr {$column_x + 0.15}] $high
-    rect m2 -0.15 $low 0.15 [expr {$switch_via + 0.15}]
-    both m2 [expr {$column_x - 0.15}] $low [expr {$column_x + 0.15}] [expr {$column_via + 0.15}]
+    rect m2 [expr {-$column_x - 0.16}] $low [expr {$column_x + 0.16}] $high
+    rect m2 -0.16 $low 0.16 [expr {$switch_via + 0.19}]
+    both m2 [expr {$column_x - 0.16}] $low [expr {$column_x + 0.16}] [expr {$column_via + 0.19}]
     rect m3 [expr {-$edge}] $low [expr {-$column_x + 0.25}] $high
     rect via2 [expr {-$column_x - 0.19}] [expr {$low + 0.06}] [expr {-$column_x + 0.19}] [expr {$high - 0.06}]
 
@@ -310,6 +314,13 @@ proc draw_band {bit y0 edge} {
     set bottom [expr {min($tie, [tcl::mathfunc::min {*}$centres]) - 0.4}]
     set top    [expr {max($tie, [tcl::mathfunc::max {*}$centres]) + 0.4}]
     both m1 $bus_inner $bottom $bus_outer $top
+
+    # Substrate taps under the buses keep every switch finger within the
+    # latch-up distance of a tap (LU.2). They reach VSS through the substrate
+    # alone and carry no current.
+    both psd  [expr {$bus_inner + 0.1}] $bottom [expr {$bus_inner + 0.6}] $top
+    both li   [expr {$bus_inner + 0.1}] $bottom [expr {$bus_inner + 0.6}] $top
+    both psc  [expr {$bus_inner + 0.265}] [expr {$bottom + 0.2}] [expr {$bus_inner + 0.435}] [expr {$top - 0.2}]
     foreach side {-1 1} {
         set x1 [expr {$side < 0 ? -$bus_outer + 0.1 : $bus_inner + 0.1}]
         set x2 [expr {$side < 0 ? -$bus_inner - 0.1 : $bus_outer - 0.1}]
