@@ -97,7 +97,7 @@ set mim_start    3.20    ;# first top plate above the band bottom
 set ring_gap     1.50    ;# ring to the nearest well, plate or diffusion
 set var_gap      1.20    ;# inner varactor finger edge to the axis
 set var_pitch    [expr {$var_l + 1.40}]
-set var_row      [expr {$var_w + 2.00}]
+set var_row      [expr {$var_w + 1.30}]
 
 proc mirror {x1 y1 x2 y2} {
     return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
@@ -296,18 +296,14 @@ proc draw_band {bit y0 edge} {
     rect m3 [expr {-$edge}] $low [expr {-$column_x + 0.25}] $high
     rect via2 [expr {-$column_x - 0.19}] [expr {$low + 0.06}] [expr {-$column_x + 0.19}] [expr {$high - 0.06}]
 
-    # MIM units, bottom plates joined in metal 3
+    # MIM units, bottom plates joined in metal 3 beside the bar, not under it
     set y [expr {$y0 + $mim_start + $mim_l / 2}]
-    set plate_outer [expr {$mim_inner + $mim_w + 0.2}]
     for {set k 0} {$k < $units} {incr k} {
         mim_unit $y
-        if {$k > 0} {
-            both m3 [expr {$mim_inner - 0.2}] [expr {$y - $mim_l / 2 - $mim_pitch_gap + 0.2}] \
-                $plate_outer [expr {$y - $mim_l / 2 - 0.2}]
-        }
         set plate_top [expr {$y + $mim_l / 2 + 0.2}]
         set y [expr {$y + $mim_l + $mim_pitch_gap}]
     }
+    both m3 [expr {$mim_inner - 0.7}] [expr {$y0 + $mim_start - 0.2}] [expr {$mim_inner - 0.2}] $plate_top
 
     # PA and PB buses, each tied to its plates at the column's foot
     set tie [expr {$y0 + $mim_start + 0.3}]
