@@ -61,13 +61,15 @@ if {$var_count != int($var_count) || $var_count < 1 || $var_count > $row_fingers
 }
 set var_count [expr {int($var_count)}]
 if {$var_w < 1.0 || $var_w > 10.0 || $var_l < 0.18 || $var_l > 1.0} {
-    refuse "varactor w $var_w and l $var_l lie outside 1 to 10 um and 0.18 to 1 um"
+    refuse "varactor w [design_value $design varactor.w_um] and l [design_value $design varactor.l_um]\
+        lie outside 1 to 10 um and 0.18 to 1 um"
 }
 if {$mim_w < 4.0 || $mim_w > 30.0 || $mim_l < 4.0 || $mim_l > 30.0} {
-    refuse "MIM unit $mim_w x $mim_l lies outside 4 to 30 um"
+    refuse "MIM unit [design_value $design bank.mim_w_um] x [design_value $design bank.mim_l_um]\
+        lies outside 4 to 30 um"
 }
 if {[lsearch -exact {4 8 16} [expr {int($switch_w)}]] < 0 || $switch_w != int($switch_w)} {
-    refuse "switch width must be 4, 8 or 16 um, not '$switch_w'"
+    refuse "switch width must be 4, 8 or 16 um, not '[design_value $design bank.switch_um]'"
 }
 
 # ------------------------------------------------------------------------------
