@@ -47,19 +47,10 @@ set pulldown_ratio 0.25
 set pullup_ratio   0.125
 set pullup_l       1.0
 
-# varactor rows
-set row_fingers 8
-set row_limit   8
-
 if {$bits != 3} {
     refuse "the bank is drawn for 3 bits, not '[design_value $design bank.bits]'"
 }
 set bits 3
-if {$var_count != int($var_count) || $var_count < 1 || $var_count > $row_fingers * $row_limit} {
-    refuse "varactor count must be a whole number from 1 to [expr {$row_fingers * $row_limit}]\
-        for $row_limit rows of $row_fingers, not '[design_value $design varactor.count]'"
-}
-set var_count [expr {int($var_count)}]
 if {$var_w < 1.0 || $var_w > 10.0 || $var_l < 0.18 || $var_l > 1.0} {
     refuse "varactor w [design_value $design varactor.w_um] and l [design_value $design varactor.l_um]\
         lie outside 1 to 10 um and 0.18 to 1 um"
@@ -80,7 +71,6 @@ set stub_offset  0.145   ;# source or drain stub centre beyond the gate edge
 set pad_low      0.21    ;# gate pad patch above the diffusion
 set pad_high     0.50
 set finger_gap   1.30    ;# diffusion to diffusion of stacked fingers
-set switch_half  0.40    ;# switch stub flags start here
 set bus_inner    1.00    ;# PA and PB buses
 set bus_outer    1.90
 set column_x     3.00    ;# pull-down and pull-up column
@@ -100,6 +90,18 @@ set ring_gap     1.50    ;# ring to the nearest well, plate or diffusion
 set var_gap      1.20    ;# inner varactor finger edge to the axis
 set var_pitch    [expr {$var_l + 1.40}]
 set var_row      [expr {$var_w + 1.30}]
+
+# Varactor rows fill the width that the bank takes, with at least 8 fingers
+# so that every gate strip reaches the bar, and at most 8 rows.
+set bank_edge   [expr {max($mim_inner + $mim_w + $mim_contact, $well_outer)}]
+set row_fingers [expr {max(8, int(floor(($bank_edge - $var_gap - 1.0) / $var_pitch)))}]
+set row_limit   8
+
+if {$var_count != int($var_count) || $var_count < 1 || $var_count > $row_fingers * $row_limit} {
+    refuse "varactor count must be a whole number from 1 to [expr {$row_fingers * $row_limit}]\
+        for $row_limit rows of $row_fingers, not '[design_value $design varactor.count]'"
+}
+set var_count [expr {int($var_count)}]
 
 proc mirror {x1 y1 x2 y2} {
     return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
@@ -237,8 +239,8 @@ proc stack_fingers {kind count w l x y flags} {
 proc draw_band {bit y0 edge} {
     global switch_w switch_finger switch_l pulldown_ratio pullup_ratio pullup_l
     global mim_w mim_l mim_inner mim_start mim_pitch_gap
-    global rail_height line_low line_high device_start finger_gap
-    global bus_inner bus_outer column_x tap_inner tap_outer well_outer switch_half
+    global rail_height line_low line_high device_start finger_gap bar_width
+    global bus_inner bus_outer column_x tap_inner tap_outer well_outer
 
     set width   [expr {$switch_w * 2 ** $bit}]
     set switch  [expr {int($width / $switch_finger)}]
@@ -297,6 +299,11 @@ proc draw_band {bit y0 edge} {
     both m2 [expr {$column_x - 0.16}] $low [expr {$column_x + 0.16}] [expr {$column_via + 0.19}]
     rect m3 [expr {-$edge}] $low [expr {-$column_x + 0.25}] $high
     rect via2 [expr {-$column_x - 0.19}] [expr {$low + 0.06}] [expr {-$column_x + 0.19}] [expr {$high - 0.06}]
+
+    # The stub crosses under the OUTP bar, so a twin under the OUTN bar,
+    # ending short of the plates, loads both tank nodes alike.
+    rect m3 [expr {$column_x - 0.25}] $low [expr {$mim_inner + $bar_width + 1.0}] $high
+    rect via2 [expr {$column_x - 0.19}] [expr {$low + 0.06}] [expr {$column_x + 0.19}] [expr {$high - 0.06}]
 
     # MIM units, bottom plates joined in metal 3 beside the bar, not under it
     set y [expr {$y0 + $mim_start + $mim_l / 2}]
@@ -381,7 +388,7 @@ proc draw_varactors {base} {
             place var $var_w $var_l [expr {-$x}] $y
             place var $var_w $var_l $x $y
         }
-        rect m2 [expr {-$outer - 1.0}] [expr {$y - 0.3}] $outer [expr {$y + 0.3}]
+        rect m2 [expr {-$outer - 1.0}] [expr {$y - 0.3}] [expr {$outer + 1.0}] [expr {$y + 0.3}]
         for {set k 0} {$k < $count} {incr k} {
             set x [expr {$var_gap + ($k + 0.5) * $var_pitch}]
             both via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -403,8 +410,8 @@ proc draw_varactors {base} {
         }
     }
 
-    # VTUNE spine and its stub to the left edge
-    rect m2 [expr {-$outer - 1.0}] [expr {$first - 0.3}] [expr {-$outer - 0.5}] [expr {$last + 0.3}]
+    # VTUNE spines on both sides, the left one with the stub to the edge
+    both m2 [expr {$outer + 0.5}] [expr {$first - 0.3}] [expr {$outer + 1.0}] [expr {$last + 0.3}]
     return [list [expr {$last + $var_row / 2 + $strip / 2}] $first [expr {-$outer - 1.0}]]
 }
 
@@ -412,8 +419,8 @@ proc draw_varactors {base} {
 # Cell
 # ------------------------------------------------------------------------------
 
-set var_outer [expr {$var_gap + $row_fingers * $var_pitch + 1.0}]
-set inner_edge [expr {max($mim_inner + $mim_w + $mim_contact, $var_outer, $well_outer) + $ring_gap}]
+set var_outer  [expr {$var_gap + $row_fingers * $var_pitch + 1.0}]
+set inner_edge [expr {max($bank_edge, $var_outer) + $ring_gap}]
 set edge [expr {$inner_edge + $ring_width}]
 
 set y0 [expr {$ring_width + $ring_gap}]
