@@ -67,29 +67,29 @@ if {[lsearch -exact {4 8 16} [expr {int($switch_w)}]] < 0 || $switch_w != int($s
 # Geometry (um); the cell is symmetric about x = 0
 # ------------------------------------------------------------------------------
 
-set stub_offset  0.145   ;# source or drain stub centre beyond the gate edge
-set pad_low      0.21    ;# gate pad patch above the diffusion
-set pad_high     0.50
-set finger_gap   1.30    ;# diffusion to diffusion of stacked fingers
-set bus_inner    1.00    ;# PA and PB buses
-set bus_outer    1.90
-set column_x     3.00    ;# pull-down and pull-up column
-set tap_inner    4.60    ;# tap column beside it
-set tap_outer    5.10
-set well_outer   5.30    ;# pull-up n-well
-set mim_inner    6.00    ;# inner edge of the MIM top plates
-set bar_width    4.00    ;# OUTP and OUTN met4 bars
-set mim_contact  1.66    ;# bottom plate beyond the top plate on the contact side
+set stub_offset   0.145  ;# source or drain stub centre beyond the gate edge
+set pad_low       0.21   ;# gate pad patch above the diffusion
+set pad_high      0.50
+set finger_gap    1.30   ;# diffusion to diffusion of stacked fingers
+set bus_inner     1.00   ;# PA and PB buses
+set bus_outer     1.90
+set column_x      3.00   ;# pull-down and pull-up column
+set tap_inner     4.60   ;# tap column beside it
+set tap_outer     5.10
+set well_outer    5.30   ;# pull-up n-well
+set mim_inner     6.00   ;# inner edge of the MIM top plates
+set bar_width     4.00   ;# OUTP and OUTN met4 bars
+set mim_contact   1.66   ;# bottom plate beyond the top plate on the contact side
 set mim_pitch_gap 1.60   ;# plate to plate of one bit, as the generator spaces them
-set rail_height  0.60
-set line_low     0.90    ;# bit line above the band bottom
-set line_high    1.40
-set device_start 2.00    ;# first finger's diffusion above the band bottom
-set mim_start    3.20    ;# first top plate above the band bottom
-set ring_gap     1.50    ;# ring to the nearest well, plate or diffusion
-set var_gap      1.20    ;# inner varactor finger edge to the axis
-set var_pitch    [expr {$var_l + 1.40}]
-set var_row      [expr {$var_w + 1.30}]
+set rail_height   0.60
+set line_low      0.90   ;# bit line above the band bottom
+set line_high     1.40
+set device_start  2.00   ;# first finger's diffusion above the band bottom
+set mim_start     3.20   ;# first top plate above the band bottom
+set ring_gap      1.50   ;# ring to the nearest well, plate or diffusion
+set var_gap       1.20   ;# inner varactor finger edge to the axis
+set var_pitch     [expr {$var_l + 1.40}]
+set var_row       [expr {$var_w + 1.30}]
 
 # Varactor rows fill the width that the bank takes, with at least 8 fingers
 # so that every gate strip reaches the bar, and at most 8 rows.
@@ -113,19 +113,14 @@ proc both {layer x1 y1 x2 y2} {
     rect $layer {*}[mirror $x1 $y1 $x2 $y2]
 }
 
+# vertical tap column with its contacts up to metal 1
 proc tap_strip {tap contact x1 y1 x2 y2} {
     rect $tap $x1 $y1 $x2 $y2
     rect li   $x1 $y1 $x2 $y2
     rect m1   $x1 $y1 $x2 $y2
-    set yc [expr {($y1 + $y2) / 2}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        rect $contact [expr {$x1 + 0.2}] [expr {$yc - 0.085}] [expr {$x2 - 0.2}] [expr {$yc + 0.085}]
-        rect mcon     [expr {$x1 + 0.2}] [expr {$yc - 0.085}] [expr {$x2 - 0.2}] [expr {$yc + 0.085}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2}]
-        rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
-        rect mcon     [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
-    }
+    set xc [expr {($x1 + $x2) / 2}]
+    rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
+    rect mcon     [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
 }
 
 # via stack from metal 1 up to the top layer named, over a box
