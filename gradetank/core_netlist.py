@@ -85,6 +85,85 @@ def instances(body, cells, where):
 
 
 # ------------------------------------------------------------------------------
+# Parallel devices
+# ------------------------------------------------------------------------------
+
+# Magic gives every finger of a transistor and every varactor its own line.
+# Fingers and varactors on the same nets are one device in the simulation,
+# as the schematic draws them, which keeps each time step's device count
+# near the schematic's: the bias cell's mirror alone is 245 lines.
+MOS       = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+VARACTORS = ("sky130_fd_pr__cap_var_lvt",)
+MOS_SUMS  = ("w", "ad", "as", "pd", "ps")
+
+
+def parameters(words, where):
+    found = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        try:
+            found[key.lower()] = float(value)
+        except ValueError:
+            raise NetlistError(f"{where}: '{word}' is not a numeric parameter") from None
+        if not equals:
+            raise NetlistError(f"{where}: '{word}' is not a numeric parameter")
+    return found
+
+
+def number_text(value):
+    return f"{value:.6g}"
+
+
+def merged(body, where):
+    """The body with parallel transistor fingers and varactors joined: a
+    transistor as one of nf fingers with its widths, areas and perimeters
+    added, a varactor as one of vm units. Sources and drains may be swapped
+    between fingers."""
+    groups, order, kept = {}, [], []
+    for line in body:
+        words = line.split()
+        model = next((word for word in words if word.lower() in MOS + VARACTORS), None)
+        if words[0][:1].lower() != "x" or model is None:
+            kept.append(line)
+            continue
+        at = words.index(model)
+        nets, values = words[1:at], parameters(words[at + 1:], f"{where}: {words[0]}")
+        if model.lower() in MOS:
+            if len(nets) != 4 or not {"w", "l"} <= set(values):
+                raise NetlistError(f"{where}: '{line}' is not 'X d g s b model w= l= ...'")
+            width = values["w"] / values.get("nf", 1)
+            key = (model, nets[1], nets[3], frozenset((nets[0], nets[2])), values["l"], round(width, 6))
+        else:
+            if len(nets) != 3 or not {"w", "l"} <= set(values):
+                raise NetlistError(f"{where}: '{line}' is not 'X c0 c1 b model w= l='")
+            key = (model, *nets, values["w"], values["l"])
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((words[0], nets, values))
+    for key in order:
+        name, nets, first = groups[key][0]
+        model = key[0]
+        if model.lower() in VARACTORS:
+            units = sum(values.get("vm", 1) for _, _, values in groups[key])
+            kept.append(f"{name} {' '.join(nets)} {model} w={number_text(first['w'])} l={number_text(first['l'])} "
+                        f"vm={number_text(units)}")
+            continue
+        total = {key_name: 0.0 for key_name in MOS_SUMS}
+        fingers = 0
+        for _, finger_nets, values in groups[key]:
+            swapped = finger_nets[0] != nets[0]
+            for key_name in MOS_SUMS:
+                source = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key_name, key_name) if swapped \
+                    else key_name
+                total[key_name] += values.get(source, 0.0)
+            fingers += values.get("nf", 1)
+        sums = " ".join(f"{key_name}={number_text(total[key_name])}" for key_name in MOS_SUMS)
+        kept.append(f"{name} {' '.join(nets)} {model} {sums} l={number_text(first['l'])} nf={number_text(fingers)}")
+    return kept
+
+
+# ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
 
@@ -174,11 +253,15 @@ def compose(schematic_text, core_c_text, cells_c_texts, cells_texts):
     for index, (pair, value) in enumerate(kept.items()):
         lines.append(f"Cr{index} {names[pair[0]]} {names[pair[1]]} {value:.6g}")
     lines.append(f".ends {CORE}")
+    devices = 0
     for cell, text in cells_texts.items():
         cell_ports, cell_body = subcircuit(text, cell, f"{cell} netlist")
+        cell_body = merged(cell_body, f"{cell} netlist")
+        devices += sum(1 for line in cell_body if line[:1].lower() == "x")
         lines += ["", f".subckt {cell}_in_core {' '.join(cell_ports)}", *cell_body, f".ends {cell}_in_core"]
     report = {"routing_ff": sum(kept.values()) * 1e15, "left_out_ff": left_out * 1e15,
-              "core_ff": wiring * 1e15, "c_diff_ff": differential_ff(kept), "capacitors": len(kept)}
+              "core_ff": wiring * 1e15, "c_diff_ff": differential_ff(kept), "capacitors": len(kept),
+              "devices": devices}
     return "\n".join(lines) + "\n", report
 
 
@@ -247,7 +330,7 @@ def main(argv=None):
         return 1
     print(f"core-netlist: {args.out}, routing {report['routing_ff']:.2f} fF in {report['capacitors']} capacitors "
           f"of the core's {report['core_ff']:.1f} fF, {report['left_out_ff']:.2f} fF left out, "
-          f"differential {report['c_diff_ff']:.2f} fF")
+          f"differential {report['c_diff_ff']:.2f} fF, {report['devices']} devices")
     return 0
 
 

@@ -13,13 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
-from gradetank import plan as plan_module, schematic, tables
+from gradetank import core_netlist, plan as plan_module, schematic, tables
 from gradetank.extraction import call, extract_cell, kit_file
 from gradetank.design import DesignError
 
 ROOT     = Path(__file__).resolve().parents[1]
 CELL     = "vco2g44_gm"
 PORTS    = ("OUTP", "OUTN", "TAIL", "VB", "VDD", "VSS")
+TANK_PORTS = ("OUTP", "OUTN", "VTUNE", "B0", "B1", "B2", "VDD", "VSS")
 CORNER   = "tt"
 FOLDER   = "build/parasitics"
 MAGICRC  = "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -57,7 +58,8 @@ CHECK_LIMITS = {"c_diff_ff": 5.0, "c_cm_ff": 5.0, "gneg_ratio": 0.03}
 # and the ratio of G_neg by 0.0065. 3% of the added differential capacitance
 # is 1.5 fF at the design's size, 0.2% of f0, and 0.01 of G_neg moves the
 # start-up ratio by about 0.03.
-REBUILD_LIMITS = {"c_diff_ff": (0.03, 0.0), "c_cm_ff": (0.0, 3.0), "gneg_ratio": (0.0, 0.01)}
+REBUILD_LIMITS = {"c_diff_ff": (0.03, 0.0), "c_cm_ff": (0.0, 3.0), "gneg_ratio": (0.0, 0.01),
+                  "c_open_ff": (0.01, 0.1), "c_closed_ff": (0.01, 0.1), "core_c_diff_ff": (0.03, 0.1)}
 
 
 class ParasiticsError(DesignError):
@@ -68,8 +70,8 @@ class ParasiticsError(DesignError):
 # Netlists
 # ------------------------------------------------------------------------------
 
-def subcircuit(path, name):
-    """The cell's subcircuit in a netlist, renamed to name; the ports must be
+def subcircuit(path, name, cell=CELL, ports=PORTS):
+    """A cell's subcircuit in a netlist, renamed to name; the ports must be
     the cell's, in its order, and it must hold devices."""
     path = Path(path)
     try:
@@ -77,19 +79,19 @@ def subcircuit(path, name):
     except (OSError, UnicodeDecodeError) as error:
         raise ParasiticsError(f"{path}: {error}") from None
     start = next((k for k, line in enumerate(lines)
-                  if [word.lower() for word in line.split()[:2]] == [".subckt", CELL]), None)
+                  if [word.lower() for word in line.split()[:2]] == [".subckt", cell]), None)
     if start is None:
-        raise ParasiticsError(f"{path}: no subcircuit {CELL}")
-    ports = tuple(lines[start].split()[2:])
-    if ports != PORTS:
-        raise ParasiticsError(f"{path}: {CELL} has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
+        raise ParasiticsError(f"{path}: no subcircuit {cell}")
+    found = tuple(lines[start].split()[2:])
+    if found != tuple(ports):
+        raise ParasiticsError(f"{path}: {cell} has the ports {' '.join(found)}, not {' '.join(ports)}")
     end = next((k for k in range(start + 1, len(lines)) if lines[k].lower().startswith(".ends")), None)
     if end is None:
-        raise ParasiticsError(f"{path}: {CELL} has no .ends")
+        raise ParasiticsError(f"{path}: {cell} has no .ends")
     body = lines[start + 1:end]
     if not any(line[:1].lower() in ("x", "m") and "nfet" in line for line in body):
-        raise ParasiticsError(f"{path}: {CELL} holds no transistor")
-    return "\n".join([f".subckt {name} {' '.join(PORTS)}", *body, f".ends {name}"])
+        raise ParasiticsError(f"{path}: {cell} holds no transistor")
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"])
 
 
 # ------------------------------------------------------------------------------
@@ -253,7 +255,7 @@ def netlist(folder, cell=CELL):
     """A cell's schematic netlist, as the Makefile's netlist rule writes it."""
     schematic.write(folder / "design.toml", folder / "sch", cells=(cell,))
     rc = re.sub(r"(?m)^set XSCHEM_START_WINDOW.*$", "", kit_file(XSCHEMRC).read_text())
-    (folder / "xschemrc").write_text(rc + f"append XSCHEM_LIBRARY_PATH :{ROOT / 'xschem'}\n")
+    (folder / "xschemrc").write_text(rc + f"append XSCHEM_LIBRARY_PATH :{folder / 'sch'}:{ROOT / 'xschem'}\n")
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     call(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschemrc"), "-o", str(folder / "xschem"),
           "--tcl", "set top_is_subckt 1", str(folder / "sch" / f"{cell}.sch")], folder, f"xschem_{cell}.log")
@@ -291,6 +293,180 @@ def conditions_of(plan):
             "vb_v": round((conditions["vb_min_v"] + conditions["vb_max_v"]) / 2, 6),
             "tail_ma": round(tail_ma, 6),
             "frequency_ghz": conditions["frequency_ghz"]}
+
+
+# ------------------------------------------------------------------------------
+# Tank cell and the core's routing
+# ------------------------------------------------------------------------------
+
+TANK = "vco2g44_tank"
+BIAS = "vco2g44_bias"
+CORE = "vco2g44_core"
+
+# Drawing points of the tank as (varactors a side, MIM unit in um), on a line
+# over each that crosses at the reference, and a check point off both. The
+# varactor finger and the switch stay at TANK_HELD, which the plan's ranges
+# hold. The tank's added differential capacitance is taken at mid-tune with
+# every switch open and with every switch closed; its extraction holds no
+# resistance, so it adds no loss.
+TANK_REFERENCE = (24, 4.0)
+COUNT_LINE     = (1, 24, 60)
+MIM_LINE       = (4.0, 30.0)
+TANK_CHECK     = (60, 30.0)
+TANK_POINTS    = (tuple((count, TANK_REFERENCE[1]) for count in COUNT_LINE)
+                  + tuple((TANK_REFERENCE[0], mim) for mim in MIM_LINE if mim != TANK_REFERENCE[1])
+                  + (TANK_CHECK,))
+TANK_HELD      = {"varactor_w_um": 3.0, "varactor_l_um": 0.35, "switch_um": 8.0}
+TANK_BITS      = 3
+TANK_TUNE_V    = 0.5
+TANK_QUANTITIES = {"c_open_ff": 2, "c_closed_ff": 2}
+TANK_CODES     = {"c_open_ff": 0, "c_closed_ff": 2 ** TANK_BITS - 1}
+TANK_CHECK_LIMITS = {"c_open_ff": 3.0, "c_closed_ff": 3.0}
+
+# the core's routing is drawn once, with its cells at these sizes
+CORE_POINT = {"cross_fingers": 48, "aux_fingers": 16, "varactor_count": 24, "mim_um": 4.0, "mirror_ratio": 56}
+
+
+def tank_point_name(count, mim):
+    return f"tank{count}_mim{mim:g}"
+
+
+def tank_sections(count, mim):
+    return [
+        "[varactor]",
+        f"w_um  = {TANK_HELD['varactor_w_um']:g}",
+        f"l_um  = {TANK_HELD['varactor_l_um']:g}",
+        f"count = {count}",
+        "",
+        "[bank]",
+        f"bits      = {TANK_BITS}",
+        f"mim_w_um  = {mim:g}",
+        f"mim_l_um  = {mim:g}",
+        f"switch_um = {TANK_HELD['switch_um']:g}",
+        ""]
+
+
+def tank_deck(corner, vdd, schematic_text, extracted_text, frequency_ghz):
+    """Both tanks at mid-tune, their nodes at VDD and driven differentially,
+    at each code of TANK_CODES."""
+    lines = [f"* {TANK}, schematic and extracted side by side",
+             *tables.model_lines(corner),
+             f".temp {corner.temp:g}",
+             schematic_text, extracted_text,
+             "",
+             f"vdd VDD 0 dc {vdd:g}", "vss VSS 0 dc 0", f"vtune VTUNE 0 dc {TANK_TUNE_V:g}",
+             *(f"vb{bit} B{bit} 0 dc 0" for bit in range(TANK_BITS))]
+    for netlist, tag in NETLISTS:
+        lines += [f"x{tag} {tag}p {tag}n VTUNE {' '.join(f'B{bit}' for bit in range(TANK_BITS))} VDD VSS "
+                  f"{TANK}_{netlist}",
+                  f"v{tag}p {tag}p 0 dc {vdd:g} ac 0.5", f"v{tag}n {tag}n 0 dc {vdd:g} ac 0.5 180"]
+    frequency = frequency_ghz * 1e9
+    lines += ["", ".control", "set numdgt = 10", f"let omega = 2 * pi * {frequency:g}"]
+    for name, code in TANK_CODES.items():
+        lines += [f"alter vb{bit} dc = {vdd:g}" if code >> bit & 1 else f"alter vb{bit} dc = 0"
+                  for bit in range(TANK_BITS)]
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for _, tag in NETLISTS:
+            lines += [f"let {name}_{tag} = imag((i(v{tag}n) - i(v{tag}p)) / 2) / omega * 1e15",
+                      f"print {name}_{tag}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def measure_tank(schematic_netlist, extracted_netlist, corner, vdd, frequency_ghz, folder):
+    """Differential capacitance that the extracted tank adds to its schematic
+    with the switches open and closed."""
+    schematic_text = subcircuit(schematic_netlist, f"{TANK}_schematic", TANK, TANK_PORTS)
+    extracted_text = subcircuit(extracted_netlist, f"{TANK}_extracted", TANK, TANK_PORTS)
+    try:
+        log = tables.run_ngspice(folder, tank_deck(corner, vdd, schematic_text, extracted_text, frequency_ghz),
+                                 "measure")
+    except tables.TableError as error:
+        raise ParasiticsError(str(error)) from None
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+)_([se])\s*=\s*(\S+)\s*", line)
+        if match and match[1] in TANK_QUANTITIES:
+            try:
+                found[match[1], match[2]] = float(match[3])
+            except ValueError:
+                raise ParasiticsError(f"{folder}: '{line.strip()}' is not a number") from None
+    figures = {}
+    for name in TANK_QUANTITIES:
+        for netlist, tag in NETLISTS:
+            value = found.get((name, tag))
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise ParasiticsError(f"{folder}: no {name} of the {netlist} tank")
+            figures[f"{name}_{netlist}"] = value
+        figures[name] = figures[f"{name}_extracted"] - figures[f"{name}_schematic"]
+    return figures
+
+
+def tank_point(plan, count, mim, conditions, build):
+    """Draws, netlists and extracts the tank at one point; returns its figures."""
+    folder = Path(build).resolve() / tank_point_name(count, mim)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    gm_sections = point_design(plan, *REFERENCE, conditions).splitlines()[2:]
+    (folder / "design.toml").write_text("\n".join([
+        f"# design.toml  drawing point {tank_point_name(count, mim)} of gradetank parasitics", "",
+        *gm_sections, *tank_sections(count, mim)]))
+    gds = draw(folder, TANK)
+    schematic_netlist = netlist(folder, TANK)
+    ports, setting = signoff_cell(plan, TANK)
+    extracted = extract_cell(plan.limits_path, TANK, ports, setting, gds, schematic_netlist, folder)
+    return measure_tank(schematic_netlist, extracted, conditions["corner"], conditions["vdd_v"],
+                        conditions["frequency_ghz"], folder / "ac")
+
+
+def core_point(plan, conditions, build):
+    """The core's own routing at CORE_POINT: the differential capacitance of
+    the capacitors that its extraction holds beyond its cells'."""
+    folder = Path(build).resolve() / "core_routing"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    fixed = plan.fixed
+    sizes = CORE_POINT
+    design = "\n".join([
+        "# design.toml  drawing point of the core's routing, gradetank parasitics", "",
+        f'name = "{plan.name}"', "",
+        "[bias]",
+        f"ibias_ua     = {plan.conditions['ibias_ua']:g}",
+        f"tail_ma      = {conditions['tail_ma']:g}",
+        f"mirror_ratio = {sizes['mirror_ratio']}",
+        f"vb_v         = {conditions['vb_v']:g}",
+        f"tail_l_um    = {fixed['tail_l_um']:g}",
+        f"mn0_fingers  = {int(fixed['tail_unit_fingers'])}",
+        f"filter_mohm  = {fixed['bias_filter_mohm']:g}",
+        f"decap_pf     = {fixed['bias_decap_pf']:g}",
+        "",
+        "[cross_pair]",
+        f"l_um      = {fixed['cross_l_um']:g}",
+        f"finger_um = {fixed['finger_um']:g}",
+        f"fingers   = {sizes['cross_fingers']}",
+        "",
+        "[aux_pair]",
+        f"l_um      = {fixed['aux_l_um']:g}",
+        f"finger_um = {fixed['finger_um']:g}",
+        f"fingers   = {sizes['aux_fingers']}",
+        "",
+        *tank_sections(sizes["varactor_count"], sizes["mim_um"])])
+    (folder / "design.toml").write_text(design)
+    cells = (CELL, TANK, BIAS, CORE)
+    gds = {cell: draw(folder, cell) for cell in cells}
+    schematic.write(folder / "design.toml", folder / "sch", cells=cells)
+    netlists = {cell: netlist(folder, cell) for cell in cells}
+    texts = {}
+    for cell in cells:
+        ports, _ = signoff_cell(plan, cell)
+        path = extract_cell(plan.limits_path, cell, ports, "c", gds[cell], netlists[cell], folder, f"{cell}.c.spice")
+        texts[cell] = path.read_text()
+    try:
+        _, report = core_netlist.compose(netlists[CORE].read_text(), texts[CORE],
+                                         {cell: texts[cell] for cell in cells[:3]},
+                                         {cell: texts[cell] for cell in cells[:3]})
+    except core_netlist.NetlistError as error:
+        raise ParasiticsError(str(error)) from None
+    return report
 
 
 # ------------------------------------------------------------------------------
@@ -349,14 +525,14 @@ def number(value, decimals):
     return f"{rounded(value, decimals):.{decimals}f}"
 
 
-def terms(points, measured):
+def terms(points, measured, quantities=QUANTITIES, reference=REFERENCE):
     """Rounded point values, the lines and the error at the check points of
     each quantity, all from the rounded values so that the file's own numbers
     reproduce them."""
     result = {}
-    for name, decimals in QUANTITIES.items():
+    for name, decimals in quantities.items():
         values = [rounded(figures[name], decimals) for figures in measured]
-        fitted, checks = lines(points, values)
+        fitted, checks = lines(points, values, reference)
         if not checks:
             raise ParasiticsError("no check point off both lines")
         errors = [value - fitted.at(*point) for point, value in checks.items()]
@@ -368,7 +544,7 @@ def terms(points, measured):
 # File
 # ------------------------------------------------------------------------------
 
-def file_text(plan_name, conditions, points, measured, command):
+def file_text(plan_name, conditions, points, measured, command, tank_measured, core_report):
     fitted = terms(points, measured)
     rule = "# " + "=" * 78
     lines_out = [
@@ -394,7 +570,40 @@ def file_text(plan_name, conditions, points, measured, command):
         for name, decimals in QUANTITIES.items():
             values, _, _ = fitted[name]
             lines_out.append(f"{name:<13} = {number(values[index], decimals)}")
-    return "\n".join(lines_out) + "\n"
+    return "\n".join(lines_out + tank_text(conditions, tank_measured) + core_text(core_report)) + "\n"
+
+
+def tank_text(conditions, measured):
+    fitted = terms(TANK_POINTS, measured, TANK_QUANTITIES, TANK_REFERENCE)
+    lines_out = [
+        "",
+        f"[{TANK}]",
+        f"frequency_ghz  = {conditions['frequency_ghz']:g}",
+        f'corner         = "{conditions["corner"].name}"',
+        f"tune_v         = {TANK_TUNE_V:g}",
+        f"reference      = [{TANK_REFERENCE[0]}, {TANK_REFERENCE[1]:g}]        # the two lines of points cross here",
+        f"varactor_count = [{min(COUNT_LINE)}, {max(COUNT_LINE)}]        # drawn range; outside it the sizing "
+        "refuses a candidate",
+        f"mim_um         = [{min(MIM_LINE):g}, {max(MIM_LINE):g}]",
+        *(f"{key:<15}= {value:<14g}# held by the plan's ranges" for key, value in TANK_HELD.items()),
+    ]
+    for name, decimals in TANK_QUANTITIES.items():
+        lines_out.append(f"{'check_' + name:<18}= {number(largest(fitted[name][2]), decimals)}")
+    for index, (count, mim) in enumerate(TANK_POINTS):
+        lines_out += ["", f"[[{TANK}.point]]", f"varactor_count = {count}", f"mim_um         = {mim:g}"]
+        for name, decimals in TANK_QUANTITIES.items():
+            lines_out.append(f"{name:<14} = {number(fitted[name][0][index], decimals)}")
+    return lines_out
+
+
+def core_text(report):
+    return [
+        "",
+        f"[{CORE}]",
+        *(f"{key:<15}= {value:g}" for key, value in CORE_POINT.items()),
+        f"routing_ff     = {number(report['routing_ff'], 2):<14}# the core's own capacitors",
+        f"c_diff_ff      = {number(report['c_diff_ff'], 2):<14}# their differential capacitance",
+    ]
 
 
 # ------------------------------------------------------------------------------
@@ -414,6 +623,8 @@ class Parasitics:
     checks: dict
     points: tuple
     values: dict
+    tank: "TankTerms"
+    core_c_diff_ff: float
 
     def gm(self, cross_fingers, aux_fingers):
         """Added terms of the gm cell in farads and as a ratio of G_neg."""
@@ -427,8 +638,97 @@ class Parasitics:
                 "gneg_ratio": value["gneg_ratio"]}
 
 
+@dataclass(frozen=True)
+class TankTerms:
+    path: Path
+    frequency_ghz: float
+    corner: str
+    tune_v: float
+    count_range: tuple
+    mim_range: tuple
+    held: dict
+    lines: dict
+    checks: dict
+    points: tuple
+    values: dict
+
+    def added(self, count, mim, held):
+        """Differential capacitance in farads that the drawn tank adds with
+        its switches open and closed."""
+        for key, value in held.items():
+            if abs(value - self.held[key]) > 1e-9:
+                raise ParasiticsError(f"{self.path}: {TANK} is drawn with {key} {self.held[key]:g}, not {value:g}")
+        for label, value, (low, high) in (("varactors a side", count, self.count_range),
+                                          ("um MIM units", mim, self.mim_range)):
+            if not low <= value <= high:
+                raise ParasiticsError(f"{self.path}: {TANK} is drawn at {low:g} to {high:g} {label}, not {value:g}")
+        return {name.replace("_ff", "_f"): fitted.at(count, mim) * 1e-15 for name, fitted in self.lines.items()}
+
+
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def load_tank(data, path):
+    table = data.get(TANK)
+    if not isinstance(table, dict):
+        raise ParasiticsError(f"{path}: no [{TANK}] section")
+    for key in ("frequency_ghz", "tune_v", *TANK_HELD, *(f"check_{name}" for name in TANK_QUANTITIES)):
+        if not is_number(table.get(key)):
+            raise ParasiticsError(f"{path}: {TANK}.{key} must be a number")
+    if not isinstance(table.get("corner"), str):
+        raise ParasiticsError(f"{path}: {TANK}.corner must be a string")
+    reference = numbers(table, "reference", 2, path, TANK)
+    ranges = {key: numbers(table, key, 2, path, TANK) for key in ("varactor_count", "mim_um")}
+    points = table.get("point")
+    if not isinstance(points, list) or len(points) < 5:
+        raise ParasiticsError(f"{path}: {TANK} needs at least five [[{TANK}.point]] entries")
+    rows = []
+    for index, point in enumerate(points):
+        where = f"{TANK}.point[{index}]"
+        if not isinstance(point, dict):
+            raise ParasiticsError(f"{path}: {where} is not a table")
+        for key in ("varactor_count", "mim_um", *TANK_QUANTITIES):
+            if not is_number(point.get(key)):
+                raise ParasiticsError(f"{path}: {where}.{key} must be a number")
+        rows.append(point)
+    places = [(row["varactor_count"], row["mim_um"]) for row in rows]
+    fits, checks = {}, {}
+    for name, decimals in TANK_QUANTITIES.items():
+        try:
+            fits[name], off = lines(places, [row[name] for row in rows], reference)
+        except ParasiticsError as error:
+            raise ParasiticsError(f"{path}: {error}") from None
+        if not off:
+            raise ParasiticsError(f"{path}: no {TANK} point lies off both lines")
+        found = largest(value - fits[name].at(*point) for point, value in off.items())
+        if abs(found - table[f"check_{name}"]) > 10.0 ** -decimals:
+            raise ParasiticsError(f"{path}: the {TANK} points give a check error of {found:.{decimals}f} in {name}, "
+                                  f"the file {table[f'check_{name}']:g}")
+        checks[name] = float(table[f"check_{name}"])
+    for key, drawn in (("varactor_count", fits["c_open_ff"].cross), ("mim_um", fits["c_open_ff"].aux)):
+        low, high = ranges[key]
+        if not 0 < low < high or (min(drawn), max(drawn)) != (low, high):
+            raise ParasiticsError(f"{path}: {TANK}.{key} [{low:g}, {high:g}] is not the range of its line")
+    return TankTerms(path=path, frequency_ghz=float(table["frequency_ghz"]), corner=table["corner"],
+                     tune_v=float(table["tune_v"]), count_range=ranges["varactor_count"], mim_range=ranges["mim_um"],
+                     held={key: float(table[key]) for key in TANK_HELD}, lines=fits, checks=checks,
+                     points=tuple((int(count), float(mim)) for count, mim in places),
+                     values={(int(row["varactor_count"]), float(row["mim_um"])):
+                             {name: float(row[name]) for name in TANK_QUANTITIES} for row in rows})
+
+
+def load_core(data, path):
+    table = data.get(CORE)
+    if not isinstance(table, dict):
+        raise ParasiticsError(f"{path}: no [{CORE}] section")
+    for key in (*CORE_POINT, "routing_ff", "c_diff_ff"):
+        if not is_number(table.get(key)):
+            raise ParasiticsError(f"{path}: {CORE}.{key} must be a number")
+    if table["c_diff_ff"] < 0 or table["routing_ff"] < table["c_diff_ff"] / 2:
+        raise ParasiticsError(f"{path}: {CORE}.c_diff_ff {table['c_diff_ff']:g} does not fit its routing of "
+                              f"{table['routing_ff']:g} fF")
+    return float(table["c_diff_ff"])
 
 
 def numbers(table, key, count, path, where=CELL):
@@ -495,7 +795,8 @@ def load(path):
                       cross_range=ranges["cross_fingers"], aux_range=ranges["aux_fingers"], lines=fits,
                       checks=checks, points=tuple((int(cross), int(aux)) for cross, aux in places),
                       values={(int(row["cross_fingers"]), int(row["aux_fingers"])):
-                              {name: float(row[name]) for name in QUANTITIES} for row in rows})
+                              {name: float(row[name]) for name in QUANTITIES} for row in rows},
+                      tank=load_tank(data, path), core_c_diff_ff=load_core(data, path))
 
 
 # ------------------------------------------------------------------------------
@@ -515,11 +816,19 @@ def differences(committed, rebuilt):
         if getattr(committed, field) != getattr(rebuilt, field):
             raise ParasiticsError(f"{rebuilt.path}: {field} is {getattr(rebuilt, field)}, "
                                   f"{committed.path} has {getattr(committed, field)}")
+    for field in ("frequency_ghz", "corner", "tune_v", "count_range", "mim_range", "held", "points"):
+        if getattr(committed.tank, field) != getattr(rebuilt.tank, field):
+            raise ParasiticsError(f"{rebuilt.path}: {TANK} {field} is {getattr(rebuilt.tank, field)}, "
+                                  f"{committed.path} has {getattr(committed.tank, field)}")
     found = {}
-    for name in QUANTITIES:
-        rows = [(rebuilt.values[point][name] - committed.values[point][name],
-                 allowed(name, committed.values[point][name]), point) for point in committed.points]
-        found[name] = max(rows, key=lambda row: abs(row[0]) / row[1])
+    for terms_of, quantities in ((lambda item: item, QUANTITIES), (lambda item: item.tank, TANK_QUANTITIES)):
+        old, new = terms_of(committed), terms_of(rebuilt)
+        for name in quantities:
+            rows = [(new.values[point][name] - old.values[point][name],
+                     allowed(name, old.values[point][name]), point) for point in old.points]
+            found[name] = max(rows, key=lambda row: abs(row[0]) / row[1])
+    found["core_c_diff_ff"] = (rebuilt.core_c_diff_ff - committed.core_c_diff_ff,
+                               allowed("core_c_diff_ff", committed.core_c_diff_ff), "the core's point")
     return found
 
 
@@ -560,7 +869,19 @@ def command(args):
                   f"G_neg {figures['gneg_ms_schematic']:6.3f} -> {figures['gneg_ms_extracted']:6.3f} mS, "
                   f"TAIL {figures['tail_v_schematic']:.4f} / {figures['tail_v_extracted']:.4f} V")
             measured.append(figures)
-        text = file_text(plan.name, conditions, POINTS, measured, f"gradetank parasitics {args.plan}")
+        tank_measured = []
+        for count, mim in TANK_POINTS:
+            figures = tank_point(plan, count, mim, conditions, args.build)
+            print(f"parasitics: {tank_point_name(count, mim):<14} "
+                  f"C_diff open {figures['c_open_ff_schematic']:8.2f} -> {figures['c_open_ff_extracted']:8.2f} fF, "
+                  f"closed {figures['c_closed_ff_schematic']:8.2f} -> {figures['c_closed_ff_extracted']:8.2f} fF")
+            tank_measured.append(figures)
+        core_report = core_point(plan, conditions, args.build)
+        print(f"parasitics: core_routing   {core_report['routing_ff']:.2f} fF in {core_report['capacitors']} "
+              f"capacitors, differential {core_report['c_diff_ff']:.2f} fF, "
+              f"{core_report['left_out_ff']:.2f} fF left out")
+        text = file_text(plan.name, conditions, POINTS, measured, f"gradetank parasitics {args.plan}",
+                         tank_measured, core_report)
     except DesignError as error:
         print(f"parasitics: {error}")
         return 1
@@ -578,6 +899,11 @@ def command(args):
         error = written.checks[name]
         note = "" if error <= limit else f", more than the {limit:g} that the two terms may miss"
         print(f"parasitics: {name} at the check point {CHECK} is {error:g} from the sum of the two terms{note}")
+    for name, limit in TANK_CHECK_LIMITS.items():
+        error = written.tank.checks[name]
+        note = "" if error <= limit else f", more than the {limit:g} that the two terms may miss"
+        print(f"parasitics: {TANK} {name} at the check point {TANK_CHECK} is {error:g} from the sum of the two "
+              f"terms{note}")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"parasitics: {out}, {sum(item.ru_utime for item in usage):.1f} s user, "
           f"{sum(item.ru_stime for item in usage):.1f} s system")

@@ -69,11 +69,35 @@ def synthetic(offsets=None, moved=parasitics.CHECK):
     return measured
 
 
+# the tank's coefficients: constant, per varactor a side, per um of MIM unit
+TANK_KNOWN = {"c_open_ff": (20.0, 0.5, 3.0), "c_closed_ff": (15.0, 0.4, 4.0)}
+CORE_REPORT = {"routing_ff": 96.0, "c_diff_ff": 3.14}
+
+
+def tank_known(name, count, mim):
+    constant, per_count, per_mim = TANK_KNOWN[name]
+    return constant + per_count * count + per_mim * mim
+
+
+def synthetic_tank(offsets=None, moved=parasitics.TANK_CHECK):
+    measured = []
+    for count, mim in parasitics.TANK_POINTS:
+        figures = {name: tank_known(name, count, mim) for name in TANK_KNOWN}
+        if offsets and (count, mim) == moved:
+            figures = {name: value + offsets.get(name, 0.0) for name, value in figures.items()}
+        measured.append(figures)
+    return measured
+
+
+def text_of(conditions, measured=None, tank=None, core=CORE_REPORT):
+    return parasitics.file_text("vco2g44", conditions, parasitics.POINTS, measured or synthetic(),
+                                "gradetank parasitics plans/vco2g44.toml", tank or synthetic_tank(), core)
+
+
 @pytest.fixture(scope="module")
 def written(conditions, tmp_path_factory):
     path = tmp_path_factory.mktemp("file") / "parasitics.toml"
-    path.write_text(parasitics.file_text("vco2g44", conditions, parasitics.POINTS, synthetic(),
-                                         "gradetank parasitics plans/vco2g44.toml"))
+    path.write_text(text_of(conditions))
     return path
 
 
@@ -225,8 +249,7 @@ def test_size_past_the_drawn_points_is_refused(written, cross, aux):
 
 def test_written_file_holds_the_check(conditions, tmp_path):
     path = tmp_path / "parasitics.toml"
-    path.write_text(parasitics.file_text("vco2g44", conditions, parasitics.POINTS, synthetic({"gneg_ratio": 0.02}),
-                                         "gradetank parasitics plans/vco2g44.toml"))
+    path.write_text(text_of(conditions, synthetic({"gneg_ratio": 0.02})))
     text = path.read_text()
     assert "check_c_diff_ff  = 0.00" in text
     assert "check_gneg_ratio = 0.0200" in text
@@ -310,8 +333,7 @@ FAR, NEAR = (96, 16), (8, 16)
 
 def rebuilt(conditions, folder, offsets, moved=FAR, name="rebuilt.toml"):
     path = folder / name
-    path.write_text(parasitics.file_text("vco2g44", conditions, parasitics.POINTS, synthetic(offsets, moved),
-                                         "gradetank parasitics plans/vco2g44.toml"))
+    path.write_text(text_of(conditions, synthetic(offsets, moved)))
     return path
 
 
@@ -321,7 +343,7 @@ def limit_at(name, point):
 
 def test_same_file_is_within(written):
     report, within = parasitics.compare(written, written)
-    assert within and len(report) == len(parasitics.QUANTITIES)
+    assert within and len(report) == len(parasitics.QUANTITIES) + len(parasitics.TANK_QUANTITIES) + 1
 
 
 @pytest.mark.parametrize("name", sorted(parasitics.QUANTITIES))
@@ -372,3 +394,97 @@ def test_missing_or_garbled_rebuild_fails(written, tmp_path):
     garbled.write_text(written.read_text()[:300] + "\n[[[")
     with pytest.raises(ParasiticsError):
         parasitics.compare(written, garbled)
+
+
+# ------------------------------------------------------------------------------
+# Tank cell and the core's routing
+# ------------------------------------------------------------------------------
+
+HELD = {key: value for key, value in parasitics.TANK_HELD.items()}
+
+
+@pytest.fixture(scope="module")
+def tank_netlist(plan, conditions, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tank")
+    gm_sections = parasitics.point_design(plan, *parasitics.REFERENCE, conditions).splitlines()[2:]
+    (folder / "design.toml").write_text("\n".join([*gm_sections, *parasitics.tank_sections(1, 4.0)]))
+    return parasitics.netlist(folder, parasitics.TANK)
+
+
+def measure_tank(netlist, extracted, conditions, folder):
+    return parasitics.measure_tank(netlist, extracted, conditions["corner"], conditions["vdd_v"],
+                                   conditions["frequency_ghz"], folder / "ac")
+
+
+def test_tank_capacitor_across(tank_netlist, conditions, tmp_path):
+    extracted = with_case(tank_netlist, "tank_cap_across.spice", tmp_path)
+    figures = measure_tank(tank_netlist, extracted, conditions, tmp_path)
+    assert figures["c_open_ff"] == pytest.approx(10.0, rel=0.02)
+    assert figures["c_closed_ff"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_tank_capacitor_to_ground(tank_netlist, conditions, tmp_path):
+    # 20 fF from OUTP alone is a quarter of it across the tank
+    extracted = with_case(tank_netlist, "tank_cap_to_ground.spice", tmp_path)
+    figures = measure_tank(tank_netlist, extracted, conditions, tmp_path)
+    assert figures["c_open_ff"] == pytest.approx(5.0, rel=0.02)
+    assert figures["c_closed_ff"] == pytest.approx(5.0, rel=0.02)
+
+
+def test_missing_or_garbled_tank_netlist_fails(tank_netlist, conditions, tmp_path):
+    with pytest.raises(ParasiticsError, match="No such file"):
+        measure_tank(tank_netlist, tmp_path / "none.spice", conditions, tmp_path)
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(tank_netlist.read_text().replace("sky130_fd_pr__cap_var_lvt", "nodevice", 1))
+    with pytest.raises(ParasiticsError):
+        measure_tank(tank_netlist, garbled, conditions, tmp_path)
+
+
+def test_tank_reader_gives_the_terms_in_farads(written):
+    terms = parasitics.load(written).tank.added(30, 8.0, HELD)
+    assert terms["c_open_f"] == pytest.approx(tank_known("c_open_ff", 30, 8.0) * 1e-15)
+    assert terms["c_closed_f"] == pytest.approx(tank_known("c_closed_ff", 30, 8.0) * 1e-15)
+    assert parasitics.load(written).core_c_diff_ff == pytest.approx(3.14)
+
+
+@pytest.mark.parametrize("count, mim", [(0, 4.0), (61, 4.0), (24, 3.99), (24, 30.01)])
+def test_tank_past_the_drawn_points_is_refused(written, count, mim):
+    with pytest.raises(ParasiticsError, match="drawn at"):
+        parasitics.load(written).tank.added(count, mim, HELD)
+
+
+@pytest.mark.parametrize("key, value", [("varactor_w_um", 5.0), ("varactor_l_um", 0.25), ("switch_um", 16.0)])
+def test_tank_of_another_held_size_is_refused(written, key, value):
+    with pytest.raises(ParasiticsError, match="drawn with"):
+        parasitics.load(written).tank.added(24, 4.0, {**HELD, key: value})
+
+
+@pytest.mark.parametrize("section", [parasitics.TANK, parasitics.CORE])
+def test_missing_section_fails(written, tmp_path, section):
+    text = written.read_text()
+    start = text.index(f"[{section}]")
+    path = tmp_path / "parasitics.toml"
+    path.write_text(text[:start].replace(f"[[{section}.point]]", "[[other.point]]"))
+    with pytest.raises(ParasiticsError, match=f"no \\[{section}\\] section"):
+        parasitics.load(path)
+
+
+def test_core_routing_that_does_not_add_up_fails(conditions, tmp_path):
+    path = tmp_path / "parasitics.toml"
+    path.write_text(text_of(conditions, core={"routing_ff": 1.0, "c_diff_ff": 3.14}))
+    with pytest.raises(ParasiticsError, match="does not fit its routing"):
+        parasitics.load(path)
+
+
+@pytest.mark.parametrize("name", sorted(parasitics.TANK_QUANTITIES))
+def test_tank_rebuild_just_inside_and_past_its_limit(written, conditions, tmp_path, name):
+    point = (60, 4.0)
+    limit = parasitics.allowed(name, tank_known(name, *point))
+    inside = tmp_path / "inside.toml"
+    inside.write_text(text_of(conditions, tank=synthetic_tank({name: limit - 0.02}, point)))
+    past = tmp_path / "past.toml"
+    past.write_text(text_of(conditions, tank=synthetic_tank({name: limit + 0.02}, point)))
+    assert parasitics.compare(written, inside)[1]
+    report, within = parasitics.compare(written, past)
+    assert not within
+    assert any(line.startswith(f"parasitics: {name} ") and "past" in line for line in report)
