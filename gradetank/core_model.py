@@ -109,6 +109,8 @@ KEYS = {
     "spiral_values": lambda sizes: (sizes.spiral,),
     "lead_values": lambda sizes: (sizes.spiral.width_um,),
     "gm_terms": lambda sizes: (sizes.cross_fingers, sizes.aux_fingers),
+    "tank_terms": lambda sizes: (sizes.varactor_count, sizes.mim_w_um, sizes.mim_l_um, sizes.varactor_w_um,
+                                 sizes.varactor_l_um, sizes.switch_um),
 }
 
 
@@ -217,6 +219,23 @@ def gm_terms(sizes, context, cross_fingers=None):
         return context.parasitics.gm(cross_fingers or sizes.cross_fingers, sizes.aux_fingers)
     except DesignError as error:
         raise ModelError("parasitics", f"gm cell: {error}") from None
+
+
+@cached
+def tank_terms(sizes, context):
+    """What the drawn tank cell adds to its schematic at each code, and the
+    core's own routing, as differential capacitance in farads."""
+    if sizes.mim_w_um != sizes.mim_l_um:
+        raise ModelError("parasitics", "tank cell: the drawn MIM units are square")
+    held = {"varactor_w_um": sizes.varactor_w_um, "varactor_l_um": sizes.varactor_l_um, "switch_um": sizes.switch_um}
+    try:
+        added = context.parasitics.tank.added(sizes.varactor_count, sizes.mim_w_um, held)
+    except DesignError as error:
+        raise ModelError("parasitics", f"tank cell: {error}") from None
+    # a code closes as many unit switches as its value
+    share = np.arange(CODES) / (CODES - 1)
+    by_code = added["c_open_f"] + (added["c_closed_f"] - added["c_open_f"]) * share
+    return by_code + context.parasitics.core_c_diff_ff * 1e-15
 
 
 # ------------------------------------------------------------------------------
@@ -340,11 +359,11 @@ def resonance(coil_admittance, inductance, other, iterations=RESONANCE_STEPS):
 # ------------------------------------------------------------------------------
 
 def allowance(sizes, context):
-    """Differential capacitance and conductance of what is not drawn yet."""
+    """Differential capacitance and conductance of what is not drawn yet or
+    not extracted: the pin routes, the leads and the tank's wiring loss."""
     values = context.plan.allowances
-    per_side = values["tank_ff_per_side"] + values["core_ff_per_side"] + values["pin_ff_per_side"]
     lead = lead_values(sizes, context)["capacitance_f"]
-    return (per_side / 2 + values["tank_ff_across"]) * 1e-15 + lead / 2, values["tank_us"] * 1e-6
+    return values["pin_ff_per_side"] / 2 * 1e-15 + lead / 2, values["tank_us"] * 1e-6
 
 
 def fixed_capacitance(sizes, context, point, allowances=True):
@@ -375,8 +394,9 @@ def tank_elements(sizes, context, point, amplitude, allowances=True):
     table_omega = 2 * math.pi * float(context.table.data["frequency_hz"])
     series = 1 / (g_var + 1j * table_omega * c_var)
     conductance = allowance(sizes, context)[1] if allowances and point is not None else 0.0
+    drawn = tank_terms(sizes, context) if point is not None else np.zeros(CODES)
     return {"series_r": series.real, "series_c": -1 / (table_omega * series.imag),
-            "fixed": np.full((CODES, 2), fixed_capacitance(sizes, context, point, allowances)),
+            "fixed": fixed_capacitance(sizes, context, point, allowances) + drawn[:, None] * np.ones((CODES, 2)),
             "conductance": np.full((CODES, 2), conductance)}
 
 
@@ -577,6 +597,7 @@ def bench_view(sizes, context, point, code):
     g_neg = point["g_neg"] * gm_terms(sizes, context)["gneg_ratio"]
     large = large_bench_view(sizes, context, point)["f_ghz"] * 1e9
     found = {"f0_small_ghz": [float(value) / 1e9 for value in bench["frequency"][code]],
+             "c_core_ff": [float(value) * 1e15 for value in bench["c_other"][code]],
              "startup_ratio_bench": float(np.min(g_neg / bench["g_tank"][code])),
              "bench_code": covering_code(context.plan, large[:, 0], large[:, 1])[0]}
     try:

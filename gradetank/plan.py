@@ -28,8 +28,7 @@ SECTIONS = {
     "fixed": ("cross_l_um", "aux_l_um", "finger_um", "tail_l_um", "tail_unit_fingers", "bias_filter_mohm",
               "bias_decap_pf",
               "core_height_um", "noise_gamma"),
-    "allowances": ("tank_ff_per_side", "tank_ff_across", "tank_us", "core_ff_per_side", "pin_ff_per_side",
-                   "lead_um"),
+    "allowances": ("tank_us", "pin_ff_per_side", "lead_um"),
 }
 
 

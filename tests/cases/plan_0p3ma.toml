@@ -47,12 +47,18 @@ capacitance_tolerance = 0.05
 # as the op bench sees the design.
 
 [allowances]
-tank_ff_per_side = 30.0    # vco2g44_tank wiring to AC ground, near the drawn gm cell's 35 fF per node
-tank_ff_across   = 10.0    # vco2g44_tank wiring from OUTP to OUTN, whose buses need not cross
-tank_us          = 50.0    # vco2g44_tank wiring loss, about 2 ohm in series with its capacitance
-core_ff_per_side = 15.0    # vco2g44_core routing between its cells; vco2g44_bias adds only to TAIL
+tank_us          = 50.0    # vco2g44_tank wiring loss, which its capacitance-only extraction lacks, about 2 ohm in series
 pin_ff_per_side  = 25.0    # top-cell pin routes of OUTP and OUTN, second review case 4
 lead_um          = 100.0   # each met5 lead from spiral to core at the spiral's width, second review case 4
+
+# ------------------------------------------------------------------------------
+# Search ranges, those of the drawn tank cell
+# ------------------------------------------------------------------------------
+
+[ranges]
+varactor_w_um = [3.0, 3.0]
+varactor_l_um = [0.35, 0.35]
+switch_um     = [8.0, 8.0]
 
 # ------------------------------------------------------------------------------
 # Fixed choices
