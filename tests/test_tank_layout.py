@@ -100,7 +100,7 @@ VARACTOR_RULE = "All taps must be contacted (licon.16)"
 DRC_SCRIPT = """crashbackups stop
 drc off
 gds read {gds}
-load vco2g44_tank
+load {cell}
 select top cell
 expand
 drc euclidean on
@@ -146,9 +146,9 @@ def varactor_marker_problems(markers, count, w, l):
     return problems
 
 
-def magic_drc(folder, gds):
+def magic_drc(folder, gds, cell="vco2g44_tank"):
     script = folder / "drc.tcl"
-    script.write_text(DRC_SCRIPT.format(gds=gds))
+    script.write_text(DRC_SCRIPT.format(gds=gds, cell=cell))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
                             cwd=folder, capture_output=True, text=True)
     return magic_markers(result.stdout)
