@@ -230,12 +230,12 @@ core-netlist: $(VENV_READY) netlist layout
 
 # the tuning curve of every code at tt, doc/figures/tuning_curve.png and
 # runs/tuning_curve.md; outside CI
-tuning-curve: $(VENV_READY) netlist spiral extracted
+tuning-curve: $(VENV_READY) netlist spiral core-netlist
 	env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/tuning_curve.py
 
 # the ISF over phase and the noise budget at tt, doc/figures/isf.png and
 # runs/isf.md; outside CI
-isf-figure: $(VENV_READY) netlist spiral extracted
+isf-figure: $(VENV_READY) netlist spiral core-netlist
 	env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/isf_figure.py
 
 # L(1 MHz) from the phase diffusion of trnoise runs on the isf bench's run

@@ -126,15 +126,18 @@ def op_text(design, core="xcore", data=()):
             "let btotal = imag(ycore + yspiral)",
             "let gneg = -real(ygm)",
             "let gtank = real(ycore) + gneg + real(yspiral)",
+            "let ccore = imag(ycore) / (2 * pi * frequency) * 1e15",
             "meas ac fres when btotal=0 cross=1",
             "meas ac gnegres find gneg at=fres",
             "meas ac gtankres find gtank at=fres",
+            "meas ac ccoreres find ccore at=fres",
             "let ratio = gnegres / gtankres",
             "let gneg_ms = gnegres * 1000", "let gtank_ms = gtankres * 1000", "let f0_ghz = fres / 1e9",
             f"set ratio{edge} = $&ratio", f"set gneg{edge} = $&gneg_ms", f"set gtank{edge} = $&gtank_ms",
             f"set f{edge} = $&f0_ghz",
             f"echo f0_edge{edge}_ghz = $&f0_ghz", f"echo gneg_ratio_edge{edge} = $&ratio",
             f"echo gtank_edge{edge}_ms = $&gtank_ms",
+            f"echo c_core_edge{edge}_ff = $&ccoreres",
         ]
     lines += [
         "* the worse edge",

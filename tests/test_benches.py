@@ -17,7 +17,7 @@ CASES   = ROOT / "tests" / "cases"
 OP      = BUILD / "xschem" / "tb_op.spice"
 LEAK    = BUILD / "xschem" / "tb_leak.spice"
 SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
-GM      = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
+CORE    = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
 DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
 LIMITS  = tomllib.loads((ROOT / "signoff" / "vco2g44.limits.toml").read_text())
 
@@ -37,8 +37,15 @@ def op_tt(tmp_path_factory):
     return bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path_factory.mktemp("op_tt"))
 
 
+class SchematicTank:
+    def added(self, count, mim, held):
+        return {"c_open_f": 0.0, "c_closed_f": 0.0}
+
+
 class Schematic:
-    """The gm cell as its schematic, with nothing added by the drawing."""
+    """The cells as their schematics, with nothing added by the drawing."""
+    tank = SchematicTank()
+    core_c_diff_ff = 0.0
 
     def gm(self, cross_fingers, aux_fingers):
         return {"c_diff_f": 0.0, "c_cm_f": 0.0, "gneg_ratio": 1.0}
@@ -69,9 +76,10 @@ def drawn_tt():
 
 @pytest.fixture(scope="module")
 def op_drawn_tt(tmp_path_factory):
-    assert GM.is_file(), f"{GM} is missing; 'make extracted' writes it before the tests"
-    return bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path_factory.mktemp("op_drawn_tt"),
-                         cells={"vco2g44_gm": GM})
+    """The op bench on the core as sign-off simulates it. The composed netlist
+    comes first, so the bench's own core is ignored."""
+    assert CORE.is_file(), f"{CORE} is missing; 'make core-netlist' writes it before the tests"
+    return bench_run.run(OP, corner("tt"), [CORE, SPIRAL], tmp_path_factory.mktemp("op_drawn_tt"))
 
 
 # ------------------------------------------------------------------------------
@@ -94,12 +102,18 @@ def test_op_f0_against_the_model(op_tt, model_tt, edge):
 
 
 @pytest.mark.parametrize("edge", [0, 1])
-def test_drawn_gm_cell_f0_against_the_model(op_drawn_tt, drawn_tt, edge):
-    # the extracted gm cell, which the model holds through its fit
+def test_drawn_core_f0_against_the_model(op_drawn_tt, drawn_tt, edge):
+    # the drawn core, which the model holds through its cells' fits
     assert op_drawn_tt[f"f0_edge{edge}_ghz"] == pytest.approx(drawn_tt["f0_small_ghz"][edge], rel=0.01)
 
 
-def test_drawn_gm_cell_ratio_against_the_model(op_drawn_tt, drawn_tt):
+@pytest.mark.parametrize("edge", [0, 1])
+def test_drawn_core_capacitance_against_the_model(op_drawn_tt, drawn_tt, edge):
+    # the core's differential capacitance at its resonance, the load with it
+    assert op_drawn_tt[f"c_core_edge{edge}_ff"] == pytest.approx(drawn_tt["c_core_ff"][edge], rel=0.02)
+
+
+def test_drawn_core_ratio_against_the_model(op_drawn_tt, drawn_tt):
     assert op_drawn_tt["gneg_ratio"] == pytest.approx(drawn_tt["startup_ratio_bench"], rel=0.10)
 
 

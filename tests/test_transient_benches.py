@@ -16,7 +16,7 @@ BUILD   = ROOT / "build"
 CASES   = ROOT / "tests" / "cases"
 DECKS   = BUILD / "xschem"
 SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
-GM      = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
+CORE    = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
 IDEAL   = CASES / "ideal_core.spice"
 COIL    = CASES / "ideal_spiral.spice"
 DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
@@ -92,10 +92,11 @@ def resonance_ghz(capacitance):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """The three benches at tt on the extracted gm cell."""
-    assert GM.is_file(), f"{GM} is missing; 'make extracted' writes it before the tests"
+    """The three benches at tt on the drawn core. The composed netlist comes
+    first, so the bench's own core is ignored."""
+    assert CORE.is_file(), f"{CORE} is missing; 'make core-netlist' writes it before the tests"
     folder = tmp_path_factory.mktemp("drawn")
-    return {name: run(name, folder / name, cells={"vco2g44_gm": GM}) for name in FIGURES}
+    return {name: run(name, folder / name, includes=(CORE, SPIRAL)) for name in FIGURES}
 
 
 @pytest.fixture(scope="module")
@@ -111,7 +112,7 @@ def op_drawn(tmp_path_factory):
         lines.append(line)
     path = folder / "tb_op_code.spice"
     path.write_text("\n".join(lines) + "\n")
-    return bench_run.run(path, corner("tt"), [SPIRAL], folder / "run", cells={"vco2g44_gm": GM})
+    return bench_run.run(path, corner("tt"), [CORE, SPIRAL], folder / "run")
 
 
 @pytest.fixture(scope="module")

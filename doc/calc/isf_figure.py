@@ -19,7 +19,7 @@ from gradetank import bench_run, isf, tables  # noqa: E402
 ROOT    = Path(__file__).resolve().parents[2]
 DECK    = ROOT / "build" / "xschem" / "tb_isf.spice"
 SPIRAL  = ROOT / "build" / "vco2g44" / "spiral.spice"
-GM      = ROOT / "build" / "vco2g44" / "vco2g44_gm.extracted.spice"
+CORE    = ROOT / "build" / "vco2g44" / "vco2g44_core.composed.spice"
 FIGURE  = ROOT / "doc" / "figures" / "isf.png"
 REPORT  = ROOT / "runs" / "isf.md"
 LABELS  = {"diff": "across the tank", "outp": "OUTP to TAIL", "tail": "TAIL to VSS"}
@@ -41,7 +41,7 @@ def main():
     folder = Path(args.build)
     start = revision()
     corner = {item.name: item for item in tables.read_corners(ROOT / tables.LIMITS)}["tt"]
-    bench_run.run(DECK, corner, [SPIRAL], folder, cells={"vco2g44_gm": GM}, printed=False)
+    bench_run.run(DECK, corner, [CORE, SPIRAL], folder, printed=False)
     (folder / "run.log").write_text((folder / "bench.log").read_text())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines = isf.isf_command(folder)
@@ -65,7 +65,7 @@ def main():
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("phase of the injection after the rising zero crossing of OUTP - OUTN (cycles)")
     axes.set_ylabel("Gamma")
-    axes.set_title(f"vco2g44 ISF at tt, {figures['f_ghz']:.3f} GHz, extracted gm cell, run of {start}",
+    axes.set_title(f"vco2g44 ISF at tt, {figures['f_ghz']:.3f} GHz, drawn core, run of {start}",
                    fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -89,8 +89,8 @@ def main():
         "# ISF and phase-noise budget at tt",
         "",
         f"Run of revision {start} by `make isf-figure`: the isf bench's deck at tt, band centre",
-        f"(Vtune {values['tune_v']:g} V), with the extracted gm cell and the tank and bias cells from their",
-        f"schematics, post-processed by gradetank.isf. The oscillation is at {figures['f_ghz']:.4f} GHz, and",
+        f"(Vtune {values['tune_v']:g} V), on the drawn core as sign-off simulates it, post-processed by",
+        f"gradetank.isf. The oscillation is at {figures['f_ghz']:.4f} GHz, and",
         f"q_max is {charge * 1e15:.1f} fC. CPU time {usage.ru_utime:.0f} s user, {usage.ru_stime:.0f} s system.",
         "",
         f"Gamma_rms across the tank is {figures['gamma_rms']:.4f}, C0 of the ISF from OUTP to TAIL is",

@@ -18,7 +18,7 @@ from gradetank import bench_run, benches, design as design_file, tables  # noqa:
 ROOT     = Path(__file__).resolve().parents[2]
 TUNE     = ROOT / "build" / "xschem" / "tb_tune.spice"
 SPIRAL   = ROOT / "build" / "vco2g44" / "spiral.spice"
-GM       = ROOT / "build" / "vco2g44" / "vco2g44_gm.extracted.spice"
+CORE     = ROOT / "build" / "vco2g44" / "vco2g44_core.composed.spice"
 DESIGN   = ROOT / "designs" / "vco2g44" / "design.toml"
 FIGURE   = ROOT / "doc" / "figures" / "tuning_curve.png"
 REPORT   = ROOT / "runs" / "tuning_curve.md"
@@ -45,7 +45,7 @@ def curve_deck(design, code, corner, folder):
 def run_code(design, code, corner, folder):
     deck = curve_deck(design, code, corner, folder)
     benches_of = {item["name"]: item for item in tomllib.loads(CONFIG.read_text())["bench"]}
-    found = bench_run.run(deck, corner, [SPIRAL], folder / f"code{code}", cells={"vco2g44_gm": GM},
+    found = bench_run.run(deck, corner, [CORE, SPIRAL], folder / f"code{code}",
                           may_fail=benches_of["tune"]["may_fail"])
     return [found[f"f_{step}_ghz"] for step in range(STEPS)]
 
@@ -79,7 +79,7 @@ def main():
         axes.axhline(edge, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"vco2g44 at tt, extracted gm cell, run of {revision()}")
+    axes.set_title(f"vco2g44 at tt, drawn core, run of {revision()}")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     FIGURE.parent.mkdir(parents=True, exist_ok=True)
@@ -94,8 +94,8 @@ def main():
         "# Tuning curves at tt",
         "",
         f"Run of revision {revision()} by `make tuning-curve`: the tune bench's deck with its search",
-        f"replaced by a Vtune sweep at each code, the extracted gm cell and the other cells from their",
-        f"schematics, at tt. Frequency in GHz from {benches.CYCLES} cycles after {benches.SETTLE_NS:g} ns.",
+        f"replaced by a Vtune sweep at each code, on the drawn core as sign-off simulates it, at tt.",
+        f"Frequency in GHz from {benches.CYCLES} cycles after {benches.SETTLE_NS:g} ns.",
         f"CPU time {usage.ru_utime:.0f} s user, {usage.ru_stime:.0f} s system.",
         "",
         "The frequencies are listed in the following table.",
