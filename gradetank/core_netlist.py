@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,6 +22,17 @@ LEFT_OUT_LIMIT = 0.01
 
 class NetlistError(Exception):
     pass
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 1.39656k or 5.6f."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?", text.lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -61,7 +73,7 @@ def capacitors(body, where):
             continue
         words = line.split()
         try:
-            value = float(words[3])
+            value = spice_number(words[3])
         except (IndexError, ValueError):
             raise NetlistError(f"{where}: '{line}' is not 'C a b farads'") from None
         if len(words) != 4 or value < 0:
@@ -88,12 +100,13 @@ def instances(body, cells, where):
 # Parallel devices
 # ------------------------------------------------------------------------------
 
-# Magic gives every finger of a transistor and every varactor its own line.
-# Fingers and varactors on the same nets are one device in the simulation,
-# as the schematic draws them, which keeps each time step's device count
-# near the schematic's: the bias cell's mirror alone is 245 lines.
+# Magic gives every finger of a transistor its own line. Fingers on the same
+# nets are one device of nf fingers in the simulation, as the schematic draws
+# them, which keeps each time step's device count near the schematic's: the
+# bias cell's mirror alone is 245 lines. Varactors stay one line each: one
+# of vm units would draw a single mismatch sample for all of them, and
+# sign-off's match does not count vm.
 MOS       = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-VARACTORS = ("sky130_fd_pr__cap_var_lvt",)
 MOS_SUMS  = ("w", "ad", "as", "pd", "ps")
 
 
@@ -102,7 +115,7 @@ def parameters(words, where):
     for word in words:
         key, equals, value = word.partition("=")
         try:
-            found[key.lower()] = float(value)
+            found[key.lower()] = spice_number(value)
         except ValueError:
             raise NetlistError(f"{where}: '{word}' is not a numeric parameter") from None
         if not equals:
@@ -115,51 +128,38 @@ def number_text(value):
 
 
 def merged(body, where):
-    """The body with parallel transistor fingers and varactors joined: a
-    transistor as one of nf fingers with its widths, areas and perimeters
-    added, a varactor as one of vm units. Sources and drains may be swapped
-    between fingers."""
+    """The body with parallel transistor fingers joined as one of nf fingers,
+    their widths, areas and perimeters added. Sources and drains may be
+    swapped between fingers."""
     groups, order, kept = {}, [], []
     for line in body:
         words = line.split()
-        model = next((word for word in words if word.lower() in MOS + VARACTORS), None)
+        model = next((word for word in words if word.lower() in MOS), None)
         if words[0][:1].lower() != "x" or model is None:
             kept.append(line)
             continue
         at = words.index(model)
         nets, values = words[1:at], parameters(words[at + 1:], f"{where}: {words[0]}")
-        if model.lower() in MOS:
-            if len(nets) != 4 or not {"w", "l"} <= set(values):
-                raise NetlistError(f"{where}: '{line}' is not 'X d g s b model w= l= ...'")
-            width = values["w"] / values.get("nf", 1)
-            key = (model, nets[1], nets[3], frozenset((nets[0], nets[2])), values["l"], round(width, 6))
-        else:
-            if len(nets) != 3 or not {"w", "l"} <= set(values):
-                raise NetlistError(f"{where}: '{line}' is not 'X c0 c1 b model w= l='")
-            key = (model, *nets, values["w"], values["l"])
+        if len(nets) != 4 or not {"w", "l"} <= set(values):
+            raise NetlistError(f"{where}: '{line}' is not 'X d g s b model w= l= ...'")
+        width = values["w"] / values.get("nf", 1)
+        key = (model, nets[1], nets[3], frozenset((nets[0], nets[2])), values["l"], round(width, 6))
         if key not in groups:
             groups[key] = []
             order.append(key)
         groups[key].append((words[0], nets, values))
     for key in order:
         name, nets, first = groups[key][0]
-        model = key[0]
-        if model.lower() in VARACTORS:
-            units = sum(values.get("vm", 1) for _, _, values in groups[key])
-            kept.append(f"{name} {' '.join(nets)} {model} w={number_text(first['w'])} l={number_text(first['l'])} "
-                        f"vm={number_text(units)}")
-            continue
-        total = {key_name: 0.0 for key_name in MOS_SUMS}
+        total = dict.fromkeys(MOS_SUMS, 0.0)
         fingers = 0
         for _, finger_nets, values in groups[key]:
             swapped = finger_nets[0] != nets[0]
-            for key_name in MOS_SUMS:
-                source = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key_name, key_name) if swapped \
-                    else key_name
-                total[key_name] += values.get(source, 0.0)
+            for item in MOS_SUMS:
+                source = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(item, item) if swapped else item
+                total[item] += values.get(source, 0.0)
             fingers += values.get("nf", 1)
-        sums = " ".join(f"{key_name}={number_text(total[key_name])}" for key_name in MOS_SUMS)
-        kept.append(f"{name} {' '.join(nets)} {model} {sums} l={number_text(first['l'])} nf={number_text(fingers)}")
+        sums = " ".join(f"{item}={number_text(total[item])}" for item in MOS_SUMS)
+        kept.append(f"{name} {' '.join(nets)} {key[0]} {sums} l={number_text(first['l'])} nf={number_text(fingers)}")
     return kept
 
 

@@ -132,9 +132,11 @@ def test_parallel_fingers_are_one_device():
                       "nf=3"]
     assert any(line.startswith("X3 VSS VSS VSS VSS") for line in lines)
     assert any(line.startswith("X4 IBIAS IBIAS VSS VSS") and "nf=1" in line for line in lines)
-    assert "X5 TAIL IBIAS VSS sky130_fd_pr__cap_var_lvt w=3 l=0.35 vm=2" in lines
+    # varactors keep a line each, so that each draws its own mismatch
+    assert "X5 TAIL IBIAS VSS sky130_fd_pr__cap_var_lvt w=3 l=0.35" in lines
+    assert "X6 TAIL IBIAS VSS sky130_fd_pr__cap_var_lvt w=3 l=0.35" in lines
     assert "Cw0 TAIL VSS 1e-15" in lines
-    assert sum(1 for line in lines if line.startswith("X")) == 4
+    assert sum(1 for line in lines if line.startswith("X")) == 5
 
 
 def test_garbled_device_parameter_is_refused():
@@ -162,3 +164,15 @@ def test_merged_mirror_against_its_fingers(tmp_path):
     assert results[1]["id"] == pytest.approx(results[0]["id"], rel=1e-3)
     # BSIM4 takes a junction perimeter of nf fingers a little otherwise: 1.0%
     assert results[1]["c"] == pytest.approx(results[0]["c"], rel=0.02)
+
+
+@pytest.mark.parametrize("text, value", [("1.39656k", 1396.56), ("5.6f", 5.6e-15), ("2meg", 2e6), ("1e-3", 1e-3),
+                                         ("-0.5u", -0.5e-6)])
+def test_spice_numbers_with_their_scale(text, value):
+    assert core_netlist.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.2x", "k", "", "1..2"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        core_netlist.spice_number(text)
