@@ -873,9 +873,11 @@ the frequency by 1 / sqrt(1 + t), so the model's frequencies are scaled by
 gives the three codes of each corner under the key codes, at 5% less
 capacitance, at the model's and at 5% more.
 
-The cells that are not drawn yet carry allowances, which the plan states
-with their reasons and which a cell's own fit replaces once it is drawn.
-They are listed in the following table.
+What is not drawn or not extracted yet carries an allowance, which the plan
+states with its reason and which a fit replaces once it is drawn. The tank
+cell's and the core's capacitance came from allowances until their layouts
+of section 7 replaced them with the fits of section 7.4. The allowances
+that remain are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -883,16 +885,11 @@ They are listed in the following table.
    * - Part
      - Allowance
      - Reason
-   * - vco2g44_tank wiring
-     - 30 fF per node to AC ground, 10 fF from OUTP to OUTN, 50 uS
-       across the tank
-     - near the drawn gm cell's 35 fF per node, whose tank buses need not
-       run beside each other in the tank cell; the conductance is about
-       2 ohm in series with the tank cell's capacitance
-   * - vco2g44_core routing
-     - 15 fF per node
-     - the routes between the three cells; vco2g44_bias adds only to TAIL,
-       a common-mode node
+   * - vco2g44_tank wiring loss
+     - 50 uS across the tank
+     - the tank cell is extracted with capacitance alone (section 7.1), so
+       its wiring has no resistance in any netlist; about 2 ohm in series
+       with its capacitance
    * - top-cell pin routes
      - 25 fF per node
      - the second review's case 4
@@ -970,16 +967,17 @@ R6).
 The drawn gm cell enters through its terms of section 5.6. Its added
 differential capacitance joins the devices' in the tank, and its G_neg is
 that of the tables times the ratio of the extracted G_neg to the
-schematic's, at the cross-pair and auxiliary fingers of the candidate. A
-candidate outside the drawn points is refused. The allowances of section 5.1
-join the tank as a capacitance across it and a conductance, and the two
-leads as their series resistance and inductance in line with the spiral and
-half their capacitance to substrate on each node.
+schematic's, at the cross-pair and auxiliary fingers of the candidate. The
+drawn tank cell and the core's routing add their capacitance of section
+7.4 at each code. A candidate outside the drawn points is refused. The
+allowances of section 5.1 join the tank as a capacitance across it and a
+conductance, and the two leads as their series resistance and inductance in
+line with the spiral and half their capacitance to substrate on each node.
 
 The constraints use this whole model. The model also gives the design as
-the op bench sees it, with the gm cell's terms and without the allowances
-and leads, because the bench holds the extracted gm cell, the other cells
-from their schematics and the spiral alone. design.toml gives its
+the op bench sees it, with the drawn cells' terms and without the
+allowances and leads, because the bench holds the drawn core and the spiral
+alone. design.toml gives its
 small-signal f0 at the covering code at both Vtune ends under the key
 f0_small_ghz, its start-up ratio under startup_ratio_bench, and the start-up
 ratio with the cross pair halved under startup_ratio_halved. An error in the
@@ -1494,15 +1492,15 @@ listed in the following table.
      - cross pair M1 and M2, auxiliary pair M3 and M4
    * - vco2g44_tank
      - OUTP OUTN VTUNE B0 B1 B2 VDD VSS
-     - 38 cap_var_lvt fingers of 2 x 0.35 um per side, gate on the tank and
-       well on VTUNE; per bit, 2^k MIM units on each side, an nfet switch of
-       8 x 2^k um between the plates, nfet pull-downs of a quarter and pfet
-       pull-ups of an eighth of that width at L = 1 um
+     - 24 cap_var_lvt fingers of 3 x 0.35 um per side, gate on the tank and
+       well on VTUNE; per bit, 2^k MIM units of 4 um on each side, an nfet
+       switch of 8 x 2^k um between the plates, nfet pull-downs of a quarter
+       of that width and pfet pull-ups of an eighth at L = 1 um
    * - vco2g44_bias
      - IBIAS TAIL VSS
      - MN0 of four 5 um fingers as a diode on IBIAS, a 0.35 um xhigh_po
        resistor of 271 um (2.0 Mohm) to the gate of MN1, eight MIM units of
-       25 um (10.1 pF) on that gate, and MN1 of 212 fingers
+       25 um (10.1 pF) on that gate, and MN1 of 224 fingers
    * - vco2g44_core
      - OUTP OUTN VTUNE B0 B1 B2 VB IBIAS VDD VSS
      - the three cells; the spiral joins OUTP, OUTN and VDD outside
@@ -2202,3 +2200,192 @@ issue allows for isf and pn together. Sign-off then took 15,892 s of CPU and
 extracted gm cell, of which the 48 varactor instances take about 55%. The
 overrun stands on the pending list (gradetank:budget:isf).
 
+
+
+7 Layout of the tank, bias and core
+===================================
+
+The tank, bias and core cells are drawn by Magic Tcl scripts from
+design.toml (layout/vco2g44_tank.tcl, vco2g44_bias.tcl and vco2g44_core.tcl),
+with the kit's device generators for every device of the tank and the bias
+cell and painted wiring, rings and ports. Each cell's outer boundary is a
+closed p+ ring on VSS, so that the core stacks them 2 um apart. ``make
+layout`` draws the four cells and sign-off checks each of them. The cells at
+the design's size are listed in the following table; the areas are
+sign-off's figures and the checks those of the sign-off run of section 7.6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Outline (um)
+     - Area (um2)
+     - Extraction
+     - drc, lvs, pex
+   * - vco2g44_gm
+     - 57.6 x 17.5
+     - 1010
+     - rc
+     - pass
+   * - vco2g44_tank
+     - 36.4 x 102.9
+     - 3780
+     - c
+     - lvs and pex pass; drc open under a tool row (licon.16)
+   * - vco2g44_bias
+     - 117.8 x 76.7
+     - 9087
+     - c
+     - pass
+   * - vco2g44_core
+     - 128.6 x 209.0
+     - 26475
+     - its composed netlist (section 7.5)
+     - lvs and pex pass; drc open under a tool row (licon.16)
+
+Magic's full rules mark the gate of every cap_var_lvt as an uncontacted tap
+(licon.16), because the kit's tech file counts the varactor among the
+n-taps but grows its contacted-tap layer over nsd alone. One varactor from
+the kit's generator, alone in a cell, gives the same marker, and the kit's
+KLayout deck passes the cell. The rule stays open in signoff/pending for
+the tank and the core, and tests/test_tank_layout.py and
+tests/test_core_layout.py hold Magic's markers to exactly the varactor
+gates, two for each varactor.
+
+7.1 Tank cell
+-------------
+
+The tank is symmetric about a vertical axis, with every OUTP device on the
+left and its OUTN twin mirrored on the right. OUTP and OUTN are met4 bars
+4 um wide, 6 um either side of the axis, that run the cell's whole height;
+the MIM top plates and the varactor gates join them. The varactors sit in
+rows across the top in one n-well on VTUNE, at most 8 rows. Below them each
+bit is a band with its VSS rail, the switch fingers stacked on the axis,
+the pull-downs and pull-ups in a column on each side and the MIM units in a
+column under their side's bar. The bit lines and VTUNE leave at the left
+edge in met3, and their metal is mirrored on the right, so that OUTP and
+OUTN carry equal wiring. The kit's generators need their own wiring: the
+nfet generator leaves every finger's contacts unconnected, so every
+transistor is drawn as single fingers that the LVS joins, the varactor
+generator with several fingers gives each its own well, so the varactors are
+single fingers in a painted well, and the MIM generator adds a met4 strip
+on each unit's bottom plate.
+
+Magic's resistance extraction stops with a crash (signal 11) on the
+varactors, so the tank, and the core that holds it, are extracted with
+capacitance alone, and the plan keeps an allowance for the tank's wiring
+loss (section 5.1). At the design's size each tank node carries 48.75 fF of
+wiring: 18.1 fF to VTUNE, 10.1 fF to VSS, 17.1 fF to the plates of its own
+MIM units, 1.6 fF to VDD, 1.75 fF to the bit lines and 0.11 fF to the other
+node.
+
+7.2 Bias cell
+-------------
+
+MN0 and MN1 are two rows of generated nfet pieces of 5 um fingers at
+L = 0.5 um in one orientation. Each row holds a 2-finger dummy, half of MN1,
+2 fingers of MN0, the other half of MN1 and a dummy, so MN0 and MN1 share a
+centroid. The dummies are tied wholly to VSS. The decap is eight MIM units of
+25 um in two generated blocks of 2 x 2 below the rows, and RF is a generated
+snake of six 45.2 um segments under the left block. A p+ tap strip under
+each row keeps every n-diffusion within 15 um of a tap (LU.2). TAIL is a
+met3 bar along the top edge fed by six straps from MN1's drains, and IBIAS
+leaves at the bottom edge. Magic extracts the snake as 273.05 um, 0.7% more
+than the schematic's 271.2 um. The cell's rc extraction holds 32,230
+resistors, 30,156 of them on VSS, and its wires carry no signal current but
+the tail's, so it is extracted with capacitance alone.
+
+7.3 Core
+--------
+
+The core stacks the bias cell, the gm cell and the tank from the bottom up,
+on the axis of the gap between the gm cell's two deep n-well pockets, the
+only place where the gm cell's buses are free of met3 and where both tank
+nodes can drop onto them side by side. The tank's bars run down over the gm
+cell, which holds no met4, and turn toward the axis, OUTP onto the bottom
+bus and OUTN onto the top one, through via stacks 1.5 um either side of the
+axis. The gm cell's tail bus reaches its p+ ring at both ends of the cross
+pair's row, and a met3 line from each end runs down to the bias cell's TAIL
+bar. VTUNE and the bits run down a channel on the left in met2, VB leaves
+the auxiliary pocket's ring on the right and runs down a channel there, and
+the gm cell's n-well rings join the tank's VDD stub in met3 along the left
+edge and across the top. OUTP, OUTN and VDD reach the top edge, which faces
+the spiral, and the other ports the bottom edge. The rings are joined by
+met1 across the gaps.
+
+7.4 Fits of the tank and of the core's routing
+----------------------------------------------
+
+``make parasitics`` also draws the tank at fixed points, extracts it as
+sign-off does and compares it with its schematic in one AC run at tt,
+2.44 GHz and mid-tune, with every switch open (code 0) and every switch
+closed (code 7). One line of points runs over the varactors a side (1, 24
+and 60) at 4 um MIM units and one over the MIM unit (4 and 30 um) at 24
+varactors, crossing at the reference (24, 4 um), with a check point at
+(60, 30 um). The varactor finger (3 x 0.35 um) and the switch (8 um) are
+held there, and the plan's ranges hold the search to them. The added
+differential capacitance, in fF, is listed in the following table
+(designs/vco2g44/parasitics.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Switches open
+     - Switches closed
+   * - 1, 4 um
+     - 25.08
+     - 16.04
+   * - 24, 4 um
+     - 33.26
+     - 24.23
+   * - 60, 4 um
+     - 48.18
+     - 39.14
+   * - 24, 30 um
+     - 110.21
+     - 133.40
+   * - 60, 30 um (check)
+     - 120.79
+     - 143.98
+
+The two terms miss the check point by 4.3 fF, 3.5% of its value, which the
+command reports because it is more than the 3 fF it expects. A code closes as many
+unit switches as its value, and the model takes the added capacitance at
+each code between the open and the closed figure in that proportion. At the
+design's size the code 3 gets 29.4 fF, against the 25 fF of the tank's
+former allowance.
+
+The core's routing is drawn once, at the gm cell's reference (48 and 16
+fingers), the tank's reference and a mirror ratio of 56. The core and its
+cells are extracted with capacitance alone, and each pair of nets holds in
+the core what it holds in its cells, in the core's names, plus the
+routing's capacitor. The routing holds 95.8 fF in 37 capacitors, mostly
+on the control lines and VSS, and 3.14 fF across the tank (the cross term
+whole and each node's others a quarter), against the 7.5 fF of the core's
+former allowance. Where the routing shields a cell's wiring or reaches a
+cell's inner net, its part is left out, 5.2 fF of the core's 1,764 fF.
+
+``make parasitics`` took 177 s user and 10 s system at 2ed72e3 with other
+runs beside it, past the 3 CPU-minutes that issue 13 allows; the gm cell's
+points take about 130 s of it.
+
+7.5 Core netlist
+----------------
+
+Every bench places the core, and sign-off simulates the netlist that
+``make core-netlist`` writes (gradetank/core_netlist.py), as the core's
+``extracted`` in signoff/vco2g44.toml. It places the gm cell's rc
+extraction and the tank's and the bias cell's capacitance extraction as in
+the core's schematic, each as its own subcircuit, and adds the routing
+capacitors of section 7.4 found the same way on the core as drawn. The
+gm cell thereby keeps its wire resistance, which a capacitance extraction of
+the whole core would drop, and the cells keep their instance names, so the
+isf bench's noise budget finds each device's cell as on the schematic.
+Magic lists every transistor finger on its own line. Fingers on the same
+nets are joined as one device of nf fingers with their widths, areas and
+perimeters added, which brings the bias cell's 245 lines to a few and the
+core to 142 devices; a joined mirror of three fingers gives the same drain
+current as its fingers and 1.0% less capacitance (tests/test_core_netlist.py).
+Varactors keep a line each, so that each draws its own mismatch sample.
+Sign-off's lvs and pex match the netlist against the core's schematic.

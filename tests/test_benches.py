@@ -18,6 +18,7 @@ OP      = BUILD / "xschem" / "tb_op.spice"
 LEAK    = BUILD / "xschem" / "tb_leak.spice"
 SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
 CORE    = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
+GM      = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
 DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
 LIMITS  = tomllib.loads((ROOT / "signoff" / "vco2g44.limits.toml").read_text())
 
@@ -76,10 +77,12 @@ def drawn_tt():
 
 @pytest.fixture(scope="module")
 def op_drawn_tt(tmp_path_factory):
-    """The op bench on the core as sign-off simulates it. The composed netlist
-    comes first, so the bench's own core is ignored."""
+    """The op bench on the core and the gm cell as sign-off simulates them.
+    The composed netlist comes first, so the bench's own core is ignored."""
     assert CORE.is_file(), f"{CORE} is missing; 'make core-netlist' writes it before the tests"
-    return bench_run.run(OP, corner("tt"), [CORE, SPIRAL], tmp_path_factory.mktemp("op_drawn_tt"))
+    assert GM.is_file(), f"{GM} is missing; 'make extracted' writes it before the tests"
+    return bench_run.run(OP, corner("tt"), [CORE, SPIRAL], tmp_path_factory.mktemp("op_drawn_tt"),
+                         cells={"vco2g44_gm": GM})
 
 
 # ------------------------------------------------------------------------------

@@ -276,7 +276,7 @@ def test_sources_sized_from_the_densities():
     assert 2 * amplitude ** 2 * period / 50 == pytest.approx(factor * 6.863e-22, rel=1e-5)
     flicker = study.noise_lines(densities, 1e6, "flicker", factor, period)
     expected = math.sqrt(math.pi * factor * (2.659e-21 - 6.863e-22) * 1e6)
-    assert flicker[1].startswith("intail TAIL VSS dc 0 trnoise(0 ")
+    assert flicker[1].startswith("intail XCORE.TAIL VSS dc 0 trnoise(0 ")
     assert float(flicker[1].split("trnoise(")[1].split()[3].rstrip(")")) == pytest.approx(expected, rel=1e-5)
     assert study.noise_lines(densities, 1e6, "quiet", factor, period) == []
 

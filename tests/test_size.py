@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import shutil
 import subprocess
 import tomllib
@@ -95,6 +96,23 @@ def ngspice_resonance(folder, deck):
             conductance[k] + fraction * (conductance[k + 1] - conductance[k]))
 
 
+class NoTankTerms:
+    def added(self, count, mim, held):
+        return {"c_open_f": 0.0, "c_closed_f": 0.0}
+
+
+class SchematicTank:
+    """The fits with the tank and the core as their schematics."""
+    tank = NoTankTerms()
+    core_c_diff_ff = 0.0
+
+    def __init__(self, fits):
+        self.fits = fits
+
+    def gm(self, cross_fingers, aux_fingers):
+        return self.fits.gm(cross_fingers, aux_fingers)
+
+
 # An earlier sized design with a bank of 21.955 um MIM units, whose far codes
 # the model misses (listed miss gradetank:case:bank_far_codes)
 LARGE_BANK = core_model.Sizes(spiral=spiral.Spiral(393.01, 8.585, 3.875, 4, 8.585, 21.045, 16), cross_fingers=24,
@@ -112,7 +130,8 @@ LARGE_BANK = core_model.Sizes(spiral=spiral.Spiral(393.01, 8.585, 3.875, 4, 8.58
 def test_tank_against_ngspice(tmp_path, plan, contexts, sizes, bank, name, code, tune_index):
     if bank == "large":
         sizes = LARGE_BANK
-    context = contexts[name]
+    # the tank's schematic in both, so the drawn tank's terms are left out
+    context = replace(contexts[name], parasitics=SchematicTank(contexts[name].parasitics), cache={})
     vtune = (plan.conditions["vtune_min_v"], plan.conditions["vtune_max_v"])[tune_index]
     point = core_model.operating_point(sizes, context, sizes.mirror_ratio * plan.conditions["ibias_ua"] * 1e-6)
     device_f = (core_model.fixed_capacitance(sizes, context, point, allowances=False)
@@ -362,6 +381,9 @@ def test_bad_ranges_fail(tmp_path, ranges, word):
                                     f'limits = "{ROOT / "signoff" / "vco2g44.limits.toml"}"').replace(
         'parasitics = "../designs/vco2g44/parasitics.toml"',
         f'parasitics = "{ROOT / "designs" / "vco2g44" / "parasitics.toml"}"')
+    # the plan's own ranges give way to the case's
+    text, found = re.subn(r"(?ms)^\[ranges\]\n.*?(?=^#|^\[)", "", text)
+    assert found == 1
     path = tmp_path / "plan.toml"
     path.write_text(text + "\n[ranges]\n" + ranges + "\n")
     with pytest.raises(size.SizingError, match=word):
@@ -477,12 +499,11 @@ def test_each_capacitance_takes_its_own_code(plan):
 def test_allowance_by_hand(plan, contexts, sizes):
     context = contexts["tt"]
     capacitance, conductance = core_model.allowance(sizes, context)
-    # per side 30 + 15 + 25 fF gives 35 fF across, 10 fF across the tank; one
-    # lead of 100 um by the spiral's width over 5.37 um of oxide, half of it
+    # 25 fF per side of pin routes gives 12.5 fF across; one lead of 100 um by
+    # the spiral's width over 5.37 um of oxide, half of it
     lead = 8.854187817e-12 * 3.9 * 100e-6 * sizes.spiral.width_um * 1e-6 / 5.37e-6
     allowances = plan.allowances
-    per_side = allowances["tank_ff_per_side"] + allowances["core_ff_per_side"] + allowances["pin_ff_per_side"]
-    expected = (per_side / 2 + allowances["tank_ff_across"]) * 1e-15 + lead / 2
+    expected = allowances["pin_ff_per_side"] / 2 * 1e-15 + lead / 2
     assert capacitance == pytest.approx(expected, rel=1e-6)
     assert conductance == pytest.approx(allowances["tank_us"] * 1e-6, rel=1e-12)
 

@@ -17,6 +17,7 @@ CASES   = ROOT / "tests" / "cases"
 DECKS   = BUILD / "xschem"
 SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
 CORE    = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
+GM      = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
 IDEAL   = CASES / "ideal_core.spice"
 COIL    = CASES / "ideal_spiral.spice"
 DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
@@ -112,7 +113,7 @@ def op_drawn(tmp_path_factory):
         lines.append(line)
     path = folder / "tb_op_code.spice"
     path.write_text("\n".join(lines) + "\n")
-    return bench_run.run(path, corner("tt"), [CORE, SPIRAL], folder / "run")
+    return bench_run.run(path, corner("tt"), [CORE, SPIRAL], folder / "run", cells={"vco2g44_gm": GM})
 
 
 @pytest.fixture(scope="module")
