@@ -2356,6 +2356,13 @@ each code between the open and the closed figure in that proportion. At the
 design's size the code 3 gets 29.4 fF, against the 25 fF of the tank's
 former allowance.
 
+The bias cell is drawn at mirror ratios of 24, 40 and 60, the range of the
+search, and compared with its schematic at TAIL, held at 0.3 V with IBIAS
+fed. Its wiring adds 125.3, 188.6 and 275.1 fF there
+(designs/vco2g44/parasitics.toml). TAIL is a common-mode node, which the
+sizing model does not hold, so the fit is written to the file and not used;
+the benches carry it through the core's netlist.
+
 The core's routing is drawn once, at the gm cell's reference (48 and 16
 fingers), the tank's reference and a mirror ratio of 56. The core and its
 cells are extracted with capacitance alone, and each pair of nets holds in

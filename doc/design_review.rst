@@ -334,9 +334,10 @@ and their cover are listed in the following table.
      - The core's fit is taken against a netlist of its subcells' extracted
        netlists, never against its schematic. The rule stands in the comment
        on the parasitics file in plans/vco2g44.toml.
-     - The core is not drawn yet, so its fit does not exist and the model
-       carries a routing allowance instead. Pending
-       ``gradetank:cell:vco2g44_core``.
+     - The core's routing is the capacitance that its extraction holds on
+       each pair of nets beyond its cells' own extractions, at one drawing
+       point (design notes, section 7.4); tests/test_core_netlist.py holds
+       the subtraction and its differential capacitance against ngspice.
    * - P2
      - The op bench puts the gm cell's whole real part into G_neg, so the
        cell's added conductance and its lost G_neg are one quantity. Counted
@@ -345,8 +346,8 @@ and their cover are listed in the following table.
      - For a cell with gain the fit holds the added capacitance and the
        ratio of G_neg only. Passive cells give capacitance and conductance.
      - designs/vco2g44/parasitics.toml holds no conductance of the gm cell.
-       The test of the model against the op bench on the extracted gm cell
-       holds the start-up ratio at tt within 10% (tests/test_benches.py).
+       The test of the model against the op bench on the drawn core holds
+       the start-up ratio at tt within 10% (tests/test_benches.py).
    * - P3
      - CI calling both ``make vco`` and ``make test`` runs sign-off twice,
        past the 60-minute bound of CI on 2 cores at the plan's 80

@@ -59,7 +59,8 @@ CHECK_LIMITS = {"c_diff_ff": 5.0, "c_cm_ff": 5.0, "gneg_ratio": 0.03}
 # is 1.5 fF at the design's size, 0.2% of f0, and 0.01 of G_neg moves the
 # start-up ratio by about 0.03.
 REBUILD_LIMITS = {"c_diff_ff": (0.03, 0.0), "c_cm_ff": (0.0, 3.0), "gneg_ratio": (0.0, 0.01),
-                  "c_open_ff": (0.01, 0.1), "c_closed_ff": (0.01, 0.1), "core_c_diff_ff": (0.03, 0.1)}
+                  "c_open_ff": (0.01, 0.1), "c_closed_ff": (0.01, 0.1), "c_tail_ff": (0.01, 0.1),
+                  "core_c_diff_ff": (0.03, 0.1)}
 
 
 class ParasiticsError(DesignError):
@@ -326,6 +327,13 @@ TANK_CHECK_LIMITS = {"c_open_ff": 3.0, "c_closed_ff": 3.0}
 # the core's routing is drawn once, with its cells at these sizes
 CORE_POINT = {"cross_fingers": 48, "aux_fingers": 16, "varactor_count": 24, "mim_um": 4.0, "mirror_ratio": 56}
 
+# Drawing points of the bias cell over its mirror ratio. Its wiring adds
+# capacitance only at TAIL, a common-mode node, which the sizing model does
+# not hold, so the fit is reported and not used.
+BIAS_PORTS = ("IBIAS", "TAIL", "VSS")
+BIAS_LINE  = (24, 40, 60)
+BIAS_TAIL_V = 0.3
+
 
 def tank_point_name(count, mim):
     return f"tank{count}_mim{mim:g}"
@@ -418,6 +426,84 @@ def tank_point(plan, count, mim, conditions, build):
                         conditions["frequency_ghz"], folder / "ac")
 
 
+def bias_section(plan, conditions, ratio):
+    fixed = plan.fixed
+    return [
+        "[bias]",
+        f"ibias_ua     = {plan.conditions['ibias_ua']:g}",
+        f"tail_ma      = {conditions['tail_ma']:g}",
+        f"mirror_ratio = {ratio}",
+        f"vb_v         = {conditions['vb_v']:g}",
+        f"tail_l_um    = {fixed['tail_l_um']:g}",
+        f"mn0_fingers  = {int(fixed['tail_unit_fingers'])}",
+        f"filter_mohm  = {fixed['bias_filter_mohm']:g}",
+        f"decap_pf     = {fixed['bias_decap_pf']:g}",
+        ""]
+
+
+def bias_deck(corner, conditions, schematic_text, extracted_text):
+    """Both bias cells fed from IBIAS, their TAIL held and driven."""
+    lines = [f"* {BIAS}, schematic and extracted side by side",
+             *tables.model_lines(corner),
+             f".temp {corner.temp:g}",
+             schematic_text, extracted_text,
+             "", "vss VSS 0 dc 0"]
+    for netlist, tag in NETLISTS:
+        lines += [f"x{tag} {tag}i {tag}t VSS {BIAS}_{netlist}",
+                  f"i{tag} 0 {tag}i dc {conditions['ibias_ua']:g}u",
+                  f"v{tag}t {tag}t 0 dc {BIAS_TAIL_V:g} ac 1"]
+    frequency = conditions["frequency_ghz"] * 1e9
+    lines += ["", ".control", "set numdgt = 10", f"ac lin 1 {frequency:g} {frequency:g}"]
+    for _, tag in NETLISTS:
+        lines += [f"let c_tail_ff_{tag} = imag(-i(v{tag}t)) / (2 * pi * {frequency:g}) * 1e15",
+                  f"print c_tail_ff_{tag}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def measure_bias(schematic_netlist, extracted_netlist, corner, conditions, folder):
+    """Capacitance that the extracted bias cell adds at TAIL."""
+    schematic_text = subcircuit(schematic_netlist, f"{BIAS}_schematic", BIAS, BIAS_PORTS)
+    extracted_text = subcircuit(extracted_netlist, f"{BIAS}_extracted", BIAS, BIAS_PORTS)
+    try:
+        log = tables.run_ngspice(folder, bias_deck(corner, conditions, schematic_text, extracted_text), "measure")
+    except tables.TableError as error:
+        raise ParasiticsError(str(error)) from None
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*c_tail_ff_([se])\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise ParasiticsError(f"{folder}: '{line.strip()}' is not a number") from None
+    figures = {}
+    for netlist, tag in NETLISTS:
+        value = found.get(tag)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise ParasiticsError(f"{folder}: no c_tail_ff of the {netlist} bias cell")
+        figures[f"c_tail_ff_{netlist}"] = value
+    figures["c_tail_ff"] = figures["c_tail_ff_extracted"] - figures["c_tail_ff_schematic"]
+    return figures
+
+
+def bias_point(plan, ratio, conditions, build):
+    """Draws, netlists and extracts the bias cell at one mirror ratio."""
+    folder = Path(build).resolve() / f"bias{ratio}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    gm_sections = point_design(plan, *REFERENCE, conditions).splitlines()[2:]
+    gm_sections = gm_sections[gm_sections.index("[cross_pair]"):]
+    (folder / "design.toml").write_text("\n".join([
+        f"# design.toml  drawing point bias{ratio} of gradetank parasitics", "",
+        f'name = "{plan.name}"', "", *bias_section(plan, conditions, ratio), *gm_sections]))
+    gds = draw(folder, BIAS)
+    schematic_netlist = netlist(folder, BIAS)
+    ports, setting = signoff_cell(plan, BIAS)
+    extracted = extract_cell(plan.limits_path, BIAS, ports, setting, gds, schematic_netlist, folder)
+    return measure_bias(schematic_netlist, extracted, conditions["corner"],
+                        {**conditions, "ibias_ua": plan.conditions["ibias_ua"]}, folder / "ac")
+
+
 def core_point(plan, conditions, build):
     """The core's own routing at CORE_POINT: the differential capacitance of
     the capacitors that its extraction holds beyond its cells'."""
@@ -429,16 +515,7 @@ def core_point(plan, conditions, build):
     design = "\n".join([
         "# design.toml  drawing point of the core's routing, gradetank parasitics", "",
         f'name = "{plan.name}"', "",
-        "[bias]",
-        f"ibias_ua     = {plan.conditions['ibias_ua']:g}",
-        f"tail_ma      = {conditions['tail_ma']:g}",
-        f"mirror_ratio = {sizes['mirror_ratio']}",
-        f"vb_v         = {conditions['vb_v']:g}",
-        f"tail_l_um    = {fixed['tail_l_um']:g}",
-        f"mn0_fingers  = {int(fixed['tail_unit_fingers'])}",
-        f"filter_mohm  = {fixed['bias_filter_mohm']:g}",
-        f"decap_pf     = {fixed['bias_decap_pf']:g}",
-        "",
+        *bias_section(plan, conditions, sizes["mirror_ratio"]),
         "[cross_pair]",
         f"l_um      = {fixed['cross_l_um']:g}",
         f"finger_um = {fixed['finger_um']:g}",
@@ -544,7 +621,7 @@ def terms(points, measured, quantities=QUANTITIES, reference=REFERENCE):
 # File
 # ------------------------------------------------------------------------------
 
-def file_text(plan_name, conditions, points, measured, command, tank_measured, core_report):
+def file_text(plan_name, conditions, points, measured, command, tank_measured, bias_measured, core_report):
     fitted = terms(points, measured)
     rule = "# " + "=" * 78
     lines_out = [
@@ -570,7 +647,17 @@ def file_text(plan_name, conditions, points, measured, command, tank_measured, c
         for name, decimals in QUANTITIES.items():
             values, _, _ = fitted[name]
             lines_out.append(f"{name:<13} = {number(values[index], decimals)}")
-    return "\n".join(lines_out + tank_text(conditions, tank_measured) + core_text(core_report)) + "\n"
+    return "\n".join(lines_out + tank_text(conditions, tank_measured) + bias_text(bias_measured)
+                     + core_text(core_report)) + "\n"
+
+
+def bias_text(measured):
+    lines_out = ["", f"[{BIAS}]", f"mirror_ratio   = [{min(BIAS_LINE)}, {max(BIAS_LINE)}]        # drawn range",
+                 f"tail_v         = {BIAS_TAIL_V:g}"]
+    for ratio, figures in zip(BIAS_LINE, measured):
+        lines_out += ["", f"[[{BIAS}.point]]", f"mirror_ratio   = {ratio}",
+                      f"c_tail_ff      = {number(figures['c_tail_ff'], 2)}"]
+    return lines_out
 
 
 def tank_text(conditions, measured):
@@ -624,6 +711,7 @@ class Parasitics:
     points: tuple
     values: dict
     tank: "TankTerms"
+    bias_tail_ff: dict
     core_c_diff_ff: float
 
     def gm(self, cross_fingers, aux_fingers):
@@ -718,6 +806,29 @@ def load_tank(data, path):
                              {name: float(row[name]) for name in TANK_QUANTITIES} for row in rows})
 
 
+def load_bias(data, path):
+    """The bias cell's added capacitance at TAIL by mirror ratio."""
+    table = data.get(BIAS)
+    if not isinstance(table, dict):
+        raise ParasiticsError(f"{path}: no [{BIAS}] section")
+    if not is_number(table.get("tail_v")):
+        raise ParasiticsError(f"{path}: {BIAS}.tail_v must be a number")
+    low, high = numbers(table, "mirror_ratio", 2, path, BIAS)
+    points = table.get("point")
+    if not isinstance(points, list) or len(points) < 2:
+        raise ParasiticsError(f"{path}: {BIAS} needs at least two [[{BIAS}.point]] entries")
+    values = {}
+    for index, point in enumerate(points):
+        if not isinstance(point, dict) or not all(is_number(point.get(key)) for key in ("mirror_ratio", "c_tail_ff")):
+            raise ParasiticsError(f"{path}: {BIAS}.point[{index}] needs numbers mirror_ratio and c_tail_ff")
+        if point["mirror_ratio"] in values:
+            raise ParasiticsError(f"{path}: {BIAS} point {point['mirror_ratio']:g} is given twice")
+        values[int(point["mirror_ratio"])] = float(point["c_tail_ff"])
+    if (min(values), max(values)) != (low, high):
+        raise ParasiticsError(f"{path}: {BIAS}.mirror_ratio [{low:g}, {high:g}] is not the range of its points")
+    return values
+
+
 def load_core(data, path):
     table = data.get(CORE)
     if not isinstance(table, dict):
@@ -796,7 +907,8 @@ def load(path):
                       checks=checks, points=tuple((int(cross), int(aux)) for cross, aux in places),
                       values={(int(row["cross_fingers"]), int(row["aux_fingers"])):
                               {name: float(row[name]) for name in QUANTITIES} for row in rows},
-                      tank=load_tank(data, path), core_c_diff_ff=load_core(data, path))
+                      tank=load_tank(data, path), bias_tail_ff=load_bias(data, path),
+                      core_c_diff_ff=load_core(data, path))
 
 
 # ------------------------------------------------------------------------------
@@ -827,6 +939,12 @@ def differences(committed, rebuilt):
             rows = [(new.values[point][name] - old.values[point][name],
                      allowed(name, old.values[point][name]), point) for point in old.points]
             found[name] = max(rows, key=lambda row: abs(row[0]) / row[1])
+    if sorted(rebuilt.bias_tail_ff) != sorted(committed.bias_tail_ff):
+        raise ParasiticsError(f"{rebuilt.path}: {BIAS} points {sorted(rebuilt.bias_tail_ff)}, "
+                              f"{committed.path} has {sorted(committed.bias_tail_ff)}")
+    found["c_tail_ff"] = max(((rebuilt.bias_tail_ff[ratio] - value, allowed("c_tail_ff", value), ratio)
+                              for ratio, value in committed.bias_tail_ff.items()),
+                             key=lambda row: abs(row[0]) / row[1])
     found["core_c_diff_ff"] = (rebuilt.core_c_diff_ff - committed.core_c_diff_ff,
                                allowed("core_c_diff_ff", committed.core_c_diff_ff), "the core's point")
     return found
@@ -876,12 +994,18 @@ def command(args):
                   f"C_diff open {figures['c_open_ff_schematic']:8.2f} -> {figures['c_open_ff_extracted']:8.2f} fF, "
                   f"closed {figures['c_closed_ff_schematic']:8.2f} -> {figures['c_closed_ff_extracted']:8.2f} fF")
             tank_measured.append(figures)
+        bias_measured = []
+        for ratio in BIAS_LINE:
+            figures = bias_point(plan, ratio, conditions, args.build)
+            print(f"parasitics: bias{ratio:<10} C_tail {figures['c_tail_ff_schematic']:8.2f} -> "
+                  f"{figures['c_tail_ff_extracted']:8.2f} fF")
+            bias_measured.append(figures)
         core_report = core_point(plan, conditions, args.build)
         print(f"parasitics: core_routing   {core_report['routing_ff']:.2f} fF in {core_report['capacitors']} "
               f"capacitors, differential {core_report['c_diff_ff']:.2f} fF, "
               f"{core_report['left_out_ff']:.2f} fF left out")
         text = file_text(plan.name, conditions, POINTS, measured, f"gradetank parasitics {args.plan}",
-                         tank_measured, core_report)
+                         tank_measured, bias_measured, core_report)
     except DesignError as error:
         print(f"parasitics: {error}")
         return 1

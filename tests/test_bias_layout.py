@@ -2,19 +2,15 @@
 # test_bias_layout.py  row rule, refusals and extraction of the bias cell
 # ==============================================================================
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from gradetank import schematic
+import cells
 
 ROOT    = Path(__file__).resolve().parents[1]
 DESIGN  = ROOT / "designs" / "vco2g44" / "design.toml"
-LIMITS  = ROOT / "signoff" / "vco2g44.limits.toml"
-SCRIPT  = ROOT / "layout" / "vco2g44_bias.tcl"
 CELL    = "vco2g44_bias"
 PORTS   = "IBIAS TAIL VSS"
 DUMMIES = 4 * 2
@@ -33,36 +29,15 @@ def point_design(folder, text=None, **values):
 
 
 def draw(folder, design):
-    """The cell drawn as the Makefile draws it."""
-    magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    environment = dict(os.environ, DESIGN=str(design), BUILD=str(folder))
-    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return cells.draw(folder, design, CELL)
 
 
 def netlist(folder, design):
-    """The bias cell's schematic for the design, netlisted by xschem."""
-    schematic.write(design, folder / "sch", cells=(CELL,))
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    rc = [line for line in kit.read_text().splitlines() if not line.startswith("set XSCHEM_START_WINDOW")]
-    rc.append(f"append XSCHEM_LIBRARY_PATH :{folder / 'sch'}")
-    (folder / "xschemrc").write_text("\n".join(rc) + "\n")
-    (Path(os.environ["HOME"]) / ".xschem").mkdir(exist_ok=True)
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschemrc"),
-                    "-o", str(folder), "--tcl", "set top_is_subckt 1", str(folder / "sch" / f"{CELL}.sch")],
-                   check=True, capture_output=True)
-    path = folder / f"{CELL}.spice"
-    assert path.stat().st_size > 0
-    return path
+    return cells.netlist(folder, design, CELL)
 
 
 def extract(folder, layout, netlist_path):
-    """signoff extract, which runs the LVS match, from the point's own folder."""
-    config = folder / "bias.toml"
-    config.write_text(f'include = "{LIMITS}"\n\n[[cell]]\nname = "{CELL}"\nlayout = "{layout}"\n'
-                      f'schematic = "{netlist_path}"\nports = "{PORTS}"\nparasitics = "rc"\n')
-    return subprocess.run(["signoff", "extract", str(config), CELL], cwd=folder,
-                          capture_output=True, text=True)
+    return cells.extract(folder, layout, netlist_path, CELL, PORTS, "rc")
 
 
 def fingers(path):

@@ -2,19 +2,15 @@
 # test_gm_layout.py  row rule and extraction of the gm cell
 # ==============================================================================
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from gradetank import schematic
+import cells
 
 ROOT    = Path(__file__).resolve().parents[1]
 DESIGN  = ROOT / "designs" / "vco2g44" / "design.toml"
-LIMITS  = ROOT / "signoff" / "vco2g44.limits.toml"
-SCRIPT  = ROOT / "layout" / "vco2g44_gm.tcl"
 PORTS   = "OUTP OUTN TAIL VB VDD VSS"
 
 
@@ -32,36 +28,15 @@ def point_design(folder, cross=None, aux=None):
 
 
 def draw(folder, design):
-    """The cell drawn as the Makefile draws it."""
-    magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    environment = dict(os.environ, DESIGN=str(design), BUILD=str(folder))
-    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return cells.draw(folder, design, "vco2g44_gm")
 
 
 def netlist(folder, design):
-    """The gm cell's schematic for the design, netlisted by xschem."""
-    schematic.write(design, folder / "sch", cells=("vco2g44_gm",))
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    rc = [line for line in kit.read_text().splitlines() if not line.startswith("set XSCHEM_START_WINDOW")]
-    rc.append(f"append XSCHEM_LIBRARY_PATH :{folder / 'sch'}")
-    (folder / "xschemrc").write_text("\n".join(rc) + "\n")
-    (Path(os.environ["HOME"]) / ".xschem").mkdir(exist_ok=True)
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschemrc"),
-                    "-o", str(folder), "--tcl", "set top_is_subckt 1", str(folder / "sch" / "vco2g44_gm.sch")],
-                   check=True, capture_output=True)
-    path = folder / "vco2g44_gm.spice"
-    assert path.stat().st_size > 0
-    return path
+    return cells.netlist(folder, design, "vco2g44_gm")
 
 
 def extract(folder, layout, netlist_path):
-    """signoff extract, which runs the LVS match, from the point's own folder."""
-    config = folder / "gm.toml"
-    config.write_text(f'include = "{LIMITS}"\n\n[[cell]]\nname = "vco2g44_gm"\nlayout = "{layout}"\n'
-                      f'schematic = "{netlist_path}"\nports = "{PORTS}"\nparasitics = "rc"\n')
-    return subprocess.run(["signoff", "extract", str(config), "vco2g44_gm"], cwd=folder,
-                          capture_output=True, text=True)
+    return cells.extract(folder, layout, netlist_path, "vco2g44_gm", PORTS, "rc")
 
 
 def devices(path, length):

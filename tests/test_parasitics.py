@@ -89,9 +89,17 @@ def synthetic_tank(offsets=None, moved=parasitics.TANK_CHECK):
     return measured
 
 
-def text_of(conditions, measured=None, tank=None, core=CORE_REPORT):
+BIAS_KNOWN = {24: 125.0, 40: 190.0, 60: 275.0}
+
+
+def synthetic_bias(offset=0.0, moved=60):
+    return [{"c_tail_ff": value + (offset if ratio == moved else 0.0)} for ratio, value in BIAS_KNOWN.items()]
+
+
+def text_of(conditions, measured=None, tank=None, core=CORE_REPORT, bias=None):
     return parasitics.file_text("vco2g44", conditions, parasitics.POINTS, measured or synthetic(),
-                                "gradetank parasitics plans/vco2g44.toml", tank or synthetic_tank(), core)
+                                "gradetank parasitics plans/vco2g44.toml", tank or synthetic_tank(),
+                                bias or synthetic_bias(), core)
 
 
 @pytest.fixture(scope="module")
@@ -343,7 +351,7 @@ def limit_at(name, point):
 
 def test_same_file_is_within(written):
     report, within = parasitics.compare(written, written)
-    assert within and len(report) == len(parasitics.QUANTITIES) + len(parasitics.TANK_QUANTITIES) + 1
+    assert within and len(report) == len(parasitics.QUANTITIES) + len(parasitics.TANK_QUANTITIES) + 2
 
 
 @pytest.mark.parametrize("name", sorted(parasitics.QUANTITIES))
@@ -459,7 +467,7 @@ def test_tank_of_another_held_size_is_refused(written, key, value):
         parasitics.load(written).tank.added(24, 4.0, {**HELD, key: value})
 
 
-@pytest.mark.parametrize("section", [parasitics.TANK, parasitics.CORE])
+@pytest.mark.parametrize("section", [parasitics.TANK, parasitics.BIAS, parasitics.CORE])
 def test_missing_section_fails(written, tmp_path, section):
     text = written.read_text()
     start = text.index(f"[{section}]")
@@ -488,3 +496,35 @@ def test_tank_rebuild_just_inside_and_past_its_limit(written, conditions, tmp_pa
     report, within = parasitics.compare(written, past)
     assert not within
     assert any(line.startswith(f"parasitics: {name} ") and "past" in line for line in report)
+
+
+@pytest.fixture(scope="module")
+def bias_netlist(plan, conditions, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bias")
+    gm_sections = parasitics.point_design(plan, *parasitics.REFERENCE, conditions).splitlines()[2:]
+    gm_sections = gm_sections[gm_sections.index("[cross_pair]"):]
+    (folder / "design.toml").write_text("\n".join([*parasitics.bias_section(plan, conditions, 24), *gm_sections]))
+    return parasitics.netlist(folder, parasitics.BIAS)
+
+
+def test_bias_capacitor_at_tail(bias_netlist, plan, conditions, tmp_path):
+    extracted = with_case(bias_netlist, "bias_cap_at_tail.spice", tmp_path)
+    figures = parasitics.measure_bias(bias_netlist, extracted, conditions["corner"],
+                                      {**conditions, "ibias_ua": plan.conditions["ibias_ua"]}, tmp_path / "ac")
+    assert figures["c_tail_ff"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_bias_reader_gives_the_points(written):
+    assert parasitics.load(written).bias_tail_ff == pytest.approx(BIAS_KNOWN)
+
+
+def test_bias_rebuild_just_inside_and_past_its_limit(written, conditions, tmp_path):
+    limit = parasitics.allowed("c_tail_ff", BIAS_KNOWN[60])
+    inside = tmp_path / "inside.toml"
+    inside.write_text(text_of(conditions, bias=synthetic_bias(limit - 0.02)))
+    past = tmp_path / "past.toml"
+    past.write_text(text_of(conditions, bias=synthetic_bias(-limit - 0.02)))
+    assert parasitics.compare(written, inside)[1]
+    report, within = parasitics.compare(written, past)
+    assert not within
+    assert any(line.startswith("parasitics: c_tail_ff ") and "past" in line for line in report)

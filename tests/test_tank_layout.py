@@ -2,22 +2,18 @@
 # test_tank_layout.py  drawing, extraction and refusals of the tank cell
 # ==============================================================================
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from gradetank import schematic
+import cells
 
 ROOT    = Path(__file__).resolve().parents[1]
 DESIGN  = ROOT / "designs" / "vco2g44" / "design.toml"
-LIMITS  = ROOT / "signoff" / "vco2g44.limits.toml"
-SCRIPT  = ROOT / "layout" / "vco2g44_tank.tcl"
 CASES   = ROOT / "tests" / "cases"
 PORTS   = "OUTP OUTN VTUNE B0 B1 B2 VDD VSS"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 SMALLEST = {"varactor.count": 1, "varactor.w_um": 1, "varactor.l_um": 0.18,
             "bank.mim_w_um": 4, "bank.mim_l_um": 4, "bank.switch_um": 4}
@@ -46,35 +42,15 @@ def point_design(folder, values=None, drop=None):
 
 
 def draw(folder, design):
-    """The cell drawn as the Makefile draws it."""
-    environment = dict(os.environ, DESIGN=str(design), BUILD=str(folder))
-    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(SCRIPT)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return cells.draw(folder, design, "vco2g44_tank")
 
 
 def netlist(folder, design):
-    """The tank cell's schematic for the design, netlisted by xschem."""
-    schematic.write(design, folder / "sch", cells=("vco2g44_tank",))
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    rc = [line for line in kit.read_text().splitlines() if not line.startswith("set XSCHEM_START_WINDOW")]
-    rc.append(f"append XSCHEM_LIBRARY_PATH :{folder / 'sch'}")
-    (folder / "xschemrc").write_text("\n".join(rc) + "\n")
-    (Path(os.environ["HOME"]) / ".xschem").mkdir(exist_ok=True)
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(folder / "xschemrc"),
-                    "-o", str(folder), "--tcl", "set top_is_subckt 1", str(folder / "sch" / "vco2g44_tank.sch")],
-                   check=True, capture_output=True)
-    path = folder / "vco2g44_tank.spice"
-    assert path.stat().st_size > 0
-    return path
+    return cells.netlist(folder, design, "vco2g44_tank")
 
 
 def extract(folder, layout, netlist_path):
-    """signoff extract, which runs the LVS match, from the point's own folder."""
-    config = folder / "tank.toml"
-    config.write_text(f'include = "{LIMITS}"\n\n[[cell]]\nname = "vco2g44_tank"\nlayout = "{layout}"\n'
-                      f'schematic = "{netlist_path}"\nports = "{PORTS}"\nparasitics = "c"\n')
-    return subprocess.run(["signoff", "extract", str(config), "vco2g44_tank"], cwd=folder,
-                          capture_output=True, text=True)
+    return cells.extract(folder, layout, netlist_path, "vco2g44_tank", PORTS, "c")
 
 
 def devices(path):
@@ -149,7 +125,7 @@ def varactor_marker_problems(markers, count, w, l):
 def magic_drc(folder, gds, cell="vco2g44_tank"):
     script = folder / "drc.tcl"
     script.write_text(DRC_SCRIPT.format(gds=gds, cell=cell))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(cells.MAGICRC), str(script)],
                             cwd=folder, capture_output=True, text=True)
     return magic_markers(result.stdout)
 

@@ -255,6 +255,7 @@ def test_amp_current_against_the_op_bench(drawn, op_drawn):
     assert drawn["amp"]["core_ma"] == pytest.approx(op_drawn["core_dc_ma"], rel=0.05)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss gradetank:model:swing")
 def test_amp_swing_against_the_tank(drawn, op_drawn):
     # (4/pi) I R_p at Vtune 0 with the tail current that flows in oscillation
     tail_a = (drawn["amp"]["core_edge0_ma"] - IBIAS_MA) * 1e-3

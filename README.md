@@ -21,24 +21,27 @@ extracted netlists.
 
 ## 1 Status
 
-The cross pair and auxiliary pair cell `vco2g44_gm` is drawn and passes drc,
-lvs and pex in sign-off. The sizing engine sizes the whole core from the plan
-plans/vco2g44.toml into designs/vco2g44/design.toml (doc/design.rst, section
-"Sizing"), and the gm cell is drawn from that file. The sizing model holds
-what the drawn gm cell adds to its schematic, from extractions at fixed
-drawing points in designs/vco2g44/parasitics.toml (section "Layout
-parasitics"), allowances for the cells not drawn yet, and a 5% tolerance on
-the tank's capacitance in the coverage. The tank, bias and core cells have
-schematics but no layout yet; the op, leak, tune, amp, push, isf and pn
-benches run on them under sign-off with the gm cell extracted, and the CACE
-datasheet
-cace/vco2g44.yaml is written from the plan (section "Core schematics and
-benches"). The sizing
+The active core is drawn: the cross pair and auxiliary pair cell
+`vco2g44_gm`, the tank cell `vco2g44_tank`, the bias cell `vco2g44_bias` and
+the core `vco2g44_core` that places and wires them (doc/design.rst, sections
+"Layout of vco2g44_gm" and "Layout of the tank, bias and core"). All four
+pass lvs and pex in sign-off; the gm and bias cells pass drc, and the tank
+and the core fail only Magic's licon.16 marker on every varactor gate, a
+fault of the kit's tech file that stays open as a tool row. The sizing
+engine sizes the whole core from the plan plans/vco2g44.toml into
+designs/vco2g44/design.toml (section "Sizing"), and the cells are drawn from
+that file. The sizing model holds what the drawn cells add to their
+schematics, from extractions at fixed drawing points in
+designs/vco2g44/parasitics.toml, allowances for what is not drawn or not
+extracted yet (the pin routes, the leads and the tank's wiring loss), and a
+5% tolerance on the tank's capacitance in the coverage. Every bench runs on
+the core's netlist of its cells' extracted netlists and its own routing
+(section "Core netlist"), and the CACE datasheet cace/vco2g44.yaml is
+written from the plan (section "Core schematics and benches"). The sizing
 reads the device tables built at every corner (section "Device tables") and
 the closed-form spiral model with its substrate branch and leads (section
-"Spiral"), checked against one published measured spiral. The layouts of the
-tank, bias and core cells, the spiral and the top cell are not built yet.
-Everything that is not built or
+"Spiral"), checked against one published measured spiral. The spiral and
+the top cell are not built yet. Everything that is not built or
 not met is listed in signoff/pending, which CI prints, and no release is cut
 while it holds a row.
 
@@ -87,12 +90,16 @@ the model (runs/op_corners.md). `make spiral` writes the spiral subcircuit, and
 `make spiral-report` also writes runs/spiral.md and doc/figures/spiral_q.png.
 `make size` sizes the plan into build/size/design.toml, which sign-off
 compares with the committed file, and `make design` writes the committed file.
-`make parasitics` draws, extracts and measures the gm cell at fixed points into
-designs/vco2g44/parasitics.toml (doc/design.rst, section "Layout
-parasitics"), and `make parasitics-check` writes the rebuild and holds it to the
-committed file within the extraction's scatter. `make extracted` copies signoff's extraction of the gm cell
-to build/vco2g44 for the tests, and `make redraw` writes the committed
-schematics, netlists and layout again from design.toml, as the planted
+`make parasitics` draws, extracts and measures the gm and tank cells at
+fixed points, and the core's routing at one, into
+designs/vco2g44/parasitics.toml (doc/design.rst, sections "Layout
+parasitics" and "Fits of the tank and of the core's routing"), and `make
+parasitics-check` writes the rebuild and holds it to the committed file
+within the extraction's scatter. `make core-netlist` writes the core's
+netlist that sign-off simulates, `make extracted` copies signoff's
+extractions of the cells to build/vco2g44 for the tests, and `make redraw`
+writes the committed schematics, netlists, layouts and core netlist again
+from design.toml, as the planted
 faults cross_pair_halved and varactor_undersized do. `make tuning-curve` runs
 the tune bench's deck at every code over Vtune at tt into
 doc/figures/tuning_curve.png and runs/tuning_curve.md, and `make isf-figure`
@@ -136,11 +143,12 @@ files go to build/ and are never committed.
 | view                         | source                                  | built                            |
 |------------------------------|-----------------------------------------|----------------------------------|
 | device sizes                 | designs/vco2g44/design.toml, written by `gradetank size plans/vco2g44.toml` and committed | build/size/design.toml; signoff's rebuilt check compares the two |
-| layout parasitics of vco2g44_gm | designs/vco2g44/parasitics.toml, written by `gradetank parasitics plans/vco2g44.toml` and committed | build/parasitics/; signoff's rebuilt check compares the file with build/parasitics/parasitics.toml |
+| layout parasitics of the gm and tank cells and the core's routing | designs/vco2g44/parasitics.toml, written by `gradetank parasitics plans/vco2g44.toml` and committed | build/parasitics/; `make parasitics-check` holds the rebuild to the file |
 | schematics of the cells and benches | xschem/*.sch and *.sym, written by `gradetank schematic` and committed | build/xschem/*.spice; signoff's rebuilt check compares the committed files with build/xschem/sch/ |
 | CACE datasheet               | cace/vco2g44.yaml, written by `gradetank datasheet` and committed | build/cace/vco2g44.yaml for the rebuilt check |
 | CACE views                   | xschem/cace/, written by `gradetank schematic` and committed | runs in build/cace/runs |
-| layout of vco2g44_gm         | layout/vco2g44_gm.tcl (Magic)           | build/gds/vco2g44_gm.gds, build/mag/ |
+| layouts of the cells and core | layout/CELL.tcl (Magic)                | build/gds/CELL.gds, build/mag/ |
+| core netlist that sign-off simulates | `make core-netlist` (gradetank/core_netlist.py) | build/vco2g44/vco2g44_core.composed.spice |
 | extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |
 | device tables                | `gradetank tables` (gradetank/tables.py) | build/tables/CORNER.npz; figures in doc/figures/ and runs/device_tables.md, committed |
 | spiral subcircuit            | `gradetank spiral` (gradetank/spiral.py) from the [spiral] section of design.toml | build/vco2g44/spiral.spice; summary in runs/spiral.md, committed |
