@@ -2373,9 +2373,10 @@ whole and each node's others a quarter), against the 7.5 fF of the core's
 former allowance. Where the routing shields a cell's wiring or reaches a
 cell's inner net, its part is left out, 5.2 fF of the core's 1,764 fF.
 
-``make parasitics`` took 177 s user and 10 s system at 2ed72e3 with other
-runs beside it, past the 3 CPU-minutes that issue 13 allows; the gm cell's
-points take about 130 s of it.
+The run of ``make parasitics`` that wrote the committed file (revision
+b0d9f4a) took 168.9 s user and 11.0 s system with other runs beside it,
+0.1 s inside the 3 CPU-minutes that issue 13 allows; the gm cell's points
+take about 130 s of it.
 
 7.5 Core netlist
 ----------------
