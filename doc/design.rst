@@ -1621,9 +1621,10 @@ is taken over 6 rising zero crossings of V(OUTP) - V(OUTN) after 1.5 ns. In a
 benches were written and not kept, the frequency moved by 0.04% between 1 and
 7 ns, so the window holds it to 0.1%. A tank whose peak over the last two
 cycles of the window is below 0.7 of that over the first two is taken as not
-oscillating, because a ringing tank also crosses zero. These benches place
-the gm, tank and bias cells by name in place of vco2g44_core, so that signoff
-puts in the extracted gm cell. When the core is drawn they place the core.
+oscillating, because a ringing tank also crosses zero. Until the core was
+drawn these benches placed the gm, tank and bias cells by name, so that
+signoff put in the extracted gm cell; they now place the core, as every
+bench does, and run on its composed netlist (section 7.5).
 
 The benches are listed in the following table.
 
@@ -2356,9 +2357,10 @@ each code between the open and the closed figure in that proportion. At the
 design's size the code 3 gets 29.4 fF, against the 25 fF of the tank's
 former allowance.
 
-The bias cell is drawn at mirror ratios of 24, 40 and 60, the range of the
+The bias cell is drawn at mirror ratios of 24 and 60, the range of the
 search, and compared with its schematic at TAIL, held at 0.3 V with IBIAS
-fed. Its wiring adds 125.3, 188.6 and 275.1 fF there
+fed. Its wiring adds 125.3 and 275.1 fF there; a trial at 40 gave 188.6 fF,
+1.7% below the line between the two
 (designs/vco2g44/parasitics.toml). TAIL is a common-mode node, which the
 sizing model does not hold, so the fit is written to the file and not used;
 the benches carry it through the core's netlist.
@@ -2373,10 +2375,10 @@ whole and each node's others a quarter), against the 7.5 fF of the core's
 former allowance. Where the routing shields a cell's wiring or reaches a
 cell's inner net, its part is left out, 5.2 fF of the core's 1,764 fF.
 
-The run of ``make parasitics`` that wrote the committed file (revision
-b0d9f4a) took 168.9 s user and 11.0 s system with other runs beside it,
-0.1 s inside the 3 CPU-minutes that issue 13 allows; the gm cell's points
-take about 130 s of it.
+In the CI run of 902cd6b, with a third bias point at a ratio of 40, the
+rebuild took 171.2 s user and 10.5 s system, 1.6 s past the 3 CPU-minutes
+that issue 13 allows; the gm cell's points take about 130 s of it, and the
+point at 40 went to bring it back inside.
 
 7.5 Core netlist
 ----------------

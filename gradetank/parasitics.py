@@ -331,7 +331,7 @@ CORE_POINT = {"cross_fingers": 48, "aux_fingers": 16, "varactor_count": 24, "mim
 # capacitance only at TAIL, a common-mode node, which the sizing model does
 # not hold, so the fit is reported and not used.
 BIAS_PORTS = ("IBIAS", "TAIL", "VSS")
-BIAS_LINE  = (24, 40, 60)
+BIAS_LINE  = (24, 60)
 BIAS_TAIL_V = 0.3
 
 

@@ -89,7 +89,7 @@ def synthetic_tank(offsets=None, moved=parasitics.TANK_CHECK):
     return measured
 
 
-BIAS_KNOWN = {24: 125.0, 40: 190.0, 60: 275.0}
+BIAS_KNOWN = {24: 125.0, 60: 275.0}
 
 
 def synthetic_bias(offset=0.0, moved=60):
