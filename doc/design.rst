@@ -842,8 +842,8 @@ tighten the rows. The constraints are listed in the following table.
      - both band edges, worst of three estimates
    * - core current with IBIAS
      - 1.5 mA
-     - 1.35 mA
-     - every corner
+     - 1.31 mA
+     - every corner; the drawn core draws 8 to 18% more in oscillation
    * - area
      - 250000 um2
      - 220000 um2
@@ -1066,7 +1066,7 @@ table.
    * - Part
      - Size
    * - spiral
-     - octagon of 367.685 um, 4 turns of 9.23 um at 4 um, 9.28 nH
+     - octagon of 367.34 um, 4 turns of 9.23 um at 3.99 um, 9.28 nH
    * - cross pair
      - 16 fingers of 5 um at L = 0.15 um each
    * - auxiliary pair
@@ -1077,10 +1077,10 @@ table.
      - 3 bits of 1, 2 and 4 MIM units of 4 x 4 um per side, switches of
        8, 16 and 32 um
    * - tail
-     - mirror ratio 56 (1.251 to 1.322 mA over the corners), MN1 of 224
+     - mirror ratio 54 (1.232 to 1.300 mA over the corners), MN1 of 216
        fingers, 2 Mohm and 10 pF on its gate
    * - area
-     - 164607 um2 with the 80 um core allowance
+     - 164326 um2 with the 80 um core allowance
 
 The model's figures at each corner are listed in the following table, from
 the [model] sections of design.toml. The codes are those that cover the band
@@ -1104,88 +1104,92 @@ and with the cross pair halved.
      - Core (mA)
      - Tail margin (mV)
    * - tt
-     - 4, 3, 1
-     - 16.4, 12.7
-     - 3.15
-     - 3.40, 2.92
-     - 1.17
-     - -113.8
-     - -179.9
-     - 1.316
-     - 144
+     - 5, 3, 1
+     - 19.6, 9.5
+     - 3.06
+     - 3.22, 2.78
+     - 1.13
+     - -113.5
+     - -179.7
+     - 1.271
+     - 146
    * - tt_cold
-     - 4, 3, 1
-     - 17.3, 5.7
-     - 4.32
-     - 4.65, 3.88
-     - 1.36
-     - -115.9
-     - -182.1
-     - 1.287
-     - 134
+     - 5, 3, 1
+     - 20.7, 10.2
+     - 4.20
+     - 4.43, 3.72
+     - 1.31
+     - -115.6
+     - -182.0
+     - 1.243
+     - 136
    * - tt_hot
-     - 4, 2, 1
-     - 13.1, 20.8
-     - 2.53
-     - 2.74, 2.42
-     - 1.06
-     - -112.3
-     - -178.4
-     - 1.335
-     - 150
+     - 4, 3, 1
+     - 15.4, 16.3
+     - 2.41
+     - 2.53, 2.24
+     - 1.00
+     - -111.9
+     - -178.1
+     - 1.289
+     - 153
    * - ss_cold
      - 4, 3, 2
-     - 18.6, 7.5
-     - 3.95
-     - 4.24, 3.48
-     - 1.23
-     - -114.6
-     - -180.9
-     - 1.276
-     - 95
+     - 21.0, 3.0
+     - 3.84
+     - 4.04, 3.35
+     - 1.19
+     - -114.2
+     - -180.7
+     - 1.232
+     - 97
    * - ss_hot
      - 4, 2, 1
-     - 4.1, 17.5
-     - 2.41
-     - 2.60, 2.27
-     - 0.97
-     - -110.9
-     - -177.2
-     - 1.326
-     - 116
+     - 6.0, 21.1
+     - 2.34
+     - 2.45, 2.15
+     - 0.93
+     - -110.6
+     - -177.0
+     - 1.280
+     - 119
    * - ff_cold
-     - 4, 2, 1
-     - 6.8, 3.5
-     - 5.18
-     - 5.60, 4.67
-     - 1.56
-     - -117.0
-     - -183.7
-     - 1.304
-     - 193
+     - 5, 2, 0
+     - 8.6, 5.5
+     - 5.04
+     - 5.33, 4.47
+     - 1.51
+     - -116.9
+     - -183.6
+     - 1.259
+     - 195
    * - ff_hot
      - 4, 2, 0
-     - 21.8, 17.3
-     - 2.67
-     - 2.89, 2.50
-     - 1.20
-     - -113.8
-     - -179.9
-     - 1.347
-     - 194
+     - 23.6, 12.7
+     - 2.59
+     - 2.72, 2.37
+     - 1.15
+     - -113.5
+     - -179.8
+     - 1.300
+     - 197
 
-The binding figures are coverage at ss_hot (4.1 MHz beyond the margin) and
-under the tolerance at ff_cold (3.5 MHz), and the core current at ff_hot,
-where MN1 sees the highest V(TAIL) and carries the most. The bank covers the
-band with code 2 or 3 at the model's capacitance, and codes 0 to 4 take the
-tolerance, so it absorbs the process and the tolerance while the varactors
-span the band. The smallest cross pair of the search was chosen, because a
-wider one adds more capacitance and, once drawn, loses more of its G_neg
-(section 5.6). The start-up ratio holds with 9% beyond the model margin at
-ss_hot. With the cross pair halved the op bench's view still gives 2.27 at
-ss_hot and 3.48 at ss_cold, above the row of 2, so by this model the planted
-fault cross_pair_halved is not caught at ss. The worst-corner figure of
-merit is -177.2 dBc/Hz at ss_hot.
+The binding figures are coverage at ss_hot (6.0 MHz beyond the margin) and
+under the tolerance at ss_cold (3.0 MHz), and the core current at ff_hot,
+where MN1 sees the highest V(TAIL) and carries the most. The current margin
+is 1.31 mA because in the CI run of 902cd6b, at a mirror ratio of 56 and a
+margin of 1.35 mA, the amp bench on the drawn core drew 1.507 mA at tt_cold
+and 1.503 mA at ss_cold, 17% and 18% above the model's DC figure and past
+the row of 1.5 mA; at 54 it draws 1.450 mA at tt_cold (signoff sim at
+c46d475). The bank covers the band with code 2 or 3 at the model's
+capacitance, and codes 0 to 5 take the tolerance, so it absorbs the process
+and the tolerance while the varactors span the band. The smallest cross
+pair of the search was chosen, because a wider one adds more capacitance
+and, once drawn, loses more of its G_neg (section 5.6). The start-up ratio
+holds with 6% beyond the model margin at ss_hot. With the cross pair halved
+the op bench's view still gives 2.15 at ss_hot and 3.35 at ss_cold, above
+the row of 2, so by this model the planted fault cross_pair_halved is not
+caught at ss. The worst-corner figure of merit is -177.0 dBc/Hz at ss_hot.
 
 5.5 Checks of the model
 -----------------------
@@ -1500,7 +1504,7 @@ listed in the following table.
      - IBIAS TAIL VSS
      - MN0 of four 5 um fingers as a diode on IBIAS, a 0.35 um xhigh_po
        resistor of 271 um (2.0 Mohm) to the gate of MN1, eight MIM units of
-       25 um (10.1 pF) on that gate, and MN1 of 224 fingers
+       25 um (10.1 pF) on that gate, and MN1 of 216 fingers
    * - vco2g44_core
      - OUTP OUTN VTUNE B0 B1 B2 VB IBIAS VDD VSS
      - the three cells; the spiral joins OUTP, OUTN and VDD outside
