@@ -324,8 +324,10 @@ TANK_QUANTITIES = {"c_open_ff": 2, "c_closed_ff": 2}
 TANK_CODES     = {"c_open_ff": 0, "c_closed_ff": 2 ** TANK_BITS - 1}
 TANK_CHECK_LIMITS = {"c_open_ff": 3.0, "c_closed_ff": 3.0}
 
-# the core's routing is drawn once, with its cells at these sizes
-CORE_POINT = {"cross_fingers": 48, "aux_fingers": 16, "varactor_count": 24, "mim_um": 4.0, "mirror_ratio": 56}
+# The core's routing is drawn once, with the gm cell and the tank at their
+# references, whose drawings and extractions it takes over.
+CORE_POINT = {"cross_fingers": REFERENCE[0], "aux_fingers": REFERENCE[1], "varactor_count": TANK_REFERENCE[0],
+              "mim_um": TANK_REFERENCE[1], "mirror_ratio": 56}
 
 # Drawing points of the bias cell over its mirror ratio. Its wiring adds
 # capacitance only at TAIL, a common-mode node, which the sizing model does
@@ -529,12 +531,24 @@ def core_point(plan, conditions, build):
         *tank_sections(sizes["varactor_count"], sizes["mim_um"])])
     (folder / "design.toml").write_text(design)
     cells = (CELL, TANK, BIAS, CORE)
-    gds = {cell: draw(folder, cell) for cell in cells}
+    reference = {CELL: Path(build).resolve() / point_name(*REFERENCE),
+                 TANK: Path(build).resolve() / tank_point_name(*TANK_REFERENCE)}
+    for kind in ("gds", "mag"):
+        (folder / kind).mkdir()
+        for source in reference.values():
+            for path in (source / kind).glob(f"*.{kind}"):
+                shutil.copyfile(path, folder / kind / path.name)
+    gds = {cell: folder / "gds" / f"{cell}.gds" for cell in reference}
+    gds.update({cell: draw(folder, cell) for cell in (BIAS, CORE)})
     schematic.write(folder / "design.toml", folder / "sch", cells=cells)
-    netlists = {cell: netlist(folder, cell) for cell in cells}
+    netlists = {cell: source / "xschem" / f"{cell}.spice" for cell, source in reference.items()}
+    netlists.update({cell: netlist(folder, cell) for cell in (BIAS, CORE)})
     texts = {}
     for cell in cells:
-        ports, _ = signoff_cell(plan, cell)
+        ports, setting = signoff_cell(plan, cell)
+        if cell == TANK and setting == "c":
+            texts[cell] = (reference[TANK] / "extracted.spice").read_text()
+            continue
         path = extract_cell(plan.limits_path, cell, ports, "c", gds[cell], netlists[cell], folder, f"{cell}.c.spice")
         texts[cell] = path.read_text()
     try:
