@@ -300,12 +300,16 @@ proc draw_band {bit y0 edge} {
     rect m3 [expr {$column_x - 0.25}] $low [expr {$mim_inner + $bar_width + 1.0}] $high
     rect via2 [expr {$column_x - 0.19}] [expr {$low + 0.06}] [expr {$column_x + 0.19}] [expr {$high - 0.06}]
 
-    # MIM units, bottom plates joined in metal 3 beside the bar, not under it
+    # MIM units, bottom plates joined in metal 3 beside the bar, not under it.
+    # The generator draws a unit on the 0.01 um grid, so the pitch is rounded
+    # up to it: a plate gap under 1.2 um leaves the joint between two plates'
+    # 0.4 um wide-metal halos under 0.4 um, which Magic marks (met3.3c).
+    set pitch [expr {ceil(($mim_l + $mim_pitch_gap) * 100 - 1e-6) / 100.0}]
     set y [expr {$y0 + $mim_start + $mim_l / 2}]
     for {set k 0} {$k < $units} {incr k} {
         mim_unit $y
         set plate_top [expr {$y + $mim_l / 2 + 0.2}]
-        set y [expr {$y + $mim_l + $mim_pitch_gap}]
+        set y [expr {$y + $pitch}]
     }
     both m3 [expr {$mim_inner - 0.7}] [expr {$y0 + $mim_start - 0.2}] [expr {$mim_inner - 0.2}] $plate_top
 

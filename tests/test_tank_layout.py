@@ -4,6 +4,7 @@
 
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,7 @@ import cells
 
 ROOT    = Path(__file__).resolve().parents[1]
 DESIGN  = ROOT / "designs" / "vco2g44" / "design.toml"
+VARACTOR = tomllib.loads(DESIGN.read_text())["varactor"]
 CASES   = ROOT / "tests" / "cases"
 PORTS   = "OUTP OUTN VTUNE B0 B1 B2 VDD VSS"
 
@@ -180,14 +182,16 @@ def test_design_size_extracts(committed):
     result = extract(folder, layout, netlist_path)
     assert result.returncode == 0, result.stdout + result.stderr
     counts = devices(folder / "build" / "extracted" / "vco2g44_tank.spice")
-    assert counts["sky130_fd_pr__cap_var_lvt"] == 48
+    # a side's varactors and 1 + 2 + 4 MIM units, on both sides
+    assert counts["sky130_fd_pr__cap_var_lvt"] == 2 * VARACTOR["count"]
     assert counts["sky130_fd_pr__cap_mim_m3_1"] == 14
     assert (folder / "mag" / "vco2g44_tank.mag").exists()
 
 
 def test_magic_marks_only_the_varactor_gates(committed):
     folder, layout, _ = committed
-    assert varactor_marker_problems(magic_drc(folder, layout), 24, 3, 0.35) == []
+    assert varactor_marker_problems(magic_drc(folder, layout), VARACTOR["count"], VARACTOR["w_um"],
+                                    VARACTOR["l_um"]) == []
 
 
 def test_extract_fails_on_a_mismatch(committed, tmp_path):
@@ -237,8 +241,8 @@ def test_missing_section_or_key_is_refused(tmp_path, drop, message):
 
 @pytest.mark.parametrize("values, message", [
     ({"bank.bits": 4}, "the bank is drawn for 3 bits, not '4'"),
-    ({"bank.mim_w_um": 30.01}, "MIM unit 30.01 x 4 lies outside 4 to 30 um"),
-    ({"bank.mim_l_um": 3.99}, "MIM unit 4 x 3.99 lies outside 4 to 30 um"),
+    ({"bank.mim_w_um": 30.01, "bank.mim_l_um": 4}, "MIM unit 30.01 x 4 lies outside 4 to 30 um"),
+    ({"bank.mim_w_um": 4, "bank.mim_l_um": 3.99}, "MIM unit 4 x 3.99 lies outside 4 to 30 um"),
     ({"bank.switch_um": 12}, "switch width must be 4, 8 or 16 um, not '12'"),
     ({"varactor.w_um": 0.5}, "varactor w 0.5 and l 0.35 lie outside 1 to 10 um and 0.18 to 1 um"),
     ({"varactor.l_um": "x"}, "varactor.l_um must be a number, not 'x'"),
@@ -248,3 +252,14 @@ def test_size_off_the_drawn_ranges_is_refused(tmp_path, values, message):
     assert drawn.returncode == 1
     assert message in drawn.stderr
     assert not (tmp_path / "gds" / "vco2g44_tank.gds").exists()
+
+
+# MIM units off the generator's 0.01 um grid once left plate gaps of 1.195 um,
+# which Magic marks under met3.3c
+@pytest.mark.parametrize("mim", [4.425, 7.005])
+def test_mim_off_the_grid_marks_only_the_varactor_gates(tmp_path, mim):
+    design = point_design(tmp_path, {"bank.mim_w_um": mim, "bank.mim_l_um": mim})
+    drawn = draw(tmp_path, design)
+    assert drawn.returncode == 0, drawn.stderr
+    markers = magic_drc(tmp_path, tmp_path / "gds" / "vco2g44_tank.gds")
+    assert varactor_marker_problems(markers, VARACTOR["count"], VARACTOR["w_um"], VARACTOR["l_um"]) == []
