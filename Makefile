@@ -193,8 +193,8 @@ spiral-report: $(VENV_READY)
 # One CACE pass each of the op and tune benches at the typical conditions.
 # CACE netlists the block and the template from xschem/cace itself; the
 # templates include the spiral. The op pass fails on a failed limit and on any
-# error. The schematic alone misses coverage_low at tt, since the band rests on
-# the drawn gm cell's capacitance, so the tune pass stops only on an error and
+# error. The schematic holds none of the drawn cells' capacitance, on which
+# the band rests, so the tune pass stops only on an error and
 # tests/test_cace.py judges its record.
 cace: $(VENV_READY) spiral
 	mkdir -p $(BUILD)/cace $(HOME)/.xschem

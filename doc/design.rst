@@ -1849,8 +1849,13 @@ run of e61ceea (``.ci/run``) it gave a start-up ratio of 3.57, the figure of
 the plain ngspice run, in 11 s of CPU, and the tune pass gave the plain
 run's figures, a low edge of 2.4782 GHz and a high edge of 2.6914 GHz with
 no covering code, in 26 s of CPU. Without the drawn gm cell's capacitance
-the band lies above the row, so the pass fails coverage_low, a listed miss that tests/test_cace.py
-holds, and stops the build only on an error. CACE's passes of swing and
+the band lay above the row, and the pass failed coverage_low. With the
+design of section 5.4, with 27 varactors a side, the schematic covers at
+code 7 with a low edge of 2.3994 GHz, 0.6 MHz inside the row, and a high
+edge of 2.6308 GHz (``make cace`` on the tree of fe2135d), so
+tests/test_cace.py now holds the pass; the pass still stops the build only
+on an error, because the schematic holds none of the drawn cells'
+capacitance. CACE's passes of swing and
 pushing at tt gave the plain runs' 1.716 Vpp, 1.476 mA and 395 MHz/V at
 revision 17026e2, when the amp and push benches still ran at code 3.
 

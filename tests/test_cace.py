@@ -154,9 +154,6 @@ def test_tune_pass_ran_at_tt(tune):
     assert tune["limits"]["f_low_ghz_maximum"] == pytest.approx(2.4 * GHZ)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss gradetank:cace:coverage_schematic: the schematic netlist, "
-                   "without the drawn gm cell's capacitance, covers the band with no code at tt, and its "
-                   "low edge is 2.478 GHz against the row's 2.4 GHz")
 def test_tune_pass_at_tt(tune):
     assert tune["result"] == "pass"
 
