@@ -114,9 +114,10 @@ def written(conditions, tmp_path_factory):
 # ------------------------------------------------------------------------------
 
 def test_conditions_of_the_plan(conditions):
-    # the largest tail of the search, 53 times 25 uA, and the middle of the VB range
+    # the largest tail that the plan's current margin of 1.31 mA leaves beside
+    # IBIAS, and the middle of the VB range
     assert conditions["corner"].name == "tt"
-    assert conditions["tail_ma"] == pytest.approx(1.325)
+    assert conditions["tail_ma"] == pytest.approx(1.285)
     assert conditions["vb_v"] == pytest.approx(0.2)
     assert conditions["frequency_ghz"] == pytest.approx(2.44)
 
