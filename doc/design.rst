@@ -1017,17 +1017,15 @@ it, so that two builds of numpy, whose last bits differ, size the plan alike.
 
 The search places the plan's own design of an earlier sizing, where one
 exists, in its first population (``gradetank size --cold`` leaves it out).
-From seed 1 alone the evolution settles in a basin of the plans/vco2g44.toml
-landscape with three spiral turns and 16 auxiliary fingers, where start-up
-at ss_hot misses by 6 to 7%. Of seeds 1 to 4 only seed 2 found a design,
-and longer runs (120 generations) and four starts of 30 generations did not
-mend it. The design below was found from seed 1 under the model before the
-mirror correction of section 5.2, and the search started from it twice more
-until it returned the same design, which the rebuilt check repeats. The
-cold start stays on the pending list as ``gradetank:case:cold_start``. The
-plan of tests/cases/plan_2g3.toml, a band 100 MHz lower, misses area by 5%
-and start-up at ss_hot by 3% from seed 1 alone and sizes when started from
-the design of plans/vco2g44.toml, as a team would move a sized block to
+Under the model before the tank and the core were drawn, the evolution from
+seed 1 alone settled in a basin of the plans/vco2g44.toml landscape with
+three spiral turns and 16 auxiliary fingers, where start-up at ss_hot missed
+by 6 to 7%, and the plan of tests/cases/plan_2g3.toml, a band 100 MHz lower,
+missed area by 5% and start-up at ss_hot by 3%. With the drawn cells' fits
+and the current margin of 1.31 mA both plans size from seed 1 alone
+(tests/test_size.py, and a run of the 2.3 GHz plan on the tree of 28ff053),
+and the 2.3 GHz plan also sizes when started from the design of
+plans/vco2g44.toml, as a team would move a sized block to
 another band. In the run of .ci/run at revision 49d3b19, started from the
 committed design, the search took 103 s of CPU over 3041 candidates, within
 the 2 CPU-minutes that the plan allows but close to them. A run at revision

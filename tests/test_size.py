@@ -170,7 +170,7 @@ def corners_with(plan, **changes):
     ("startup_ratio", 2.2001, 2.1999, "start-up at tt"),
     ("swing_vpp", 0.7001, 0.6999, "swing at tt"),
     ("pn_dbc", -109.001, -108.999, "phase noise at tt"),
-    ("core_ma", 1.3499, 1.3501, "current at tt"),
+    ("core_ma", 1.3099, 1.3101, "current at tt"),
     ("tail_margin_mv", 50.01, 49.99, "tail saturation at tt"),
     ("v_ibias_v", 0.7499, 0.7501, "V(IBIAS) at tt"),
 ])
@@ -396,16 +396,13 @@ def test_garbled_ranges_fail(tmp_path, ranges):
         plan_module.load(write_plan(tmp_path, change=("[fixed]", f"[ranges]\n{ranges}\n\n[fixed]")))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss gradetank:case:cold_start: from its seed alone the search "
-                                       "settles in a basin that misses start-up at ss_hot")
 def test_plan_sizes_from_a_cold_start(plan):
     size.size(plan, BUILT)
 
 
 def test_plan_for_another_band_sizes(plan, sizes):
     # started from the design of plans/vco2g44.toml, as a team moves a sized
-    # block to another band; from its seed alone the search misses
-    # (gradetank:case:cold_start)
+    # block to another band
     other = plan_module.load(CASES / "plan_2g3.toml")
     found_sizes, found, fom, count = size.size(other, BUILT, start=sizes)
     assert count > 1000 and fom < -170
