@@ -74,8 +74,8 @@ runs from the clone that make is called in. A PYTHON given to make is used
 instead, and then no environment is made. `.ci/run` installs the Debian
 packages that the build calls, checks the tools that come with the machine and
 calls `make test` alone, so that sign-off runs once. It prints the CPU and
-elapsed times of the run and then signoff/pending. On 8 cores it took 53
-minutes at revision 3466b69, 4.7 hours of CPU, most of it the isf and pn
+elapsed times of the run and then signoff/pending. On 8 cores it took 56
+minutes at revision dfe9be1, 5.3 hours of CPU, most of it the isf and pn
 benches (doc/design.rst, section "Phase-noise results"), so a machine needs
 at least 3 cores to finish inside CI's 2 hours.
 
