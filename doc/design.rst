@@ -2219,8 +2219,9 @@ with the kit's device generators for every device of the tank and the bias
 cell and painted wiring, rings and ports. Each cell's outer boundary is a
 closed p+ ring on VSS, so that the core stacks them 2 um apart. ``make
 layout`` draws the four cells and sign-off checks each of them. The cells at
-the design's size are listed in the following table; the areas are
-sign-off's figures and the checks those of the sign-off run of section 7.6.
+the design's size are listed in the following table; the outlines are the
+GDS boxes, implants included, and the areas and checks those of the
+sign-off run of section 7.6.
 
 .. list-table::
    :header-rows: 1
@@ -2231,23 +2232,23 @@ sign-off's figures and the checks those of the sign-off run of section 7.6.
      - Extraction
      - drc, lvs, pex
    * - vco2g44_gm
-     - 57.6 x 17.5
+     - 57.6 x 17.6
      - 1010
      - rc
      - pass
    * - vco2g44_tank
-     - 36.4 x 102.9
-     - 3780
+     - 36.7 x 107.4
+     - 3937
      - c
      - lvs and pex pass; drc open under a tool row (licon.16)
    * - vco2g44_bias
-     - 117.8 x 76.7
+     - 118.1 x 77.0
      - 9087
      - c
      - pass
    * - vco2g44_core
-     - 128.6 x 209.0
-     - 26475
+     - 128.6 x 210.2
+     - 27028
      - its composed netlist (section 7.5)
      - lvs and pex pass; drc open under a tool row (licon.16)
 
@@ -2282,10 +2283,14 @@ on each unit's bottom plate.
 Magic's resistance extraction stops with a crash (signal 11) on the
 varactors, so the tank, and the core that holds it, are extracted with
 capacitance alone, and the plan keeps an allowance for the tank's wiring
-loss (section 5.1). At the design's size each tank node carries 48.75 fF of
-wiring: 18.1 fF to VTUNE, 10.1 fF to VSS, 17.1 fF to the plates of its own
-MIM units, 1.6 fF to VDD, 1.75 fF to the bit lines and 0.11 fF to the other
-node.
+loss (section 5.1). At 24 varactors a side and 4 um MIM units each tank
+node carried 48.75 fF of wiring: 18.1 fF to VTUNE, 10.1 fF to VSS, 17.1 fF
+to the plates of its own MIM units, 1.6 fF to VDD, 1.75 fF to the bit lines
+and 0.11 fF to the other node. The generator draws a MIM unit on the
+0.01 um grid, so the units' pitch is rounded up to it: at 4.425 um units a
+plate gap of 1.195 um left the joint between two plates' 0.4 um wide-metal
+halos under 0.4 um, which Magic marks under met3.3c, and
+tests/test_tank_layout.py draws two units off the grid.
 
 7.2 Bias cell
 -------------
@@ -2405,7 +2410,7 @@ isf bench's noise budget finds each device's cell as on the schematic.
 Magic lists every transistor finger on its own line. Fingers on the same
 nets are joined as one device of nf fingers with their widths, areas and
 perimeters added, which brings the bias cell's 245 lines to a few and the
-core to 142 devices; a joined mirror of three fingers gives the same drain
+core to 145 devices; a joined mirror of three fingers gives the same drain
 current as its fingers and 1.0% less capacitance (tests/test_core_netlist.py).
 Varactors keep a line each, so that each draws its own mismatch sample.
 Sign-off's lvs and pex match the netlist against the core's schematic.
