@@ -285,6 +285,7 @@ def signoff_cells(config):
     found = {}
     for cell in cells:
         if isinstance(cell, dict) and isinstance(cell.get("name"), str) and isinstance(cell.get("ports"), str):
+            # signoff's own default is "c"
             found[cell["name"]] = (cell["ports"], cell.get("parasitics", "c"))
     return found
 

@@ -222,14 +222,12 @@ def signoff_cell(plan, cell=CELL):
     """A cell's ports and parasitics setting in the plan's sign-off configuration."""
     path = ROOT / "signoff" / f"{plan.name}.toml"
     try:
-        cells = tomllib.loads(path.read_text()).get("cell", [])
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise ParasiticsError(f"{path}: {error}") from None
-    entry = next((item for item in cells if isinstance(item, dict) and item.get("name") == cell), None)
-    if entry is None or not isinstance(entry.get("ports"), str):
+        cells = core_netlist.signoff_cells(path)
+    except core_netlist.NetlistError as error:
+        raise ParasiticsError(str(error)) from None
+    if cell not in cells:
         raise ParasiticsError(f"{path}: no [[cell]] {cell} with its ports")
-    # signoff's own default is "c"
-    return entry["ports"], entry.get("parasitics", "c")
+    return cells[cell]
 
 
 def write_point(plan, cross, aux, conditions, build):
