@@ -53,7 +53,7 @@ $(VENV)/ready:
 
 .PHONY: vco lock schematic netlist layout tables figures spiral spiral-report size design thesis-fom datasheet datasheet-check \
         parasitics parasitics-check extracted core-netlist redraw signoff test cross-pair-calc table-accuracy gm-parasitics op-corners tuning-curve \
-        isf-figure pn-second-simulation clean
+        isf-figure isf-cost pn-second-simulation clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -175,9 +175,11 @@ parasitics-check: $(VENV_READY)
 # Spiral model, doc/design.rst section "Spiral"
 # ------------------------------------------------------------------------------
 
-# the subcircuit that every bench includes
+# the subcircuit that every bench includes, and the summary that signoff's
+# rebuilt check holds runs/spiral.md to
 spiral: $(VENV_READY)
-	$(PYTHON) -m gradetank.cli spiral $(DESIGN) --out $(BUILD)/vco2g44/spiral.spice
+	$(PYTHON) -m gradetank.cli spiral $(DESIGN) --out $(BUILD)/vco2g44/spiral.spice \
+	    --report $(BUILD)/vco2g44/spiral.md
 
 # the committed summary and plot are made by this target
 spiral-report: $(VENV_READY)
@@ -237,6 +239,13 @@ tuning-curve: $(VENV_READY) netlist spiral core-netlist
 # runs/isf.md; outside CI
 isf-figure: $(VENV_READY) netlist spiral core-netlist
 	env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/isf_figure.py
+
+# CPU profile of one isf edge at tt and the cost levers against the long
+# form of a revision, runs/isf_cost.md; outside CI
+ISF_COST_BASE ?= 9b3090e
+
+isf-cost: $(VENV_READY) netlist spiral core-netlist
+	env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/isf_cost.py --base $(ISF_COST_BASE)
 
 # L(1 MHz) from the phase diffusion of trnoise runs on the isf bench's run
 # at tt, against that run's ISF figure, runs/pn_second_simulation.md; outside

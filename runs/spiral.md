@@ -3,17 +3,17 @@
 Made by `gradetank spiral` from designs/vco2g44/design.toml and the corners of signoff/vco2g44.limits.toml,
 with the closed-form model of gradetank/spiral.py at 2.44 GHz. No field solver was run.
 
-The design's spiral is an octagon of 367.685 um, 4 turns of 9.23 um at 4 um spacing (inner diameter 269.845 um, area 135192 um2). Its figures at each corner are these.
+The design's spiral is an octagon of 363.76 um, 4 turns of 9.095 um at 3.865 um spacing (inner diameter 267.81 um, area 132321 um2). Its figures at each corner are these.
 
 | corner | L nH | R ohm | Cox fF | Cunder fF | Rsub ohm | Csub fF | Q | Q lossless sub | SRF GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.283 | 15.33 | 252.1 | 17.48 | 817.4 | 12.89 | 5.655 | 7.636 | 10.59 |
-| tt_cold | 9.283 | 11.66 | 252.1 | 17.48 | 817.4 | 12.89 | 6.74 | 10.05 | 10.59 |
-| tt_hot | 9.283 | 18.42 | 252.1 | 17.48 | 817.4 | 12.89 | 4.977 | 6.346 | 10.59 |
-| ss_cold | 9.283 | 13.06 | 252.1 | 17.48 | 817.4 | 12.89 | 6.28 | 8.968 | 10.59 |
-| ss_hot | 9.283 | 20.6 | 252.1 | 17.48 | 817.4 | 12.89 | 4.588 | 5.669 | 10.59 |
-| ff_cold | 9.283 | 10.17 | 252.1 | 17.48 | 817.4 | 12.89 | 7.308 | 11.53 | 10.59 |
-| ff_hot | 9.283 | 16.09 | 252.1 | 17.48 | 817.4 | 12.89 | 5.472 | 7.273 | 10.59 |
+| tt | 9.23 | 15.36 | 246 | 16.97 | 829.5 | 12.7 | 5.688 | 7.625 | 10.76 |
+| tt_cold | 9.23 | 11.68 | 246 | 16.97 | 829.5 | 12.7 | 6.793 | 10.04 | 10.77 |
+| tt_hot | 9.23 | 18.46 | 246 | 16.97 | 829.5 | 12.7 | 4.999 | 6.337 | 10.76 |
+| ss_cold | 9.23 | 13.1 | 246 | 16.97 | 829.5 | 12.7 | 6.322 | 8.949 | 10.76 |
+| ss_hot | 9.23 | 20.66 | 246 | 16.97 | 829.5 | 12.7 | 4.602 | 5.658 | 10.76 |
+| ff_cold | 9.23 | 10.18 | 246 | 16.97 | 829.5 | 12.7 | 7.38 | 11.53 | 10.77 |
+| ff_hot | 9.23 | 16.1 | 246 | 16.97 | 829.5 | 12.7 | 5.507 | 7.272 | 10.76 |
 
 Q lossless sub takes the oxide capacitance straight to a lossless ground, so it leaves out the substrate loss but keeps the capacitance.
 
@@ -32,15 +32,15 @@ The substrate resistivity is an assumption, because the kit does not state it. T
 
 | ohm cm | depth / mean radius | Q tt | Q ss_hot |
 |---|---|---|---|
-| 1 | 0.5 | 6.94 | 5.28 |
-| 1 | 1 | 6.40 | 4.96 |
-| 1 | 2 | 5.67 | 4.52 |
-| 10 | 0.5 | 5.30 | 4.32 |
-| 10 | 1 | 5.65 | 4.59 |
-| 10 | 2 | 6.54 | 5.19 |
-| 50 | 0.5 | 7.12 | 5.54 |
-| 50 | 1 | 7.76 | 5.94 |
-| 50 | 2 | 8.25 | 6.24 |
+| 1 | 0.5 | 6.96 | 5.28 |
+| 1 | 1 | 6.44 | 4.98 |
+| 1 | 2 | 5.73 | 4.55 |
+| 10 | 0.5 | 5.35 | 4.34 |
+| 10 | 1 | 5.69 | 4.60 |
+| 10 | 2 | 6.55 | 5.19 |
+| 50 | 0.5 | 7.12 | 5.53 |
+| 50 | 1 | 7.74 | 5.92 |
+| 50 | 2 | 8.21 | 6.21 |
 
 The model against the published spiral of tests/fixtures/spiral_l6n2.toml (IHP SG13G2 L6n2, measured), with that chip's stack, is this. L is in nH.
 
