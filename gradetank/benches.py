@@ -577,13 +577,25 @@ def push_text(design, data=()):
 # Impulse sensitivity and phase noise
 # ------------------------------------------------------------------------------
 
-# A pilot run of PILOT_CYCLES past the settling gives the period, so that
-# the reference and the injected runs step at a 101st of it, under a
-# hundredth of the settled period. Each injection is placed from the
-# reference's own rising crossing and cycle, because the period drifts by
-# parts in 1e4 while the amplitude settles, and 128 cycles of the pilot's
-# period would smear the 16 phases. An injection is a Gaussian one step wide,
-# whose charge is its peak current times the step times sqrt(pi).
+# A pilot run of PILOT_CYCLES past the settling gives the period, so that the
+# reference and the injected runs step at a STEP_SHARE-th of it. The share is
+# not a whole number, because on a grid locked to the period every crossing
+# and injection falls at the same place between two steps, and on the ideal
+# tank at T/50 that alone moved single ISF samples by 0.4. The pilot also
+# scales the charge kick to the swing it settles at, so that the reference is
+# near its steady swing a few cycles after the start. Each injection is placed
+# from the reference's own rising crossing and cycle, because the period
+# drifts while the amplitude settles. An injection is a Gaussian one step
+# wide, whose charge is its peak current times the step times sqrt(pi).
+#
+# Every run ends LATE_CYCLES after the last injection, so that the module can
+# hold the phase read in the last window against one read later.
+#
+# The pn bench takes its two points at the band edges themselves. At the
+# bench code, or the neighbouring code that reaches the band, a secant search
+# on pilot runs finds the Vtune of each edge, and its last pilot serves that
+# edge. Its frequencies are the simulated ones corrected for the warping of
+# the trapezoidal rule, f = tan(pi f_sim h) / (pi h).
 #
 # The flicker corner is read at the 1 MHz offset itself, because MN1's gate
 # filter passes MN0's flicker noise, mirrored 56 times, below about 8 kHz,
@@ -592,13 +604,17 @@ def push_text(design, data=()):
 # at 1e15 ohm and 1e-18 F, since a farad's companion conductance stalls the
 # step control.
 INJECTIONS     = 16
-SPACING        = 8
-PILOT_CYCLES   = 6
+SPACING        = 6
+SETTLE_CYCLES  = 6
 FIRST_CYCLE    = 2
-TAIL_CYCLES    = 3
-STEP_SHARE     = 101
+LATE_CYCLES    = 10
+PILOT_CYCLES   = 6
+STEP_SHARE     = 50.5
 PILOT_MARGIN   = 1.25
+SEARCH_STEPS   = 6
+CODE_MOVES     = 2
 DQ_SHARE       = 0.005
+TRUNCATION_TOLERANCE = 20
 NOISE_LOW_HZ   = 1.0e6
 PROBE_OPEN     = 1.0e15
 PROBE_BLOCK    = 1.0
@@ -610,7 +626,7 @@ PROBES   = {"diff": ("OUTP", "OUTN"), "outp": ("OUTP", "XCORE.TAIL"), "tail": ("
 
 
 def pilot_step_s(design):
-    """The pilot's step, a hundredth of the model's shortest period at the
+    """The pilot's step, a STEP_SHARE-th of the model's shortest period at the
     bench's code with room for the model's error and the corners."""
     model = design["model"]["tt"]
     code = int(model["bench_code"])
@@ -666,43 +682,142 @@ def isf_noise(edge):
     return lines + [f"echo isf: {edge} noise_low_hz {NOISE_LOW_HZ:g}"]
 
 
-def isf_edge(design, edge, tune):
-    """Noise, pilot, reference and the three injected runs at one Vtune."""
+def model_frequency_hz(design, tune):
+    """The model's frequency at the bench's code, linear in Vtune."""
     model = design["model"]["tt"]
     code = int(model["bench_code"])
-    frequency = (float(model["f_low_ghz"][code]) + (float(model["f_high_ghz"][code])
-                 - float(model["f_low_ghz"][code])) * tune) * 1e9
+    low, high = float(model["f_low_ghz"][code]), float(model["f_high_ghz"][code])
+    return (low + (high - low) * tune) * 1e9
+
+
+def pilot(design, tune):
+    """One pilot run at the Vtune in const.tune: its period, its frequency
+    corrected for the step, and the kick scaled by the swing it settles at
+    over the first peak after the kick. A tank that does not oscillate leaves
+    const.f at 0."""
+    step = pilot_step_s(design)
+    return [
+        "alter vtune dc = $&const.tune",
+        f"alter @ikick[pulse] = [ 0 $&const.kick 0 5p 5p {KICK_PS - 5}p ]",
+        "delete all",
+        "save OUTP OUTN",
+        f"let const.pilot = {SETTLE_NS:g}e-9 + {PILOT_CYCLES + 1:g} / {model_frequency_hz(design, tune):.6g}",
+        f"tran {step:.6g} $&const.pilot 0 {step:.6g}",
+        "let vd = v(OUTP) - v(OUTN)",
+        "let ta = -1", "let tb = -1", "let te = -1", "let early = 0", "let late = 0",
+        f"meas tran ta when vd=0 rise=1 td={SETTLE_NS:g}n",
+        f"meas tran te when vd=0 rise={PILOT_CYCLES} td={SETTLE_NS:g}n",
+        f"meas tran tb when vd=0 rise={PILOT_CYCLES + 1} td={SETTLE_NS:g}n",
+        "let const.f = 0",
+        "if (ta > 0) & (te > ta) & (tb > te)",
+        f"  let const.period = (tb - ta) / {PILOT_CYCLES}",
+        f"  let const.f = tan(pi * {step:.6g} / const.period) / (pi * {step:.6g})",
+        "  meas tran early max vd from=0 to=$&const.period",
+        "  meas tran late max vd from=$&te to=$&tb",
+        "  let const.kick = const.kick * late / early",
+        "end",
+        "destroy $curplot",
+    ]
+
+
+def search(design, edges):
+    """Search of the Vtune of each band edge on pilot runs. The ends first, at
+    the bench code or at up to CODE_MOVES neighbouring codes when a band edge
+    lies beyond them; then SEARCH_STEPS steps an edge of regula falsi that
+    keeps the edge between two points and halves the weight of an end that
+    stays (the Illinois rule), since the tuning curve is flat near Vtune 0.
+    Leaves each edge's Vtune, frequency, period and kick in const.tuneE,
+    const.foundE, const.periodE and const.kickE, and const.reached at 0 when
+    no code within reach covers the band."""
+    codes = len(design["model"]["tt"]["f_low_ghz"])
+    lines = ["* band edges: both ends of the code, moving code while an edge lies beyond them",
+             "let const.searching = 1", "let const.moves = 0"]
+    lines += ["while const.searching > 0",
+              *("  " + line for line in code_bits(design)),
+              "  let const.tune = 0",
+              *("  " + line for line in pilot(design, 0.0)),
+              "  let const.fa = const.f",
+              "  let const.tune = 1",
+              *("  " + line for line in pilot(design, 1.0)),
+              "  let const.fb = const.f",
+              "  let const.searching = 0",
+              f"  if (const.fa > {edges[0]:.6g}) & (const.code < {codes - 1}) & (const.moves < {CODE_MOVES})",
+              "    let const.code = const.code + 1",
+              "    let const.moves = const.moves + 1",
+              "    let const.searching = 1",
+              "  else",
+              f"    if (const.fb < {edges[-1]:.6g}) & (const.code > 0) & (const.moves < {CODE_MOVES})",
+              "      let const.code = const.code - 1",
+              "      let const.moves = const.moves + 1",
+              "      let const.searching = 1",
+              "    end",
+              "  end",
+              "end",
+              f"let const.reached = (const.fa gt 0) & (const.fa le {edges[0]:.6g}) & (const.fb ge {edges[-1]:.6g})",
+              "echo pn search: code $&const.code with $&const.fa Hz at Vtune 0 and $&const.fb Hz at 1 V"]
+    for edge, target in enumerate(edges):
+        lines += [f"* band edge {edge}: {target / 1e9:g} GHz",
+                  "if const.reached > 0",
+                  "  let const.lo = 0", "  let const.flo = const.fa", "  let const.hi = 1", "  let const.fhi = const.fb",
+                  "  let const.side = 0"]
+        for _ in range(SEARCH_STEPS):
+            lines += [f"  let const.tune = const.lo + ({target:.6g} - const.flo) * (const.hi - const.lo)"
+                      " / (const.fhi - const.flo)",
+                      *("  " + line for line in pilot(design, 0.5)),
+                      f"  if const.f < {target:.6g}",
+                      "    let const.lo = const.tune", "    let const.flo = const.f",
+                      "    if const.side < 0",
+                      f"      let const.fhi = {target:.6g} + (const.fhi - {target:.6g}) / 2",
+                      "    end",
+                      "    let const.side = -1",
+                      "  else",
+                      "    let const.hi = const.tune", "    let const.fhi = const.f",
+                      "    if const.side > 0",
+                      f"      let const.flo = {target:.6g} + (const.flo - {target:.6g}) / 2",
+                      "    end",
+                      "    let const.side = 1",
+                      "  end"]
+        lines += [f"  let const.tune{edge} = const.tune", f"  let const.found{edge} = const.f",
+                  f"  let const.period{edge} = const.period", f"  let const.kick{edge} = const.kick",
+                  f"  echo pn search: edge {edge} at $&const.tune V, $&const.f Hz",
+                  "end"]
+    return lines
+
+
+def isf_edge(design, edge, tune=None, target=None):
+    """Noise, reference and the three injected runs at one Vtune, after its
+    pilot: at a fixed tune its own, at a band edge that of the search."""
     charge = isf_charge_c(design)
     inductance = spiral.current_sheet_h(spiral.from_design(design))
     last = FIRST_CYCLE + SPACING * (INJECTIONS - 1)
-    lines = [f"* edge {edge}: Vtune {tune:g} V",
-             f"alter vtune dc = {tune:g}",
-             f"echo isf: {edge} tune_v {tune:g}",
-             f"echo isf: {edge} vdd_v $&const.vdd_v",
-             f"echo isf: {edge} dq_c {charge:.6g}",
-             f"echo isf: {edge} inductance_h {inductance:.6g}",
-             "option klu",
-             "* pilot: the period and a rising crossing to start from",
-             "delete all",
-             "save OUTP OUTN",
-             f"let const.pilot = {SETTLE_NS:g}e-9 + {PILOT_CYCLES + 1:g} / {frequency:.6g}",
-             f"tran {pilot_step_s(design):.6g} $&const.pilot 0 {pilot_step_s(design):.6g}",
-             "let vd = v(OUTP) - v(OUTN)",
-             "let ta = -1", "let tb = -1",
-             f"meas tran ta when vd=0 rise=1 td={SETTLE_NS:g}n",
-             f"meas tran tb when vd=0 rise={PILOT_CYCLES + 1} td={SETTLE_NS:g}n",
-             f"let const.period = (tb - ta) / {PILOT_CYCLES}",
-             "let const.first = tb",
-             "let const.f0 = 1 / const.period",
-             f"let const.h = const.period / {STEP_SHARE}",
-             f"let const.amp = {charge:.6g} / (const.h * sqrt(pi))",
-             f"echo isf: {edge} step_s $&const.h",
-             "destroy $curplot",
-             *isf_noise(edge),
-             "option klu",
-             "delete all",
-             "save OUTP OUTN vvdd#branch"]
-    lines += [f"let const.stop = const.first + ({last} + {SPACING + TAIL_CYCLES} + 1/2) * const.period",
+    lines = [f"* edge {edge}"]
+    if tune is not None:
+        lines += [f"let const.tune = {tune:g}", *pilot(design, tune)]
+    else:
+        lines += ["* the search's last pilot at this edge gives its period and kick",
+                  f"let const.tune = const.tune{edge}", f"let const.period = const.period{edge}",
+                  f"let const.kick = const.kick{edge}", "alter vtune dc = $&const.tune",
+                  f"echo isf: {edge} code $&const.code",
+                  f"echo isf: {edge} target_hz {target:.6g}",
+                  f"echo isf: {edge} search_hz $&const.found{edge}"]
+    lines += [f"echo isf: {edge} tune_v $&const.tune",
+              f"echo isf: {edge} vdd_v $&const.vdd_v",
+              f"echo isf: {edge} dq_c {charge:.6g}",
+              f"echo isf: {edge} inductance_h {inductance:.6g}",
+              "let const.f0 = 1 / const.period",
+              f"let const.h = const.period / {STEP_SHARE:g}",
+              f"let const.amp = {charge:.6g} / (const.h * sqrt(pi))",
+              f"let const.first = {SETTLE_CYCLES} * const.period",
+              f"echo isf: {edge} step_s $&const.h",
+              *isf_noise(edge),
+              "option klu",
+              "* a step cut by the truncation error in one run and not in the reference",
+              "* moves its later crossings by about 1e-4 rad at a 50th of the period",
+              f"option trtol = {TRUNCATION_TOLERANCE:g}",
+              f"alter @ikick[pulse] = [ 0 $&const.kick 0 5p 5p {KICK_PS - 5}p ]",
+              "delete all",
+              "save OUTP OUTN vvdd#branch",
+              f"let const.stop = const.first + ({last} + {LATE_CYCLES} + 3/2) * const.period",
               "* reference: each injection is placed from its own rising crossing and cycle",
               "tran $&const.h $&const.stop 0 $&const.h",
               "let vd = v(OUTP) - v(OUTN)",
@@ -738,10 +853,13 @@ def isf_edge(design, edge, tune):
     return lines
 
 
-def isf_deck(design, tunes, data=()):
+def isf_deck(design, tunes=None, edges=None, data=()):
+    """The ISF at fixed Vtunes, or at band edges found by the search."""
     names = ["vdd_v", "bit", "bit_v", "code", "s", "h", "amp", "pilot", "period", "first", "f0", "stop", "supply",
-             "slot", "start"]
-    names += [f"{prefix}{k}" for k in range(INJECTIONS) for prefix in ("c",)]
+             "slot", "start", "tune", "f", "kick", "searching", "moves", "fa", "fb", "reached", "lo", "flo", "hi", "fhi",
+             "side"]
+    names += [f"c{k}" for k in range(INJECTIONS)]
+    names += [f"{prefix}{edge}" for edge in range(len(edges or ())) for prefix in ("tune", "found", "period", "kick")]
     lines = kicked_tank(design) + isf_elements() + [
         "",
         ".control",
@@ -752,23 +870,35 @@ def isf_deck(design, tunes, data=()):
         "set numdgt = 12",
         *(f"let {name} = 0" for name in names),
         f"let code = {int(design['model']['tt']['bench_code'])}",
+        f"let kick = {kick_ma(design) * 1e-3:.6g}",
         "op",
         "let const.vdd_v = v(VDD)",
+        "option klu",
         *code_bits(design),
     ]
-    for edge, tune in enumerate(tunes):
-        lines += isf_edge(design, edge, tune)
+    if edges is None:
+        for edge, tune in enumerate(tunes):
+            lines += isf_edge(design, edge, tune=tune)
+    else:
+        lines += search(design, edges)
+        lines += ["if const.reached > 0"]
+        for edge, target in enumerate(edges):
+            lines += ["  " + line for line in isf_edge(design, edge, target=target)]
+        lines += ["else",
+                  "  echo pn: no code within reach covers the band over Vtune 0 to 1 V",
+                  "end"]
     return "\n".join(lines + [*data, ".endc"])
 
 
 def isf_text(design, data=()):
     """The three injections at band centre."""
-    return isf_deck(design, (PUSH_TUNE_V,), data)
+    return isf_deck(design, tunes=(PUSH_TUNE_V,), data=data)
 
 
 def pn_text(design, data=()):
-    """The three injections at both band edges."""
-    return isf_deck(design, (0.0, 1.0), data)
+    """The three injections at both band edges, which the search finds."""
+    low_ghz, high_ghz = band(design)
+    return isf_deck(design, edges=(low_ghz * 1e9, high_ghz * 1e9), data=data)
 
 
 BENCHES = {"tb_op": op_text, "tb_leak": leak_text, "tb_tune": tune_text, "tb_amp": amp_text, "tb_push": push_text,

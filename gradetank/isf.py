@@ -19,20 +19,26 @@ SOURCES    = ("spiral", "gm", "tank", "bias")
 OFFSET_HZ  = 1e6
 ORDERS     = 7
 
-# windows of the time shifts, in periods after an injection and before the first
-SETTLED  = (5.0, 7.5)
+# windows of the time shifts, in periods after an injection, after the last
+# one and before the first; the benches place injections SPACING cycles apart
+SPACING  = 6
+SETTLED  = (SPACING - 2.25, SPACING - 0.25)
+LATE     = (SETTLED[0] + 4, SETTLED[1] + 4)
 BASELINE = (-3.0, -0.5)
 
 # limits of a usable set of runs
-AMPLITUDE_LIMIT = 0.01    # relative move of the peak in the cycle after an injection
-SPACING_LIMIT   = 0.01    # injection phase off its slot, in cycles
-BASELINE_LIMIT  = 0.01    # phase before the first injection, of the rms phase step
-PERIOD_LIMIT    = 0.002   # period_s against the reference's crossings
-SHARE_LIMIT     = 0.05    # sum of a probe's per-device noise against its figure
-SLIP_LIMIT      = 0.25    # shift of a matched crossing, in periods
-STEPS_PER_PERIOD = 100    # the fewest time steps in a period
+AMPLITUDE_LIMIT  = 0.01   # relative move of the peak in the cycle after an injection
+SPACING_LIMIT    = 0.01   # injection phase off its slot, in cycles
+BASELINE_LIMIT   = 0.01   # phase before the first injection, of the rms phase step
+SETTLE_LIMIT_DB  = 0.5    # L(1 MHz) with each run's unsettled phase taken as an error of its ISF
+SETTLING_LIMIT   = 0.01   # peak before the first injection against the peak before the last
+PERIOD_LIMIT     = 0.002  # period_s against the reference's crossings
+SHARE_LIMIT      = 0.05   # sum of a probe's per-device noise against its figure
+SLIP_LIMIT       = 0.25   # shift of a matched crossing, in periods
+SEARCH_LIMIT_HZ  = 1.0e6  # the search's last pilot against its band edge
+STEPS_PER_PERIOD = 50     # the fewest time steps in a period
 
-KEYS = ("tune_v", "vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
+KEYS = ("tune_v", "vdd_v", "period_s", "step_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
         *(f"inject_{k}_s" for k in range(INJECTIONS)),
         *(f"noise_{run}_{part}" for run in RUNS for part in ("white", "low")))
 
@@ -51,7 +57,7 @@ CARRIED = {"diff": SOURCES, "outp": ("gm",), "tail": ("bias",)}
 # a part of a device's noise in ngspice's noise plot, beside its total
 NOISE_PART  = re.compile(r".*(\.(id|rs|rd|rg|igs|igd|igb|rbdb|rbpb|rbpd|rbps|rbsb|1overf)|_thermal|_1overf)$")
 
-POSITIVE = ("vdd_v", "period_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
+POSITIVE = ("vdd_v", "period_s", "step_s", "dq_c", "inductance_h", "supply_a", "noise_low_hz",
             *(f"noise_{run}_white" for run in RUNS))
 
 LOG_LINE = re.compile(r"\s*isf:(.*)")
@@ -182,15 +188,44 @@ def read_waveform(path):
 # ------------------------------------------------------------------------------
 
 def crossings(time, values):
-    """(rising, falling) zero crossings, linearly interpolated; a sample at
-    exactly zero counts as positive."""
+    """(rising, falling) zero crossings; a sample at exactly zero counts as
+    positive. Each is the root of the cubic through the two samples on either
+    side, because at a fiftieth of the period a straight line between two
+    samples puts a distorted sine's crossing up to 2e-4 rad off, the cubic
+    5e-6 rad. A crossing next to the first or last sample is interpolated
+    linearly."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     negative = values < 0
     found = []
     for index in (np.flatnonzero(negative[:-1] & ~negative[1:]), np.flatnonzero(~negative[:-1] & negative[1:])):
         before, after = values[index], values[index + 1]
-        found.append(time[index] - before * (time[index + 1] - time[index]) / (after - before))
+        root = time[index] - before * (time[index + 1] - time[index]) / (after - before)
+        inner = (index >= 1) & (index + 2 < time.size)
+        if np.any(inner):
+            root[inner] = cubic_root(time, values, index[inner], root[inner])
+        found.append(root)
     return tuple(found)
+
+
+def cubic_root(time, values, index, start):
+    """Root between samples index and index + 1 of the Lagrange cubic through
+    samples index - 1 to index + 2, by Newton's method from start and kept
+    inside the interval."""
+    nodes = np.stack([time[index + k] for k in (-1, 0, 1, 2)])
+    heights = np.stack([values[index + k] for k in (-1, 0, 1, 2)])
+    low, high = time[index], time[index + 1]
+    root = start.copy()
+    for _ in range(6):
+        value, slope = np.zeros_like(root), np.zeros_like(root)
+        for j in range(4):
+            others = [m for m in range(4) if m != j]
+            denominator = np.prod([nodes[j] - nodes[m] for m in others], axis=0)
+            terms = [root - nodes[m] for m in others]
+            value += heights[j] * terms[0] * terms[1] * terms[2] / denominator
+            slope += heights[j] * (terms[1] * terms[2] + terms[0] * terms[2] + terms[0] * terms[1]) / denominator
+        step = np.where(slope != 0, value / np.where(slope != 0, slope, 1), 0)
+        root = np.clip(root - step, low, high)
+    return root
 
 
 def peak(time, values, start, stop):
@@ -249,6 +284,25 @@ def phase_steps(reference, run, injections, period):
     return -2 * math.pi * np.diff(shifts) / period, -2 * math.pi * shifts[0] / period
 
 
+def settling(reference, run, injections, period):
+    """(drift, late), rad: the move of each injection's phase from the window
+    one period ahead of its own to its own, and the move of the last one's
+    phase from its window to the LATE window. Both are zero once the phase has
+    settled before the window. The windows are two periods long because at a
+    step near a 50.5th of the period the grid repeats every second cycle, and
+    so does the error of each crossing."""
+    drift = []
+    for time in injections:
+        ahead = time_shift(reference, run, time + (SETTLED[0] - 1) * period, time + (SETTLED[1] - 1) * period,
+                           period)
+        own = time_shift(reference, run, time + SETTLED[0] * period, time + SETTLED[1] * period, period)
+        drift.append(own - ahead)
+    last = injections[-1]
+    window = time_shift(reference, run, last + SETTLED[0] * period, last + SETTLED[1] * period, period)
+    late = time_shift(reference, run, last + LATE[0] * period, last + LATE[1] * period, period)
+    return -2 * math.pi * np.array(drift) / period, -2 * math.pi * (late - window) / period
+
+
 def injection_phases(rising, injections, period):
     """Phase of each injection after the last rising crossing of the reference, rad."""
     phases = []
@@ -290,6 +344,14 @@ def amplitude_change(reference, run, injections, period):
 # ------------------------------------------------------------------------------
 # ISF
 # ------------------------------------------------------------------------------
+
+def true_period(period, step):
+    """The period that the trapezoidal rule at a fixed step reads as period:
+    it turns w into (2 / h) atan(w h / 2)."""
+    if not 0 < step < period / 2:
+        raise IsfError(f"a step of {step:.6g} s does not resolve a period of {period:.6g} s")
+    return math.pi * step / math.tan(math.pi * step / period)
+
 
 def tank_charge(period, inductance, peak_v):
     """q_max = C_d V_d, with C_d = 1 / (w0^2 L)."""
@@ -383,7 +445,14 @@ def measure_run(folder, edge, run, reference, reference_crossings, injections, p
     if abs(baseline) > BASELINE_LIMIT * spread:
         raise IsfError(f"{path}: the phase before the first injection is {baseline:.3e} rad, past "
                        f"{BASELINE_LIMIT:g} of the rms step of {spread:.3e} rad; the run is not the reference's transient")
-    return steps, change
+
+    # how far the phase still moves in and after the windows
+    try:
+        drift, late = settling(reference_crossings, run_crossings, injections, period)
+    except IsfError as error:
+        raise IsfError(f"{path}: {error}") from None
+    moves = {"drift": float(np.sqrt(np.mean(drift ** 2))) / spread, "late": abs(late) / spread}
+    return steps, change, moves
 
 
 def analyse_edge(folder, edge, values):
@@ -396,7 +465,7 @@ def analyse_edge(folder, edge, values):
     path = folder / f"isf_e{edge}_ref.data"
     reference = read_waveform(path)
     reference_crossings = crossings(*reference)
-    start, stop = injections[0] + BASELINE[0] * period, injections[-1] + SETTLED[1] * period
+    start, stop = injections[0] + BASELINE[0] * period, injections[-1] + LATE[1] * period
     if reference[0][0] > start or reference[0][-1] < stop:
         raise IsfError(f"{path}: runs from {reference[0][0]:.6g} to {reference[0][-1]:.6g} s, "
                        f"not over {start:.6g} to {stop:.6g} s")
@@ -417,13 +486,27 @@ def analyse_edge(folder, edge, values):
     if step > period / STEPS_PER_PERIOD:
         raise IsfError(f"{path}: steps of up to {step:.6g} s, more than a {STEPS_PER_PERIOD}th of the period "
                        f"{period:.6g} s")
-    charge = tank_charge(period, values["inductance_h"], peak(*reference, start, stop))
+
+    # the swing must have settled before the first injection
+    first = peak(reference[0], np.abs(reference[1]), injections[0] - period, injections[0])
+    last = peak(reference[0], np.abs(reference[1]), injections[-1] - period, injections[-1])
+    if abs(first / last - 1) > SETTLING_LIMIT:
+        raise IsfError(f"{path}: the peak before the first injection is {first:.6g} V against {last:.6g} V before the "
+                       f"last, past {100 * SETTLING_LIMIT:g}%; the swing has not settled")
+
+    # q_max and f at the period that the step's warping hides
+    settled = true_period(period, values["step_s"])
+    charge = tank_charge(settled, values["inductance_h"], peak(*reference, start, stop))
 
     # injections
-    figures = {"q_max_c": charge, "f_ghz": 1e-9 / period, "amplitude_change": 0.0, "phases": np.asarray(phases)}
-    coefficients = {}
+    figures = {"q_max_c": charge, "f_ghz": 1e-9 / settled, "amplitude_change": 0.0, "phases": np.asarray(phases),
+               "settling": abs(first / last - 1), "drift": 0.0, "late": 0.0}
+    coefficients, unsettled = {}, {}
     for run in RUNS:
-        steps, change = measure_run(folder, edge, run, reference, reference_crossings, injections, period)
+        steps, change, moves = measure_run(folder, edge, run, reference, reference_crossings, injections, period)
+        figures["drift"] = max(figures["drift"], moves["drift"])
+        figures["late"] = max(figures["late"], moves["late"])
+        unsettled[run] = max(moves.values())
         gamma = charge * steps / values["dq_c"]
         figures[f"gamma_{run}"] = gamma
         coefficients[run] = fourier(phases, gamma)
@@ -446,10 +529,24 @@ def analyse_edge(folder, edge, values):
     }
     figures |= {f"pn_{name}": ratio for name, ratio in parts.items()}
     figures["pn_total"] = sum(parts.values())
+
+    # the phase must have settled before each window: a move of x of a run's
+    # rms step, in a window or after the last one, may stand for an error of
+    # x in each of its ISF values
+    runs_of = {"thermal": "diff", "flicker": "outp", "tail_thermal": "tail", "tail_flicker": "tail"}
+    moved = sum(ratio * (1 + unsettled[runs_of[name]]) ** 2 for name, ratio in parts.items())
+    figures["settle_db"] = dbc(moved) - dbc(figures["pn_total"])
+    if figures["settle_db"] > SETTLE_LIMIT_DB:
+        worst = max(unsettled, key=unsettled.get)
+        raise IsfError(f"{folder / f'isf_e{edge}_{worst}.data'}: the phase still moves by up to "
+                       f"{100 * unsettled[worst]:.1f}% of the run's rms step in or after its window, which may move "
+                       f"L(1 MHz) by {figures['settle_db']:.2f} dB, past {SETTLE_LIMIT_DB:g} dB; the phase has not "
+                       f"settled within the spacing")
     figures |= {f"pn_share_{source}": pn_thermal(share, figures["gamma_rms_diff"], charge)
                 for source, share in shares["diff", "white"].items()}
     figures |= {f"corner_{run}_hz": corner for run, corner in corners.items()}
     figures["power_w"] = values["vdd_v"] * values["supply_a"]
+    figures["tune_v"] = values["tune_v"]
     return figures, coefficients
 
 
@@ -468,10 +565,17 @@ def report_lines(figures, suffix=""):
         ("pn_tail_dbc",         dbc(figures["pn_tail_thermal"] + figures["pn_tail_flicker"])),
         ("pn_tail_thermal_dbc", dbc(figures["pn_tail_thermal"])),
         ("pn_tail_flicker_dbc", dbc(figures["pn_tail_flicker"])),
+        ("gamma_rms_outp",      figures["gamma_rms_outp"]),
+        ("c0_diff",             figures["c0_diff"]),
         ("gamma_rms_tail",      figures["gamma_rms_tail"]),
         ("c0_tail",             figures["c0_tail"]),
         ("f_ghz",               figures["f_ghz"]),
+        ("tune_v",              figures["tune_v"]),
         ("amplitude_change",    figures["amplitude_change"]),
+        ("settling",            figures["settling"]),
+        ("drift",               figures["drift"]),
+        ("late",                figures["late"]),
+        ("settle_db",           figures["settle_db"]),
         ("corner_outp_mhz",     figures["corner_outp_hz"] * 1e-6),
         ("corner_tail_mhz",     figures["corner_tail_hz"] * 1e-6),
         *((f"pn_share_{source}_dbc", dbc(figures[f"pn_share_{source}"])) for source in SOURCES),
@@ -496,10 +600,22 @@ def isf_command(folder):
     return report_lines(figures) + coefficient_lines(coefficients, 0)
 
 
+def band_edge(values, edge, path):
+    """The search's last pilot must run at its band edge."""
+    missing = [key for key in ("target_hz", "search_hz") if key not in values]
+    if missing:
+        raise IsfError(f"{path}: edge {edge} has no {', '.join(missing)}; the search did not reach the band")
+    off = values["search_hz"] - values["target_hz"]
+    if not abs(off) <= SEARCH_LIMIT_HZ:
+        raise IsfError(f"{path}: edge {edge} runs at {values['search_hz']:.6g} Hz against its band edge "
+                       f"{values['target_hz']:.6g} Hz, past {SEARCH_LIMIT_HZ:g} Hz")
+    return values
+
+
 def pn_command(folder):
     path = Path(folder) / "run.log"
     log = read_log(path)
-    results = {edge: analyse_edge(folder, edge, edge_values(log, edge, path)) for edge in (0, 1)}
+    results = {edge: analyse_edge(folder, edge, band_edge(edge_values(log, edge, path), edge, path)) for edge in (0, 1)}
     lines = []
     for edge, (figures, _) in results.items():
         lines += report_lines(figures, f"_edge{edge}")

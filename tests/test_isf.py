@@ -51,23 +51,36 @@ def raised(u):
     return (1 - np.cos(math.pi * np.clip(u, 0, 1))) / 2
 
 
-def waveform(values, edge, run, kick=0.0, offset=0.0):
+def charge_of(values, edge):
+    """q_max as the module takes it, at the period that the step hides."""
+    settled = isf.true_period(values["period_s"], values["step_s"])
+    return isf.tank_charge(settled, values["inductance_h"], AMPLITUDE[edge])
+
+
+def waveform(values, edge, run, kick=0.0, offset=0.0, creep=0.0, late=0.0, sag=0.0):
     """(time, vd): a sine whose phase steps by Gamma(phi_K) dq / q_max over a
     quarter period at each injection. kick raises the amplitude in the two
-    cycles after injection KICKED; offset shifts the phase of the whole run."""
+    cycles after injection KICKED; offset shifts the phase of the whole run.
+    creep adds, from a period ahead of each injection's window to its end, a
+    phase ramp of that share of its own step a period; late adds a ramp of late rad a period after the
+    last injection's window; sag lowers the swing by that share up to the
+    first injection, in every run alike."""
     period = values["period_s"]
     injections = np.array([values[f"inject_{k}_s"] for k in range(isf.INJECTIONS)])
-    time = np.arange(injections[0] - 5 * period, injections[-1] + 9 * period, period / SAMPLES)
+    time = np.arange(injections[0] - 5 * period, injections[-1] + (isf.LATE[1] + 1.5) * period, period / SAMPLES)
     phase = np.full_like(time, offset)
-    amplitude = np.full_like(time, AMPLITUDE[edge])
+    amplitude = AMPLITUDE[edge] * (1 - sag * (1 - raised((time - injections[0]) / period)))
     if run != "ref":
-        charge = isf.tank_charge(period, values["inductance_h"], AMPLITUDE[edge])
+        charge = charge_of(values, edge)
         for k, start in enumerate(injections):
             step = gamma_of(run, 2 * math.pi * ((start / period) % 1)) * values["dq_c"] / charge
             phase += step * raised((time - start) / (0.25 * period) + 0.5)
+            window = np.clip((time - start) / period, isf.SETTLED[0] - 1, isf.SETTLED[1]) - isf.SETTLED[0] + 1
+            phase += creep * step * window
             if k == KICKED:
                 bump = raised((time - start) / (0.1 * period)) - raised((time - start - 2 * period) / period)
-                amplitude *= 1 + kick * bump
+                amplitude = amplitude * (1 + kick * bump)
+        phase += late * np.clip((time - injections[-1]) / period - isf.SETTLED[1], 0, None)
     return time, amplitude * np.sin(2 * math.pi * time / period + phase)
 
 
@@ -195,16 +208,20 @@ def test_isf_mode_prints_the_budget(case, capsys):
     assert isf.main(["isf"]) == 0
     figures = printed(capsys.readouterr().out)
     assert set(figures) == {"gamma_rms", "c0", "pn_1m_dbc", "pn_thermal_dbc", "pn_flicker_dbc", "pn_tail_dbc",
-                            "pn_tail_thermal_dbc", "pn_tail_flicker_dbc", "gamma_rms_tail", "c0_tail", "f_ghz",
-                            "amplitude_change", "corner_outp_mhz", "corner_tail_mhz", "pn_share_spiral_dbc",
+                            "pn_tail_thermal_dbc", "pn_tail_flicker_dbc", "gamma_rms_outp", "c0_diff",
+                            "gamma_rms_tail", "c0_tail", "f_ghz", "tune_v", "amplitude_change", "settling", "drift",
+                            "late", "settle_db", "corner_outp_mhz", "corner_tail_mhz", "pn_share_spiral_dbc",
                             "pn_share_gm_dbc", "pn_share_tank_dbc", "pn_share_bias_dbc"}
 
     # gamma_rms from the diff injection, c0 from outp
     assert figures["gamma_rms"] == pytest.approx(rms_of("diff"), rel=1e-3)
     assert figures["c0"] == pytest.approx(SHAPES["outp"][0], rel=1e-3)
     assert figures["c0_tail"] == pytest.approx(SHAPES["tail"][0], rel=1e-3)
-    assert figures["f_ghz"] == pytest.approx(2.5)
+    # a period of 0.4 ns read at the case's step of 3.948667 ps is, by hand,
+    # tan(pi h / T) / (pi h) = 2.5 (1 + x^2 / 3) with x = 0.0310126
+    assert figures["f_ghz"] == pytest.approx(2.500802, rel=1e-6)
     assert figures["amplitude_change"] < 1e-4
+    assert figures["settling"] < 1e-4 and figures["drift"] < 1e-3 and figures["late"] < 1e-3
 
     def power(name):
         return 10 ** (figures[name] / 10)
@@ -227,7 +244,9 @@ def test_pn_mode_takes_the_worse_edge(case, capsys):
     # the case log's edge 1 draws 1.52 mA from 1.0 V at 1 / 0.42 ns
     worse = edges.index(max(edges))
     power = {0: 1.45e-3, 1: 1.52e-3}[worse]
-    assert figures["f_ghz_edge1"] == pytest.approx(1 / 0.42, rel=1e-5)
+    step = isf.read_log(LOG)[1]["step_s"]
+    assert figures["f_ghz_edge1"] == pytest.approx(math.tan(math.pi * step / 0.42e-9) / (math.pi * step) / 1e9,
+                                                   rel=1e-5)
     assert figures["fom_dbc"] == pytest.approx(
         fom_dbc(figures["pn_1m_dbc"], power, figures[f"f_ghz_edge{worse}"] * 1e9, 1e6), abs=2e-3)
     assert "gamma_rms_edge0" in figures and "c0_tail_edge1" in figures and "gamma_rms" not in figures
@@ -426,7 +445,7 @@ def test_amplitude_limit(tmp_path, monkeypatch, capsys, kick, passes):
 def test_phase_before_the_first_injection(tmp_path, monkeypatch, capsys, factor, passes):
     # the whole diff run shifted by a phase near the limit, 1% of its rms step
     values = isf.read_log(LOG)[0]
-    charge = isf.tank_charge(values["period_s"], values["inductance_h"], AMPLITUDE[0])
+    charge = charge_of(values, 0)
     offset = factor * isf.BASELINE_LIMIT * rms_of("diff") * values["dq_c"] / charge
     folder = write_case(tmp_path / "run", edges=(0,), e0_diff={"offset": offset})
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
@@ -490,9 +509,9 @@ def test_two_injections_in_one_slot_fail():
         isf.check_spacing(phases)
 
 
-@pytest.mark.parametrize("gap, passes", [(7.51, True), (7.49, False)])
+@pytest.mark.parametrize("gap, passes", [(5.76, True), (5.74, False)])
 def test_injections_clear_of_the_previous_window(gap, passes):
-    values = {"period_s": 1.0, **{f"inject_{k}_s": 10.0 + 8.0625 * k for k in range(16)}}
+    values = {"period_s": 1.0, **{f"inject_{k}_s": 10.0 + 6.0625 * k for k in range(16)}}
     values["inject_8_s"] = values["inject_7_s"] + gap
     if passes:
         isf.injection_times(values)
@@ -563,15 +582,15 @@ def test_noise_file_missing_garbled_or_foreign_fails(tmp_path):
         isf.noise_shares(path, 1e-22)
 
 
-@pytest.mark.parametrize("samples, passes", [(100.4, True), (99.6, False)])
-def test_step_of_a_hundredth_of_the_period(tmp_path, monkeypatch, capsys, samples, passes):
+@pytest.mark.parametrize("samples, passes", [(50.4, True), (49.6, False)])
+def test_step_of_a_fiftieth_of_the_period(tmp_path, monkeypatch, capsys, samples, passes):
     monkeypatch.setitem(globals(), "SAMPLES", samples)
     folder = write_case(tmp_path / "run", edges=(0,))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     if passes:
         assert isf.main(["isf"]) == 0
     else:
-        refused(capsys, "isf", "more than a 100th of the period")
+        refused(capsys, "isf", "more than a 50th of the period")
 
 
 def test_runs_carry_only_their_own_sources(case, capsys):
@@ -585,7 +604,157 @@ def test_runs_carry_only_their_own_sources(case, capsys):
     values = isf.edge_values(isf.read_log(case / "run.log"), 0, case / "run.log")
     reference = isf.read_waveform(case / "isf_e0_ref.data")
     start = isf.injection_times(values)[0] + isf.BASELINE[0] * values["period_s"]
-    stop = isf.injection_times(values)[-1] + isf.SETTLED[1] * values["period_s"]
-    charge = isf.tank_charge(values["period_s"], values["inductance_h"], isf.peak(*reference, start, stop))
+    stop = isf.injection_times(values)[-1] + isf.LATE[1] * values["period_s"]
+    settled = isf.true_period(values["period_s"], values["step_s"])
+    charge = isf.tank_charge(settled, values["inductance_h"], isf.peak(*reference, start, stop))
     expected = white * (figures["c0"] / charge) ** 2 / (8 * (2 * math.pi * 1e6) ** 2) * corner / 1e6
     assert figures["pn_flicker_dbc"] == pytest.approx(10 * math.log10(expected), abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Settling, step and band edge
+# ------------------------------------------------------------------------------
+
+def test_true_period_by_hand():
+    # x = pi / 50: the trapezoidal rule reads 1 / (1 - x^2 / 3 ...) of the period
+    assert isf.true_period(1.0, 0.02) == pytest.approx(math.pi * 0.02 / math.tan(math.pi * 0.02), rel=1e-12)
+    assert isf.true_period(1.0, 0.02) == pytest.approx(0.998684, rel=1e-6)
+    assert isf.true_period(1.0, 1e-9) == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("step", [0.0, 0.5, -0.01])
+def test_true_period_of_an_unusable_step_fails(step):
+    with pytest.raises(IsfError, match="does not resolve"):
+        isf.true_period(1.0, step)
+
+
+def test_settling_of_ramps_by_hand(tmp_path, monkeypatch):
+    # creep 0.1 of each step a period moves each step's phase by 0.1 of it
+    # from the window a period ahead of its own to its own; late 2e-5 rad
+    # a period after the last window moves the last one's phase by that rate
+    # times the LATE window's mean crossing time after the window's end. The
+    # crossings of a sine sampled 400 times a period carry up to 1e-6 rad of
+    # interpolation error.
+    monkeypatch.setitem(globals(), "SAMPLES", 400.3)
+    folder = write_case(tmp_path / "run", edges=(0,), e0_diff={"creep": 0.1, "late": 2e-5})
+    values = isf.edge_values(isf.read_log(folder / "run.log"), 0, folder / "run.log")
+    injections, period = isf.injection_times(values), values["period_s"]
+    reference = isf.crossings(*isf.read_waveform(folder / "isf_e0_ref.data"))
+    run = isf.crossings(*isf.read_waveform(folder / "isf_e0_diff.data"))
+    drift, late = isf.settling(reference, run, injections, period)
+    phases = 2 * math.pi * ((injections / period) % 1)
+    steps = gamma_of("diff", phases) * values["dq_c"] / charge_of(values, 0)
+    assert drift == pytest.approx(0.1 * steps, rel=0.01, abs=1e-6)
+    # the last window holds two thirds of its creep, the LATE window all of it
+    assert late == pytest.approx(2e-5 * late_lever(folder) + 0.1 * steps[-1], rel=0.01)
+
+
+def late_lever(folder):
+    """Mean time of the reference's crossings in the last injection's LATE
+    window after the end of its window, in periods."""
+    values = isf.edge_values(isf.read_log(folder / "run.log"), 0, folder / "run.log")
+    period, last = values["period_s"], isf.injection_times(values)[-1]
+    times = np.concatenate(isf.crossings(*isf.read_waveform(folder / "isf_e0_ref.data")))
+    inside = times[(times >= last + isf.LATE[0] * period) & (times <= last + isf.LATE[1] * period)]
+    return float(np.mean(inside) - last) / period - isf.SETTLED[1]
+
+
+def parts_of(figures):
+    """The four parts of L(1 MHz) as power ratios, and the run of each."""
+    names = {"pn_thermal_dbc": "diff", "pn_flicker_dbc": "outp", "pn_tail_thermal_dbc": "tail",
+             "pn_tail_flicker_dbc": "tail"}
+    return {name: (10 ** (figures[name] / 10), run) for name, run in names.items()}
+
+
+def test_settle_bound_by_hand(tmp_path, monkeypatch, capsys):
+    # only the outp run moves after its last window, by x of its rms step,
+    # so only the flicker part grows, by (1 + x)^2
+    monkeypatch.setitem(globals(), "SAMPLES", 400.3)
+    values = isf.read_log(LOG)[0]
+    spread = rms_of("outp") * values["dq_c"] / charge_of(values, 0)
+    lever = late_lever(write_case(tmp_path / "plain", edges=(0,)))
+    folder = write_case(tmp_path / "run", edges=(0,), e0_outp={"late": 0.05 * spread / lever})
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert isf.main(["isf"]) == 0
+    figures = printed(capsys.readouterr().out)
+    parts = parts_of(figures)
+    total = sum(ratio for ratio, _ in parts.values())
+    flicker = parts["pn_flicker_dbc"][0]
+    assert figures["late"] == pytest.approx(0.05, rel=0.01)
+    expected = 10 * math.log10((total + flicker * ((1 + figures["late"]) ** 2 - 1)) / total)
+    # the other runs' phases move by about 1e-3 of their steps through the
+    # interpolation's error, 0.002 dB
+    assert figures["settle_db"] == pytest.approx(expected, abs=3e-3)
+
+
+@pytest.mark.parametrize("factor, passes", [(0.97, True), (1.03, False)])
+def test_settle_limit(tmp_path, monkeypatch, capsys, factor, passes):
+    # the move of the outp run after its last window that lifts L(1 MHz) by
+    # factor times the limit through the flicker part alone
+    monkeypatch.setitem(globals(), "SAMPLES", 400.3)
+    plain = write_case(tmp_path / "plain", edges=(0,))
+    monkeypatch.setenv("SIGNOFF_DIR", str(plain))
+    assert isf.main(["isf"]) == 0
+    parts = parts_of(printed(capsys.readouterr().out))
+    total = sum(ratio for ratio, _ in parts.values())
+    grown = (10 ** (factor * isf.SETTLE_LIMIT_DB / 10) - 1) * total / parts["pn_flicker_dbc"][0]
+    share = math.sqrt(1 + grown) - 1
+    values = isf.read_log(LOG)[0]
+    spread = rms_of("outp") * values["dq_c"] / charge_of(values, 0)
+    folder = write_case(tmp_path / "run", edges=(0,), e0_outp={"late": share * spread / late_lever(plain)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if passes:
+        assert isf.main(["isf"]) == 0
+        figures = printed(capsys.readouterr().out)
+        assert figures["settle_db"] == pytest.approx(factor * isf.SETTLE_LIMIT_DB, rel=5e-3)
+    else:
+        refused(capsys, "isf", "has not settled within the spacing")
+
+
+def test_drift_in_the_window_counts(tmp_path, monkeypatch, capsys):
+    # creep 0.02 of each diff step a period over its window: the drift read
+    # is 0.02 of the steps over the steps with the creep they carry
+    monkeypatch.setitem(globals(), "SAMPLES", 400.3)
+    folder = write_case(tmp_path / "run", edges=(0,), e0_diff={"creep": 0.02})
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert isf.main(["isf"]) == 0
+    figures = printed(capsys.readouterr().out)
+    values = isf.read_log(LOG)[0]
+    injections = np.array([values[f"inject_{k}_s"] for k in range(isf.INJECTIONS)])
+    steps = gamma_of("diff", 2 * math.pi * ((injections / values["period_s"]) % 1))
+    read = steps + 0.02 * (2 * steps + np.concatenate([[0.0], steps[:-1]]))
+    assert figures["drift"] == pytest.approx(0.02 * math.sqrt(np.mean(steps ** 2) / np.mean(read ** 2)), rel=0.02)
+    assert figures["settle_db"] > 0
+
+
+@pytest.mark.parametrize("sag, passes", [(0.0099, True), (0.0101, False)])
+def test_swing_settled_before_the_first_injection(tmp_path, monkeypatch, capsys, sag, passes):
+    runs = {f"e0_{run}": {"sag": sag} for run in ("ref", *isf.RUNS)}
+    folder = write_case(tmp_path / "run", edges=(0,), **runs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if passes:
+        assert isf.main(["isf"]) == 0
+        assert printed(capsys.readouterr().out)["settling"] == pytest.approx(sag, rel=1e-3)
+    else:
+        refused(capsys, "isf", "the swing has not settled")
+
+
+@pytest.mark.parametrize("off, passes", [(0.99e6, True), (-0.99e6, True), (1.01e6, False), (-1.01e6, False)])
+def test_band_edge_limit(case, capsys, off, passes):
+    set_key(case, 1, "search_hz", 2.4835e9 + off)
+    if passes:
+        assert isf.main(["pn"]) == 0
+    else:
+        refused(capsys, "pn", "against its band edge")
+
+
+@pytest.mark.parametrize("key", ["target_hz", "search_hz"])
+def test_band_edge_not_reached_fails(case, capsys, key):
+    set_key(case, 0, key, None)
+    refused(capsys, "pn", "did not reach the band")
+
+
+def test_band_edge_garbled_fails(case, capsys):
+    path = case / "run.log"
+    path.write_text(path.read_text().replace("isf: 1 search_hz 2.483300e+09", "isf: 1 search_hz 2.48e+09GHz"))
+    refused(capsys, "pn", "is not 'isf: EDGE KEY VALUE'")
