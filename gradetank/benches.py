@@ -625,6 +625,13 @@ INJECTED = {"diff": ("OUTN", "OUTP"), "outp": ("OUTP", "XCORE.TAIL"), "tail": ("
 PROBES   = {"diff": ("OUTP", "OUTN"), "outp": ("OUTP", "XCORE.TAIL"), "tail": ("XCORE.TAIL", "VSS")}
 
 
+# A transient's operating point starts from the last solution, and at ss_cold
+# two runs of one edge started 2.8e-5 rad apart from where the run before them
+# had ended. Two operating points first bring every run's start to the same
+# point to the last digits.
+SAME_START = ["op", "destroy $curplot", "op", "destroy $curplot"]
+
+
 def pilot_step_s(design):
     """The pilot's step, a STEP_SHARE-th of the model's shortest period at the
     bench's code with room for the model's error and the corners."""
@@ -819,6 +826,7 @@ def isf_edge(design, edge, tune=None, target=None):
               "save OUTP OUTN vvdd#branch",
               f"let const.stop = const.first + ({last} + {LATE_CYCLES} + 3/2) * const.period",
               "* reference: each injection is placed from its own rising crossing and cycle",
+              *SAME_START,
               "tran $&const.h $&const.stop 0 $&const.h",
               "let vd = v(OUTP) - v(OUTN)",
               f"wrdata isf_e{edge}_ref.data vd"]
@@ -843,6 +851,7 @@ def isf_edge(design, edge, tune=None, target=None):
     for run in INJECTED:
         lines += [f"* run {run}",
                   f"alter va{run} dc = $&const.amp",
+                  *SAME_START,
                   "tran $&const.h $&const.stop 0 $&const.h",
                   "let vd = v(OUTP) - v(OUTN)",
                   f"wrdata isf_e{edge}_{run}.data vd",
