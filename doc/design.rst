@@ -1868,26 +1868,52 @@ drawn, the stand-in goes and the templates stop including the spiral.
 The isf and pn benches take the impulse sensitivity function (ISF) of the
 core from transients, after the Hajimiri model ('Fully integrated
 low-voltage low-power LC VCO', thesis, section 2.3.2). isf runs at band
-centre (Vtune 0.5 V) and pn at both band edges (Vtune 0 and 1.0 V), both at
-the code that design.toml gives the benches at tt. Each edge runs, in one
-ngspice session, the noise of three probes at the operating point, a pilot
-transient, a reference transient and three injected transients. After the
+centre (Vtune 0.5 V) at the code that design.toml gives the benches at tt.
+pn runs at the band edges themselves, 2.400 and 2.4835 GHz, at the Vtune
+that a search finds for each. Each edge runs, in one ngspice session, a
+pilot transient, the noise of three probes at the operating point, a
+reference transient and three injected transients. After the
 deck, signoff runs ``python3 -m gradetank.isf isf`` or ``pn`` from the
 project's root, which reads the deck's files in $SIGNOFF_DIR. The module
 imports only numpy from outside the standard library, so that the system
 python3 can run it.
 
 The pilot runs 1.5 ns to settle and 6 cycles more, and gives the period T.
-The reference and the injected runs then step at T/101, under a hundredth of
-the settled period, for 2 cycles, 16 injections 8 cycles apart and 11.5
-cycles after the last. Injection K is placed from the reference's own rising
-zero crossing of vd = V(OUTP) - V(OUTN) at slot 2 + 8K, plus K/16 of that
-cycle, because the period drifts by parts in 1e4 while the amplitude settles
-and a pilot's period carried over 128 cycles put the sixteenth phase 0.017
-cycle off. Three injections are run, each from its own source: diff (OUTN to
+It also scales the charge kick that starts every transient by the ratio of
+the swing it settles at to the first peak after the kick, so that the
+reference starts near its steady swing. The reference and the injected runs
+then step at T/50.5 for 6 cycles, 2 cycles more, 16 injections 6 cycles apart
+and 11.5 cycles after the last. The share is not a whole number, because on a
+grid locked to the period every crossing and injection falls at the same
+place between two steps, and on the ideal tank at T/50 that alone moved
+single ISF values by 0.4. Injection K is placed from the reference's own
+rising zero crossing of vd = V(OUTP) - V(OUTN) at slot 2 + 6K, plus K/16 of
+that cycle, because the period drifts while the amplitude settles. The
+transients run with a truncation-error tolerance (trtol) of 20 in place of
+ngspice's 7, because a step cut in one run and not in the reference moved
+its later crossings by about 1e-4 rad at a 50th of the period; on the ideal
+tank that gave a c0 of 0.027 and, with the cut gone, -0.001. Three
+injections are run, each from its own source: diff (OUTN to
 OUTP, across the tank), outp (OUTP to TAIL, the path of M1's drain current)
 and tail (TAIL to VSS, MN1's drain current). The charge dq of an injection
 is 0.5% of the model's q_max at tt, 1.31 fC.
+
+The pn bench first runs the pilot at Vtune 0 and 1.0 V at the bench code.
+When 2.400 GHz lies below the first, the search moves one code down in
+frequency, and when 2.4835 GHz lies above the second, one code up, at most
+twice. Each band edge is then found in 6 steps of regula falsi that keep the
+edge between two points and halve the weight of an end that stays (the
+Illinois rule), because the tuning curve is flat near Vtune 0 and a secant
+through the ends lands far from 2.400 GHz. On the tuning curves of
+runs/tuning_curve.md the rule comes within 0.1 MHz of either edge in 6
+steps, where 5 left 0.7 MHz (a calculation on the curves' shape, with the
+band edge placed 2 to 200 MHz above the code's lowest frequency). Each
+pilot's frequency is corrected for its
+step as above. The last pilot of an edge gives the period and kick of that
+edge's runs, and the module refuses an edge whose pilot lies more than
+1 MHz from it. A code that does not reach the band leaves no ISF lines, and
+the module then refuses the run, so the row fails. The search takes 14
+pilots a corner.
 
 An injection is a Gaussian current one step wide from a behavioural source
 whose train of 16 pulses is one node. A pulse source was tried first, and
@@ -1919,16 +1945,31 @@ as well. Weighted by the probe's whole figure, the outp and tail runs counted
 the tail's flicker noise twice, and at tt, band centre, the total read 2.1 dB
 higher (-103.0 against -105.1 dBc/Hz).
 
-The module finds the zero crossings of vd, rising and falling, by linear
-interpolation, and pairs each crossing of a run with the reference's
-crossing of the same index and type. The time shift of injection K is the
-mean shift of the crossings from 5 to 7.5 periods after it, and the shift
-before the first injection is taken from 3 to 0.5 periods ahead of it. The
-phase step is minus 2 pi times the change of shift over the period, so an
-earlier crossing is an advance. Gamma_K is q_max times the step over dq,
-where q_max = C_d V_d, C_d = 1 / (w0^2 L) with the spiral model's inductance,
-and V_d is the peak of vd in the reference over the injections. The same
-q_max normalises the three runs. Gamma_rms is the rms of the 16 values, c0
+The module finds the zero crossings of vd, rising and falling, as the root
+of the cubic through the two samples on either side, and pairs each crossing
+of a run with the reference's crossing of the same index and type. At a 50th
+of the period a straight line between two samples puts a distorted sine's
+crossing up to 2e-4 rad off, the cubic 5e-6 rad. The time shift of injection
+K is the mean shift of the crossings from 3.75 to 5.75 periods after it, and
+the shift before the first injection is taken from 3 to 0.5 periods ahead of
+it. The phase step is minus 2 pi times the change of shift over the period,
+so an earlier crossing is an advance. Gamma_K is q_max times the step over
+dq, where q_max = C_d V_d, C_d = 1 / (w0^2 L) with the spiral model's
+inductance, and V_d is the peak of vd in the reference over the injections.
+w0 is taken at the period that the trapezoidal rule hides, T h / (pi tan(pi
+h / T)) for a step h, which at T/50.5 is 0.13% shorter than the simulated
+period; f_ghz and the FOM use it too. The same q_max normalises the three
+runs.
+
+The phase must have settled before each window. For every injection the
+module reads how far its shift moves from the window one period ahead to its
+own (both two periods long, because at a step near T/50.5 the grid repeats
+every second cycle and so does each crossing's error), and for the last one
+how far it moves from its window to a window 4 periods later, before the run
+ends. Each run's larger move, as a share of its rms phase step, is taken as
+an error of that share in every ISF value of the run, and the parts of
+L(1 MHz) that the run carries are raised by it. When that raises L(1 MHz) by
+more than 0.5 dB the run is refused; the bound is printed as settle_db. Gamma_rms is the rms of the 16 values, c0
 is twice their mean, and c1 to c7 are printed with their phases in a table
 after the figures.
 
@@ -1979,11 +2020,24 @@ VDD times the reference's mean supply current.
      - the two tail parts together and apart, dBc/Hz
    * - gamma_rms_tail, c0_tail
      - Gamma_rms and c0 of the tail run
+   * - gamma_rms_outp, c0_diff
+     - Gamma_rms of the outp run and c0 of the diff run
    * - f_ghz
-     - 1 / period_s
+     - the frequency of the reference, its step's warping taken out
+   * - tune_v
+     - the Vtune of the edge
    * - amplitude_change
      - largest relative move of the peak of abs(vd) in the cycle after an
        injection, over the three runs
+   * - settling
+     - the peak of vd before the first injection against that before the
+       last, relative
+   * - drift, late
+     - largest move of a run's phase from the window a period ahead to its
+       own, and of the last injection's phase from its window to 4 periods
+       later, as shares of the run's rms phase step
+   * - settle_db
+     - how far those moves, taken as ISF errors, could raise L(1 MHz), dB
    * - pn_share_spiral_dbc, pn_share_gm_dbc, pn_share_tank_dbc,
        pn_share_bias_dbc
      - the thermal part through each source's share of the diff noise, dBc/Hz
@@ -2001,7 +2055,13 @@ usable set of runs are listed in the following table.
    * - amplitude after an injection, against the reference (dq too large)
      - 1%
    * - time step in the reference over the injections
-     - a hundredth of the period
+     - a fiftieth of the period
+   * - peak of vd before the first injection against that before the last
+     - 1%
+   * - L(1 MHz) with each run's unsettled phase taken as an ISF error (settle_db)
+     - 0.5 dB above the figure
+   * - the search's last pilot against its band edge (pn)
+     - 1 MHz
    * - injection phase off its sixteenth of a cycle
      - 0.01 cycle
    * - phase before the first injection
@@ -2013,16 +2073,14 @@ usable set of runs are listed in the following table.
    * - shift of a paired crossing
      - 0.25 period
    * - next injection after the window of the last
-     - more than 7.5 periods
+     - more than 5.75 periods
 
 A run is also refused when a file is missing, empty or garbled, when its
 header is not a time column with vd, when time does not increase, when its
 crossing count before the first injection differs from the reference's, or
 when no injection moved its phase. The per-device noise falls 2% short of
 the probe's figure at tt, because ngspice itemises no noise of the
-varactors' behavioural resistors. Linear interpolation reads each phase step
-long by up to (w0 h)^2 / 6 for a time step h when every crossing falls at
-the same place between two samples, 0.04% at T/101.
+varactors' behavioural resistors.
 
 The cross-checks are listed in the following table, with their cases and
 results.
@@ -2036,8 +2094,9 @@ results.
    * - ISF on an ideal tank (tests/test_isf_benches.py)
      - the isf deck on an RLC tank of 9 nH with a cubic negative resistor
        at 2.40 GHz and 1.2 Vpp
-     - Gamma_rms 0.7076 against 1/sqrt(2), within 2%; c0 -0.0028, within
-       0.02 of zero; tail run 4e-10 (run of 347b87a)
+     - Gamma_rms 0.7046 against 1/sqrt(2), within 2%; c0 -0.008, within
+       0.02 of zero; tail run 1e-11; settle_db 0.07 dB (run of 4f62504;
+       at T/101 before it, 0.7076 and -0.0028)
    * - ISF post-processing (tests/test_isf.py)
      - synthetic runs with a known ISF of two harmonics and a c0
      - c0 and Gamma_rms within 0.1%
