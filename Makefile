@@ -226,7 +226,8 @@ extracted: netlist layout
 # and its own routing (signoff/vco2g44.toml)
 core-netlist: $(VENV_READY) netlist layout
 	/usr/bin/time -f "core-netlist time: %U s user, %S s system, %e s elapsed" \
-	    $(PYTHON) -m gradetank.core_netlist --build $(BUILD) --out $(BUILD)/vco2g44/vco2g44_core.composed.spice
+	    $(PYTHON) -m gradetank.core_netlist --design $(DESIGN) --build $(BUILD) \
+	    --out $(BUILD)/vco2g44/vco2g44_core.composed.spice
 
 # the tuning curve of every code at tt, doc/figures/tuning_curve.png and
 # runs/tuning_curve.md; outside CI

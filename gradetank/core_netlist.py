@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from gradetank import extraction
+from gradetank import design as design_file, extraction, gm_admittance, reduction, tables
 
 CORE  = "vco2g44_core"
 CELLS = ("vco2g44_gm", "vco2g44_tank", "vco2g44_bias")
@@ -164,6 +164,116 @@ def merged(body, where):
 
 
 # ------------------------------------------------------------------------------
+# Resistance network
+# ------------------------------------------------------------------------------
+
+# The gm cell's rc extraction is a mesh of some 1,600 resistors, most of them
+# far larger than the paths beside them, which fills every matrix factor of
+# a transient. Its network is reduced, and gm_admittance holds the reduced
+# cell to the full one.
+REDUCED = "vco2g44_gm"
+
+
+def element_nodes(line, where):
+    """The nodes of a capacitor or subcircuit line."""
+    words = line.split()
+    kind = words[0][:1].lower()
+    if kind == "c" and len(words) == 4:
+        return words[1:3]
+    if kind == "x":
+        at = max((k for k, word in enumerate(words) if "=" not in word), default=0)
+        if at >= 2:
+            return words[1:at]
+    raise NetlistError(f"{where}: '{line}' is not a resistor, capacitor or subcircuit line")
+
+
+def terminal_classes(others, piece_of, where):
+    """{node: class} of transistor terminals that serve one role alone. A
+    class is the gate or the diffusions of one kind of finger on one piece of
+    wiring, or every body terminal of a piece, whose currents are small.
+    Terminals of capacitors and other devices keep their own nodes."""
+    found, alone = {}, set()
+    kinds = {}
+    for line in others:
+        words = line.split()
+        model = next((word for word in words if word.lower() in MOS), None)
+        if words[0][:1].lower() != "x" or model is None:
+            alone.update(element_nodes(line, where))
+            continue
+        at = words.index(model)
+        nets, values = words[1:at], parameters(words[at + 1:], f"{where}: {words[0]}")
+        if len(nets) != 4 or not {"w", "l"} <= set(values):
+            raise NetlistError(f"{where}: '{line}' is not 'X d g s b model w= l= ...'")
+        drain, gate, source, body = (piece_of.get(net, net) for net in nets)
+        kind = (model.lower(), round(values["l"], 6), round(values["w"] / values.get("nf", 1), 6), gate, body,
+                tuple(sorted((drain, source))))
+        kinds[words[0]] = (kind, nets)
+    order = sorted(set(kind for kind, _ in kinds.values()))
+    for kind, (drain, gate, source, body) in kinds.values():
+        index = order.index(kind)
+        for net, label in ((gate, f"gate{index}"), (drain, f"diffusion{index}"), (source, f"diffusion{index}"),
+                           (body, "body")):
+            found.setdefault(net, set()).add(label)
+    return {net: labels.pop() for net, labels in found.items() if len(labels) == 1 and net not in alone}
+
+
+def reduced_network(ports, body, where):
+    """The body with its resistance network reduced: the nodes that touch
+    only resistors eliminated exactly, each class of transistor terminals
+    joined as one node, and negligible resistors dropped. Fingers keep a
+    line each. Returns the body and a summary, or the body and None when it
+    holds no resistor."""
+    conductances, others = {}, []
+    for line in body:
+        words = line.split()
+        if words[0][:1].lower() != "r":
+            others.append(line)
+            continue
+        try:
+            value = spice_number(words[3])
+        except (IndexError, ValueError):
+            raise NetlistError(f"{where}: '{line}' is not 'R a b ohms'") from None
+        if len(words) != 4 or value <= 0:
+            raise NetlistError(f"{where}: '{line}' is not 'R a b ohms'")
+        if words[1] != words[2]:
+            pair = tuple(sorted(words[1:3]))
+            conductances[pair] = conductances.get(pair, 0.0) + 1 / value
+    if not conductances:
+        return body, None
+
+    terminals = [element_nodes(line, where) for line in others]
+    kept = set(ports).union(*terminals)
+    piece_of = {}
+    for piece in reduction.components(reduction.adjacency(conductances)):
+        name = next((node for node in piece if node in ports), piece[0])
+        piece_of.update(dict.fromkeys(piece, name))
+    classes = terminal_classes(others, piece_of, where)
+    exact = reduction.eliminate(conductances, kept)
+    try:
+        joined, renamed, negative_share = reduction.grouped(exact, set(ports), classes)
+    except reduction.ReductionError as error:
+        raise NetlistError(f"{where}: {error}") from None
+    final = reduction.negligible(joined)
+
+    lines = []
+    for line, nodes in zip(others, terminals):
+        words = line.split()
+        moved = [renamed.get(node, node) for node in nodes]
+        if words[0][:1].lower() == "c" and moved[0] == moved[1]:
+            continue
+        lines.append(" ".join([words[0], *moved, *words[1 + len(nodes):]]))
+    for index, ((a, b), value) in enumerate(final.items()):
+        lines.append(f"Rr{index} {a} {b} {1 / value:.6g}")
+    before = set(piece_of) | set().union(*terminals)
+    after = {node for pair in final for node in pair} | {renamed.get(node, node) for nodes in terminals
+                                                          for node in nodes}
+    report = {"resistors_before": len(body) - len(others), "resistors": len(final),
+              "nodes_before": len(before - set(ports)), "nodes": len(after - set(ports)),
+              "negative_share": negative_share}
+    return lines, report
+
+
+# ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
 
@@ -253,15 +363,20 @@ def compose(schematic_text, core_c_text, cells_c_texts, cells_texts):
     for index, (pair, value) in enumerate(kept.items()):
         lines.append(f"Cr{index} {names[pair[0]]} {names[pair[1]]} {value:.6g}")
     lines.append(f".ends {CORE}")
-    devices = 0
+    devices, reduced = 0, None
     for cell, text in cells_texts.items():
         cell_ports, cell_body = subcircuit(text, cell, f"{cell} netlist")
         cell_body = merged(cell_body, f"{cell} netlist")
+        if cell == REDUCED:
+            full = cell_body
+            cell_body, summary = reduced_network(cell_ports, cell_body, f"{cell} netlist")
+            if summary is not None:
+                reduced = {**summary, "full": (cell_ports, full), "reduced": (cell_ports, cell_body)}
         devices += sum(1 for line in cell_body if line[:1].lower() == "x")
         lines += ["", f".subckt {cell}_in_core {' '.join(cell_ports)}", *cell_body, f".ends {cell}_in_core"]
     report = {"routing_ff": sum(kept.values()) * 1e15, "left_out_ff": left_out * 1e15,
               "core_ff": wiring * 1e15, "c_diff_ff": differential_ff(kept), "capacitors": len(kept),
-              "devices": devices}
+              "devices": devices, "reduced": reduced}
     return "\n".join(lines) + "\n", report
 
 
@@ -290,8 +405,9 @@ def signoff_cells(config):
     return found
 
 
-def build(config, limits, build_folder, out):
-    """Extracts the core and its cells and writes the composed netlist."""
+def build(config, limits, design, build_folder, out):
+    """Extracts the core and its cells and writes the composed netlist once
+    the reduced gm cell holds to the full one."""
     cells = signoff_cells(config)
     missing = [name for name in (CORE, *CELLS) if name not in cells]
     if missing:
@@ -312,6 +428,16 @@ def build(config, limits, build_folder, out):
     cells_c = {cell: extracted(cell, "c") for cell in CELLS}
     placed = {cell: cells_c[cell] if cells[cell][1] == "c" else extracted(cell, cells[cell][1]) for cell in CELLS}
     text, report = compose(read(Path(build_folder) / "xschem" / f"{CORE}.spice"), core_c, cells_c, placed)
+
+    # a stale netlist must not outlive a failed check
+    Path(out).unlink(missing_ok=True)
+    if report["reduced"] is not None:
+        try:
+            corner = {item.name: item for item in tables.read_corners(limits)}["tt"]
+            report["admittance"] = gm_admittance.check({name: report["reduced"][name] for name in ("full", "reduced")},
+                                                       corner, design_file.load(design), folder / "admittance")
+        except (KeyError, tables.TableError, design_file.DesignError, gm_admittance.AdmittanceError) as error:
+            raise NetlistError(f"gm admittance: {error}") from None
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return report
@@ -321,14 +447,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gradetank.core_netlist")
     parser.add_argument("--config", default="signoff/vco2g44.toml")
     parser.add_argument("--limits", default="signoff/vco2g44.limits.toml")
+    parser.add_argument("--design", default="designs/vco2g44/design.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--out", default="build/vco2g44/vco2g44_core.composed.spice")
     args = parser.parse_args(argv)
     try:
-        report = build(args.config, args.limits, args.build, args.out)
+        report = build(args.config, args.limits, args.design, args.build, args.out)
     except NetlistError as error:
         print(f"core-netlist: {error}")
         return 1
+    reduced = report["reduced"]
+    if reduced is not None:
+        print(f"core-netlist: {REDUCED} reduced from {reduced['resistors_before']} resistors on "
+              f"{reduced['nodes_before']} inner nodes to {reduced['resistors']} on {reduced['nodes']}, negative "
+              f"couplings of up to {100 * reduced['negative_share']:.1f}% of a node's own conductance dropped")
+        print(f"core-netlist: {REDUCED} admittance at tt, reduced against full, errors of |Y| within "
+              f"{100 * gm_admittance.LIMIT:g}%")
+        print(gm_admittance.table(report["admittance"]))
     print(f"core-netlist: {args.out}, routing {report['routing_ff']:.2f} fF in {report['capacitors']} capacitors "
           f"of the core's {report['core_ff']:.1f} fF, {report['left_out_ff']:.2f} fF left out, "
           f"differential {report['c_diff_ff']:.2f} fF, {report['devices']} devices")
