@@ -2415,6 +2415,78 @@ current as its fingers and 1.0% less capacitance (tests/test_core_netlist.py).
 Varactors keep a line each, so that each draws its own mismatch sample.
 Sign-off's lvs and pex match the netlist against the core's schematic.
 
+The gm cell's rc extraction holds 1,644 resistors on 283 inner nodes for
+50 fingers. Magic's mesh has no node of exactly two resistors, and many
+nodes join 10 to 28, so it filled most of the matrix factor of every time
+step. The composition reduces it before the cell is placed
+(gradetank/reduction.py). The nodes that touch only resistors are first
+eliminated exactly by Kron reduction, the node of fewest resistors first,
+which leaves on each piece of wiring its port and the terminals of the
+devices and capacitors. The terminals of one role are then joined as one
+node a piece. A role is the gate or the diffusions of one kind of finger
+(model, length, finger width and the pieces that its gate, body and
+diffusions reach), or every body terminal of a piece, whose currents are
+junction currents alone. A terminal that also holds a capacitor or serves
+two roles keeps its own node. The joined node carries the mean voltage of
+its terminals when their current splits evenly, so its conductances are
+the inverse of the piece's transfer resistances averaged over each group.
+The averaging leaves negative couplings beside the capacitor nodes of TAIL
+and VB, of up to 6.4% of a node's own conductance, and these are dropped.
+One above 10% would join its two groups instead. Resistors under 0.1% of
+both their nodes' own conductance are dropped last. Every finger keeps its
+line, so that each draws its own mismatch sample. Fingers joined as
+devices of nf fingers on the shared nodes moved the common-mode admittance
+by 0.72% at 2 f0, through BSIM4's geometry of nf fingers, so they are not
+joined. The reduced cell holds 123 resistors on 34 inner nodes.
+
+``make core-netlist`` holds the reduced cell to the full one in one AC run
+of both at tt (gradetank/gm_admittance.py). OUTP and OUTN sit at VDD, TAIL
+at 0.3 V and VB at its bias, as the op bench starts its copy of the cell.
+The differential admittance across OUTP and OUTN, the common-mode
+admittance of the two together and the driving-point admittance at TAIL
+are compared at f0, the first small-signal f0 of design.toml, and at 2 f0.
+Each real and imaginary part must lie within 0.5% of the full admittance's
+magnitude, or the command fails and writes no netlist. The command prints
+every comparison. At 2a7d659 the largest error was 0.040%, in the real
+part of the common-mode admittance at 2 f0. The same comparison at the
+other six corners gave at most 0.061% (ss_cold). Sign-off's lvs and pex
+pass on the core with the reduced cell.
+
+The saving was measured at 2a7d659 against the full network of 9b3090e on
+one host, in three rounds of ``ngspice -b`` with both decks at once and
+each alone on its core. The transient is the isf bench's deck at tt, as
+``signoff sim`` writes it with its cells, cut to 12 ns at T/126, and the op
+bench's deck is the one that ``signoff sim signoff/vco2g44.toml op --corner
+tt`` writes. The op bench holds two cores and the gm cell xgm2, which
+sign-off extracts itself with its full network. The figures of the first
+round, the median one, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - User CPU (s), full, reduced
+     - Equations, full, reduced
+     - Fill-in non-zeroes, full, reduced
+   * - Transient, 12 ns
+     - 11.85, 9.48
+     - 870, 621
+     - 9,855, 1,134
+   * - op bench at tt
+     - 5.71, 2.61
+     - 2,187, 1,689
+     - 23,043, 10,411
+
+The transient took 0.75 to 0.80 of its CPU over the rounds, with the
+matrix factor down from 2.42 to 0.38 s. The rest is device evaluation,
+mostly of the varactors. The op bench took 0.44 to 0.46 of its CPU.
+Through ``signoff sim`` at tt the op bench gives f0 of 2.3806 and
+2.6759 GHz at the band edges against 2.3805 and 2.6757 GHz at 9b3090e, and
+a start-up ratio of 3.173 against 3.177. The tune bench gives the edges
+2.3459 and 2.5704 GHz at code 4 against 2.3459 and 2.5702 GHz, and over its
+20 mismatch samples 2.3169 to 2.3501 GHz and 2.5308 to 2.5736 GHz against
+2.3168 to 2.3501 GHz and 2.5307 to 2.5735 GHz.
+
 7.6 Results on the drawn core
 -----------------------------
 

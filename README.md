@@ -96,8 +96,11 @@ designs/vco2g44/parasitics.toml (doc/design.rst, sections "Layout
 parasitics" and "Fits of the tank and of the core's routing"), and `make
 parasitics-check` writes the rebuild and holds it to the committed file
 within the extraction's scatter. `make core-netlist` writes the core's
-netlist that sign-off simulates, `make extracted` copies signoff's
-extractions of the cells to build/vco2g44 for the tests, and `make redraw`
+netlist that sign-off simulates, with the gm cell's resistance network
+reduced, and fails when the reduced cell's admittance leaves the full
+one's (doc/design.rst, section "Core netlist"). `make extracted` copies
+signoff's extractions of the cells to build/vco2g44 for the tests, and
+`make redraw`
 writes the committed schematics, netlists, layouts and core netlist again
 from design.toml, as the planted
 faults cross_pair_halved and varactor_undersized do. `make tuning-curve` runs
