@@ -160,6 +160,6 @@ def check(cells, corner, design, folder):
     f0, vb = conditions(design)
     try:
         log = tables.run_ngspice(folder, deck(cells, corner, f0, vb), name="admittance")
-    except tables.TableError as error:
+    except (tables.TableError, OSError) as error:
         raise AdmittanceError(str(error)) from None
     return judged(compared(admittances(log)))
