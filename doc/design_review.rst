@@ -390,3 +390,73 @@ corners, and that the 5% capacitance tolerance fits a bank of 8 codes, with
 corners and the tolerance. With the design of section 5 of the design notes
 the codes that cover the band at the three capacitances lie within the
 8 codes at every corner (design.toml, key codes).
+
+
+5 Review of the phase-noise change
+==================================
+
+A reviewer read the plan's account of what sets the phase noise, the model's
+large-signal and noise terms, the phase-noise study and the budgets, against
+the requirements and the pn figures of the CI run of dfe9be1. Its figures are
+short calculations, not simulations. The findings and their cover are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - The pn bench ran at Vtune 0 and 1.0 V, outside the band by the
+       coverage margin (2.596 GHz at tt for the upper one). The varactors'
+       slope against the swing is not monotonic in Vtune, so both ends of
+       the tuning range could be quiet while 2.4835 GHz sits on the knee.
+     - The phase-noise points are the Vtune values at which the covering
+       code gives 2.400 and 2.4835 GHz, which the bench finds.
+     - The pn bench's search (design notes, section 6.5).
+       tests/test_isf_benches.py holds the search's Vtune within 1 mV of a
+       hand interpolation on an ideal tank and fails the pn run of a code
+       that does not reach the band; tests/test_isf.py refuses an edge whose
+       last pilot lies more than 1 MHz from its band edge.
+   * - Q2
+     - Gamma_rms and C0 fitted at band centre and checked at tt only miss
+       where the failing parts live: C0 runs from 0.02 to 0.90 over the
+       corners, and a candidate could meet the model's -109 dBc/Hz at
+       ff_cold and read about -96 on the bench.
+     - The amplitude-to-frequency slope from the describing function at
+       every corner and both phase-noise points, fits at tt and at the
+       worst corner, and the 3 dB model check at every corner.
+     - Not built yet: ``gradetank:model:phase_noise`` on the pending list.
+   * - Q3
+     - At 90 CPU-seconds an edge the 20 Monte Carlo isf edges alone need 30
+       CPU-minutes against the 12 given to all Monte Carlo rows, and the
+       120-minute interim on 2 cores breaks the 60-minute requirement.
+     - A budget table whose rows add up to 100 CPU-minutes, 51 for the 34
+       isf edges, and the isf and pn cut made first.
+     - runs/isf_cost.md measures one edge against the long form lever by
+       lever (design notes, section 6.7). Where an edge stays above its
+       share, ``gradetank:budget:isf`` gives the best figure and the
+       attempts.
+   * - Q4
+     - An AC-coupled varactor's bias resistor puts 4kTR onto the varactors,
+       and its time constant (22 cycles at 10 kohm) is longer than the
+       injection spacing, so each injection would leak into the next
+       reading.
+     - A noise-carrying node that a change adds gets its own injection site
+       and model term; the spacing follows the measured phase settling, and
+       the bench fails when the phase has not settled.
+     - The design has no such node yet. gradetank.isf reads how far each
+       run's phase still moves in and after its windows and refuses an edge
+       where that could raise L(1 MHz) by more than 0.5 dB; tests/test_isf.py
+       holds the bound by hand and the refusal just past it.
+   * - Q5
+     - A decap on TAIL needs 1.9 to 2.8 nF to divert half the tail noise at
+       1 MHz, and kv1 = kv2 matches slopes against a common mode that the
+       centre tap holds at VDD.
+     - Both dropped as phase-noise levers; the cancellation kept for
+       pushing; longer MN0 and MN1 added as a lever.
+     - The phase-noise study, not run yet (``gradetank:aux_pair_study`` and
+       the open issues on the phase noise).

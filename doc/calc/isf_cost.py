@@ -181,6 +181,33 @@ def merged_network(text, cell="vco2g44_gm_in_core"):
     return text[:found.start(2)] + "\n" + "\n".join(kept) + "\n" + text[found.end(2):]
 
 
+def full_core(build=ROOT / "build"):
+    """The composed core with the gm cell's resistance network as extracted,
+    from the extractions that 'make core-netlist' left in build/core_netlist."""
+    from gradetank import core_netlist
+    folder = build / "core_netlist"
+    cells = core_netlist.signoff_cells(ROOT / "signoff" / "vco2g44.toml")
+
+    def extraction(cell, setting):
+        path = folder / f"{cell}.{setting}.spice"
+        if not path.is_file():
+            raise CostError(f"{path} is missing; 'make core-netlist' writes it")
+        return path.read_text()
+
+    cells_c = {cell: extraction(cell, "c") for cell in core_netlist.CELLS}
+    placed = {cell: extraction(cell, cells[cell][1]) for cell in core_netlist.CELLS}
+    schematic = (build / "xschem" / f"{core_netlist.CORE}.spice").read_text()
+    text, report = core_netlist.compose(schematic, extraction(core_netlist.CORE, "c"), cells_c, placed)
+    if report["reduced"] is None:
+        raise CostError("the composed core holds no reduced network")
+    ports, body = report["reduced"]["full"]
+    cell = f"{core_netlist.REDUCED}_in_core"
+    pattern = re.compile(rf"^\.subckt {cell} .*?^\.ends {cell}$", re.M | re.S)
+    if len(pattern.findall(text)) != 1:
+        raise CostError(f"the composed core holds no single {cell}")
+    return pattern.sub(lambda _: "\n".join([f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}"]), text)
+
+
 def without_injections(code):
     return "\n".join(line for line in code.splitlines() if not re.match(r"b(pulses|diff|outp|tail)\b", line))
 
@@ -343,14 +370,20 @@ def main():
 
     long_code = revision_code(args.base, folder / "base")
     package = ROOT
-    jobs = {"base": (instrumented(long_code), CORE)}
+    (folder / "variants").mkdir(parents=True, exist_ok=True)
+    core_text = full_core()
+    full = folder / "variants" / "full_core.spice"
+    full.write_text(core_text)
+
+    # the long form on the full network, each bench lever on it too, and the
+    # long form on the reduced network that the benches now simulate
+    jobs = {"base": (instrumented(long_code), full), "netlist": (long_code, CORE)}
     for name, (_, moved) in LEVERS.items():
-        jobs[name] = (code_of(package, LONG_SETTINGS | moved), CORE)
+        jobs[name] = (code_of(package, LONG_SETTINGS | moved), full)
+    jobs["final"] = (code_of(package, {}), CORE)
 
     # shares within a step, on the long form's pilot lengthened
     step_code = pilot_transient(long_code)
-    core_text = CORE.read_text()
-    (folder / "variants").mkdir(parents=True, exist_ok=True)
     variants = {"step_full": (step_code, core_text), "step_joined": (step_code, joined_varactors(core_text)),
                 "step_merged": (step_code, merged_network(core_text)),
                 "step_bare": (without_injections(step_code), core_text)}
@@ -368,6 +401,8 @@ def main():
     lever_figures = {}
     for name, (_, moved) in LEVERS.items():
         lever_figures[name] = figures_of(folder / name, package, isf_patches(LONG_SETTINGS | moved))
+    lever_figures["netlist"] = figures_of(folder / "netlist", folder / "base" / "package", {})
+    lever_figures["final"] = figures_of(folder / "final", package, {})
 
     steps = {}
     for name in variants:
@@ -423,11 +458,14 @@ def write_report(path, start, base, results, profile, steps, base_figures, lever
               f"the long form (Gamma_rms within {100 * GAMMA_LIMIT:g}%, c0 within {100 * C0_LIMIT:g}% of Gamma_rms,"
               f" L(1 MHz) within {PN_LIMIT_DB:g} dB).", "",
               "| lever | what moves | CPU, s | ratio to long form | holds |", "|---|---|---|---|---|"]
-    for name, (label, _) in LEVERS.items():
+    rows = [(name, label) for name, (label, _) in LEVERS.items()]
+    rows += [("netlist", "the long form on the gm cell's reduced network"),
+             ("final", "this revision's isf bench on the reduced network")]
+    for name, label in rows:
         _, holds = compare(base_figures, lever_figures[name])
         lines.append(f"| {name} | {label} | {results[name][0]:.1f} | {results[name][0] / total:.3f} | "
                      f"{'yes' if holds else 'no'} |")
-    for name in LEVERS:
+    for name, _ in rows:
         rows, _ = compare(base_figures, lever_figures[name])
         lines += ["", f"Figures of lever '{name}' against the long form.", "",
                   "| figure | long form | lever | change |", "|---|---|---|---|",

@@ -106,7 +106,10 @@ from design.toml, as the planted
 faults cross_pair_halved and varactor_undersized do. `make tuning-curve` runs
 the tune bench's deck at every code over Vtune at tt into
 doc/figures/tuning_curve.png and runs/tuning_curve.md, and `make isf-figure`
-runs the isf bench at tt into doc/figures/isf.png and runs/isf.md.
+runs the isf bench at tt into doc/figures/isf.png and runs/isf.md. `make
+isf-cost` profiles one edge of the isf bench at tt and measures each cost
+lever against the bench of revision 9b3090e (ISF_COST_BASE) on the same host,
+into runs/isf_cost.md.
 `make thesis-fom` prints the figure of merit of the reference thesis beside
 its claim, `make datasheet` writes the CACE datasheet cace/vco2g44.yaml, and
 `make cace` makes one CACE pass each of the startup row and of coverage_low
