@@ -276,9 +276,9 @@ gm-parasitics: $(VENV_READY) netlist spiral
 	/usr/bin/time -f "gm-parasitics time: %U s user, %S s system, %e s elapsed" \
 	    env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/gm_parasitics.py --revisions $(GM_REVISIONS)
 
-# op bench on the extracted gm cell at every corner's covering code, with the
+# op bench on the drawn core at every corner's covering code, with the
 # cross pair halved at ss, runs/op_corners.md
-op-corners: $(VENV_READY) netlist spiral extracted
+op-corners: $(VENV_READY) netlist spiral extracted core-netlist
 	/usr/bin/time -f "op-corners time: %U s user, %S s system, %e s elapsed" \
 	    env PYTHONPATH=$(CURDIR) $(PYTHON) doc/calc/op_corners.py --revision $$(git rev-parse --short HEAD)
 

@@ -2259,14 +2259,75 @@ ISF from OUTP to TAIL from 0.120 to 0.199 and Gamma_rms from 0.759 to 0.784
 (CI run of 3466b69). The flicker part follows C0, from -111.3 dBc/Hz in the
 sample of the least C0 to -107.1 in that of the largest.
 
-An edge takes 554 s of CPU alone at tt (signoff sim at e28d806). In the CI
-run of 3466b69, with every core busy, pn took 17.7 to 20.2 minutes a corner
-and an isf sample 5.9 to 6.8, against the 4 CPU-minutes a corner that the
-issue allows for isf and pn together. Sign-off then took 15,892 s of CPU and
-2,384 s on the 8 cores, and the whole run 53 minutes. An edge holds about 59,000 steps of 6 to 6.5 ms on the
-extracted gm cell, of which the 48 varactor instances take about 55%. The
-overrun stands on the pending list (gradetank:budget:isf).
+The figures above were taken at Vtune 0 and 1.0 V with the long form of the
+benches (steps of T/101, injections 8 cycles apart). The benches now take
+the band edges themselves, at the bench's cost of section 6.7.
 
+
+6.7 Cost of the isf and pn benches
+----------------------------------
+
+One edge of the isf bench at tt, alone on one core, took 206.6 s of CPU in
+the long form of revision 9b3090e and 56.7 s as now built, 0.274 of it, with
+every figure within the limits below (runs/isf_cost.md, ``make isf-cost``,
+run of 6a80277). The long form spends a quarter of its time in each of its
+four transients, 3% in the pilot and 0.2% in the six noise analyses, so a
+noise run shared by a corner's two edges would save nothing worth its
+bookkeeping. Within a step the 54 varactor instances take about 53%, the gm
+cell's resistance network 21 to 34% (matrix fill above all) and the
+injection sources 8 to 23%, the spread being that of one transient on a
+loaded host.
+
+Each lever was measured alone on that edge against the long form, which it
+must hold within 3% in Gamma_rms of each injection, within 3% of that
+injection's Gamma_rms in its c0, and within 0.3 dB in L(1 MHz). The levers
+and their ratios of CPU are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - CPU against the long form
+     - Holds
+   * - kick scaled by the pilot, injections from 6 cycles
+     - 0.957
+     - yes
+   * - the same from 3 cycles
+     - 0.972
+     - no: the tail run's c0 moves by 3.4% of its Gamma_rms
+   * - a step of T/50.5, cubic crossings, trtol 20
+     - 0.521
+     - yes
+   * - injections 6 cycles apart
+     - 0.761
+     - yes
+   * - the three above
+     - 0.398
+     - yes
+   * - the gm cell's network reduced (section 7.5)
+     - 0.713
+     - yes
+   * - all of them, the bench as built
+     - 0.274
+     - yes; L(1 MHz) -0.08 dB, Gamma_rms within 0.8%
+   * - 27 varactors a side joined as one of vm = 27
+     - 0.47 of a step
+     - exact, but sign-off's match refuses it
+   * - varactors drawn as 10 a side of 7 um
+     - 0.65 of a step
+     - not kept: 45% more varactor loss, and the sizing no longer finds a
+       design from a cold start
+
+The tail run's c0 is the figure most sensitive to how the transient starts:
+the long form with 30 cycles before its first injection in place of about 10
+moves it by 3.2% of the tail's Gamma_rms, as far as the first 3 cycles of
+settling do. Sign-off's match compares each varactor's W and L without
+counting vm, although the kit's model scales charge and resistance by vm and
+the mismatch by 1/sqrt(vm), so one instance of vm = 27 is electrically 27 in
+parallel; tests/test_isf_cost.py holds such a join within 0.5% of the
+separate instances at f0. The lever stays out, and the edge stays above the
+sixth of the long form that the plan's budget asks for
+(gradetank:budget:isf).
 
 
 7 Layout of the tank, bias and core

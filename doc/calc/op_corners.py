@@ -1,5 +1,5 @@
 # ==============================================================================
-# op_corners.py  op bench on the extracted gm cell at every corner
+# op_corners.py  op bench on the drawn core at every corner
 # ==============================================================================
 
 import argparse
@@ -29,6 +29,22 @@ def with_code(bench, code, folder):
     return path
 
 
+def core_with(cell_path, core, folder):
+    """The composed core with its gm cell's subcircuit taken from an
+    extracted netlist of the gm cell."""
+    cell = Path(cell_path).read_text()
+    found = re.search(r"^\.subckt\s+vco2g44_gm\s+(.*?)$(.*?)^\.ends", cell, re.M | re.S | re.I)
+    text = Path(core).read_text()
+    pattern = re.compile(r"^\.subckt vco2g44_gm_in_core .*?^\.ends vco2g44_gm_in_core$", re.M | re.S)
+    if not found or len(pattern.findall(text)) != 1:
+        sys.exit(f"op_corners: no gm cell in {cell_path} or no single one in {core}")
+    body = f".subckt vco2g44_gm_in_core {found[1].strip()}{found[2]}.ends vco2g44_gm_in_core"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "core.spice"
+    path.write_text(pattern.sub(lambda _: body, text))
+    return path
+
+
 def halved_cell(plan, design, build):
     """The gm cell drawn and extracted with the cross pair halved."""
     cross = int(design["cross_pair"]["fingers"]) // 2
@@ -54,13 +70,16 @@ def main():
     bench = ROOT / "build" / "xschem" / "tb_op.spice"
     spiral = ROOT / "build" / "vco2g44" / "spiral.spice"
     whole = ROOT / "build" / "vco2g44" / "vco2g44_gm.extracted.spice"
-    for path in (bench, spiral, whole):
+    core = ROOT / "build" / "vco2g44" / "vco2g44_core.composed.spice"
+    for path in (bench, spiral, whole, core):
         if not path.is_file():
-            sys.exit(f"op_corners: {path} is missing; 'make netlist spiral extracted' writes it")
+            sys.exit(f"op_corners: {path} is missing; 'make netlist spiral extracted core-netlist' writes it")
     try:
         cross, halved = halved_cell(plan, design, build / "halved")
     except parasitics.ParasiticsError as error:
         sys.exit(f"op_corners: {error}")
+    cores = {"whole": core, "halved": core_with(halved, core, build / "halved-core")}
+    cells = {"whole": whole, "halved": halved}
 
     jobs = []
     for corner in plan.corners:
@@ -69,10 +88,12 @@ def main():
         if corner.process == "ss":
             jobs.append((corner, "halved", with_code(bench, code, build / f"{corner.name}-halved"), halved))
 
+    # the composed core comes first, so that the deck's own core is ignored;
+    # the op bench's separate gm instance takes the gm cell's rc extraction
     def run(job):
-        corner, kind, deck, cell = job
+        corner, kind, deck, _ = job
         folder = build / f"{corner.name}-{kind}-run"
-        return bench_run.run(deck, corner, [spiral], folder, cells={"vco2g44_gm": cell})
+        return bench_run.run(deck, corner, [cores[kind], spiral], folder, cells={"vco2g44_gm": cells[kind]})
 
     try:
         with ThreadPoolExecutor(2) as pool:
@@ -82,10 +103,11 @@ def main():
 
     lines = ["# Run op_corners", "",
              f"Made by `make op-corners` (doc/calc/op_corners.py) at revision {args.revision}. The op bench runs",
-             "at every corner on the gm cell as `signoff extract` gives it (parasitics \"rc\"), the other cells",
-             "from their schematics, at the corner's covering code from designs/vco2g44/design.toml. The",
-             f"model's figures are that file's f0_small_ghz and startup_ratio_bench. At ss the cross pair is",
-             f"also drawn, extracted and run with {cross} fingers, half of the design's.", "",
+             "at every corner on the drawn core as sign-off simulates it (`make core-netlist`), its separate",
+             "gm instance as `signoff extract` gives the gm cell (parasitics \"rc\"), at the corner's covering",
+             "code from designs/vco2g44/design.toml. The model's figures are that file's f0_small_ghz and",
+             f"startup_ratio_bench. At ss the cross pair is also drawn, extracted and run with {cross} fingers,",
+             "half of the design's, its rc extraction standing unreduced in the core.", "",
              "| corner | code | cell | f0 Vtune 0 GHz, bench / model | f0 Vtune 1.0 V GHz, bench / model | "
              "ratio, bench / model |",
              "|---|---|---|---|---|---|"]
