@@ -309,3 +309,15 @@ def test_floor_share_of_a_short_quiet_run_fails():
 
 def test_halves_of_a_record():
     assert study.halves(np.arange(10.0), np.mean) == [2.0, 7.0]
+
+
+@pytest.mark.parametrize("text, netlist", [
+    (".subckt vco2g44_core A B\nXGM A B vco2g44_gm_in_core\n.ends\n.subckt vco2g44_gm_in_core A B\n.ends\n",
+     "extracted"),
+    ("* vco2g44_gm, extracted by signoff\n.subckt vco2g44_gm A B\n.ends\n", "extracted"),
+    (".subckt vco2g44_gm A B\nXM1 A B A A sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", "schematic"),
+])
+def test_gm_netlist_of_the_run(tmp_path, text, netlist):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    assert study.gm_netlist(path) == netlist

@@ -158,7 +158,11 @@ def shown(path):
 
 
 def gm_netlist(path):
+    """Which gm cell a run's cells hold: the composed core places its
+    extracted netlist as vco2g44_gm_in_core."""
     text = Path(path).read_text()
+    if re.search(r"(?im)^\.subckt\s+vco2g44_gm_in_core\b", text):
+        return "extracted"
     match = re.search(r"(?im)^\*\s*vco2g44_gm\b(.*)$", text)
     return "extracted" if match and "extracted" in match[1].lower() else "schematic"
 
