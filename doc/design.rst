@@ -2111,8 +2111,10 @@ results.
      - trnoise sources across the tank and in the tail, and the 1/f parts
        from OUTP to TAIL and in the tail, at tt, band centre, phase
        diffusion from the zero crossings
-     - -105.83 dBc/Hz against the ISF figure's -105.11 of the same run
-       folder, 0.72 dB, within 1.5 dB (run of 444ba36)
+     - -106.58 dBc/Hz against the ISF figure's -106.46 of the same run
+       folder, 0.12 dB, within 1.5 dB (run of 558ef07, on the drawn core
+       with the bench of section 6.5; at 444ba36, with the long form on the
+       extracted gm cell alone, -105.83 against -105.11)
 
 The trnoise source draws from a pool that ngspice fills from its process
 number, and neither .option seed nor setseed reaches it, so the trnoise
@@ -2234,17 +2236,19 @@ later holds that shift too. No run has separated this part yet. The static
 operating point overstates the noise of a switching pair, so the figures are
 conservative, as the plan states.
 
-At tt, band centre (Vtune 0.5 V, 2.4405 GHz), the isf bench gives -105.1
-dBc/Hz, with the ISF over phase in doc/figures/isf.png and the budget by
-source in runs/isf.md (``make isf-figure``, run of 9ffc3e7). Of the thermal
-part of -109.1 dBc/Hz, the gm cell gives -109.7, the spiral -118.4, the tank
-cell -128.7 and the bias cell -182.6. The flicker part is -108.2 and the
-tail -114.8. The second simulation gives -105.83 dBc/Hz for the same run
-folder (section 6.5).
+At tt, band centre (Vtune 0.5 V, 2.4423 GHz), the isf bench on the drawn
+core gives -106.5 dBc/Hz, with the ISF over phase in doc/figures/isf.png and
+the budget by source in runs/isf.md (``make isf-figure``, run of 760b2bc).
+Of the thermal part of -109.4 dBc/Hz, the gm cell gives -110.0, the spiral
+-118.6, the tank cell -130.4 and the bias cell -172.1. The flicker part is
+-110.5 and the tail -116.7. The second simulation gives -106.58 dBc/Hz for
+a run folder of the same bench (section 6.5). At 9ffc3e7, with the long form
+on the extracted gm cell and the other cells from their schematics, the
+bench gave -105.1 dBc/Hz.
 
 .. figure:: figures/isf.png
 
-   ISF of the three injections at tt, band centre, run of 9ffc3e7.
+   ISF of the three injections at tt, band centre, run of 760b2bc.
 
 The sizing model gives -113.8 dBc/Hz at tt, with a Gamma_rms of 1/sqrt(2)
 and no flicker term, against -105.1 from the isf bench at band centre and

@@ -592,8 +592,8 @@ def push_text(design, data=()):
 # hold the phase read in the last window against one read later.
 #
 # The pn bench takes its two points at the band edges themselves. At the
-# bench code, or the neighbouring code that reaches the band, a secant search
-# on pilot runs finds the Vtune of each edge, and its last pilot serves that
+# bench code, or the neighbouring code that reaches the band, a search on
+# pilot runs finds the Vtune of each edge, and its last pilot serves that
 # edge. Its frequencies are the simulated ones corrected for the warping of
 # the trapezoidal rule, f = tan(pi f_sim h) / (pi h).
 #
@@ -603,27 +603,26 @@ def push_text(design, data=()):
 # conduct only in the noise runs, through 1 F. In the transients they stand
 # at 1e15 ohm and 1e-18 F, since a farad's companion conductance stalls the
 # step control.
-INJECTIONS     = 16
-SPACING        = 6
-SETTLE_CYCLES  = 6
-FIRST_CYCLE    = 2
-LATE_CYCLES    = 10
-PILOT_CYCLES   = 6
-STEP_SHARE     = 50.5
-PILOT_MARGIN   = 1.25
-SEARCH_STEPS   = 6
-CODE_MOVES     = 2
-DQ_SHARE       = 0.005
+INJECTIONS           = 16
+SPACING              = 6
+SETTLE_CYCLES        = 6
+FIRST_CYCLE          = 2
+LATE_CYCLES          = 10
+PILOT_CYCLES         = 6
+STEP_SHARE           = 50.5
+PILOT_MARGIN         = 1.25
+SEARCH_STEPS         = 6
+CODE_MOVES           = 2
+DQ_SHARE             = 0.005
 TRUNCATION_TOLERANCE = 20
-NOISE_LOW_HZ   = 1.0e6
-PROBE_OPEN     = 1.0e15
-PROBE_BLOCK    = 1.0
-PROBE_CUT      = 1.0e-18
+NOISE_LOW_HZ         = 1.0e6
+PROBE_OPEN           = 1.0e15
+PROBE_BLOCK          = 1.0
+PROBE_CUT            = 1.0e-18
 
 # run: the nets that its charge leaves and enters; TAIL is the core's own
 INJECTED = {"diff": ("OUTN", "OUTP"), "outp": ("OUTP", "XCORE.TAIL"), "tail": ("XCORE.TAIL", "VSS")}
 PROBES   = {"diff": ("OUTP", "OUTN"), "outp": ("OUTP", "XCORE.TAIL"), "tail": ("XCORE.TAIL", "VSS")}
-
 
 # A transient's operating point starts from the last solution, and at ss_cold
 # two runs of one edge started 2.8e-5 rad apart from where the run before them

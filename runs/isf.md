@@ -1,45 +1,45 @@
 # ISF and phase-noise budget at tt
 
-Run of revision 9ffc3e7 by `make isf-figure`: the isf bench's deck at tt, band centre
-(Vtune 0.5 V), with the extracted gm cell and the tank and bias cells from their
-schematics, post-processed by gradetank.isf. The oscillation is at 2.4405 GHz, and
-q_max is 315.2 fC. CPU time 465 s user, 1 s system.
+Run of revision 760b2bc by `make isf-figure`: the isf bench's deck at tt, band centre
+(Vtune 0.5 V), on the drawn core as sign-off simulates it, post-processed by
+gradetank.isf. The oscillation is at 2.4423 GHz, and
+q_max is 316.3 fC. CPU time 61 s user, 0 s system.
 
-Gamma_rms across the tank is 0.7737, C0 of the ISF from OUTP to TAIL is
-0.1754, and the largest move of the amplitude after an injection is
-0.37%.
+Gamma_rms across the tank is 0.7623, C0 of the ISF from OUTP to TAIL is
+0.1380, and the largest move of the amplitude after an injection is
+0.39%.
 
 The noise budget at 1 MHz offset, in dBc/Hz, is given in the following table.
 
 | source | L(1 MHz) |
 |---|---|
-| thermal noise of the core and spiral, through the ISF across the tank | -109.1 |
-| device flicker noise, through C0 of the ISF from OUTP to TAIL | -108.2 |
-| tail source, thermal | -118.9 |
-| tail source, flicker | -117.0 |
-| spiral, part of the thermal line | -118.4 |
-| gm cell, part of the thermal line | -109.7 |
-| tank cell, part of the thermal line | -128.7 |
-| bias cell, part of the thermal line | -182.6 |
-| total | -105.1 |
+| thermal noise of the core and spiral, through the ISF across the tank | -109.4 |
+| device flicker noise, through C0 of the ISF from OUTP to TAIL | -110.5 |
+| tail source, thermal | -120.7 |
+| tail source, flicker | -119.0 |
+| spiral, part of the thermal line | -118.6 |
+| gm cell, part of the thermal line | -110.0 |
+| tank cell, part of the thermal line | -130.4 |
+| bias cell, part of the thermal line | -172.1 |
+| total | -106.5 |
 
 The ISF of each injection is given in the following table.
 
 | phase (cycles) | across the tank | OUTP to TAIL | TAIL to VSS |
 |---|---|---|---|
-| 0.0000 | +1.0311 | -0.6661 | +0.0319 |
-| 0.0625 | +0.8123 | -0.5975 | +0.0244 |
-| 0.1249 | +0.4413 | -0.2829 | -0.0521 |
-| 0.1874 | +0.0156 | +0.1014 | -0.1263 |
-| 0.2499 | -0.3855 | +0.4558 | -0.1753 |
-| 0.3124 | -0.7382 | +0.7123 | -0.1935 |
-| 0.3749 | -0.9942 | +0.7787 | -0.1618 |
-| 0.4374 | -1.0869 | +0.6192 | -0.0589 |
-| 0.4999 | -1.0321 | +0.3602 | +0.0299 |
-| 0.5624 | -0.8303 | +0.2200 | +0.0244 |
-| 0.6249 | -0.4747 | +0.1830 | -0.0514 |
-| 0.6875 | -0.0531 | +0.1431 | -0.1257 |
-| 0.7500 | +0.3534 | +0.0850 | -0.1763 |
-| 0.8125 | +0.7181 | -0.0217 | -0.1976 |
-| 0.8750 | +0.9871 | -0.2154 | -0.1614 |
-| 0.9375 | +1.0944 | -0.4720 | -0.0572 |
+| 0.0000 | +1.0128 | -0.6715 | +0.0286 |
+| 0.0625 | +0.8225 | -0.5893 | +0.0235 |
+| 0.1250 | +0.4627 | -0.2910 | -0.0424 |
+| 0.1875 | +0.0502 | +0.1054 | -0.1037 |
+| 0.2500 | -0.3698 | +0.4425 | -0.1488 |
+| 0.3125 | -0.7338 | +0.6769 | -0.1659 |
+| 0.3750 | -0.9681 | +0.7087 | -0.1308 |
+| 0.4375 | -1.0686 | +0.5359 | -0.0444 |
+| 0.4999 | -1.0123 | +0.3321 | +0.0237 |
+| 0.5625 | -0.8120 | +0.2323 | +0.0249 |
+| 0.6249 | -0.4802 | +0.2042 | -0.0404 |
+| 0.6875 | -0.0623 | +0.1663 | -0.1056 |
+| 0.7499 | +0.3455 | +0.0894 | -0.1560 |
+| 0.8125 | +0.7068 | -0.0474 | -0.1639 |
+| 0.8748 | +0.9728 | -0.2737 | -0.1209 |
+| 0.9373 | +1.0675 | -0.5164 | -0.0376 |

@@ -1,19 +1,20 @@
 # Run op_corners
 
-Made by `make op-corners` (doc/calc/op_corners.py) at revision 4cfe714. The op bench runs
-at every corner on the gm cell as `signoff extract` gives it (parasitics "rc"), the other cells
-from their schematics, at the corner's covering code from designs/vco2g44/design.toml. The
-model's figures are that file's f0_small_ghz and startup_ratio_bench. At ss the cross pair is
-also drawn, extracted and run with 8 fingers, half of the design's.
+Made by `make op-corners` (doc/calc/op_corners.py) at revision 760b2bc. The op bench runs
+at every corner on the drawn core as sign-off simulates it (`make core-netlist`), its separate
+gm instance as `signoff extract` gives the gm cell (parasitics "rc"), at the corner's covering
+code from designs/vco2g44/design.toml. The model's figures are that file's f0_small_ghz and
+startup_ratio_bench. At ss the cross pair is also drawn, extracted and run with 8 fingers,
+half of the design's, its rc extraction standing unreduced in the core.
 
 | corner | code | cell | f0 Vtune 0 GHz, bench / model | f0 Vtune 1.0 V GHz, bench / model | ratio, bench / model |
 |---|---|---|---|---|---|
-| tt | 3 | whole | 2.4554 / 2.4649 | 2.7422 / 2.7544 | 3.316 / 3.399 |
-| tt_cold | 3 | whole | 2.4535 / 2.4717 | 2.7373 / 2.7616 | 4.528 / 4.646 |
-| tt_hot | 2 | whole | 2.4915 / 2.4970 | 2.7949 / 2.8014 | 2.672 / 2.742 |
-| ss_cold | 3 | whole | 2.4608 / 2.4779 | 2.7162 / 2.7388 | 4.148 / 4.235 |
-| ss_cold | 3 | halved | 2.6762 / - | 3.0143 / - | 3.331 / 3.481 |
-| ss_hot | 2 | whole | 2.5034 / 2.5094 | 2.7780 / 2.7856 | 2.546 / 2.603 |
-| ss_hot | 2 | halved | 2.7277 / - | 3.0918 / - | 2.171 / 2.267 |
-| ff_cold | 2 | whole | 2.4815 / 2.4996 | 2.7843 / 2.8077 | 5.418 / 5.599 |
-| ff_hot | 2 | whole | 2.4805 / 2.4851 | 2.7879 / 2.7913 | 2.795 / 2.891 |
+| tt | 1 | whole | 2.3806 / 2.3926 | 2.6759 / 2.6918 | 3.168 / 3.244 |
+| tt_cold | 2 | whole | 2.3410 / 2.3601 | 2.6177 / 2.6435 | 4.232 / 4.348 |
+| tt_hot | 1 | whole | 2.3770 / 2.3844 | 2.6735 / 2.6828 | 2.481 / 2.537 |
+| ss_cold | 2 | whole | 2.3525 / 2.3733 | 2.6033 / 2.6310 | 3.882 / 3.974 |
+| ss_cold | 2 | halved | 2.5362 / - | 2.8588 / - | 3.152 / 3.295 |
+| ss_hot | 1 | whole | 2.3932 / 2.4041 | 2.6637 / 2.6780 | 2.372 / 2.420 |
+| ss_hot | 1 | halved | 2.5851 / - | 2.9336 / - | 2.043 / 2.126 |
+| ff_cold | 1 | whole | 2.3605 / 2.3816 | 2.6523 / 2.6804 | 5.086 / 5.265 |
+| ff_hot | 1 | whole | 2.3624 / 2.3661 | 2.6606 / 2.6630 | 2.598 / 2.671 |

@@ -1,8 +1,8 @@
 # Second simulation of L(1 MHz)
 
-The core runs as the isf bench ran it at tt (build/signoff/vco2g44.sim.isf/spec/isf/tt, run.sp sha256 932cf001ba4c),
+The core runs as the isf bench ran it at tt (build/signoff/vco2g44.sim.isf/spec/isf/tt, run.sp sha256 8819cb1c51e1),
 with that run's header, models and cells, the extracted gm cell among them, at code
-7 and Vtune 0.5 V. The bench's injection sources and noise probes carry no
+3 and Vtune 0.5 V. The bench's injection sources and noise probes carry no
 current in a transient without injections and are left out. Each run starts from the operating point
 with the bench's charge kick and steps at a fixed 50th of the bench's period.
 
@@ -18,7 +18,7 @@ Each probe's densities are the shares of the cells that its injection carries, a
 A step of a 50th of the period suffices, because the error of a fixed step repeats every
 cycle and does not diffuse, and the white samples, joined by straight lines, lose
 0.011 dB at f0 and 0.10 dB at 3 f0. The quiet run, without sources, reaches at
-most 1.1e-04 of the timing change of the white run at K = 100, and 1.1e-03 of the
+most 8.5e-02 of the timing change of the white run at K = 100, and 1.4e+00 of the
 Allan variance of the 1/f run, over the same lags.
 
 ## 2. Phase diffusion
@@ -37,43 +37,43 @@ by about the scatter of the halves.
 
 ## 3. Runs
 
-The runs of revision 444ba36 were made by `make pn-second-simulation`
-(`doc/calc/pn_second_simulation.py --run build/signoff/vco2g44.sim.isf/spec/isf/tt`), with at most two ngspice processes at once. They are listed in the
-following table, at a period of 409.88 ps. The CPU time is 1945 s in all.
+The runs of revision 558ef07 with uncommitted changes were made by `make pn-second-simulation`
+(`doc/calc/pn_second_simulation.py`), with at most two ngspice processes at once. They are listed in the
+following table, at a period of 409.60 ps. The CPU time is 802 s in all.
 
 | run | K | cycles | figure / K | halves / K | L(1 MHz), dBc/Hz | CPU, s |
 |---|---|---|---|---|---|---|
-| white | 100 | 404 | c = 1.563e-18 s | 1.08e-18, 1.99e-18 | -110.31 | 536 |
-| white | 1000 | 405 | c = 3.065e-18 s | 3.51e-18, 2.68e-18 | -107.38 | 503 |
-| flicker | 100 | 1003 | h = 4.151e-12 | 3.87e-12, 3.91e-12 | -109.09 | 389 |
-| flicker | 1000 | 1003 | h = 4.158e-12 | 3.84e-12, 5.4e-12 | -109.08 | 431 |
-| quiet | - | 204 | - | - | - | 86 |
+| white | 100 | 405 | c = 1.948e-18 s | 2.08e-18, 1.86e-18 | -109.35 | 248 |
+| white | 1000 | 405 | c = 2.005e-18 s | 1.37e-18, 2.72e-18 | -109.22 | 229 |
+| flicker | 100 | 1005 | h = 4.772e-12 | 5.38e-12, 4.6e-12 | -108.48 | 155 |
+| flicker | 1000 | 1005 | h = 2.075e-12 | 3.15e-12, 1.97e-12 | -112.09 | 135 |
+| quiet | - | 204 | - | - | - | 34 |
 
 The mean square timing change of the white runs over m cycles, divided by m T and by K, is listed in
 the following table. It equals c where the timing diffuses.
 
 | lag, cycles | K = 100 | K = 1000 |
 |---|---|---|
-| 1 | 1.772e-18 | 2.240e-18 |
-| 2 | 1.749e-18 | 2.339e-18 |
-| 3 | 1.734e-18 | 2.525e-18 |
-| 4 | 1.746e-18 | 2.670e-18 |
-| 5 | 1.721e-18 | 2.802e-18 |
-| 6 | 1.649e-18 | 2.858e-18 |
-| 7 | 1.614e-18 | 2.886e-18 |
-| 8 | 1.590e-18 | 2.918e-18 |
+| 1 | 2.026e-18 | 1.951e-18 |
+| 2 | 1.909e-18 | 1.903e-18 |
+| 3 | 1.866e-18 | 1.956e-18 |
+| 4 | 1.890e-18 | 1.931e-18 |
+| 5 | 1.913e-18 | 1.960e-18 |
+| 6 | 1.915e-18 | 1.977e-18 |
+| 7 | 1.944e-18 | 1.990e-18 |
+| 8 | 1.949e-18 | 1.989e-18 |
 
 The Allan variance of the 1/f runs, divided by K, is listed in the following table.
 
 | lag, cycles | K = 100 | K = 1000 |
 |---|---|---|
-| 20 | 6.569e-12 | 6.526e-12 |
-| 28 | 6.060e-12 | 6.612e-12 |
-| 40 | 5.179e-12 | 6.463e-12 |
-| 56 | 4.717e-12 | 6.001e-12 |
-| 80 | 5.266e-12 | 5.168e-12 |
-| 113 | 6.121e-12 | 4.652e-12 |
-| 160 | 6.372e-12 | 4.923e-12 |
+| 20 | 5.828e-12 | 4.465e-12 |
+| 28 | 5.655e-12 | 4.396e-12 |
+| 40 | 6.376e-12 | 4.388e-12 |
+| 56 | 7.478e-12 | 3.100e-12 |
+| 80 | 7.409e-12 | 1.694e-12 |
+| 113 | 7.396e-12 | 1.076e-12 |
+| 160 | 6.169e-12 | 1.017e-12 |
 
 ## 4. Comparison
 
@@ -81,10 +81,10 @@ The second simulation and the ISF figures of the same run folder are compared in
 
 | part | second simulation, dBc/Hz | ISF, dBc/Hz |
 |---|---|---|
-| white, tank and tail | -108.61 | -108.64 |
-| 1/f, OUTP-TAIL and tail | -109.08 | -107.65 |
-| total | -105.83 | -105.11 |
+| white, tank and tail | -109.29 | -109.07 |
+| 1/f, OUTP-TAIL and tail | -109.91 | -109.91 |
+| total | -106.58 | -106.46 |
 
-The total is -106.64 dBc/Hz at K = 100 and -105.14 dBc/Hz at
-K = 1000, +1.51 dB apart, while the halves of one record differ by up to 2.6 dB.
-The second simulation lies -0.72 dB from the ISF figure, so the two agree within 1.5 dB.
+The total is -105.88 dBc/Hz at K = 100 and -107.41 dBc/Hz at
+K = 1000, -1.53 dB apart, while the halves of one record differ by up to 3.0 dB.
+The second simulation lies -0.12 dB from the ISF figure, so the two agree within 1.5 dB.
