@@ -185,7 +185,8 @@ def leak_text(design, data=()):
 # Each run starts from the DC operating point, because the 20 us of MN1's gate
 # filter leave a run from zero without tail current. A charge kicked across
 # the tank at t = 0 starts it near the model's swing. The trapezoidal rule
-# reads the frequency low by (w h)^2 / 12, 0.05% at 5 ps and 2.5 GHz.
+# reads the frequency low by (w h)^2 / 12, 0.05% at 5 ps and 2.5 GHz. The
+# decks keep only the vectors that their measures read.
 STEP_PS      = 5
 SETTLE_NS    = 1.5
 CYCLES       = 6
@@ -197,6 +198,7 @@ STARTUP_KICK = 0.01
 PUSH_VDD     = (0.95, 1.05)
 SUSTAINED    = 0.7
 PUSH_TUNE_V  = 0.5
+SAVED        = "save OUTP OUTN VDD vvdd#branch"
 LIMITS       = Path(__file__).resolve().parents[1] / "signoff"
 
 
@@ -282,6 +284,7 @@ def tune_text(design, data=()):
         ".control",
         "option klu",
         "set num_threads = 1",
+        SAVED,
         "* the search's state lives in the constants plot, made before any analysis",
         f"let code = {int(model['bench_code'])}",
         f"let flow = vector({codes}) * 0", f"let fhigh = vector({codes}) * 0", f"let seen = vector({codes}) * 0",
@@ -487,6 +490,7 @@ def amp_text(design, data=()):
         ".control",
         "option klu",
         "set num_threads = 1",
+        SAVED,
         "let f = 0", "let swing0 = 0", "let swing1 = 0", "let current0 = 0", "let current1 = 0",
         "let f0 = 0", "let f1 = 0", "let lives0 = 0", "let lives1 = 0", "let start = -1",
         f"let code = {int(design['model']['tt']['bench_code'])}", "let bit = 0", "let bit_v = 0", "let vdd_v = 0",
@@ -547,6 +551,7 @@ def push_text(design, data=()):
         ".control",
         "option klu",
         "set num_threads = 1",
+        SAVED,
         "let f = 0", "let f0 = 0", "let f1 = 0",
         f"alter vtune dc = {PUSH_TUNE_V:g}",
     ]
