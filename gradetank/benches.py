@@ -187,19 +187,31 @@ def leak_text(design, data=()):
 # the tank at t = 0 starts it near the model's swing. The trapezoidal rule
 # reads the frequency low by (w h)^2 / 12, 0.05% at 5 ps and 2.5 GHz. The
 # decks keep only the vectors that their measures read.
-STEP_PS      = 5
-SETTLE_NS    = 1.5
-CYCLES       = 6
-STEADY_NS    = 4.5
-STARTUP_NS   = 9.0
-LATE_NS      = 6.0
-KICK_PS      = 15
-STARTUP_KICK = 0.01
-PUSH_VDD     = (0.95, 1.05)
-SUSTAINED    = 0.7
-PUSH_TUNE_V  = 0.5
-SAVED        = "save OUTP OUTN VDD vvdd#branch"
-LIMITS       = Path(__file__).resolve().parents[1] / "signoff"
+#
+# The tune and amp runs take each kick from the last run at the same Vtune
+# end, scaled so that the peak of the first cycle meets the steady peak. That
+# peak moves as about the 0.4th power of the kick at tt, hence KICK_GAIN. A
+# run then settles for SETTLE_CYCLES, or FIRST_CYCLES while no run at its end
+# has set the kick, because the design's kick is sized at tt and misses the
+# swing at other corners by up to a quarter.
+STEP_PS       = 5
+SETTLE_NS     = 1.5
+CYCLES        = 6
+STEADY_NS     = 4.5
+KICKED_CYCLES = 3
+SETTLE_CYCLES = 1.3
+FIRST_CYCLES  = 3.3
+STOP_CYCLES   = 0.75
+KICK_GAIN     = 2.5
+STARTUP_NS    = 9.0
+LATE_NS       = 6.0
+KICK_PS       = 15
+STARTUP_KICK  = 0.01
+PUSH_VDD      = (0.95, 1.05)
+SUSTAINED     = 0.7
+PUSH_TUNE_V   = 0.5
+SAVED         = "save OUTP OUTN VDD vvdd#branch"
+LIMITS        = Path(__file__).resolve().parents[1] / "signoff"
 
 
 def band(design):
@@ -253,6 +265,30 @@ def steady_measures(start_ns, result="const.f"):
     ]
 
 
+def kicked_measures(result="const.f"):
+    """Frequency over KICKED_CYCLES rising zero crossings after const.settle.
+    A tank whose peak in the window's last cycle has decayed from that in
+    its first by more than SUSTAINED over four cycles, as a ringing tank's
+    does, gives 0, as does one that crosses zero too seldom."""
+    sustained = SUSTAINED ** ((KICKED_CYCLES - 1) / 4)
+    return [
+        "let vd = v(OUTP) - v(OUTN)",
+        "let ta = -1", "let tb = -1", "let tc = -1", "let te = -1", "let early = 0", "let late = 0",
+        "meas tran ta when vd=0 rise=1 td=$&const.settle",
+        "meas tran tc when vd=0 rise=2 td=$&const.settle",
+        f"meas tran te when vd=0 rise={KICKED_CYCLES} td=$&const.settle",
+        f"meas tran tb when vd=0 rise={KICKED_CYCLES + 1} td=$&const.settle",
+        "if tb > 0",
+        "  meas tran early max vd from=$&ta to=$&tc",
+        "  meas tran late max vd from=$&te to=$&tb",
+        "end",
+        f"let {result} = 0",
+        f"if (tb > 0) & (late > {sustained:.4g} * early)",
+        f"  let {result} = {KICKED_CYCLES} / (tb - ta) / 1e9",
+        "end",
+    ]
+
+
 def code_bits(design, code="const.code"):
     """Bank bits of a code held in a vector, at the supply."""
     lines = []
@@ -263,10 +299,76 @@ def code_bits(design, code="const.code"):
     return lines
 
 
-def end_run(store, tune):
+def kick_state(design):
+    """The kicked runs' state in the constants plot: the model's period of
+    each code at each Vtune end, which times the runs, each end's kick per
+    period, and whether a run at the end has set it."""
+    model = design["model"]["tt"]
+    ends = [[float(value) for value in model["f_low_ghz"]], [float(value) for value in model["f_high_ghz"]]]
+    code = int(model["bench_code"])
+    kick = kick_ma(design) * 1e-3 * ends[0][code] * 1e9
+    return [
+        *(f"compose period{end} values " + " ".join(f"{1 / (f * 1e9):.5g}" for f in frequencies)
+          for end, frequencies in enumerate(ends)),
+        f"let kick = vector(2) * 0 + {kick:.5g}",
+        f"let kick[1] = kick[0] * {ends[0][code] / ends[1][code]:.4f}",
+        "let tuned = vector(2) * 0", "let pulse = 0", "let half = 0", "let settle = 0", "let stop = 0",
+        "let gain = 1",
+    ]
+
+
+def kicked_run(end, tune, result="const.f"):
+    """A run at one Vtune end of the code in const.code. Its kick is the
+    end's kick per period times the model's period at the code, since the
+    kick that reaches the steady peak grows about as the square root of
+    the code's capacitance. It measures KICKED_CYCLES after SETTLE_CYCLES
+    of the model's period, or after FIRST_CYCLES until a run at the end
+    has set the kick, and stops STOP_CYCLES after the window would end at
+    the model's period, which is longer than the core's."""
+    period = f"const.period{end}[const.code]"
+    return [
+        f"alter vtune dc = {tune:g}",
+        f"let const.pulse = const.kick[{end}] * {period}",
+        f"alter @ikick[pulse] = [ 0 $&const.pulse 0 5p 5p {KICK_PS - 5}p ]",
+        f"let const.settle = {SETTLE_CYCLES:g} * {period}",
+        f"if const.tuned[{end}] = 0",
+        f"  let const.settle = {FIRST_CYCLES:g} * {period}",
+        "end",
+        f"let const.stop = const.settle + {KICKED_CYCLES + STOP_CYCLES:g} * {period}",
+        f"tran {STEP_PS}p $&const.stop 0 {STEP_PS}p",
+        *kicked_measures(result),
+        "* a core slower than the model is run again for the long form's time",
+        "if (ta > 0) & (tb < 0)",
+        f"  {transient(STEADY_NS)}",
+        *("  " + line for line in kicked_measures(result)),
+        "end",
+        "* the kick that puts the peak of the first cycle at the steady one",
+        f"if {result} > 0",
+        "  * after half a period, since an offset at the operating point can put a",
+        "  * rising crossing inside the kick",
+        f"  let const.half = {period} / 2",
+        "  meas tran first_rise when vd=0 rise=1 td=$&const.half",
+        "  meas tran second_rise when vd=0 rise=2 td=$&const.half",
+        "  meas tran first max vd from=$&first_rise to=$&second_rise",
+        f"  let const.gain = (late / first) ^ {KICK_GAIN:g}",
+        "  if const.gain > 2",
+        "    let const.gain = 2",
+        "  end",
+        "  if const.gain < 0.5",
+        "    let const.gain = 0.5",
+        "  end",
+        f"  let const.kick[{end}] = const.kick[{end}] * const.gain",
+        f"  let const.tuned[{end}] = 1",
+        *([] if end else ["  if const.tuned[1] = 0",
+                          "    let const.kick[1] = const.kick[0] * const.period1[const.code] / const.period0[const.code]",
+                          "  end"]),
+        "end",
+    ]
+
+
+def end_run(store, end, tune):
     """One Vtune end of the code in const.code."""
-    return [f"alter vtune dc = {tune:g}", transient(STEADY_NS), *steady_measures(SETTLE_NS),
-            f"let {store}[const.code] = const.f"]
+    return [*kicked_run(end, tune), f"let {store}[const.code] = const.f"]
 
 
 def tune_text(design, data=()):
@@ -291,18 +393,19 @@ def tune_text(design, data=()):
         "let best = -1", "let best_margin = -1", "let runs = 0", "let searching = 1",
         "let f = 0", "let bit = 0", "let bit_v = 0", "let vdd_v = 0", "let next = 0", "let skipped = 0",
         "let above = -1", f"let below = {codes}",
+        *kick_state(design),
         "op",
         "let const.vdd_v = v(VDD)",
         f"while const.searching > 0",
         *("  " + line for line in code_bits(design)),
-        *("  " + line for line in end_run("const.flow", tune_low)),
+        *("  " + line for line in end_run("const.flow", 0, tune_low)),
         "  * a first code whose low end is above the band is left at once",
         "  let const.skipped = 0",
         f"  if (const.runs = 0) & (const.flow[const.code] > {low_ghz:g}) & (const.code < {codes - 1})",
         "    let const.skipped = 1",
         "  end",
         "  if const.skipped = 0",
-        *("    " + line for line in end_run("const.fhigh", tune_high)),
+        *("    " + line for line in end_run("const.fhigh", 1, tune_high)),
         "  end",
         "  let const.seen[const.code] = 1",
         "  let const.runs = const.runs + 1",
@@ -383,11 +486,11 @@ def tune_text(design, data=()):
         f"  if const.code = {codes - 1}",
         "    let const.code = const.code - 1",
         *("    " + line for line in code_bits(design)),
-        *("    " + line for line in end_run("const.flow", tune_low)),
+        *("    " + line for line in end_run("const.flow", 0, tune_low)),
         "  else",
         "    let const.code = const.code + 1",
         *("    " + line for line in code_bits(design)),
-        *("    " + line for line in end_run("const.fhigh", tune_high)),
+        *("    " + line for line in end_run("const.fhigh", 1, tune_high)),
         "  end",
         "  let const.seen[const.code] = 1",
         "end",
@@ -461,15 +564,15 @@ def tune_text(design, data=()):
     return "\n".join(lines)
 
 
-def window_measures(edge, start_ns, stop_ns):
-    """Swing, mean supply current and frequency of one band edge over CYCLES
-    cycles after start_ns, or over the run's tail when the tank does not
-    oscillate."""
+def window_measures(edge):
+    """Swing, mean supply current and frequency of one band edge over the
+    kicked run's window, or over the run's last KICKED_CYCLES model periods
+    when the tank does not oscillate."""
     return [
-        *steady_measures(start_ns),
         "let from = ta", "let to = tb",
         "if const.f = 0",
-        f"  let from = {stop_ns - CYCLES * 0.4:g}e-9", f"  let to = {stop_ns:g}e-9",
+        "  let to = time[length(time) - 1]",
+        f"  let from = to - {KICKED_CYCLES} * const.period{edge}[const.code]",
         "end",
         "meas tran hi max vd from=$&from to=$&to",
         "meas tran lo min vd from=$&from to=$&to",
@@ -481,9 +584,29 @@ def window_measures(edge, start_ns, stop_ns):
     ]
 
 
+def startup_measures(start_ns, stop_ns):
+    """Swing, mean supply current and frequency of band edge 0 over CYCLES
+    cycles after start_ns, or over the run's tail when the tank does not
+    oscillate."""
+    return [
+        *steady_measures(start_ns),
+        "let from = ta", "let to = tb",
+        "if const.f = 0",
+        f"  let from = {stop_ns - CYCLES * 0.4:g}e-9", f"  let to = {stop_ns:g}e-9",
+        "end",
+        "meas tran hi max vd from=$&from to=$&to",
+        "meas tran lo min vd from=$&from to=$&to",
+        "meas tran supply avg i(vvdd) from=$&from to=$&to",
+        "let const.swing0 = hi - lo",
+        "let const.current0 = -supply * 1000",
+        "let const.f0 = const.f",
+        "let const.lives0 = const.f gt 0",
+    ]
+
+
 def amp_text(design, data=()):
     """Band edge 0 starts from a small kick, which gives the start-up time,
-    and runs on to steady state; edge 1 starts near the model's swing."""
+    and runs on to steady state; edge 1 starts from a kick near its swing."""
     small = kick_ma(design, STARTUP_KICK)
     lines = kicked_tank(design) + [
         "",
@@ -494,6 +617,7 @@ def amp_text(design, data=()):
         "let f = 0", "let swing0 = 0", "let swing1 = 0", "let current0 = 0", "let current1 = 0",
         "let f0 = 0", "let f1 = 0", "let lives0 = 0", "let lives1 = 0", "let start = -1",
         f"let code = {int(design['model']['tt']['bench_code'])}", "let bit = 0", "let bit_v = 0", "let vdd_v = 0",
+        *kick_state(design),
         "op",
         "let const.vdd_v = v(VDD)",
         *code_bits(design),
@@ -501,16 +625,14 @@ def amp_text(design, data=()):
         "alter vtune dc = 0",
         f"alter @ikick[pulse] = [ 0 {small:.4g}m 0 5p 5p {KICK_PS - 5}p ]",
         transient(STARTUP_NS),
-        *window_measures(0, LATE_NS, STARTUP_NS),
+        *startup_measures(LATE_NS, STARTUP_NS),
         "let crossing = 0.45 * const.swing0",
         "let ts = -1",
         "meas tran ts when vd=$&crossing rise=1",
         "let const.start = ts * 1e9",
-        "* band edge 1: Vtune 1.0 V near the swing",
-        "alter vtune dc = 1.0",
-        f"alter @ikick[pulse] = [ 0 {kick_ma(design):.4g}m 0 5p 5p {KICK_PS - 5}p ]",
-        transient(STEADY_NS),
-        *window_measures(1, SETTLE_NS, STEADY_NS),
+        "* band edge 1: Vtune 1.0 V",
+        *kicked_run(1, 1.0),
+        *window_measures(1),
         "setplot const",
         "* the worse edge",
         "let worst = 0",
