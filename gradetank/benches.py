@@ -204,7 +204,6 @@ FIRST_CYCLES  = 3.3
 STOP_CYCLES   = 0.75
 KICK_GAIN     = 2.5
 STARTUP_NS    = 9.0
-LATE_NS       = 6.0
 KICK_PS       = 15
 STARTUP_KICK  = 0.01
 PUSH_VDD      = (0.95, 1.05)
@@ -564,15 +563,23 @@ def tune_text(design, data=()):
     return "\n".join(lines)
 
 
+def tail_window():
+    """The last CYCLES * 0.4 ns of the run, as the long form takes them from
+    a tank that does not oscillate."""
+    return ["let to = time[length(time) - 1]", f"let from = to - {CYCLES * 0.4:g}e-9"]
+
+
 def window_measures(edge):
     """Swing, mean supply current and frequency of one band edge over the
-    kicked run's window, or over the run's last KICKED_CYCLES model periods
-    when the tank does not oscillate."""
+    kicked run's window. A tank that does not oscillate is run from its kick
+    for STEADY_NS, and they are taken over the tail of that run."""
     return [
-        "let from = ta", "let to = tb",
-        "if const.f = 0",
-        "  let to = time[length(time) - 1]",
-        f"  let from = to - {KICKED_CYCLES} * const.period{edge}[const.code]",
+        "if const.f > 0",
+        "  let from = ta", "  let to = tb",
+        "else",
+        f"  {transient(STEADY_NS)}",
+        "  let vd = v(OUTP) - v(OUTN)",
+        *("  " + line for line in tail_window()),
         "end",
         "meas tran hi max vd from=$&from to=$&to",
         "meas tran lo min vd from=$&from to=$&to",
@@ -584,55 +591,65 @@ def window_measures(edge):
     ]
 
 
-def startup_measures(start_ns, stop_ns):
-    """Swing, mean supply current and frequency of band edge 0 over CYCLES
-    cycles after start_ns, or over the run's tail when the tank does not
-    oscillate."""
+def startup_run(design):
+    """From a kick of STARTUP_KICK at Vtune 0, the time at which the
+    differential voltage first reaches 0.9 of edge 0's steady peak, where
+    the run stops. A tank that has not reached it by STARTUP_NS, or whose
+    kicked run did not oscillate, takes edge 0's swing and current from the
+    run's tail and fails as one that does not oscillate."""
+    small = kick_ma(design, STARTUP_KICK)
     return [
-        *steady_measures(start_ns),
-        "let from = ta", "let to = tb",
-        "if const.f = 0",
-        f"  let from = {stop_ns - CYCLES * 0.4:g}e-9", f"  let to = {stop_ns:g}e-9",
+        "let const.level = 1e3",
+        "if const.lives0 > 0",
+        "  let const.level = 0.45 * const.swing0",
         "end",
-        "meas tran hi max vd from=$&from to=$&to",
-        "meas tran lo min vd from=$&from to=$&to",
-        "meas tran supply avg i(vvdd) from=$&from to=$&to",
-        "let const.swing0 = hi - lo",
-        "let const.current0 = -supply * 1000",
-        "let const.f0 = const.f",
-        "let const.lives0 = const.f gt 0",
+        "alter vtune dc = 0",
+        f"alter @ikick[pulse] = [ 0 {small:.4g}m 0 5p 5p {KICK_PS - 5}p ]",
+        "stop when v(VD) > $&const.level",
+        transient(STARTUP_NS),
+        "delete all",
+        "let vd = v(OUTP) - v(OUTN)",
+        "let ts = -1",
+        "meas tran ts when vd=$&const.level rise=1",
+        "let const.start = ts * 1e9",
+        "if ts < 0",
+        *("  " + line for line in tail_window()),
+        "  meas tran hi max vd from=$&from to=$&to",
+        "  meas tran lo min vd from=$&from to=$&to",
+        "  meas tran supply avg i(vvdd) from=$&from to=$&to",
+        "  let const.swing0 = hi - lo",
+        "  let const.current0 = -supply * 1000",
+        "  let const.lives0 = 0",
+        "end",
     ]
 
 
 def amp_text(design, data=()):
-    """Band edge 0 starts from a small kick, which gives the start-up time,
-    and runs on to steady state; edge 1 starts from a kick near its swing."""
-    small = kick_ma(design, STARTUP_KICK)
+    """Each band edge from a kick near its swing; then the start-up time at
+    edge 0 from a small kick."""
     lines = kicked_tank(design) + [
+        "* the differential voltage, on which the start-up run stops",
+        "evd VD 0 OUTP OUTN 1",
         "",
         ".control",
         "option klu",
         "set num_threads = 1",
-        SAVED,
+        SAVED + " VD",
         "let f = 0", "let swing0 = 0", "let swing1 = 0", "let current0 = 0", "let current1 = 0",
-        "let f0 = 0", "let f1 = 0", "let lives0 = 0", "let lives1 = 0", "let start = -1",
+        "let f0 = 0", "let f1 = 0", "let lives0 = 0", "let lives1 = 0", "let start = -1", "let level = 0",
         f"let code = {int(design['model']['tt']['bench_code'])}", "let bit = 0", "let bit_v = 0", "let vdd_v = 0",
         *kick_state(design),
         "op",
         "let const.vdd_v = v(VDD)",
         *code_bits(design),
-        "* band edge 0: Vtune 0 from a small kick",
-        "alter vtune dc = 0",
-        f"alter @ikick[pulse] = [ 0 {small:.4g}m 0 5p 5p {KICK_PS - 5}p ]",
-        transient(STARTUP_NS),
-        *startup_measures(LATE_NS, STARTUP_NS),
-        "let crossing = 0.45 * const.swing0",
-        "let ts = -1",
-        "meas tran ts when vd=$&crossing rise=1",
-        "let const.start = ts * 1e9",
+        "* band edge 0: Vtune 0",
+        *kicked_run(0, 0.0),
+        *window_measures(0),
         "* band edge 1: Vtune 1.0 V",
         *kicked_run(1, 1.0),
         *window_measures(1),
+        "* start-up at edge 0",
+        *startup_run(design),
         "setplot const",
         "* the worse edge",
         "let worst = 0",
