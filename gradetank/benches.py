@@ -298,13 +298,22 @@ def code_bits(design, code="const.code"):
     return lines
 
 
+def end_frequencies(design):
+    """The model's frequencies at tt of every code at Vtune 0 and 1.0 V."""
+    model = design["model"]["tt"]
+    ends = [[float(value) for value in model["f_low_ghz"]], [float(value) for value in model["f_high_ghz"]]]
+    codes = 2 ** int(design["bank"]["bits"])
+    if any(len(frequencies) != codes or min(frequencies) <= 0 for frequencies in ends):
+        raise design_file.DesignError(f"model.tt needs f_low_ghz and f_high_ghz of {codes} positive frequencies")
+    return ends
+
+
 def kick_state(design):
     """The kicked runs' state in the constants plot: the model's period of
     each code at each Vtune end, which times the runs, each end's kick per
     period, and whether a run at the end has set it."""
-    model = design["model"]["tt"]
-    ends = [[float(value) for value in model["f_low_ghz"]], [float(value) for value in model["f_high_ghz"]]]
-    code = int(model["bench_code"])
+    ends = end_frequencies(design)
+    code = int(design["model"]["tt"]["bench_code"])
     kick = kick_ma(design) * 1e-3 * ends[0][code] * 1e9
     return [
         *(f"compose period{end} values " + " ".join(f"{1 / (f * 1e9):.5g}" for f in frequencies)
@@ -378,7 +387,7 @@ def tune_text(design, data=()):
     low_ghz, high_ghz = band(design)
     model = design["model"]["tt"]
     tune_low, tune_high = 0.0, 1.0
-    f_low = [float(value) for value in model["f_low_ghz"]]
+    f_low = end_frequencies(design)[0]
     codes = len(f_low)
     step = math.log(f_low[0] / f_low[-1]) / (codes - 1)
     lines = kicked_tank(design) + [

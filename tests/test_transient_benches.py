@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from gradetank import bench_run, core_model, plan as plan_module, size, tables
+from gradetank import bench_run, benches, core_model, design as design_file, plan as plan_module, size, tables
 from gradetank.bench_run import BenchError
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -19,6 +19,7 @@ SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
 CORE    = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
 GM      = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
 IDEAL   = CASES / "ideal_core.spice"
+HARD    = CASES / "hard_start_core.spice"
 COIL    = CASES / "ideal_spiral.spice"
 DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
 CONFIG  = tomllib.loads((ROOT / "signoff" / "vco2g44.toml").read_text())
@@ -81,14 +82,65 @@ def run(name, folder, cells=None, includes=(SPIRAL,), extra=(), required=True):
                          required=FIGURES[name] if required else ())
 
 
-def ideal(name, folder, values, required=True):
+def ideal(name, folder, values, required=True, core=IDEAL):
     extra = [f".param {key} = {value:.6g}" for key, value in values.items()]
-    cells = {cell: IDEAL for cell in ("vco2g44_gm", "vco2g44_tank", "vco2g44_bias")}
+    cells = {cell: core for cell in ("vco2g44_gm", "vco2g44_tank", "vco2g44_bias")}
     return run(name, folder, cells=cells, includes=(COIL,), extra=extra, required=required)
 
 
 def resonance_ghz(capacitance):
     return 1 / (2 * math.pi * math.sqrt(INDUCTANCE_H * (capacitance + LOAD_F))) / 1e9
+
+
+def capacitance_f(ghz):
+    """The tank capacitance, the bench's load left out, that resonates at ghz."""
+    return 1 / ((2 * math.pi * ghz * 1e9) ** 2 * INDUCTANCE_H) - LOAD_F
+
+
+# codes 1.2% apart in frequency that each tune over 7%, so that three codes
+# cover the band and the one whose low end is at 2.360 GHz has the widest
+# margin, 40 MHz below and 42 MHz above the band
+LADDER_STEP = 1.012
+LADDER_LOW  = 2.360
+LADDER_TUNE = 1.07
+
+
+def ladder(best):
+    low = capacitance_f(LADDER_LOW) + LOAD_F
+    step = low * (LADDER_STEP ** 2 - 1)
+    return dict(FIXED, c_base=low - LOAD_F - best * step, c_code=step, c_tune=low * (1 - 1 / LADDER_TUNE ** 2))
+
+
+def ladder_edges(values, code):
+    capacitance = values["c_base"] + code * values["c_code"]
+    return resonance_ghz(capacitance), resonance_ghz(capacitance - values["c_tune"])
+
+
+# the peak of FIXED falling by ratio over two cycles, under a linear loss
+def decaying(ratio):
+    period = 1 / (resonance_ghz(FIXED["c_base"]) * 1e9)
+    return dict(FIXED, g_one=(FIXED["c_base"] + LOAD_F) * math.log(ratio) / period, g_three=0.0)
+
+
+# The kicked runs refuse a tank whose peak falls over the two cycles between
+# their window's first and last by more than the long form's 0.7 over four.
+DECAY = benches.SUSTAINED ** ((benches.KICKED_CYCLES - 1) / 4)
+
+
+# a quintic loss whose describing function crosses zero at peaks of low and
+# high volts, for hard_start_core.spice
+def hard_start(low, high, g_one=0.2e-3):
+    g_five = g_one / (5 / 8 * low ** 2 * high ** 2)
+    return {"c_base": FIXED["c_base"], "g_one": g_one, "g_three": 5 / 6 * g_five * (low ** 2 + high ** 2),
+            "g_five": g_five, "i_core": 1.2e-3}
+
+
+# the cubic of STRONG's 1.2 Vpp with a g1 that reaches 0.9 of the peak from
+# the bench's small kick in about ns: ln(4.26 / a) C / g1, a the square of the
+# kick's share of the peak, near 0.01
+def slow_start(ns):
+    g_one = math.log(4.26 / 0.0093 ** 2) * (STRONG["c_base"] + LOAD_F) / (ns * 1e-9)
+    return dict(STRONG, g_one=g_one, g_three=4 * g_one / (3 * 0.6 ** 2))
 
 
 @pytest.fixture(scope="module")
@@ -194,9 +246,88 @@ def test_amp_swing_and_current_by_hand(tmp_path):
     assert 2 * growth_ns < found["start_ns"] < 8 * growth_ns
 
 
+@pytest.mark.parametrize("offset", [-1, 0, 1, 2])
+def test_search_finds_the_widest_margin(tmp_path, offset):
+    # best code above, at, below and two below the first code in frequency
+    best = START + offset
+    values = ladder(best)
+    low, high = limit("coverage_low", "max"), limit("coverage_high", "min")
+    margins = {}
+    for code in range(2 ** DESIGN["bank"]["bits"]):
+        f_low, f_high = ladder_edges(values, code)
+        margins[code] = min(low - f_low, f_high - high)
+    assert max(margins, key=margins.get) == best
+    found = ideal("tune", tmp_path, values)
+    assert found["code"] == best
+    f_low, f_high = ladder_edges(values, best)
+    assert found["f_low_ghz"] == pytest.approx(f_low, rel=0.002)
+    assert found["f_high_ghz"] == pytest.approx(f_high, rel=0.002)
+
+
+def test_tank_slower_than_the_model(tmp_path):
+    # 2.0 GHz, a period 15% longer than the model's at the first code, so
+    # the short window misses its last crossing and the run is made again
+    values = dict(FIXED, c_base=capacitance_f(2.0))
+    found = ideal("tune", tmp_path, values, required=False)
+    assert found["f_low_ghz"] == pytest.approx(2.0, rel=0.002)
+    assert found["f_high_ghz"] == pytest.approx(2.0, rel=0.002)
+
+
+@pytest.mark.parametrize("scale", [1 / 3, 2])
+def test_amp_swing_far_from_the_kick(tmp_path, scale):
+    # a third of the kick's swing, then twice it
+    values = dict(STRONG, g_three=STRONG["g_three"] / scale ** 2)
+    found = ideal("amp", tmp_path, values)
+    peak = math.sqrt(4 * values["g_one"] / (3 * values["g_three"]))
+    assert found["swing_edge0_vpp"] == pytest.approx(2 * peak, rel=0.03)
+    assert found["swing_edge1_vpp"] == pytest.approx(2 * peak, rel=0.03)
+
+
+def test_start_up_inside_the_run(tmp_path):
+    found = ideal("amp", tmp_path, slow_start(0.8 * benches.STARTUP_NS))
+    assert found["start_ns"] == pytest.approx(0.8 * benches.STARTUP_NS, rel=0.15)
+
+
+def test_start_up_past_the_run_fails(tmp_path):
+    # the start-up run stops at 9 ns below 0.9 of the peak, so edge 0 takes
+    # the swing of its tail and reads as not oscillating
+    found = ideal("amp", tmp_path, slow_start(1.2 * benches.STARTUP_NS), required=False)
+    assert "start_ns" not in found and "f_ghz" not in found
+    assert found["swing_edge0_vpp"] < 0.9 * found["swing_edge1_vpp"]
+    assert found["swing_vpp"] == found["swing_edge0_vpp"]
+
+
+def test_model_frequencies_garbled_fail():
+    for key, value in (("f_high_ghz", DESIGN["model"]["tt"]["f_high_ghz"][:-1]),
+                       ("f_low_ghz", [0.0] + DESIGN["model"]["tt"]["f_low_ghz"][1:])):
+        design = dict(DESIGN, model=dict(DESIGN["model"], tt=dict(DESIGN["model"]["tt"], **{key: value})))
+        for text in (benches.tune_text, benches.amp_text):
+            with pytest.raises(design_file.DesignError, match="f_low_ghz and f_high_ghz"):
+                text(design)
+
+
 # ------------------------------------------------------------------------------
 # Cores that cannot oscillate
 # ------------------------------------------------------------------------------
+
+def test_tank_decaying_just_past_the_limit_fails(tmp_path):
+    with pytest.raises(BenchError, match="printed no figure"):
+        ideal("tune", tmp_path, decaying(DECAY - 0.02), required=False)
+    assert "no code oscillates" in (tmp_path / "bench.log").read_text()
+
+
+def test_tank_decaying_just_inside_the_limit_reads(tmp_path):
+    found = ideal("tune", tmp_path, decaying(DECAY + 0.02), required=False)
+    assert found["f_low_ghz"] == pytest.approx(resonance_ghz(FIXED["c_base"]), rel=0.002)
+
+
+def test_tank_that_starts_only_when_kicked_fails_swing(tmp_path):
+    # the kicked runs hold 1.2 Vpp, and the small kick dies away
+    found = ideal("amp", tmp_path, hard_start(0.3, 0.6), required=False, core=HARD)
+    assert found["swing_edge1_vpp"] == pytest.approx(1.2, rel=0.05)
+    assert found["swing_vpp"] < limit("swing", "min")
+    assert "start_ns" not in found and "f_ghz" not in found
+
 
 def test_core_without_cross_pair_prints_no_coverage(tmp_path):
     with pytest.raises(BenchError, match="printed no figure"):
