@@ -190,19 +190,28 @@ def leak_text(design, data=()):
 #
 # The tune and amp runs take each kick from the last run at the same Vtune
 # end, scaled so that the peak of the first cycle meets the steady peak. That
-# peak moves as about the 0.4th power of the kick at tt, hence KICK_GAIN. A
-# run then settles for SETTLE_CYCLES, or FIRST_CYCLES while no run at its end
-# has set the kick, because the design's kick is sized at tt and misses the
-# swing at other corners by up to a quarter.
+# peak moves as the 0.4th to 0.5th power of the kick at tt, so KICK_GAIN of 2
+# corrects a little less than the miss and the kick converges without
+# swinging at the corners. A run whose miss is past its limit is made again.
+# The design's kick is sized at tt and misses the swing at other corners by
+# up to 15%, so a run settles for FIRST_CYCLES until a run at its end has met
+# FIRST_MISS, and for SETTLE_CYCLES after that. The kick puts the rising
+# crossings at 0.8 of a period and every period after, and each settle ends
+# between two of them for a core up to 15% faster than the model. At
+# ff_cold, the slowest corner to settle, the frequencies stay within 0.03%
+# of those of 15 ns runs.
 STEP_PS       = 5
 SETTLE_NS     = 1.5
 CYCLES        = 6
 STEADY_NS     = 4.5
 KICKED_CYCLES = 3
-SETTLE_CYCLES = 1.3
+SETTLE_CYCLES = 2.3
 FIRST_CYCLES  = 3.3
 STOP_CYCLES   = 0.75
-KICK_GAIN     = 2.5
+KICK_GAIN     = 2
+KICK_MISS     = 0.01
+FIRST_MISS    = 0.03
+KICK_TRIES    = 3
 STARTUP_NS    = 9.0
 KICK_PS       = 15
 STARTUP_KICK  = 0.01
@@ -321,7 +330,7 @@ def kick_state(design):
         f"let kick = vector(2) * 0 + {kick:.5g}",
         f"let kick[1] = kick[0] * {ends[0][code] / ends[1][code]:.4f}",
         "let tuned = vector(2) * 0", "let pulse = 0", "let half = 0", "let settle = 0", "let stop = 0",
-        "let gain = 1",
+        "let gain = 1", "let miss = 0", "let limit = 0", "let tries = 0", "let again = 0",
     ]
 
 
@@ -331,46 +340,66 @@ def kicked_run(end, tune, result="const.f"):
     kick that reaches the steady peak grows about as the square root of
     the code's capacitance. It measures KICKED_CYCLES after SETTLE_CYCLES
     of the model's period, or after FIRST_CYCLES until a run at the end
-    has set the kick, and stops STOP_CYCLES after the window would end at
-    the model's period, which is longer than the core's."""
+    has met its limit, and stops STOP_CYCLES after the window would end at
+    the model's period, which is longer than the core's. A run whose first
+    cycle's peak misses the steady one by more than KICK_MISS, or FIRST_MISS
+    after the longer settle, is made again from the corrected kick, up to
+    KICK_TRIES runs in all."""
     period = f"const.period{end}[const.code]"
     return [
         f"alter vtune dc = {tune:g}",
-        f"let const.pulse = const.kick[{end}] * {period}",
-        f"alter @ikick[pulse] = [ 0 $&const.pulse 0 5p 5p {KICK_PS - 5}p ]",
-        f"let const.settle = {SETTLE_CYCLES:g} * {period}",
-        f"if const.tuned[{end}] = 0",
-        f"  let const.settle = {FIRST_CYCLES:g} * {period}",
-        "end",
-        f"let const.stop = const.settle + {KICKED_CYCLES + STOP_CYCLES:g} * {period}",
-        f"tran {STEP_PS}p $&const.stop 0 {STEP_PS}p",
-        *kicked_measures(result),
-        "* a core slower than the model is run again for the long form's time",
-        "if (ta > 0) & (tb < 0)",
-        f"  {transient(STEADY_NS)}",
+        "let const.tries = 0",
+        "let const.again = 1",
+        "while const.again > 0",
+        f"  let const.pulse = const.kick[{end}] * {period}",
+        f"  alter @ikick[pulse] = [ 0 $&const.pulse 0 5p 5p {KICK_PS - 5}p ]",
+        f"  let const.settle = {SETTLE_CYCLES:g} * {period}",
+        f"  if const.tuned[{end}] = 0",
+        f"    let const.settle = {FIRST_CYCLES:g} * {period}",
+        "  end",
+        f"  let const.stop = const.settle + {KICKED_CYCLES + STOP_CYCLES:g} * {period}",
+        f"  tran {STEP_PS}p $&const.stop 0 {STEP_PS}p",
         *("  " + line for line in kicked_measures(result)),
-        "end",
-        "* the kick that puts the peak of the first cycle at the steady one",
-        f"if {result} > 0",
-        "  * after half a period, since an offset at the operating point can put a",
-        "  * rising crossing inside the kick",
-        f"  let const.half = {period} / 2",
-        "  meas tran first_rise when vd=0 rise=1 td=$&const.half",
-        "  meas tran second_rise when vd=0 rise=2 td=$&const.half",
-        "  meas tran first max vd from=$&first_rise to=$&second_rise",
-        f"  let const.gain = (late / first) ^ {KICK_GAIN:g}",
-        "  if const.gain > 2",
-        "    let const.gain = 2",
+        "  * a core slower than the model is run again for the long form's time",
+        "  if (ta > 0) & (tb < 0)",
+        f"    {transient(STEADY_NS)}",
+        *("    " + line for line in kicked_measures(result)),
         "  end",
-        "  if const.gain < 0.5",
-        "    let const.gain = 0.5",
-        "  end",
-        f"  let const.kick[{end}] = const.kick[{end}] * const.gain",
-        f"  let const.tuned[{end}] = 1",
+        "  let const.again = 0",
+        "  let const.tries = const.tries + 1",
+        "  * the kick that puts the peak of the first cycle at the steady one",
+        f"  if {result} > 0",
+        "    * after half a period, since an offset at the operating point can put a",
+        "    * rising crossing inside the kick",
+        f"    let const.half = {period} / 2",
+        "    meas tran first_rise when vd=0 rise=1 td=$&const.half",
+        "    meas tran second_rise when vd=0 rise=2 td=$&const.half",
+        "    meas tran first max vd from=$&first_rise to=$&second_rise",
+        "    let const.miss = late / first - 1",
+        f"    let const.gain = (late / first) ^ {KICK_GAIN:g}",
+        "    if const.gain > 2",
+        "      let const.gain = 2",
+        "    end",
+        "    if const.gain < 0.5",
+        "      let const.gain = 0.5",
+        "    end",
+        f"    let const.kick[{end}] = const.kick[{end}] * const.gain",
         *([] if end else [
-            "  if const.tuned[1] = 0",
-            "    let const.kick[1] = const.kick[0] * const.period1[const.code] / const.period0[const.code]",
-            "  end"]),
+            "    if const.tuned[1] = 0",
+            "      let const.kick[1] = const.kick[0] * const.period1[const.code] / const.period0[const.code]",
+            "    end"]),
+        f"    let const.limit = {KICK_MISS:g}",
+        f"    if const.tuned[{end}] = 0",
+        f"      let const.limit = {FIRST_MISS:g}",
+        "    end",
+        "    if abs(const.miss) <= const.limit",
+        f"      let const.tuned[{end}] = 1",
+        "    else",
+        f"      if const.tries < {KICK_TRIES}",
+        "        let const.again = 1",
+        "      end",
+        "    end",
+        "  end",
         "end",
     ]
 
@@ -383,7 +412,10 @@ def end_run(store, end, tune):
 def tune_text(design, data=()):
     """Covering code by search: the first code is tt's, then the search jumps
     by the steps of tt's codes, and at a covering code it tries the
-    neighbour on the side of the smaller margin while the margin grows."""
+    neighbour on the side of the smaller margin while the margin grows. A
+    neighbour runs first the end that bounds its margin, and a first code
+    whose low end lies in the band puts its high end off until the code
+    below it in frequency has shown whether it can be the best."""
     low_ghz, high_ghz = band(design)
     model = design["model"]["tt"]
     tune_low, tune_high = 0.0, 1.0

@@ -283,6 +283,25 @@ def test_amp_swing_far_from_the_kick(tmp_path, scale):
     assert found["swing_edge1_vpp"] == pytest.approx(2 * peak, rel=0.03)
 
 
+def test_kick_that_misses_is_run_again(tmp_path):
+    # twice STRONG's swing: every run whose first cycle misses its steady
+    # peak by more than the limit after the long settle is followed by
+    # another, and the last run meets it
+    values = dict(STRONG, g_three=STRONG["g_three"] / 4)
+    ideal("amp", tmp_path, values)
+    peaks = {}
+    misses = []
+    for line in (tmp_path / "bench.log").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in ("late", "first") and words[1] == "=":
+            peaks[words[0]] = float(words[2])
+            if words[0] == "first":
+                misses.append(peaks["late"] / peaks["first"] - 1)
+    assert abs(misses[0]) > benches.FIRST_MISS
+    assert all(index < len(misses) - 1 for index, miss in enumerate(misses) if abs(miss) > benches.FIRST_MISS)
+    assert abs(misses[-1]) <= benches.FIRST_MISS
+
+
 def test_start_up_inside_the_run(tmp_path):
     found = ideal("amp", tmp_path, slow_start(0.8 * benches.STARTUP_NS))
     assert found["start_ns"] == pytest.approx(0.8 * benches.STARTUP_NS, rel=0.15)
