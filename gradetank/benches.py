@@ -185,19 +185,41 @@ def leak_text(design, data=()):
 # Each run starts from the DC operating point, because the 20 us of MN1's gate
 # filter leave a run from zero without tail current. A charge kicked across
 # the tank at t = 0 starts it near the model's swing. The trapezoidal rule
-# reads the frequency low by (w h)^2 / 12, 0.05% at 5 ps and 2.5 GHz.
-STEP_PS      = 5
-SETTLE_NS    = 1.5
-CYCLES       = 6
-STEADY_NS    = 4.5
-STARTUP_NS   = 9.0
-LATE_NS      = 6.0
-KICK_PS      = 15
-STARTUP_KICK = 0.01
-PUSH_VDD     = (0.95, 1.05)
-SUSTAINED    = 0.7
-PUSH_TUNE_V  = 0.5
-LIMITS       = Path(__file__).resolve().parents[1] / "signoff"
+# reads the frequency low by (w h)^2 / 12, 0.05% at 5 ps and 2.5 GHz. The
+# decks keep only the vectors that their measures read.
+#
+# The tune and amp runs take each kick from the last run at the same Vtune
+# end, scaled so that the peak of the first cycle meets the steady peak. That
+# peak moves as the 0.4th to 0.5th power of the kick at tt, so KICK_GAIN of 2
+# corrects a little less than the miss and the kick converges without
+# swinging at the corners. A run whose miss is past its limit is made again.
+# The design's kick is sized at tt and misses the swing at other corners by
+# up to 15%, so a run settles for FIRST_CYCLES until a run at its end has met
+# FIRST_MISS, and for SETTLE_CYCLES after that. The kick puts the rising
+# crossings at 0.8 of a period and every period after, and each settle ends
+# between two of them for a core up to 15% faster than the model. At
+# ff_cold, the slowest corner to settle, the frequencies stay within 0.03%
+# of those of 15 ns runs.
+STEP_PS       = 5
+SETTLE_NS     = 1.5
+CYCLES        = 6
+STEADY_NS     = 4.5
+KICKED_CYCLES = 3
+SETTLE_CYCLES = 2.3
+FIRST_CYCLES  = 3.3
+STOP_CYCLES   = 0.75
+KICK_GAIN     = 2
+KICK_MISS     = 0.01
+FIRST_MISS    = 0.03
+KICK_TRIES    = 3
+STARTUP_NS    = 9.0
+KICK_PS       = 15
+STARTUP_KICK  = 0.01
+PUSH_VDD      = (0.95, 1.05)
+SUSTAINED     = 0.7
+PUSH_TUNE_V   = 0.5
+SAVED         = "save OUTP OUTN VDD vvdd#branch"
+LIMITS        = Path(__file__).resolve().parents[1] / "signoff"
 
 
 def band(design):
@@ -251,6 +273,30 @@ def steady_measures(start_ns, result="const.f"):
     ]
 
 
+def kicked_measures(result="const.f"):
+    """Frequency over KICKED_CYCLES rising zero crossings after const.settle.
+    A tank whose peak in the window's last cycle has decayed from that in
+    its first by more than SUSTAINED over four cycles, as a ringing tank's
+    does, gives 0, as does one that crosses zero too seldom."""
+    sustained = SUSTAINED ** ((KICKED_CYCLES - 1) / 4)
+    return [
+        "let vd = v(OUTP) - v(OUTN)",
+        "let ta = -1", "let tb = -1", "let tc = -1", "let te = -1", "let early = 0", "let late = 0",
+        "meas tran ta when vd=0 rise=1 td=$&const.settle",
+        "meas tran tc when vd=0 rise=2 td=$&const.settle",
+        f"meas tran te when vd=0 rise={KICKED_CYCLES} td=$&const.settle",
+        f"meas tran tb when vd=0 rise={KICKED_CYCLES + 1} td=$&const.settle",
+        "if tb > 0",
+        "  meas tran early max vd from=$&ta to=$&tc",
+        "  meas tran late max vd from=$&te to=$&tb",
+        "end",
+        f"let {result} = 0",
+        f"if (tb > 0) & (late > {sustained:.4g} * early)",
+        f"  let {result} = {KICKED_CYCLES} / (tb - ta) / 1e9",
+        "end",
+    ]
+
+
 def code_bits(design, code="const.code"):
     """Bank bits of a code held in a vector, at the supply."""
     lines = []
@@ -261,20 +307,119 @@ def code_bits(design, code="const.code"):
     return lines
 
 
-def end_run(store, tune):
+def end_frequencies(design):
+    """The model's frequencies at tt of every code at Vtune 0 and 1.0 V."""
+    model = design["model"]["tt"]
+    ends = [[float(value) for value in model["f_low_ghz"]], [float(value) for value in model["f_high_ghz"]]]
+    codes = 2 ** int(design["bank"]["bits"])
+    if any(len(frequencies) != codes or min(frequencies) <= 0 for frequencies in ends):
+        raise design_file.DesignError(f"model.tt needs f_low_ghz and f_high_ghz of {codes} positive frequencies")
+    return ends
+
+
+def kick_state(design):
+    """The kicked runs' state in the constants plot: the model's period of
+    each code at each Vtune end, which times the runs, each end's kick per
+    period, and whether a run at the end has set it."""
+    ends = end_frequencies(design)
+    code = int(design["model"]["tt"]["bench_code"])
+    kick = kick_ma(design) * 1e-3 * ends[0][code] * 1e9
+    return [
+        *(f"compose period{end} values " + " ".join(f"{1 / (f * 1e9):.5g}" for f in frequencies)
+          for end, frequencies in enumerate(ends)),
+        f"let kick = vector(2) * 0 + {kick:.5g}",
+        f"let kick[1] = kick[0] * {ends[0][code] / ends[1][code]:.4f}",
+        "let tuned = vector(2) * 0", "let pulse = 0", "let half = 0", "let settle = 0", "let stop = 0",
+        "let gain = 1", "let miss = 0", "let limit = 0", "let tries = 0", "let again = 0",
+    ]
+
+
+def kicked_run(end, tune, result="const.f"):
+    """A run at one Vtune end of the code in const.code. Its kick is the
+    end's kick per period times the model's period at the code, since the
+    kick that reaches the steady peak grows about as the square root of
+    the code's capacitance. It measures KICKED_CYCLES after SETTLE_CYCLES
+    of the model's period, or after FIRST_CYCLES until a run at the end
+    has met its limit, and stops STOP_CYCLES after the window would end at
+    the model's period, which is longer than the core's. A run whose first
+    cycle's peak misses the steady one by more than KICK_MISS, or FIRST_MISS
+    after the longer settle, is made again from the corrected kick, up to
+    KICK_TRIES runs in all."""
+    period = f"const.period{end}[const.code]"
+    return [
+        f"alter vtune dc = {tune:g}",
+        "let const.tries = 0",
+        "let const.again = 1",
+        "while const.again > 0",
+        f"  let const.pulse = const.kick[{end}] * {period}",
+        f"  alter @ikick[pulse] = [ 0 $&const.pulse 0 5p 5p {KICK_PS - 5}p ]",
+        f"  let const.settle = {SETTLE_CYCLES:g} * {period}",
+        f"  if const.tuned[{end}] = 0",
+        f"    let const.settle = {FIRST_CYCLES:g} * {period}",
+        "  end",
+        f"  let const.stop = const.settle + {KICKED_CYCLES + STOP_CYCLES:g} * {period}",
+        f"  tran {STEP_PS}p $&const.stop 0 {STEP_PS}p",
+        *("  " + line for line in kicked_measures(result)),
+        "  * a core slower than the model is run again for the long form's time",
+        "  if (ta > 0) & (tb < 0)",
+        f"    {transient(STEADY_NS)}",
+        *("    " + line for line in kicked_measures(result)),
+        "  end",
+        "  let const.again = 0",
+        "  let const.tries = const.tries + 1",
+        "  * the kick that puts the peak of the first cycle at the steady one",
+        f"  if {result} > 0",
+        "    * after half a period, since an offset at the operating point can put a",
+        "    * rising crossing inside the kick",
+        f"    let const.half = {period} / 2",
+        "    meas tran first_rise when vd=0 rise=1 td=$&const.half",
+        "    meas tran second_rise when vd=0 rise=2 td=$&const.half",
+        "    meas tran first max vd from=$&first_rise to=$&second_rise",
+        "    let const.miss = late / first - 1",
+        f"    let const.gain = (late / first) ^ {KICK_GAIN:g}",
+        "    if const.gain > 2",
+        "      let const.gain = 2",
+        "    end",
+        "    if const.gain < 0.5",
+        "      let const.gain = 0.5",
+        "    end",
+        f"    let const.kick[{end}] = const.kick[{end}] * const.gain",
+        *([] if end else [
+            "    if const.tuned[1] = 0",
+            "      let const.kick[1] = const.kick[0] * const.period1[const.code] / const.period0[const.code]",
+            "    end"]),
+        f"    let const.limit = {KICK_MISS:g}",
+        f"    if const.tuned[{end}] = 0",
+        f"      let const.limit = {FIRST_MISS:g}",
+        "    end",
+        "    if abs(const.miss) <= const.limit",
+        f"      let const.tuned[{end}] = 1",
+        "    else",
+        f"      if const.tries < {KICK_TRIES}",
+        "        let const.again = 1",
+        "      end",
+        "    end",
+        "  end",
+        "end",
+    ]
+
+
+def end_run(store, end, tune):
     """One Vtune end of the code in const.code."""
-    return [f"alter vtune dc = {tune:g}", transient(STEADY_NS), *steady_measures(SETTLE_NS),
-            f"let {store}[const.code] = const.f"]
+    return [*kicked_run(end, tune), f"let {store}[const.code] = const.f"]
 
 
 def tune_text(design, data=()):
     """Covering code by search: the first code is tt's, then the search jumps
     by the steps of tt's codes, and at a covering code it tries the
-    neighbour on the side of the smaller margin while the margin grows."""
+    neighbour on the side of the smaller margin while the margin grows. A
+    neighbour runs first the end that bounds its margin, and a first code
+    whose low end lies in the band puts its high end off until the code
+    below it in frequency has shown whether it can be the best."""
     low_ghz, high_ghz = band(design)
     model = design["model"]["tt"]
     tune_low, tune_high = 0.0, 1.0
-    f_low = [float(value) for value in model["f_low_ghz"]]
+    f_low = end_frequencies(design)[0]
     codes = len(f_low)
     step = math.log(f_low[0] / f_low[-1]) / (codes - 1)
     lines = kicked_tank(design) + [
@@ -282,27 +427,68 @@ def tune_text(design, data=()):
         ".control",
         "option klu",
         "set num_threads = 1",
+        SAVED,
         "* the search's state lives in the constants plot, made before any analysis",
         f"let code = {int(model['bench_code'])}",
         f"let flow = vector({codes}) * 0", f"let fhigh = vector({codes}) * 0", f"let seen = vector({codes}) * 0",
         "let best = -1", "let best_margin = -1", "let runs = 0", "let searching = 1",
         "let f = 0", "let bit = 0", "let bit_v = 0", "let vdd_v = 0", "let next = 0", "let skipped = 0",
+        "let spared = 0", "let deferring = 0", "let deferred = -1", "let bound = 0",
         "let above = -1", f"let below = {codes}",
+        *kick_state(design),
         "op",
         "let const.vdd_v = v(VDD)",
         f"while const.searching > 0",
         *("  " + line for line in code_bits(design)),
-        *("  " + line for line in end_run("const.flow", tune_low)),
-        "  * a first code whose low end is above the band is left at once",
         "  let const.skipped = 0",
-        f"  if (const.runs = 0) & (const.flow[const.code] > {low_ghz:g}) & (const.code < {codes - 1})",
-        "    let const.skipped = 1",
+        "  let const.spared = 0",
+        "  let const.deferring = 0",
+        "  if (const.deferred >= 0) & (const.code = const.deferred)",
+        "    * back at the first code, for the high end that it put off",
+        *("    " + line for line in end_run("const.fhigh", 1, tune_high)),
+        "    let const.deferred = -1",
+        "  else",
+        "    * the code below the best or the first code in frequency runs its high",
+        "    * end first, any other its low end, and the other end runs only where",
+        "    * the first end's margin, which bounds the code's, exceeds that of the",
+        "    * best code, or the low end's margin of the first code",
+        "    let const.bound = const.best_margin",
+        "    if const.deferred >= 0",
+        f"      let const.bound = {low_ghz:g} - const.flow[const.deferred]",
+        "    end",
+        "    let below_best = (const.best ge 0) & (const.code eq const.best + 1)",
+        "    let below_first = (const.deferred ge 0) & (const.code eq const.deferred + 1)",
+        "    if below_best | below_first",
+        *("      " + line for line in end_run("const.fhigh", 1, tune_high)),
+        f"      if const.fhigh[const.code] - {high_ghz:g} <= const.bound",
+        "        let const.spared = 1",
+        "      else",
+        *("        " + line for line in end_run("const.flow", 0, tune_low)),
+        "        let const.deferred = -1",
+        "      end",
+        "    else",
+        *("      " + line for line in end_run("const.flow", 0, tune_low)),
+        f"      if (const.runs = 0) & (const.code < {codes - 1})",
+        "        * a first code whose low end is above the band is left at once,",
+        "        * and one whose low end is in it puts its high end off",
+        f"        if const.flow[const.code] > {low_ghz:g}",
+        "          let const.skipped = 1",
+        "        else",
+        "          if const.flow[const.code] > 0",
+        "            let const.deferring = 1",
+        "          end",
+        "        end",
+        "      end",
+        f"      if (const.best >= 0) & ({low_ghz:g} - const.flow[const.code] <= const.bound)",
+        "        let const.spared = 1",
+        "      end",
+        "      if (const.skipped = 0) & (const.spared = 0) & (const.deferring = 0)",
+        *("        " + line for line in end_run("const.fhigh", 1, tune_high)),
+        "      end",
+        "    end",
+        "    let const.seen[const.code] = 1",
+        "    let const.runs = const.runs + 1",
         "  end",
-        "  if const.skipped = 0",
-        *("    " + line for line in end_run("const.fhigh", tune_high)),
-        "  end",
-        "  let const.seen[const.code] = 1",
-        "  let const.runs = const.runs + 1",
         "  let lowm = " + f"{low_ghz:g} - const.flow[const.code]",
         "  let highm = " + f"const.fhigh[const.code] - {high_ghz:g}",
         "  if const.skipped > 0",
@@ -310,7 +496,15 @@ def tune_text(design, data=()):
         "  end",
         "  let const.searching = 0",
         "  let const.next = -1",
-        "  if (const.flow[const.code] > 0) & ((const.fhigh[const.code] > 0) | (const.skipped > 0))",
+        "  if const.deferring > 0",
+        "    let const.deferred = const.code",
+        "    let const.next = const.code + 1",
+        "  end",
+        "  if (const.spared > 0) & (const.deferred >= 0)",
+        "    let const.next = const.deferred",
+        "  end",
+        "  let lives = (const.flow[const.code] gt 0) & ((const.fhigh[const.code] gt 0) | (const.skipped gt 0))",
+        "  if (const.spared = 0) & (const.deferring = 0) & lives",
         "    if (lowm >= 0) & (highm >= 0)",
         "      let worst = lowm",
         "      if highm < lowm",
@@ -356,7 +550,7 @@ def tune_text(design, data=()):
         "    end",
         "  end",
         f"  if (const.next >= 0) & (const.next < {codes})",
-        "    if const.seen[const.next] = 0",
+        "    if (const.seen[const.next] = 0) | (const.next = const.deferred)",
         "      let const.code = const.next",
         "      let const.searching = 1",
         "    end",
@@ -380,11 +574,11 @@ def tune_text(design, data=()):
         f"  if const.code = {codes - 1}",
         "    let const.code = const.code - 1",
         *("    " + line for line in code_bits(design)),
-        *("    " + line for line in end_run("const.flow", tune_low)),
+        *("    " + line for line in end_run("const.flow", 0, tune_low)),
         "  else",
         "    let const.code = const.code + 1",
         *("    " + line for line in code_bits(design)),
-        *("    " + line for line in end_run("const.fhigh", tune_high)),
+        *("    " + line for line in end_run("const.fhigh", 1, tune_high)),
         "  end",
         "  let const.seen[const.code] = 1",
         "end",
@@ -458,15 +652,23 @@ def tune_text(design, data=()):
     return "\n".join(lines)
 
 
-def window_measures(edge, start_ns, stop_ns):
-    """Swing, mean supply current and frequency of one band edge over CYCLES
-    cycles after start_ns, or over the run's tail when the tank does not
-    oscillate."""
+def tail_window():
+    """The last CYCLES * 0.4 ns of the run, as the long form takes them from
+    a tank that does not oscillate."""
+    return ["let to = time[length(time) - 1]", f"let from = to - {CYCLES * 0.4:g}e-9"]
+
+
+def window_measures(edge):
+    """Swing, mean supply current and frequency of one band edge over the
+    kicked run's window. A tank that does not oscillate is run from its kick
+    for STEADY_NS, and they are taken over the tail of that run."""
     return [
-        *steady_measures(start_ns),
-        "let from = ta", "let to = tb",
-        "if const.f = 0",
-        f"  let from = {stop_ns - CYCLES * 0.4:g}e-9", f"  let to = {stop_ns:g}e-9",
+        "if const.f > 0",
+        "  let from = ta", "  let to = tb",
+        "else",
+        f"  {transient(STEADY_NS)}",
+        "  let vd = v(OUTP) - v(OUTN)",
+        *("  " + line for line in tail_window()),
         "end",
         "meas tran hi max vd from=$&from to=$&to",
         "meas tran lo min vd from=$&from to=$&to",
@@ -478,35 +680,65 @@ def window_measures(edge, start_ns, stop_ns):
     ]
 
 
-def amp_text(design, data=()):
-    """Band edge 0 starts from a small kick, which gives the start-up time,
-    and runs on to steady state; edge 1 starts near the model's swing."""
+def startup_run(design):
+    """From a kick of STARTUP_KICK at Vtune 0, the time at which the
+    differential voltage first reaches 0.9 of edge 0's steady peak, where
+    the run stops. A tank that has not reached it by STARTUP_NS, or whose
+    kicked run did not oscillate, takes edge 0's swing and current from the
+    run's tail and fails as one that does not oscillate."""
     small = kick_ma(design, STARTUP_KICK)
+    return [
+        "let const.level = 1e3",
+        "if const.lives0 > 0",
+        "  let const.level = 0.45 * const.swing0",
+        "end",
+        "alter vtune dc = 0",
+        f"alter @ikick[pulse] = [ 0 {small:.4g}m 0 5p 5p {KICK_PS - 5}p ]",
+        "stop when v(VD) > $&const.level",
+        transient(STARTUP_NS),
+        "delete all",
+        "let vd = v(OUTP) - v(OUTN)",
+        "let ts = -1",
+        "meas tran ts when vd=$&const.level rise=1",
+        "let const.start = ts * 1e9",
+        "if ts < 0",
+        *("  " + line for line in tail_window()),
+        "  meas tran hi max vd from=$&from to=$&to",
+        "  meas tran lo min vd from=$&from to=$&to",
+        "  meas tran supply avg i(vvdd) from=$&from to=$&to",
+        "  let const.swing0 = hi - lo",
+        "  let const.current0 = -supply * 1000",
+        "  let const.lives0 = 0",
+        "end",
+    ]
+
+
+def amp_text(design, data=()):
+    """Each band edge from a kick near its swing; then the start-up time at
+    edge 0 from a small kick."""
     lines = kicked_tank(design) + [
+        "* the differential voltage, on which the start-up run stops",
+        "evd VD 0 OUTP OUTN 1",
         "",
         ".control",
         "option klu",
         "set num_threads = 1",
+        SAVED + " VD",
         "let f = 0", "let swing0 = 0", "let swing1 = 0", "let current0 = 0", "let current1 = 0",
-        "let f0 = 0", "let f1 = 0", "let lives0 = 0", "let lives1 = 0", "let start = -1",
+        "let f0 = 0", "let f1 = 0", "let lives0 = 0", "let lives1 = 0", "let start = -1", "let level = 0",
         f"let code = {int(design['model']['tt']['bench_code'])}", "let bit = 0", "let bit_v = 0", "let vdd_v = 0",
+        *kick_state(design),
         "op",
         "let const.vdd_v = v(VDD)",
         *code_bits(design),
-        "* band edge 0: Vtune 0 from a small kick",
-        "alter vtune dc = 0",
-        f"alter @ikick[pulse] = [ 0 {small:.4g}m 0 5p 5p {KICK_PS - 5}p ]",
-        transient(STARTUP_NS),
-        *window_measures(0, LATE_NS, STARTUP_NS),
-        "let crossing = 0.45 * const.swing0",
-        "let ts = -1",
-        "meas tran ts when vd=$&crossing rise=1",
-        "let const.start = ts * 1e9",
-        "* band edge 1: Vtune 1.0 V near the swing",
-        "alter vtune dc = 1.0",
-        f"alter @ikick[pulse] = [ 0 {kick_ma(design):.4g}m 0 5p 5p {KICK_PS - 5}p ]",
-        transient(STEADY_NS),
-        *window_measures(1, SETTLE_NS, STEADY_NS),
+        "* band edge 0: Vtune 0",
+        *kicked_run(0, 0.0),
+        *window_measures(0),
+        "* band edge 1: Vtune 1.0 V",
+        *kicked_run(1, 1.0),
+        *window_measures(1),
+        "* start-up at edge 0",
+        *startup_run(design),
         "setplot const",
         "* the worse edge",
         "let worst = 0",
@@ -547,6 +779,7 @@ def push_text(design, data=()):
         ".control",
         "option klu",
         "set num_threads = 1",
+        SAVED,
         "let f = 0", "let f0 = 0", "let f1 = 0",
         f"alter vtune dc = {PUSH_TUNE_V:g}",
     ]
