@@ -838,7 +838,7 @@ def push_text(design, data=()):
 # step control.
 INJECTIONS           = 16
 SPACING              = 6
-SETTLE_CYCLES        = 6
+INJECTION_START      = 6
 FIRST_CYCLE          = 2
 LATE_CYCLES          = 10
 PILOT_CYCLES         = 6
@@ -1046,7 +1046,7 @@ def isf_edge(design, edge, tune=None, target=None):
               "let const.f0 = 1 / const.period",
               f"let const.h = const.period / {STEP_SHARE:g}",
               f"let const.amp = {charge:.6g} / (const.h * sqrt(pi))",
-              f"let const.first = {SETTLE_CYCLES} * const.period",
+              f"let const.first = {INJECTION_START} * const.period",
               f"echo isf: {edge} step_s $&const.h",
               *isf_noise(edge),
               "option klu",

@@ -314,15 +314,15 @@ def figures_of(folder, package, patches):
 
 # Each lever is this revision's bench with one setting moved from the long
 # form's; 'all' moves every one. The settings of gradetank.isf follow SPACING.
-LONG_SETTINGS = {"STEP_SHARE": 101, "SPACING": 8, "SETTLE_CYCLES": 10, "LATE_CYCLES": 12}
+LONG_SETTINGS = {"STEP_SHARE": 101, "SPACING": 8, "INJECTION_START": 10, "LATE_CYCLES": 12}
 LEVERS = {
     "long":    ("this revision's bench at the long form's settings", {}),
-    "longer":  ("the same with 30 cycles before the first injection", {"SETTLE_CYCLES": 30}),
-    "settle3": ("kick scaled by the pilot, injections from 3 cycles", {"SETTLE_CYCLES": 3}),
-    "settle":  ("kick scaled by the pilot, injections from 6 cycles", {"SETTLE_CYCLES": 6}),
+    "longer":  ("the same with 30 cycles before the first injection", {"INJECTION_START": 30}),
+    "settle3": ("kick scaled by the pilot, injections from 3 cycles", {"INJECTION_START": 3}),
+    "settle":  ("kick scaled by the pilot, injections from 6 cycles", {"INJECTION_START": 6}),
     "step":    ("a step of T/50.5", {"STEP_SHARE": 50.5}),
     "spacing": ("injections 6 cycles apart", {"SPACING": 6, "LATE_CYCLES": 10}),
-    "all":     ("settle, step and spacing", {"SETTLE_CYCLES": 6, "STEP_SHARE": 50.5, "SPACING": 6, "LATE_CYCLES": 10}),
+    "all":     ("settle, step and spacing", {"INJECTION_START": 6, "STEP_SHARE": 50.5, "SPACING": 6, "LATE_CYCLES": 10}),
 }
 
 
