@@ -1617,13 +1617,21 @@ capacitance, so the tank starts near its final amplitude. An .ic on the tank
 nodes would be held through the spiral's DC path in the operating point and
 start the inductors with a large current, so the charge is kicked in instead.
 The step is fixed at 5 ps, where the trapezoidal rule reads the frequency
-0.05% low at 2.5 GHz, and every deck uses KLU and one thread. The frequency
-is taken over 6 rising zero crossings of V(OUTP) - V(OUTN) after 1.5 ns. In a
-12 ns run at tt and code 3 with the extracted gm cell, a trial made while the
-benches were written and not kept, the frequency moved by 0.04% between 1 and
-7 ns, so the window holds it to 0.1%. A tank whose peak over the last two
-cycles of the window is below 0.7 of that over the first two is taken as not
-oscillating, because a ringing tank also crosses zero. Until the core was
+0.05% low at 2.5 GHz, and every deck uses KLU and one thread and saves only
+OUTP, OUTN, VDD and the supply current. The tune and amp benches measure
+three rising zero crossings of V(OUTP) - V(OUTN) after 3.3 periods of the
+model, or after 2.3 once a run at the same Vtune end has scaled the kick so
+that the first cycle's peak meets the steady one, and stop just after the
+window. A run is made again, up to three in all, while that peak misses by
+more than 3% (long settle) or 1% (short). push keeps 6 crossings after
+1.5 ns. A tank whose peak decays faster than 0.7 over four cycles between
+the window's first and last cycle is taken as not oscillating, because a
+ringing tank also crosses zero. Against the decks of 9b3090e, which took 6
+crossings after 1.5 ns, the tune and amp Monte Carlo rows take 0.52 of the
+CPU (294 against 563 s on one host, ``signoff sim`` of tune and amp at tt
+with 20 samples, at a31a2d5), every sample's edges within 0.02% and swing
+and current within 0.25%; at ff_cold the Vtune 0 end of code 3 now reads
+2.3454 GHz as a 15 ns run does, where the old deck read 0.07% high. Until the core was
 drawn these benches placed the gm, tank and bias cells by name, so that
 signoff put in the extracted gm cell; they now place the core, as every
 bench does, and run on its composed netlist (section 7.5).
@@ -1639,13 +1647,16 @@ The benches are listed in the following table.
    * - tune
      - both Vtune ends at tt's bench code, then a jump by the codes' frequency
        step toward the band, then the neighbour on the side of the smaller
-       margin while the margin grows; a first code whose low end is above
-       the band is left after that end; one end of a neighbour when no two
-       neighbouring codes were run
+       margin while the margin grows, running first the end that bounds its
+       margin; a first code whose low end is above the band is left after
+       that end, and one whose low end lies in the band puts its high end off
+       until the code below shows it cannot win; one end of a neighbour when
+       no two neighbouring codes were run
      - f_low_ghz, f_high_ghz, code, kvco_mhz_per_v, overlap_mhz
    * - amp
-     - at tt's bench code, Vtune 0 from a kick of 1% of the charge for 9 ns, and
-       Vtune 1.0 V from the full kick for 4.5 ns
+     - at tt's bench code, each edge kicked near its swing; the start-up run
+       from 1% of the kick stops when it reaches 0.9 of edge 0's peak, at
+       most 9 ns
      - swing_vpp, core_ma, f_ghz, start_ns, and each edge's figures
    * - push
      - at tt's bench code and Vtune 0.5 V, VDD and the bank bits at 0.95 and
