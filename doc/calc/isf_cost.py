@@ -351,13 +351,6 @@ def compare(base, figures):
 # Command
 # ------------------------------------------------------------------------------
 
-def revision():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return (result.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty else "")
-
-
 def main():
     parser = argparse.ArgumentParser(description="CPU profile and cost levers of one ISF edge at tt")
     parser.add_argument("--base", default="9b3090e", help="revision of the long form")
@@ -366,6 +359,7 @@ def main():
     parser.add_argument("--report", default=str(ROOT / "runs" / "isf_cost.md"))
     args = parser.parse_args()
     folder = Path(args.build)
+    from isf_figure import revision
     start = revision()
 
     long_code = revision_code(args.base, folder / "base")
