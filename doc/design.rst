@@ -2275,8 +2275,74 @@ ISF from OUTP to TAIL from 0.120 to 0.199 and Gamma_rms from 0.759 to 0.784
 sample of the least C0 to -107.1 in that of the largest.
 
 The figures above were taken at Vtune 0 and 1.0 V with the long form of the
-benches (steps of T/101, injections 8 cycles apart). The benches now take
-the band edges themselves, at the bench's cost of section 6.7.
+benches (steps of T/101, injections 8 cycles apart). The pn bench now takes
+the band edges themselves, with the bench of section 6.5, and in the CI run
+of 42c60f4 every corner and every Monte Carlo sample gave a figure. The
+figures at the worse edge, the upper one at every corner, are listed in the
+following table, with L in dBc/Hz at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vtune at 2.400 / 2.4835 GHz, V
+     - L, edge 0 / 1
+     - flicker / thermal / tail, edge 1
+     - c0, edge 1
+     - FOM
+   * - tt
+     - 0.309 / 0.613
+     - -105.0 / -103.9
+     - -106.4 / -108.9 / -113.2
+     - 0.217
+     - -170.3
+   * - tt_cold
+     - 0.282 / 0.608
+     - -99.7 / -97.8
+     - -98.8 / -109.2 / -107.0
+     - 0.543
+     - -164.2
+   * - tt_hot
+     - 0.434 / 0.656
+     - -107.7 / -106.3
+     - -114.2 / -107.4 / -118.6
+     - 0.081
+     - -172.8
+   * - ss_cold
+     - 0.311 / 0.591
+     - -105.9 / -101.9
+     - -103.5 / -109.4 / -110.9
+     - 0.309
+     - -168.3
+   * - ss_hot
+     - 0.294 / 0.548
+     - -106.2 / -106.0
+     - -130.3 / -106.1 / -122.4
+     - -0.012
+     - -172.5
+   * - ff_cold
+     - 0.540 / 0.788
+     - -97.4 / -94.3
+     - -94.9 / -108.3 / -104.6
+     - 0.826
+     - -160.7
+   * - ff_hot
+     - 0.608 / 0.794
+     - -107.5 / -103.4
+     - -106.3 / -108.0 / -112.3
+     - 0.224
+     - -169.9
+
+Only tt_hot meets the row; ss_hot misses by 0.05 dB. The band edges lie
+inside the tuning range, where the varactors are less steep than at Vtune
+1.0 V, so the worse edge is 1.5 dB (ff_cold) to 7.1 dB (tt) better than
+the long form read at 1.0 V in a run of 9b3090e in the same session, where
+ss_cold gave no figure, but the flicker part through c0 still makes the
+misses. The settling bound of section 6.5 (settle_db) was 0.41 dB at
+ff_cold's upper edge, 0.38 dB at ss_cold's lower edge, at most 0.35 dB
+elsewhere and at most 0.24 dB over the 20 samples. At band centre over the
+20 samples at tt the isf bench gives -105.30 to -107.95 dBc/Hz, three
+samples above -106, with c0 from 0.084 to 0.180.
 
 
 6.7 Cost of the isf and pn benches

@@ -73,11 +73,16 @@ them makes a new one. The environment holds no copy of gradetank, which always
 runs from the clone that make is called in. A PYTHON given to make is used
 instead, and then no environment is made. `.ci/run` installs the Debian
 packages that the build calls, checks the tools that come with the machine and
-calls `make test` alone, so that sign-off runs once. It prints the CPU and
-elapsed times of the run and then signoff/pending. On 8 cores it took 56
-minutes at revision dfe9be1, 5.3 hours of CPU, most of it the isf and pn
-benches (doc/design.rst, section "Phase-noise results"), so a machine needs
-at least 3 cores to finish inside CI's 2 hours.
+calls `make test` alone, so that sign-off runs once. It first stops when the
+python3.11 on PATH cannot make a virtual environment or import tkinter,
+which CACE's matplotlib import needs. It prints the CPU and elapsed times of
+the run and then signoff/pending. At revision 42c60f4 it took 56.2
+CPU-minutes (3,296 s user, 75 s system) and 16:40 on 8 cores, beside a run of
+9b3090e that took 145.0 CPU-minutes in the same session; sign-off took
+2,744 s of CPU, most of it the isf and pn benches (doc/design.rst, section
+"Cost of the isf and pn benches"). On that host 2 cores finish it in about 35
+minutes, inside 60. The slowest host seen runs the isf bench about 3.1 times
+slower and would need about 5 cores (signoff/pending, gradetank:budget:ci).
 
 `make cross-pair-calc` repeats the operating-point run of the hand calculation
 (runs/cross_pair_op.md). `make tables` builds the device tables in
