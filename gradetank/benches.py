@@ -867,10 +867,7 @@ SAME_START = ["op", "destroy $curplot", "op", "destroy $curplot"]
 def pilot_step_s(design):
     """The pilot's step, a STEP_SHARE-th of the model's shortest period at the
     bench's code with room for the model's error and the corners."""
-    model = design["model"]["tt"]
-    code = int(model["bench_code"])
-    highest = max(float(model["f_high_ghz"][code]), float(model["f_low_ghz"][code])) * 1e9
-    return 1 / (STEP_SHARE * PILOT_MARGIN * highest)
+    return 1 / (STEP_SHARE * PILOT_MARGIN * max(bench_ends_hz(design)))
 
 
 def isf_charge_c(design):
@@ -921,12 +918,16 @@ def isf_noise(edge):
     return lines + [f"echo isf: {edge} noise_low_hz {NOISE_LOW_HZ:g}"]
 
 
+def bench_ends_hz(design):
+    """The model's frequencies at tt of the bench's code at Vtune 0 and 1.0 V."""
+    code = int(design["model"]["tt"]["bench_code"])
+    return tuple(frequencies[code] * 1e9 for frequencies in end_frequencies(design))
+
+
 def model_frequency_hz(design, tune):
     """The model's frequency at the bench's code, linear in Vtune."""
-    model = design["model"]["tt"]
-    code = int(model["bench_code"])
-    low, high = float(model["f_low_ghz"][code]), float(model["f_high_ghz"][code])
-    return (low + (high - low) * tune) * 1e9
+    low, high = bench_ends_hz(design)
+    return low + (high - low) * tune
 
 
 def pilot(design, tune):

@@ -298,9 +298,8 @@ def settling(reference, run, injections, period):
         own = time_shift(reference, run, time + SETTLED[0] * period, time + SETTLED[1] * period, period)
         drift.append(own - ahead)
     last = injections[-1]
-    window = time_shift(reference, run, last + SETTLED[0] * period, last + SETTLED[1] * period, period)
     late = time_shift(reference, run, last + LATE[0] * period, last + LATE[1] * period, period)
-    return -2 * math.pi * np.array(drift) / period, -2 * math.pi * (late - window) / period
+    return -2 * math.pi * np.array(drift) / period, -2 * math.pi * (late - own) / period
 
 
 def injection_phases(rising, injections, period):
