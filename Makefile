@@ -194,11 +194,10 @@ spiral-report: $(VENV_READY)
 
 # One CACE pass each of the op and tune benches at the typical conditions.
 # CACE netlists the block and the template from xschem/cace itself; the
-# templates include the spiral. The op pass fails on a failed limit and on any
-# error. The schematic holds none of the drawn cells' capacitance, on which
-# the band rests, so the tune pass stops only on an error and
-# tests/test_cace.py judges its record.
-cace: $(VENV_READY) spiral
+# templates include the drawn core and gm cell ahead of it, and the spiral.
+# The op pass fails on a failed limit and on any error. The tune pass stops
+# only on an error, and tests/test_cace.py judges its record.
+cace: $(VENV_READY) spiral core-netlist extracted
 	mkdir -p $(BUILD)/cace $(HOME)/.xschem
 	/usr/bin/time -f "cace time: %U s user, %S s system, %e s elapsed" \
 	    $(PYTHON) -m gradetank.cace_run cace/vco2g44.yaml startup \

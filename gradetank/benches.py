@@ -9,6 +9,7 @@ from cace.common.spiceunits import spice_unit_convert
 
 from gradetank import design as design_file, spiral
 from gradetank.datasheet import BENCHES as DATASHEET_BENCHES, PDK, PLOTS, read_rows
+from gradetank.isf import SEARCH_LIMIT_HZ
 from gradetank.schematic import HEADER, PORTS, pins, symbol, symbol_pin
 from gradetank.tables import LIBRARY, SPICEINIT
 
@@ -79,34 +80,57 @@ def tank_load(design, sense=False):
 # Operating point and start-up
 # ------------------------------------------------------------------------------
 
+# The start-up row is read where the chip runs: at the covering code that the
+# pn bench's search finds (search, below), at the Vtune where that code
+# oscillates at each band edge, and at that oscillation frequency. The search
+# may walk every code here, because on the schematic core, which lacks the
+# drawn capacitance, the band lies several codes above the bench code. The
+# differential admittance of everything on the tank nodes is read through the
+# kick source, which drives 1 A across them in the AC runs, and G_neg from a
+# second gm cell held at the core's operating point. The tank loss is the
+# rest: the admittance's real part with G_neg added back.
+#
+# Before the search, at the Vtune ends of the code that the bank sources
+# hold, the sizing model's code at tt, the deck also reads the small-signal
+# resonance, the core's capacitance and the ratio there, which the sizing
+# model predicts at the same code. That code holds the model's allowances for
+# what is not drawn yet, so on the drawn core it runs above the band.
+
 def op_text(design, core="xcore", data=()):
     gn = design["model"]["tt"]["gn_ms"]
     bias = design["bias"]
     fingers = int(bias["mn0_fingers"]) * int(bias["mirror_ratio"])
     width = fingers * float(design["cross_pair"]["finger_um"])
+    low_ghz, high_ghz = band(design)
+    edges = (low_ghz * 1e9, high_ghz * 1e9)
+    codes = 2 ** int(design["bank"]["bits"])
     lines = tank_load(design, sense=True) + [
+        "* a charge into OUTP and out of OUTN at t = 0 for the search, and 1 A",
+        "* across the tank nodes in the AC runs",
+        f"ikick OUTN OUTP dc 0 ac 1 pulse(0 {kick_ma(design):.4g}m 0 5p 5p {KICK_PS - 5}p)",
         "* a copy of MN1 held at its gate and drain voltages gives its Vdsat, since",
         "* an extracted core's devices carry no names that a probe can reach",
         f"xrep REPD REPG 0 0 sky130_fd_pr__nfet_01v8 L={bias['tail_l_um']:g} W={width:g} nf={fingers}",
         "vrepd REPD 0 dc 0.25", "vrepg REPG 0 dc 0.65",
-        "* the core, the gm cell and the spiral again, their tank nodes held at",
-        "* the operating point by sources that also drive them differentially",
-        "xcore2 CP CN VTUNE B0 B1 B2 VB IBIAS2 VDD VSS vco2g44_core",
-        f"cloadcp CP 0 {design['load']['ff_per_side']:g}f", f"cloadcn CN 0 {design['load']['ff_per_side']:g}f",
-        f"ibias2 VDD IBIAS2 dc {design['bias']['ibias_ua']:g}u",
-        "vcp CP 0 dc {vdd} ac 0.5", "vcn CN 0 dc {vdd} ac 0.5 180",
+        "* the gm cell and the spiral again, their nodes held at the operating",
+        "* point by sources that also drive them differentially",
         "xgm2 GP GN GT VB VDD VSS vco2g44_gm",
         "vgp GP 0 dc {vdd} ac 0.5", "vgn GN 0 dc {vdd} ac 0.5 180", "vgt GT 0 dc 0.3",
         "xl2 SP SN VDD VSS vco2g44_spiral",
         "vsp SP 0 dc {vdd} ac 0.5", "vsn SN 0 dc {vdd} ac 0.5 180",
         "",
         ".control",
+        "set num_threads = 1",
+        *(f"let {name} = 0" for name in search_names(len(edges))),
+        f"let code = {int(design['model']['tt']['bench_code'])}",
+        f"let kick = {kick_ma(design) * 1e-3:.6g}",
         "op",
+        "let const.vdd_v = v(VDD)",
         "let vp = v(OUTP)", "let vn = v(OUTN)", f"let vt = v({core}.tail)", "let vi = v(IBIAS)",
         f"let supply = (i(vsense) + {design['bias']['ibias_ua']:g}e-6) * 1000",
+        "let sources = " + " + ".join(f"{2 ** bit} * (v(B{bit}) gt v(VDD) / 2)" for bit in range(int(design["bank"]["bits"]))),
         "* each analysis makes a new plot, so results are kept as variables",
-        "set vibias = $&vi", "set supply_ma = $&supply",
-        "alter vcp dc = $&vp", "alter vcn dc = $&vn",
+        "set vibias = $&vi", "set supply_ma = $&supply", "set end_code = $&sources",
         "alter vsp dc = $&vp", "alter vsn dc = $&vn",
         "alter vgp dc = $&vp", "alter vgn dc = $&vn", "alter vgt dc = $&vt",
         "* at DC the filter carries no current, so MN1's gate sits at V(IBIAS)",
@@ -114,48 +138,88 @@ def op_text(design, core="xcore", data=()):
         "op",
         "let margin = (v(REPD) - @m.xrep.msky130_fd_pr__nfet_01v8[vdsat]) * 1000",
         "set tail_margin = $&margin",
+        "echo tail_margin_mv = $tail_margin",
+        "echo vibias_v = $vibias",
+        "echo core_dc_ma = $supply_ma",
+        f"echo gn_model_ms = {gn:g}",
+        "echo end_code = $end_code",
     ]
-    for edge, tune in ((0, "0"), (1, "1.0")):
+    for end, tune in ((0, "0"), (1, "1.0")):
         lines += [
-            f"* band edge {edge}: Vtune {tune} V",
+            f"* Vtune {tune} V at the bank sources' code: the small-signal resonance",
             f"alter vtune dc = {tune}",
             f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-            "let ycore = (i(vcn) - i(vcp)) / 2",
-            "let ygm = (i(vgn) - i(vgp)) / 2",
-            "let yspiral = (i(vsn) - i(vsp)) / 2",
-            "let btotal = imag(ycore + yspiral)",
-            "let gneg = -real(ygm)",
-            "let gtank = real(ycore) + gneg + real(yspiral)",
-            "let ccore = imag(ycore) / (2 * pi * frequency) * 1e15",
+            *admittances(),
+            "let btotal = imag(ytotal)",
+            "let ccore = imag(ytotal - yspiral) / (2 * pi * frequency) * 1e15",
             "meas ac fres when btotal=0 cross=1",
             "meas ac gnegres find gneg at=fres",
             "meas ac gtankres find gtank at=fres",
             "meas ac ccoreres find ccore at=fres",
             "let ratio = gnegres / gtankres",
             "let gneg_ms = gnegres * 1000", "let gtank_ms = gtankres * 1000", "let f0_ghz = fres / 1e9",
-            f"set ratio{edge} = $&ratio", f"set gneg{edge} = $&gneg_ms", f"set gtank{edge} = $&gtank_ms",
-            f"set f{edge} = $&f0_ghz",
-            f"echo f0_edge{edge}_ghz = $&f0_ghz", f"echo gneg_ratio_edge{edge} = $&ratio",
-            f"echo gtank_edge{edge}_ms = $&gtank_ms",
-            f"echo c_core_edge{edge}_ff = $&ccoreres",
+            f"echo f0_end{end}_ghz = $&f0_ghz", f"echo gneg_ratio_end{end} = $&ratio",
+            f"echo gneg_end{end}_ms = $&gneg_ms", f"echo gtank_end{end}_ms = $&gtank_ms",
+            f"echo c_core_end{end}_ff = $&ccoreres",
+            "destroy $curplot",
         ]
     lines += [
-        "* the worse edge",
-        "if $ratio0 < $ratio1",
-        "  echo gneg_ratio = $ratio0", "  echo gneg_ms = $gneg0", "  echo gtank_ms = $gtank0",
-        "  echo f0_ghz = $f0",
+        "option klu",
+        *search(design, edges, "op", codes - 1),
+        "* the AC runs without KLU, as before the search, with all that the",
+        "* pilots' save list left out; the bank stays at the search's code",
+        "option sparse",
+        "delete all",
+        "save all",
+        "if const.reached > 0",
+    ]
+    for edge, target in enumerate(edges):
+        lines += [f"  * band edge {edge}: {target / 1e9:g} GHz",
+                  f"  alter vtune dc = $&const.tune{edge}",
+                  f"  ac lin 1 $&const.found{edge} $&const.found{edge}",
+                  *("  " + line for line in admittances()),
+                  "  let ratio = gneg / gtank",
+                  "  let gneg_ms = gneg * 1000", "  let gtank_ms = gtank * 1000",
+                  f"  let f_ghz = const.found{edge} / 1e9",
+                  f"  let off = abs(const.found{edge} - {target:.6g})",
+                  f"  set ratio{edge} = $&ratio", f"  set gneg{edge} = $&gneg_ms", f"  set gtank{edge} = $&gtank_ms",
+                  f"  set f{edge} = $&f_ghz", f"  set off{edge} = $&off",
+                  f"  echo gneg_ratio_edge{edge} = $&ratio", f"  echo gneg_edge{edge}_ms = $&gneg_ms",
+                  f"  echo gtank_edge{edge}_ms = $&gtank_ms", f"  echo f_edge{edge}_ghz = $&f_ghz",
+                  f"  echo tune_edge{edge}_v = $&const.tune{edge}", f"  echo off_edge{edge}_hz = $&off",
+                  "  destroy $curplot"]
+    lines += [
+        f"  * each edge's last pilot must run within {SEARCH_LIMIT_HZ / 1e6:g} MHz of it",
+        f"  if ($off0 <= {SEARCH_LIMIT_HZ:g}) & ($off1 <= {SEARCH_LIMIT_HZ:g})",
+        "    echo code = $&const.code",
+        "    * the worse edge",
+        "    if $ratio0 < $ratio1",
+        "      echo gneg_ratio = $ratio0", "      echo gneg_ms = $gneg0", "      echo gtank_ms = $gtank0",
+        "      echo f0_ghz = $f0",
+        "    else",
+        "      echo gneg_ratio = $ratio1", "      echo gneg_ms = $gneg1", "      echo gtank_ms = $gtank1",
+        "      echo f0_ghz = $f1",
+        "    end",
+        *("    " + line for line in data),
+        "  else",
+        "    echo op: the search left a band edge past its limit",
+        "  end",
         "else",
-        "  echo gneg_ratio = $ratio1", "  echo gneg_ms = $gneg1", "  echo gtank_ms = $gtank1",
-        "  echo f0_ghz = $f1",
+        "  echo op: no code covers the band over Vtune 0 to 1 V",
         "end",
-        "echo tail_margin_mv = $tail_margin",
-        "echo vibias_v = $vibias",
-        "echo core_dc_ma = $supply_ma",
-        f"echo gn_model_ms = {gn:g}",
-        *data,
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def admittances():
+    """The differential admittance of the whole tank through the kick source,
+    of the spiral and of the gm cell; G_neg and the tank loss."""
+    return ["let ytotal = 1 / (v(OUTP) - v(OUTN))",
+            "let ygm = (i(vgn) - i(vgp)) / 2",
+            "let yspiral = (i(vsn) - i(vsp)) / 2",
+            "let gneg = -real(ygm)",
+            "let gtank = real(ytotal) + gneg"]
 
 
 # ------------------------------------------------------------------------------
@@ -960,15 +1024,24 @@ def pilot(design, tune):
     ]
 
 
-def search(design, edges):
-    """Search of the Vtune of each band edge on pilot runs. The ends first, at
-    the bench code or at up to CODE_MOVES neighbouring codes when a band edge
-    lies beyond them; then SEARCH_STEPS steps an edge of regula falsi that
-    keeps the edge between two points and halves the weight of an end that
-    stays (the Illinois rule), since the tuning curve is flat near Vtune 0.
-    Leaves each edge's Vtune, frequency, period and kick in const.tuneE,
-    const.foundE, const.periodE and const.kickE, and const.reached at 0 when
-    no code within reach covers the band."""
+def search_names(edges):
+    """The constants that the pilots and the search of that many band edges
+    keep in the constants plot."""
+    names = ["vdd_v", "bit", "bit_v", "code", "pilot", "period", "tune", "f", "kick", "searching", "moves", "fa",
+             "fb", "reached", "lo", "flo", "hi", "fhi", "side"]
+    return names + [f"{prefix}{edge}" for edge in range(edges) for prefix in ("tune", "found", "period", "kick")]
+
+
+def search(design, edges, bench="pn", moves=CODE_MOVES):
+    """Search of the Vtune of each band edge on pilot runs, the pilots'
+    output headed by the bench's name. The ends first, at the bench code or
+    at up to moves neighbouring codes when a band edge lies beyond them; then
+    SEARCH_STEPS steps an edge of regula falsi that keeps the edge between two
+    points and halves the weight of an end that stays (the Illinois rule),
+    since the tuning curve is flat near Vtune 0. Leaves the bank at the code
+    in const.code, each edge's Vtune, frequency, period and kick in
+    const.tuneE, const.foundE, const.periodE and const.kickE, and
+    const.reached at 0 when no code within reach covers the band."""
     codes = len(design["model"]["tt"]["f_low_ghz"])
     lines = ["* band edges: both ends of the code, moving code while an edge lies beyond them",
              "let const.searching = 1", "let const.moves = 0"]
@@ -981,12 +1054,12 @@ def search(design, edges):
               *("  " + line for line in pilot(design, 1.0)),
               "  let const.fb = const.f",
               "  let const.searching = 0",
-              f"  if (const.fa > {edges[0]:.6g}) & (const.code < {codes - 1}) & (const.moves < {CODE_MOVES})",
+              f"  if (const.fa > {edges[0]:.6g}) & (const.code < {codes - 1}) & (const.moves < {moves})",
               "    let const.code = const.code + 1",
               "    let const.moves = const.moves + 1",
               "    let const.searching = 1",
               "  else",
-              f"    if (const.fb < {edges[-1]:.6g}) & (const.code > 0) & (const.moves < {CODE_MOVES})",
+              f"    if (const.fb < {edges[-1]:.6g}) & (const.code > 0) & (const.moves < {moves})",
               "      let const.code = const.code - 1",
               "      let const.moves = const.moves + 1",
               "      let const.searching = 1",
@@ -994,7 +1067,7 @@ def search(design, edges):
               "  end",
               "end",
               f"let const.reached = (const.fa gt 0) & (const.fa le {edges[0]:.6g}) & (const.fb ge {edges[-1]:.6g})",
-              "echo pn search: code $&const.code with $&const.fa Hz at Vtune 0 and $&const.fb Hz at 1 V"]
+              f"echo {bench} search: code $&const.code with $&const.fa Hz at Vtune 0 and $&const.fb Hz at 1 V"]
     for edge, target in enumerate(edges):
         lines += [f"* band edge {edge}: {target / 1e9:g} GHz",
                   "if const.reached > 0",
@@ -1019,7 +1092,7 @@ def search(design, edges):
                       "  end"]
         lines += [f"  let const.tune{edge} = const.tune", f"  let const.found{edge} = const.f",
                   f"  let const.period{edge} = const.period", f"  let const.kick{edge} = const.kick",
-                  f"  echo pn search: edge {edge} at $&const.tune V, $&const.f Hz",
+                  f"  echo {bench} search: edge {edge} at $&const.tune V, $&const.f Hz",
                   "end"]
     return lines
 
@@ -1097,11 +1170,8 @@ def isf_edge(design, edge, tune=None, target=None):
 
 def isf_deck(design, tunes=None, edges=None, data=()):
     """The ISF at fixed Vtunes, or at band edges found by the search."""
-    names = ["vdd_v", "bit", "bit_v", "code", "s", "h", "amp", "pilot", "period", "first", "f0", "stop", "supply",
-             "slot", "start", "tune", "f", "kick", "searching", "moves", "fa", "fb", "reached", "lo", "flo", "hi", "fhi",
-             "side"]
+    names = search_names(len(edges or ())) + ["s", "h", "amp", "first", "f0", "stop", "supply", "slot", "start"]
     names += [f"c{k}" for k in range(INJECTIONS)]
-    names += [f"{prefix}{edge}" for edge in range(len(edges or ())) for prefix in ("tune", "found", "period", "kick")]
     lines = kicked_tank(design) + isf_elements() + [
         "",
         ".control",
@@ -1174,13 +1244,22 @@ OP_COLUMNS = {
 
 
 # The benches' {vdd} is filled in by bench_run in plain runs; under CACE it
-# is a parameter of the deck.
+# is a parameter of the deck. The drawn core, as sign-off simulates it, and
+# the gm cell as signoff extracts it come before the block that CACE
+# netlists from the schematics, and ngspice keeps the first definition of a
+# subcircuit, so CACE runs the drawn core: on the schematic core, which lacks
+# the drawn capacitance, no code reaches the band at tt.
+DRAWN = ("vco2g44_core.composed.spice", "vco2g44_gm.extracted.spice")
+
+
 def cace_prologue(name):
     lines = ["* models, temperature and supply of the condition set",
              f".lib CACE{{PDK_ROOT}}/{LIBRARY} CACE{{corner}}",
              ".temp CACE{temperature}",
              ".param vdd = CACE{vdd}",
-             "* the block as CACE netlists it, and the spiral",
+             "* the drawn core and gm cell ahead of the block as CACE netlists it,",
+             "* and the spiral",
+             *(f".include CACE{{root}}/build/{name}/{netlist}" for netlist in DRAWN),
              ".include CACE{DUT_path}",
              f".include CACE{{root}}/build/{name}/spiral.spice",
              ""]
@@ -1268,11 +1347,9 @@ def cace_push_text(design):
 
 def cace_tune_curve_text(design):
     """Frequency at each Vtune step, one row a step. The deck runs no code
-    search and sets the bank to the datasheet's condition code, the covering
-    code of tt that the sizing found. On the schematic netlist no code
-    covers the band at tt, as the gm cell's drawn capacitance is missing, so
-    a searched code would leave no curve, and the search would triple the
-    run."""
+    search and sets the bank to the datasheet's condition code, the code at
+    which the benches start at tt (bench_code), which covers the band on the
+    drawn core at tt (tests/test_benches.py); a search would triple the run."""
     if PLOTS["tuning_curve"].results != ("vtune_v", "f_ghz"):
         raise design_file.DesignError("the tuning curve keeps only the columns vtune_v and f_ghz")
     steps = round(CURVE_STOP_V / CURVE_STEP_V) + 1

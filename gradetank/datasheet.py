@@ -207,13 +207,22 @@ def pins(plan):
     return table
 
 
+def typical_code(plan, design):
+    """The bank code of the datasheet's typical conditions: the code at which
+    the benches start at tt, which covers the band on the drawn core there.
+    The sizing model's own code at tt holds allowances for what is not drawn
+    yet and runs above the band on the drawn core."""
+    code = design.get("model", {}).get("tt", {}).get("bench_code")
+    if not isinstance(code, int) or isinstance(code, bool):
+        raise DatasheetError(f"{plan.design_path}: model.tt.bench_code must be a whole number")
+    return code
+
+
 def default_conditions(plan, design):
     typical = [corner for corner in plan.corners if corner.name == "tt"]
     if not typical:
         raise DatasheetError(f"{plan.limits_path}: no corner tt")
-    code = design.get("model", {}).get("tt", {}).get("code")
-    if not isinstance(code, int) or isinstance(code, bool):
-        raise DatasheetError(f"{plan.design_path}: model.tt.code must be a whole number")
+    code = typical_code(plan, design)
     conditions = plan.conditions
     return {
         "vdd":         {"display": "VDD", "description": "core supply", "unit": "V",
@@ -227,7 +236,8 @@ def default_conditions(plan, design):
                         "typical": design["bias"]["vb_v"]},
         "ibias":       {"display": "IBIAS", "description": "bias current into the block", "unit": "uA",
                         "typical": conditions["ibias_ua"]},
-        "code":        {"display": "Code", "description": "bank code B2 B1 B0 at tt", "typical": code},
+        "code":        {"display": "Code", "description": "bank code B2 B1 B0, the drawn core's covering code at tt",
+                        "typical": code},
     }
 
 
@@ -287,7 +297,7 @@ def parameter(plan, row):
 
 def plot_parameter(plan, design, name, plot):
     typical = next(corner for corner in plan.corners if corner.name == "tt")
-    code = design["model"]["tt"]["code"]
+    code = typical_code(plan, design)
     axes = (plot.xaxis, plot.yaxis)
     return {
         "display":     name,

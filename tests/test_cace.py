@@ -20,6 +20,8 @@ TUNE      = BUILD / "cace" / "tune.toml"
 OP        = BUILD / "xschem" / "tb_op.spice"
 TUNE_DECK = BUILD / "xschem" / "tb_tune.spice"
 SPIRAL    = BUILD / "vco2g44" / "spiral.spice"
+CORE      = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
+GM        = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
 DATASHEET = ROOT / "cace" / "vco2g44.yaml"
 DESIGN    = "designs/vco2g44/design.toml"
 TEMPLATES = ROOT / "xschem" / "cace" / "templates"
@@ -72,11 +74,25 @@ def test_pass_at_tt(record):
     assert (conditions["corner"], conditions["temperature"], conditions["vdd"]) == ("tt", 27, 1.0)
 
 
+def plain(deck, folder, **options):
+    """A bench in plain ngspice on the drawn core and gm cell, which the CACE
+    templates include ahead of CACE's netlist of the block."""
+    for path in (deck, SPIRAL, CORE, GM):
+        assert path.is_file(), f"{path} is missing; 'make netlist core-netlist extracted' builds it before the tests"
+    return bench_run.run(deck, corner("tt"), [CORE, SPIRAL], folder, cells={"vco2g44_gm": GM}, **options)
+
+
+def test_templates_include_the_drawn_core_ahead_of_the_block():
+    for bench in benches.CACE_BENCHES:
+        text = (TEMPLATES / f"{bench}.sch").read_text()
+        drawn = [text.index(f"CACE\\{{root\\}}/build/vco2g44/{netlist}") for netlist in benches.DRAWN]
+        assert max(drawn) < text.index("CACE\\{DUT_path\\}"), bench
+
+
 def test_ratio_against_plain_ngspice(record, tmp_path):
-    for path in (OP, SPIRAL):
-        assert path.is_file(), f"{path} is missing; 'make netlist' builds it before the tests"
-    plain = bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path)
-    assert record["values"]["gneg_ratio"] == pytest.approx(plain["gneg_ratio"], rel=0.01)
+    found = plain(OP, tmp_path, required=("gneg_ratio", "code"))
+    assert record["values"]["gneg_ratio"] == pytest.approx(found["gneg_ratio"], rel=0.01)
+    assert record["values"]["f0_ghz"] == pytest.approx(found["f0_ghz"], abs=1e-3)
 
 
 def test_raised_limit_fails(record, tmp_path):
@@ -159,17 +175,14 @@ def test_tune_pass_at_tt(tune):
 
 
 def test_tune_against_plain_ngspice(tune, tmp_path):
-    for path in (TUNE_DECK, SPIRAL):
-        assert path.is_file(), f"{path} is missing; 'make netlist' builds it before the tests"
     entry = next(item for item in CONFIG["bench"] if item["name"] == "tune")
-    plain = bench_run.run(TUNE_DECK, corner("tt"), [SPIRAL], tmp_path, may_fail=entry["may_fail"],
-                          required=datasheet.BENCHES["tune"].results)
+    found = plain(TUNE_DECK, tmp_path, may_fail=entry["may_fail"], required=datasheet.BENCHES["tune"].results)
     values = tune["values"]
-    assert values["f_low_ghz"] / GHZ == pytest.approx(plain["f_low_ghz"], rel=1e-3)
-    assert values["f_high_ghz"] / GHZ == pytest.approx(plain["f_high_ghz"], rel=1e-3)
-    assert values["code"] == plain["code"]
-    assert values["kvco_mhz_per_v"] == pytest.approx(plain["kvco_mhz_per_v"], rel=1e-3, abs=1e-3)
-    assert values["overlap_mhz"] == pytest.approx(plain["overlap_mhz"], rel=1e-3)
+    assert values["f_low_ghz"] / GHZ == pytest.approx(found["f_low_ghz"], rel=1e-3)
+    assert values["f_high_ghz"] / GHZ == pytest.approx(found["f_high_ghz"], rel=1e-3)
+    assert values["code"] == found["code"]
+    assert values["kvco_mhz_per_v"] == pytest.approx(found["kvco_mhz_per_v"], rel=1e-3, abs=1e-3)
+    assert values["overlap_mhz"] == pytest.approx(found["overlap_mhz"], rel=1e-3)
 
 
 # ------------------------------------------------------------------------------

@@ -138,7 +138,7 @@ def test_default_conditions(sheet):
     assert (conditions["corner"]["typical"], conditions["temperature"]["typical"]) == ("tt", 27)
     assert conditions["vb"]["typical"] == design["bias"]["vb_v"]
     assert conditions["ibias"]["typical"] == plan.conditions["ibias_ua"]
-    assert conditions["code"]["typical"] == design["model"]["tt"]["code"]
+    assert conditions["code"]["typical"] == design["model"]["tt"]["bench_code"]
 
 
 def test_committed_datasheet_is_current(monkeypatch, tmp_path):

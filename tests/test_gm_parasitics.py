@@ -137,3 +137,18 @@ def test_every_nominal_rule_of_the_kit_has_a_class():
     classes = study.rule_lines(tech.splitlines())
     assert "metal 2 buses side by side" in classes
     assert "well and deep n-well junctions" in classes
+
+
+def test_study_deck_leaves_out_the_search(tmp_path):
+    bench = tmp_path / "tb.spice"
+    bench.write_text("* title\nr1 a 0 1\n.control\nop\necho end_code = 1\noption klu\ntran 1p 1n\n.endc\n.end\n")
+    text = study.study_deck(bench, tmp_path).read_text()
+    assert "tran" not in text and "option klu" not in text
+    assert text.index("echo end_code = 1") < text.index("echo gm_cdiff_ff") < text.index(".endc")
+
+
+def test_study_deck_needs_the_search(tmp_path):
+    bench = tmp_path / "tb.spice"
+    bench.write_text("* title\nr1 a 0 1\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(StudyError, match="no band-edge search"):
+        study.study_deck(bench, tmp_path)

@@ -409,7 +409,7 @@ def test_amp_current_against_the_op_bench(drawn, op_drawn):
 def test_amp_swing_against_the_tank(drawn, op_drawn):
     # (4/pi) I R_p at Vtune 0 with the tail current that flows in oscillation
     tail_a = (drawn["amp"]["core_edge0_ma"] - IBIAS_MA) * 1e-3
-    expected = 4 / math.pi * tail_a / (op_drawn["gtank_edge0_ms"] * 1e-3)
+    expected = 4 / math.pi * tail_a / (op_drawn["gtank_end0_ms"] * 1e-3)
     assert drawn["amp"]["swing_edge0_vpp"] == pytest.approx(expected, rel=0.15)
 
 

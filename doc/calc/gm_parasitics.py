@@ -53,16 +53,22 @@ meas ac ccmat find ccm at={FREQUENCY:g}
 echo gm_ccm_ff = $&ccmat
 """
 
-FIGURES = ("f0_edge0_ghz", "f0_edge1_ghz", "gneg_ratio_edge0", "gneg_ratio_edge1",
+FIGURES = ("end_code", "f0_end0_ghz", "f0_end1_ghz", "gneg_ratio_end0", "gneg_ratio_end1",
            "gm_cdiff_ff", "gm_gneg_ms", "gm_ccm_ff")
 
 
 def study_deck(bench, folder):
+    """The op bench's readings at the Vtune ends of its bank sources' code,
+    and the gm cell's admittance in place of the band-edge search, which the
+    study does not read and which starts at the deck's first 'option klu'."""
     lines = Path(bench).read_text().splitlines()
     ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if not ends:
         raise StudyError(f"{bench} has no .endc")
-    lines[ends[-1]:ends[-1]] = ADMITTANCE.strip().splitlines()
+    searches = [k for k, line in enumerate(lines) if line.strip().lower() == "option klu"]
+    if not searches or searches[0] > ends[-1]:
+        raise StudyError(f"{bench} has no band-edge search in its control block")
+    lines[searches[0]:ends[-1]] = ADMITTANCE.strip().splitlines()
     path = Path(folder) / "tb_op_study.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -322,8 +328,8 @@ def subject(revision):
 # ------------------------------------------------------------------------------
 
 def op_row(name, figures):
-    return (f"| {name} | {figures['f0_edge0_ghz']:.4f} | {figures['f0_edge1_ghz']:.4f} | "
-            f"{figures['gneg_ratio_edge0']:.3f} | {figures['gneg_ratio_edge1']:.3f} | "
+    return (f"| {name} | {figures['f0_end0_ghz']:.4f} | {figures['f0_end1_ghz']:.4f} | "
+            f"{figures['gneg_ratio_end0']:.3f} | {figures['gneg_ratio_end1']:.3f} | "
             f"{figures['gm_cdiff_ff']:.1f} | {figures['gm_ccm_ff']:.1f} | {figures['gm_gneg_ms']:.3f} |")
 
 
@@ -343,10 +349,11 @@ def report(tree, schematic, cells, steps):
     """cells: (title, chain, wiring by pair, leave-one-out rows, all-rules run) for the
     first revision and the work tree."""
     first, last = cells
+    code = schematic["end_code"]
     lines = [
         "# Run gm_parasitics", "",
         f"Made by `make gm-parasitics` (doc/calc/gm_parasitics.py) at revision {tree}, from the op",
-        "bench at tt, code 0. The gm cell was drawn from the layout scripts of each revision and of",
+        f"bench at tt, code {code:g}. The gm cell was drawn from the layout scripts of each revision and of",
         "the work tree, extracted by `signoff extract` with parasitics \"rc\" and included ahead of",
         "the deck's own cells, since ngspice keeps the first definition of a subcircuit. The gm",
         f"cell's admittance is read from xgm2 at {FREQUENCY / 1e9:g} GHz with its TAIL held. The",
@@ -398,8 +405,8 @@ def report(tree, schematic, cells, steps):
         "|---|---|---|---|---|---|---|---|",
     ]
     for revision, change, figures in steps:
-        lines.append(f"| {revision} | {change} | {figures['f0_edge0_ghz']:.4f} | {figures['f0_edge1_ghz']:.4f} | "
-                     f"{figures['gneg_ratio_edge0']:.3f} | {figures['gneg_ratio_edge1']:.3f} | "
+        lines.append(f"| {revision} | {change} | {figures['f0_end0_ghz']:.4f} | {figures['f0_end1_ghz']:.4f} | "
+                     f"{figures['gneg_ratio_end0']:.3f} | {figures['gneg_ratio_end1']:.3f} | "
                      f"{figures['gm_cdiff_ff']:.1f} | {figures['gm_gneg_ms']:.3f} |")
     return "\n".join(lines) + "\n"
 

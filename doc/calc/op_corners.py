@@ -90,10 +90,14 @@ def main():
 
     # the composed core comes first, so that the deck's own core is ignored;
     # the op bench's separate gm instance takes the gm cell's rc extraction
+    entry = next(item for item in tomllib.loads((ROOT / "signoff" / "vco2g44.toml").read_text())["bench"]
+                 if item["name"] == "op")
+
     def run(job):
         corner, kind, deck, _ = job
         folder = build / f"{corner.name}-{kind}-run"
-        return bench_run.run(deck, corner, [cores[kind], spiral], folder, cells={"vco2g44_gm": cells[kind]})
+        return bench_run.run(deck, corner, [cores[kind], spiral], folder, cells={"vco2g44_gm": cells[kind]},
+                             may_fail=entry.get("may_fail", ()))
 
     try:
         with ThreadPoolExecutor(2) as pool:
@@ -104,13 +108,17 @@ def main():
     lines = ["# Run op_corners", "",
              f"Made by `make op-corners` (doc/calc/op_corners.py) at revision {args.revision}. The op bench runs",
              "at every corner on the drawn core as sign-off simulates it (`make core-netlist`), its separate",
-             "gm instance as `signoff extract` gives the gm cell (parasitics \"rc\"), at the corner's covering",
-             "code from designs/vco2g44/design.toml. The model's figures are that file's f0_small_ghz and",
-             f"startup_ratio_bench. At ss the cross pair is also drawn, extracted and run with {cross} fingers,",
-             "half of the design's, its rc extraction standing unreduced in the core.", "",
+             "gm instance as `signoff extract` gives the gm cell (parasitics \"rc\"). Its bank sources hold the",
+             "corner's code from designs/vco2g44/design.toml, where it reads the small-signal resonance and",
+             "the start-up ratio at the Vtune ends, beside that file's f0_small_ghz and startup_ratio_bench.",
+             "Its search then finds the covering code and the Vtune where that code oscillates at each band",
+             "edge, where it reads the start-up ratio that sign-off judges (the worse edge, in bold). At ss",
+             f"the cross pair is also drawn, extracted and run with {cross} fingers, half of the design's,",
+             "its rc extraction standing unreduced in the core.", "",
              "| corner | code | cell | f0 Vtune 0 GHz, bench / model | f0 Vtune 1.0 V GHz, bench / model | "
-             "ratio, bench / model |",
-             "|---|---|---|---|---|---|"]
+             "ratio at the Vtune ends, bench / model | covering code | ratio at 2.400 GHz (Vtune) | "
+             "ratio at 2.4835 GHz (Vtune) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for (corner, kind, _, _), figures in zip(jobs, found):
         model = design["model"][corner.name]
         if kind == "whole":
@@ -118,8 +126,18 @@ def main():
         else:
             # the model gives the halved pair's start-up ratio only
             ratio, low, high = model["startup_ratio_halved"], "-", "-"
-        lines.append(f"| {corner.name} | {model['code']} | {kind} | {figures['f0_edge0_ghz']:.4f} / {low} | "
-                     f"{figures['f0_edge1_ghz']:.4f} / {high} | {figures['gneg_ratio']:.3f} / {ratio:.3f} |")
+        ends = min(figures["gneg_ratio_end0"], figures["gneg_ratio_end1"])
+        row = (f"| {corner.name} | {model['code']} | {kind} | {figures['f0_end0_ghz']:.4f} / {low} | "
+               f"{figures['f0_end1_ghz']:.4f} / {high} | {ends:.3f} / {ratio:.3f} |")
+        if "gneg_ratio" in figures:
+            edges = [f"{figures[f'gneg_ratio_edge{edge}']:.3f} ({figures[f'tune_edge{edge}_v']:.3f} V)"
+                     for edge in (0, 1)]
+            worse = 0 if figures["gneg_ratio_edge0"] <= figures["gneg_ratio_edge1"] else 1
+            edges[worse] = f"**{edges[worse]}**"
+            row += f" {figures['code']:g} | {edges[0]} | {edges[1]} |"
+        else:
+            row += " none | - | - |"
+        lines.append(row)
     report = ROOT / args.report
     report.write_text("\n".join(lines) + "\n")
     print(f"op_corners: {report}")

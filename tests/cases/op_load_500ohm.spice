@@ -1,3 +1,2 @@
-* a further 500 ohm across the tank, on the core and on its driven copy
+* a further 500 ohm across the tank nodes
 rload OUTP OUTN 500
-rloadcopy CP CN 500
