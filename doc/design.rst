@@ -1403,8 +1403,9 @@ the issue allows.
 The model's view of the design as the op bench sees it was compared with the
 op bench at every corner, run on the gm cell as ``signoff extract`` gives it
 and on the other cells from their schematics, at each corner's covering
-code (run op_corners, ``make op-corners``, report in runs/op_corners.md,
-revision 4cfe714). At ss the cross pair was also drawn, extracted and run
+code (run op_corners, ``make op-corners``, at revision 4cfe714, whose
+report runs/op_corners.md has since been made again on the drawn core,
+section 7.6). At ss the cross pair was also drawn, extracted and run
 with 8 fingers, half of the design's. The results are listed in the
 following table.
 
@@ -1469,9 +1470,10 @@ f0, most at the cold corners, and 2% to 4% high in the start-up ratio. The
 gm cell's terms were measured at tt only, which may leave out how the
 extracted cell's capacitance moves with temperature; no extraction was
 compared at the cold corners.
-With the cross pair halved the bench gives 2.171 at ss_hot and 3.331 at
-ss_cold, above the row of 2, so the planted fault cross_pair_halved is not
-caught at ss (design review, findings R6 and P5).
+With the cross pair halved the bench gave 2.171 at ss_hot and 3.331 at
+ss_cold, above the row of 2, so read at one code's Vtune ends the planted
+fault cross_pair_halved was not caught at ss (design review, findings R6 and
+P5); section 7.6 gives it at the covering code's band edges.
 
 
 6 Core schematics and benches
@@ -1520,16 +1522,31 @@ subcircuit included, and which gradetank.bench_run runs under plain ngspice
 with the kit's models added. Both set the covering code of tt, VB from
 design.toml and the load of 20 fF per side.
 
-The op bench finds the DC operating point of the core with the spiral. A
-second core, a second gm cell and a second spiral are then held at that
-point by sources on their tank nodes, which also drive them differentially,
-and an AC run from 1 to 6 GHz in 1001 points gives the differential
-admittance of each. f0 is where the imaginary part of the core and the
-spiral together crosses zero, G_neg is minus the real part of the gm cell,
-and G_tank is the real part of the core plus G_neg plus that of the spiral.
-The bench does this at both band edges and prints the worse ratio with its
-G_neg, G_tank and f0, the tail margin V(TAIL) - Vdsat of MN1, V(IBIAS), and
-the model's G_N of eq 4-3 as a note. The leak bench sweeps VB from 0 to
+The op bench finds the DC operating point of the core with the spiral and
+reads the start-up ratio where the chip runs. Its search is the pn bench's
+(section 6.5): from the code that design.toml gives the benches at tt it
+moves code by code until one covers the band over Vtune 0 to 1.0 V, here
+over every code, and pilot transients then find the Vtune at which that
+code oscillates at 2.400 and at 2.4835 GHz. At each band edge an AC run at
+the oscillation frequency of the search's last pilot reads the differential
+admittance of everything on the tank nodes through the kick source, which
+drives 1 A across them, and that of a second gm cell and a second spiral,
+held at the operating point by sources on their nodes that also drive them
+differentially. G_neg is minus the real part of the gm cell's admittance,
+and G_tank is the real part of the whole plus G_neg. The bench prints the
+worse edge's ratio, the row's figure, with its G_neg, G_tank and frequency,
+each edge's figures with its Vtune, and the covering code. It prints no
+ratio when no code covers the band or when a last pilot lies more than
+1 MHz from its edge, and a tank that does not oscillate leaves the pilots
+unmeasured, so the startup row then fails. Before the search, at the Vtune
+ends of the code that its bank sources hold, the sizing model's code at tt
+(code 1), it reads f0 where the imaginary part of the whole crosses zero in
+an AC run from 1 to 6 GHz in 1001 points, the core's capacitance there with
+the load, and the ratio there, which the sizing model predicts at the same
+code (section 6.2). That code holds the model's allowances for the leads and
+pin routes, which are not drawn, and on the drawn core it oscillates above
+the band. The bench also prints the tail margin V(TAIL) - Vdsat of MN1,
+V(IBIAS), and the model's G_N of eq 4-3 as a note. The leak bench sweeps VB from 0 to
 0.4 V in 50 mV steps with the core at its operating point and prints the
 largest body current of the auxiliary pair and the one at 0.4 V.
 
@@ -1541,8 +1558,9 @@ a ratio of 2.47, and the stretch row body_leakage was met with at most
 3, at every corner, so at ss_hot and ff_hot it runs one code above the
 corner's own. The planted fault cross_pair_halved redraws the gm cell with 8
 cross-pair fingers, and the same run gives 3.33 at ss_cold and 2.10 at
-ss_hot, so the fault is not caught and stands on the pending list with
-these figures. The core's own row stays pending until the core is drawn.
+ss_hot, so at that revision the fault was not caught. The core's own row
+stayed pending until the core was drawn. Section 7.6 gives the fault on the
+drawn core, read at the covering code's band edges, where it is caught.
 
 6.2 Results at tt
 -----------------
@@ -1601,9 +1619,27 @@ from a model that took each device's capacitance from the gate's row of the
 capacitance matrix alone, with the junctions of a single finger. The model
 holds the drain row and the junctions of a 16-finger row. The largest body
 current over the sweep, 4.0 pA at VB = 0, is the figure of the stretch row
-body_leakage. A run of the op bench takes about 2 s of CPU on the schematic
-netlists and about 10 s with the extracted gm cell (run op_corners), and the leak bench
-0.4 s.
+body_leakage. At revision 4cfe714 a run of the op bench took about 2 s of
+CPU on the schematic netlists and about 10 s with the extracted gm cell (run
+op_corners), and the leak bench 0.4 s. With the band-edge search a run
+takes 47.1 s of CPU on the drawn core at ss_hot (``signoff sim`` at
+3b2b81c). The same deck with the second gm cell and spiral taken out ran
+the search's 14 pilots in 26 s, so the second gm cell, which sign-off
+extracts with its full resistance network and which stays in every pilot,
+costs about 19 s.
+
+tests/test_benches.py also runs the op bench on an ideal tank whose
+negative conductance sits in the gm cell (tests/cases/ideal_gm_core.spice),
+with the codes of section 6.5's search test and a tank loss linear in
+Vtune, rising in one case and falling in the other. In a run of its case at
+3a12e4d the rising case put the band edges at 0.1806 and 0.8731 V against
+0.1768 and 0.8711 V by hand interpolation of 1/f^2, which the oscillating
+tank's small shift off its linear resonance explains, G_neg at 0.8000 mS
+against g_neg, and the ratios at 1.8648 and 1.4820 against 1.8679 and
+1.4832 by hand; the tests hold the Vtune within 0.01 V, G_neg within 0.1%,
+G_tank within 0.2% of the loss at the printed Vtune and the ratio within 1%,
+the worse edge in both orders, the 1 MHz limit set 1% above and below the
+run's offset, and a code range that covers no band, which prints no ratio.
 
 6.3 Transient benches
 ---------------------
@@ -1836,7 +1872,14 @@ writes xschem/cace/: a stand-in vco2g44.sch that holds one vco2g44_core, an
 xschemrc that adds the cells, and CACE templates of the op, leak, tune, amp
 and push benches and of the tuning curve in xschem/cace/templates/, which
 instantiate the stand-in, include the kit's library and the spiral
-subcircuit, and write their figures to the data file that CACE reads. CACE
+subcircuit, and write their figures to the data file that CACE reads. Each
+template includes the drawn core, as ``make core-netlist`` composes it, and
+the gm cell as ``signoff extract`` gives it, ahead of CACE's netlist of the
+block, and ngspice keeps the first definition of a subcircuit, so CACE runs
+the drawn core, as sign-off does. On the schematic core, which holds none of
+the drawn cells' capacitance, no code reaches the band at tt: at code 7 the
+op bench's pilots ran at 2.4005 GHz at Vtune 0 (3a12e4d), so its start-up
+pass would have no band edge to read. CACE
 scales a limit by the prefix of its unit before it compares, so a figure
 with a limit is written in base units, the band edges in Hz and the core
 current in A. A deck that leaves a column unmeasured writes no row, and
@@ -1844,34 +1887,33 @@ cace_run fails a pass whose data file is missing, unreadable, short of a
 column, holds a number that is not finite, or holds other than one row a
 run, since CACE itself passes a short row or a NaN.
 
-The tuning curve sets the bank to the datasheet's condition code, the
-covering code of tt from the sizing, and runs no code search. On the
-schematic netlist no code covers the band at tt, so a searched code would
-leave no curve. At code 3 the curve ran from 2.628 GHz at 0 V to 2.875 GHz
-at 1.0 V, in about 74 s of CPU, in a CACE run at revision 17026e2.
+The tuning curve sets the bank to the datasheet's condition code and runs
+no code search. That code is bench_code of design.toml at tt, code 3, where
+the benches start, which covers the band on the drawn core at tt: the op
+bench's search stays at it (tests/test_benches.py). The sizing model's own
+code at tt, code 1, holds the allowances for what is not drawn and runs
+above the band on the drawn core. In a CACE pass at 3b2b81c the curve ran
+from 2.3825 GHz at 0 V to 2.6161 GHz at 1.0 V, 2.4400 GHz at 0.5 V, in
+34 s of CPU.
 
 ``make cace`` (gradetank/cace_run.py) makes two CACE passes at the
 datasheet's typical conditions (tt, 27 C, 1.0 V) through CACE's own API, one
 of the startup row and one of coverage_low on the tune bench. It is part of
-``make test``. The startup pass fails on a failed limit or any error. In the
-run of e61ceea (``.ci/run``) it gave a start-up ratio of 3.57, the figure of
-the plain ngspice run, in 11 s of CPU, and the tune pass gave the plain
-run's figures, a low edge of 2.4782 GHz and a high edge of 2.6914 GHz with
-no covering code, in 26 s of CPU. Without the drawn gm cell's capacitance
-the band lay above the row, and the pass failed coverage_low. With the
-design of section 5.4, with 27 varactors a side, the schematic covers at
-code 7 with a low edge of 2.3994 GHz, 0.6 MHz inside the row, and a high
-edge of 2.6308 GHz (``make cace`` on the tree of fe2135d), so
-tests/test_cace.py now holds the pass; the pass still stops the build only
-on an error, because the schematic holds none of the drawn cells'
-capacitance. CACE's passes of swing and
-pushing at tt gave the plain runs' 1.716 Vpp, 1.476 mA and 395 MHz/V at
-revision 17026e2, when the amp and push benches still ran at code 3.
+``make test``. The startup pass fails on a failed limit or any error, and
+the tune pass stops only on an error, tests/test_cace.py judging its record.
+In the CI run of 3b2b81c the startup pass gave 2.80872 at code 3's upper
+band edge, 2.4835 GHz, the figure of sign-off's op bench at tt, in 54 s of
+CPU, and the tune pass gave the plain run's figures, code 4 with a low edge
+of 2.3457 GHz and a high edge of 2.5707 GHz, in 13 s of CPU.
+CACE's passes of swing and pushing at tt gave 1.716 Vpp, 1.476 mA and
+395 MHz/V at revision 17026e2, on the schematic core, when the amp and push
+benches still ran at code 3.
 
 CACE's corner is a process section only, without the high and low resistors
 and capacitors of the ss and ff corners, so a full CACE sweep is not the
 sign-off corners, and sign-off stays with signoff. When the top cell is
-drawn, the stand-in goes and the templates stop including the spiral.
+drawn, the stand-in goes and the templates stop including the drawn core
+and the spiral.
 
 6.5 ISF and phase-noise benches
 -------------------------------
@@ -2658,8 +2700,8 @@ one host, in three rounds of ``ngspice -b`` with both decks at once and
 each alone on its core. The transient is the isf bench's deck at tt, as
 ``signoff sim`` writes it with its cells, cut to 12 ns at T/126, and the op
 bench's deck is the one that ``signoff sim signoff/vco2g44.toml op --corner
-tt`` writes. The op bench holds two cores and the gm cell xgm2, which
-sign-off extracts itself with its full network. The figures of the first
+tt`` writes. At that revision the op bench held two cores and the gm cell
+xgm2, which sign-off extracts itself with its full network. The figures of the first
 round, the median one, are listed in the following table.
 
 .. list-table::
@@ -2691,74 +2733,106 @@ a start-up ratio of 3.173 against 3.177. The tune bench gives the edges
 7.6 Results on the drawn core
 -----------------------------
 
-Sign-off ran every bench on the composed core in the CI run of dfe9be1
-(``.ci/run`` on a clean clone with an empty HOME). The op bench runs at the
-covering code of tt (code 1) at every corner, and the model's bench view is
-taken at that code. The figures are listed in the following table.
+Sign-off ran every bench on the composed core in the CI run of 3b2b81c
+(``.ci/run`` on a clean clone with an empty HOME). The op bench reads the
+start-up row where the covering code that its search finds oscillates at
+each band edge, and before the search it reads f0 and the ratio at the
+Vtune ends of the sizing model's code at tt, code 1, beside the model's
+bench view at that code. The figures are listed in the following table;
+runs/op_corners.md (``make op-corners`` at 3b2b81c) gives the same op bench
+figures within 0.1% with the corners' own codes in the bank sources.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - f0 at Vtune 0 (GHz), bench, model
-     - f0 at Vtune 1.0 V (GHz), bench, model
-     - Start-up ratio, bench, model
+     - f0 at Vtune 0 (GHz), code 1, bench, model
+     - f0 at Vtune 1.0 V (GHz), code 1, bench, model
+     - Start-up ratio at code 1, Vtune ends, bench, model
+     - Covering code: start-up ratio at 2.400 and 2.4835 GHz (Vtune)
      - Tune code, low and high edge (GHz)
      - Swing (Vpp), current (mA)
    * - tt
-     - 2.3805, 2.3926
-     - 2.6757, 2.6918
-     - 3.172, 3.244
-     - 4, 2.3459, 2.5702
-     - 1.463, 1.424
+     - 2.3806, 2.3926
+     - 2.6759, 2.6918
+     - 3.168, 3.244
+     - 3: 2.921 (0.309 V), 2.809 (0.613 V)
+     - 4, 2.3457, 2.5707
+     - 1.461, 1.422
    * - tt_cold
-     - 2.3804, 2.4009
-     - 2.6729, 2.7011
-     - 4.374, 4.485
-     - 4, 2.3461, 2.5605
-     - 1.744, 1.448
+     - 2.3805, 2.4009
+     - 2.6731, 2.7011
+     - 4.365, 4.485
+     - 3: 4.033 (0.282 V), 3.841 (0.608 V)
+     - 4, 2.3455, 2.5609
+     - 1.740, 1.446
    * - tt_hot
-     - 2.3768, 2.3844
-     - 2.6733, 2.6828
-     - 2.484, 2.537
-     - 4, 2.3306, 2.5631
-     - 1.237, 1.404
+     - 2.3770, 2.3844
+     - 2.6735, 2.6828
+     - 2.481, 2.537
+     - 3: 2.226 (0.434 V), 2.242 (0.656 V)
+     - 4, 2.3306, 2.5635
+     - 1.235, 1.405
    * - ss_cold
-     - 2.4000, 2.4232
-     - 2.6678, 2.6992
-     - 4.054, 4.145
-     - 5, 2.3282, 2.5374
-     - 1.625, 1.442
+     - 2.4003, 2.4232
+     - 2.6681, 2.6992
+     - 4.047, 4.145
+     - 4: 3.523 (0.311 V), 3.600 (0.591 V)
+     - 5, 2.3280, 2.5376
+     - 1.623, 1.442
    * - ss_hot
-     - 2.3930, 2.4041
-     - 2.6634, 2.6780
-     - 2.375, 2.420
+     - 2.3932, 2.4041
+     - 2.6637, 2.6780
+     - 2.372, 2.420
+     - 3: 2.152 (0.294 V), 2.170 (0.548 V)
      - 4, 2.3342, 2.5639
-     - 1.102, 1.394
+     - 1.101, 1.393
    * - ff_cold
-     - 2.3604, 2.3816
-     - 2.6522, 2.6804
-     - 5.101, 5.265
-     - 3, 2.3471, 2.5567
-     - 1.789, 1.440
+     - 2.3605, 2.3816
+     - 2.6523, 2.6804
+     - 5.087, 5.265
+     - 3: 4.537 (0.540 V), 4.528 (0.788 V)
+     - 3, 2.3456, 2.5561
+     - 1.789, 1.438
    * - ff_hot
      - 2.3623, 2.3661
-     - 2.6605, 2.6630
-     - 2.601, 2.671
-     - 3, 2.3447, 2.5738
-     - 1.346, 1.395
+     - 2.6606, 2.6630
+     - 2.598, 2.671
+     - 3: 2.270 (0.608 V), 2.333 (0.794 V)
+     - 3, 2.3447, 2.5740
+     - 1.343, 1.394
 
-The model is 0.1% to 1.2% high in f0, most at the cold corners, and 2% to
-3% high in the start-up ratio; at tt it is 0.51% and 0.60% high, within the
-1% that tests/test_benches.py holds, and the core's differential
-capacitance at resonance is 441.1 fF on the bench against the model's
-436.4 fF, 1.1% apart. Start-up, coverage, current and swing are met at
-every corner: the least start-up ratio is 2.375 at ss_hot, the highest low
-edge 2.3471 GHz at ff_cold, the lowest high edge 2.5374 GHz at ss_cold,
-the largest current 1.448 mA at tt_cold and the least swing 1.102 Vpp at
-ss_hot. The tune bench's covering code is 3 to 5 against the model's small-signal code 1,
-because the oscillating tank runs about 3% above its small-signal f0
-(gradetank:model:tune_edges).
+The model is 0.1% to 1.2% high in f0, most at the cold corners, and 2.0% to
+3.5% high in the start-up ratio at code 1; at tt it is 0.50% and 0.59% high,
+within the 1% that tests/test_benches.py holds, and the core's
+differential capacitance at resonance is 441.0 fF on the bench against the
+model's 436.4 fF, 1.1% apart. At the seven corners of the specification's
+table start-up, coverage, current and swing are met: the least start-up
+ratio is 2.152 at ss_hot, where code 3 runs at 2.400 GHz at Vtune 0.294 V,
+the highest low edge 2.3457 GHz at tt, the lowest high edge 2.5376 GHz at
+ss_cold, the largest current 1.446 mA at tt_cold and the least swing
+1.101 Vpp at ss_hot. The least start-up ratio lies at a band edge inside
+the Vtune range, 9% below code 1's reading at the Vtune ends at ss_hot and
+10% at tt_hot; at code 1, above the band, the bench read 2.372 at ss_hot.
+The sizing model reads the ratio at its code's Vtune ends only
+(gradetank:model:startup_edges). The tune bench's covering code is 3 to 5
+against the model's small-signal code 1, because the oscillating tank runs
+about 3% above its small-signal f0 (gradetank:model:tune_edges). It takes
+the code with the most margin, which at five corners lies one above the
+code that the op and pn benches' search stays at, the first from the bench
+code that covers; start-up at the tune bench's code is not judged.
+At the tune bench's code 4 the sign-off decks of ss_hot and tt_hot, their
+search started at code 4, gave 2.060 at 2.400 GHz (Vtune 0.484 V) and
+2.145 (0.573 V), above the row and about 4% below the ratios at code 3.
+
+With the cross pair halved on the same mirror, the planted fault
+cross_pair_halved, the drawn core covers the band only at codes 6 and 7,
+whose larger bank adds loss, and the start-up row fails at ss_hot with
+1.612 at 2.400 GHz (code 6), at tt_hot with 1.748 and at ff_hot with 1.772,
+while ss_cold gives 2.510 (code 7), tt 2.144, tt_cold 2.852 and ff_cold
+3.346 (the fault's run in the CI run of 3b2b81c). Sign-off therefore
+catches the fault. At code 1's Vtune ends the same bench read 2.043 at
+ss_hot, above the row, where the fault had stood as not caught.
 
 The phase-noise rows stay unmet on the drawn core. The pn bench's worse
 edge, Vtune 1.0 V, gives -92.8 dBc/Hz at ff_cold to -102.3 at ss_hot and

@@ -108,9 +108,9 @@ table, serious ones first.
        modelled. The sizing tool prints the halved-width ratio at each
        corner. A fault that the design survives stands as a listed miss with
        its numbers, and the design is not weakened to catch it.
-     - The planted fault cross_pair_halved in signoff/vco2g44.toml, not
-       caught, and listed as ``vco2g44:faults:cross_pair_halved`` with its
-       figures. The sizing tool writes the halved pair's ratio at each
+     - The planted fault cross_pair_halved in signoff/vco2g44.toml, which
+       the startup row catches at ss_hot at the covering code's band edges
+       (repair S1). The sizing tool writes the halved pair's ratio at each
        corner (startup_ratio_halved in design.toml).
    * - R7
      - Top-cell lvs cannot match, because Magic extracts the drawn spiral as
@@ -302,10 +302,10 @@ peak. The sizing model uses (4/pi) I R_p peak to peak.
 For finding R6, the sized design of 16 cross-pair fingers gives a start-up
 ratio of 3.48 at ss_cold and 2.27 at ss_hot with the cross pair halved on
 the same mirror by the model's bench view, and the op bench on the extracted
-halved cell 3.33 and 2.10 in sign-off, all above the row of 2, so the
-planted fault cross_pair_halved is not caught at ss by the startup row
-(doc/design.rst, sections "Results" and "Model against the extracted gm
-cell").
+halved cell 3.33 and 2.10 in sign-off at 4cfe714, all above the row of 2,
+read at the Vtune ends of one code (doc/design.rst, section "Model against
+the extracted gm cell"). At the covering code's band edges the row fails at
+ss_hot (repair S1; doc/design.rst, section "Results on the drawn core").
 
 
 4 Review of the layout-parasitics change
@@ -379,9 +379,8 @@ and their cover are listed in the following table.
      - The cross pair takes any multiple of 4 fingers; tests/test_gm_layout.py
        draws and matches the cell at 8, 12 and 48. The planted fault
        cross_pair_halved in signoff/vco2g44.toml draws and extracts the
-       halved cell in every CI run. It is not caught (3.33 at ss_cold and
-       2.10 at ss_hot in the sign-off run of revision 4cfe714) and stands
-       as ``vco2g44:faults:cross_pair_halved`` with these figures.
+       halved cell in every CI run, and the startup row catches it at
+       ss_hot (repair S1).
 
 The review also found sound that the extracted-over-model start-up ratio of
 0.777 at tt and 0.770 at ss_hot lets a ratio taken at tt carry to the
@@ -460,3 +459,23 @@ in the following table.
        pushing; longer MN0 and MN1 added as a lever.
      - The phase-noise study, not run yet (``gradetank:aux_pair_study`` and
        the open issues on the phase noise).
+
+6 Repairs
+=========
+
+A repair that a session filed against a signed-off figure is listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Repair
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Start-up was read at code 1, above the band on the drawn core, and at
+       the Vtune ends.
+     - Read at the covering code's band edges.
+     - The op bench's search; tests/test_benches.py.

@@ -37,7 +37,11 @@ extracted yet (the pin routes, the leads and the tank's wiring loss), and a
 5% tolerance on the tank's capacitance in the coverage. Every bench runs on
 the core's netlist of its cells' extracted netlists and its own routing
 (section "Core netlist"), and the CACE datasheet cace/vco2g44.yaml is
-written from the plan (section "Core schematics and benches"). The sizing
+written from the plan (section "Core schematics and benches"); its passes
+run the same drawn core. The startup row is judged where the covering code,
+which the op bench's search finds at each corner, oscillates at 2.400 and
+at 2.4835 GHz, and the datasheet's typical code is the covering code of tt
+on the drawn core, code 3. The sizing
 reads the device tables built at every corner (section "Device tables") and
 the closed-form spiral model with its substrate branch and leads (section
 "Spiral"), checked against one published measured spiral. The spiral and
@@ -135,7 +139,7 @@ packages come with the machine, and the kit is SKY130A under PDK_ROOT.
 | KLayout (Python module)   | guard-ring rule, and later the spiral and top cell    |
 | Python 3.11, numpy, pytest| the package `gradetank` and its tests                 |
 | scipy                     | differential evolution of the sizing                  |
-| CACE (Python package), PyYAML | the CACE datasheet and its pass of the op bench   |
+| CACE (Python package), PyYAML | the CACE datasheet and its passes of the op and tune benches |
 | matplotlib                | the figures of the device tables                      |
 
 `signoff run signoff/vco2g44.toml` judges what the build made. Only SIGNOFF
@@ -157,7 +161,7 @@ files go to build/ and are never committed.
 | layout parasitics of the gm and tank cells and the core's routing | designs/vco2g44/parasitics.toml, written by `gradetank parasitics plans/vco2g44.toml` and committed | build/parasitics/; `make parasitics-check` holds the rebuild to the file |
 | schematics of the cells and benches | xschem/*.sch and *.sym, written by `gradetank schematic` and committed | build/xschem/*.spice; signoff's rebuilt check compares the committed files with build/xschem/sch/ |
 | CACE datasheet               | cace/vco2g44.yaml, written by `gradetank datasheet` and committed | build/cace/vco2g44.yaml for the rebuilt check |
-| CACE views                   | xschem/cace/, written by `gradetank schematic` and committed | runs in build/cace/runs |
+| CACE views                   | xschem/cace/, written by `gradetank schematic` and committed; the templates include the drawn core ahead of CACE's netlist of the block | runs in build/cace/runs |
 | layouts of the cells and core | layout/CELL.tcl (Magic)                | build/gds/CELL.gds, build/mag/ |
 | core netlist that sign-off simulates | `make core-netlist` (gradetank/core_netlist.py) | build/vco2g44/vco2g44_core.composed.spice |
 | extracted netlist            | signoff                                 | build/signoff/vco2g44/netlists/  |

@@ -1,6 +1,6 @@
 # Run op_corners
 
-Made by `make op-corners` (doc/calc/op_corners.py) at revision 4088b78. The op bench runs
+Made by `make op-corners` (doc/calc/op_corners.py) at revision 3b2b81c. The op bench runs
 at every corner on the drawn core as sign-off simulates it (`make core-netlist`), its separate
 gm instance as `signoff extract` gives the gm cell (parasitics "rc"). Its bank sources hold the
 corner's code from designs/vco2g44/design.toml, where it reads the small-signal resonance and
