@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+import op_runs
 from gradetank import bench_run, benches, core_model, plan as plan_module, size, tables
 from gradetank.bench_run import BenchError
 
@@ -19,8 +20,6 @@ CASES   = ROOT / "tests" / "cases"
 OP      = BUILD / "xschem" / "tb_op.spice"
 LEAK    = BUILD / "xschem" / "tb_leak.spice"
 SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
-CORE    = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
-GM      = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
 DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
 LIMITS  = tomllib.loads((ROOT / "signoff" / "vco2g44.limits.toml").read_text())
 CONFIG  = tomllib.loads((ROOT / "signoff" / "vco2g44.toml").read_text())
@@ -40,9 +39,12 @@ def bench_entry(name):
 
 @pytest.fixture(scope="module")
 def op_tt(tmp_path_factory):
+    """The op bench on the schematic netlists at tt, up to its search: no code
+    covers the band there, and these tests read the Vtune ends alone."""
     for path in (OP, LEAK, SPIRAL):
         assert path.is_file(), f"{path} is missing; 'make netlist' builds it before the tests"
-    return bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path_factory.mktemp("op_tt"))
+    folder = tmp_path_factory.mktemp("op_tt")
+    return bench_run.run(op_runs.ends_only(OP, folder), corner("tt"), [SPIRAL], folder / "run")
 
 
 class SchematicTank:
@@ -80,20 +82,6 @@ def model_tt():
 @pytest.fixture(scope="module")
 def drawn_tt():
     return model_at("tt")
-
-
-def run_drawn(corner_name, folder):
-    """The op bench on the core and the gm cell as sign-off simulates them.
-    The composed netlist comes first, so the bench's own core is ignored."""
-    assert CORE.is_file(), f"{CORE} is missing; 'make core-netlist' writes it before the tests"
-    assert GM.is_file(), f"{GM} is missing; 'make extracted' writes it before the tests"
-    return bench_run.run(OP, corner(corner_name), [CORE, SPIRAL], folder, cells={"vco2g44_gm": GM},
-                         required=("gneg_ratio",))
-
-
-@pytest.fixture(scope="module")
-def op_drawn_tt(tmp_path_factory):
-    return run_drawn("tt", tmp_path_factory.mktemp("op_drawn_tt"))
 
 
 def worse_end(figures):
@@ -163,7 +151,7 @@ def test_op_vibias_against_the_model(op_tt, model_tt):
 def test_op_with_a_further_500_ohm(tmp_path, op_tt):
     # the differential 500 ohm adds 2 mS to the tank at the same frequency
     extra = (CASES / "op_load_500ohm.spice").read_text().splitlines()
-    loaded = bench_run.run(OP, corner("tt"), [SPIRAL], tmp_path, extra=extra)
+    loaded = bench_run.run(op_runs.ends_only(OP, tmp_path), corner("tt"), [SPIRAL], tmp_path / "run", extra=extra)
     for end in (0, 1):
         expected = op_tt[f"gneg_end{end}_ms"] / (op_tt[f"gtank_end{end}_ms"] + 2.0)
         assert loaded[f"gneg_ratio_end{end}"] == pytest.approx(expected, rel=0.05)
@@ -291,15 +279,15 @@ def test_drawn_core_covers_at_the_datasheet_code(op_drawn_tt):
 # The start-up row at ss_hot, where it is least, on the drawn core as
 # sign-off simulates it, beside the figure that the op bench read before it
 # searched the covering code: at code 1, above the band, at the Vtune ends.
-# Figures of this revision's run; the least band-edge ratio lies 9% below
-# the code-1 reading.
-SS_HOT = {"code": 3, "gneg_ratio_edge0": 2.1541, "gneg_ratio_edge1": 2.1722,
-          "end_code": 1, "gneg_ratio_end0": 2.3752, "gneg_ratio_end1": 2.9794}
+# Figures of sign-off in the CI run of 3b2b81c; the least band-edge ratio
+# lies 9% below the code-1 reading.
+SS_HOT = {"code": 3, "gneg_ratio_edge0": 2.1520, "gneg_ratio_edge1": 2.1699,
+          "end_code": 1, "gneg_ratio_end0": 2.3725, "gneg_ratio_end1": 2.9732}
 
 
 @pytest.fixture(scope="module")
 def op_drawn_ss_hot(tmp_path_factory):
-    return run_drawn("ss_hot", tmp_path_factory.mktemp("op_drawn_ss_hot"))
+    return op_runs.run_drawn("ss_hot", tmp_path_factory.mktemp("op_drawn_ss_hot"))
 
 
 @pytest.mark.parametrize("figure", list(SS_HOT))

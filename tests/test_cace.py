@@ -17,7 +17,6 @@ ROOT      = Path(__file__).resolve().parents[1]
 BUILD     = ROOT / "build"
 RECORD    = BUILD / "cace" / "startup.toml"
 TUNE      = BUILD / "cace" / "tune.toml"
-OP        = BUILD / "xschem" / "tb_op.spice"
 TUNE_DECK = BUILD / "xschem" / "tb_tune.spice"
 SPIRAL    = BUILD / "vco2g44" / "spiral.spice"
 CORE      = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
@@ -89,10 +88,10 @@ def test_templates_include_the_drawn_core_ahead_of_the_block():
         assert max(drawn) < text.index("CACE\\{DUT_path\\}"), bench
 
 
-def test_ratio_against_plain_ngspice(record, tmp_path):
-    found = plain(OP, tmp_path, required=("gneg_ratio", "code"))
-    assert record["values"]["gneg_ratio"] == pytest.approx(found["gneg_ratio"], rel=0.01)
-    assert record["values"]["f0_ghz"] == pytest.approx(found["f0_ghz"], abs=1e-3)
+def test_ratio_against_plain_ngspice(record, op_drawn_tt):
+    # the plain run is the op bench on the drawn core at tt (tests/conftest.py)
+    assert record["values"]["gneg_ratio"] == pytest.approx(op_drawn_tt["gneg_ratio"], rel=0.01)
+    assert record["values"]["f0_ghz"] == pytest.approx(op_drawn_tt["f0_ghz"], abs=1e-3)
 
 
 def test_raised_limit_fails(record, tmp_path):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+import op_runs
 from gradetank import bench_run, benches, core_model, design as design_file, plan as plan_module, size, tables
 from gradetank.bench_run import BenchError
 
@@ -154,11 +155,12 @@ def drawn(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def op_drawn(tmp_path_factory):
-    """The op bench at the transient benches' code, its bank sources set to it."""
+    """The op bench at the transient benches' code, its bank sources set to it,
+    up to its band-edge search, which these tests do not read."""
     folder = tmp_path_factory.mktemp("op")
     code = int(DESIGN["model"]["tt"]["bench_code"])
     lines = []
-    for line in deck("op").read_text().splitlines():
+    for line in op_runs.ends_only(deck("op"), folder).read_text().splitlines():
         for bit in range(DESIGN["bank"]["bits"]):
             if line.startswith(f"VB{bit} "):
                 line = f"VB{bit} B{bit} 0 " + ("{vdd}" if code >> bit & 1 else "0")
