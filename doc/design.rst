@@ -2821,9 +2821,22 @@ about 3% above its small-signal f0 (gradetank:model:tune_edges). It takes
 the code with the most margin, which at five corners lies one above the
 code that the op and pn benches' search stays at, the first from the bench
 code that covers; start-up at the tune bench's code is not judged.
-At the tune bench's code 4 the sign-off decks of ss_hot and tt_hot, their
-search started at code 4, gave 2.060 at 2.400 GHz (Vtune 0.484 V) and
-2.145 (0.573 V), above the row and about 4% below the ratios at code 3.
+At the tune bench's code 4 the CI run's sign-off decks of ss_hot and
+tt_hot, run again by ngspice with their search started at code 4, gave
+2.060 at 2.400 GHz (Vtune 0.484 V) and 2.145 (0.573 V), above the row and
+about 4% below the ratios at code 3.
+
+The specification's ranges also allow crossings of passives against
+transistors that its table does not hold. At ff and 85 C with resistors and
+capacitors high, the op bench (gradetank.bench_run of its deck at 3b2b81c
+on the composed core, VDD 1.0 V) gave 1.773 where its covering code 3 runs
+at 2.400 GHz, at Vtune 0.741 V, and 2.022 at 2.4835 GHz, against 2.270 and
+2.333 at ff_hot, where they are low. The miss stays listed under
+gradetank:crossings until a mend is built, and the rest of the crossing
+study is not run.
+
+The chip's band select is not built here; the README says how it must pick
+the covering code.
 
 With the cross pair halved on the same mirror, the planted fault
 cross_pair_halved, the drawn core covers the band only at codes 6 and 7,

@@ -479,3 +479,8 @@ following table.
        the Vtune ends.
      - Read at the covering code's band edges.
      - The op bench's search; tests/test_benches.py.
+   * - S2
+     - Start-up fails at ff and 85 C with resistors and capacitors high, a
+       crossing outside the corner table.
+     - Not mended yet.
+     - ``gradetank:crossings`` on the pending list.

@@ -60,6 +60,11 @@ The ports of the finished block `vco2g44` are listed in the following table.
 | IBIAS      | input     | 25 uA bias current sourced into the block    |
 | VDD, VSS   | supply    | 1.0 V core supply and ground                 |
 
+The covering code depends on the corner and must be chosen on the chip with
+both Vtune ends checked against the band (at most 2.400 GHz at 0 V, at least
+2.4835 GHz at 1.0 V); a code chosen at Vtune 0.5 V as the nearest to the band
+centre can miss 2.400 GHz at ff, 85 C.
+
 ## 2 Commands
 
 | command      | what it does                                                          |
