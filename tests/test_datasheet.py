@@ -209,3 +209,15 @@ def test_plot_named_as_a_row_fails(monkeypatch):
     plan = plan_module.load(PLAN)
     with pytest.raises(DatasheetError, match="rows startup share a plot's name"):
         datasheet.datasheet(plan, tomllib.loads(plan.design_path.read_text()))
+
+
+@pytest.mark.parametrize("code", [None, True, "3", 2.5])
+def test_typical_code_must_be_a_whole_bench_code(code):
+    plan = plan_module.load(PLAN)
+    design = tomllib.loads(plan.design_path.read_text())
+    if code is None:
+        del design["model"]["tt"]["bench_code"]
+    else:
+        design["model"]["tt"]["bench_code"] = code
+    with pytest.raises(DatasheetError, match="model.tt.bench_code must be a whole number"):
+        datasheet.default_conditions(plan, design)

@@ -40,8 +40,9 @@ the core's netlist of its cells' extracted netlists and its own routing
 written from the plan (section "Core schematics and benches"); its passes
 run the same drawn core. The startup row is judged where the covering code,
 which the op bench's search finds at each corner, oscillates at 2.400 and
-at 2.4835 GHz, and the datasheet's typical code is the covering code of tt
-on the drawn core, code 3. The sizing
+at 2.4835 GHz; its least figure over the seven corners is 2.152, at ss_hot
+(CI run of 3b2b81c). The datasheet's typical code is the covering code of
+tt on the drawn core, code 3. The sizing
 reads the device tables built at every corner (section "Device tables") and
 the closed-form spiral model with its substrate branch and leads (section
 "Spiral"), checked against one published measured spiral. The spiral and
@@ -85,13 +86,15 @@ packages that the build calls, checks the tools that come with the machine and
 calls `make test` alone, so that sign-off runs once. It first stops when the
 python3.11 on PATH cannot make a virtual environment or import tkinter,
 which CACE's matplotlib import needs. It prints the CPU and elapsed times of
-the run and then signoff/pending. At revision 42c60f4 it took 56.2
-CPU-minutes (3,296 s user, 75 s system) and 16:40 on 8 cores, beside a run of
-9b3090e that took 145.0 CPU-minutes in the same session; sign-off took
-2,744 s of CPU, most of it the isf and pn benches (doc/design.rst, section
-"Cost of the isf and pn benches"). On that host 2 cores finish it in about 35
-minutes, inside 60. The slowest host seen runs the isf bench about 3.1 times
-slower and would need about 5 cores (signoff/pending, gradetank:budget:ci).
+the run and then signoff/pending. At revision 7db7750 it took 82.6
+CPU-minutes (4,866 s user, 89 s system) and 51:40 on 2 cores, inside 60,
+beside a run of 4088b78 on two other cores of the same host at the same time
+that took 66.2 CPU-minutes and 38:32. Sign-off took 3,875 s of CPU, most of
+it the isf and pn benches (doc/design.rst, section "Cost of the isf and pn
+benches"); the op bench's band-edge search adds about 40 s to each of its
+runs. The slowest host seen runs the isf bench about 3.1 times slower and
+would not finish on 2 cores within 60 minutes (signoff/pending,
+gradetank:budget:ci).
 
 `make cross-pair-calc` repeats the operating-point run of the hand calculation
 (runs/cross_pair_op.md). `make tables` builds the device tables in
