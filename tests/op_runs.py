@@ -18,15 +18,15 @@ def corner(name):
     return {item.name: item for item in tables.read_corners(ROOT / tables.LIMITS)}[name]
 
 
-def run_drawn(corner_name, folder, deck=OP, required=("gneg_ratio",)):
-    """The op bench on the core and the gm cell as sign-off simulates them.
-    The composed netlist comes first, so the bench's own core is ignored."""
+def run_drawn(corner_name, folder, deck=OP, **options):
+    """A bench, the op bench unless another deck is given, on the core and the
+    gm cell as sign-off simulates them; options go to bench_run.run. The
+    composed netlist comes first, so the bench's own core is ignored."""
     for path in (deck, SPIRAL):
         assert path.is_file(), f"{path} is missing; 'make netlist' builds it before the tests"
     assert CORE.is_file(), f"{CORE} is missing; 'make core-netlist' writes it before the tests"
     assert GM.is_file(), f"{GM} is missing; 'make extracted' writes it before the tests"
-    return bench_run.run(deck, corner(corner_name), [CORE, SPIRAL], folder, cells={"vco2g44_gm": GM},
-                         required=required)
+    return bench_run.run(deck, corner(corner_name), [CORE, SPIRAL], folder, cells={"vco2g44_gm": GM}, **options)
 
 
 def ends_only(deck, folder):

@@ -11,22 +11,21 @@ import pytest
 import yaml
 
 import op_runs
-from gradetank import bench_run, benches, core_model, plan as plan_module, size, tables
+from gradetank import bench_run, benches, core_model, plan as plan_module, size
 from gradetank.bench_run import BenchError
 
 ROOT    = Path(__file__).resolve().parents[1]
 BUILD   = ROOT / "build"
 CASES   = ROOT / "tests" / "cases"
-OP      = BUILD / "xschem" / "tb_op.spice"
+OP      = op_runs.OP
 LEAK    = BUILD / "xschem" / "tb_leak.spice"
-SPIRAL  = BUILD / "vco2g44" / "spiral.spice"
+SPIRAL  = op_runs.SPIRAL
 DESIGN  = tomllib.loads((ROOT / "designs" / "vco2g44" / "design.toml").read_text())
 LIMITS  = tomllib.loads((ROOT / "signoff" / "vco2g44.limits.toml").read_text())
 CONFIG  = tomllib.loads((ROOT / "signoff" / "vco2g44.toml").read_text())
 
 
-def corner(name):
-    return {item.name: item for item in tables.read_corners(ROOT / tables.LIMITS)}[name]
+corner = op_runs.corner
 
 
 def limit(row, bound):
@@ -287,7 +286,7 @@ SS_HOT = {"code": 3, "gneg_ratio_edge0": 2.1520, "gneg_ratio_edge1": 2.1699,
 
 @pytest.fixture(scope="module")
 def op_drawn_ss_hot(tmp_path_factory):
-    return op_runs.run_drawn("ss_hot", tmp_path_factory.mktemp("op_drawn_ss_hot"))
+    return op_runs.run_drawn("ss_hot", tmp_path_factory.mktemp("op_drawn_ss_hot"), required=("gneg_ratio",))
 
 
 @pytest.mark.parametrize("figure", list(SS_HOT))

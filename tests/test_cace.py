@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from gradetank import bench_run, benches, cace_run, datasheet, schematic, tables
+import op_runs
+from gradetank import benches, cace_run, datasheet, schematic
 from gradetank.cace_run import CaceError
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -18,18 +19,11 @@ BUILD     = ROOT / "build"
 RECORD    = BUILD / "cace" / "startup.toml"
 TUNE      = BUILD / "cace" / "tune.toml"
 TUNE_DECK = BUILD / "xschem" / "tb_tune.spice"
-SPIRAL    = BUILD / "vco2g44" / "spiral.spice"
-CORE      = BUILD / "vco2g44" / "vco2g44_core.composed.spice"
-GM        = BUILD / "vco2g44" / "vco2g44_gm.extracted.spice"
 DATASHEET = ROOT / "cace" / "vco2g44.yaml"
 DESIGN    = "designs/vco2g44/design.toml"
 TEMPLATES = ROOT / "xschem" / "cace" / "templates"
 CONFIG    = tomllib.loads((ROOT / "signoff" / "vco2g44.toml").read_text())
 GHZ       = 1e9
-
-
-def corner(name):
-    return {item.name: item for item in tables.read_corners(ROOT / tables.LIMITS)}[name]
 
 
 def sheet_copy(folder):
@@ -71,14 +65,6 @@ def test_pass_at_tt(record):
     assert record["result"] == "pass"
     conditions = record["conditions"]
     assert (conditions["corner"], conditions["temperature"], conditions["vdd"]) == ("tt", 27, 1.0)
-
-
-def plain(deck, folder, **options):
-    """A bench in plain ngspice on the drawn core and gm cell, which the CACE
-    templates include ahead of CACE's netlist of the block."""
-    for path in (deck, SPIRAL, CORE, GM):
-        assert path.is_file(), f"{path} is missing; 'make netlist core-netlist extracted' builds it before the tests"
-    return bench_run.run(deck, corner("tt"), [CORE, SPIRAL], folder, cells={"vco2g44_gm": GM}, **options)
 
 
 def test_templates_include_the_drawn_core_ahead_of_the_block():
@@ -175,7 +161,9 @@ def test_tune_pass_at_tt(tune):
 
 def test_tune_against_plain_ngspice(tune, tmp_path):
     entry = next(item for item in CONFIG["bench"] if item["name"] == "tune")
-    found = plain(TUNE_DECK, tmp_path, may_fail=entry["may_fail"], required=datasheet.BENCHES["tune"].results)
+    # plain ngspice on the drawn core and gm cell, which the CACE templates include
+    found = op_runs.run_drawn("tt", tmp_path, deck=TUNE_DECK, may_fail=entry["may_fail"],
+                              required=datasheet.BENCHES["tune"].results)
     values = tune["values"]
     assert values["f_low_ghz"] / GHZ == pytest.approx(found["f_low_ghz"], rel=1e-3)
     assert values["f_high_ghz"] / GHZ == pytest.approx(found["f_high_ghz"], rel=1e-3)
